@@ -1,0 +1,36 @@
+PYTHON ?= python3
+CORNER ?= tt
+RUN ?= build/run
+
+.PHONY: all deps lane lanes channel vga ldo ctle vga_ctle slicer test signoff plots clean
+
+all: test lane
+
+deps:
+	$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest matplotlib
+	@command -v ngspice >/dev/null || { echo "ngspice 45 is needed on PATH"; exit 1; }
+	@test -f "$${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" || { echo "the ASAP7 kit is needed under PDK_ROOT"; exit 1; }
+
+lane: deps
+	$(PYTHON) benches/lane.py --corner $(CORNER) --dir $(RUN)/lane/$(CORNER)
+
+lanes: deps
+	mkdir -p $(RUN)
+	for corner in tt ss_hot ss_cold ff_cold ff_hot; do \
+	  $(PYTHON) benches/lane.py --corner $$corner --dir $(RUN)/lane/$$corner > $(RUN)/lane-$$corner.txt 2>&1 & \
+	done; wait; tail -n 40 $(RUN)/lane-*.txt
+
+channel vga ldo ctle vga_ctle slicer: deps
+	$(PYTHON) benches/$@.py --corner $(CORNER) --dir $(RUN)/$@/$(CORNER)
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps
+	signoff run signoff/grips.toml
+
+plots: deps
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,264 @@
+import argparse
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import ngspice  # noqa: E402
+
+BOOST_CODES = 8
+VGA_CODES = 15
+SLICERS = 12
+VGA_CODE = 4
+CLOCK_LEVELS = (0, 1)
+REFERENCE_HZ = 1e6
+TARGET_HZ = 4e9
+LOW_HZ, HIGH_HZ = 1e6, 1e11
+
+
+def _vector(values, what, least):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} are not numbers") from None
+    if array.ndim != 1 or array.size < least:
+        raise ValueError(f"{what} need at least {least} values in one row")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{what} hold a value that is not finite")
+    return array
+
+
+def _response(freq, magnitude):
+    freq = _vector(freq, "frequencies", 3)
+    magnitude = _vector(magnitude, "magnitudes", 3)
+    if freq.size != magnitude.size:
+        raise ValueError("frequencies and magnitudes differ in count")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequencies must be positive and rising")
+    if np.any(magnitude <= 0):
+        raise ValueError("magnitudes must be positive")
+    return np.log10(freq), 20 * np.log10(magnitude)
+
+
+def level_db(freq, magnitude, at):
+    """Magnitude in dB at one frequency, interpolated on a log frequency axis."""
+    logf, db = _response(freq, magnitude)
+    if not freq[0] <= at <= freq[-1]:
+        raise ValueError(f"{at:g} Hz lies outside the sweep")
+    return float(np.interp(np.log10(at), logf, db))
+
+
+def relative_db(freq, magnitude, at, reference=REFERENCE_HZ):
+    """Gain at one frequency over the gain at the reference (the dc gain), in dB."""
+    return level_db(freq, magnitude, at) - level_db(freq, magnitude, reference)
+
+
+def peak(freq, magnitude, reference=REFERENCE_HZ):
+    """(frequency, dB over the reference) of the highest point, refined by a parabola through its neighbours."""
+    logf, db = _response(freq, magnitude)
+    base = level_db(freq, magnitude, reference)
+    top = int(np.argmax(db))
+    if top in (0, db.size - 1):
+        return float(10 ** logf[top]), float(db[top] - base)
+    left, middle, right = db[top - 1:top + 2]
+    curve = left - 2 * middle + right
+    shift = 0.0 if curve == 0 else 0.5 * (left - right) / curve
+    step = logf[top + 1] - logf[top] if shift > 0 else logf[top] - logf[top - 1]
+    height = middle - 0.25 * (left - right) * shift
+    return float(10 ** (logf[top] + shift * step)), float(height - base)
+
+
+def bandwidth(freq, magnitude, reference=REFERENCE_HZ):
+    """Frequency at which the magnitude falls 3 dB below its value at the reference, by log interpolation."""
+    logf, db = _response(freq, magnitude)
+    target = level_db(freq, magnitude, reference) - 3.0
+    start = int(np.searchsorted(logf, np.log10(reference), side="right"))
+    below = np.nonzero(db[start:] < target)[0]
+    if below.size == 0:
+        raise ValueError("the magnitude never falls 3 dB within the sweep")
+    high = start + below[0]
+    low = high - 1
+    fraction = (db[low] - target) / (db[low] - db[high])
+    return float(10 ** (logf[low] + fraction * (logf[high] - logf[low])))
+
+
+def best_boost(boosts_db):
+    """(code, dB) of the largest boost; the lower code wins a tie."""
+    boosts = _vector(boosts_db, "boosts", 1)
+    code = int(np.argmax(boosts))
+    return code, float(boosts[code])
+
+
+PRINTED = re.compile(r"^\s*(v\([\w.]+\)|@[\w.]+\[\w+\])\s*=\s*(\S+)\s*$", re.M)
+
+
+def printed(text):
+    """{name: value} of ngspice's print lines for node voltages and device parameters, names in lower case."""
+    found = {}
+    for name, value in PRINTED.findall(text):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            raise ValueError(f"{name} printed as '{value}'") from None
+    return found
+
+
+def vds_margin(volts, vdsat, devices):
+    """Least |vds| - |vdsat| over (device, high node, low node), vds from the node voltages."""
+    least = None
+    for name, high, low in devices:
+        if high not in volts or low not in volts or name not in vdsat:
+            raise ValueError(f"the operating point lacks {name}")
+        margin = volts[high] - volts[low] - abs(vdsat[name])
+        least = margin if least is None else min(least, margin)
+    if least is None:
+        raise ValueError("no devices to check")
+    return least
+
+
+# deck pieces
+
+def supply():
+    """vdd, and vddr from the LDO with the bias block's 4 uA standing as an ideal source."""
+    if not (ngspice.ANALOG / "vga_ldo.sp").exists():
+        raise ngspice.SimulationError("analog/vga_ldo.sp is missing, and the bench runs only on the real LDO")
+    return ["vsupply vdd 0 {vdd}", "ildo vdd ldobias 4u", "xldo vdd 0 ldobias vddr vga_ldo"]
+
+
+def slicers():
+    """Twelve slicers on the postamp outputs. The deck runs its sweeps with the clocks held low (reset) and high
+    (evaluation), and the figures take the worse of the two."""
+    lines = ["vclock clock 0 0"]
+    lines += [f"xslicer{k} postp postn clock q{k} qb{k} vdd 0 dacp{k} dacn{k} slicer" for k in range(SLICERS)]
+    return lines
+
+
+def chain(point, source, vga_code=VGA_CODE, boost=0, coarse=0):
+    """Source, rx_term, vga, ctle, postamp and slicers, with the controls as named voltage sources."""
+    if not (ngspice.ANALOG / "vga.sp").exists():
+        raise ngspice.SimulationError("analog/vga.sp is missing")
+    vdd = point["vdd"]
+    codes = " ".join(f"code{bit}" for bit in range(VGA_CODES))
+    lines = [ngspice.header(point), ngspice.cells(), "", "* supply"] + supply()
+    lines += ["", "* 2 x 50 ohm source", source, "rsrcp srcp padp 50", "rsrcn srcn padn 50"]
+    lines += ["", "* chain",
+              "xterm padp padn vinp vinn vbias 0 rx_term",
+              f"xvga vinp vinn vgap vgan {codes} mute vbias vddr 0 vga",
+              "xctle vgap vgan ctlep ctlen boost0 boost1 boost2 vddr 0 ctle",
+              "xpost ctlep ctlen postp postn coarse vddr 0 vbias postamp"]
+    lines += ["", "* slicer loads"] + slicers()
+    lines += ["", "* static controls", "vmute mute 0 0", f"vcoarse coarse 0 {vdd if coarse else 0}"]
+    lines += [f"vcode{bit} code{bit} 0 {vdd if bit < vga_code else 0}" for bit in range(VGA_CODES)]
+    lines += [f"vboost{bit} boost{bit} 0 {vdd if boost >> bit & 1 else 0}" for bit in range(3)]
+    return lines
+
+
+def amplifier_devices():
+    """Signal devices of the ctle and postamp, with the nodes that bound their vds (switches are left out)."""
+    devices = []
+    for side, out in (("p", "ctlen"), ("n", "ctlep")):
+        for cell, p_source, n_source in (("i", "sp", "sn"), ("l", "lp", "ln")):
+            devices.append((f"n.xctle.n{cell}p{side}", f"xctle.{p_source}{side}", out))
+            devices.append((f"n.xctle.n{cell}n{side}", out, f"xctle.{n_source}{side}"))
+    for side, out in (("p", "postn"), ("n", "postp")):
+        devices.append((f"n.xpost.nip{side}", f"xpost.sp{side}", out))
+        devices.append((f"n.xpost.nin{side}", out, f"xpost.sn{side}"))
+        devices.append((f"n.xpost.nilp{side}", f"xpost.sp{side}", out))
+        devices.append((f"n.xpost.niln{side}", out, f"xpost.sn{side}"))
+    return devices
+
+
+def node(name):
+    return f"v({name})"
+
+
+def deck(point):
+    source = "vsrcp srcp 0 0 ac 0.5\nvsrcn srcn 0 0 ac -0.5"
+    lines = [f"ctle bench {point['name']}"] + chain(point, source)
+    devices = amplifier_devices()
+    nodes = sorted({high for _, high, _ in devices} | {low for _, _, low in devices} | {"vddr", "vbias", "vgap"})
+    vdd = point["vdd"]
+    lines += ["", ".control", "op",
+              "print " + " ".join(node(name) for name in nodes),
+              "print " + " ".join(f"@{name}[vdssat]" for name, _, _ in devices)]
+    sweep = f"ac dec 40 {LOW_HZ:g} {HIGH_HZ:g}"
+    for phase, clock in enumerate(CLOCK_LEVELS):
+        lines += [f"alter vclock dc={clock * vdd}", "alter vcoarse dc=0"]
+        for code in range(BOOST_CODES):
+            lines += [f"alter vboost{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(3)]
+            lines += [sweep, "let ctle = mag((v(ctlep) - v(ctlen)) / (v(vgap) - v(vgan)))",
+                      "let post = mag((v(postp) - v(postn)) / (v(ctlep) - v(ctlen)))",
+                      f"wrdata boost{code}_{phase}.txt ctle post"]
+        lines += [f"alter vboost{bit} dc=0" for bit in range(3)]
+        lines += [f"alter vcoarse dc={vdd}", sweep,
+                  "let post = mag((v(postp) - v(postn)) / (v(ctlep) - v(ctlen)))", f"wrdata coarse_{phase}.txt post"]
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+def check_bias(volts):
+    """The operating point must sit where the design puts it, or every figure after it is void."""
+    vddr = volts["v(vddr)"]
+    if not 0.3 < vddr < 0.65:
+        raise ngspice.SimulationError(f"vddr is {vddr:.3f} V")
+    for name in ("vbias", "vgap", "ctlep", "ctlen", "postp", "postn"):
+        level = volts.get(f"v({name})")
+        if level is None:
+            raise ngspice.SimulationError(f"the operating point lacks {name}")
+        if abs(level - vddr / 2) > 0.06:
+            raise ngspice.SimulationError(f"{name} sits at {level:.3f} V with vddr at {vddr:.3f} V")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner")
+    parser.add_argument("--dir")
+    args = parser.parse_args()
+
+    point = ngspice.corner(args.corner)
+    folder = ngspice.work_folder("ctle", point, args.dir)
+    text = ngspice.run(deck(point), folder, "ctle")
+
+    values = printed(text)
+    check_bias(values)
+    vdsat = {name[1:].split("[")[0]: value for name, value in values.items() if name.startswith("@")}
+    margin = vds_margin(values, vdsat, [(name, node(high), node(low)) for name, high, low in amplifier_devices()])
+
+    boosts, responses, post_dc, steps, post_bw = [], [], [], [], []
+    for phase in range(len(CLOCK_LEVELS)):
+        found = []
+        for code in range(BOOST_CODES):
+            freq, table = ngspice.read_table(folder / f"boost{code}_{phase}.txt", 2)
+            found.append((freq, table[:, 0], table[:, 1]))
+        responses.append(found)
+        boosts.append([relative_db(freq, ctle, TARGET_HZ) for freq, ctle, _ in found])
+        freq, post_off = found[0][0], found[0][2]
+        freq_on, table = ngspice.read_table(folder / f"coarse_{phase}.txt", 1)
+        post_on = table[:, 0]
+        post_dc.append(level_db(freq, post_off, REFERENCE_HZ))
+        steps.append(level_db(freq_on, post_on, REFERENCE_HZ) - post_dc[-1])
+        post_bw.append(min(bandwidth(freq, post_off), bandwidth(freq_on, post_on)))
+    worst = np.min(boosts, axis=0)
+    code, boost = best_boost(worst)
+    phase = int(np.argmin(np.asarray(boosts)[:, code]))
+    freq, ctle, _ = responses[phase][code]
+    peak_hz, _ = peak(freq, ctle)
+
+    print(f"boost_4ghz_db = {boost:.2f}")
+    print(f"boost_code = {code}")
+    print(f"peak_ghz = {peak_hz / 1e9:.2f}")
+    print(f"ctle_dc_db = {level_db(freq, ctle, REFERENCE_HZ):.2f}")
+    print(f"postamp_dc_db = {min(post_dc):.2f}")
+    print(f"coarse_step_db = {min(steps):.2f}")
+    print(f"postamp_bw_ghz = {min(post_bw) / 1e9:.2f}")
+    print(f"vds_margin_mv = {margin * 1e3:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as failure:
+        print(f"ctle bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

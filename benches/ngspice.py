@@ -1,0 +1,136 @@
+import os
+import pathlib
+import re
+import subprocess
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+ANALOG = ROOT / "analog"
+PARENTS = ("vga", "rx_lane")
+LIMITS = ROOT / "signoff" / "grips.limits.toml"
+CORNER_KEYS = ("rscale", "cscale", "wscale", "lossdb", "vinppd")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corner(name=None, **changes):
+    """The corner's process, supply, temperature and parameters, from signoff's environment or the limits file."""
+    if name is None and "SIGNOFF_CORNER" in os.environ:
+        found = {"name": os.environ["SIGNOFF_CORNER"], "process": os.environ["SIGNOFF_PROCESS"],
+                 "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
+        for key in CORNER_KEYS:
+            found[key] = float(os.environ["SIGNOFF_" + key.upper()])
+        found["signoff"] = True
+    else:
+        entry = corners()[name or "tt"]
+        found = {"name": entry["name"], "process": entry["process"], "vdd": entry["vdd"], "temp": entry["temp"]}
+        found |= {key: float(value) for key, value in entry["params"].items()}
+        found["signoff"] = False
+    for key, value in changes.items():
+        if value is not None:
+            found[key] = float(value) if key not in ("name", "process") else value
+    return found
+
+
+def header(point):
+    """Models, temperature and parameters. Under signoff its own header is used, with any changes made by hand after it."""
+    lines = []
+    if point["signoff"]:
+        lines.append(f'.include "{os.environ["SIGNOFF_HEADER"]}"')
+    else:
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        lines += [f".include {pdk}/asap7/models/ngspice/7nm_{point['process'].upper()}.pm", f".temp {point['temp']}"]
+    lines.append(f".param vdd={point['vdd']}")
+    lines += [f".param {key}={point[key]}" for key in CORNER_KEYS]
+    return "\n".join(lines)
+
+
+def cells(*extra):
+    """The leaf cells, from signoff's netlist where there is one, then the parent levels and any extra files."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        lines = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    else:
+        lines = [f'.include "{path}"' for path in sorted(ANALOG.glob("*.sp")) if path.stem not in PARENTS]
+    lines += [f'.include "{ANALOG / (name + ".sp")}"' for name in PARENTS if (ANALOG / (name + ".sp")).exists()]
+    lines += [f'.include "{ROOT / path}"' for path in extra]
+    return "\n".join(lines)
+
+
+def work_folder(bench, point, given=None):
+    if given:
+        folder = pathlib.Path(given)
+    elif "SIGNOFF_DIR" in os.environ:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = ROOT / "build" / "run" / bench / point["name"]
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def environment(folder):
+    """ngspice's start-up file. signoff gives one; by hand it is written into the run folder."""
+    env = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in env:
+        pdk = env.get("PDK_ROOT", "/opt/pdk")
+        (folder / ".spiceinit").write_text(
+            f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+        env["SPICE_USERINIT_DIR"] = str(folder)
+    env["OPENBLAS_NUM_THREADS"] = "1"
+    return env
+
+
+FATAL = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted|timestep too small|"
+                   r"unable to open|undefined parameter|too (few|many) parameters|no such vector|non-increasing pwl")
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def run(deck, folder, name, tran_end=None):
+    """Run a deck in folder. Raises SimulationError on any error line, a missing end time or a non-zero exit."""
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(done.stdout)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {done.returncode}, see {log}")
+    if bad := FATAL.search(done.stdout):
+        raise SimulationError(f"{name}: ngspice said '{bad.group(0).strip()}', see {log}")
+    if tran_end is not None:
+        reached = [float(value) for value in re.findall(r"(?m)^\s*tran_end\s*=\s*(\S+)", done.stdout)]
+        if not reached or reached[-1] < tran_end * 0.999:
+            raise SimulationError(f"{name}: the transient did not reach {tran_end:g} s, see {log}")
+    return done.stdout
+
+
+def values(text):
+    """{name: value} of the lines 'name = number' that the deck printed; the last one wins."""
+    found = {}
+    for line in text.splitlines():
+        if match := VALUE.match(line):
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+    return found
+
+
+def read_table(path, columns):
+    """Columns of a wrdata file, which writes a time (or frequency) column before every vector."""
+    import numpy as np
+
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} is missing")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns:
+        raise SimulationError(f"{path} has {data.shape[1]} columns, not {2 * columns}")
+    return data[:, 0], data[:, 1::2]

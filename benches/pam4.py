@@ -1,0 +1,143 @@
+import numpy as np
+
+UI = 125e-12
+GRAY = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
+
+
+def prbs7(count, state=0x7F):
+    """x^7 + x^6 + 1, as a Fibonacci register shifting left; the output is the new bit."""
+    if not 0 < state < 128:
+        raise ValueError("a PRBS7 state needs seven bits, not all zero")
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return np.array(bits, dtype=int)
+
+
+def symbols(bits):
+    """Bits in pairs, first bit as MSB, Gray-mapped to -3, -1, +1, +3."""
+    bits = np.asarray(bits, dtype=int)
+    if bits.size % 2 or not np.isin(bits, (0, 1)).all():
+        raise ValueError("symbols need an even count of 0 and 1 bits")
+    return np.array([GRAY[(int(a), int(b))] for a, b in bits.reshape(-1, 2)])
+
+
+def decide(thermometer):
+    """Three slicer decisions (lower, middle, upper threshold) to a level; a bubble is counted, not mended."""
+    thermometer = np.asarray(thermometer, dtype=int)
+    if thermometer.ndim != 2 or thermometer.shape[1] != 3 or not np.isin(thermometer, (0, 1)).all():
+        raise ValueError("decisions come as rows of three 0/1 values")
+    bubble = np.any(np.diff(thermometer, axis=1) > 0, axis=1)
+    return -3 + 2 * thermometer.sum(axis=1), bubble
+
+
+def compare(sent, received, lags=range(-2, 3)):
+    """Symbol errors at the lag that fits best: received[n] stands for sent[n + lag]. Returns (errors, lag)."""
+    sent, received = np.asarray(sent), np.asarray(received)
+    if received.size == 0:
+        raise ValueError("no received symbols")
+    best = None
+    for lag in lags:
+        index = np.arange(received.size) + lag
+        if index.min() < 0 or index.max() >= sent.size:
+            continue
+        errors = int(np.count_nonzero(sent[index] != received))
+        if best is None or errors < best[0]:
+            best = (errors, lag)
+    if best is None:
+        raise ValueError("the sent pattern does not cover the received one at any lag")
+    return best
+
+
+def eyes(time, signal, sent, first, step=1e-12, ui=UI):
+    """Eye heights and widths of a PAM4 waveform.
+
+    The ideal centre of symbol n lies at first + n * ui; the instants searched span one UI around it. For each instant
+    the opening of eye k is the lowest sample of the symbols above it less the highest of those below. Returns
+    (heights in V, widths in UI, best offset of each eye in s, openings over the offsets), eyes ordered low to high.
+    """
+    time, signal, sent = np.asarray(time, float), np.asarray(signal, float), np.asarray(sent)
+    if time.size < 2 or time.size != signal.size or np.any(np.diff(time) <= 0):
+        raise ValueError("the waveform needs rising times and one value for each")
+    if not np.isin(sent, (-3, -1, 1, 3)).all() or sent.size < 8:
+        raise ValueError("the sent symbols must be PAM4 levels, at least eight of them")
+    levels = (-3, -1, 1, 3)
+    if any(np.count_nonzero(sent == level) == 0 for level in levels):
+        raise ValueError("every PAM4 level must occur in the compared symbols")
+    centres = first + np.arange(sent.size) * ui
+    if centres[0] - ui / 2 < time[0] or centres[-1] + ui / 2 > time[-1]:
+        raise ValueError("the waveform does not cover the compared symbols")
+    half = int(round(ui / 2 / step))
+    offsets = np.arange(-half, half + 1) * step
+    openings = np.empty((3, offsets.size))
+    for column, offset in enumerate(offsets):
+        sample = np.interp(centres + offset, time, signal)
+        for eye in range(3):
+            above = sample[sent >= levels[eye + 1]]
+            below = sample[sent <= levels[eye]]
+            openings[eye, column] = above.min() - below.max()
+    heights = openings.max(axis=1)
+    best = offsets[openings.argmax(axis=1)]
+    widths = np.array([_open_span(openings[eye], openings[eye].argmax()) * step / ui for eye in range(3)])
+    return heights, widths, best, openings
+
+
+def _open_span(opening, centre):
+    """Count of instants, around the best one, at which the eye stays open."""
+    if opening[centre] <= 0:
+        return 0
+    low = centre
+    while low > 0 and opening[low - 1] > 0:
+        low -= 1
+    high = centre
+    while high < opening.size - 1 and opening[high + 1] > 0:
+        high += 1
+    return high - low
+
+
+def energy_pj_per_bit(time, current, vdd, start, stop, bitrate=16e9):
+    """Mean supply power over [start, stop] divided by the bit rate; current flows out of the supply as positive."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.size != current.size or time.size < 2:
+        raise ValueError("the supply current needs one value for each time")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("the supply current's times run backwards")
+    # ngspice repeats a breakpoint's time; the second sample of the pair is kept
+    keep = np.append(np.diff(time) > 0, True)
+    time, current = time[keep], current[keep]
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise ValueError("the window lies outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    mean = np.trapezoid(values, grid) / (stop - start)
+    if mean <= 0:
+        raise ValueError("the supply delivers no power: check the current's sign")
+    return mean * vdd / bitrate * 1e12
+
+
+def pwl(levels, ui=UI, edge=30e-12, start=0.0, hold=0.0):
+    """(time, value) corners of a waveform that holds 0 until start + hold, then one level a UI.
+
+    edge is the 10 to 90% time; the linear ramp spans 0 to 100% in edge / 0.8.
+    """
+    edge = edge / 0.8
+    points = [(0.0, 0.0), (start + hold, 0.0)]
+    previous = 0.0
+    for index, level in enumerate(levels):
+        begin = start + hold + index * ui
+        if level != previous:
+            points += [(begin, previous), (begin + edge, level)]
+        previous = level
+    points.append((start + hold + len(levels) * ui, previous))
+    times, values = [], []
+    for time, value in points:
+        if times and time <= times[-1]:
+            if time < times[-1] or value != values[-1]:
+                raise ValueError("the edge is longer than a UI")
+            continue
+        times.append(time)
+        values.append(value)
+    return np.array(times), np.array(values)

@@ -1,0 +1,450 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import ngspice
+
+PERIOD = 500e-12
+EDGE = 20e-12
+LEAD = 30e-12
+READ = 165e-12
+STEP = 1e-12
+TMAX = 1e-12
+PHASE_IMPEDANCE = 50
+DATA_IMPEDANCE = "{1k*rscale}"
+CAPTURE_LOAD = "{1f*cscale}"
+ROUTE = "{8f*wscale}"
+MASTER_CURRENT = "10u"
+SLICERS_PER_BUFFER = 3
+
+LSB_TARGET_MV = 2.0
+CODE_MIN, CODE_MAX = -128, 127
+CLOCK_TO_Q_INPUT = 0.010
+CLOCK_TO_Q_CYCLES = 5
+DELAY_STEP = 0.010
+DELAY_WINDOW = (-16e-12, 112e-12)
+DELAY_STEPS = 7
+SPAN_WINDOW = (0.100, 0.600)
+SPAN_STEPS = 9
+ZERO_WINDOW = 0.032
+OFFSET_RANGE = 0.048
+OFFSET_STEPS = 5
+RESIDUAL_RANGE = 0.020
+RESIDUAL_STEPS = 6
+
+SEEDS = (1201, 1202, 1203, 1204, 1205, 1206, 1207, 1208)
+SIGMA_ONE_FIN = 0.025
+
+QUICK_START = ".options gminsteps=0 srcsteps=1"
+
+VREF_RANGE = (0.38, 0.60)
+IREF_RANGE = (0.15, 0.55)
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _vector(name, values, least=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < least:
+        raise MeasurementError(f"{name}: need a vector of at least {least} values")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name}: data holds nan or inf")
+    return array
+
+
+def code_bits(code):
+    """Two's complement bits code0 ... code7 of a DAC code."""
+    if int(code) != code or not CODE_MIN <= code <= CODE_MAX:
+        raise MeasurementError(f"code {code} is outside {CODE_MIN} ... {CODE_MAX}")
+    word = int(code) & 0xFF
+    return [(word >> bit) & 1 for bit in range(8)]
+
+
+def bisection(decide, low, high, steps):
+    """Points where decide turns from 0 (at low) to 1 (at high), for several slicers at once, by halving each
+    window steps times. decide(points) returns one decision per slicer; a point that never left its window fails."""
+    low = np.array(low, dtype=float)
+    high = np.array(high, dtype=float)
+    if low.shape != high.shape or low.ndim != 1 or np.any(high <= low) or steps < 1:
+        raise MeasurementError("bisection needs windows with high above low and at least one step")
+    bottom, top = low.copy(), high.copy()
+    for _ in range(steps):
+        middle = (low + high) / 2
+        answer = np.asarray(decide(middle))
+        if answer.shape != middle.shape or not np.all((answer == 0) | (answer == 1)):
+            raise MeasurementError(f"decide returned {answer!r}, not {middle.size} decisions of 0 or 1")
+        high = np.where(answer == 1, middle, high)
+        low = np.where(answer == 1, low, middle)
+    outside = (low == bottom) | (high == top)
+    if np.any(outside):
+        raise MeasurementError(f"no change of decision inside the windows of slicers {np.nonzero(outside)[0]}")
+    return (low + high) / 2
+
+
+def binary_search(decide, count, bits=8):
+    """Trim codes by successive approximation, each bit kept when the slicer still says 1 (threshold below the input).
+
+    decide(codes) returns one decision for each of count slicers."""
+    codes = np.full(count, -(1 << (bits - 1)), dtype=int)
+    for bit in reversed(range(bits)):
+        trial = codes + (1 << bit)
+        answer = np.asarray(decide(trial))
+        if answer.shape != (count,) or not np.all((answer == 0) | (answer == 1)):
+            raise MeasurementError(f"decide returned {answer!r}, not {count} decisions of 0 or 1")
+        codes = np.where(answer == 1, trial, codes)
+    return codes
+
+
+def crossing(time, wave, level, rising, after=-np.inf):
+    """First time after `after` at which the wave crosses level in the given direction, linearly interpolated."""
+    time = _vector("time", time, 2)
+    wave = _vector("wave", wave, 2)
+    if time.size != wave.size:
+        raise MeasurementError("time and wave differ in length")
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == bool(rising)]
+    found = time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+    found = found[found > after]
+    if found.size == 0:
+        raise MeasurementError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} after {after:.4g}")
+    return found[0]
+
+
+def span_and_lsb(top_mv, bottom_mv):
+    """Threshold span from code -128 to code 127 and the LSB; the top threshold must lie above the bottom one."""
+    span = float(top_mv) - float(bottom_mv)
+    if not np.isfinite(span) or span <= 0:
+        raise MeasurementError(f"threshold at code 127 ({top_mv}) is not above code -128 ({bottom_mv})")
+    return span, span / (CODE_MAX - CODE_MIN)
+
+
+def lsb_spread_pct(lsb_mv, target_mv=LSB_TARGET_MV):
+    if not np.isfinite(lsb_mv) or lsb_mv <= 0:
+        raise MeasurementError(f"LSB {lsb_mv} is not positive")
+    return abs(lsb_mv - target_mv) / target_mv * 100
+
+
+def offset_figures(untrimmed, residual):
+    """Sample sigma of the untrimmed offsets and the largest residual magnitude after trim."""
+    untrimmed = _vector("untrimmed offsets", untrimmed, 2)
+    residual = _vector("residual offsets", residual, 1)
+    return float(np.std(untrimmed, ddof=1)), float(np.abs(residual).max())
+
+
+def worst(*delays):
+    delays = _vector("delays", delays, 1)
+    return delays.max()
+
+
+def decisions_at(time, q, edges, level):
+    """q read just before each next evaluation; a level between 20% and 80% of the swing is a failure."""
+    time = _vector("time", time, 2)
+    q = _vector("q", q, 2)
+    if time.size != q.size:
+        raise MeasurementError("time and q differ in length")
+    edges = np.asarray(edges, dtype=float)
+    if np.any(edges + READ > time[-1]) or np.any(edges < time[0]):
+        raise MeasurementError("a read falls outside the waveform")
+    read = np.interp(edges + READ, time, q)
+    if np.any((read > 0.2 * level) & (read < 0.8 * level)):
+        raise MeasurementError(f"q holds no logic level at some reads: {np.round(read, 3)}")
+    return (read > level / 2).astype(int)
+
+
+def average_power(time, current, volts, start, stop):
+    """Mean power drawn from a supply between start and stop; current is the source's branch current."""
+    time = _vector("time", time, 2)
+    current = _vector("current", current, 2)
+    inside = (time >= start) & (time <= stop)
+    if time.size != current.size or np.count_nonzero(inside) < 2 or stop <= start:
+        raise MeasurementError("the power window holds no samples")
+    return -volts * np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def mismatch_deck(text, name, seed):
+    """A copy of subckt name from a netlist, renamed with the seed, each device given delvtrand drawn with sigma
+    25 mV / sqrt(nfin)."""
+    block = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", text)
+    if block is None:
+        raise MeasurementError(f"subckt {name} not found")
+    generator = np.random.default_rng(seed)
+    lines = []
+    for line in re.sub(r"\n\+", " ", block.group(0)).splitlines():
+        if re.match(rf"(?i)^\.subckt\s+{name}\b", line):
+            line = re.sub(rf"(?i)^(\.subckt\s+){name}\b", rf"\g<1>{name}_{seed}", line)
+        elif re.match(r"(?i)^\.ends", line):
+            line = f".ends {name}_{seed}"
+        elif re.match(r"(?i)^n\w*\s", line):
+            fins = re.search(r"(?i)\bnfin\s*=\s*([0-9]+)\b", line)
+            if fins is None:
+                raise MeasurementError(f"no integer nfin in '{line}'")
+            shift = generator.normal(0.0, SIGMA_ONE_FIN / np.sqrt(int(fins.group(1))))
+            line = f"{line} delvtrand={shift:.6e}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def netlist_text():
+    if "SIGNOFF_NETLIST" in os.environ:
+        return pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return "\n".join((ngspice.ANALOG / f"{name}.sp").read_text() for name in ("slicer", "thdac"))
+
+
+def cpu():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+class Bench:
+    """Decks around slicer instances: the bias block with the ldo's replica cell on ildo, clock buffers of three
+    slicers each from one bench phase, and per slicer its thdac, codes and an input source at the common mode."""
+
+    def __init__(self, point, folder):
+        self.point = point
+        self.folder = folder
+        self.vdd = point["vdd"]
+        self.common = None
+        self.zero = None
+        self.runs = 0
+        self.retries = 0
+
+    def frame(self, extra="", quick=False):
+        return [f"* slicer bench at {self.point['name']}", ngspice.header(self.point), ngspice.cells(), extra,
+                "* the dac's open bus floats, and operating points at ss_cold fail without the shunt",
+                ".options rshunt=1e9", QUICK_START if quick else "",
+                "vdd vdd 0 {vdd}", "vdds vdds 0 {vdd}", "vddc vddc 0 {vdd}", f"iib vdd ibias {MASTER_CURRENT}",
+                "xbias vdd 0 ibias ildo iref bias",
+                "* the ldo's replica cell, whose trip point is the chain's common mode",
+                "xreplica cm cm vdd 0 ildo 0 vga_cell fins=2"]
+
+    def operating_point(self):
+        lines = self.frame() + [".control", "op", 'echo "vref = $&v(ildo)"', 'echo "common = $&v(cm)"',
+                                'echo "iref = $&v(iref)"', ".endc"]
+        found = ngspice.values(ngspice.run("\n".join(lines), self.folder, "op"))
+        for key in ("vref", "common", "iref"):
+            if key not in found:
+                raise ngspice.SimulationError(f"op: {key} was not printed")
+        if not VREF_RANGE[0] <= found["vref"] <= VREF_RANGE[1]:
+            raise ngspice.SimulationError(f"op: ildo sits at {found['vref']:.3f} V")
+        if not 0.4 * found["vref"] <= found["common"] <= 0.6 * found["vref"]:
+            raise ngspice.SimulationError(f"op: replica trip point {found['common']:.3f} V against {found['vref']:.3f} V")
+        if not IREF_RANGE[0] <= found["iref"] <= IREF_RANGE[1]:
+            raise ngspice.SimulationError(f"op: iref sits at {found['iref']:.3f} V")
+        self.common = found["common"]
+        return found
+
+    def instance(self, k, source, code, slicer="slicer", dac="thdac", supply="vdd"):
+        """Slicer k on clock buffer k // 3. source is a differential level or a PWL list of (time, volts); dac None
+        leaves the slicer as a bare clock load."""
+        buffer = k // SLICERS_PER_BUFFER
+        if isinstance(source, (list, tuple)):
+            positive = "pwl(" + " ".join(f"{t:.5e} {self.common + v / 2:.6f}" for t, v in source) + ")"
+            negative = "pwl(" + " ".join(f"{t:.5e} {self.common - v / 2:.6f}" for t, v in source) + ")"
+        else:
+            positive, negative = f"{self.common + source / 2:.6f}", f"{self.common - source / 2:.6f}"
+        lines = [f"vsp{k} sp{k} 0 {positive}", f"vsn{k} sn{k} 0 {negative}",
+                 f"rsp{k} sp{k} inp{k} {DATA_IMPEDANCE}", f"rsn{k} sn{k} inn{k} {DATA_IMPEDANCE}",
+                 f"crp{k} inp{k} 0 {ROUTE}", f"crn{k} inn{k} 0 {ROUTE}",
+                 f"xs{k} inp{k} inn{k} ck{buffer} q{k} qb{k} {supply} 0 dacp{k} dacn{k} {slicer}",
+                 f"cq{k} q{k} 0 {CAPTURE_LOAD}"]
+        if dac is None:
+            return lines
+        lines.append(f"xd{k} " + " ".join(f"c{k}_{b}" for b in range(8)) + f" dacp{k} dacn{k} {supply} 0 iref {dac}")
+        for bit, level in enumerate(code_bits(code)):
+            lines.append(f"vc{k}_{bit} c{k}_{bit} 0 {{vdd*{level}}}")
+        return lines
+
+    def simulate(self, rows, cycles, saved, extra="", tmax=TMAX, pad=True):
+        """One transient of cycles evaluations; rows are (source, code, slicer, dac, supply) per slicer, padded with
+        bare slicers to whole clock buffers unless pad is false. Returns the phase edges (50% of the source), time and
+        waves. The operating point is tried first without gmin stepping, which halves the run, and again with the defaults if
+        that fails."""
+        buffers = -(-len(rows) // SLICERS_PER_BUFFER)
+        edges = LEAD + PERIOD * np.arange(cycles)
+        body = [f"vph pho 0 pulse(0 {{vdd}} {LEAD - EDGE / 2:.4e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.4e} {PERIOD})",
+                f"rph pho ph {PHASE_IMPEDANCE}"]
+        for b in range(buffers):
+            body += [f"xck{b} ph ck{b} vddc 0 clkbuf", f"ccap{b} ck{b} 0 {CAPTURE_LOAD}"]
+        for k in range(buffers * SLICERS_PER_BUFFER if pad else len(rows)):
+            if k < len(rows):
+                body += self.instance(k, *rows[k])
+            else:
+                body += self.instance(k, 0.0, 0, dac=None)
+        end = edges[-1] + READ + 10e-12
+        self.runs += 1
+        name = f"run{self.runs}"
+        body += [".save " + " ".join(saved), ".control", f"tran {STEP} {end:.5e} 0 {tmax}",
+                 "let tran_end = time[length(time) - 1]", 'echo "tran_end = $&tran_end"',
+                 f"wrdata {name}.txt " + " ".join(saved), ".endc"]
+        try:
+            ngspice.run("\n".join(self.frame(extra, quick=True) + body), self.folder, name, tran_end=end)
+        except ngspice.SimulationError:
+            self.retries += 1
+            ngspice.run("\n".join(self.frame(extra) + body), self.folder, name, tran_end=end)
+        time, columns = ngspice.read_table(self.folder / f"{name}.txt", len(saved))
+        return edges, time, dict(zip(saved, columns.T))
+
+    def decide(self, inputs, codes, instances, extra="", pad=True):
+        """One evaluation of each slicer at a constant input. The simulation has no noise, so a single decision
+        stands for the 64 that the logic takes at each trim step."""
+        rows = [(float(v), int(c), *instances[k]) for k, (v, c) in enumerate(zip(inputs, codes))]
+        saved = [f"v(q{k})" for k in range(len(rows))]
+        edges, time, wave = self.simulate(rows, 1, saved, extra, pad=pad)
+        return np.array([decisions_at(time, wave[f"v(q{k})"], edges, self.vdd)[0] for k in range(len(rows))])
+
+    def thresholds(self, centres, half, steps, codes, instances, extra="", pad=True):
+        return bisection(lambda points: self.decide(points, codes, instances, extra, pad),
+                         np.asarray(centres) - half, np.asarray(centres) + half, steps)
+
+    def span(self):
+        """Thresholds at codes 127, -128 and 0, each by bisection over its own window."""
+        low, high = SPAN_WINDOW
+        centres = [(low + high) / 2, -(low + high) / 2, 0.0]
+        halves = [(high - low) / 2, (high - low) / 2, ZERO_WINDOW]
+        instances = [("slicer", "thdac")] * 3
+        found = bisection(lambda points: self.decide(points, [CODE_MAX, CODE_MIN, 0], instances),
+                          np.subtract(centres, halves), np.add(centres, halves), SPAN_STEPS)
+        self.zero = found[2]
+        return found
+
+    def step_source(self, offset, rising):
+        """A DELAY_STEP differential step about the code-0 threshold, crossing it at the first edge plus offset."""
+        sign = 1 if rising else -1
+        at = LEAD + offset
+        return [(0.0, self.zero - sign * DELAY_STEP / 2), (at - EDGE / 2, self.zero - sign * DELAY_STEP / 2),
+                (at + EDGE / 2, self.zero + sign * DELAY_STEP / 2)]
+
+    def sample_delay(self):
+        """Step time (rising and falling) at which the decision turns, from the phase's 50% edge to the step's
+        zero crossing at the slicer pins."""
+        instances = [("slicer", "thdac")] * 2
+        last = {}
+
+        def late(offsets):
+            rows = [(self.step_source(offsets[0], True), 0, *instances[0]),
+                    (self.step_source(offsets[1], False), 0, *instances[1])]
+            saved = ["v(q0)", "v(q1)", "v(ph)", "v(inp0)", "v(inn0)", "v(inp1)", "v(inn1)"]
+            edges, time, wave = self.simulate(rows, 1, saved, tmax=STEP)
+            last.update(time=time, wave=wave, offsets=offsets)
+            rising = decisions_at(time, wave["v(q0)"], edges, self.vdd)[0]
+            falling = decisions_at(time, wave["v(q1)"], edges, self.vdd)[0]
+            return np.array([1 - rising, falling])
+
+        low, high = DELAY_WINDOW
+        found = bisection(late, [low, low], [high, high], DELAY_STEPS)
+        time, wave = last["time"], last["wave"]
+        edge = crossing(time, wave["v(ph)"], self.vdd / 2, True)
+        delays = []
+        for k, rising in ((0, True), (1, False)):
+            pins = crossing(time, wave[f"v(inp{k})"] - wave[f"v(inn{k})"], self.zero, rising)
+            delays.append(found[k] + (pins - (LEAD + last["offsets"][k])) + (LEAD - edge))
+        return delays
+
+    def clock_and_power(self):
+        """Clock to q of a slicer at code 0 with a +-10 mV input that alternates every evaluation, and the power of
+        a slicer at code -128 with its DAC and a third of the clock buffer."""
+        cycles = CLOCK_TO_Q_CYCLES + 1
+        edges = LEAD + PERIOD * np.arange(cycles)
+        levels = [self.zero + CLOCK_TO_Q_INPUT * (1 if n % 2 else -1) for n in range(cycles)]
+        points = [(0.0, levels[0])]
+        for n in range(1, cycles):
+            change = edges[n] - PERIOD / 2 + EDGE
+            points += [(change, levels[n - 1]), (change + EDGE, levels[n])]
+        rows = [(points, 0, "slicer", "thdac", "vdd"), (points, CODE_MIN, "slicer", "thdac", "vdds")]
+        saved = ["v(q0)", "v(ph)", "i(vdds)", "i(vddc)"]
+        edges, time, wave = self.simulate(rows, cycles, saved, tmax=STEP)
+        half = self.vdd / 2
+        rise, fall = [], []
+        for n in range(1, cycles):
+            edge = crossing(time, wave["v(ph)"], half, True, edges[n] - PERIOD / 4)
+            rising = levels[n] > self.zero
+            q = crossing(time, wave["v(q0)"], half, rising, edge)
+            if q > edge + PERIOD / 2:
+                raise MeasurementError(f"q did not follow evaluation {n}")
+            (rise if rising else fall).append(q - edge)
+        start, stop = edges[1] - PERIOD / 2, edges[-1] - PERIOD / 2
+        power = (average_power(time, wave["i(vdds)"], self.vdd, start, stop)
+                 + average_power(time, wave["i(vddc)"], self.vdd, start, stop) / SLICERS_PER_BUFFER)
+        return max(rise), max(fall), power
+
+    def mismatch(self):
+        """Untrimmed offset, trim code and residual offset for every seed, all seeds in each run. The last clock
+        buffer drives two slicers here rather than three, which saves a bare slicer in every run."""
+        text = netlist_text()
+        extra = "\n".join(mismatch_deck(text, "slicer", seed) + "\n" + mismatch_deck(text, "thdac", seed)
+                          for seed in SEEDS)
+        instances = [(f"slicer_{seed}", f"thdac_{seed}") for seed in SEEDS]
+        count = len(SEEDS)
+        untrimmed = self.thresholds([0.0] * count, OFFSET_RANGE, OFFSET_STEPS, [0] * count, instances, extra, False)
+        codes = binary_search(lambda trial: self.decide([0.0] * count, trial, instances, extra, False), count)
+        residual = self.thresholds([0.0] * count, RESIDUAL_RANGE, RESIDUAL_STEPS, codes, instances, extra, False)
+        return untrimmed, codes, residual
+
+
+def characterise(bench):
+    """Operating point, DAC span, sampling delay, clock to q and power, without the mismatch runs. The lane and the
+    model can call this on their own Bench."""
+    found = bench.operating_point()
+    top, bottom, zero = bench.span()
+    span, lsb = span_and_lsb(top * 1e3, bottom * 1e3)
+    rising, falling = bench.sample_delay()
+    rise, fall, power = bench.clock_and_power()
+    return {"vref_v": found["vref"], "common_mode_v": found["common"], "iref_v": found["iref"],
+            "threshold_top_mv": top * 1e3, "threshold_bottom_mv": bottom * 1e3, "threshold_zero_mv": zero * 1e3,
+            "dac_span_mv": span, "lsb_mv": lsb, "lsb_spread_pct": lsb_spread_pct(lsb),
+            "sample_delay_rising_ps": rising * 1e12, "sample_delay_falling_ps": falling * 1e12,
+            "sample_delay_ps": (rising + falling) / 2 * 1e12, "clk_to_q_rise_ps": rise * 1e12,
+            "clk_to_q_fall_ps": fall * 1e12, "clk_to_q_ps": worst(rise, fall) * 1e12, "power_uw": power * 1e6}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner")
+    parser.add_argument("--dir")
+    parser.add_argument("--skip-mismatch", action="store_true")
+    args = parser.parse_args(argv)
+    point = ngspice.corner(args.corner)
+    folder = ngspice.work_folder("slicer", point, args.dir)
+    bench = Bench(point, folder)
+    spent = {}
+
+    began = cpu()
+    for name, value in characterise(bench).items():
+        print(f"{name} = {value:.4f}")
+    spent["characterise"] = cpu() - began
+
+    if not args.skip_mismatch:
+        began = cpu()
+        untrimmed, codes, residual = bench.mismatch()
+        for seed, before, code, after in zip(SEEDS, untrimmed, codes, residual):
+            print(f"seed {seed}: untrimmed {before * 1e3:.2f} mV, code {code}, trimmed {after * 1e3:.2f} mV")
+        sigma, trimmed = offset_figures(untrimmed, residual)
+        print(f"offset_sigma_mv = {sigma * 1e3:.2f}")
+        print(f"offset_trimmed_mv = {trimmed * 1e3:.2f}")
+        spent["mismatch"] = cpu() - began
+    else:
+        print("note: mismatch runs skipped, so offset_sigma_mv and offset_trimmed_mv are not measured")
+    print(f"runs = {bench.runs}")
+    print(f"runs_retried = {bench.retries}")
+    for part, seconds in spent.items():
+        print(f"cpu_{part}_s = {seconds:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, MeasurementError) as problem:
+        print(f"slicer failed: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,196 @@
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import ctle  # noqa: E402
+import ngspice  # noqa: E402
+import pam4  # noqa: E402
+
+# the pads see dc levels only, so the channel's loss is left out here and the boost code does not matter.
+# boost code 0 is used because it settles fastest.
+TARGET = 0.150
+CODES = 16
+SYMBOLS = (3, 1, -1, -3)
+HOLD = 1.5e-9
+START = 0.3e-9
+WINDOW = 0.3e-9
+MAX_STEP = "20p"
+WEAK = (0.12, 0.14)
+PROBE = 8
+
+
+def levels_of(amplitude):
+    """Open-circuit differential source levels for a launched swing: the source drives twice what 100 ohm sees."""
+    if not amplitude > 0:
+        raise ValueError("the launched swing must be positive")
+    return np.array(SYMBOLS) * amplitude / 3
+
+
+def settled(time, signal, ends, window=WINDOW):
+    """Mean of the signal over the last window before each end."""
+    time = ctle._vector(time, "times", 2)
+    signal = ctle._vector(signal, "signal", 2)
+    if time.size != signal.size or np.any(np.diff(time) <= 0):
+        raise ValueError("the waveform needs rising times and one value for each")
+    found = []
+    for end in ends:
+        start = end - window
+        if start < time[0] or end > time[-1] or window <= 0:
+            raise ValueError(f"the window before {end:g} s lies outside the waveform")
+        inside = (time > start) & (time < end)
+        grid = np.concatenate(([start], time[inside], [end]))
+        found.append(np.trapezoid(np.interp(grid, time, signal), grid) / window)
+    return np.array(found)
+
+
+def spacing_ratio(levels):
+    """Smallest over largest spacing of four levels given in symbol order (-3, -1, +1, +3).
+
+    A level out of order gives a negative spacing and so a negative ratio; a chain that inverts fails.
+    """
+    levels = ctle._vector(levels, "levels", 4)
+    if levels.size != 4:
+        raise ValueError("PAM4 has four levels")
+    spacings = np.diff(levels)
+    if spacings.max() <= 0:
+        raise ValueError("the levels do not rise with the symbol")
+    return float(spacings.min() / spacings.max())
+
+
+def outer(levels):
+    """Half the distance between the outer levels, which removes any offset."""
+    levels = ctle._vector(levels, "levels", 4)
+    if levels.size != 4:
+        raise ValueError("PAM4 has four levels")
+    return float((levels[-1] - levels[0]) / 2)
+
+
+def nearest_code(measure, target, codes=CODES, start=0):
+    """Code whose outer level lies nearest the target, for a level that rises with the code.
+
+    Steps one code at a time from start toward the target, as the AGC does, and stops once the target is crossed.
+    The lower code wins a tie.
+    """
+    if not 0 <= start < codes:
+        raise ValueError(f"start code {start} is outside 0 to {codes - 1}")
+    code = start
+    level = measure(code)
+    direction = 1 if level < target else -1
+    while True:
+        following = code + direction
+        if not 0 <= following < codes:
+            return code
+        after = measure(following)
+        if (after >= target) if direction > 0 else (after < target):
+            pair = sorted([(code, level), (following, after)])
+            (low, low_level), (high, high_level) = pair
+            return low if abs(low_level - target) <= abs(high_level - target) else high
+        code, level = following, after
+
+
+def first_guess(measure, target, codes=CODES, probe=PROBE):
+    """Code where the target falls on the line through the levels (in dB) at code 0 and at the probe code."""
+    if not 0 < probe < codes:
+        raise ValueError(f"probe code {probe} is outside 1 to {codes - 1}")
+    low, high = measure(0), measure(probe)
+    if low <= 0 or high <= 0:
+        raise ValueError("an outer level is not positive")
+    per_code = np.log(high / low) / probe
+    if per_code <= 0:
+        raise ValueError("the outer level does not rise with the code")
+    return int(np.clip(round(np.log(target / low) / per_code), 0, codes - 1))
+
+
+def train(measure, target=TARGET, codes=CODES, probe=PROBE):
+    """(code, coarse) as training picks them: coarse on first, cleared only when code 0 is still above target."""
+    coarse = 0 if measure(0, 1) > target else 1
+    level = lambda code: measure(code, coarse)  # noqa: E731
+    return nearest_code(level, target, codes, first_guess(level, target, codes, probe)), coarse
+
+
+# deck
+
+def deck(point, amplitude, code, coarse):
+    time, level = pam4.pwl(levels_of(amplitude), ui=HOLD, hold=START)
+    positive = " ".join(f"{t:.6e} {v / 2:.6f}" for t, v in zip(time, level))
+    negative = " ".join(f"{t:.6e} {-v / 2:.6f}" for t, v in zip(time, level))
+    source = f"vsrcp srcp 0 pwl({positive})\nvsrcn srcn 0 pwl({negative})"
+    end = time[-1]
+    lines = [f"vga and ctle bench {point['name']}"] + ctle.chain(point, source, vga_code=code, boost=0, coarse=coarse)
+    # gear, because trapezoidal integration stalls on the LDO's bias node at the steps. a ceiling of 1 or 5 ps
+    # stops with timestep too small at a source corner, so the step is left to the error control up to 20 ps.
+    # only levels settled for over a nanosecond are read.
+    lines += ["", ".option method=gear", ".control", "save v(postp) v(postn) v(vddr) v(vbias)",
+              f"tran 1p {end:.6e} 0 {MAX_STEP}",
+              "wrdata levels.txt v(postp)-v(postn) v(vddr)",
+              "let tran_end = time[length(time) - 1]", "print tran_end", ".endc"]
+    ends = START + HOLD * (np.arange(len(SYMBOLS)) + 1)
+    return "\n".join(lines), end, ends
+
+
+class Chain:
+    """Settled post-amplifier levels in symbol order, one transient for each swing, code and coarse setting."""
+
+    def __init__(self, point, folder):
+        self.point = point
+        self.folder = folder
+        self.found = {}
+
+    def levels(self, amplitude, code, coarse):
+        key = (amplitude, code, coarse)
+        if key not in self.found:
+            text, end, ends = deck(self.point, amplitude, code, coarse)
+            name = f"a{amplitude * 1e3:.0f}_c{code}_k{coarse}"
+            ngspice.run(text, self.folder, name, tran_end=end)
+            path = self.folder / f"{name}.txt"
+            (self.folder / "levels.txt").replace(path)
+            time, table = ngspice.read_table(path, 2)
+            if not (0.3 < table[:, 1].min() and table[:, 1].max() < 0.65):
+                raise ngspice.SimulationError(f"{name}: vddr left 0.3 to 0.65 V")
+            self.found[key] = settled(time, table[:, 0], ends)[::-1]
+        return self.found[key]
+
+    def outer(self, amplitude, code, coarse):
+        return outer(self.levels(amplitude, code, coarse))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner")
+    parser.add_argument("--dir")
+    args = parser.parse_args()
+
+    point = ngspice.corner(args.corner)
+    folder = ngspice.work_folder("vga_ctle", point, args.dir)
+    chain = Chain(point, folder)
+
+    results = {}
+    for amplitude in (point["vinppd"],) + WEAK:
+        code, coarse = train(lambda code, coarse: chain.outer(amplitude, code, coarse))
+        levels = chain.levels(amplitude, code, coarse)
+        results[amplitude] = (spacing_ratio(levels), outer(levels), code, coarse)
+
+    ratio, level, code, coarse = results[point["vinppd"]]
+    print(f"spacing_ratio = {ratio:.4f}")
+    print(f"outer_mv = {level * 1e3:.1f}")
+    print(f"vga_code = {code}")
+    print(f"coarse = {coarse}")
+    for amplitude in WEAK:
+        ratio, level, code, coarse = results[amplitude]
+        suffix = f"{amplitude * 1e3:.0f}"
+        print(f"spacing_ratio_{suffix} = {ratio:.4f}")
+        print(f"outer_{suffix}_mv = {level * 1e3:.1f}")
+        print(f"vga_code_{suffix} = {code}")
+        print(f"coarse_{suffix} = {coarse}")
+    print(f"transients = {len(chain.found)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as failure:
+        print(f"vga_ctle bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

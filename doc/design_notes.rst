@@ -1,0 +1,177 @@
+Design notes
+============
+
+Each entry is a failure met while the lane was built, with its cause and the fix. Figures come from the
+schematic, at the corner named.
+
+Package channel
+---------------
+
+Trace too long to discretize. The first values were those of a wide trace (0.115 ohm/mm at DC), which put the 7 dB
+length at 64 mm and the 9 dB length at 82 mm, about 500 ps of delay that needed over 100 sections for 16 GHz. The
+budget's 0.5 dB of DC loss fixes the total series resistance, not the length, so the per-unit-length resistance was
+raised to 0.2 ohm/mm with a lower skin onset, which gives 29 and 37 mm for the same loss.
+
+Dispersion limited the section count. With one L-C cell per section, 40 sections at the 9 dB length left 0.2 dB of
+error at 8 GHz and 1 dB and 16 degrees at 16 GHz, and 60 sections were needed for 0.1 dB to 8 GHz. The loss networks
+hold most of the nodes, while the phase error comes from the backbone. Two L-C cells now share each loss network, and
+40 sections reach 0.1 dB and 0.5 degrees to 8 GHz with fewer nodes than 50 plain sections.
+
+DC resistance off by the skin fit. A free series resistance in the skin fit landed 1.4% above the DC target. The
+series resistor is now fixed at the DC value and only the branches are fitted.
+
+Pulse tolerance too loose. At 3% of the peak the comparison passed a pulse whose start was moved by 2 ps (2.8%). The
+transient lands within 0.05% of the FFT pulse, so the tolerance is 1%.
+
+Coarse frequency grid accepted. The FFT pulse accepted a sweep that stopped at 1.2 GHz and returned a pulse sampled
+every 400 ps without complaint. It now fails unless the sweep reaches 2 / ramp.
+
+Termination and VGA
+-------------------
+
+Bandwidth spread over the codes.
+   The first cut with 16-fin mute gates and no neutralisation fell from 25.6 GHz at code 0 to 18.1 GHz at code 15
+   (42% spread). The gate node, fed through about 400 ohm, carried the input cells' gate-drain capacitance times
+   one plus the gain, and at low codes the same capacitance fed the output forward. The cross-coupled disabled cell
+   and 32-fin mute gates brought the spread to 3% at tt.
+
+Gain fell with the CTLE's input divider.
+   When the CTLE took a resistive divider at its input, the VGA's gain fell by 1.8 dB at every code, because the
+   VGA's output resistance (about 0.4 kohm a side) drives the divider's 5.1 kohm. The load cells were cut from 26 to
+   21 fins, which restored code 0 to -1 dB at tt and left the steps and the bandwidth as they were.
+
+Transient stalls on the control sources.
+   The transient stopped with "timestep too small" at a PWL breakpoint (8 ns), naming the branch of a code source.
+   Ideal sources that drive only gates carry picoampere currents that do not converge at the default abstol. The
+   transient decks wire the controls to vdd or ground instead, and only the AC deck, which alters the codes, keeps
+   the sources.
+
+Supply current read 2.6 times too high.
+   At ff_hot the live run first gave 652 uA. ngspice repeats each breakpoint time with wild source currents (up to
+   10 A), and the trapezoidal integrator rings point to point in the ammeter's current after it. Interpolating the
+   window onto its own sample times picked the wild values. The average now integrates the raw samples, in which
+   each pair of ringing neighbours averages to the true current.
+
+PWL corners collapsed.
+   Source corners 1 fs apart, written with four significant digits, fell on the same time and ngspice warned of
+   non-increasing PWL points. The times are now written with ten digits.
+
+Supply current with signal.
+   With a 240 mVppd PRBS at the pads the VGA draws 7% to 19% more than muted. The cells are class AB near weak
+   inversion, so the current follows the gate swing. Mute itself moves no current (the muted figure is the rest
+   current), and the LDO's heaviest VGA load is the live figure.
+
+VGA supply regulator
+--------------------
+
+Second stage in triode at light load. With an slvt pass device of 3600 fins, the light-load step left 9.3 mV of
+ripple at tt, and the light-load loop had 43 dB of gain at DC against 56 dB at the heavy load. At 0.2 mA the pass gate
+sat only 110 mV below vdd, so the second stage's PMOS ran in triode and the amplifier's high-frequency gain fell to
+about 4. The pass device became pmos_rvt (6000 fins), whose gate sits about 0.21 V below vdd at light load at tt
+(0.13 V at ff_hot), and the second-stage device was widened to 2 uA per fin.
+
+Noise from an inductor and capacitor loop break. With 1 MH and 1 F, and again with 100 H, the light-load loop gain
+jumped by tens of dB and wrapped in phase between neighbouring points above 1 MHz, and one run reported a phase
+margin of 444 degrees. The break's admittances span more than 20 decades, which is the likely cause. The bench now injects
+with a voltage source in series with the sense gate, which is exact here because the gate's impedance is far above
+that of vddr.
+
+Light-load ripple against heavy-load margin. With 1 nF of decoupling and 40 kohm in the Miller network, the heavy-load
+margin was 61 degrees at tt, but the light-load step left 5.5 mV at tt. With 60 kohm and 1.5 nF it still left
+6.2 mV at ff_hot. The ripple is about the
+pass gate's swing for the step divided by the amplifier's high-frequency gain, and that gain times the pass device's
+gm over the capacitor sets the heavy-load crossover. For a given margin the ripple therefore falls only as the
+capacitor grows or the pass gate pole moves up. The decoupling became 2 nF with 100 kohm, and the second stage went
+from 24 to 96 uA.
+
+Slow recovery after a step. With a 2 pF Miller capacitor the amplifier's zero sat at 0.8 MHz, and vddr had not
+recovered from the first edge of the light-load step when the second came 250 ns later. At 0.5 pF the zero moved to
+3 MHz, the ripple at ff_hot fell from 3.9 to 3.5 mV, and the light-load margin fell from 83 to 69 degrees.
+
+Transient step. At a 1 ps maximum step the load-step run took 187 CPU seconds. The loop moves in nanoseconds, and at
+10 ps the ripple agreed to 1 uV, so the bench uses 10 ps.
+
+CTLE and post-amplifier
+-----------------------
+
+Boost against bandwidth. The first CTLE took all of its boost from source degeneration (gm*R near 2.5, load 112/80
+of the input cell). The boost at 4 GHz stayed under 9.4 dB at ff_hot because in weak inversion the resistor's drop
+lowers the current density exponentially, so the output pole fell as gm*R rose. A gate resistor on the load cell now
+gives part of the boost as inductive peaking, with no drop.
+
+Headroom at the hot corners. With about 100 mV across each source resistor on a 0.39 V vddr the CTLE's drains left
+saturation at the outer levels, and its DC spacing ratio was 0.71 at ff_hot. The degeneration was cut to about 40 mV.
+
+Cell ratio compresses. A load of 1.4 times the input cell gave -3 dB but compressed the outer levels by 5% at tt,
+because the two cells then run at different current densities and their curvatures no longer cancel. The load is now a
+copy of the input cell, and the -3 dB comes from a resistive divider at the input, which also halves the cells' swing.
+
+Trip point. With equal source resistors the degenerated cells tripped 12 mV above the VGA's common mode, and the
+post-amplifier's loads then carried DC into vbias. The PMOS-side resistors are 25% higher in the CTLE, and higher
+in the post-amplifier too.
+
+vbias moved with the signal. The VGA's replica holds vbias with about 5 kohm, so the post-amplifier's loads set it
+instead, and its common mode followed the CTLE's at the post-amplifier's open-loop gain (vbias fell 32 mV at the outer
+levels). A copy of the replica cell in the post-amplifier now holds vbias.
+
+Coarse step too small. Switching extra cells onto the shared source resistors gave 1.9 dB, because the shared
+resistor's gm*R rose with the extra current. The coarse cells now have their own source switches, whose on-resistance
+degenerates them as the resistors do the fixed cells.
+
+Post-amplifier compression at hot corners. An slvt inverter swinging 75 mV on each output from a 0.39 V vddr
+compresses by 12% (output conductance rises as vds falls). An lvt part in parallel, which runs in weak inversion,
+expands and offsets part of it.
+
+Transient stall. The staircase runs stopped with "timestep too small" at the LDO's bias node under trapezoidal
+integration, and under gear integration with a step ceiling of 1 or 5 ps at a corner of the source. The vga_ctle bench
+uses gear integration with a 20 ps ceiling and reads only levels that have settled for over a nanosecond.
+
+Slicer, threshold DAC, clock buffer and bias
+--------------------------------------------
+
+DAC read through the reset level. With one-fin reset switches the DAC's full-scale current held the integration node
+0.2 V above vss through the reset, and at code -128 the slicer decided 1 at any input down to -600 mV. The
+input-referred step then followed the reset switch's resistance rather than the pair. The node resets became 12 fins
+with an 8-fin equalizer between them.
+
+Leakage from the open bus. The open bus floats to vdd, and with slvt sign switches its leakage set code 0 at -5 mV and
+code -1 at +2 mV at tt. The sign and bit switches became lvt, which left 0.1 uA of imbalance at ff_hot.
+
+Connected bus on one side. With the bus switched onto one node only, code 0 sat near -10 mV and code -1 13 mV above
+it. Output cascodes with a keep-alive current were tried first, but at two units of current their sources sat 70 mV
+above the integration node, so they isolated nothing and cost headroom. A dummy switch and bus on each node fixed it,
+and code 0 now sits within 0.2 mV of zero.
+
+DAC headroom. With an NMOS sign switch and a cascode in the path, 56 mV was left across the source stack at code
+-128, and the full-scale current fell 30% at ss_cold. The path is now a PMOS bit switch and a PMOS sign switch, with
+about 0.2 V left across the stack at ss_cold.
+
+LSB spread over corners. With a reference copied from the master current, the LSB went from 0.63 mV at ff_cold to 1.83
+mV at ss_hot, because the pair's gm moves with process and temperature. A reference copied from one input device's
+current tracked process but overshot at hot, from 1.17 mV at ss_cold to 3.04 mV at ff_hot. The present gm replica with
+a temperature-dependent step gives the figures in the table. The remaining spread follows ss_cold, where the large
+codes compress most.
+
+Offset. With a 4-fin input pair and a 2-fin latch PMOS pair the untrimmed sigma was 26 mV over eight seeds. Shifting
+one device at a time showed the latch PMOS referring 0.6 of its threshold to the input. Both became 10 fins, and sigma
+fell to 14 to 21 mV over the corners.
+
+Operating point at ss_cold. Some runs failed their operating point at the bias block's nodes, with the DAC's open bus
+floating. The bench adds a 1 Gohm shunt to every node, which is 0.7 nA at vdd against a DAC unit of at least 0.7 uA. A
+transient at ff_cold stalled on timestep at ibias until the master line got 100 fF.
+
+Bench run time. Staircase inputs over tens of clocks cost 70 CPU seconds for 25 evaluations of three slicers, and the
+whole bench took 156 s at tt. Each threshold is now a bisection of single evaluations with all seeds in one run, and
+the operating point is tried first without gmin stepping, which halves its cost. A maximum step of 3 ps gave the same
+thresholds and timing as 1 ps at ss_cold and saved nothing, so the bench keeps 1 ps. A corner now takes 65 to 100 CPU
+seconds on a quiet machine, and 96 to 127 s while other simulations share it, so ff_hot can exceed the 2 minute budget
+under load.
+
+Lane
+----
+
+Lane supply lost on the long instance line
+    The first transistor lane drew only the 10 uA reference from vdd, and every internal supply sat at 0 V. On the
+    rx_lane instance line, 141 nodes long, ngspice 45 turned the node vdd into the expression ``{vdd}`` because a
+    parameter of the same name exists, so the lane's supply port went to a new, floating node. Short instance lines
+    are not affected. The lane deck now names its supply node ``supply``.

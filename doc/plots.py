@@ -1,0 +1,66 @@
+import argparse
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import channel  # noqa: E402
+import pam4  # noqa: E402
+
+IMAGES = ROOT / "doc" / "img"
+
+
+def channel_loss(folder):
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for lossdb in (7.0, 9.0):
+        frequency, sdd21 = channel.curve(lossdb, folder / f"channel{lossdb:g}", "tt")
+        keep = frequency > 0
+        axes.plot(frequency[keep] / 1e9, sdd21[keep], label=f"lossdb = {lossdb:g}")
+    axes.axvline(4, color="grey", lw=0.6)
+    axes.set_xlim(0, 16)
+    axes.set_ylim(-25, 1)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("|SDD21| (dB)")
+    axes.set_title("package channel, schematic")
+    axes.grid(lw=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(IMAGES / "channel_loss.png", dpi=80)
+
+
+def eye(run):
+    data = np.load(run / "lane.npz")
+    time, signal, sent, centre = data["time"], data["signal"], data["sent"], float(data["centre"])
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for n in range(24, 24 + 128):
+        inside = (time > centre + (n - 1) * pam4.UI) & (time < centre + (n + 1) * pam4.UI)
+        axes.plot((time[inside] - centre - n * pam4.UI) * 1e12, signal[inside] * 1e3, color="tab:blue", lw=0.3)
+    axes.set_xlim(-125, 125)
+    axes.set_xlabel("time from the sampling instant (ps)")
+    axes.set_ylabel("slicer input (mV)")
+    axes.set_title(f"tt eye at the slicer inputs, {run.name}, schematic")
+    axes.grid(lw=0.3)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "eye_tt.png", dpi=80)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--lane", default=str(ROOT / "build" / "run" / "lane" / "tt"))
+    parser.add_argument("--dir", default=str(ROOT / "build" / "run" / "plots"))
+    args = parser.parse_args()
+    IMAGES.mkdir(parents=True, exist_ok=True)
+    folder = pathlib.Path(args.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    channel_loss(folder)
+    eye(pathlib.Path(args.lane))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,265 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import ctle  # noqa: E402
+import vga_ctle  # noqa: E402
+
+FREQ = np.logspace(6, 11, 801)
+
+
+def zero_pole(fz, fp):
+    return np.abs((1 + 1j * FREQ / fz) / (1 + 1j * FREQ / fp))
+
+
+def resonance(f0, q):
+    ratio = FREQ / f0
+    return np.abs(1 / (1 - ratio**2 + 1j * ratio / q))
+
+
+# gain at a frequency relative to dc
+
+def test_relative_gain_of_a_zero_and_pole():
+    magnitude = zero_pole(1e9, 4e9)
+    expected = 20 * np.log10(np.sqrt(17 / 2))
+    assert ctle.relative_db(FREQ, magnitude, 4e9) == pytest.approx(expected, abs=0.02)
+
+
+def test_relative_gain_sign_of_a_loss():
+    magnitude = 1 / np.abs(1 + 1j * FREQ / 4e9)
+    assert ctle.relative_db(FREQ, magnitude, 4e9) == pytest.approx(-3.01, abs=0.02)
+
+
+def test_relative_gain_ignores_a_flat_scale():
+    magnitude = 0.5 * zero_pole(1e9, 4e9)
+    assert ctle.relative_db(FREQ, magnitude, 4e9) == pytest.approx(ctle.relative_db(FREQ, 2 * magnitude, 4e9))
+    assert ctle.level_db(FREQ, magnitude, 1e6) == pytest.approx(-6.02, abs=0.01)
+
+
+def test_relative_gain_rejects_bad_sweeps():
+    with pytest.raises(ValueError):
+        ctle.relative_db(FREQ, zero_pole(1e9, 4e9), 2e11)
+    with pytest.raises(ValueError):
+        ctle.relative_db(FREQ[::-1], zero_pole(1e9, 4e9), 4e9)
+    with pytest.raises(ValueError):
+        ctle.relative_db(FREQ, -zero_pole(1e9, 4e9), 4e9)
+    with pytest.raises(ValueError):
+        ctle.relative_db(FREQ, zero_pole(1e9, 4e9)[:-1], 4e9)
+    garbled = zero_pole(1e9, 4e9)
+    garbled[10] = np.nan
+    with pytest.raises(ValueError):
+        ctle.relative_db(FREQ, garbled, 4e9)
+    with pytest.raises(ValueError):
+        ctle.relative_db(["a", "b", "c"], [1, 2, 3], 1.5)
+
+
+# peak
+
+def test_peak_of_a_resonance():
+    f0, q = 5e9, 2.0
+    where, height = ctle.peak(FREQ, resonance(f0, q))
+    assert where == pytest.approx(f0 * np.sqrt(1 - 1 / (2 * q**2)), rel=0.01)
+    assert height == pytest.approx(20 * np.log10(q / np.sqrt(1 - 1 / (4 * q**2))), abs=0.05)
+
+
+def test_peak_of_a_falling_response_is_at_the_start():
+    where, height = ctle.peak(FREQ, 1 / np.abs(1 + 1j * FREQ / 4e9))
+    assert where == FREQ[0]
+    assert height == pytest.approx(0, abs=1e-3)
+
+
+# bandwidth
+
+def test_bandwidth_of_one_pole():
+    assert ctle.bandwidth(FREQ, 1 / np.abs(1 + 1j * FREQ / 1e10)) == pytest.approx(1e10, rel=0.01)
+
+
+def test_bandwidth_fails_when_it_never_falls():
+    with pytest.raises(ValueError):
+        ctle.bandwidth(FREQ, zero_pole(1e9, 4e9))
+
+
+# boost code
+
+def test_best_boost_in_both_orders():
+    assert ctle.best_boost([3.0, 9.5, 5.0]) == (1, 9.5)
+    assert ctle.best_boost([9.5, 3.0]) == (0, 9.5)
+    assert ctle.best_boost([3.0, 9.5]) == (1, 9.5)
+
+
+def test_best_boost_tie_takes_the_lower_code():
+    assert ctle.best_boost([1.0, 9.0, 9.0]) == (1, 9.0)
+
+
+def test_best_boost_rejects_missing_or_garbled():
+    with pytest.raises(ValueError):
+        ctle.best_boost([])
+    with pytest.raises(ValueError):
+        ctle.best_boost([1.0, np.nan])
+
+
+# operating point
+
+def test_vds_margin_picks_the_least_in_both_orders():
+    volts = {"d1": 0.30, "s1": 0.05, "d2": 0.25, "s2": 0.10}
+    devices = [("m1", "d1", "s1"), ("m2", "d2", "s2")]
+    assert ctle.vds_margin(volts, {"m1": 0.08, "m2": 0.07}, devices) == pytest.approx(0.08)
+    assert ctle.vds_margin(volts, {"m1": 0.08, "m2": 0.07}, devices[::-1]) == pytest.approx(0.08)
+    assert ctle.vds_margin(volts, {"m1": -0.20, "m2": 0.07}, devices) == pytest.approx(0.05)
+
+
+def test_vds_margin_fails_on_a_missing_device():
+    with pytest.raises(ValueError):
+        ctle.vds_margin({"d1": 0.3}, {"m1": 0.08}, [("m1", "d1", "s1")])
+    with pytest.raises(ValueError):
+        ctle.vds_margin({}, {}, [])
+
+
+def test_printed_reads_nodes_and_parameters():
+    text = "v(xctle.snp) = 3.3e-02\n@n.xctle.ninp[vdssat] = 7.0e-02\nother = 1\n"
+    assert ctle.printed(text) == {"v(xctle.snp)": 0.033, "@n.xctle.ninp[vdssat]": 0.07}
+    with pytest.raises(ValueError):
+        ctle.printed("v(outp) = garbage\n")
+
+
+def test_bias_check_fails_on_a_collapsed_node():
+    good = {"v(vddr)": 0.48, "v(vbias)": 0.23, "v(vgap)": 0.23, "v(ctlep)": 0.24, "v(ctlen)": 0.24,
+            "v(postp)": 0.23, "v(postn)": 0.23}
+    ctle.check_bias(good)
+    with pytest.raises(ctle.ngspice.SimulationError):
+        ctle.check_bias(dict(good, **{"v(postn)": 0.05}))
+    with pytest.raises(ctle.ngspice.SimulationError):
+        ctle.check_bias(dict(good, **{"v(vddr)": 0.1}))
+    missing = dict(good)
+    del missing["v(ctlep)"]
+    with pytest.raises(ctle.ngspice.SimulationError):
+        ctle.check_bias(missing)
+
+
+# levels and spacing
+
+def test_spacing_ratio_of_equal_levels():
+    assert vga_ctle.spacing_ratio([-0.15, -0.05, 0.05, 0.15]) == pytest.approx(1.0)
+
+
+def test_spacing_ratio_compressed_outer_levels():
+    assert vga_ctle.spacing_ratio([-0.135, -0.05, 0.05, 0.135]) == pytest.approx(0.085 / 0.1)
+
+
+def test_spacing_ratio_unequal_in_both_orders():
+    assert vga_ctle.spacing_ratio([-3.0, -0.6, 1.2, 3.0]) == pytest.approx(0.75)
+    assert vga_ctle.spacing_ratio([-3.0, -1.2, 0.6, 3.0]) == pytest.approx(0.75)
+    assert vga_ctle.spacing_ratio([-3.0, -1.0, 1.0, 2.0]) == pytest.approx(0.5)
+    assert vga_ctle.spacing_ratio([-2.0, -1.0, 1.0, 3.0]) == pytest.approx(0.5)
+
+
+def test_spacing_ratio_level_out_of_order_is_negative():
+    assert vga_ctle.spacing_ratio([-3.0, 1.5, 1.0, 3.0]) < 0
+
+
+def test_spacing_ratio_rejects_inverted_missing_or_garbled():
+    with pytest.raises(ValueError):
+        vga_ctle.spacing_ratio([3.0, 1.0, -1.0, -3.0])
+    with pytest.raises(ValueError):
+        vga_ctle.spacing_ratio([-3.0, -1.0, 1.0])
+    with pytest.raises(ValueError):
+        vga_ctle.spacing_ratio([-3.0, -1.0, 1.0, 3.0, 5.0])
+    with pytest.raises(ValueError):
+        vga_ctle.spacing_ratio([-3.0, np.nan, 1.0, 3.0])
+
+
+def test_outer_removes_offset():
+    assert vga_ctle.outer([-0.14, -0.04, 0.06, 0.16]) == pytest.approx(0.15)
+    with pytest.raises(ValueError):
+        vga_ctle.outer([0.1, 0.2])
+
+
+def test_levels_of_a_launched_swing():
+    assert np.allclose(vga_ctle.levels_of(0.24), [0.24, 0.08, -0.08, -0.24])
+    with pytest.raises(ValueError):
+        vga_ctle.levels_of(-0.24)
+
+
+def test_settled_takes_the_tail_of_each_step():
+    time = np.linspace(0, 4e-9, 4001)
+    second = time > 2e-9
+    since = np.where(second, time - 2e-9, time)
+    signal = np.where(second, -1.0, 1.0) + 0.5 * np.exp(-since / 50e-12)
+    found = vga_ctle.settled(time, signal, [2e-9, 4e-9], window=0.3e-9)
+    assert np.allclose(found, [1.0, -1.0], atol=1e-3)
+
+
+def test_settled_fails_outside_the_waveform():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        vga_ctle.settled(time, np.zeros(11), [2e-9])
+    with pytest.raises(ValueError):
+        vga_ctle.settled(time, np.zeros(10), [1e-9])
+
+
+# code search
+
+STEP_DB = 0.57
+
+
+def chain(at_code0, coarse_db=3.0, calls=None):
+    def measure(code, coarse):
+        if calls is not None:
+            calls.append((code, coarse))
+        return at_code0 * 10 ** ((STEP_DB * code + coarse_db * coarse) / 20)
+    return measure
+
+
+def test_nearest_code_from_either_side():
+    level = lambda code: 0.1 * 10 ** (STEP_DB * code / 20)  # noqa: E731
+    best = int(np.argmin([abs(level(code) - 0.15) for code in range(16)]))
+    assert vga_ctle.nearest_code(level, 0.15, start=0) == best
+    assert vga_ctle.nearest_code(level, 0.15, start=15) == best
+    assert vga_ctle.nearest_code(level, 0.15, start=best) == best
+
+
+def test_nearest_code_pins_at_the_ends():
+    level = lambda code: 0.2 + 0.01 * code  # noqa: E731
+    assert vga_ctle.nearest_code(level, 0.15, start=7) == 0
+    assert vga_ctle.nearest_code(lambda code: 0.05 + 0.001 * code, 0.15, start=3) == 15
+
+
+def test_nearest_code_tie_takes_the_lower_code():
+    assert vga_ctle.nearest_code(lambda code: 0.1 * code, 0.25, start=0) == 2
+
+
+def test_first_guess_on_an_exact_line():
+    level = lambda code: 0.1 * 10 ** (STEP_DB * code / 20)  # noqa: E731
+    expected = round(20 * np.log10(1.5) / STEP_DB)
+    assert vga_ctle.first_guess(level, 0.15) == expected
+
+
+def test_first_guess_rejects_a_falling_or_negative_level():
+    with pytest.raises(ValueError):
+        vga_ctle.first_guess(lambda code: 0.2 - 0.01 * code, 0.15)
+    with pytest.raises(ValueError):
+        vga_ctle.first_guess(lambda code: -0.1, 0.15)
+
+
+def test_train_keeps_coarse_when_code0_is_below_target():
+    calls = []
+    code, coarse = vga_ctle.train(chain(0.06, calls=calls))
+    assert coarse == 1
+    level = chain(0.06)
+    assert code == int(np.argmin([abs(level(c, 1) - 0.15) for c in range(16)]))
+    assert calls[0] == (0, 1)
+
+
+def test_train_clears_coarse_only_when_code0_is_above_target():
+    code, coarse = vga_ctle.train(chain(0.13))
+    assert coarse == 0
+    level = chain(0.13)
+    assert code == int(np.argmin([abs(level(c, 0) - 0.15) for c in range(16)]))
+    assert vga_ctle.train(chain(0.2)) == (0, 0)
+
+
+def test_train_saturates_at_code15_with_coarse():
+    assert vga_ctle.train(chain(0.01)) == (15, 1)

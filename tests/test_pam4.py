@@ -1,0 +1,156 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import pam4  # noqa: E402
+
+
+def test_prbs7_period_balance_and_recurrence():
+    bits = pam4.prbs7(254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert bits[:127].sum() == 64
+    assert all(bits[n] == bits[n - 7] ^ bits[n - 6] for n in range(7, 254))
+    assert any(bits[n] != bits[n - 7] ^ bits[n - 5] for n in range(7, 254))
+
+
+def test_prbs7_rejects_zero_state():
+    with pytest.raises(ValueError):
+        pam4.prbs7(10, state=0)
+
+
+def test_gray_mapping_msb_first():
+    assert list(pam4.symbols([0, 0, 0, 1, 1, 1, 1, 0])) == [-3, -1, 1, 3]
+    assert list(pam4.symbols([1, 0, 0, 1])) == [3, -1]
+
+
+def test_symbols_reject_odd_or_garbled_bits():
+    with pytest.raises(ValueError):
+        pam4.symbols([0, 1, 1])
+    with pytest.raises(ValueError):
+        pam4.symbols([0, 2])
+
+
+def test_decide_levels_and_bubbles():
+    levels, bubble = pam4.decide([[0, 0, 0], [1, 0, 0], [1, 1, 0], [1, 1, 1], [0, 1, 0]])
+    assert list(levels) == [-3, -1, 1, 3, -1]
+    assert list(bubble) == [False, False, False, False, True]
+    with pytest.raises(ValueError):
+        pam4.decide([[0, 1]])
+
+
+def test_compare_finds_lag_and_counts_errors():
+    sent = pam4.symbols(pam4.prbs7(200))
+    received = sent[2:50].copy()
+    received[[3, 10]] = -received[[3, 10]]
+    assert pam4.compare(sent, received) == (2, 2)
+    assert pam4.compare(sent, sent[1:40]) == (0, 1)
+
+
+def test_compare_needs_cover_and_data():
+    with pytest.raises(ValueError):
+        pam4.compare([1, 3], [])
+    with pytest.raises(ValueError):
+        pam4.compare([1, 3], [1, 3, 1, 3, 1, 3], lags=[5])
+
+
+def _linear_eye(sent, levels, shift=0.0, step=1e-12):
+    """Straight lines between symbol centres, which sit at shift + n UI."""
+    centres = shift + np.arange(sent.size) * pam4.UI
+    values = np.array([levels[s] for s in sent])
+    time = np.arange(centres[0], centres[-1], step)
+    return time, np.interp(time, centres, values)
+
+
+def test_eye_height_and_width_of_a_known_waveform():
+    sent = pam4.symbols(pam4.prbs7(254))
+    levels = {-3: -0.15, -1: -0.05, 1: 0.05, 3: 0.15}
+    time, signal = _linear_eye(sent, levels)
+    heights, widths, best, _ = pam4.eyes(time, signal, sent[2:-2], first=2 * pam4.UI)
+    assert np.allclose(heights, 0.1, atol=1e-3)
+    assert np.allclose(widths, 0.5, atol=0.02)
+    assert np.allclose(best, 0, atol=1.5e-12)
+
+
+def test_eye_follows_a_late_waveform():
+    sent = pam4.symbols(pam4.prbs7(254))
+    levels = {-3: -0.15, -1: -0.05, 1: 0.05, 3: 0.15}
+    time, signal = _linear_eye(sent, levels, shift=20e-12)
+    heights, _, best, _ = pam4.eyes(time, signal, sent[2:-2], first=2 * pam4.UI)
+    assert np.allclose(best, 20e-12, atol=1.5e-12)
+    assert np.allclose(heights, 0.1, atol=1e-3)
+
+
+@pytest.mark.parametrize("small", [0, 2])
+def test_each_eye_is_its_own(small):
+    sent = pam4.symbols(pam4.prbs7(254))
+    levels = {-3: -0.15, -1: -0.05, 1: 0.05, 3: 0.15}
+    if small == 0:
+        levels[-3] = -0.09
+    else:
+        levels[3] = 0.09
+    time, signal = _linear_eye(sent, levels)
+    heights, _, _, _ = pam4.eyes(time, signal, sent[2:-2], first=2 * pam4.UI)
+    assert heights.argmin() == small
+    assert heights[small] == pytest.approx(0.04, abs=1e-3)
+    assert heights[1] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_closed_eye_has_no_width():
+    sent = pam4.symbols(pam4.prbs7(254))
+    levels = {-3: -0.15, -1: 0.06, 1: 0.05, 3: 0.15}
+    time, signal = _linear_eye(sent, levels)
+    heights, widths, _, _ = pam4.eyes(time, signal, sent[2:-2], first=2 * pam4.UI)
+    assert heights[1] < 0
+    assert widths[1] == 0
+
+
+def test_eyes_reject_short_or_garbled_waveforms():
+    sent = pam4.symbols(pam4.prbs7(254))
+    with pytest.raises(ValueError):
+        pam4.eyes([0, 1e-9], [0.0], sent, first=0)
+    with pytest.raises(ValueError):
+        pam4.eyes(np.arange(10) * 1e-12, np.zeros(10), sent, first=0)
+    with pytest.raises(ValueError):
+        pam4.eyes(np.arange(10) * 1e-12, np.zeros(10), np.ones(20, int), first=0)
+
+
+def test_energy_of_a_known_current():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.full(time.size, 1e-3)
+    assert pam4.energy_pj_per_bit(time, current, 0.7, 1e-9, 9e-9) == pytest.approx(0.04375, rel=1e-6)
+    current[time > 5e-9] = 3e-3
+    assert pam4.energy_pj_per_bit(time, current, 0.7, 5.5e-9, 9e-9) == pytest.approx(0.13125, rel=1e-6)
+
+
+def test_energy_ignores_a_repeated_breakpoint():
+    time = np.linspace(0, 10e-9, 101)
+    time = np.insert(time, 50, time[50])
+    current = np.full(time.size, 1e-3)
+    current[50] = 10.0
+    assert pam4.energy_pj_per_bit(time, current, 0.7, 1e-9, 9e-9) == pytest.approx(0.04375, rel=1e-6)
+
+
+def test_energy_rejects_wrong_sign_and_window():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        pam4.energy_pj_per_bit(time, -np.ones(101) * 1e-3, 0.7, 1e-9, 9e-9)
+    with pytest.raises(ValueError):
+        pam4.energy_pj_per_bit(time, np.ones(101) * 1e-3, 0.7, 1e-9, 20e-9)
+    with pytest.raises(ValueError):
+        pam4.energy_pj_per_bit(time[::-1], np.ones(101) * 1e-3, 0.7, 1e-9, 9e-9)
+
+
+def test_pwl_holds_zero_then_steps():
+    times, values = pam4.pwl([3, 3, -1], edge=24e-12, start=1e-9, hold=0.5e-9)
+    assert values[0] == 0 and values[-1] == -1
+    assert np.all(np.diff(times) > 0)
+    assert np.interp(1.5e-9 + 15e-12, times, values) == pytest.approx(1.5, rel=1e-3)
+    assert np.interp(1.5e-9 + 2 * pam4.UI + 30e-12, times, values) == pytest.approx(-1)
+
+
+def test_pwl_rejects_an_edge_longer_than_a_ui():
+    with pytest.raises(ValueError):
+        pam4.pwl([3, -3, 3], edge=200e-12)

@@ -1,0 +1,250 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import slicer
+from slicer import MeasurementError
+
+
+def staircase_decide(thresholds):
+    thresholds = np.asarray(thresholds)
+    return lambda points: (np.asarray(points) > thresholds).astype(int)
+
+
+# two's complement bits
+
+def test_code_bits():
+    assert slicer.code_bits(0) == [0] * 8
+    assert slicer.code_bits(-1) == [1] * 8
+    assert slicer.code_bits(-128) == [0] * 7 + [1]
+    assert slicer.code_bits(127) == [1] * 7 + [0]
+    assert slicer.code_bits(5) == [1, 0, 1, 0, 0, 0, 0, 0]
+
+
+@pytest.mark.parametrize("code", [128, -129, 1.5])
+def test_code_bits_out_of_range(code):
+    with pytest.raises(MeasurementError):
+        slicer.code_bits(code)
+
+
+# offset by bisection
+
+def test_bisection_finds_each_threshold():
+    found = slicer.bisection(staircase_decide([0.0123, -0.031]), [-0.064, -0.064], [0.064, 0.064], 12)
+    assert found == pytest.approx([0.0123, -0.031], abs=0.128 / 4096)
+    found = slicer.bisection(staircase_decide([-0.031, 0.0123]), [-0.064, -0.064], [0.064, 0.064], 12)
+    assert found == pytest.approx([-0.031, 0.0123], abs=0.128 / 4096)
+
+
+def test_bisection_own_windows():
+    found = slicer.bisection(staircase_decide([0.251, -0.249]), [0.1, -0.6], [0.6, -0.1], 10)
+    assert found == pytest.approx([0.251, -0.249], abs=0.5 / 1024)
+
+
+def test_bisection_threshold_outside_window_fails():
+    with pytest.raises(MeasurementError):
+        slicer.bisection(staircase_decide([0.2]), [-0.064], [0.064], 8)
+    with pytest.raises(MeasurementError):
+        slicer.bisection(staircase_decide([-0.2]), [-0.064], [0.064], 8)
+
+
+def test_bisection_garbled_decisions_fail():
+    with pytest.raises(MeasurementError):
+        slicer.bisection(lambda points: np.array([1, 0, 1]), [-1.0], [1.0], 4)
+    with pytest.raises(MeasurementError):
+        slicer.bisection(lambda points: np.array([2]), [-1.0], [1.0], 4)
+    with pytest.raises(MeasurementError):
+        slicer.bisection(staircase_decide([0.0]), [1.0], [-1.0], 4)
+
+
+# trim search
+
+def trim_decide(offsets_mv, lsb_mv=2.0):
+    """Slicer answers at zero input: 1 while its threshold (offset plus code times LSB) is below zero."""
+    offsets_mv = np.asarray(offsets_mv, dtype=float)
+    return lambda codes: (offsets_mv + np.asarray(codes) * lsb_mv < 0).astype(int)
+
+
+def test_binary_search_lands_on_the_last_code_below_zero():
+    codes = slicer.binary_search(trim_decide([13.0, -37.5]), 2)
+    assert list(codes) == [-7, 18]
+    codes = slicer.binary_search(trim_decide([-37.5, 13.0]), 2)
+    assert list(codes) == [18, -7]
+
+
+def test_binary_search_rails():
+    codes = slicer.binary_search(trim_decide([300.0, -300.0]), 2)
+    assert list(codes) == [-128, 127]
+
+
+def test_binary_search_residual_below_one_lsb():
+    offsets = np.linspace(-200, 200, 41)
+    codes = slicer.binary_search(trim_decide(offsets), offsets.size)
+    residual = offsets + codes * 2.0
+    assert np.all(residual < 0) and np.all(residual >= -2.0)
+
+
+def test_binary_search_garbled_answer_fails():
+    with pytest.raises(MeasurementError):
+        slicer.binary_search(lambda codes: [1, 0, 1], 2)
+    with pytest.raises(MeasurementError):
+        slicer.binary_search(lambda codes: [1, 5], 2)
+
+
+# crossings and delay
+
+def test_crossing_rising_and_falling():
+    time = np.linspace(0, 100e-12, 101)
+    wave = np.where(time < 50e-12, time / 50e-12, 2 - time / 50e-12) * 0.7
+    assert slicer.crossing(time, wave, 0.35, True) == pytest.approx(25e-12)
+    assert slicer.crossing(time, wave, 0.35, False) == pytest.approx(75e-12)
+    with pytest.raises(MeasurementError):
+        slicer.crossing(time, wave, 0.35, True, after=30e-12)
+
+
+def test_crossing_after_and_missing():
+    time = np.linspace(0, 1e-9, 1001)
+    wave = 0.35 + 0.35 * np.sin(2 * np.pi * time / 500e-12)
+    first = slicer.crossing(time, wave, 0.35, True, after=10e-12)
+    assert first == pytest.approx(500e-12, abs=1e-13)
+    with pytest.raises(MeasurementError):
+        slicer.crossing(time, wave, 0.9, True)
+    with pytest.raises(MeasurementError):
+        slicer.crossing(time[:-1], wave, 0.35, True)
+    with pytest.raises(MeasurementError):
+        slicer.crossing(time, np.full(time.size, np.nan), 0.35, True)
+
+
+def test_sampling_delay_from_a_step_swept_against_the_edge():
+    edge, aperture = 300e-12, 46.5e-12
+
+    def late(offsets):
+        return (np.asarray(offsets) > aperture).astype(int)
+
+    found = slicer.bisection(late, [-40e-12], [120e-12], 9)
+    assert found[0] == pytest.approx(aperture, abs=160e-12 / 512)
+    assert found[0] > 0
+
+
+# dac span, lsb and spread
+
+def test_span_and_lsb():
+    span, lsb = slicer.span_and_lsb(246.0, -256.74)
+    assert span == pytest.approx(502.74)
+    assert lsb == pytest.approx(502.74 / 255)
+
+
+def test_span_swapped_fails():
+    with pytest.raises(MeasurementError):
+        slicer.span_and_lsb(-256.74, 246.0)
+    with pytest.raises(MeasurementError):
+        slicer.span_and_lsb(float("nan"), 246.0)
+
+
+def test_lsb_spread():
+    assert slicer.lsb_spread_pct(2.2) == pytest.approx(10.0)
+    assert slicer.lsb_spread_pct(1.8) == pytest.approx(10.0)
+    assert slicer.lsb_spread_pct(2.0) == pytest.approx(0.0)
+    assert slicer.lsb_spread_pct(1.0) == pytest.approx(50.0)
+    with pytest.raises(MeasurementError):
+        slicer.lsb_spread_pct(-2.0)
+    with pytest.raises(MeasurementError):
+        slicer.lsb_spread_pct(float("nan"))
+
+
+def test_offset_figures():
+    sigma, trimmed = slicer.offset_figures([-0.002, 0.002], [0.0019, -0.0006])
+    assert sigma == pytest.approx(0.004 / np.sqrt(2))
+    assert trimmed == pytest.approx(0.0019)
+    sigma, trimmed = slicer.offset_figures([0.002, -0.002], [-0.0006, -0.0019])
+    assert trimmed == pytest.approx(0.0019)
+
+
+def test_offset_figures_garbled_fails():
+    with pytest.raises(MeasurementError):
+        slicer.offset_figures([0.001], [0.0])
+    with pytest.raises(MeasurementError):
+        slicer.offset_figures([0.001, float("nan")], [0.0])
+    with pytest.raises(MeasurementError):
+        slicer.offset_figures([0.001, 0.002], [])
+
+
+def test_worst_in_both_orders():
+    assert slicer.worst(100e-12, 110e-12) == pytest.approx(110e-12)
+    assert slicer.worst(110e-12, 100e-12) == pytest.approx(110e-12)
+    with pytest.raises(MeasurementError):
+        slicer.worst()
+    with pytest.raises(MeasurementError):
+        slicer.worst(100e-12, float("nan"))
+
+
+# decisions read from q
+
+def test_decisions_at():
+    time = np.linspace(0, 2e-9, 2001)
+    q = np.where((time > 0.4e-9) & (time < 0.9e-9), 0.7, 0.0)
+    decided = slicer.decisions_at(time, q, [0.3e-9, 0.8e-9], 0.7)
+    assert list(decided) == [1, 0]
+
+
+def test_decisions_at_undecided_fails():
+    time = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(MeasurementError):
+        slicer.decisions_at(time, np.full(time.size, 0.35), [0.3e-9], 0.7)
+    with pytest.raises(MeasurementError):
+        slicer.decisions_at(time, np.zeros(time.size), [0.9e-9], 0.7)
+
+
+# power
+
+def test_average_power():
+    time = np.linspace(0, 1e-9, 1001)
+    current = np.where(time < 0.5e-9, -1e-4, -3e-4)
+    assert slicer.average_power(time, current, 0.7, 0.0, 1e-9) == pytest.approx(0.7 * 2e-4, rel=1e-3)
+    assert slicer.average_power(time, current, 0.7, 0.6e-9, 1e-9) == pytest.approx(0.7 * 3e-4, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        slicer.average_power(time, current, 0.7, 2e-9, 3e-9)
+
+
+# mismatch draw
+
+NETLIST = """.subckt slicer inp inn ck q qb vdd vss dacp dacn
+Ninp dacp inp tail vdd pmos_slvt l=20n nfin=4
+Nlnp op on vss vss nmos_slvt
++ l=20n nfin=1
+Cint dacp vss {4f*cscale}
+.ends slicer
+"""
+
+
+def test_mismatch_deck_draws_per_device():
+    deck = slicer.mismatch_deck(NETLIST, "slicer", 7)
+    lines = deck.splitlines()
+    assert lines[0].startswith(".subckt slicer_7 ")
+    assert lines[-1] == ".ends slicer_7"
+    generator = np.random.default_rng(7)
+    wide = generator.normal(0.0, 0.025 / 2)
+    narrow = generator.normal(0.0, 0.025)
+    assert f"delvtrand={wide:.6e}" in lines[1]
+    assert f"delvtrand={narrow:.6e}" in lines[2]
+    assert "delvtrand" not in lines[3]
+    assert deck == slicer.mismatch_deck(NETLIST, "slicer", 7)
+    assert deck != slicer.mismatch_deck(NETLIST, "slicer", 8)
+
+
+def test_mismatch_deck_sigma_falls_with_fins():
+    text = ".subckt one a\n" + "\n".join(f"N{i} a a a a nmos_slvt l=20n nfin={1 if i % 2 else 16}"
+                                           for i in range(4000)) + "\n.ends one\n"
+    shifts = [float(line.split("delvtrand=")[1]) for line in slicer.mismatch_deck(text, "one", 3).splitlines()[1:-1]]
+    assert np.std(shifts[1::2]) == pytest.approx(0.025, rel=0.1)
+    assert np.std(shifts[0::2]) == pytest.approx(0.025 / 4, rel=0.1)
+
+
+def test_mismatch_deck_garbled_fails():
+    with pytest.raises(MeasurementError):
+        slicer.mismatch_deck(NETLIST, "thdac", 7)
+    with pytest.raises(MeasurementError):
+        slicer.mismatch_deck(".subckt x a\nN1 a a a a nmos_slvt l=20n nfin={fins}\n.ends x\n", "x", 1)
