@@ -24,18 +24,9 @@ LOSS_TOLERANCE_DB = 0.1
 PULSE_TOLERANCE_PCT = 1.0
 
 
-def _vector(values, name, least, kind=float):
-    array = np.asarray(values, dtype=kind)
-    if array.ndim != 1 or array.size < least:
-        raise ValueError(f"{name} needs at least {least} values in one row")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds a value that is not finite")
-    return array
-
-
 def _grid(frequency, least=3):
     """A frequency grid that starts at 0 Hz with equal steps; returns the step."""
-    frequency = _vector(frequency, "frequencies", least)
+    frequency = ngspice.vector(frequency, "frequencies", least)
     steps = np.diff(frequency)
     if frequency[0] != 0 or np.any(steps <= 0) or np.ptp(steps) > 1e-6 * steps.mean():
         raise ValueError("the frequencies must start at 0 Hz and rise in equal steps")
@@ -45,11 +36,11 @@ def _grid(frequency, least=3):
 def sdd21(output, source):
     """SDD21 between 100 ohm ports, from the differential load voltage and the source's open-circuit voltage, with
     2 x 50 ohm at both ends."""
-    output = _vector(output, "output", 1, complex)
+    output = ngspice.vector(output, "output", 1, complex)
     source = np.asarray(source, dtype=complex)
     if source.ndim == 0:
         source = np.full(output.size, source)
-    source = _vector(source, "source", 1, complex)
+    source = ngspice.vector(source, "source", 1, complex)
     if source.size != output.size:
         raise ValueError("output and source differ in count")
     if np.any(source == 0):
@@ -59,8 +50,8 @@ def sdd21(output, source):
 
 def loss_db(frequency, s21, at):
     """-20 log10 |S21| at one frequency, interpolated linearly in dB."""
-    frequency = _vector(frequency, "frequencies", 2)
-    s21 = _vector(s21, "S21", 2, complex)
+    frequency = ngspice.vector(frequency, "frequencies", 2)
+    s21 = ngspice.vector(s21, "S21", 2, complex)
     if frequency.size != s21.size:
         raise ValueError("frequencies and S21 differ in count")
     if np.any(np.diff(frequency) <= 0):
@@ -85,9 +76,9 @@ def trapezoid_spectrum(frequency, width=UI, ramp=RAMP, start=0.0):
 def pulse_from_s21(frequency, s21, amplitude, width=UI, ramp=RAMP, start=PULSE_START):
     """Load voltage for a pulse of the given open-circuit height, by inverse FFT of S21 on a grid from 0 Hz;
     (time, wave) at a step of 1 / (2 top)."""
-    frequency = _vector(frequency, "frequencies", 3)
+    frequency = ngspice.vector(frequency, "frequencies", 3)
     step = _grid(frequency)
-    s21 = _vector(s21, "S21", 3, complex)
+    s21 = ngspice.vector(s21, "S21", 3, complex)
     if s21.size != frequency.size:
         raise ValueError("frequencies and S21 differ in count")
     spectrum = s21 / 2 * amplitude * trapezoid_spectrum(frequency, width, ramp, start)
@@ -103,10 +94,10 @@ def pulse_from_s21(frequency, s21, amplitude, width=UI, ramp=RAMP, start=PULSE_S
 def largest_difference_pct(time, wave, reference_time, reference, start, stop):
     """Largest |wave - reference| over [start, stop], at the reference's times, as a percentage of the reference's
     largest magnitude; (percentage, time of the largest difference)."""
-    time = _vector(time, "times", 2)
-    wave = _vector(wave, "wave", 2)
-    reference_time = _vector(reference_time, "reference times", 2)
-    reference = _vector(reference, "reference", 2)
+    time = ngspice.vector(time, "times", 2)
+    wave = ngspice.vector(wave, "wave", 2)
+    reference_time = ngspice.vector(reference_time, "reference times", 2)
+    reference = ngspice.vector(reference, "reference", 2)
     if time.size != wave.size or reference_time.size != reference.size:
         raise ValueError("each wave needs one value for each time")
     if np.any(np.diff(time) <= 0) or np.any(np.diff(reference_time) <= 0):

@@ -1,12 +1,12 @@
 import argparse
 import pathlib
-import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
+from ngspice import printed, vds_margin  # noqa: E402
 
 BOOST_CODES = 8
 VGA_CODES = 15
@@ -18,27 +18,8 @@ TARGET_HZ = 4e9
 LOW_HZ, HIGH_HZ = 1e6, 1e11
 
 
-def _vector(values, what, least):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"{what} are not numbers") from None
-    if array.ndim != 1 or array.size < least:
-        raise ValueError(f"{what} need at least {least} values in one row")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{what} hold a value that is not finite")
-    return array
-
-
 def _response(freq, magnitude):
-    freq = _vector(freq, "frequencies", 3)
-    magnitude = _vector(magnitude, "magnitudes", 3)
-    if freq.size != magnitude.size:
-        raise ValueError("frequencies and magnitudes differ in count")
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise ValueError("frequencies must be positive and rising")
-    if np.any(magnitude <= 0):
-        raise ValueError("magnitudes must be positive")
+    freq, magnitude = ngspice.magnitude_response(freq, magnitude)
     return np.log10(freq), 20 * np.log10(magnitude)
 
 
@@ -86,36 +67,9 @@ def bandwidth(freq, magnitude, reference=REFERENCE_HZ):
 
 def best_boost(boosts_db):
     """(code, dB) of the largest boost; the lower code wins a tie."""
-    boosts = _vector(boosts_db, "boosts", 1)
+    boosts = ngspice.vector(boosts_db, "boosts", 1)
     code = int(np.argmax(boosts))
     return code, float(boosts[code])
-
-
-PRINTED = re.compile(r"^\s*(v\([\w.]+\)|@[\w.]+\[\w+\])\s*=\s*(\S+)\s*$", re.M)
-
-
-def printed(text):
-    """{name: value} of ngspice's print lines for node voltages and device parameters, names in lower case."""
-    found = {}
-    for name, value in PRINTED.findall(text):
-        try:
-            found[name.lower()] = float(value)
-        except ValueError:
-            raise ValueError(f"{name} printed as '{value}'") from None
-    return found
-
-
-def vds_margin(volts, vdsat, devices):
-    """Least |vds| - |vdsat| over (device, high node, low node), vds from the node voltages."""
-    least = None
-    for name, high, low in devices:
-        if high not in volts or low not in volts or name not in vdsat:
-            raise ValueError(f"the operating point lacks {name}")
-        margin = volts[high] - volts[low] - abs(vdsat[name])
-        least = margin if least is None else min(least, margin)
-    if least is None:
-        raise ValueError("no devices to check")
-    return least
 
 
 # deck pieces

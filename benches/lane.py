@@ -46,17 +46,27 @@ def lane_ports():
             + [f"dac{s}_{b}" for s in range(12) for b in range(8)] + ["ibias", "supply", "0"])
 
 
-def frame(point, setting, source, phases):
-    """The lane deck without its analysis: supply, reference, source, channel, lane, clocks and loads."""
+def frame(point, setting, source, phases, altered=()):
+    """The lane deck without its analysis: supply, reference, source, channel, lane, clocks and loads. Controls are
+    tied to the supply or to ground, because an ideal source that drives only gates can stall the transient with
+    'timestep too small'; those named in altered get sources, for an AC deck that alters them."""
     lines = [f"* grips lane at {point['name']}", ngspice.header(point), ngspice.cells("channel/package.sp"),
              "vdd supply 0 {vdd}", "iref supply ibias 10u"]
+    # a 1 Gohm shunt on every node (0.7 nA at vdd, against DAC units near 1 uA) lets the operating point converge
+    # at ff_cold, where gmin and source stepping both fail
+    lines.append(".option rshunt=1e9")
     lines += source
     lines += ["rsp srcpo srcp 50", "rsn srcno srcn 50", "xch srcp srcn padp padn 0 package lossdb={lossdb}"]
     lines += phases
+    nodes = {}
     for name, level in controls(setting).items():
-        lines.append(f"v{name} {name} 0 {{vdd*{level}}}")
+        if any(name.startswith(prefix) for prefix in altered):
+            lines.append(f"v{name} {name} 0 {{vdd*{level}}}")
+            nodes[name] = name
+        else:
+            nodes[name] = "supply" if level else "0"
     lines += [f"cd{i} d{i} 0 {CAPTURE_LOAD}" for i in range(12)] + [f"cck{i} ck{i} 0 {CAPTURE_LOAD}" for i in range(4)]
-    lines.append("xlane " + " ".join(lane_ports()) + " rx_lane")
+    lines.append("xlane " + " ".join(nodes.get(port, port) for port in lane_ports()) + " rx_lane")
     return lines
 
 
@@ -70,7 +80,7 @@ def ac_source():
 
 def front_end_gain(point, folder, setting, combinations, name="gain"):
     """Differential gain from the source's open-circuit swing to the slicer inputs at 50 MHz, for (coarse, code) pairs."""
-    lines = frame(point, setting, ac_source(), quiet_phases())
+    lines = frame(point, setting, ac_source(), quiet_phases(), altered=("code", "coarse"))
     lines.append(".control")
     for coarse, code in combinations:
         for i in range(15):
@@ -107,7 +117,7 @@ def pick_gain(outer):
 def response(point, folder, setting, boosts, step=100e6, top=40e9):
     """Complex differential response to the source's open-circuit voltage for each boost code, on a uniform grid."""
     points = int(round(top / step))
-    lines = frame(point, setting, ac_source(), quiet_phases())
+    lines = frame(point, setting, ac_source(), quiet_phases(), altered=("boost",))
     lines.append(".control")
     for boost in boosts:
         for bit in range(3):
@@ -192,7 +202,16 @@ def transient(point, folder, setting, sent, edge, end):
               'echo "tran_end = $&tran_end"', "wrdata wave.txt " + " ".join(saved), ".endc"]
     ngspice.run("\n".join(lines), folder, "lane", tran_end=end)
     time, columns = ngspice.read_table(folder / "wave.txt", len(saved))
+    time, columns = once_a_time(time, columns)
     return time, dict(zip(saved, columns.T))
+
+
+def once_a_time(time, columns):
+    """ngspice writes a breakpoint's time twice; the second sample of each pair is kept. Times that fall fail."""
+    if np.any(np.diff(time) < 0):
+        raise ngspice.SimulationError("the transient's times fall")
+    keep = np.append(np.diff(time) > 0, True)
+    return time[keep], columns[keep]
 
 
 def crossings(time, wave, level, rising=True):
@@ -236,24 +255,36 @@ def baseline(time, wave, start, stop):
     return abs(mean(stop - 8 * UI) - mean(start))
 
 
-def thresholds(lsb_mv, zero_mv=0.0):
-    """DAC codes for the mission thresholds -2/3, 0 and +2/3 of the target outer level, per slicer, on a DAC whose
-    threshold is zero_mv + code * lsb_mv."""
-    levels = (-TARGET * 2e3 / 3, 0.0, TARGET * 2e3 / 3)
-    codes = [int(round((level - zero_mv) / lsb_mv)) for level in levels]
-    return [codes[j] for _ in range(4) for j in (LOWER, MIDDLE, UPPER)]
-
-
 def slicer_settings(point, folder):
-    """DAC LSB, threshold at code 0 and sampling delay through clkbuf, from the slicer bench's runs at this corner."""
+    """DAC codes of the three thresholds and the sampling delay through clkbuf, from the slicer bench's runs at this
+    corner. The codes are searched on the slicer itself, because the DAC's threshold per code is not constant."""
     place = folder / "slicer"
     place.mkdir(exist_ok=True)
     bench = slicer_bench.Bench(point, place)
     bench.operating_point()
-    top, bottom, zero = bench.span()
-    _, lsb = slicer_bench.span_and_lsb(top * 1e3, bottom * 1e3)
+    codes = threshold_codes(bench.decide, TARGET * 2 / 3)
+    # the sampling-delay step is centred on the threshold at code 0
+    bench.zero = bench.thresholds([0.0], slicer_bench.ZERO_WINDOW, 6, [0], [("slicer", "thdac")])[0]
     rising, falling = bench.sample_delay()
-    return {"lsb_mv": lsb, "zero_mv": zero * 1e3, "sample_delay_ps": (rising + falling) / 2 * 1e12}
+    return {"codes": codes, "sample_delay_ps": (rising + falling) / 2 * 1e12}
+
+
+def threshold_codes(decide, level):
+    """Codes of the lower, middle and upper slicers whose thresholds lie at -level, 0 and +level, by bisection on the
+    code. decide(inputs, codes, instances) gives each slicer's decision, 1 where its input is above its threshold.
+    Each result is the lowest code whose threshold is not below its level."""
+    inputs = [-level, 0.0, level]
+    low = np.array([-129, -33, -1])
+    high = np.array([1, 32, 127])
+    instances = [("slicer", "thdac")] * 3
+    while np.any(high - low > 1):
+        middle = (low + high) // 2
+        decided = np.asarray(decide(inputs, [int(code) for code in middle], instances))
+        low = np.where(decided == 1, middle, low)
+        high = np.where(decided == 1, high, middle)
+    if high[0] > 0 or high[2] < 0 or high[2] == 127 or high[0] == -128:
+        raise ngspice.SimulationError(f"the threshold codes {list(high)} do not straddle zero inside the DAC's range")
+    return [int(code) for code in high]
 
 
 def main(argv=None):
@@ -271,8 +302,7 @@ def main(argv=None):
     # settings from short block runs
     began = cpu()
     slicer = slicer_settings(point, folder)
-    lsb_mv = slicer["lsb_mv"]
-    setting = {"code": 4, "coarse": 0, "boost": 0, "dac": thresholds(lsb_mv, slicer["zero_mv"])}
+    setting = {"code": 4, "coarse": 0, "boost": 0, "dac": slicer["codes"] * 4}
     sent = pattern(SETTLE + COMPARED + 8)
     responses = response(point, folder, setting, range(8))
     ranked = {}
@@ -300,9 +330,8 @@ def main(argv=None):
     print(f"boost = {setting['boost']}")
     print(f"outer_linear_mv = {outer * 1e3:.2f}")
     print(f"linear_eye_mv = {linear.min() * 1e3:.2f}")
-    print(f"dac_outer_code = {setting['dac'][UPPER]}")
-    print(f"lsb_mv = {lsb_mv:.4f}")
-    print(f"dac_zero_mv = {slicer['zero_mv']:.2f}")
+    for name, code in zip(("lower", "middle", "upper"), slicer["codes"]):
+        print(f"dac_{name}_code = {code}")
     print(f"sample_delay_ps = {slicer['sample_delay_ps']:.2f}")
 
     # transistor lane

@@ -123,6 +123,36 @@ def values(text):
     return found
 
 
+def vector(values, what, least=1, kind=float):
+    """values as a one-row array of at least least finite numbers, or a ValueError that names what they are."""
+    import numpy as np
+
+    try:
+        array = np.asarray(values, dtype=kind)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} are not numbers") from None
+    if array.ndim != 1 or array.size < least:
+        raise ValueError(f"{what} need at least {least} values in one row")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{what} hold a value that is not finite")
+    return array
+
+
+def magnitude_response(freq, magnitude):
+    """Checked arrays of an AC sweep: rising positive frequencies and positive magnitudes, equal in count."""
+    import numpy as np
+
+    freq = vector(freq, "frequencies", 3)
+    magnitude = vector(magnitude, "magnitudes", 3)
+    if freq.size != magnitude.size:
+        raise ValueError("frequencies and magnitudes differ in count")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequencies must be positive and rising")
+    if np.any(magnitude <= 0):
+        raise ValueError("magnitudes must be positive")
+    return freq, magnitude
+
+
 def read_table(path, columns):
     """Columns of a wrdata file, which writes a time (or frequency) column before every vector."""
     import numpy as np
@@ -134,3 +164,30 @@ def read_table(path, columns):
     if data.shape[1] != 2 * columns:
         raise SimulationError(f"{path} has {data.shape[1]} columns, not {2 * columns}")
     return data[:, 0], data[:, 1::2]
+
+
+PRINTED = re.compile(r"^\s*(v\([\w.]+\)|@[\w.]+\[\w+\])\s*=\s*(\S+)\s*$", re.M)
+
+
+def printed(text):
+    """{name: value} of ngspice's print lines for node voltages and device parameters, names in lower case."""
+    found = {}
+    for name, value in PRINTED.findall(text):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            raise ValueError(f"{name} printed as '{value}'") from None
+    return found
+
+
+def vds_margin(volts, vdsat, devices):
+    """Least |vds| - |vdsat| over (device, high node, low node), vds from the node voltages."""
+    least = None
+    for name, high, low in devices:
+        if high not in volts or low not in volts or name not in vdsat:
+            raise ValueError(f"the operating point lacks {name}")
+        margin = volts[high] - volts[low] - abs(vdsat[name])
+        least = margin if least is None else min(least, margin)
+    if least is None:
+        raise ValueError("no device to judge")
+    return least

@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
+from ngspice import printed, vds_margin  # noqa: E402
 import pam4  # noqa: E402
 
 CODES = 15
@@ -19,12 +20,12 @@ TRAINING_CODE = 4
 
 
 def steps(gains_db):
-    gains = _vector(gains_db, "gains", 2)
+    gains = ngspice.vector(gains_db, "gains", 2)
     return np.diff(gains)
 
 
 def gain_range(gains_db):
-    gains = _vector(gains_db, "gains", 2)
+    gains = ngspice.vector(gains_db, "gains", 2)
     return gains[-1] - gains[0]
 
 
@@ -34,14 +35,7 @@ def monotonic(gains_db):
 
 def bandwidth(freq, magnitude, reference=REFERENCE_HZ):
     """Frequency at which the magnitude falls 3 dB below its value at the reference, by log interpolation."""
-    freq = _vector(freq, "frequencies", 3)
-    magnitude = _vector(magnitude, "magnitudes", 3)
-    if freq.size != magnitude.size:
-        raise ValueError("frequencies and magnitudes differ in count")
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise ValueError("frequencies must be positive and rising")
-    if np.any(magnitude <= 0):
-        raise ValueError("magnitudes must be positive")
+    freq, magnitude = ngspice.magnitude_response(freq, magnitude)
     if not freq[0] <= reference < freq[-1]:
         raise ValueError("the reference frequency lies outside the sweep")
     level_db = 20 * np.log10(magnitude)
@@ -57,7 +51,7 @@ def bandwidth(freq, magnitude, reference=REFERENCE_HZ):
 
 
 def spread_pct(values):
-    values = _vector(values, "values", 2)
+    values = ngspice.vector(values, "values", 2)
     if np.any(values <= 0):
         raise ValueError("a spread needs positive values")
     return (values.max() - values.min()) / values.min() * 100
@@ -68,8 +62,8 @@ def window(time, signal, start, stop):
 
     ngspice repeats a time at each breakpoint with values of its own, so the ends never interpolate across a repeat.
     """
-    time = _vector(time, "times", 2)
-    signal = _vector(signal, "signal", 2)
+    time = ngspice.vector(time, "times", 2)
+    signal = ngspice.vector(signal, "signal", 2)
     if time.size != signal.size or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
         raise ValueError("the waveform needs rising times and one value for each")
     if start < time[0] or stop > time[-1] or stop <= start:
@@ -108,8 +102,8 @@ def level_means(time, signal, sent, first, ui=pam4.UI, step=2e-12):
 
     Symbol n of sent starts at first + n * ui.
     """
-    time = _vector(time, "times", 2)
-    signal = _vector(signal, "signal", 2)
+    time = ngspice.vector(time, "times", 2)
+    signal = ngspice.vector(signal, "signal", 2)
     sent = np.asarray(sent)
     if time.size != signal.size or np.any(np.diff(time) < 0):
         raise ValueError("the waveform needs rising times and one value for each")
@@ -131,25 +125,13 @@ def level_means(time, signal, sent, first, ui=pam4.UI, step=2e-12):
 
 def spacing_ratio(levels):
     """Smallest over largest spacing of four levels, which must rise from -3 to +3."""
-    levels = _vector(levels, "levels", 4)
+    levels = ngspice.vector(levels, "levels", 4)
     if levels.size != 4:
         raise ValueError("PAM4 has four levels")
     spacings = np.diff(levels)
     if np.any(spacings <= 0):
         raise ValueError("the levels do not rise from -3 to +3")
     return spacings.min() / spacings.max()
-
-
-def _vector(values, what, least):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"{what} are not numbers") from None
-    if array.ndim != 1 or array.size < least:
-        raise ValueError(f"{what} need at least {least} values in one row")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{what} hold a value that is not finite")
-    return array
 
 
 def code_levels(code, vdd):
@@ -226,33 +208,6 @@ def saturated_devices():
         devices.append((f"n.xvga.{cell}.nmn", out, f"xvga.{cell}.sn"))
         devices.append((f"n.xvga.{cell}.nmp", f"xvga.{cell}.sp", out))
     return devices
-
-
-PRINTED = re.compile(r"^\s*(v\([\w.]+\)|@[\w.]+\[\w+\])\s*=\s*(\S+)\s*$", re.M)
-
-
-def printed(text):
-    """{name: value} of ngspice's print lines for node voltages and device parameters, names in lower case."""
-    found = {}
-    for name, value in PRINTED.findall(text):
-        try:
-            found[name.lower()] = float(value)
-        except ValueError:
-            raise ValueError(f"{name} printed as '{value}'") from None
-    return found
-
-
-def vds_margin(volts, vdsat, devices):
-    """Least vds - vdsat over the listed devices, vds taken from the drain and source node voltages."""
-    least = None
-    for name, high, low in devices:
-        if high not in volts or low not in volts or name not in vdsat:
-            raise ValueError(f"the operating point lacks {name}")
-        margin = volts[high] - volts[low] - vdsat[name]
-        least = margin if least is None else min(least, margin)
-    if least is None:
-        raise ValueError("no devices to check")
-    return least
 
 
 def ac_deck(point):

@@ -31,8 +31,8 @@ def levels_of(amplitude):
 
 def settled(time, signal, ends, window=WINDOW):
     """Mean of the signal over the last window before each end."""
-    time = ctle._vector(time, "times", 2)
-    signal = ctle._vector(signal, "signal", 2)
+    time = ngspice.vector(time, "times", 2)
+    signal = ngspice.vector(signal, "signal", 2)
     if time.size != signal.size or np.any(np.diff(time) <= 0):
         raise ValueError("the waveform needs rising times and one value for each")
     found = []
@@ -51,7 +51,7 @@ def spacing_ratio(levels):
 
     A level out of order gives a negative spacing and so a negative ratio; a chain that inverts fails.
     """
-    levels = ctle._vector(levels, "levels", 4)
+    levels = ngspice.vector(levels, "levels", 4)
     if levels.size != 4:
         raise ValueError("PAM4 has four levels")
     spacings = np.diff(levels)
@@ -62,7 +62,7 @@ def spacing_ratio(levels):
 
 def outer(levels):
     """Half the distance between the outer levels, which removes any offset."""
-    levels = ctle._vector(levels, "levels", 4)
+    levels = ngspice.vector(levels, "levels", 4)
     if levels.size != 4:
         raise ValueError("PAM4 has four levels")
     return float((levels[-1] - levels[0]) / 2)

@@ -170,8 +170,33 @@ under load.
 Lane
 ----
 
-Lane supply lost on the long instance line
-    The first transistor lane drew only the 10 uA reference from vdd, and every internal supply sat at 0 V. On the
-    rx_lane instance line, 141 nodes long, ngspice 45 turned the node vdd into the expression ``{vdd}`` because a
-    parameter of the same name exists, so the lane's supply port went to a new, floating node. Short instance lines
-    are not affected. The lane deck now names its supply node ``supply``.
+Lane supply lost on the long instance line.
+   The first transistor lane drew only the 10 uA reference from vdd, and every internal supply sat at 0 V. On the
+   rx_lane instance line, 141 nodes long, ngspice 45 turned the node vdd into the expression ``{vdd}``, because a
+   parameter of the same name exists, so the lane's supply port went to a new, floating node. Short instance lines
+   are not affected. The lane deck names its supply node ``supply``.
+
+Outer thresholds 30% low at ss_cold.
+   The first full run at ss_cold gave 8 errors in 128 symbols with every eye at least 82 mV open. Each error was a
+   -1 or +1 symbol near 70 mV decided as an outer level, so the outer slicers sat near +-70 mV and not +-100 mV. The
+   DAC codes had come from the average LSB over the whole span (2.33 mV at ss_cold), but the input pair compresses at
+   large codes, so the LSB near the operating codes is about 1.75 mV. The lane now searches each threshold's code on
+   the slicer itself, by bisection on the code with single evaluations (57 in place of 43 for +100 mV at ss_cold).
+
+Transient stopped on a DAC control source.
+   With the searched codes the transient stopped at 0.28 ns with "timestep too small" on the branch of a DAC bit's
+   source. An ideal source that drives only gates carries picoamperes that do not converge at the default abstol.
+   The lane deck ties every static control to the supply or to ground, and keeps sources only for the codes that an
+   AC deck alters.
+
+PWL corners collapsed.
+   The source's corners were written with five significant digits, and two corners 1 fs apart fell on one time, so
+   ngspice warned of non-increasing PWL points and went on. The pattern generator no longer writes a repeated
+   corner, the times carry eleven digits, and the runner fails on that warning.
+
+Boost code 0 at every corner.
+   The lane chooses the CTLE boost code that gives the widest linear eye from the chain's pulse response, and it
+   chose code 0 at every corner and at 9 dB. The boost capacitors place the zero at 0.15 to 1 GHz, so every code
+   above 0 lifts the chain by 5 to 9 dB at 1 to 2 GHz against DC and leaves a long first post-cursor. Code 0, with the
+   load's inductive peaking alone, leaves the chain about 2 dB down at 4 GHz and gives the widest eye. The boost row
+   (at least 9 dB at 4 GHz) is met by code 7 on the CTLE bench, but that code is not the one the lane uses.

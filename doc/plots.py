@@ -36,7 +36,7 @@ def channel_loss(folder):
 
 def eye(run):
     data = np.load(run / "lane.npz")
-    time, signal, sent, centre = data["time"], data["signal"], data["sent"], float(data["centre"])
+    time, signal, centre = data["time"], data["signal"], float(data["centre"])
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for n in range(24, 24 + 128):
         inside = (time > centre + (n - 1) * pam4.UI) & (time < centre + (n + 1) * pam4.UI)
@@ -44,7 +44,7 @@ def eye(run):
     axes.set_xlim(-125, 125)
     axes.set_xlabel("time from the sampling instant (ps)")
     axes.set_ylabel("slicer input (mV)")
-    axes.set_title(f"tt eye at the slicer inputs, {run.name}, schematic")
+    axes.set_title("tt eye at the slicer inputs, benches/lane.py, schematic")
     axes.grid(lw=0.3)
     figure.tight_layout()
     figure.savefig(IMAGES / "eye_tt.png", dpi=80)

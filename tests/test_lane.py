@@ -70,14 +70,43 @@ def test_pulse_follows_gain_and_delay():
     assert time[pulse.argmax()] - time[reference.argmax()] == pytest.approx(delay, abs=13e-12)
 
 
-def test_thresholds_scale_with_the_lsb():
-    codes = lane.thresholds(2.0)
-    assert codes[:3] == [-50, 0, 50]
-    assert len(codes) == 12
-    assert lane.thresholds(1.0)[2] == 100
-    assert lane.thresholds(2.0, zero_mv=1.0)[:3] == [-50, 0, 50]
-    assert lane.thresholds(2.0, zero_mv=5.0)[:3] == [-52, -2, 48]
-    assert lane.thresholds(2.0, zero_mv=-5.0)[:3] == [-48, 2, 52]
+def dac(threshold):
+    """A decide() of three ideal slicers whose threshold at a code is threshold(code)."""
+    calls = []
+
+    def decide(inputs, codes, instances):
+        calls.append(list(codes))
+        return [int(level > threshold(code)) for level, code in zip(inputs, codes)]
+
+    return decide, calls
+
+
+def test_threshold_codes_of_a_linear_dac():
+    decide, calls = dac(lambda code: 0.002 * code)
+    assert lane.threshold_codes(decide, 0.100) == [-50, 0, 50]
+    assert len(calls) <= 8
+    decide, _ = dac(lambda code: 0.001 * code)
+    assert lane.threshold_codes(decide, 0.100) == [-100, 0, 100]
+
+
+def test_threshold_codes_follow_an_offset_and_a_bend():
+    decide, _ = dac(lambda code: 0.003 + 0.002 * code)
+    assert lane.threshold_codes(decide, 0.100) == [-51, -1, 49]
+    decide, _ = dac(lambda code: 0.0015 * code + 0.00002 * code * abs(code))
+    lower, middle, upper = lane.threshold_codes(decide, 0.100)
+    assert (lower, middle, upper) == (-42, 0, 43)
+    decide, _ = dac(lambda code: 0.0015 * code + (0.00002 * code * code if code > 0 else 0))
+    lower, _, upper = lane.threshold_codes(decide, 0.100)
+    assert lower == -66 and upper == 43
+
+
+def test_threshold_codes_fail_off_the_end_of_the_dac():
+    decide, _ = dac(lambda code: 0.0005 * code)
+    with pytest.raises(Exception):
+        lane.threshold_codes(decide, 0.100)
+    decide, _ = dac(lambda code: 0.0)
+    with pytest.raises(Exception):
+        lane.threshold_codes(decide, 0.100)
 
 
 def test_controls_are_thermometer_and_twos_complement():
@@ -158,3 +187,13 @@ def test_baseline_of_a_drifting_capacitor():
     assert drift == pytest.approx(0.5e6 * (16e-9 - 8 * pam4.UI), rel=0.01)
     wave["v(xlane.vinn)"] = wave["v(xlane.vinp)"]
     assert lane.baseline(time, wave, 2e-9, 18e-9) == pytest.approx(0, abs=1e-9)
+
+
+def test_repeated_times_keep_their_second_sample():
+    time = np.array([0.0, 1.0, 1.0, 2.0])
+    columns = np.array([[0.0], [5.0], [1.0], [2.0]])
+    kept_time, kept = lane.once_a_time(time, columns)
+    assert list(kept_time) == [0.0, 1.0, 2.0]
+    assert list(kept[:, 0]) == [0.0, 1.0, 2.0]
+    with pytest.raises(Exception):
+        lane.once_a_time(np.array([0.0, 2.0, 1.0]), columns[:3])

@@ -119,7 +119,7 @@ def test_crossing_after_and_missing():
 
 
 def test_sampling_delay_from_a_step_swept_against_the_edge():
-    edge, aperture = 300e-12, 46.5e-12
+    aperture = 46.5e-12
 
     def late(offsets):
         return (np.asarray(offsets) > aperture).astype(int)

@@ -1,0 +1,689 @@
+GRIPS datasheet
+===============
+
+GRIPS receives 8 GBd PAM4 from a TIA die through a wire-bonded package and slices it at quarter rate on the ASAP7
+predictive FinFET kit at 0.7 V. The termination couples the pads through 2 pF to a gm/gm VGA of inverter cells.
+A CTLE of degenerated inverter cells and a post-amplifier into resistive loads follow, and the post-amplifier drives
+twelve StrongARM slicers, three for each of four 2 GHz phases, whose thresholds come from 8-bit current-steering
+DACs. Every amplifier stage runs on vddr, which an LDO copies from a replica of the VGA's 1X cell at 4 uA, so every
+inverter cell sits at the same current density and trip point over corners. The slicers run on vdd with PMOS inputs
+at the chain's common mode of about vddr/2.
+
+Every figure here comes from the schematic: no block is drawn, so nothing is extracted. The run that made each table
+is named in its caption. The lane runs are ``python3 benches/lane.py --corner CORNER`` (``make lane CORNER=...``), and
+the block tables come from the block benches run the same way at each corner. The real-number model and the logic
+are not built yet, so no figure here comes from the model.
+
+Ports
+-----
+
+.. list-table:: rx_lane
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - padp, padn
+     - in
+     - pads from the package, 100 ohm differential
+   * - ph0 to ph3
+     - in
+     - four 2 GHz phases, 125 ps apart; phase k samples symbols k, k + 4, ...
+   * - d0 to d11
+     - out
+     - SR-latch outputs; d(3k), d(3k+1), d(3k+2) are the lower, middle and upper slicers of phase k
+   * - ck0 to ck3
+     - out
+     - buffered phases, the logic's capture clocks
+   * - code0 to code14
+     - in
+     - VGA gain, thermometer, 1 enables a cell
+   * - mute
+     - in
+     - 1 opens the VGA's input switches and ties its gates to vbias
+   * - coarse
+     - in
+     - 1 adds the post-amplifier's 3 dB step
+   * - boost0 to boost2
+     - in
+     - CTLE boost code
+   * - dacS_0 to dacS_7
+     - in
+     - threshold code of slicer S, two's complement, about 2 mV a code
+   * - ibias
+     - in
+     - 10 uA reference current into the pin
+   * - vdd, vss
+     - supply
+     - 0.7 V +-5%
+
+Lane
+----
+
+LANE_SECTION
+
+Blocks
+------
+
+Package channel
+~~~~~~~~~~~~~~~
+
+Ladder
+^^^^^^
+
+The package (channel/package.sp) is two uncoupled 50 ohm substrate traces, so the pair is 100 ohm differential and
+the odd and even modes travel alike. Each end of each side carries 200 fF of pad and ESD capacitance and a 0.8 nH
+bond wire with 0.1 ohm. Each trace is a ladder of 40 sections of plain R, L and C. A section holds one series loss
+network (the DC resistance and four parallel R-L skin branches), two L-C cells of the lossless backbone, and two
+series R-C branches for dielectric loss. The trace length follows lossdb linearly between the two calibrated points.
+
+.. list-table:: Per-unit-length values
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - DC resistance
+     - 0.2 ohm/mm
+   * - skin impedance fitted by the branches
+     - 0.2 sqrt(1 + jf/10 MHz) ohm/mm, within 6% from 5 MHz to 30 GHz
+   * - resistance at 4 GHz
+     - 2.7 ohm/mm
+   * - outer inductance
+     - 0.209 nH/mm
+   * - capacitance at high frequency
+     - 0.127 pF/mm
+   * - dielectric loss tangent
+     - 0.02, within 14% from 0.5 to 30 GHz (branch corners 1 and 17 GHz)
+   * - characteristic impedance
+     - 58 ohm at 1 GHz, 50 ohm at 4 GHz, 45 ohm at 16 GHz (real part)
+   * - delay at 4 GHz
+     - 6.6 ps/mm
+
+.. list-table:: Calibrated package, SDD21 loss between 100 ohm ports
+   :header-rows: 1
+
+   * - lossdb
+     - Trace length
+     - DC
+     - 2 GHz
+     - 4 GHz
+     - 8 GHz
+     - 16 GHz
+     - Delay at 4 GHz
+   * - 7
+     - 29.10 mm
+     - 0.51 dB
+     - 4.80 dB
+     - 7.00 dB
+     - 11.89 dB
+     - 22.36 dB
+     - 218 ps
+   * - 9
+     - 36.96 mm
+     - 0.64 dB
+     - 6.18 dB
+     - 9.00 dB
+     - 15.01 dB
+     - 27.47 dB
+     - 270 ps
+
+At the 9 dB length a section is 0.92 mm. Against the distributed line with the same per-unit-length impedances the
+ladder stays within 0.1 dB and 0.5 degrees to 8 GHz and within 0.5 dB and 4 degrees to 16 GHz, and its pulse
+response within 0.2% of the peak. At 7 dB the errors are about half. Outside 7 to 9 dB the length is extrapolated
+and the loss at 4 GHz can miss lossdb by about 0.2 dB (5.2 dB at lossdb 5). A 20 ns transient of the package alone
+at a 1 ps step takes about 5 CPU seconds.
+
+The channel bench (benches/channel.py) prints the loss at 4 GHz and at DC, and the peak at the 2 x 50 ohm
+load of a one-UI pulse with 30 ps edges (10 to 90%) and an open-circuit height of 2 vinppd, which launches vinppd into
+100 ohm. It checks the
+transient pulse against the pulse from an FFT of its own AC response. It fails when they differ by more than 1% of
+the peak or when the loss at 4 GHz misses lossdb by more than 0.1 dB.
+
+.. list-table:: Channel bench at tt
+   :header-rows: 1
+
+   * - lossdb
+     - loss_db
+     - dc_loss_db
+     - pulse_peak_mv
+     - pulse_error_pct
+   * - 7
+     - 7.000
+     - 0.508
+     - 150.60
+     - 0.040
+   * - 9
+     - 9.000
+     - 0.636
+     - 130.93
+     - 0.036
+
+Termination and VGA
+~~~~~~~~~~~~~~~~~~~
+
+Design
+^^^^^^
+
+The termination (rx_term) places 50 ohm from each pad to a centre tap that is decoupled to vss by 5 pF, and couples
+each pad through 2 pF to the VGA input. A 1 Mohm resistor from each input to vbias sets the input common mode and
+gives a 2 us coupling constant. Random PAM4 at +-150 mV outer levels then wanders by about 0.6 mV rms (0.8 mV with
+resistors and capacitors 20% low), against 4.4 mV rms with 20 kohm. The gate leakage of the VGA inputs through
+1 Mohm moves the inputs off vbias by less than 10 uV at every corner, ff_hot included.
+
+The VGA is a pseudo-differential gm/gm stage on vddr. Each side has an always-on input cell, fifteen
+thermometer-coded input cells (code0 to code5 1X, code6 to code9 1.5X, code10 to code14 2X) and a fixed
+diode-connected load cell, all vga_cell instances. The gain is the ratio of the enabled input transconductance to the
+output conductance, which is the load cell's together with the CTLE's input divider. The side driven by inp drives
+outn and the other drives outp, so the differential gain from the coupling nodes to the outputs is positive. A
+diode-connected cell of 4 fins makes vbias, the trip point of the cells, and every cell runs at about 2 uA a fin
+because vddr is the LDO's copy of the 1X replica's vref.
+
+Each code bit drives an inverter on vddr that makes enb, and a second inverter that makes en, so the switches of
+the code cells see the same gate drive as those of the always-on and load cells. Mute opens a transmission gate
+between each coupling node and its cell gates and ties the gates to vbias through a second, small gate. Every cell
+then stays biased at its mission-mode current, pole and offset while no signal passes.
+
+Each side also carries a disabled cell of 69 fins, the sum of its input fins, with its gate on that side's gate node
+and its output on the opposite output. Its gate-drain capacitance cancels that of the input cells, which otherwise
+loads the gate node in proportion to the gain and adds a feed-forward path that lifts the bandwidth of the low
+codes.
+
+Sizing
+^^^^^^
+
+The always-on input cell has 25 fins and the load cell 21 fins. With the CTLE's input divider (750 ohm in each leg,
+3.6 kohm across) they set code 0 near -1 dB and code 15 (69 input fins) near +7.3 dB at tt. The first step of each
+group of equal cells is the largest, 20 log(27/25), 20 log(40/37) and 20 log(53/49), about 0.67 dB before the
+output conductance takes a little off, and the last 2X step is the smallest at about 0.46 dB. The 32-fin mute gates
+put the gate-node pole near 55 GHz, so the bandwidth is set at the output by the load cells against the CTLE input
+and varies by 3% at most over the codes. The cells run at a gm/Id near 20 /V at tt, close to weak inversion. The VGA
+draws about 0.22 mA from vddr at rest at every corner, because the replica fixes the current density.
+
+The absolute gain follows the divider's resistor spread, because the divider takes about a sixth of the output
+conductance. Code 0 lies between -0.5 dB (ss_cold) and -2.0 dB (ff_hot), where the cell ratio alone held it within
+0.4 dB.
+
+.. list-table:: VGA bench at every corner (schematic, CTLE at boost code 0 and postamp as load, vddr from vga_ldo)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - gain at code 0 (dB)
+     - -1.06
+     - -1.48
+     - -0.53
+     - -0.91
+     - -2.02
+   * - gain at code 15 (dB)
+     - 7.29
+     - 6.70
+     - 7.91
+     - 7.50
+     - 6.14
+   * - range (dB)
+     - 8.35
+     - 8.17
+     - 8.44
+     - 8.41
+     - 8.16
+   * - smallest and largest step (dB)
+     - 0.46, 0.65
+     - 0.45, 0.64
+     - 0.47, 0.65
+     - 0.46, 0.65
+     - 0.45, 0.64
+   * - lowest bandwidth (GHz)
+     - 20.0
+     - 15.8
+     - 22.2
+     - 24.0
+     - 16.6
+   * - bandwidth spread (%)
+     - 0.2
+     - 2.3
+     - 1.0
+     - 1.3
+     - 2.6
+   * - mute leak (uV peak-to-peak)
+     - 0.1
+     - 5
+     - 0.001
+     - 0.003
+     - 14
+   * - vddr current muted, live (uA)
+     - 222, 251
+     - 227, 241
+     - 223, 262
+     - 222, 265
+     - 229, 244
+   * - least vds above vdsat (mV)
+     - 117
+     - 57
+     - 165
+     - 152
+     - 55
+   * - inputs off vbias (uV)
+     - 3
+     - 7
+     - 4
+     - 1
+     - 3
+   * - spacing ratio at code 4
+     - 0.951
+     - 0.929
+     - 0.967
+     - 0.973
+     - 0.935
+
+Linearity
+^^^^^^^^^
+
+At code 4 with 240 mVppd at the pads the VGA output carries the outer levels at about +-135 mV, and its spacing
+ratio falls to 0.929 at ss_hot and 0.935 at ff_hot. The compression is nearly the same at code 1 (0.939 at ss_hot),
+where the input and load cells match, so it comes from drain headroom and not from the cell ratio. The input
+devices keep only about 55 mV of vds above vdsat at rest at the hot corners, and the output swing takes that away at
+the outer levels. Larger enable switches do not help, because vref falls by the drop they save and the devices keep
+their bias. At 0.6 times the swing the ratio is 0.978 at both hot corners, so moving the CTLE's input division into
+the VGA (a gain table about 3 dB lower with a larger load cell) would cut the VGA's compression by about two thirds.
+
+VGA supply regulator
+~~~~~~~~~~~~~~~~~~~~
+
+Design
+^^^^^^
+
+The replica 1X vga_cell (fins=2, input tied to output, enabled) runs from the ibias pin at the 4 uA that the bias
+block delivers, so vref is the voltage on ibias. A two-stage amplifier compares vref with vddr and drives a PMOS pass
+device from vdd to vddr. Every bias current in the amplifier is a copy of the replica's NMOS half (input device and
+enable switch at the same fin ratio), so the block needs nothing besides the 4 uA and tracks the replica over corners.
+
+The decoupling capacitor makes vddr the loop's dominant pole. The resistor in series with the Miller capacitor puts
+the amplifier's zero near 3 MHz, so from there through the crossover the amplifier's gain is flat at about
+gm1 times Rcomp (about 25) and the loop falls at 20 dB per decade. The pass gate pole sets the upper end. Because the
+pass device's gm follows the load current, the crossover moves by about ten times between the lightest and the
+heaviest load, and the heaviest load at ff_cold (capacitor 20% low) has the least margin.
+
+The loop gain is measured with a voltage source in series with the sense gate (Middlebrook's voltage injection). The
+load step is a 0.5 mA resistor switched in by an NMOS whose gate is driven through 50 ohm with 100 ps edges, held for
+250 ns and then released, and ripple is the peak-to-peak of vddr over both edges.
+
+Sizes
+^^^^^
+
+The block is specified for a vddr load of 0.2 to 3 mA. The pass device is sized so that it stays in saturation at
+ss_cold, where vref is highest and vdd lowest. At 5 mA it still keeps 23 mV of dropout at ss_cold, but the phase
+margin at ff_cold falls to 45 degrees, and 3 nF of decoupling would bring it back to 54 degrees. Over 0.05 to 5 mA
+vddr stays within 4 mV of vref at every corner.
+
+.. list-table:: Sizes
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Reason
+   * - pass device
+     - pmos_rvt, 6000 fins
+     - 0.5 uA per fin at 3 mA, so its vdsat is about 80 mV at ss_cold and 34 mV of dropout is left
+   * - decoupling
+     - 2 nF
+     - keeps the heavy-load crossover below the pass gate pole and the light-load step ripple near 3.5 mV
+   * - Miller network
+     - 0.5 pF with 100 kohm
+     - zero near 3 MHz, below the light-load crossover (6 to 27 MHz)
+   * - input stage
+     - 32 uA tail, 8-fin slvt pair
+     - moderate inversion at vref, with the tail's headroom kept at ff_hot (vref 0.39 V)
+   * - second stage
+     - 96 uA, 48-fin slvt PMOS
+     - drives the pass gate (about 0.2 pF) fast enough for 54 degrees at ff_cold
+   * - supply current
+     - 131 to 143 uA
+     - amplifier only, the load and the 4 uA excluded
+
+.. list-table:: LDO bench, ``python3 benches/ldo.py`` at each corner
+   :header-rows: 1
+
+   * - Corner
+     - vref (mV)
+     - vddr - vref at 3 mA (mV)
+     - dropout at 3 mA (mV)
+     - phase margin at 0.2, 3 mA (deg)
+     - unity gain at 3 mA (MHz)
+     - ripple for 0.5 mA at 0.2, 3 mA (mV)
+     - own current (uA)
+   * - tt
+     - 479.9
+     - +0.09
+     - 127.0
+     - 77.4, 61.4
+     - 148
+     - 2.11, 0.46
+     - 136
+   * - ss_hot
+     - 465.1
+     - +0.24
+     - 76.1
+     - 76.8, 69.7
+     - 81
+     - 3.32, 0.62
+     - 135
+   * - ss_cold
+     - 549.2
+     - -0.19
+     - 34.2
+     - 80.6, 57.4
+     - 139
+     - 1.61, 0.41
+     - 131
+   * - ff_cold
+     - 493.9
+     - +0.03
+     - 171.3
+     - 76.8, 54.4
+     - 239
+     - 1.59, 0.38
+     - 137
+   * - ff_hot
+     - 392.4
+     - +0.49
+     - 234.3
+     - 68.7, 67.8
+     - 118
+     - 3.48, 0.67
+     - 143
+
+CTLE and post-amplifier
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Design
+^^^^^^
+
+The CTLE is a pseudo-differential pair of inverter cells on vddr. Each half has an input cell and a load cell of the
+same size, both with a resistor in each source, and the load cell is diode-connected through a gate resistor. A
+resistive divider of 0.71 at the input sets the DC gain near -3 dB, because a load that copies the input cell cancels the
+cell's own curvature. The boost comes from two parts: capacitors switched across the source resistors of the input cell
+by boost0 to boost2, and the gate resistor, which makes the load inductive above a few GHz. The PMOS-side capacitors
+return to vss rather than vddr, because the block has no vdd to drive a PMOS switch, and vddr is an AC ground through
+the LDO's decoupling. There is no tail device.
+
+The post-amplifier is a pair of inverter cells into resistive loads returned to vbias. Each input cell is an slvt part
+with an lvt part in parallel. A second, smaller set of cells is enabled by coarse through switches in their sources,
+which add 3 dB of transconductance while the load resistors and the output node stay the same. A copy of the VGA's
+replica cell holds vbias locally.
+
+Sizes
+^^^^^
+
+For the datasheet: the CTLE cells are 160 fins of slvt per device, with 390 ohm (PMOS side) and 311 ohm (NMOS side)
+source resistors, 30 kohm gate resistors and an input divider of 750 ohm in each leg and 3.6 kohm across. The boost
+capacitors are 0.4, 0.8 and 1.6 pF at each source, 11.2 pF in all, switched by NMOS devices of 128, 256 and 512 fins.
+The CTLE draws about 0.53 mA from vddr at tt. The post-amplifier's fixed cells are 24 slvt and 95 lvt fins per device,
+its coarse cells 10 slvt and 42 lvt fins, with 63 and 51 ohm source resistors, 600 ohm loads and a 96-fin vbias holder.
+It draws about 0.45 mA from vddr at tt with coarse on, 0.19 mA of it in the holder.
+
+.. list-table:: Bench figures (schematic, benches ctle and vga_ctle, 240 mV launched unless marked)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - boost at 4 GHz over DC, dB (code 7)
+     - 10.10
+     - 9.24
+     - 10.66
+     - 10.60
+     - 9.10
+   * - frequency of the peak, GHz
+     - 2.72
+     - 2.33
+     - 2.39
+     - 3.31
+     - 3.17
+   * - CTLE DC gain, dB
+     - -3.62
+     - -3.93
+     - -3.45
+     - -3.53
+     - -4.05
+   * - post-amplifier DC gain, coarse off, dB
+     - 6.90
+     - 7.49
+     - 8.43
+     - 5.56
+     - 4.86
+   * - coarse step, dB
+     - 2.90
+     - 2.73
+     - 3.01
+     - 2.97
+     - 2.75
+   * - post-amplifier bandwidth, GHz
+     - 14.4
+     - 13.4
+     - 12.8
+     - 16.1
+     - 16.7
+   * - least vds - vdsat, mV
+     - 94
+     - 30
+     - 146
+     - 138
+     - 31
+   * - spacing ratio (VGA code, coarse)
+     - 0.934 (0, off)
+     - 0.860 (0, off)
+     - 0.935 (0, off)
+     - 0.984 (3, off)
+     - 0.816 (4, on)
+   * - outer level, mV
+     - 148
+     - 154
+     - 208
+     - 147
+     - 149
+   * - spacing ratio at 120 mV (code, coarse)
+     - 0.971 (5, on)
+     - 0.923 (5, on)
+     - 0.990 (5, off)
+     - 0.996 (9, on)
+     - 0.844 (15, on)
+   * - spacing ratio at 140 mV (code, coarse)
+     - 0.965 (3, on)
+     - 0.924 (2, on)
+     - 0.984 (3, off)
+     - 0.998 (6, on)
+     - 0.846 (12, on)
+
+Open items
+^^^^^^^^^^
+
+The spacing ratio misses 0.92 at the hot corners. The VGA itself compresses by about 6% there, and the CTLE and the
+post-amplifier add 6 to 12%, most of it from drain headroom on the low vddr (0.39 V at ff_hot). Attempts, each at
+240 mV launched:
+
+#. Degenerated CTLE with the 112/80 load and a degenerated slvt post-amplifier: 0.89 at tt, 0.60 for the CTLE and
+   post-amplifier alone at ff_hot.
+#. CTLE load equal to the input cell, low degeneration and the inductive load, post-amplifier with slvt and lvt parts:
+   0.90 at tt, 0.79 at ss_hot, 0.73 at ff_hot.
+#. Input divider of 0.71 ahead of the CTLE cells and 600 ohm post-amplifier loads (this design): 0.93 at tt, 0.86 at
+   ss_hot, 0.82 at ff_hot. A divider of 0.5 with more post-amplifier gain gave 0.83 at ss_hot, a stronger vbias holder
+   added 0.01, and an NMOS to PMOS fin ratio that nulls the CTLE's common-mode sensitivity moved its trip point by 36 mV.
+
+The chain's gain also moves too much over corners for the training span. With 600 ohm loads, 240 mV at ss_cold ends
+at code 0 with the outer level at 208 mV, and 120 mV at ff_hot needs code 15 with the coarse step. The post-amplifier
+alone moves 3.6 dB between those corners, because its gain is a transconductance into a resistor, and the degeneration
+that would make it a resistor ratio does not fit under vddr. 510 ohm loads center the spread (tt at code 2) but give
+0.84 at ss_hot and 0.78 at ff_hot, and leave ff_hot at 131 mV for 120 mV launched.
+
+Slicer, threshold DAC, clock buffer and bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Design
+^^^^^^
+
+The slicer is a PMOS-input StrongARM on vdd, followed by two inverters and a NAND SR latch. A local inverter turns ck
+into ckb, which drives the tail and the resets, so the slicer evaluates while ck is high. Each input device drains
+into an integration node (dacp for inp, dacn for inn) that carries 4 fF besides its devices. The node that rises first
+turns on its latch PMOS, and dacn drives op, which sets q, so q goes high when v(inp) - v(inn) is above the threshold.
+During reset both integration nodes are held at vss by 12-fin switches and an 8-fin equalizer, and both latch outputs
+fall, so the SR latch holds the last decision until the next evaluation.
+
+The thdac injects current into the integration nodes. A current into dacp slows the inp side and raises the threshold,
+so positive codes feed dacp and negative codes feed dacn. The DAC is sign and magnitude. Each bit below code7 has a
+binary-weighted source, a two-high stack of one-fin rvt units on the line iref. A set bit joins bus setp and a clear
+one bus setn. code7 connects setp to dacp for positive codes and setn to dacn for negative ones, and the sources left
+on the open bus turn off. One more unit joins setn, so the injected current is code times one unit on either side of
+zero. Code 0 injects nothing, and the step from code 0 to code -1 is one unit rather than a major carry. Each
+integration node also takes a dummy switch and a dummy bus while its own bus is open, so both nodes see one bus at
+every code.
+
+The bias block mirrors the master 10 uA into the 4 uA for the LDO's replica cell (ildo) and into its own copy of that
+cell, whose trip point is the chain's common mode. Two copies of a slicer input device with its share of the tail sit
+at that common mode and a step above it. Their current difference is the input pair's gm times the step, and it feeds
+a 19-fin copy of the DAC's unit stack, whose gate is the line iref shared by all twelve DACs. The step is a fifth of
+the gate-source voltage of a weakly inverted PMOS at 1 uA, which falls with temperature.
+
+The clock buffer is two inverters (2/2 and 6/5 fins, PMOS/NMOS) from the bench phase to ckout, which carries three
+slicers' ck, the capture flop's clock and 8 fF of route.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Block
+     - Port
+     - Function
+   * - slicer
+     - inp, inn
+     - differential input at about vddr/2
+   * - slicer
+     - ck
+     - evaluates while high, from clkbuf
+   * - slicer
+     - q, qb
+     - SR-latch outputs, valid from clk_to_q after the phase edge until the next evaluation
+   * - slicer
+     - dacp, dacn
+     - integration nodes, driven by thdac
+   * - thdac
+     - code0 ... code7
+     - two's complement threshold code, static levels
+   * - thdac
+     - iref
+     - bias line from the bias block
+   * - bias
+     - ibias
+     - master 10 uA in
+   * - bias
+     - ildo
+     - 4 uA out to the LDO's replica cell
+   * - clkbuf
+     - ckin, ckout
+     - bench phase in, buffered clock out
+
+Sizes
+^^^^^
+
+The input pair has 10 slvt fins a side for about 8 mV of offset from each device, and the latch PMOS pair, which
+refers about 0.6 of its offset to the input, has 10 fins as well. The tail has 20 fins and the latch NMOS pair 3. The
+DAC unit is a two-high stack of one-fin rvt devices at 1.2 uA at tt (0.7 to 2.0 uA over the corners), and the largest
+bit has 64 units. The bias block draws 124 uA from vdd at tt (79 uA at ss_cold, 188 uA at ff_hot), mostly in the two
+replica devices. A slicer with its DAC at code -128 and a third of its clock buffer draws 54 to 122 uW over the
+corners (79 uW at tt).
+
+Testbench
+^^^^^^^^^
+
+benches/slicer.py places the slicer with its thdac, the bias block (with the LDO's replica cell on ildo, whose trip
+point sets the input common mode) and a clock buffer that drives three slicers and a 1 fF capture clock from a 50 ohm
+bench phase with 20 ps edges. Inputs come through 1 kohm with the 8 fF route, and q carries 1 fF. Every threshold is
+found by bisection, one evaluation a run, because the simulation has no noise. The mismatch part draws delvtrand for
+every device of the slicer and the thdac (sigma 25 mV / sqrt(nfin), numpy generator with seeds 1201 to 1208), runs all
+eight seeds in each run, finds the untrimmed offset at code 0 (to 3 mV), trims with the logic's binary search (one
+decision a step in place of 64) and measures the residual at the final code (to 0.6 mV). clk_to_q_ps uses a +-10 mV
+input about the code-0 threshold, sample_delay_ps a 10 mV step about it swept against the phase (mean of both step
+directions), and power_uw code -128.
+
+.. list-table:: Results, eight seeds
+   :header-rows: 1
+
+   * - Corner
+     - offset_trimmed_mv
+     - offset_sigma_mv
+     - dac_span_mv
+     - lsb_mv
+     - lsb_spread_pct
+     - sample_delay_ps
+     - clk_to_q_ps
+     - power_uw
+   * - tt
+     - 1.56
+     - 16.3
+     - 479
+     - 1.880
+     - 6.0
+     - 48.3
+     - 91.2
+     - 79
+   * - ss_hot
+     - 1.56
+     - 17.3
+     - 445
+     - 1.746
+     - 12.7
+     - 63.9
+     - 128.6
+     - 54
+   * - ss_cold
+     - 1.56
+     - 13.7
+     - 595
+     - 2.332
+     - 16.6
+     - 61.9
+     - 122.6
+     - 63
+   * - ff_cold
+     - 1.56
+     - 15.4
+     - 530
+     - 2.079
+     - 3.9
+     - 36.5
+     - 65.8
+     - 122
+   * - ff_hot
+     - 3.44
+     - 20.8
+     - 554
+     - 2.171
+     - 8.5
+     - 40.6
+     - 73.8
+     - 109
+
+Open items
+^^^^^^^^^^
+
+The LSB spread over corners is above the 10% of the plan at ss_cold and ss_hot, and the span is below 500 mV at tt and
+ss_hot. A larger reference current lifts the span at ss_hot but pushes ss_cold further out, because the large codes
+compress there first. The best figures are in the table above, and the three attempts are listed under design
+failures. The threshold at code 127 lies about 15% further from zero than the one at code -128, and the large codes
+compress, because the input pair is close to fully steered at 250 mV. The untrimmed offset is above the 12 mV sigma of
+the budget at every corner, mainly from the input pair and the latch PMOS pair. The 4 uA on ildo moves with the
+replica's voltage, from about 3.6 uA at ss_cold to 4.9 uA at ff_hot, because the output device has 85 mV across it at
+ss_cold and no room for a cascode.
+
+Area
+----
+
+No block is drawn, so no area is measured. The transistors come to about 16,000 fins. The passives will set the
+area: 2 nF of vddr decoupling in vga_ldo, 11.2 pF of boost capacitors in the CTLE and 9 pF in rx_term. At a
+MOS-capacitor density of about 10 fF/um2, an assumed figure and not a kit value, the decoupling alone would take
+about 0.2 mm2.
