@@ -14,7 +14,8 @@ import ngspice
 PERIOD = 500e-12
 EDGE = 20e-12
 LEAD = 30e-12
-READ = 165e-12
+# the logic captures a phase's outputs on the opposite phase, 250 ps after its edge; q is read just before
+READ = 240e-12
 STEP = 1e-12
 TMAX = 1e-12
 PHASE_IMPEDANCE = 50
@@ -147,7 +148,7 @@ def worst(*delays):
 
 
 def decisions_at(time, q, edges, level):
-    """q read just before each next evaluation; a level between 20% and 80% of the swing is a failure."""
+    """q read READ after each edge, as the logic captures it; a level between 20% and 80% of the swing is a failure."""
     time = _vector("time", time, 2)
     q = _vector("q", q, 2)
     if time.size != q.size:

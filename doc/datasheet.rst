@@ -60,7 +60,117 @@ Ports
 Lane
 ----
 
-LANE_SECTION
+The lane bench (benches/lane.py) builds the corner's transistor deck of rx_lane behind the package channel. A
+2 x 50 ohm source with 30 ps edges (10 to 90%) holds zero differential through the operating point and the first
+nanosecond, then launches PAM4 PRBS7 (x^7 + x^6 + 1, bits in pairs, first bit as MSB, Gray-mapped 00, 01, 11, 10 to
+-3, -1, +1, +3) at the corner's vinppd. Four 2 GHz phases, 125 ps apart with 20 ps edges, come from sources through
+50 ohm, and every d output and buffered clock carries 1 fF of capture load. 24 symbols settle and 128 are compared,
+at a maximum step of 1 ps. Each symbol's decision is read from its phase's three slicers at the next rising edge of
+the opposite phase's buffered clock, as the logic will capture it.
+
+Until the model and the logic exist, the bench sets the controls from short runs of the blocks at the same corner,
+and says so in its output. The VGA code and coarse step follow the training rule (coarse set first, cleared only when
+code 0 is still above target, then the code whose 50 MHz gain puts the outer level nearest 150 mV). The boost code
+is the one whose linear pulse response gives the widest smallest eye, and the sampling instant is that eye's centre.
+The three DAC codes are searched on the slicer itself for thresholds of -100, 0 and +100 mV, and the phases are
+advanced by the slicer's sampling delay through clkbuf, measured with a 10 mV step swept against the phase. The lane
+deck has no mismatch, so the offsets are not trimmed.
+
+Eye height is the worst vertical opening of an eye at its best sampling instant over the 128 compared symbols, and
+eye width the span of instants, in 1 ps steps, over which that eye stays open. Energy is the mean supply power from
+vdd over the compared window (LDO, VGA, CTLE, post-amplifier, slicers, DACs, clock buffers and bias, with the 10 uA
+reference) at 16 Gb/s. The baseline is the change of the differential voltage across the coupling capacitors between
+the first and the last 8 UI of the window. A run costs about 10 CPU minutes (316 bits simulated). The simulation has
+no noise, so a run proves no error rate.
+
+.. list-table:: Lane at every corner, 240 mVppd, from the whole sign-off run of 2026-12-19 (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - VGA code, coarse step
+     - 1, off
+     - 0, off
+     - 0, off
+     - 5, off
+     - 1, on
+   * - boost code
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - DAC codes, lower, middle, upper
+     - -64, 1, 59
+     - -65, 1, 61
+     - -60, 0, 57
+     - -64, 0, 55
+     - -56, 1, 50
+   * - sampling delay through clkbuf (ps)
+     - 47.8
+     - 63.9
+     - 62.4
+     - 36.5
+     - 40.1
+   * - symbol errors in 128
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - eye heights, lower, middle, upper (mV)
+     - 78.3, 80.5, 76.8
+     - 62.5, 65.6, 58.1
+     - 85.8, 84.1, 81.7
+     - 78.9, 80.2, 82.6
+     - 73.3, 79.1, 73.2
+   * - smallest eye width (UI)
+     - 0.536
+     - 0.504
+     - 0.520
+     - 0.568
+     - 0.536
+   * - energy (pJ/bit)
+     - 0.095
+     - 0.088
+     - 0.073
+     - 0.110
+     - 0.132
+   * - baseline drift (mV)
+     - 0.21
+     - 0.17
+     - 0.19
+     - 0.26
+     - 0.23
+   * - 9 dB channel: errors, smallest eye (mV)
+     - 0, 53.0
+     - 1, 52.4
+     - 0, 52.7
+     - 0, 65.9
+     - 0, 63.3
+   * - wire loads doubled: errors, smallest eye (mV)
+     - 0, 67.2
+     - not run
+     - not run
+     - 0, 78.7
+     - 0, 70.1
+
+The lane carries PRBS7 without error through the 7 dB channel at every corner, with the smallest eye at ss_hot
+(58.1 mV, 0.504 UI). Through the 9 dB channel it makes one error at ss_hot, where the upper eye's width falls to
+0.368 UI. Doubling every wire load at tt lowers the smallest eye from 76.8 to 67.2 mV and its width from 0.536 to
+0.504 UI, and moves the sampling delay from 47.8 to 64.3 ps. At ss_hot and ss_cold those runs stopped in the
+slicer's threshold search, before the transient, as README.md says. The energy stays far under the 0.75 pJ/bit of
+the specification because every cell runs at about 2 uA a fin.
+
+.. image:: img/eye_tt.png
+
+The eye above is the tt lane at the slicer inputs, from ``make lane`` (schematic), plotted by doc/plots.py.
+doc/img/channel_loss.png is the package's loss from the channel bench at lossdb 7 and 9.
+
 
 Blocks
 ------

@@ -79,8 +79,8 @@ today, or says plainly that it is still pending.
      - medium
      - The coarse step keeps the VGA gain near 1.7 at 120 mVppd, the cells run in moderate inversion, and the
        AGC ends on the dithering code nearer its target.
-     - ``vga_ctle.spacing_ratio_120`` printed beside the ``spacing_ratio`` row. The model's eye at 120 mVppd is
-       pending with the model.
+     - Row ``spacing_ratio_120`` beside the ``spacing_ratio`` row. The model's eye at 120 mVppd is pending with the
+       model.
    * - DR10
      - A source that sits at its first symbol through the operating point charges the coupling capacitors and
        leaves a -50 mV baseline through the whole run.
@@ -93,8 +93,9 @@ today, or says plainly that it is still pending.
      - medium
      - Training starts with the coarse step set and clears it only when code 0 is still above target. The lane
        and the spacing bench choose their codes by the same rule.
-     - ``vga_ctle.spacing_ratio_120`` and ``vga_ctle.spacing_ratio_140`` with their codes. The rule in rx_seq is
-       pending with the logic.
+     - Rows ``spacing_ratio_120`` and ``spacing_ratio_140`` of the project's configuration, on the vga_ctle bench
+       with the codes that the rule picks; both miss 0.92 at ff_hot and stand in signoff/pending. The rule in rx_seq
+       is pending with the logic.
    * - DR12
      - Offsets are trimmed at the starting gain. The AGC then changes the gain that multiplies the offsets of the
        stages ahead (the coarse step alone by 1.41), leaving up to 13 mV at two sigma untrimmed.

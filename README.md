@@ -27,11 +27,30 @@ not built yet.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn), in the run named beside it. `make lane` is the
-lane at one corner (`CORNER=...`), `make vga` and the other block targets run one bench at one corner, and
-`signoff run signoff/grips.toml` runs every bench at every corner.
+Every figure below comes from the schematic, since no block is drawn, and from the whole sign-off run
+(`signoff run signoff/grips.toml`) of 2026-12-19, which ran each bench named in the last column at every corner.
+Figures in bold miss their limit. The stretch rows with doubled wire loads at ss_hot and ss_cold did not run in that
+run: the slicer runs that set the lane's thresholds read q at 165 ps then, and the marginal decisions of the
+threshold search had not resolved by that time. They now read q at 240 ps, just before the logic's capture edge.
+The logic and the real-number model are not built yet, so no figure comes from the model.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|---|
+| PRBS7 symbol errors, 7 dB channel, 128 compared | 0 | 0 | 0 | 0 | 0 | 0 | lane |
+| smallest eye height at the slicer inputs (mV) | at least 40 | 76.8 | 58.1 | 81.7 | 78.9 | 73.2 | lane |
+| smallest eye width (UI) | at least 0.3 | 0.536 | 0.504 | 0.520 | 0.568 | 0.536 | lane |
+| energy, analog lane with clock buffers (pJ/bit) | at most 0.75 | 0.095 | | | | | lane |
+| VGA range (dB) | at least 7.5 | 8.35 | 8.17 | 8.44 | 8.41 | 8.16 | vga |
+| VGA smallest and largest step (dB) | 0.3 to 0.7 | 0.46, 0.65 | 0.45, 0.64 | 0.47, 0.65 | 0.46, 0.65 | 0.45, 0.64 | vga |
+| VGA lowest bandwidth (GHz) | at least 6 | 20.0 | 15.8 | 22.2 | 24.0 | 16.6 | vga |
+| VGA bandwidth spread (%) | at most 10 | 0.2 | 2.3 | 1.0 | 1.3 | 2.6 | vga |
+| spacing ratio at the post-amplifier output | at least 0.92 | 0.934 | **0.860** | 0.935 | 0.984 | **0.816** | vga_ctle |
+| slicer offset after trim, 8 seeds (mV) | at most 10 | 1.56 | 1.56 | 1.56 | 1.56 | 3.44 | slicer |
+| LDO phase margin, 0.2 and 3 mA loads (deg) | at least 45 | 61.4 | 69.7 | 57.4 | 54.4 | 67.8 | ldo |
+| training within 50 us, in the model | at most 50 | | | | | | not built |
+| model against transistors on eye height (%) | at most 20 | | | | | | not built |
+| PRBS7 errors, 9 dB channel (stretch) | 0 | 0 | **1** | 0 | 0 | 0 | lane |
+| eye height with wire loads doubled (stretch, mV) | at least 30 | 67.2 | not run | not run | 78.7 | 70.1 | lane |
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figures. The
 datasheet (doc/datasheet.rst) has every figure at every corner, the design review (doc/design_review.rst) the faults
