@@ -154,22 +154,24 @@ no noise, so a run proves no error rate.
      - 0, 63.3
    * - wire loads doubled: errors, smallest eye (mV)
      - 0, 67.2
-     - not run
-     - not run
+     - 0, 50.4
+     - 0, 72.9
      - 0, 78.7
      - 0, 70.1
 
 The lane carries PRBS7 without error through the 7 dB channel at every corner, with the smallest eye at ss_hot
 (58.1 mV, 0.504 UI). Through the 9 dB channel it makes one error at ss_hot, where the upper eye's width falls to
-0.368 UI. Doubling every wire load at tt lowers the smallest eye from 76.8 to 67.2 mV and its width from 0.536 to
-0.504 UI, and moves the sampling delay from 47.8 to 64.3 ps. At ss_hot and ss_cold those runs stopped in the
-slicer's threshold search, before the transient, as README.md says. The energy stays far under the 0.75 pJ/bit of
-the specification because every cell runs at about 2 uA a fin.
+0.368 UI. Doubling every wire load costs 8 to 10 mV of eye at tt, ss_cold and ff_hot and nearly nothing at ff_cold,
+and the most at ss_hot, where the smallest eye falls from 58.1 to 50.4 mV and its width from 0.504 to 0.464 UI. The
+sampling delay through clkbuf grows from 47.8 to 64.3 ps at tt and from 63.9 to 87.9 ps at ss_hot, and the lane
+still makes no error at any corner. The energy stays far under the 0.75 pJ/bit of the specification because every
+cell runs at about 2 uA a fin.
 
 .. image:: img/eye_tt.png
 
-The eye above is the tt lane at the slicer inputs, from ``make lane`` (schematic), plotted by doc/plots.py.
-doc/img/channel_loss.png is the package's loss from the channel bench at lossdb 7 and 9.
+The eye above is the tt lane of that sign-off run at the slicer inputs (schematic), plotted by doc/plots.py from the
+lane.npz that the lane bench leaves in its run folder. doc/img/channel_loss.png, from the same script, is the
+package's loss at lossdb 7 and 9 from the channel's AC run.
 
 
 Blocks
