@@ -45,13 +45,18 @@ model.
 | spacing ratio at the post-amplifier output | at least 0.92 | 0.934 | **0.860** | 0.935 | 0.984 | **0.816** | vga_ctle |
 | slicer offset after trim, 8 seeds (mV) | at most 10 | 1.56 | 1.56 | 1.56 | 1.56 | 3.44 | slicer |
 | LDO phase margin, 0.2 and 3 mA loads (deg) | at least 45 | 61.4 | 69.7 | 57.4 | 54.4 | 67.8 | ldo |
+| spacing ratio at 120 mVppd (project row) | at least 0.92 | 0.971 | 0.923 | 0.990 | 0.996 | **0.844** | vga_ctle |
+| spacing ratio at 140 mVppd (project row) | at least 0.92 | 0.965 | 0.924 | 0.984 | 0.998 | **0.846** | vga_ctle |
+| CTLE boost at 4 GHz over DC, best code (project row, dB) | at least 9 | 10.10 | 9.24 | 10.66 | 10.60 | 9.10 | ctle |
+| threshold DAC span (project row, mV) | at least 500 | **479** | **445** | 595 | 530 | 554 | slicer |
+| threshold DAC LSB against 2.0 mV (project row, %) | at most 10 | 6.0 | **12.7** | **16.6** | 3.9 | 8.5 | slicer |
 | training within 50 us, in the model | at most 50 | | | | | | not built |
 | model against transistors on eye height (%) | at most 20 | | | | | | not built |
 | PRBS7 errors, 9 dB channel (stretch) | 0 | 0 | **1** | 0 | 0 | 0 | lane |
 | eye height with wire loads doubled (stretch, mV) | at least 30 | 67.2 | 50.4 | 72.9 | 78.7 | 70.1 | lane |
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figures. The
-datasheet (doc/datasheet.rst) has every figure at every corner, the design review (doc/design_review.rst) the faults
+datasheet (doc/datasheet.rst) has each bench's figures at every corner, the design review (doc/design_review.rst) the faults
 found in the plan and what covers them, and doc/design_notes.rst the failures met while building.
 
 ## Use
