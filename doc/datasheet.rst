@@ -245,11 +245,10 @@ response within 0.2% of the peak. At 7 dB the errors are about half. Outside 7 t
 and the loss at 4 GHz can miss lossdb by about 0.2 dB (5.2 dB at lossdb 5). A 20 ns transient of the package alone
 at a 1 ps step takes about 5 CPU seconds.
 
-The channel bench (benches/channel.py) prints the loss at 4 GHz and at DC, and the peak at the 2 x 50 ohm
-load of a one-UI pulse with 30 ps edges (10 to 90%) and an open-circuit height of 2 vinppd, which launches vinppd into
-100 ohm. It checks the
-transient pulse against the pulse from an FFT of its own AC response. It fails when they differ by more than 1% of
-the peak or when the loss at 4 GHz misses lossdb by more than 0.1 dB.
+The channel bench (benches/channel.py) prints the loss at 4 GHz and at DC, and the peak at the 2 x 50 ohm load of a
+one-UI pulse with 30 ps edges (10 to 90%) and an open-circuit height of 2 vinppd, which launches vinppd into 100 ohm.
+It checks the transient pulse against the pulse from an FFT of its own AC response. It fails when they differ by more
+than 1% of the peak or when the loss at 4 GHz misses lossdb by more than 0.1 dB.
 
 .. list-table:: Channel bench at tt
    :header-rows: 1
@@ -530,7 +529,7 @@ replica cell holds vbias locally.
 Sizes
 ^^^^^
 
-For the datasheet: the CTLE cells are 160 fins of slvt per device, with 390 ohm (PMOS side) and 311 ohm (NMOS side)
+The CTLE cells are 160 fins of slvt per device, with 390 ohm (PMOS side) and 311 ohm (NMOS side)
 source resistors, 30 kohm gate resistors and an input divider of 750 ohm in each leg and 3.6 kohm across. The boost
 capacitors are 0.4, 0.8 and 1.6 pF at each source, 11.2 pF in all, switched by NMOS devices of 128, 256 and 512 fins.
 The CTLE draws about 0.53 mA from vddr at tt. The post-amplifier's fixed cells are 24 slvt and 95 lvt fins per device,
@@ -624,7 +623,7 @@ post-amplifier add 6 to 12%, most of it from drain headroom on the low vddr (0.3
    post-amplifier alone at ff_hot.
 #. CTLE load equal to the input cell, low degeneration and the inductive load, post-amplifier with slvt and lvt parts:
    0.90 at tt, 0.79 at ss_hot, 0.73 at ff_hot.
-#. Input divider of 0.71 ahead of the CTLE cells and 600 ohm post-amplifier loads (this design): 0.93 at tt, 0.86 at
+#. Input divider of 0.71 ahead of the CTLE cells and 600 ohm post-amplifier loads (the design as it stands): 0.93 at tt, 0.86 at
    ss_hot, 0.82 at ff_hot. A divider of 0.5 with more post-amplifier gain gave 0.83 at ss_hot, a stronger vbias holder
    added 0.01, and an NMOS to PMOS fin ratio that nulls the CTLE's common-mode sensitivity moved its trip point by 36 mV.
 
