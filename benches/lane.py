@@ -263,8 +263,7 @@ def slicer_settings(point, folder):
     bench = slicer_bench.Bench(point, place)
     bench.operating_point()
     codes = threshold_codes(bench.decide, TARGET * 2 / 3)
-    # the sampling-delay step is centred on the threshold at code 0
-    bench.zero = bench.thresholds([0.0], slicer_bench.ZERO_WINDOW, 6, [0], [("slicer", "thdac")])[0]
+    bench.zero_threshold()
     rising, falling = bench.sample_delay()
     return {"codes": codes, "sample_delay_ps": (rising + falling) / 2 * 1e12}
 

@@ -4,6 +4,8 @@ import re
 import subprocess
 import tomllib
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "analog"
 PARENTS = ("vga", "rx_lane")
@@ -125,8 +127,6 @@ def values(text):
 
 def vector(values, what, least=1, kind=float):
     """values as a one-row array of at least least finite numbers, or a ValueError that names what they are."""
-    import numpy as np
-
     try:
         array = np.asarray(values, dtype=kind)
     except (TypeError, ValueError):
@@ -140,8 +140,6 @@ def vector(values, what, least=1, kind=float):
 
 def magnitude_response(freq, magnitude):
     """Checked arrays of an AC sweep: rising positive frequencies and positive magnitudes, equal in count."""
-    import numpy as np
-
     freq = vector(freq, "frequencies", 3)
     magnitude = vector(magnitude, "magnitudes", 3)
     if freq.size != magnitude.size:
@@ -155,8 +153,6 @@ def magnitude_response(freq, magnitude):
 
 def read_table(path, columns):
     """Columns of a wrdata file, which writes a time (or frequency) column before every vector."""
-    import numpy as np
-
     path = pathlib.Path(path)
     if not path.exists():
         raise SimulationError(f"{path} is missing")

@@ -319,6 +319,11 @@ class Bench:
         self.zero = found[2]
         return found
 
+    def zero_threshold(self, steps=6):
+        """Threshold at code 0 alone, on which the sampling-delay and clock-to-q inputs are centred."""
+        self.zero = self.thresholds([0.0], ZERO_WINDOW, steps, [0], [("slicer", "thdac")])[0]
+        return self.zero
+
     def step_source(self, offset, rising):
         """A DELAY_STEP differential step about the code-0 threshold, crossing it at the first edge plus offset."""
         sign = 1 if rising else -1
