@@ -211,7 +211,7 @@ series R-C branches for dielectric loss. The trace length follows lossdb linearl
    * - delay at 4 GHz
      - 6.6 ps/mm
 
-.. list-table:: Calibrated package, SDD21 loss between 100 ohm ports
+.. list-table:: Calibrated package, SDD21 loss between 100 ohm ports, channel AC run (schematic of the package)
    :header-rows: 1
 
    * - lossdb
@@ -250,7 +250,7 @@ one-UI pulse with 30 ps edges (10 to 90%) and an open-circuit height of 2 vinppd
 It checks the transient pulse against the pulse from an FFT of its own AC response. It fails when they differ by more
 than 1% of the peak or when the loss at 4 GHz misses lossdb by more than 0.1 dB.
 
-.. list-table:: Channel bench at tt
+.. list-table:: Channel bench at tt, ``python3 benches/channel.py`` (schematic of the package)
    :header-rows: 1
 
    * - lossdb
@@ -455,7 +455,7 @@ vddr stays within 4 mV of vref at every corner.
      - 131 to 143 uA
      - amplifier only, the load and the 4 uA excluded
 
-.. list-table:: LDO bench, ``python3 benches/ldo.py`` at each corner
+.. list-table:: LDO bench, ``python3 benches/ldo.py`` at each corner (schematic)
    :header-rows: 1
 
    * - Corner
@@ -721,7 +721,7 @@ decision a step in place of 64) and measures the residual at the final code (to 
 input about the code-0 threshold, sample_delay_ps a 10 mV step about it swept against the phase (mean of both step
 directions), and power_uw code -128.
 
-.. list-table:: Results, eight seeds
+.. list-table:: Slicer bench at every corner, ``python3 benches/slicer.py``, eight mismatch seeds (schematic)
    :header-rows: 1
 
    * - Corner
