@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= build/run
 
-.PHONY: all deps lane lanes channel vga ldo ctle vga_ctle slicer test signoff plots clean
+.PHONY: all deps lane lanes channel vga ldo ctle vga_ctle slicer test signoff plots clean logic-units logic-lint logic-synth reset
 
 all: test lane
 
@@ -25,6 +25,19 @@ channel vga ldo ctle vga_ctle slicer: deps
 
 test: deps
 	$(PYTHON) -m pytest -q tests
+
+logic-units:
+	$(PYTHON) tb/run_units.py --dir build/logic-units
+
+logic-lint:
+	verilator --lint-only -Wall -Irtl rtl/*.sv --top-module rx_logic
+
+logic-synth:
+	mkdir -p build/logic-synth
+	yosys -l build/logic-synth/yosys.log -p "read_slang rtl/*.sv --top rx_logic; synth -top rx_logic; stat"
+
+reset:
+	$(PYTHON) benches/reset.py
 
 signoff: deps
 	signoff run signoff/grips.toml

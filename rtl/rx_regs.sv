@@ -1,0 +1,209 @@
+module rx_regs #(
+  parameter logic [7:0]  TargetReset  = 8'd75,
+  parameter logic [23:0] TimeoutReset = 24'd1024,
+  parameter logic [3:0]  CodeReset    = 4'd7,
+  parameter logic [31:0] ScanReset    = 32'h427f_8001
+) (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+
+  input  logic        reg_we_i,
+  input  logic        reg_re_i,
+  input  logic [5:0]  reg_addr_i,
+  input  logic [31:0] reg_wdata_i,
+  output logic [31:0] reg_rdata_o,
+
+  output logic        train_o,
+  output logic        scan_o,
+  output logic        inject_o,
+  output logic        clear_o,
+  output logic        loopback_o,
+  output logic        manual_o,
+  output logic        raw_o,
+  output logic        mute_o,
+  output logic [7:0]  target_o,
+  output logic [23:0] timeout_o,
+  output logic [3:0]  code_o,
+  output logic        coarse_o,
+  output logic [2:0]  boost_o,
+  output logic [95:0] trim_o,
+  output logic [31:0] scan_config_o,
+  output logic        scan_read_o,
+
+  input  logic        training_i,
+  input  logic        trim_we_i,
+  input  logic [95:0] trim_i,
+  input  logic        gain_we_i,
+  input  logic [3:0]  code_i,
+  input  logic        coarse_i,
+  input  logic [3:0]  state_i,
+  input  logic        cal_fail_i,
+  input  logic        saturated_i,
+  input  logic        cal_timeout_i,
+  input  logic        agc_timeout_i,
+  input  logic        unsettled_i,
+  input  logic        step_limit_i,
+  input  logic [10:0] hits_i,
+  input  logic [7:0]  steps_i,
+  input  logic [3:0]  rounds_i,
+
+  input  logic        lock_i,
+  input  logic [31:0] errors_i,
+  input  logic [31:0] checked_i,
+  input  logic        bubble_valid_i,
+  input  logic [4:0]  bubbles_i,
+  input  logic        scan_busy_i,
+  input  logic        scan_done_i,
+  input  logic [31:0] point_i,
+  input  logic [16:0] margin_i,
+  input  logic [95:0] dac_i
+);
+
+  localparam logic [5:0] AddrCtrl     = 6'h00;
+  localparam logic [5:0] AddrStatus   = 6'h01;
+  localparam logic [5:0] AddrTarget   = 6'h02;
+  localparam logic [5:0] AddrTimeout  = 6'h03;
+  localparam logic [5:0] AddrGain     = 6'h04;
+  localparam logic [5:0] AddrAgc      = 6'h05;
+  localparam logic [5:0] AddrTrim     = 6'h08;
+  localparam logic [5:0] AddrDac      = 6'h0c;
+  localparam logic [5:0] AddrErrors   = 6'h10;
+  localparam logic [5:0] AddrChecked  = 6'h11;
+  localparam logic [5:0] AddrBubbles  = 6'h12;
+  localparam logic [5:0] AddrScanCfg  = 6'h14;
+  localparam logic [5:0] AddrPoint    = 6'h15;
+  localparam logic [5:0] AddrMargin   = 6'h16;
+
+  logic [3:0]  ctrl_q;
+  logic [3:0]  pulse_q;
+  logic [7:0]  target_q;
+  logic [23:0] timeout_q;
+  logic [3:0]  code_q;
+  logic        coarse_q;
+  logic [2:0]  boost_q;
+  logic [95:0] trim_q;
+  logic [31:0] scan_config_q;
+  logic [31:0] bubbles_q;
+  logic [32:0] bubbles_sum;
+  logic        mission_clean;
+  logic [31:0] status;
+  logic        write_ctrl;
+
+  assign write_ctrl = reg_we_i && (reg_addr_i == AddrCtrl);
+
+  // ctrl: bits 0, 1, 3 and 4 are pulses, bits 2, 5, 6 and 7 hold
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      ctrl_q  <= '0;
+      pulse_q <= '0;
+    end else begin
+      pulse_q <= write_ctrl ? {reg_wdata_i[4:3], reg_wdata_i[1:0]} : 4'd0;
+      if (write_ctrl) ctrl_q <= {reg_wdata_i[7:5], reg_wdata_i[2]};
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      target_q      <= TargetReset;
+      timeout_q     <= TimeoutReset;
+      boost_q       <= '0;
+      scan_config_q <= ScanReset;
+    end else if (reg_we_i) begin
+      unique case (reg_addr_i)
+        AddrTarget:  target_q      <= reg_wdata_i[7:0];
+        AddrTimeout: timeout_q     <= reg_wdata_i[23:0];
+        AddrGain:    boost_q       <= reg_wdata_i[18:16];
+        AddrScanCfg: scan_config_q <= reg_wdata_i;
+        default: ;
+      endcase
+    end
+  end
+
+  // training owns code, coarse and trims while it runs, so software writes are dropped then
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      code_q   <= CodeReset;
+      coarse_q <= 1'b1;
+    end else if (gain_we_i) begin
+      code_q   <= code_i;
+      coarse_q <= coarse_i;
+    end else if (reg_we_i && (reg_addr_i == AddrGain) && !training_i) begin
+      code_q   <= reg_wdata_i[3:0];
+      coarse_q <= reg_wdata_i[8];
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      trim_q <= '0;
+    end else if (trim_we_i) begin
+      trim_q <= trim_i;
+    end else if (reg_we_i && !training_i) begin
+      for (int w = 0; w < 3; w++) begin
+        if (reg_addr_i == AddrTrim + 6'(w)) trim_q[32*w +: 32] <= reg_wdata_i;
+      end
+    end
+  end
+
+  // bubbles since clear, saturating
+  assign bubbles_sum = {1'b0, bubbles_q} + 33'(bubbles_i);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      bubbles_q <= '0;
+    end else if (clear_o) begin
+      bubbles_q <= '0;
+    end else if (bubble_valid_i) begin
+      bubbles_q <= bubbles_sum[32] ? '1 : bubbles_sum[31:0];
+    end
+  end
+
+  // read mux
+  assign mission_clean = (state_i == 4'd3) && !saturated_i && !unsettled_i && !step_limit_i;
+
+  assign status = {14'd0, step_limit_i, scan_done_i, scan_busy_i, lock_i, unsettled_i, agc_timeout_i,
+                   cal_timeout_i, saturated_i, cal_fail_i, mission_clean, 4'd0, state_i};
+
+  always_comb begin
+    reg_rdata_o = '0;
+    unique case (reg_addr_i)
+      AddrCtrl:    reg_rdata_o = {24'd0, ctrl_q[3:1], 2'd0, ctrl_q[0], 2'd0};
+      AddrStatus:  reg_rdata_o = status;
+      AddrTarget:  reg_rdata_o = {24'd0, target_q};
+      AddrTimeout: reg_rdata_o = {8'd0, timeout_q};
+      AddrGain:    reg_rdata_o = {13'd0, boost_q, 7'd0, coarse_q, 4'd0, code_q};
+      AddrAgc:     reg_rdata_o = {4'd0, rounds_i, steps_i, 5'd0, hits_i};
+      AddrTrim:    reg_rdata_o = trim_q[31:0];
+      AddrTrim + 6'd1: reg_rdata_o = trim_q[63:32];
+      AddrTrim + 6'd2: reg_rdata_o = trim_q[95:64];
+      AddrDac:     reg_rdata_o = dac_i[31:0];
+      AddrDac + 6'd1:  reg_rdata_o = dac_i[63:32];
+      AddrDac + 6'd2:  reg_rdata_o = dac_i[95:64];
+      AddrErrors:  reg_rdata_o = errors_i;
+      AddrChecked: reg_rdata_o = checked_i;
+      AddrBubbles: reg_rdata_o = bubbles_q;
+      AddrScanCfg: reg_rdata_o = scan_config_q;
+      AddrPoint:   reg_rdata_o = point_i;
+      AddrMargin:  reg_rdata_o = {15'd0, margin_i};
+      default:     reg_rdata_o = '0;
+    endcase
+  end
+
+  assign train_o       = pulse_q[0];
+  assign scan_o        = pulse_q[1];
+  assign inject_o      = pulse_q[2];
+  assign clear_o       = pulse_q[3];
+  assign loopback_o    = ctrl_q[0];
+  assign manual_o      = ctrl_q[1];
+  assign raw_o         = ctrl_q[2];
+  assign mute_o        = ctrl_q[3];
+  assign target_o      = target_q;
+  assign timeout_o     = timeout_q;
+  assign code_o        = code_q;
+  assign coarse_o      = coarse_q;
+  assign boost_o       = boost_q;
+  assign trim_o        = trim_q;
+  assign scan_config_o = scan_config_q;
+  assign scan_read_o   = reg_re_i && (reg_addr_i == AddrPoint);
+
+endmodule

@@ -1,0 +1,36 @@
+module rx_logic (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic [3:0]  ph_i,
+  input  logic [11:0] d_i,
+  input  logic        reg_we_i,
+  input  logic        reg_re_i,
+  input  logic [5:0]  reg_addr_i,
+  input  logic [31:0] reg_wdata_i,
+  output logic [31:0] reg_rdata_o,
+  output logic [14:0] vga_code_o,
+  output logic        mute_o,
+  output logic        coarse_o,
+  output logic [2:0]  boost_o,
+  output logic [95:0] dac_code_o,
+  output logic [31:0] data_o
+);
+
+  // a toggle without reset stays unknown, and one register reads four undriven bits
+  logic toggle_q;
+  logic [3:0] floating;
+
+  always_ff @(posedge clk_i) toggle_q <= ~toggle_q;
+
+  assign reg_rdata_o = (reg_addr_i == 6'h05) ? {28'd0, floating} : 32'd0;
+  assign vga_code_o  = '0;
+  assign mute_o      = 1'b0;
+  assign coarse_o    = 1'b0;
+  assign boost_o     = '0;
+  assign dac_code_o  = '0;
+  assign data_o      = {31'd0, toggle_q};
+
+  logic unused;
+  assign unused = ^{ph_i, d_i, reg_we_i, reg_re_i, reg_wdata_i, rst_ni};
+
+endmodule
