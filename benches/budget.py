@@ -1,0 +1,108 @@
+import argparse
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import model  # noqa: E402
+import model_params  # noqa: E402
+import pam4  # noqa: E402
+
+# stated assumption: random clock jitter at the slicers, not simulated anywhere in the project
+JITTER_RMS_S = 1e-12
+NAMES = ("lower", "middle", "upper")
+LEVELS = (-3, -1, 1, 3)
+
+
+def q(x):
+    """Gaussian tail probability."""
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def sampled_eye(time, signal, sent, first, ui=pam4.UI):
+    """(values, slopes) at the sampling instants first + n ui of each sent symbol; the slope in V/s comes from the
+    waveform's two neighbouring samples."""
+    time, signal, sent = np.asarray(time, float), np.asarray(signal, float), np.asarray(sent)
+    if time.size < 3 or time.size != signal.size or np.any(np.diff(time) <= 0):
+        raise ValueError("the waveform needs rising times and one value for each")
+    if not np.isin(sent, LEVELS).all() or any(np.count_nonzero(sent == level) == 0 for level in LEVELS):
+        raise ValueError("every PAM4 level must occur in the sent symbols")
+    instants = first + np.arange(sent.size) * ui
+    if instants[0] < time[1] or instants[-1] > time[-2]:
+        raise ValueError("the waveform does not cover the sampling instants")
+    values = np.interp(instants, time, signal)
+    gradient = np.gradient(signal, time)
+    return values, np.interp(instants, time, gradient)
+
+
+def estimate(values, slopes, sent, noise_rms, jitter_rms=JITTER_RMS_S, thresholds=None):
+    """Symbol error rate of each eye, per symbol sent: every sample of the two levels beside the eye adds
+    Q(margin / sigma), sigma from the noise and the jitter times the sample's slope. Thresholds default to each
+    eye's centre at the sampling instant. Returns (rates, thresholds, openings)."""
+    values, slopes, sent = np.asarray(values, float), np.asarray(slopes, float), np.asarray(sent)
+    if not (values.size == slopes.size == sent.size) or values.size == 0:
+        raise ValueError("values, slopes and symbols differ in count")
+    if not np.all(np.isfinite(values)) or not np.all(np.isfinite(slopes)):
+        raise ValueError("the sampled eye holds a value that is not finite")
+    if noise_rms <= 0 or jitter_rms < 0:
+        raise ValueError("the noise must be positive and the jitter not negative")
+    sigma = np.sqrt(noise_rms ** 2 + (slopes * jitter_rms) ** 2)
+    rates, centres, openings = [], [], []
+    for eye in range(3):
+        below, above = sent == LEVELS[eye], sent == LEVELS[eye + 1]
+        low, high = values[below].max(), values[above].min()
+        threshold = (low + high) / 2 if thresholds is None else thresholds[eye]
+        tails = [q((values[i] - threshold) / sigma[i]) for i in np.nonzero(above)[0]]
+        tails += [q((threshold - values[i]) / sigma[i]) for i in np.nonzero(below)[0]]
+        rates.append(sum(tails) / sent.size)
+        centres.append(threshold)
+        openings.append(high - low)
+    return np.array(rates), np.array(centres), np.array(openings)
+
+
+def from_eye_run(result, dump, noise_rms, jitter_rms=JITTER_RMS_S):
+    """The estimate for an eye program's run: its dump, interpolated as the slicers sample, at the run's instant."""
+    time, signal = model.read_eye(dump)
+    step = time[1] - time[0]
+    factor = max(1, int(round(step / 1e-12)))
+    fine = model_params.upsample(signal, factor)
+    grid = time[0] + np.arange(fine.size) * step / factor
+    start, instant = result["data_start_ps"] * 1e-12, result["instant_ps"] * 1e-12
+    first = int(np.ceil((time[0] - start - instant) / pam4.UI)) + 1
+    last = int(np.floor((time[-1] - start - instant) / pam4.UI)) - 1
+    sent = pam4.symbols(pam4.prbs7(2 * (last + 1)))[first:last]
+    values, slopes = sampled_eye(grid, fine, sent, start + first * pam4.UI + instant)
+    return estimate(values, slopes, sent, noise_rms, jitter_rms) + (sent.size,)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("characterisation")
+    parser.add_argument("--dir", default=str(model.ROOT / "build" / "model" / "budget"))
+    parser.add_argument("--vinppd", type=float, default=0.24)
+    parser.add_argument("--set", action="append", default=[], help="name=value plusargs of the eye run")
+    args = parser.parse_args(argv)
+    characterisation = json.loads(pathlib.Path(args.characterisation).read_text())
+    noise = float(characterisation["noise"]["slicer_input_rms_v"])
+    result = model.simulate(characterisation, args.dir, "eye", args.vinppd, **dict(i.split("=", 1) for i in args.set))
+    rates, thresholds, openings, count = from_eye_run(result, pathlib.Path(args.dir) / "eye.txt", noise)
+    print(f"note: an estimate from the model's eye over {count} PRBS7 symbols, with Gaussian noise of "
+          f"{noise * 1e3:.3f} mV rms at the slicer inputs ({characterisation['noise'].get('source', 'no source given')}) "
+          f"and an assumed {JITTER_RMS_S * 1e12:.1f} ps rms of random clock jitter times the local slope; thresholds "
+          "at the eye centres; no other impairment")
+    for name, rate, opening in zip(NAMES, rates, openings):
+        print(f"ser_estimate_{name} = {rate:.3e}")
+        print(f"eye_opening_{name}_mv = {opening * 1e3:.2f}")
+    print(f"ser_estimate = {rates.sum():.3e}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (model.ModelError, ValueError, KeyError) as problem:
+        print(f"budget failed: {problem!r}", file=sys.stderr)
+        sys.exit(1)

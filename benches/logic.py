@@ -1,0 +1,217 @@
+import argparse
+import json
+import os
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import model  # noqa: E402
+import reset  # noqa: E402
+
+ROOT = model.ROOT
+CHARACTERISATION = ROOT / "tests" / "cases" / "characterisation_tt.json"
+OFFSET_SEED = 7
+SLICER_SIGMA_MV = 12.0
+STAGE_SIGMA_MV = {"vga": 4.0, "ctle": 4.0, "postamp": 5.0}
+TRAIN_LIMIT_US = 50.0
+# a trim can't reach +250 mV: the upper slicer's trim would need 125 codes plus Vo
+UNREACHABLE_MV = 250.0
+# 30 mVppd stays below the target even at code 15 with the coarse step
+WEAK_VINPPD = 0.03
+INJECTS = 5
+# the checker is self-synchronising, so one flipped bit counts three mismatches
+MISMATCHES_PER_INJECT = 3
+
+
+def cpu():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def offsets(seed=OFFSET_SEED):
+    """Seeded input offsets in mV: twelve slicers and the three stages ahead of them, as plusargs."""
+    draw = np.random.default_rng(seed)
+    found = {f"slicer{s}_offset_mv": round(float(v), 3) for s, v in enumerate(draw.normal(0, SLICER_SIGMA_MV, 12))}
+    for stage, sigma in STAGE_SIGMA_MV.items():
+        found[f"{stage}_offset_mv"] = round(float(draw.normal(0, sigma)), 3)
+    return found
+
+
+def best_boost(characterisation):
+    instants = model.model_params.render(characterisation)[1]
+    return int(np.argmax(instants["linear_eyes"]))
+
+
+class Bench:
+    def __init__(self, characterisation, folder):
+        self.characterisation = characterisation
+        self.folder = pathlib.Path(folder)
+        self.boost = best_boost(characterisation)
+        self.offsets = offsets()
+
+    def run(self, name, program, vinppd=0.24, **options):
+        settings = dict(self.offsets)
+        settings.update(options)
+        if program not in ("loopback",):
+            settings.setdefault("boost", self.boost)
+        return model.simulate(self.characterisation, self.folder / name, program, vinppd, **settings)
+
+
+def mission(result, vinppd):
+    problems = []
+    if result["state"] != 3 or result["flags"] != "none" or result["mission_clean"] != 1:
+        problems.append(f"state {result['state']}, flags {result['flags']}")
+    if "train_us" not in result or result["train_us"] > TRAIN_LIMIT_US:
+        problems.append(f"train_us {result.get('train_us')}")
+    if result.get("checker_lock") != 1 or result.get("checked_words", 0) <= 0:
+        problems.append(f"checker lock {result.get('checker_lock')}, {result.get('checked_words')} words checked")
+    if result.get("errors") != 0 or result.get("decision_errors") != 0:
+        problems.append(f"{result.get('errors')} checker errors, {result.get('decision_errors')} decision errors")
+    detail = (f"{vinppd * 1e3:.0f} mVppd, train_us {result.get('train_us')}, code {result['vga_code']}, coarse "
+              f"{result['coarse']}, {result.get('checked_words')} words checked")
+    return problems, detail
+
+
+def case_mission_240(bench):
+    return mission(bench.run("mission_240", "train", 0.24), 0.24)
+
+
+def case_mission_120(bench):
+    return mission(bench.run("mission_120", "train", 0.12), 0.12)
+
+
+def flagged(result, flag, state):
+    problems = []
+    if result[f"flag_{flag}"] != 1:
+        problems.append(f"{flag} not raised (flags {result['flags']})")
+    if result["state"] != state:
+        problems.append(f"state {result['state']}, not {state}")
+    if "train_us" in result:
+        problems.append("train_us printed")
+    return problems, f"flags {result['flags']}, state {result['state']}"
+
+
+def case_cal_fail(bench):
+    result = bench.run("cal_fail", "train", 0.24, slicer5_offset_mv=UNREACHABLE_MV)
+    return flagged(result, "cal_fail", 4)
+
+
+def case_agc_saturated(bench):
+    result = bench.run("agc_saturated", "train", WEAK_VINPPD)
+    problems, detail = flagged(result, "agc_saturated", 3)
+    if (result["vga_code"], result["coarse"]) != (15, 1):
+        problems.append(f"ended at code {result['vga_code']}, coarse {result['coarse']}")
+    return problems, detail
+
+
+def case_cal_timeout(bench):
+    result = bench.run("cal_timeout", "stop", 0.24, stop_ns=100, timeout=256)
+    return flagged(result, "cal_timeout", 4)
+
+
+def case_agc_timeout(bench):
+    result = bench.run("agc_timeout", "stop", 0.24, stop_ns=700, timeout=256)
+    return flagged(result, "agc_timeout", 4)
+
+
+def scan_points(result, prefix):
+    """(codes, errors) of a printed margin scan, in the order scanned."""
+    count = result[f"{prefix}_points"]
+    try:
+        codes = np.array([result[f"{prefix}_code{i}"] for i in range(count)])
+        errors = np.array([result[f"{prefix}_errors{i}"] for i in range(count)])
+    except KeyError as missing:
+        raise model.ModelError(f"the scan printed no {missing}") from None
+    if np.any(np.diff(codes) <= 0):
+        raise model.ModelError("the scan's codes do not rise")
+    return codes, errors
+
+
+def scan_shape(codes, errors, mission_code, low, high, valid):
+    """Problems with a margin scan: the mission code must sit in a zero-error run that errors bound on both sides,
+    and the errors at each end must be at least those next to the run."""
+    if codes.size < 5:
+        return [f"only {codes.size} points"]
+    problems = []
+    if not valid:
+        problems.append("margin not valid")
+    if not low <= mission_code <= high:
+        problems.append(f"mission code {mission_code} outside the run {low} to {high}")
+    inside = (codes >= low) & (codes <= high)
+    if not inside.any() or errors[inside].any():
+        problems.append("the run holds errors or no point")
+    below, above = errors[codes < low], errors[codes > high]
+    if below.size < 2 or above.size < 2 or below[-1] == 0 or above[0] == 0:
+        problems.append("the zero-error run is not bounded on both sides")
+    elif below[0] < below[-1] or above[-1] < above[0] or below.max() <= below[-1] or above.max() <= above[0]:
+        problems.append("errors do not grow towards the ends")
+    return problems
+
+
+def case_margin_scan(bench):
+    slicer = 1
+    result = bench.run("margin_scan", "scan", 0.24, scan_slicer=slicer, scan_span=64, scan_step_log=2,
+                       scan_words_log=5)
+    if result["state"] != 3:
+        return [f"training ended in state {result['state']}"], ""
+    codes, errors = scan_points(result, f"scan_m_s{slicer}")
+    low, high = result[f"scan_m_s{slicer}_low"], result[f"scan_m_s{slicer}_high"]
+    mission_code = result[f"scan_m_s{slicer}_mission"]
+    problems = scan_shape(codes, errors, mission_code, low, high, result[f"scan_m_s{slicer}_valid"])
+    return problems, f"run {low} to {high} about {mission_code}, end errors {errors[0]} and {errors[-1]}"
+
+
+def case_loopback(bench):
+    result = bench.run("loopback", "loopback", 0.24, injects=INJECTS)
+    problems = []
+    if result["checker_lock"] != 1:
+        problems.append("checker not locked")
+    if result["errors"] != MISMATCHES_PER_INJECT * INJECTS:
+        problems.append(f"{result['errors']} errors for {INJECTS} injected bits")
+    return problems, f"{result['errors']} errors in {result['checked_words']} words"
+
+
+CASES = [case_mission_240, case_mission_120, case_cal_fail, case_agc_saturated, case_cal_timeout, case_agc_timeout,
+         case_margin_scan, case_loopback]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--characterisation", default=str(CHARACTERISATION))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "run" / "logic")))
+    parser.add_argument("--case", action="append", help="run only these cases")
+    args = parser.parse_args(argv)
+    path = pathlib.Path(args.characterisation)
+    characterisation = json.loads(path.read_text())
+    bench = Bench(characterisation, args.dir)
+    print(f"note: model parameters from {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    print(f"note: seeded offsets (seed {OFFSET_SEED}): slicers {SLICER_SIGMA_MV} mV sigma, stages "
+          + ", ".join(f"{stage} {sigma} mV" for stage, sigma in STAGE_SIGMA_MV.items()))
+    print(f"note: boost {bench.boost}, the best linear eye of the characterisation")
+    failures = 0
+    began = cpu()
+    for case in CASES:
+        name = case.__name__.removeprefix("case_")
+        if args.case and name not in args.case:
+            continue
+        problems, detail = case(bench)
+        failures += bool(problems)
+        print(f"{'FAIL' if problems else 'PASS'} {name}: {'; '.join(problems) if problems else detail}")
+    print(f"failures = {failures}")
+    print(f"cpu_cases_s = {cpu() - began:.1f}")
+    if not args.case:
+        count = reset.run(sorted((ROOT / "rtl").glob("*.sv")), pathlib.Path(args.dir) / "reset")
+        print(f"reset_unknowns = {count}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (model.ModelError, RuntimeError, ValueError, OSError, KeyError) as problem:
+        print(f"logic bench failed: {problem!r}", file=sys.stderr)
+        sys.exit(1)
