@@ -19,6 +19,8 @@ STAGE_SIGMA_MV = {"vga": 4.0, "ctle": 4.0, "postamp": 5.0}
 TRAIN_LIMIT_US = 50.0
 # a trim can't reach +250 mV: the upper slicer's trim would need 125 codes plus Vo
 UNREACHABLE_MV = 250.0
+# an upper slicer whose trim lands near +60 codes leaves no room for trim + Vo inside the dac
+NO_ROOM_MV = -120.0
 # 30 mVppd stays below the target even at code 15 with the coarse step
 WEAK_VINPPD = 0.03
 INJECTS = 5
@@ -100,6 +102,15 @@ def case_cal_fail(bench):
     return flagged(result, "cal_fail", 4)
 
 
+def case_cal_no_room(bench):
+    result = bench.run("cal_no_room", "train", 0.24, slicer5_offset_mv=NO_ROOM_MV)
+    problems, detail = flagged(result, "cal_fail", 4)
+    trim = result["trim5"]
+    if not 128 - result["target"] <= trim <= 126:
+        problems.append(f"trim {trim} is not inside the room that only the Vo bound catches")
+    return problems, f"{detail}, trim {trim}"
+
+
 def case_agc_saturated(bench):
     result = bench.run("agc_saturated", "train", WEAK_VINPPD)
     problems, detail = flagged(result, "agc_saturated", 3)
@@ -175,7 +186,7 @@ def case_loopback(bench):
     return problems, f"{result['errors']} errors in {result['checked_words']} words"
 
 
-CASES = [case_mission_240, case_mission_120, case_cal_fail, case_agc_saturated, case_cal_timeout, case_agc_timeout,
+CASES = [case_mission_240, case_mission_120, case_cal_fail, case_cal_no_room, case_agc_saturated, case_cal_timeout, case_agc_timeout,
          case_margin_scan, case_loopback]
 
 

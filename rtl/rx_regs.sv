@@ -1,5 +1,5 @@
 module rx_regs #(
-  parameter logic [7:0]  TargetReset  = 8'd75,
+  parameter logic [7:0]  TargetReset  = 8'd83,
   parameter logic [23:0] TimeoutReset = 24'd1024,
   parameter logic [3:0]  CodeReset    = 4'd7,
   parameter logic [31:0] ScanReset    = 32'h427f_8001

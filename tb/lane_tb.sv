@@ -173,6 +173,8 @@ module lane_tb;
     $display("vga_code = %0d", value[3:0]);
     $display("coarse = %0d", value[8]);
     $display("boost = %0d", value[18:16]);
+    read(AddrTarget, value);
+    $display("target = %0d", value[7:0]);
     read(AddrAgc, value);
     $display("agc_hits = %0d", value[10:0]);
     $display("agc_steps = %0d", value[23:16]);
