@@ -1,4 +1,5 @@
 import argparse
+import json
 import pathlib
 import sys
 
@@ -11,6 +12,7 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import channel  # noqa: E402
+import model  # noqa: E402
 import pam4  # noqa: E402
 
 IMAGES = ROOT / "doc" / "img"
@@ -50,6 +52,37 @@ def eye(run):
     figure.savefig(IMAGES / "eye_tt.png", dpi=80)
 
 
+def training(folder):
+    """VGA code and the upper phase-0 threshold against time, on the model at tt, from the harness's control trace."""
+    characterisation = json.loads((ROOT / "tests" / "cases" / "characterisation_tt.json").read_text())
+    figure, (gain, threshold) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True)
+    for vinppd, colour in ((0.24, "tab:blue"), (0.12, "tab:orange")):
+        trace = folder / f"trace_{vinppd * 1e3:.0f}.txt"
+        result = model.simulate(characterisation, folder / f"train_{vinppd * 1e3:.0f}", "train", vinppd,
+                                trace=str(trace.resolve()))
+        rows = np.loadtxt(trace, ndmin=2)
+        if rows.shape[0] < 2:
+            raise ValueError(f"{trace} holds no trace")
+        time, mute, code, coarse, upper = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 6]
+        end = result["train_us"] + time[0] if "train_us" in result else time[-1]
+        time, code, upper = np.append(time, end + 0.2), np.append(code, code[-1]), np.append(upper, upper[-1])
+        label = f"{vinppd * 1e3:.0f} mVppd"
+        gain.step(time, code + 15 * np.append(coarse, coarse[-1]), where="post", color=colour, label=label)
+        threshold.step(time, upper, where="post", color=colour, label=label)
+        muted = np.append(mute, mute[-1]) > 0
+        for start, stop in zip(time[:-1][muted[:-1]], time[1:][muted[:-1]]):
+            gain.axvspan(start, stop, color="grey", alpha=0.08, lw=0)
+    gain.set_ylabel("code + 15 x coarse")
+    threshold.set_ylabel("upper slicer code, phase 0")
+    threshold.set_xlabel("time (us)")
+    gain.set_title("training on the model at tt (shaded: muted calibration)")
+    for axes in (gain, threshold):
+        axes.grid(lw=0.3)
+        axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "training_tt.png", dpi=80)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--lane", default=str(ROOT / "build" / "run" / "lane" / "tt"))
@@ -60,6 +93,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     channel_loss(folder)
     eye(pathlib.Path(args.lane))
+    training(folder / "training")
 
 
 if __name__ == "__main__":

@@ -54,6 +54,14 @@ module lane_tb;
   );
 
   string program_name, params_path, dump_path;
+
+  // control trace: a line at every change of the controls that training drives
+  int trace_file = 0;
+  string trace_path;
+  always @(mute or vga_code or coarse or dac_code[23:0])
+    if (trace_file != 0)
+      $fdisplay(trace_file, "%.4f %0d %0d %0d %0d %0d %0d", $realtime * 1e-6, mute, $countones(vga_code), coarse,
+                $signed(dac_code[7:0]), $signed(dac_code[15:8]), $signed(dac_code[23:16]));
   real   vinppd_v = 0.24;
   int    seed = 1;
   int    train_words = 25000;
@@ -441,6 +449,11 @@ module lane_tb;
     if (!$value$plusargs("dump=%s", dump_path)) dump_path = "eye.txt";
     if ($value$plusargs("vinppd=%f", value)) vinppd_v = value;
     if ($value$plusargs("seed=%d", number)) seed = number;
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace_file = $fopen(trace_path, "w");
+      if (trace_file == 0) $fatal(1, "can't open the trace file %s", trace_path);
+      $fdisplay(trace_file, "# time_us mute vga_code coarse dac0 dac1 dac2");
+    end
     if ($value$plusargs("train_words=%d", number)) train_words = number;
     if ($value$plusargs("mission_words=%d", number)) mission_words = number;
     if ($value$plusargs("vga_offset_mv=%f", value)) u_lane.vga_offset_v = value * 1e-3;

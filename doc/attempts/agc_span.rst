@@ -1,0 +1,105 @@
+AGC span: attempts inside the post-amplifier
+============================================
+
+Training must end in mission with no flag at 120 and 240 mVppd at every corner. At 240 mVppd the outer level at
+code 0 without the coarse step lies above the AGC's target at ss_hot and ss_cold, and at 120 mVppd ff_hot lies
+close to code 15 with the coarse step. The three attempts below changed only analog/postamp.sp, keeping its ports
+and function, and were judged against an aim of at most about 140 mV at 240 mVppd (code 0, coarse clear) and at
+least about 160 mV at 120 mVppd (code 15, coarse set), with rscale at its corner value. Every figure is from the
+schematic: 50 MHz AC runs of the lane's front end from the source's open-circuit voltage to the slicer inputs with
+the lane's bias block, and the vga_ctle and ctle benches run on copies of the tree. None of them was kept.
+
+Where the spread comes from
+---------------------------
+
+.. list-table:: Front end at 50 MHz, present design (schematic, lane frame with the bias block)
+   :header-rows: 1
+
+   * - Corner
+     - vddr (V)
+     - term and channel (dB)
+     - VGA code 0 / 15 (dB)
+     - CTLE (dB)
+     - post-amplifier (dB), coarse step (dB)
+     - 240 mVppd, code 0, coarse clear (mV)
+     - 120 mVppd, code 15, coarse set (mV)
+   * - tt
+     - 0.485
+     - -6.95
+     - -1.06 / 7.29
+     - -3.54
+     - 7.14, 2.90
+     - 144.4
+     - 263.8
+   * - ss_hot
+     - 0.475
+     - -6.11
+     - -1.46 / 6.70
+     - -3.62
+     - 7.80, 2.72
+     - 162.5
+     - 284.7
+   * - ss_cold
+     - 0.538
+     - -6.11
+     - -0.65 / 7.81
+     - -3.41
+     - 7.63, 3.02
+     - 179.4
+     - 336.1
+   * - ff_cold
+     - 0.495
+     - -8.10
+     - -0.93 / 7.48
+     - -3.49
+     - 5.62, 2.97
+     - 108.5
+     - 201.2
+   * - ff_hot
+     - 0.421
+     - -8.09
+     - -1.76 / 6.37
+     - -3.69
+     - 6.26, 2.72
+     - 103.7
+     - 181.0
+
+Over the corners the termination moves by 2.0 dB, the VGA at code 0 by 1.1 dB, the CTLE by 0.3 dB and the
+post-amplifier by 2.2 dB, 4.8 dB in all at 240 mVppd. The block benches feed the LDO an ideal 4 uA while the bias
+block gives 3.58 to 4.99 uA, so on the ctle bench the post-amplifier alone moves by 3.6 dB. Every cell runs at the
+replica's current density, so a gain made of gm and resistors rises with the resistors, and ss_cold, with high
+resistors and the most gm per unit current, always comes out on top.
+
+Attempt 1: more degeneration
+----------------------------
+
+The source resistors were raised three and six times at the present cells. The spread from ss_cold to ff_hot fell
+from 1.37 dB to 1.07 and 0.85 dB, but the gain fell by 2.7 and 5.5 dB, and at 120 mVppd ff_hot reached only 135.6
+and 100.2 mV at code 15 with the coarse step. The weak input lost more than the spread gained.
+
+Attempt 2: more degeneration with larger cells
+----------------------------------------------
+
+Six times the source resistance with 2 to 2.8 times the fins brought the gain back. At 240 mVppd, code 0 without
+the coarse step gave 99.1, 106.2, 119.9, 82.0 and 73.9 mV (tt, ss_hot, ss_cold, ff_cold, ff_hot), and at 120 mVppd
+code 15 with it 183.8, 186.8, 232.6, 154.6 and 127.9 mV. The larger input capacitance loads the CTLE, whose boost
+at 4 GHz fell to 8.14 dB at ss_hot and 8.27 dB at ff_hot against the 9 dB row, and the spacing ratio at ff_hot fell
+to 0.727.
+
+Attempt 3: three times the degeneration, lvt-heavy cells, coarse cells with their own resistors
+-----------------------------------------------------------------------------------------------
+
+Source resistors of 189 and 153 ohm, fixed cells of 16 slvt and 130 lvt fins, coarse cells of 8 and 67 fins with
+their own 367 and 297 ohm resistors and 184 and 108-fin switches, and 650 ohm loads. The span met the aim against
+150 mV: 119.7, 136.0, 143.6, 89.2 and 89.5 mV at 240 mVppd and 226.6, 248.2, 277.5, 171.5 and 162.7 mV at 120 mVppd,
+with a coarse step of 3.07 to 3.28 dB and 9.03 dB of boost at ff_hot. It failed on linearity: the spacing ratio at
+ff_hot fell from 0.816 to 0.788 (0.846 to 0.816 at 140 mVppd), and at ss_hot the 120 and 140 mVppd rows, which hold
+today, fell to 0.915 and 0.916. Judged against the real targets (the DAC's threshold at the Vo code, 125 mV at
+ss_hot for code 75) instead of 150 mV, ss_hot would still have saturated at 240 mVppd.
+
+Result
+------
+
+The span can't be closed inside the post-amplifier without breaking a row that holds today. The best design stays
+the present one. The change that the analysis points to, a reference for the LDO whose current goes as absolute
+temperature over R, alters the architecture. It was reviewed (doc/design_review.rst, AGC span) and is not built.
