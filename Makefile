@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= build/run
 
-.PHONY: all deps lane lanes channel vga ldo ctle vga_ctle slicer test signoff plots clean logic-units logic-lint logic-synth reset
+.PHONY: all deps lane lanes model characterise logic model-random channel vga ldo ctle vga_ctle slicer test signoff plots clean logic-units logic-lint logic-synth reset
 
 all: test lane
 
@@ -13,6 +13,12 @@ deps:
 
 lane: deps
 	$(PYTHON) benches/lane.py --corner $(CORNER) --dir $(RUN)/lane/$(CORNER)
+
+model: deps
+	$(PYTHON) benches/lane.py --bench model --corner $(CORNER) --dir $(RUN)/model/$(CORNER)
+
+characterise: deps
+	$(PYTHON) benches/characterise.py --corner $(CORNER) --dir $(RUN)/characterise/$(CORNER)
 
 lanes: deps
 	mkdir -p $(RUN)
@@ -25,6 +31,14 @@ channel vga ldo ctle vga_ctle slicer: deps
 
 test: deps
 	$(PYTHON) -m pytest -q tests
+
+logic: deps
+	$(PYTHON) benches/logic.py --dir $(RUN)/logic
+
+# 160,000 seeded random symbols through the coupling high-pass, after training, on the committed tt characterisation
+model-random: deps
+	mkdir -p $(RUN)
+	$(PYTHON) benches/model.py tests/cases/characterisation_tt.json random --dir $(RUN)/model-random --set random_symbols=160000 --set max_us=60 > $(RUN)/model-random.txt; status=$$?; cat $(RUN)/model-random.txt; exit $$status
 
 logic-units:
 	$(PYTHON) tb/run_units.py --dir build/logic-units

@@ -78,17 +78,10 @@ def from_eye_run(result, dump, noise_rms, jitter_rms=JITTER_RMS_S):
     return estimate(values, slopes, sent, noise_rms, jitter_rms) + (sent.size,)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("characterisation")
-    parser.add_argument("--dir", default=str(model.ROOT / "build" / "model" / "budget"))
-    parser.add_argument("--vinppd", type=float, default=0.24)
-    parser.add_argument("--set", action="append", default=[], help="name=value plusargs of the eye run")
-    args = parser.parse_args(argv)
-    characterisation = json.loads(pathlib.Path(args.characterisation).read_text())
+def report(result, dump, characterisation):
+    """Prints the estimate for an eye program's run, with what it assumes."""
     noise = float(characterisation["noise"]["slicer_input_rms_v"])
-    result = model.simulate(characterisation, args.dir, "eye", args.vinppd, **dict(i.split("=", 1) for i in args.set))
-    rates, thresholds, openings, count = from_eye_run(result, pathlib.Path(args.dir) / "eye.txt", noise)
+    rates, thresholds, openings, count = from_eye_run(result, dump, noise)
     print(f"note: an estimate from the model's eye over {count} PRBS7 symbols, with Gaussian noise of "
           f"{noise * 1e3:.3f} mV rms at the slicer inputs ({characterisation['noise'].get('source', 'no source given')}) "
           f"and an assumed {JITTER_RMS_S * 1e12:.1f} ps rms of random clock jitter times the local slope; thresholds "
@@ -97,6 +90,19 @@ def main(argv=None):
         print(f"ser_estimate_{name} = {rate:.3e}")
         print(f"eye_opening_{name}_mv = {opening * 1e3:.2f}")
     print(f"ser_estimate = {rates.sum():.3e}")
+    return rates
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("characterisation")
+    parser.add_argument("--dir", default=str(model.ROOT / "build" / "model" / "budget"))
+    parser.add_argument("--vinppd", type=float, default=0.24)
+    parser.add_argument("--set", action="append", default=[], help="name=value plusargs of the eye run")
+    args = parser.parse_args(argv)
+    characterisation = json.loads(pathlib.Path(args.characterisation).read_text())
+    result = model.simulate(characterisation, args.dir, "eye", args.vinppd, **dict(i.split("=", 1) for i in args.set))
+    report(result, pathlib.Path(args.dir) / "eye.txt", characterisation)
     return 0
 
 

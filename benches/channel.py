@@ -193,9 +193,9 @@ def main(argv=None):
     parser.add_argument("--dir")
     parser.add_argument("--lossdb", type=float)
     args = parser.parse_args(argv)
-    point = ngspice.corner(args.corner, lossdb=args.lossdb)
-    folder = ngspice.work_folder("channel", point, args.dir)
     try:
+        point = ngspice.corner(args.corner, lossdb=args.lossdb)
+        folder = ngspice.work_folder("channel", point, args.dir)
         figures = measure(point, folder)
     except (ngspice.SimulationError, ValueError) as failure:
         print(f"failed: {failure}", file=sys.stderr)

@@ -1,30 +1,29 @@
 import argparse
-import resource
+import json
+import pathlib
 import sys
 
 import numpy as np
 
-import ngspice
-import pam4
-import slicer as slicer_bench
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import budget  # noqa: E402
+import characterise  # noqa: E402
+import model  # noqa: E402
+import ngspice  # noqa: E402
+import pam4  # noqa: E402
+from characterise import cpu  # noqa: E402
 
 UI = pam4.UI
 PERIOD = 4 * UI
 SETTLE = 24
 COMPARED = 128
 LEAD = 1.0e-9
-TARGET = 0.150
 STEP = 1e-12
-CAPTURE_LOAD = "1f"
 PHASE_EDGE = 20e-12
 PHASE_IMPEDANCE = 50
 LOWER, MIDDLE, UPPER = 0, 1, 2
-
-
-def cpu():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+SLICERS = 12
+CAPTURE_LOAD = "1f"
 
 
 def controls(setting):
@@ -46,10 +45,10 @@ def lane_ports():
             + [f"dac{s}_{b}" for s in range(12) for b in range(8)] + ["ibias", "supply", "0"])
 
 
-def frame(point, setting, source, phases, altered=()):
+def frame(point, setting, source, phases):
     """The lane deck without its analysis: supply, reference, source, channel, lane, clocks and loads. Controls are
     tied to the supply or to ground, because an ideal source that drives only gates can stall the transient with
-    'timestep too small'; those named in altered get sources, for an AC deck that alters them."""
+    'timestep too small'."""
     lines = [f"* grips lane at {point['name']}", ngspice.header(point), ngspice.cells("channel/package.sp"),
              "vdd supply 0 {vdd}", "iref supply ibias 10u"]
     # a 1 Gohm shunt on every node (0.7 nA at vdd, against DAC units near 1 uA) lets the operating point converge
@@ -58,116 +57,10 @@ def frame(point, setting, source, phases, altered=()):
     lines += source
     lines += ["rsp srcpo srcp 50", "rsn srcno srcn 50", "xch srcp srcn padp padn 0 package lossdb={lossdb}"]
     lines += phases
-    nodes = {}
-    for name, level in controls(setting).items():
-        if any(name.startswith(prefix) for prefix in altered):
-            lines.append(f"v{name} {name} 0 {{vdd*{level}}}")
-            nodes[name] = name
-        else:
-            nodes[name] = "supply" if level else "0"
+    nodes = {name: "supply" if level else "0" for name, level in controls(setting).items()}
     lines += [f"cd{i} d{i} 0 {CAPTURE_LOAD}" for i in range(12)] + [f"cck{i} ck{i} 0 {CAPTURE_LOAD}" for i in range(4)]
     lines.append("xlane " + " ".join(nodes.get(port, port) for port in lane_ports()) + " rx_lane")
     return lines
-
-
-def quiet_phases():
-    return [f"vph{k} ph{k} 0 0" for k in range(4)]
-
-
-def ac_source():
-    return ["vsp srcpo 0 dc 0 ac 0.5", "vsn srcno 0 dc 0 ac -0.5"]
-
-
-def front_end_gain(point, folder, setting, combinations, name="gain"):
-    """Differential gain from the source's open-circuit swing to the slicer inputs at 50 MHz, for (coarse, code) pairs."""
-    lines = frame(point, setting, ac_source(), quiet_phases(), altered=("code", "coarse"))
-    lines.append(".control")
-    for coarse, code in combinations:
-        for i in range(15):
-            lines.append(f"alter vcode{i} dc = {point['vdd'] * (i < code)}")
-        lines.append(f"alter vcoarse dc = {point['vdd'] * coarse}")
-        lines += ["ac lin 1 50meg 50meg", "let g = mag(v(xlane.sp) - v(xlane.sn))", f'echo "gain_{coarse}_{code} = $&g"',
-                  "destroy all"]
-    lines += [".endc"]
-    values = ngspice.values(ngspice.run("\n".join(lines), folder, name))
-    found = {}
-    for coarse, code in combinations:
-        key = f"gain_{coarse}_{code}"
-        if key not in values:
-            raise ngspice.SimulationError(f"the gain at coarse {coarse}, code {code} was not printed")
-        found[coarse, code] = values[key]
-    return found
-
-
-def pick_gain(outer):
-    """The training rule on outer(coarse, code), the settled outer level: coarse set first, cleared only when code 0 is
-    still above target; then the code whose level lies nearest the target, found by bisection on the rising levels."""
-    coarse = 0 if outer(1, 0) > TARGET else 1
-    low, high = 0, 15
-    while high - low > 1:
-        middle = (low + high) // 2
-        if outer(coarse, middle) > TARGET:
-            high = middle
-        else:
-            low = middle
-    code = min((low, high), key=lambda code: abs(outer(coarse, code) - TARGET))
-    return coarse, code, outer(coarse, code)
-
-
-def response(point, folder, setting, boosts, step=100e6, top=40e9):
-    """Complex differential response to the source's open-circuit voltage for each boost code, on a uniform grid."""
-    points = int(round(top / step))
-    lines = frame(point, setting, ac_source(), quiet_phases(), altered=("boost",))
-    lines.append(".control")
-    for boost in boosts:
-        for bit in range(3):
-            lines.append(f"alter vboost{bit} dc = {point['vdd'] * ((boost >> bit) & 1)}")
-        lines += [f"ac lin {points} {step} {top}", "let h = v(xlane.sp) - v(xlane.sn)",
-                  f"wrdata response{boost}.txt real(h) imag(h)", "destroy all"]
-    lines.append(".endc")
-    ngspice.run("\n".join(lines), folder, "response")
-    found = {}
-    for boost in boosts:
-        frequency, columns = ngspice.read_table(folder / f"response{boost}.txt", 2)
-        if frequency.size != points or abs(frequency[0] - step) > step * 1e-6:
-            raise ngspice.SimulationError(f"response{boost}.txt does not hold the {points} points asked for")
-        found[boost] = (frequency, columns[:, 0] + 1j * columns[:, 1])
-    return found
-
-
-def pulse_response(frequency, h, ui=UI, edge=30e-12):
-    """Response to a one-UI pulse of unit open-circuit height with linear edges, by inverse FFT; step is 1/(2 top)."""
-    step = frequency[1] - frequency[0]
-    spectrum = np.concatenate(([h[0].real], h))
-    grid = np.concatenate(([0.0], frequency))
-    ramp = edge / 0.8
-    omega = 2 * np.pi * grid
-    with np.errstate(invalid="ignore", divide="ignore"):
-        shape = np.where(grid > 0, np.sinc(grid * ramp) * (1 - np.exp(-1j * omega * ui)) / (1j * omega), ui)
-    shape = shape * np.exp(-1j * omega * ramp / 2)
-    values = np.fft.irfft(spectrum * shape, n=2 * (grid.size - 1)) * 2 * (grid.size - 1) * step
-    dt = 1 / (2 * (grid.size - 1) * step)
-    return np.arange(values.size) * dt, values
-
-
-def linear_wave(pulse_time, pulse, sent, start, end, step=STEP):
-    """The superposed response to a symbol sequence: symbol n starts at start + n UI with height n/3 of the outer."""
-    time = np.arange(0, end, step)
-    wave = np.zeros(time.size)
-    for index, level in enumerate(sent):
-        wave += level / 3 * np.interp(time - start - index * UI, pulse_time, pulse, left=0, right=0)
-    return time, wave
-
-
-def best_instant(pulse_time, pulse, sent, outer):
-    """The instant after a symbol's start at which the smallest of the three linear eyes is widest open; (instant,
-    openings there). It starts from the pulse response's peak."""
-    peak = pulse_time[np.argmax(pulse)]
-    time, wave = linear_wave(pulse_time, pulse * outer, sent, 0.0, (sent.size + 8) * UI + peak)
-    _, _, _, openings = pam4.eyes(time, wave, sent[SETTLE:SETTLE + COMPARED], peak + SETTLE * UI)
-    column = openings.min(axis=0).argmax()
-    offset = (column - (openings.shape[1] - 1) / 2) * STEP
-    return peak + offset, openings[:, column]
 
 
 def pattern(count):
@@ -255,39 +148,54 @@ def baseline(time, wave, start, stop):
     return abs(mean(stop - 8 * UI) - mean(start))
 
 
-def slicer_settings(point, folder):
-    """DAC codes of the three thresholds and the sampling delay through clkbuf, from the slicer bench's runs at this
-    corner. The codes are searched on the slicer itself, because the DAC's threshold per code is not constant."""
-    place = folder / "slicer"
-    place.mkdir(exist_ok=True)
-    bench = slicer_bench.Bench(point, place)
-    bench.operating_point()
-    codes = threshold_codes(bench.decide, TARGET * 2 / 3)
-    bench.zero_threshold()
-    rising, falling = bench.sample_delay()
-    return {"codes": codes, "sample_delay_ps": (rising + falling) / 2 * 1e12}
+def setting_from_model(result):
+    """VGA code, coarse step, boost and the twelve DAC codes that the logic drives at the end of a model run."""
+    try:
+        setting = {"code": int(result["vga_code"]), "coarse": int(result["coarse"]), "boost": int(result["boost"]),
+                   "dac": [int(result[f"dac{s}"]) for s in range(SLICERS)]}
+    except (KeyError, TypeError, ValueError) as missing:
+        raise ValueError(f"the model run did not give the lane's controls: {missing}") from None
+    if not 0 <= setting["code"] <= 15 or setting["coarse"] not in (0, 1) or not 0 <= setting["boost"] <= 7:
+        raise ValueError(f"the model's controls are out of range: {setting}")
+    if any(not -128 <= code <= 127 for code in setting["dac"]):
+        raise ValueError(f"a DAC code lies outside -128 to 127: {setting['dac']}")
+    return setting
 
 
-def threshold_codes(decide, level):
-    """Codes of the lower, middle and upper slicers whose thresholds lie at -level, 0 and +level, by bisection on the
-    code. decide(inputs, codes, instances) gives each slicer's decision, 1 where its input is above its threshold.
-    Each result is the lowest code whose threshold is not below its level."""
-    inputs = [-level, 0.0, level]
-    low = np.array([-129, -33, -1])
-    high = np.array([1, 32, 127])
-    instances = [("slicer", "thdac")] * 3
-    while np.any(high - low > 1):
-        middle = (low + high) // 2
-        decided = np.asarray(decide(inputs, [int(code) for code in middle], instances))
-        low = np.where(decided == 1, middle, low)
-        high = np.where(decided == 1, high, middle)
-    if high[0] > 0 or high[2] < 0 or high[2] == 127 or high[0] == -128:
-        raise ngspice.SimulationError(f"the threshold codes {list(high)} do not straddle zero inside the DAC's range")
-    return [int(code) for code in high]
+def eye_error_pct(model_height, transistor_height):
+    """100 |model - transistor| / transistor of the smallest eye height; a closed transistor eye has no error."""
+    if not np.isfinite(model_height) or not np.isfinite(transistor_height):
+        raise ValueError("an eye height is not finite")
+    if transistor_height <= 0:
+        raise ValueError(f"the transistor eye is closed ({transistor_height * 1e3:.2f} mV), so the model has no "
+                         "error against it")
+    return 100 * abs(model_height - transistor_height) / transistor_height
+
+
+def report_training(result):
+    """The model's training figures. train_us is printed only when mission was reached with no flag."""
+    clean = result.get("flags") == "none" and result.get("mission_clean") == 1
+    print(f"note: training on the model, state {result.get('state')}, flags: {result.get('flags')}")
+    flags = {name[5:]: value for name, value in result.items() if name.startswith("flag_")}
+    for name, value in sorted(flags.items()):
+        print(f"flag_{name} = {int(value)}")
+    print(f"mission_clean = {int(clean)}")
+    if clean:
+        print(f"train_us = {float(result['train_us']):.3f}")
+    for name in ("vga_code", "coarse", "boost", "agc_steps", "agc_rounds"):
+        if name in result:
+            print(f"{name} = {int(result[name])}")
+    for s in range(SLICERS):
+        if f"dac{s}" in result:
+            print(f"dac{s}_code = {int(result[f'dac{s}'])}")
+    if "best_boost" in result:
+        for boost in range(8):
+            print(f"boost_margin_{boost} = {int(result[f'boost_margin_{boost}'])}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
+    parser.add_argument("--bench", choices=("model", "lane"), default="lane")
     parser.add_argument("--corner")
     parser.add_argument("--dir")
     parser.add_argument("--lossdb", type=float)
@@ -295,48 +203,39 @@ def main(argv=None):
     parser.add_argument("--vinppd", type=float)
     args = parser.parse_args(argv)
     point = ngspice.corner(args.corner, lossdb=args.lossdb, wscale=args.wscale, vinppd=args.vinppd)
-    folder = ngspice.work_folder("lane", point, args.dir)
+    folder = ngspice.work_folder(args.bench, point, args.dir)
     spent = {}
 
-    # settings from short block runs
+    # model parameters from short block runs
+    found = characterise.characterise(point, folder / "characterise", spent)
+    (folder / "characterisation.json").write_text(json.dumps(found, indent=1))
+    print(f"note: the model's parameters come from block runs at {point['name']} in this run")
+
+    # the real logic on the model
     began = cpu()
-    slicer = slicer_settings(point, folder)
-    setting = {"code": 4, "coarse": 0, "boost": 0, "dac": slicer["codes"] * 4}
-    sent = pattern(SETTLE + COMPARED + 8)
-    responses = response(point, folder, setting, range(8))
-    ranked = {}
-    for boost, (frequency, h) in responses.items():
-        pulse_time, pulse = pulse_response(frequency, h)
-        ranked[boost] = best_instant(pulse_time, pulse, sent, point["vinppd"])
-    setting["boost"] = max(ranked, key=lambda boost: ranked[boost][1].min())
-    levels = {}
-
-    def outer_level(coarse, code):
-        if (coarse, code) not in levels:
-            gain = front_end_gain(point, folder, setting, [(coarse, code)], f"gain_{coarse}_{code}")[coarse, code]
-            levels[coarse, code] = gain * point["vinppd"]
-        return levels[coarse, code]
-
-    setting["coarse"], setting["code"], outer = pick_gain(outer_level)
-    frequency, h = response(point, folder, setting, [setting["boost"]])[setting["boost"]]
-    pulse_time, pulse = pulse_response(frequency, h)
-    instant, linear = best_instant(pulse_time, pulse, sent, point["vinppd"])
-    spent["settings"] = cpu() - began
-    print("note: the VGA code, coarse step, boost, thresholds and sampling instant come from block runs at this corner")
-    print("note: the slicer offsets are not trimmed; the lane deck has no mismatch")
-    print(f"vga_code = {setting['code']}")
-    print(f"coarse = {setting['coarse']}")
-    print(f"boost = {setting['boost']}")
-    print(f"outer_linear_mv = {outer * 1e3:.2f}")
-    print(f"linear_eye_mv = {linear.min() * 1e3:.2f}")
-    for name, code in zip(("lower", "middle", "upper"), slicer["codes"]):
-        print(f"dac_{name}_code = {code}")
-    print(f"sample_delay_ps = {slicer['sample_delay_ps']:.2f}")
+    program = "train" if args.bench == "model" else "boost"
+    trained = model.simulate(found, folder / "model", program, point["vinppd"])
+    spent["model"] = cpu() - began
+    report_training(trained)
+    if args.bench == "model":
+        report_cpu(spent)
+        return 0
+    if trained.get("state") != 3:
+        raise ValueError(f"training on the model ended in state {trained.get('state')} with flags "
+                         f"{trained.get('flags')}, so there are no codes for the transistor lane")
+    setting = setting_from_model(trained)
+    instant = float(trained.get("instant_ps", trained["instants_ps"][setting["boost"]])) * 1e-12
+    delay = found["slicer"]["sample_delay_s"]
+    print("note: the VGA code, coarse step, boost, DAC codes and sampling instant are the logic's, found on the model")
+    print("note: the lane deck has no mismatch")
+    print(f"sample_delay_ps = {delay * 1e12:.2f}")
+    print(f"instant_ps = {instant * 1e12:.2f}")
 
     # transistor lane
     began = cpu()
+    sent = pattern(SETTLE + COMPARED + 8)
     centre = LEAD + instant
-    edge = centre - slicer["sample_delay_ps"] * 1e-12
+    edge = centre - delay
     end = centre + (SETTLE + COMPARED + 3) * UI
     time, wave = transient(point, folder, setting, sent, edge, end)
     spent["lane"] = cpu() - began
@@ -354,6 +253,14 @@ def main(argv=None):
     drift = baseline(time, wave, start, stop)
     spent["compare"] = cpu() - began
 
+    # the model's eye at the same codes, over a whole PRBS7 period
+    began = cpu()
+    options = {"vga_code": setting["code"], "coarse": setting["coarse"], "boost": setting["boost"],
+               "eye_symbols": COMPARED} | {f"dac{s}": code for s, code in enumerate(setting["dac"])}
+    eye_run = model.simulate(found, folder / "eye", "eye", point["vinppd"], **options)
+    model_heights, _, _ = model.eye(eye_run, folder / "eye" / "eye.txt")
+    spent["model_eye"] = cpu() - began
+
     print(f"lag = {lag - SETTLE}")
     print(f"bubbles = {bubbles}")
     print(f"errors = {errors}")
@@ -363,19 +270,28 @@ def main(argv=None):
         print(f"eye_height_{name}_mv = {heights[index] * 1e3:.2f}")
         print(f"eye_width_{name}_ui = {widths[index]:.3f}")
         print(f"eye_offset_{name}_ps = {best[index] * 1e12:.1f}")
+        print(f"model_eye_height_{name}_mv = {model_heights[index] * 1e3:.2f}")
     print(f"eye_height_mv = {heights.min() * 1e3:.2f}")
     print(f"eye_width_ui = {widths.min():.3f}")
+    print(f"model_eye_height_mv = {model_heights.min() * 1e3:.2f}")
+    print(f"model_eye_error_pct = {eye_error_pct(model_heights.min(), heights.min()):.2f}")
     print(f"energy_pj_bit = {energy:.4f}")
     print(f"baseline_mv = {drift * 1e3:.3f}")
-    for part, seconds in spent.items():
-        print(f"cpu_{part}_s = {seconds:.1f}")
+    budget.report(eye_run, folder / "eye" / "eye.txt", found)
+    report_cpu(spent)
     np.savez(folder / "lane.npz", time=time, signal=signal, sent=sent, centre=centre, heights=heights)
     return 0
+
+
+def report_cpu(spent):
+    for part, seconds in spent.items():
+        print(f"cpu_{part}_s = {seconds:.1f}")
+    print(f"cpu_total_s = {sum(spent.values()):.1f}")
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, ValueError) as problem:
+    except (ngspice.SimulationError, model.ModelError, ValueError) as problem:
         print(f"lane failed: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -279,11 +279,11 @@ if __name__ == "__main__":
     parser.add_argument("--corner")
     parser.add_argument("--dir")
     args = parser.parse_args()
-    point = ngspice.corner(args.corner)
-    folder = ngspice.work_folder("ldo", point, args.dir)
     try:
+        point = ngspice.corner(args.corner)
+        folder = ngspice.work_folder("ldo", point, args.dir)
         figures = measure(point, folder)
-    except (ngspice.SimulationError, MeasurementError, OSError, KeyError) as failure:
+    except (ngspice.SimulationError, ngspice.InputError, MeasurementError, OSError, KeyError) as failure:
         print(f"ldo bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
     for name, value in figures.items():

@@ -2,6 +2,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 import tomllib
 
 import numpy as np
@@ -13,8 +14,32 @@ LIMITS = ROOT / "signoff" / "grips.limits.toml"
 CORNER_KEYS = ("rscale", "cscale", "wscale", "lossdb", "vinppd")
 
 
+# the package's trace length is fitted between 7 and 9 dB at 4 GHz; 2 dB beyond either end it misses by about 0.2 dB
+LOSS_RANGE_DB = (5.0, 11.0)
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+class InputError(ValueError):
+    pass
+
+
+def checked(point):
+    """The corner's parameters, or an InputError that names the first bad one."""
+    low, high = LOSS_RANGE_DB
+    if not point["vinppd"] > 0:
+        raise InputError(f"the launched swing vinppd must be above 0 V, not {point['vinppd']:g}")
+    if not low <= point["lossdb"] <= high:
+        raise InputError(f"the channel loss lossdb {point['lossdb']:g} dB lies outside {low:g} to {high:g} dB, "
+                         "where the package's trace length is fitted")
+    for key in ("wscale", "rscale", "cscale"):
+        if not point[key] > 0:
+            raise InputError(f"{key} must be above 0, not {point[key]:g}")
+    if not point["vdd"] > 0:
+        raise InputError(f"vdd must be above 0 V, not {point['vdd']:g}")
+    return point
 
 
 def corners():
@@ -26,20 +51,26 @@ def corners():
 def corner(name=None, **changes):
     """The corner's process, supply, temperature and parameters, from signoff's environment or the limits file."""
     if name is None and "SIGNOFF_CORNER" in os.environ:
-        found = {"name": os.environ["SIGNOFF_CORNER"], "process": os.environ["SIGNOFF_PROCESS"],
-                 "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
-        for key in CORNER_KEYS:
-            found[key] = float(os.environ["SIGNOFF_" + key.upper()])
+        try:
+            found = {"name": os.environ["SIGNOFF_CORNER"], "process": os.environ["SIGNOFF_PROCESS"],
+                     "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
+            for key in CORNER_KEYS:
+                found[key] = float(os.environ["SIGNOFF_" + key.upper()])
+        except (KeyError, ValueError) as problem:
+            raise InputError(f"signoff's corner is incomplete or garbled: {problem}") from None
         found["signoff"] = True
     else:
-        entry = corners()[name or "tt"]
+        known = corners()
+        if (name or "tt") not in known:
+            raise InputError(f"unknown corner '{name}', the corners are {', '.join(known)}")
+        entry = known[name or "tt"]
         found = {"name": entry["name"], "process": entry["process"], "vdd": entry["vdd"], "temp": entry["temp"]}
         found |= {key: float(value) for key, value in entry["params"].items()}
         found["signoff"] = False
     for key, value in changes.items():
         if value is not None:
             found[key] = float(value) if key not in ("name", "process") else value
-    return found
+    return checked(found)
 
 
 def header(point):
@@ -82,8 +113,11 @@ def environment(folder):
     env = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in env:
         pdk = env.get("PDK_ROOT", "/opt/pdk")
-        (folder / ".spiceinit").write_text(
+        # written aside and renamed, because runs started at once in one folder would read it half written
+        spare = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        spare.write_text(
             f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+        os.replace(spare, folder / ".spiceinit")
         env["SPICE_USERINIT_DIR"] = str(folder)
     env["OPENBLAS_NUM_THREADS"] = "1"
     return env

@@ -331,7 +331,7 @@ class Bench:
         return [(0.0, self.zero - sign * DELAY_STEP / 2), (at - EDGE / 2, self.zero - sign * DELAY_STEP / 2),
                 (at + EDGE / 2, self.zero + sign * DELAY_STEP / 2)]
 
-    def sample_delay(self):
+    def sample_delay(self, window=DELAY_WINDOW, steps=DELAY_STEPS):
         """Step time (rising and falling) at which the decision turns, from the phase's 50% edge to the step's
         zero crossing at the slicer pins."""
         instances = [("slicer", "thdac")] * 2
@@ -347,8 +347,8 @@ class Bench:
             falling = decisions_at(time, wave["v(q1)"], edges, self.vdd)[0]
             return np.array([1 - rising, falling])
 
-        low, high = DELAY_WINDOW
-        found = bisection(late, [low, low], [high, high], DELAY_STEPS)
+        low, high = window
+        found = bisection(late, [low, low], [high, high], steps)
         time, wave = last["time"], last["wave"]
         edge = crossing(time, wave["v(ph)"], self.vdd / 2, True)
         delays = []
@@ -451,6 +451,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, MeasurementError) as problem:
+    except (ngspice.SimulationError, ngspice.InputError, MeasurementError) as problem:
         print(f"slicer failed: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -9,104 +9,39 @@ import lane  # noqa: E402
 import pam4  # noqa: E402
 
 
-def levels_of(table):
-    calls = []
-
-    def outer(coarse, code):
-        calls.append((coarse, code))
-        return table[coarse][code]
-
-    return outer, calls
+def model_result(**changes):
+    result = {"vga_code": 4, "coarse": 0, "boost": 2} | {f"dac{s}": (-50, 0, 50)[s % 3] for s in range(12)}
+    return result | changes
 
 
-def steps(first, step_db):
-    return [first * 10 ** (step_db * code / 20) for code in range(16)]
+def test_setting_follows_the_model_run():
+    setting = lane.setting_from_model(model_result(dac7=-3))
+    assert setting["code"] == 4 and setting["coarse"] == 0 and setting["boost"] == 2
+    assert setting["dac"][:3] == [-50, 0, 50] and setting["dac"][7] == -3
 
 
-def test_gain_starts_with_coarse_set():
-    outer, _ = levels_of({0: steps(0.06, 0.57), 1: steps(0.085, 0.57)})
-    coarse, code, level = lane.pick_gain(outer)
-    assert coarse == 1
-    assert abs(level - lane.TARGET) == min(abs(value - lane.TARGET) for value in steps(0.085, 0.57))
-    assert code == 9
+@pytest.mark.parametrize("changes", [{"vga_code": 16}, {"coarse": 2}, {"boost": -1}, {"dac4": 128}, {"dac0": -129},
+                                     {"vga_code": "x"}])
+def test_setting_refuses_controls_out_of_range(changes):
+    with pytest.raises(ValueError):
+        lane.setting_from_model(model_result(**changes))
 
 
-def test_gain_clears_coarse_only_above_target_at_code_zero():
-    outer, _ = levels_of({0: steps(0.13, 0.57), 1: steps(0.18, 0.57)})
-    coarse, code, _ = lane.pick_gain(outer)
-    assert (coarse, code) == (0, 2)
+def test_setting_needs_every_dac_code():
+    result = model_result()
+    del result["dac11"]
+    with pytest.raises(ValueError):
+        lane.setting_from_model(result)
 
 
-@pytest.mark.parametrize("first, expected", [(0.02, 15), (0.16, 0)])
-def test_gain_pins_at_either_end(first, expected):
-    outer, _ = levels_of({0: steps(first, 0.57), 1: steps(first * 1.41, 0.57)})
-    _, code, _ = lane.pick_gain(outer)
-    assert code == expected
-
-
-def test_gain_search_is_short():
-    outer, calls = levels_of({0: steps(0.06, 0.57), 1: steps(0.085, 0.57)})
-    lane.pick_gain(outer)
-    assert len(set(calls)) <= 7
-
-
-def test_pulse_of_a_flat_response_is_the_launched_pulse():
-    frequency = np.arange(1, 401) * 100e6
-    time, pulse = lane.pulse_response(frequency, np.ones(frequency.size, complex))
-    assert pulse.max() == pytest.approx(1.0, abs=0.03)
-    area = np.trapezoid(pulse, time)
-    assert area == pytest.approx(pam4.UI, rel=0.01)
-    half = time[pulse > 0.5]
-    assert half[-1] - half[0] == pytest.approx(pam4.UI, abs=13e-12)
-
-
-def test_pulse_follows_gain_and_delay():
-    frequency = np.arange(1, 401) * 100e6
-    delay = 50e-12
-    h = 0.5 * np.exp(-2j * np.pi * frequency * delay)
-    time, pulse = lane.pulse_response(frequency, h)
-    _, reference = lane.pulse_response(frequency, np.ones(frequency.size, complex))
-    assert pulse.max() == pytest.approx(0.5 * reference.max(), rel=0.01)
-    assert time[pulse.argmax()] - time[reference.argmax()] == pytest.approx(delay, abs=13e-12)
-
-
-def dac(threshold):
-    """A decide() of three ideal slicers whose threshold at a code is threshold(code)."""
-    calls = []
-
-    def decide(inputs, codes, instances):
-        calls.append(list(codes))
-        return [int(level > threshold(code)) for level, code in zip(inputs, codes)]
-
-    return decide, calls
-
-
-def test_threshold_codes_of_a_linear_dac():
-    decide, calls = dac(lambda code: 0.002 * code)
-    assert lane.threshold_codes(decide, 0.100) == [-50, 0, 50]
-    assert len(calls) <= 8
-    decide, _ = dac(lambda code: 0.001 * code)
-    assert lane.threshold_codes(decide, 0.100) == [-100, 0, 100]
-
-
-def test_threshold_codes_follow_an_offset_and_a_bend():
-    decide, _ = dac(lambda code: 0.003 + 0.002 * code)
-    assert lane.threshold_codes(decide, 0.100) == [-51, -1, 49]
-    decide, _ = dac(lambda code: 0.0015 * code + 0.00002 * code * abs(code))
-    lower, middle, upper = lane.threshold_codes(decide, 0.100)
-    assert (lower, middle, upper) == (-42, 0, 43)
-    decide, _ = dac(lambda code: 0.0015 * code + (0.00002 * code * code if code > 0 else 0))
-    lower, _, upper = lane.threshold_codes(decide, 0.100)
-    assert lower == -66 and upper == 43
-
-
-def test_threshold_codes_fail_off_the_end_of_the_dac():
-    decide, _ = dac(lambda code: 0.0005 * code)
-    with pytest.raises(Exception):
-        lane.threshold_codes(decide, 0.100)
-    decide, _ = dac(lambda code: 0.0)
-    with pytest.raises(Exception):
-        lane.threshold_codes(decide, 0.100)
+def test_eye_error_against_the_transistor_eye():
+    assert lane.eye_error_pct(0.045, 0.050) == pytest.approx(10.0)
+    assert lane.eye_error_pct(0.055, 0.050) == pytest.approx(10.0)
+    assert lane.eye_error_pct(0.050, 0.045) == pytest.approx(100 * 0.005 / 0.045)
+    with pytest.raises(ValueError):
+        lane.eye_error_pct(0.05, 0.0)
+    with pytest.raises(ValueError):
+        lane.eye_error_pct(np.nan, 0.05)
 
 
 def test_controls_are_thermometer_and_twos_complement():

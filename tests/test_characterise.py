@@ -1,0 +1,270 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import characterise  # noqa: E402
+import pam4  # noqa: E402
+
+LOG_GRID = np.logspace(7, np.log10(40e9), 73)
+
+
+@pytest.mark.parametrize("dc, zero, pole1, pole2", [(0.66, 400e6, 1.5e9, 7e9), (0.5, 2e9, 3e9, 12e9),
+                                                    (1.2, 250e6, 800e6, 9e9)])
+def test_ctle_fit_returns_a_known_response(dc, zero, pole1, pole2):
+    h = characterise.one_zero_two_poles(LOG_GRID, dc, zero, pole1, pole2)
+    found = characterise.fit_ctle(LOG_GRID, h)
+    assert found[0] == pytest.approx(dc, rel=0.02)
+    assert found[1] == pytest.approx(zero, rel=0.02)
+    assert found[2] == pytest.approx(pole1, rel=0.02)
+    assert found[3] == pytest.approx(pole2, rel=0.02)
+    assert found[4] < 0.05
+
+
+def test_ctle_fit_orders_its_poles_and_reports_its_error():
+    h = characterise.one_zero_two_poles(LOG_GRID, 0.66, 400e6, 7e9, 1.5e9)
+    _, _, pole1, pole2, _ = characterise.fit_ctle(LOG_GRID, h)
+    assert pole1 == pytest.approx(1.5e9, rel=0.02) and pole2 == pytest.approx(7e9, rel=0.02)
+    ripple = h * (1 + 0.1 * np.sin(np.log10(LOG_GRID) * 6))
+    assert characterise.fit_ctle(LOG_GRID, ripple)[4] > 0.3
+
+
+def test_ctle_fit_refuses_garbled_input():
+    h = characterise.one_zero_two_poles(LOG_GRID, 0.66, 400e6, 1.5e9, 7e9)
+    with pytest.raises(ValueError):
+        characterise.fit_ctle(np.abs(h), LOG_GRID)
+    with pytest.raises(ValueError):
+        characterise.fit_ctle(LOG_GRID[::-1], h)
+    with pytest.raises(ValueError):
+        characterise.fit_ctle(LOG_GRID, np.where(LOG_GRID > 1e9, np.nan, h))
+    with pytest.raises(ValueError):
+        characterise.fit_ctle(LOG_GRID[:-1], h)
+
+
+def test_curve_slope_and_offset_of_a_known_line():
+    inputs = np.linspace(-0.2, 0.2, 41)
+    outputs = 1.7 * (inputs + 0.003)
+    assert characterise.slope_at_zero(inputs, outputs) == pytest.approx(1.7, rel=1e-9)
+    assert characterise.input_offset(inputs, outputs) == pytest.approx(0.003, rel=1e-6)
+    assert characterise.input_offset(inputs, 0.85 * (inputs - 0.005)) == pytest.approx(-0.005, rel=1e-6)
+
+
+def test_curve_slope_is_read_at_zero_not_at_the_ends():
+    inputs = np.linspace(-0.3, 0.3, 41)
+    outputs = 0.1 * np.tanh(inputs / 0.1)
+    assert characterise.slope_at_zero(inputs, outputs) == pytest.approx(1.0, rel=0.01)
+
+
+def test_curve_measures_refuse_garbled_curves():
+    inputs = np.linspace(-0.2, 0.2, 41)
+    with pytest.raises(ValueError):
+        characterise.input_offset(inputs, -inputs)
+    with pytest.raises(ValueError):
+        characterise.input_offset(inputs, inputs + 1)
+    with pytest.raises(ValueError):
+        characterise.slope_at_zero(inputs[::-1], inputs)
+    with pytest.raises(ValueError):
+        characterise.slope_at_zero(np.linspace(0.1, 0.3, 41), inputs)
+    with pytest.raises(ValueError):
+        characterise.slope_at_zero(inputs, inputs[:-1])
+
+
+@pytest.mark.parametrize("tau", [2e-6, 1e-6])
+def test_coupling_time_constant_of_a_high_pass(tau):
+    frequency = np.logspace(3, 8, 51)
+    h = 0.94 * characterise.high_pass(frequency, tau)
+    assert characterise.coupling_tau(frequency, h) == pytest.approx(tau, rel=1e-3)
+
+
+def test_coupling_time_constant_refuses_a_low_pass_and_swapped_input():
+    frequency = np.logspace(3, 8, 51)
+    low_pass = 1 / (1 + 2j * np.pi * frequency * 2e-6)
+    with pytest.raises(ValueError):
+        characterise.coupling_tau(frequency, low_pass)
+    with pytest.raises(ValueError):
+        characterise.coupling_tau(characterise.high_pass(frequency, 2e-6), frequency)
+
+
+def test_pulse_of_a_flat_response_is_the_launched_pulse():
+    frequency = np.arange(1, 801) * 50e6
+    dt, pulse = characterise.pulse_from_response(frequency, np.ones(frequency.size, complex), 1.0)
+    time = np.arange(pulse.size) * dt
+    assert pulse.max() == pytest.approx(2.0, abs=0.06)
+    assert np.trapezoid(pulse, time) == pytest.approx(2 * pam4.UI, rel=0.01)
+    above = time[pulse > 1.0]
+    assert above[-1] - above[0] == pytest.approx(pam4.UI, abs=2 * dt)
+    assert above[0] == pytest.approx(characterise.EDGE / 0.8 / 2, abs=2 * dt)
+
+
+def test_pulse_follows_gain_delay_and_dc():
+    frequency = np.arange(1, 801) * 50e6
+    delay = 200e-12
+    h = 0.5 * np.exp(-2j * np.pi * frequency * delay)
+    dt, pulse = characterise.pulse_from_response(frequency, h, 0.5)
+    _, reference = characterise.pulse_from_response(frequency, np.ones(frequency.size, complex), 1.0)
+    assert pulse.max() == pytest.approx(0.5 * reference.max(), rel=0.01)
+    assert (pulse.argmax() - reference.argmax()) * dt == pytest.approx(delay, abs=dt)
+    with pytest.raises(ValueError):
+        characterise.pulse_from_response(frequency * 1.5 + 10e6, h, 0.5)
+    with pytest.raises(ValueError):
+        characterise.pulse_from_response(frequency, h, np.nan)
+
+
+def test_largest_swing_sums_the_taps():
+    dt = 5e-12
+    steps = int(pam4.UI / dt)
+    pulse = np.concatenate([np.full(steps, 0.1), np.full(steps, 0.6), np.full(steps, -0.2)])
+    assert characterise.largest_swing(dt, pulse, 0.12) == pytest.approx(0.12 * 0.9)
+    with pytest.raises(ValueError):
+        characterise.largest_swing(7e-12, pulse, 0.12)
+
+
+def test_integrated_noise_of_a_flat_density():
+    frequency = np.linspace(1e6, 1e9 + 1e6, 101)
+    assert characterise.integrated_noise(frequency, np.full(101, 1e-8)) == pytest.approx(1e-8 * np.sqrt(1e9))
+    assert characterise.integrated_noise(frequency, np.full(101, 2e-8)) == pytest.approx(2e-8 * np.sqrt(1e9))
+    with pytest.raises(ValueError):
+        characterise.integrated_noise(frequency, np.zeros(101))
+    with pytest.raises(ValueError):
+        characterise.integrated_noise(frequency, np.full(101, -1e-8))
+    with pytest.raises(ValueError):
+        characterise.integrated_noise(frequency[::-1], np.full(101, 1e-8))
+
+
+def test_bandwidth_of_one_pole():
+    frequency = np.logspace(7, np.log10(40e9), 73)
+    for pole in (6e9, 12e9):
+        h = 1.3 / (1 + 1j * frequency / pole)
+        assert characterise.bandwidth(frequency, h) == pytest.approx(pole, rel=0.01)
+        assert characterise.level_at(frequency, h, 50e6) == pytest.approx(1.3, rel=1e-3)
+
+
+def test_enabled_fins_follow_the_netlist():
+    text = "xonp gp outn vddr vss vddr vss vga_cell fins=25\n" + "".join(
+        f"xcp{i} gp outn en{i} enb{i} vddr vss vga_cell fins={2 + i // 6}\n" for i in range(15))
+    fins = characterise.enabled_fins(text)
+    assert list(fins[:3]) == [25, 27, 29] and fins[-1] == 25 + 6 * 2 + 6 * 3 + 3 * 4
+    with pytest.raises(ValueError):
+        characterise.enabled_fins(text.replace("xcp7 ", "xcq7 "))
+
+
+def test_values_between_codes_follow_the_fins():
+    fins = np.array([25, 27, 29, 31, 35, 40], float)
+    measured = {0: 1.0, 3: 1.6, 5: 3.0}
+    found = characterise.by_fins(fins, measured)
+    assert found[1] == pytest.approx(1.2) and found[2] == pytest.approx(1.4)
+    assert found[4] == pytest.approx(1.6 + 1.4 * 4 / 9)
+    curves = characterise.by_fins(fins, {0: np.array([0.0, 1.0]), 5: np.array([0.0, 2.0])})
+    assert curves[4][1] == pytest.approx(1 + 10 / 15)
+    with pytest.raises(ValueError):
+        characterise.by_fins(fins, {1: 1.0, 5: 2.0})
+    with pytest.raises(ValueError):
+        characterise.by_fins(fins[::-1], measured)
+
+
+def test_span_covers_one_and_a_half_swings():
+    assert characterise.span_for(0.113, 0.1) == pytest.approx(0.17)
+    assert characterise.span_for(0.02, 0.1) == pytest.approx(0.1)
+    with pytest.raises(ValueError):
+        characterise.span_for(0.0, 0.1)
+
+
+def test_slicer_windows_hold_a_dac_off_by_a_fifth():
+    centres, halves = characterise.slicer_windows(characterise.SLICER_CODES)
+    for code, centre, half in zip(characterise.SLICER_CODES, centres, halves):
+        for lsb in (characterise.SLICER_LSB * 0.8, characterise.SLICER_LSB * 1.2):
+            assert centre - half < code * lsb < centre + half
+
+
+def ideal_slicers(thresholds):
+    calls = []
+
+    def decide(indices, points):
+        calls.append(len(indices))
+        return [int(point > thresholds[k]) for k, point in zip(indices, points)]
+
+    return decide, calls
+
+
+def test_bisection_finds_each_threshold_to_its_own_resolution():
+    thresholds = [-0.2213, 0.0004, 0.1419]
+    decide, calls = ideal_slicers(thresholds)
+    found = characterise.bisect(decide, [-0.3, -0.006, 0.1], [-0.15, 0.006, 0.2], [3, 6, 6], widenings=0)
+    assert found[0] == pytest.approx(thresholds[0], abs=0.15 / 16)
+    assert found[1] == pytest.approx(thresholds[1], abs=0.012 / 128)
+    assert found[2] == pytest.approx(thresholds[2], abs=0.1 / 128)
+    assert calls == [3, 3, 3, 2, 2, 2]
+
+
+def test_bisection_widens_a_window_that_missed_on_either_side():
+    thresholds = [0.05, -0.03]
+    decide, _ = ideal_slicers(thresholds)
+    found = characterise.bisect(decide, [0.1, 0.0], [0.2, 0.01], [6, 6])
+    assert found == pytest.approx(thresholds, abs=0.005)
+    with pytest.raises(ValueError):
+        characterise.bisect(decide, [0.1, 0.0], [0.2, 0.01], [6, 6], widenings=0)
+
+
+def test_bisection_fails_without_a_threshold_or_with_garbled_decisions():
+    with pytest.raises(ValueError):
+        characterise.bisect(lambda indices, points: [1] * len(indices), [-0.01], [0.01], [4])
+    with pytest.raises(ValueError):
+        characterise.bisect(lambda indices, points: [2] * len(indices), [-0.01], [0.01], [4])
+    with pytest.raises(ValueError):
+        characterise.bisect(lambda indices, points: [1], [-0.01, 0.0], [0.01, 0.02], [4, 4])
+    with pytest.raises(ValueError):
+        characterise.bisect(lambda indices, points: [1], [0.01], [-0.01], [4])
+
+
+def test_bisection_finds_a_threshold_just_inside_an_edge():
+    decide, _ = ideal_slicers([-0.127])
+    found = characterise.bisect(decide, [-0.358], [-0.128 + 0.0015], [3])
+    assert found[0] == pytest.approx(-0.127, abs=0.04)
+
+
+def clocked_outputs(rise, fall, edge=530e-12, vdd=0.7):
+    time = np.arange(0, 1100e-12, 1e-12)
+    phase = np.clip((time - edge) / 20e-12 + 0.5, 0, 1) * vdd
+    rising = np.clip((time - edge - rise) / 10e-12 + 0.5, 0, 1) * vdd
+    falling = vdd - np.clip((time - edge - fall) / 10e-12 + 0.5, 0, 1) * vdd
+    return time, phase, rising, falling
+
+
+def test_clock_to_q_of_known_edges():
+    time, phase, rising, falling = clocked_outputs(91e-12, 84e-12)
+    rise, fall = characterise.clock_to_q_times(time, phase, rising, falling, 400e-12, 0.7)
+    assert rise == pytest.approx(91e-12, abs=1e-12) and fall == pytest.approx(84e-12, abs=1e-12)
+    time, phase, rising, falling = clocked_outputs(60e-12, 130e-12)
+    rise, fall = characterise.clock_to_q_times(time, phase, rising, falling, 400e-12, 0.7)
+    assert rise == pytest.approx(60e-12, abs=1e-12) and fall == pytest.approx(130e-12, abs=1e-12)
+
+
+def test_clock_to_q_refuses_swapped_or_missing_outputs():
+    time, phase, rising, falling = clocked_outputs(91e-12, 84e-12)
+    with pytest.raises(ValueError):
+        characterise.clock_to_q_times(time, phase, falling, rising, 400e-12, 0.7)
+    with pytest.raises(ValueError):
+        characterise.clock_to_q_times(time, phase, rising, np.full(time.size, 0.7), 400e-12, 0.7)
+    with pytest.raises(ValueError):
+        characterise.clock_to_q_times(time, np.zeros(time.size), rising, falling, 400e-12, 0.7)
+
+
+def test_thresholds_out_of_order_are_measured_again():
+    true = np.array([-0.0533, -0.0454, 0.0089, 0.0537, 0.0551])
+    decide, calls = ideal_slicers(true)
+    coarse = np.array([-0.0533, -0.0454, 0.0089, 0.0537, 0.0528])
+    found = characterise.rising_thresholds(decide, coarse)
+    assert np.all(np.diff(found) > 0)
+    assert found[3:] == pytest.approx(true[3:], abs=0.0004)
+    assert found[0] == coarse[0] and len(calls) == characterise.REFINE_STEPS
+
+
+def test_thresholds_that_really_fall_fail():
+    true = np.array([-0.05, 0.01, 0.0])
+    decide, _ = ideal_slicers(true)
+    with pytest.raises(ValueError):
+        characterise.rising_thresholds(decide, true)
+    decide, calls = ideal_slicers(np.array([-0.05, 0.0, 0.05]))
+    assert list(characterise.rising_thresholds(decide, [-0.05, 0.0, 0.05])) == [-0.05, 0.0, 0.05] and not calls
