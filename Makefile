@@ -9,6 +9,7 @@ all: test lane
 deps:
 	$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest matplotlib
 	@command -v ngspice >/dev/null || { echo "ngspice 45 is needed on PATH"; exit 1; }
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null || { echo "Icarus Verilog 13 is needed on PATH"; exit 1; }
 	@test -f "$${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" || { echo "the ASAP7 kit is needed under PDK_ROOT"; exit 1; }
 
 lane: deps
@@ -30,6 +31,7 @@ channel vga ldo ctle vga_ctle slicer: deps
 	$(PYTHON) benches/$@.py --corner $(CORNER) --dir $(RUN)/$@/$(CORNER)
 
 test: deps
+	$(PYTHON) tb/run_units.py --dir build/logic-units
 	$(PYTHON) -m pytest -q tests
 
 logic: deps

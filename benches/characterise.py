@@ -508,27 +508,27 @@ def bisect(decide, low, high, steps, widenings=SLICER_WIDENINGS):
     if low.shape != high.shape or low.shape != steps.shape or low.ndim != 1 or np.any(high <= low) or np.any(steps < 1):
         raise CharacterisationError("bisection needs windows with high above low and at least one halving each")
     found = np.full(low.size, np.nan)
-    todo = np.arange(low.size)
+    unresolved = np.arange(low.size)
     for _ in range(widenings + 1):
-        bottom, top = low[todo].copy(), high[todo].copy()
+        bottom, top = low[unresolved].copy(), high[unresolved].copy()
         lower, upper = bottom.copy(), top.copy()
-        for round_ in range(steps[todo].max()):
-            active = np.nonzero(steps[todo] > round_)[0]
+        for round_ in range(steps[unresolved].max()):
+            active = np.nonzero(steps[unresolved] > round_)[0]
             middle = (lower[active] + upper[active]) / 2
-            answer = np.asarray(decide(todo[active], middle))
+            answer = np.asarray(decide(unresolved[active], middle))
             if answer.shape != middle.shape or not np.all((answer == 0) | (answer == 1)):
                 raise CharacterisationError(f"decide returned {answer!r}, not {middle.size} decisions of 0 or 1")
             upper[active] = np.where(answer == 1, middle, upper[active])
             lower[active] = np.where(answer == 1, lower[active], middle)
         under, over = lower == bottom, upper == top
         inside = ~(under | over)
-        found[todo[inside]] = (lower[inside] + upper[inside]) / 2
+        found[unresolved[inside]] = (lower[inside] + upper[inside]) / 2
         width = top - bottom
-        low[todo], high[todo] = np.where(under, bottom - 2 * width, bottom), np.where(under, top, top + 2 * width)
-        todo = todo[~inside]
-        if todo.size == 0:
+        low[unresolved], high[unresolved] = np.where(under, bottom - 2 * width, bottom), np.where(under, top, top + 2 * width)
+        unresolved = unresolved[~inside]
+        if unresolved.size == 0:
             return found
-    raise CharacterisationError(f"no change of decision inside the widened windows of slicers {todo}")
+    raise CharacterisationError(f"no change of decision inside the widened windows of slicers {unresolved}")
 
 
 def clock_to_q_times(time, phase, rising, falling, after, vdd):

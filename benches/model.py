@@ -55,7 +55,7 @@ def tool(name):
 
 def compile_harness(folder):
     target = folder / "lane.vvp"
-    done = subprocess.run([tool("iverilog"), "-g2012", "-o", str(target)] + [str(path) for path in sources()],
+    done = subprocess.run([tool("iverilog"), "-g2012", "-I", str(ROOT / "tb"), "-o", str(target)] + [str(path) for path in sources()],
                           capture_output=True, text=True)
     (folder / "compile.log").write_text(done.stdout + done.stderr)
     lines = [line for line in (done.stdout + done.stderr).splitlines() if not COMPILE_NOTES.search(line)]

@@ -24,7 +24,7 @@ PRBS_BITS = 8192
 
 def compile_bench(work, name, sources, parameters=()):
     target = work / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-Wno-timescale", "-o", str(target)]
+    command = ["iverilog", "-g2012", "-Wno-timescale", "-I", str(ROOT / "tb"), "-o", str(target)]
     command += [f"-P{parameter}" for parameter in parameters]
     command += [str(source) for source in sources]
     result = subprocess.run(command, capture_output=True, text=True)
