@@ -50,7 +50,9 @@ def frame(point, setting, source, phases):
     tied to the supply or to ground, because an ideal source that drives only gates can stall the transient with
     'timestep too small'."""
     lines = [f"* grips lane at {point['name']}", ngspice.header(point), ngspice.cells("channel/package.sp"),
-             "vdd supply 0 {vdd}", "iref supply ibias 10u"]
+             "vdd source 0 {vdd}", "rvdd source supply 10m", "iref supply ibias 10u"]
+    # the supply comes through 10 mohm of package: with an ideal source on the supply node the ff_cold transient
+    # stopped with "timestep too small" on the source's branch at a breakpoint of the data source
     # a 1 Gohm shunt on every node (0.7 nA at vdd, against DAC units near 1 uA) lets the operating point converge
     # at ff_cold, where gmin and source stepping both fail
     lines.append(".option rshunt=1e9")

@@ -200,3 +200,91 @@ Boost code 0 at every corner.
    above 0 lifts the chain by 5 to 9 dB at 1 to 2 GHz against DC and leaves a long first post-cursor. Code 0, with the
    load's inductive peaking alone, leaves the chain about 2 dB down at 4 GHz and gives the widest eye. The boost row
    (at least 9 dB at 4 GHz) is met by code 7 on the CTLE bench, but that code is not the one the lane uses.
+
+Logic
+-----
+
+Recalibration biased by the AGC's counts.
+   The per-slicer counts of ones kept counting while the AGC ran, so the first decision of the second calibration
+   started from a stale count, the trims moved by up to 8 codes and the run ended unsettled. Each count now runs only
+   in its own state and is cleared at every step.
+
+Code held on a near tie.
+   With the second round required to end on exactly the code of the first, a near tie between the two dithering codes
+   flipped with noise and forced a third round. The code now holds when a round ends at the same coarse setting and
+   within one code of the round before, so training always runs two rounds and at most three.
+
+Icarus language gaps.
+   Icarus 13 rejects ``'{default: ...}``, ``inside``, and ``before`` and ``expect`` as names (both are keywords), and
+   a case statement on a string crashed vvp. The testbenches use loops and if chains instead. Icarus also prints
+   "sorry" notes for constant selects in always_comb and for unique case, which are not errors.
+
+Reset check passed by accident.
+   The unit check that status resets to 0 read the checker's lock bit too, and passed only while the stand-in's
+   thresholds made wrong decisions. When Vo moved to code 83 the thresholds became right, the checker locked within
+   the check's eleven word clocks, and the check failed. It now leaves out the lock bit, which follows the data.
+
+Planted DR4 slip not caught.
+   The logic bench's calibration case put 250 mV on one slicer, so the trim railed at -128, which both the right and
+   the slipped bound catch. The case cal_no_room puts -120 mV on an upper slicer, so its trim lands at 64, inside the
+   room that only the bound 127 - Vo catches.
+
+Model
+-----
+
+Eye 29% low at UI/4.
+   With each pole integrated for an input that is linear between steps, the tt eye came out 29% below the
+   transistors' at a step of UI/4. Each pole is now exact for the Catmull-Rom cubic through its samples and lags one
+   step, and the source launches four steps early to take out the chain's four steps of lag. The eye is within 2% of
+   the transistors' at tt, with true sampling times.
+
+Convolution too slow in Icarus.
+   Icarus costs about a microsecond a statement, so a tap-by-tap convolution of the 24 UI pulse took 170 CPU seconds
+   for 30 us. The channel now adds one table entry for each group of four symbols in flight, six look-ups a step.
+
+Manual mode dropped by a pulse.
+   Every write of ctrl sets its held bits too, so a clear pulse written alone dropped manual mode. The harness ORs
+   the held bits into every pulse it writes.
+
+Vo 12% low at tt.
+   At tt and 240 mVppd training ended saturated at code 0, because the outer level that the AGC seeks is the DAC's
+   threshold at the Vo code, 132.5 mV for code 75 at tt (1.77 mV a code near +75), not 150 mV. Vo now resets to
+   code 83, the code of 150 mV at tt, and both swings train clean there. No single code serves every corner,
+   because the DAC's step near Vo moves by 1.8 dB over the corners (doc/design_review.rst, AGC span).
+
+Model benches
+-------------
+
+Slow operating points.
+   The front end's operating point needs 450 to 630 Newton steps with gmin or source stepping, 3 to 4 CPU seconds,
+   and a DC sweep that steps a VGA code or the coarse bit failed at every step, even in 0.07 V steps. Starting from
+   the exact node voltages of the same setting (.nodeset) converges in five steps, and the boost moves no DC level, so
+   one operating point for each code and coarse setting serves every boost.
+
+Noise analysis aborted after AC runs.
+   After alter and ac in the same ngspice 45 run, .noise aborted with "Internal Error: incomplete CKTunsetup()". It
+   runs in a deck of its own. A .noise on a node that does not exist returned zeros without an error, so a zero
+   density now fails the run.
+
+Start-up file read half-written.
+   Runs started in parallel in one folder read a half-written .spiceinit and failed with "Unknown model type
+   bsimcmg_va". The file is written aside and renamed into place.
+
+DAC interpolated across its bend.
+   The threshold DAC is asymmetric and compresses toward its ends (-80, +80 and +127 give -124, +142 and +256 mV at
+   tt), so interpolating from code 50 to 127 missed code 75 by about 10 mV. The characterisation measures codes
+   +-80 as well.
+
+Sampling delay below the search window.
+   At ff_hot and ff_cold the sampling delay through clkbuf is under 32 ps, below the window the search started from.
+   The window now starts at 0 ps.
+
+VGA pole moved by the boost.
+   The VGA's pole falls from 20.4 to 17.4 GHz when any boost capacitor is switched in, because the CTLE's input
+   load changes, so the VGA's pole is measured at boost 0 and the CTLE's fit carries the rest.
+
+Post-amplifier gain in two frames.
+   The block benches feed the LDO an ideal 4 uA, while the lane's bias block gives 3.58 to 4.99 uA over the corners.
+   At ff_hot that moves vddr by 28 mV and the post-amplifier's gain by 1.4 dB, so the ctle bench shows a 3.6 dB
+   spread of that gain over corners where the lane has 2.2 dB. The characterisation uses the bias block
+   (doc/design_review.rst, DR15).
