@@ -9,10 +9,11 @@ DACs. Every amplifier stage runs on vddr, which an LDO copies from a replica of 
 inverter cell sits at the same current density and trip point over corners. The slicers run on vdd with PMOS inputs
 at the chain's common mode of about vddr/2.
 
-Every figure here comes from the schematic: no block is drawn, so nothing is extracted. The run that made each table
-is named in its caption. The lane runs are ``python3 benches/lane.py --corner CORNER`` (``make lane CORNER=...``), and
-the block tables come from the block benches run the same way at each corner. The real-number model and the logic
-are not built yet, so no figure here comes from the model.
+Every analog figure here comes from the schematic: no block is drawn, so nothing is extracted. Figures of the
+training, the logic bench and the model's eye come from the real-number model, whose parameters are fitted to the
+schematic's block runs at the same corner. The run that made each table is named in its caption. The lane runs are
+``python3 benches/lane.py --corner CORNER`` (``make lane CORNER=...``), and the block tables come from the block
+benches run the same way at each corner.
 
 Ports
 -----
@@ -68,22 +69,26 @@ nanosecond, then launches PAM4 PRBS7 (x^7 + x^6 + 1, bits in pairs, first bit as
 at a maximum step of 1 ps. Each symbol's decision is read from its phase's three slicers at the next rising edge of
 the opposite phase's buffered clock, as the logic will capture it.
 
-Until the model and the logic exist, the bench sets the controls from short runs of the blocks at the same corner,
-and says so in its output. The VGA code and coarse step follow the training rule (coarse set first, cleared only when
-code 0 is still above target, then the code whose 50 MHz gain puts the outer level nearest 150 mV). The boost code
-is the one whose linear pulse response gives the widest smallest eye, and the sampling instant is that eye's centre.
-The three DAC codes are searched on the slicer itself for thresholds of -100, 0 and +100 mV, and the phases are
-advanced by the slicer's sampling delay through clkbuf, measured with a 10 mV step swept against the phase. The lane
-deck has no mismatch, so the offsets are not trimmed.
+The controls come from the logic. The bench first characterises the blocks at the same corner
+(benches/characterise.py), fits the real-number model, and runs rx_logic on it. Software's part, written in the
+harness as a program, trains at boost 0, margin-scans the three thresholds of phase 0 at every boost code, keeps
+the boost with the widest smallest zero-error run, and trains again there. The VGA code, coarse step, boost and the
+twelve DAC codes that the logic then drives go onto the transistor deck as static levels, and the phases are placed
+at the model's best sampling instant less the slicer's sampling delay through clkbuf. The lane deck has no
+mismatch, and the model that finds its codes carries only the deck's own systematic offsets. A training that ends
+with a flag in mission (agc_saturated) still gives codes, and the lane says so. After the transient the model runs
+again with the same codes and pattern, and its smallest eye height is compared with the transistors'
+(``lane.model_eye_error_pct``). The model's eye also feeds the noise budget, which prints an error-rate estimate with
+what it assumes.
 
 Eye height is the worst vertical opening of an eye at its best sampling instant over the 128 compared symbols, and
 eye width the span of instants, in 1 ps steps, over which that eye stays open. Energy is the mean supply power from
 vdd over the compared window (LDO, VGA, CTLE, post-amplifier, slicers, DACs, clock buffers and bias, with the 10 uA
 reference) at 16 Gb/s. The baseline is the change of the differential voltage across the coupling capacitors between
-the first and the last 8 UI of the window. A run costs about 10 CPU minutes (316 bits simulated). The simulation has
-no noise, so a run proves no error rate.
+the first and the last 8 UI of the window. A run costs 19 to 24 CPU minutes (316 bits simulated) with eight lanes
+sharing the machine. The simulation has no noise, so a run proves no error rate.
 
-.. list-table:: Lane at every corner, 240 mVppd, from the whole sign-off run of 2026-12-19 (schematic)
+.. list-table:: Lane at every corner, 240 mVppd, on the logic's codes, from the whole sign-off run of .ci/run on 2026-12-20 (schematic, model for the model's eye)
    :header-rows: 1
 
    * - Figure
@@ -92,30 +97,36 @@ no noise, so a run proves no error rate.
      - ss_cold
      - ff_cold
      - ff_hot
+   * - training on the model
+     - 2.93 us
+     - agc_saturated
+     - agc_saturated
+     - 2.21 us
+     - 1.49 us
    * - VGA code, coarse step
      - 1, off
      - 0, off
      - 0, off
-     - 5, off
      - 1, on
-   * - boost code
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 6, on
+   * - boost code (zero-error run at boost 0, codes)
+     - 0 (32)
+     - 0 (24)
+     - 0 (32)
+     - 0 (40)
+     - 0 (40)
    * - DAC codes, lower, middle, upper
-     - -64, 1, 59
-     - -65, 1, 61
-     - -60, 0, 57
-     - -64, 0, 55
-     - -56, 1, 50
+     - -55, 0, 55
+     - -55, 0, 55
+     - -55, 0, 55
+     - -55, 0, 55
+     - -55, 0, 55
    * - sampling delay through clkbuf (ps)
      - 47.8
      - 63.9
-     - 62.4
-     - 36.5
-     - 40.1
+     - 60.9
+     - 37.6
+     - 40.6
    * - symbol errors in 128
      - 0
      - 0
@@ -123,49 +134,74 @@ no noise, so a run proves no error rate.
      - 0
      - 0
    * - eye heights, lower, middle, upper (mV)
-     - 78.3, 80.5, 76.8
-     - 62.5, 65.6, 58.1
+     - 78.1, 80.4, 76.4
+     - 62.3, 65.6, 57.8
      - 85.8, 84.1, 81.7
-     - 78.9, 80.2, 82.6
-     - 73.3, 79.1, 73.2
+     - 84.8, 86.7, 87.9
+     - 90.0, 105.3, 89.8
    * - smallest eye width (UI)
      - 0.536
      - 0.504
      - 0.520
-     - 0.568
-     - 0.536
+     - 0.552
+     - 0.544
+   * - model's smallest eye at the same codes (mV), error (%)
+     - 76.4, 0.05
+     - 61.8, 6.96
+     - 80.6, 1.31
+     - 86.0, 1.46
+     - 91.0, 1.36
    * - energy (pJ/bit)
-     - 0.095
-     - 0.088
+     - 0.093
+     - 0.087
      - 0.073
      - 0.110
-     - 0.132
+     - 0.135
    * - baseline drift (mV)
      - 0.21
      - 0.17
      - 0.19
-     - 0.26
+     - 0.25
      - 0.23
-   * - 9 dB channel: errors, smallest eye (mV)
-     - 0, 53.0
-     - 1, 52.4
-     - 0, 52.7
-     - 0, 65.9
-     - 0, 63.3
+   * - symbol error rate, estimate (model's eye, budget)
+     - 2e-24
+     - 3e-13
+     - 3e-28
+     - 1e-49
+     - 1e-34
+   * - CPU seconds: blocks and model, transient, whole lane
+     - 110, 1015, 1125
+     - 105, 1062, 1167
+     - 137, 1267, 1404
+     - 116, 1152, 1268
+     - 101, 1184, 1285
+   * - 9 dB channel: boost, errors, smallest eye (mV)
+     - 0, 0, 62.8
+     - 0, 0, 38.7
+     - 0, 0, 56.8
+     - 0, 0, 80.7
+     - 1, 2, 78.9
    * - wire loads doubled: errors, smallest eye (mV)
-     - 0, 67.2
-     - 0, 50.4
-     - 0, 72.9
-     - 0, 78.7
-     - 0, 70.1
+     - 0, 71.8
+     - 0, 50.2
+     - 0, 72.6
+     - 0, 84.6
+     - 0, 84.0
 
-The lane carries PRBS7 without error through the 7 dB channel at every corner, with the smallest eye at ss_hot
-(58.1 mV, 0.504 UI). Through the 9 dB channel it makes one error at ss_hot, where the upper eye's width falls to
-0.368 UI. Doubling every wire load costs 8 to 10 mV of eye at tt, ss_cold and ff_hot and nearly nothing at ff_cold,
-and the most at ss_hot, where the smallest eye falls from 58.1 to 50.4 mV and its width from 0.504 to 0.464 UI. The
-sampling delay through clkbuf grows from 47.8 to 64.3 ps at tt and from 63.9 to 87.9 ps at ss_hot, and the lane
-still makes no error at any corner. The energy stays far under the 0.75 pJ/bit of the specification because every
-cell runs at about 2 uA a fin.
+The lane carries PRBS7 without error through the 7 dB channel at every corner on the codes that the logic found on
+the model, with the smallest eye at ss_hot (57.8 mV, 0.504 UI). At ss_hot and ss_cold the training ends saturated at
+code 0, so the outer level sits above the Vo threshold there, and the lane still runs on those codes. Every lane
+picks boost 0, where the margin scans find the widest zero-error run; at boosts 1 to 7 the runs are not bounded
+inside the scan (ctle_boost_unused in signoff/pending). The model's smallest eye lies within 7% of the
+transistors' at every corner, and within 1.5% except at ss_hot. The error-rate estimate adds the front end's noise
+from .noise (3.9 to 4.6 mV rms) and an assumed 1 ps rms of clock jitter to the model's eye, and is an estimate, not a
+measurement. The transient costs 1015 to 1267 CPU seconds with eight lanes sharing the machine.
+
+Through the 9 dB channel the margin scans choose boost 1 at ff_hot, the only non-zero boost that any lane picks, and
+that lane makes 2 errors in 128 symbols with every eye at least 78.9 mV high, because the transistors' best instant
+lies 14 to 17 ps after the model's instant for boost 1. At ss_hot the 9 dB eye is 38.7 mV high and 0.440 UI wide, with
+no error. Doubling every wire load costs 4.6 to 9.2 mV of eye at tt, ss_hot, ss_cold and ff_hot and 0.2 mV at
+ff_cold, and makes no error at any corner.
 
 .. image:: img/eye_tt.png
 
@@ -790,6 +826,457 @@ compress, because the input pair is close to fully steered at 250 mV. The untrim
 the budget at every corner, mainly from the input pair and the latch PMOS pair. The 4 uA on ildo moves with the
 replica's voltage, from about 3.6 uA at ss_cold to 4.9 uA at ff_hot, because the output device has 85 mV across it at
 ss_cold and no room for a cascode.
+
+Logic
+-----
+
+rx_logic captures the twelve slicer outputs, delivers 16 Gray-decoded symbols a word clock, trains the lane and
+holds the self-test. Only the demultiplexer's first stages run on the 2 GHz phases. Everything else runs on the
+500 MHz word clock clk_i, which rises with every fourth rising edge of ph_i[0]. Every flip-flop has the
+asynchronous active-low reset rst_ni.
+
+Phase k's three outputs are captured on the rising edge of the opposite phase (ph_i[(k+2)%4]) and retimed to
+ph_i[0]. Phase 1 passes through a ph_i[1] flip-flop on the way, so no path between two phases is shorter than
+250 ps. A four-deep shift register on ph_i[0] holds the last 16 symbols, and clk_i samples it as one word. The
+earliest symbol of every word is a phase-0 decision. A counter on ph_i[0], sampled by clk_i, marks each word
+that the phases actually delivered, so stopped phases stop the sequencer's counts.
+
+A symbol's level is -3 + 2 times the count of ones in its thermometer (lower, middle, upper), so a bubble (any
+pattern other than 000, 001, 011, 111) is counted and decoded by its count of ones. The Gray map is 00, 01, 11, 10
+for -3, -1, +1, +3, with the first bit of each pair as the MSB and the earliest symbol in data_o[31:30].
+
+Ports
+~~~~~
+
+.. list-table:: rx_logic ports
+   :header-rows: 1
+   :widths: 16 8 10 66
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - clk_i
+     - in
+     - 1
+     - word clock, 500 MHz, ph_i[0] divided by four
+   * - rst_ni
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - ph_i
+     - in
+     - 4
+     - the four 2 GHz phases (buffered clocks ck0 to ck3)
+   * - d_i
+     - in
+     - 12
+     - slicer outputs, d_i[3k+j] is phase k, threshold j (0 lower, 1 middle, 2 upper)
+   * - reg_we_i
+     - in
+     - 1
+     - register write, sampled on clk_i
+   * - reg_re_i
+     - in
+     - 1
+     - register read strobe, sampled on clk_i (releases the margin scan)
+   * - reg_addr_i
+     - in
+     - 6
+     - word address
+   * - reg_wdata_i
+     - in
+     - 32
+     - write data
+   * - reg_rdata_o
+     - out
+     - 32
+     - read data, combinational from reg_addr_i
+   * - vga_code_o
+     - out
+     - 15
+     - VGA cells, thermometer, code N sets the N low bits
+   * - mute_o
+     - out
+     - 1
+     - VGA input mute
+   * - coarse_o
+     - out
+     - 1
+     - post-amplifier coarse step
+   * - boost_o
+     - out
+     - 3
+     - CTLE boost code
+   * - dac_code_o
+     - out
+     - 96
+     - threshold code of slicer s in [8s+7:8s], two's complement
+   * - data_o
+     - out
+     - 32
+     - 16 Gray-decoded symbols, earliest in [31:30]
+
+Registers
+~~~~~~~~~
+
+Addresses are word addresses. Unmapped addresses read 0. Writes to the gain code, the coarse bit and the trims are
+dropped while training runs, because the sequencer owns them then.
+
+.. list-table:: Register map
+   :header-rows: 1
+   :widths: 8 12 6 12 62
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Fields
+   * - 0x00
+     - ctrl
+     - rw
+     - 0
+     - [0] train, [1] scan, [3] inject, [4] clear: write 1 to start, read as 0. [2] loopback (the checker takes the
+       generator). [5] manual (analog controls from the gain and trim registers, sequencer idle, train ignored).
+       [6] raw (in manual mode the trims drive the DACs directly). [7] mute (drives mute_o in manual mode)
+   * - 0x01
+     - status
+     - ro
+     - 0
+     - [3:0] state (0 idle, 1 calibrate, 2 AGC, 3 mission, 4 failed). [8] mission reached with no flag.
+       [9] cal_fail. [10] agc_saturated. [11] cal_timeout. [12] agc_timeout. [13] unsettled. [14] checker lock.
+       [15] scan busy. [16] scan done. [17] AGC step limit
+   * - 0x02
+     - target
+     - rw
+     - 83
+     - [7:0] Vo in DAC codes. The reset value is 150 mV at tt, where the DAC steps 1.8 mV a code near Vo
+   * - 0x03
+     - timeout
+     - rw
+     - 1024
+     - [23:0] word clocks a training step may take
+   * - 0x04
+     - gain
+     - rw
+     - 0x107
+     - [3:0] VGA code, [8] coarse, [18:16] boost. Training writes code and coarse, boost is software's
+   * - 0x05
+     - agc
+     - ro
+     - 0
+     - [10:0] hits in the last AGC step, [23:16] AGC steps over all rounds, [27:24] rounds
+   * - 0x08 to 0x0a
+     - trim
+     - rw
+     - 0
+     - four trims a word, slicer 4w+i at [8i+7:8i], two's complement
+   * - 0x0c to 0x0e
+     - dac
+     - ro
+     - 0
+     - the twelve DAC codes driven now, packed as trim
+   * - 0x10
+     - errors
+     - ro
+     - 0
+     - checker mismatches since clear, saturating
+   * - 0x11
+     - checked
+     - ro
+     - 0
+     - words checked since clear, saturating
+   * - 0x12
+     - bubbles
+     - ro
+     - 0
+     - thermometer bubbles since clear, saturating
+   * - 0x14
+     - scan_cfg
+     - rw
+     - 0x427f8001
+     - [3:0] slicer 0 to 11, [15:8] first code, [23:16] last code, [27:24] log2 step, [31:28] log2 words a point
+   * - 0x15
+     - scan_point
+     - ro
+     - 0
+     - [7:0] code of the last finished point, [30:8] its mismatches (saturating), [31] valid. Reading it with
+       reg_re_i while valid releases the scan to its next point
+   * - 0x16
+     - scan_margin
+     - ro
+     - 0
+     - [7:0] lowest and [15:8] highest code of the zero-error run that holds the mission code, [16] valid
+
+Training
+~~~~~~~~
+
+A write of ctrl[0] starts training from any state unless manual is set. The VGA code starts at 7 with the coarse
+step set. Each round is an offset calibration followed by an AGC run, and training ends after the round whose AGC
+code holds, that is ends at the same coarse setting and within one code of the round before. At least two rounds
+run, and at most three. Every step waits 8 delivered words after its code change before it counts.
+
+Calibration mutes the VGA and searches all twelve trims at once, one bit a step from the MSB, in offset binary
+starting at 0. A bit is kept when more than 32 of the slicer's 64 decisions were 1. The DACs carry the trims
+themselves during calibration. A trim fails the round with cal_fail when it ends at -128, above 127 - Vo, or, on
+a lower slicer, below -128 + round(2 Vo / 3).
+
+The AGC places the four upper slicers at trim + Vo and counts their ones over 1024 symbols. The code moves one
+step toward 128 hits. When the direction reverses, the AGC ends on whichever of the two codes counted nearer 128.
+At code 0 still above target with coarse set, coarse is cleared and the code moves to 5. At code 15 below target
+with coarse clear, coarse is set and the code moves to 10. Code 15 below target with coarse set, or code 0 above
+target with coarse clear, ends the round with agc_saturated. A round that takes 32 steps without ending keeps its
+last code and sets the step limit flag.
+
+In mission the thresholds are trim - round(2 Vo / 3), trim and trim + round(2 Vo / 3) for the lower, middle and
+upper slicers. A saturated, unsettled or step-limited run still ends in mission with its flag set and status[8]
+clear. cal_fail and both time-outs end in the failed state.
+
+.. list-table:: Training steps
+   :header-rows: 1
+   :widths: 18 20 14 14 18 16
+
+   * - Step
+     - Counts
+     - Words
+     - Time
+     - Per run
+     - Time-out flag
+   * - calibration bit
+     - 64 decisions a slicer
+     - 8 + 16
+     - 48 ns
+     - 8 a round
+     - cal_timeout
+   * - AGC step
+     - 1024 upper-slicer decisions
+     - 8 + 64
+     - 144 ns
+     - at most 32 a round
+     - agc_timeout
+
+A step that does not receive its words within the timeout register's count of word clocks (2.05 us by default)
+ends training in the failed state with its flag set. Steps count only words that the demultiplexer delivered, so
+a lane whose phases stop times out. 
+
+Self-test
+~~~~~~~~~
+
+The generator produces PRBS7 (x^7 + x^6 + 1) from state 0x7f, 32 bits a word clock, first bit in bit 31.
+ctrl[3] flips the first bit of one word. The checker is self-synchronising: it predicts each bit from the
+received bits 7 and 6 earlier, so an isolated bit error counts three mismatches. It locks after 8 clean words and
+loses lock after 4 words in a row with mismatches. The errors and checked counters run from the first lock after a
+clear.
+
+The margin scan steps one slicer's DAC code from the first code to the last, settles 8 words at each point, then
+sums the checker's mismatches over 2^n words. Each point waits until scan_point is read with reg_re_i, so software
+sees every point. When the scan ends, the slicer returns to its mission code and scan_margin holds the zero-error
+run that contains that code. A train pulse aborts a scan.
+
+Model
+-----
+
+The real-number model (model/) stands in for the analog lane around rx_logic. It runs in Icarus with the logic
+in tb/lane_tb.sv, which drives the phases, the word clock and the register port, and prints its results as
+``name = value``. Every block is a static curve, taken from a DC sweep of the transistor block at the corner, and
+the poles and zero of its small-signal response. The chain advances in steps of UI/4 (31.25 ps). Each pole is
+integrated exactly for an input that follows the Catmull-Rom cubic through its samples, and the slicers sample
+the same cubic at their own instants, so the step costs less than 2% of eye height against a 1 ps step.
+
+.. list-table:: Model equations
+   :header-rows: 1
+   :widths: 16 52 32
+
+   * - Block
+     - Equation
+     - Parameters
+   * - source
+     - symbol n launched at t0 + nT as s_n vinppd / 6 differential (s_n in -3, -1, +1, +3), PRBS7 or seeded random
+     - vinppd
+   * - channel
+     - x(t) = sum over n of s_n (vinppd / 6) p(t - nT), p truncated to 24 UI
+     - ``channel.pulse_v``, 1 V launched into 100 ohm, at the VGA input pins
+   * - termination
+     - y = x - b, with db/dt = (x - b) / tau
+     - ``term.tau_s``
+   * - VGA
+     - y = f_code(x + v_vga) through one pole at p_code; mute sets x to 0 and keeps v_vga
+     - ``vga.curve_out_v`` by code, ``vga.pole_hz``
+   * - CTLE
+     - y = A_b f(x + v_ctle) (1 + s/w_z,b) / ((1 + s/w_p1,b)(1 + s/w_p2,b))
+     - ``ctle.dc_gain``, ``zero_hz``, ``pole1_hz``, ``pole2_hz`` by boost, ``ctle.curve_out_v``
+   * - post-amplifier
+     - y = f_coarse(x + v_post) through one pole at p_coarse
+     - ``postamp.curve_out_v`` and ``pole_hz`` by coarse step
+   * - slicer s
+     - d_s = 1 when v(t_k + t_d) > V_th(code_s) + v_s, valid t_cq later until the next decision
+     - ``slicer.threshold_v`` at the measured codes (linear between them), ``sample_delay_s``, ``clk_to_q_s``
+
+Curves include the stage's gain and its systematic offset, and are interpolated linearly between 41 points. The
+input offsets v_vga, v_ctle, v_post and v_s are zero for the lane, whose transistor deck has no mismatch, and are
+seeded draws in the logic bench. Assertions stop the run when a code is unknown or out of range, when an input
+leaves the characterised span of a curve, and when a DAC code lies outside the characterised codes. The model's
+best sampling instant for each boost code comes from the linearised chain's pulse response (the smallest of the
+three eyes of a PRBS7 superposition), and the harness places ph0 there less the slicer's sampling delay.
+
+The parameters come from benches/characterise.py at the same corner, in the same bench run. It measures the
+channel's pulse response by an AC run and an FFT (coupling high-pass divided out), the VGA's curves at codes 0, 4
+and 15 and its poles at codes 0 and 15 (the codes between are interpolated in the enabled input fins), the CTLE's
+response for every boost code fitted with one zero and two poles, the post-amplifier's curve and pole at each
+coarse setting, and the slicer's threshold at seven DAC codes, its sampling delay through clkbuf and its
+clock-to-output time. Each stage is loaded by the next one and biased by the lane's own bias block. A .noise run
+gives the noise at the slicer inputs. The characterisation takes 65 to 85 CPU seconds a corner.
+
+The noise budget (benches/budget.py) takes the model's sampled eye, adds the characterised noise and an assumed
+1 ps rms of random clock jitter times each sample's slope, and estimates each eye's symbol error rate as a sum of
+Gaussian tails. The jitter is an assumption, not a simulation, and the rate is an estimate.
+
+.. list-table:: Model parameters at each corner, from benches/characterise.py (schematic)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - VGA gain, code 0 / 15 (dB)
+     - -1.03 / 7.32
+     - -1.43 / 6.73
+     - -0.60 / 7.85
+     - -0.90 / 7.52
+     - -1.74 / 6.39
+   * - VGA pole, code 0 / 15 (GHz)
+     - 20.3 / 20.5
+     - 16.3 / 16.9
+     - 21.0 / 21.0
+     - 24.3 / 24.3
+     - 18.9 / 19.6
+   * - CTLE DC gain (dB)
+     - -3.56
+     - -3.66
+     - -3.44
+     - -3.51
+     - -3.75
+   * - CTLE boost 0: zero, poles (GHz)
+     - 0.72, 1.31, 9.4
+     - 0.61, 1.06, 8.5
+     - 0.65, 1.16, 9.0
+     - 0.85, 1.62, 11.0
+     - 0.77, 1.40, 10.5
+   * - CTLE boost 7: zero, poles (GHz)
+     - 0.22, 0.76, 7.8
+     - 0.16, 0.51, 7.5
+     - 0.16, 0.57, 7.2
+     - 0.31, 1.15, 8.8
+     - 0.31, 1.00, 9.2
+   * - CTLE worst fit error (dB)
+     - 0.52
+     - 0.65
+     - 0.71
+     - 0.30
+     - 0.65
+   * - post-amplifier gain, coarse clear / set (dB)
+     - 7.14 / 10.05
+     - 7.80 / 10.55
+     - 7.63 / 10.66
+     - 5.62 / 8.61
+     - 6.26 / 9.01
+   * - post-amplifier pole, coarse clear / set (GHz)
+     - 16.7 / 17.0
+     - 15.1 / 15.7
+     - 14.4 / 14.7
+     - 19.2 / 19.5
+     - 20.1 / 20.6
+   * - slicer threshold at codes -55, 55, 83 (mV)
+     - -83.9, 94.6, 150.5
+     - -82.9, 91.2, 139.2
+     - -89.9, 97.6, 167.8
+     - -83.1, 101.7, 159.5
+     - -97.4, 112.2, 174.9
+   * - sampling delay (ps)
+     - 47.7
+     - 63.9
+     - 60.9
+     - 37.6
+     - 40.6
+   * - clock to output (ps)
+     - 91.3
+     - 128.7
+     - 122.6
+     - 65.7
+     - 73.8
+   * - noise at the slicer inputs (mV rms)
+     - 3.86
+     - 4.59
+     - 3.78
+     - 2.86
+     - 3.64
+   * - coupling time constant (us)
+     - 1.99
+     - 2.85
+     - 2.86
+     - 1.28
+     - 1.27
+   * - channel pulse peak (mV for 1 V)
+     - 624.3
+     - 685.9
+     - 685.6
+     - 550.1
+     - 550.5
+   * - characterisation CPU (s)
+     - 62
+     - 76
+     - 93
+     - 84
+     - 73
+
+The tt column is the committed tests/cases/characterisation_tt.json, which the logic bench also reads. The other
+columns come from the model bench run by hand at each corner on 2026-12-20. The fit puts the CTLE's zero at 0.16 to
+0.85 GHz over the boost codes and corners, far below the 4 GHz where the boost is wanted (ctle_boost_unused in
+signoff/pending).
+
+Training on the model
+---------------------
+
+Training runs rx_logic on the model of the same corner, with the offsets that the transistor deck has (none beyond
+the systematic ones in the curves), from a write of ctrl.train to mission. Time counts from that write. A run that
+ends with a flag prints the flag and no time, and the lane still uses the codes it found.
+
+.. list-table:: Training at each corner, ``python3 benches/lane.py --bench model`` by hand at each corner and swing, 2026-12-20 (model fitted to the schematic)
+   :header-rows: 1
+
+   * - Corner
+     - 120 mVppd: time, code, coarse
+     - 240 mVppd: time, code, coarse
+   * - tt
+     - 1.35 us, 7, set
+     - 2.93 us, 1, clear
+   * - ss_hot
+     - 1.64 us, 5, set
+     - agc_saturated at code 0, clear
+   * - ss_cold
+     - 1.64 us, 4, set
+     - agc_saturated at code 0, clear
+   * - ff_cold
+     - 1.92 us, 11, set
+     - 2.21 us, 1, set
+   * - ff_hot
+     - agc_saturated at code 15, set
+     - 1.49 us, 6, set
+
+Training takes under 3 us wherever it ends clean, far inside the 50 us of the specification. It does not end clean
+at 240 mVppd at ss_hot and ss_cold, where code 0 without the coarse step still leaves the outer level above the
+threshold of the Vo code, nor at 120 mVppd at ff_hot, where code 15 with the coarse step leaves it below. The AGC
+span is short by about a code at both ends at once. No Vo code serves every corner: tt at 240 mVppd needs at least
+code 79 and ff_hot at 120 mVppd at most code 78 (model runs with the target register written). The cause and the
+change that the analysis points to are in doc/design_review.rst (AGC span) and doc/attempts/agc_span.rst.
+
+.. image:: img/training_tt.png
+
+The plot is the control trace of the harness (``+trace``) for the two swings at tt, made by doc/plots.py from
+the committed tt characterisation (model). Each training runs two rounds: a muted calibration, the AGC from code 7
+with the coarse step set, a second calibration at the final gain and a second AGC run that confirms the code.
 
 Area
 ----

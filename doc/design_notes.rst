@@ -201,6 +201,13 @@ Boost code 0 at every corner.
    load's inductive peaking alone, leaves the chain about 2 dB down at 4 GHz and gives the widest eye. The boost row
    (at least 9 dB at 4 GHz) is met by code 7 on the CTLE bench, but that code is not the one the lane uses.
 
+Transient stopped at ff_cold on the logic's codes.
+   With the codes that the logic found (code 1 with the coarse step, boost 0, DAC codes -55, 0 and +55), the ff_cold
+   lane stopped at 8.5 ns with "timestep too small" on the branch of the ideal supply, at the end of a ramp of the
+   data source. Gear integration stopped earlier (7.0 ns). The supply now comes through 10 mohm of package
+   resistance, which drops 30 uV at the lane's 3 mA, and the same deck runs to its end with no error (0 errors,
+   smallest eye 84.8 mV).
+
 Logic
 -----
 

@@ -1,17 +1,22 @@
 # GRIPS
 
 GRIPS is the receive slice of a 16 Gb/s PAM4 optical receiver on the ASAP7 predictive FinFET kit at 0.7 V. It takes
-8 GBd PAM4 symbols from the pads that face a separate TIA die, through a wire-bonded package, and resolves them with
-twelve StrongARM slicers at quarter rate. Every amplifier stage is an inverter-based gm/gm stage on vddr, the output
-of a replica-biased LDO, so current density and trip point hold over process, supply and temperature. The analog
-lane is hand-written SPICE, simulated with ngspice 45. The logic that deserialises, decodes and trains the lane is
-not built yet.
+8 GBd PAM4 symbols from the pads that face a separate TIA die, through a wire-bonded package, resolves them with
+twelve StrongARM slicers at quarter rate, and delivers 32 bits a word at 500 MHz. Every amplifier stage is an
+inverter-based gm/gm stage on vddr, the output of a replica-biased LDO, so current density and trip point hold over
+process, supply and temperature. The analog lane is hand-written SPICE, simulated with ngspice 45. The logic is
+synthesisable SystemVerilog that deserialises, Gray-decodes, trains and self-tests the lane. A real-number model of
+the lane, fitted to the transistor blocks at each corner, runs the logic in Icarus, and the transistor lane runs on
+the codes that the logic found on the model.
 
 ```
  TIA die     package (channel/, 7 dB at 4 GHz)             GRIPS (analog/)
  2 x 50 ohm -> bond, 200 fF -> trace -> bond, 200 fF -> rx_term -> vga -> ctle -> postamp --> 12 x (slicer + thdac) -> d[11:0]
- 30 ps edges                                           AC couple   \___ vddr from vga_ldo ___/       ^
-                                                                     bias: ildo, iref          clkbuf x4 <- ph[3:0], 2 GHz
+ 30 ps edges                                           AC couple   \___ vddr from vga_ldo ___/       ^                    |
+                                                                     bias: ildo, iref          clkbuf x4 <- ph[3:0], 2 GHz    |
+                                                                                                                          v
+                     rx_logic (rtl/): demux, Gray decode, PRBS7 checker, margin scan, training, registers -> 32 bits, 500 MHz
+                     sets the VGA code, mute, coarse step, boost and the twelve DAC codes
 ```
 
 | Block | File | Function |
@@ -24,50 +29,73 @@ not built yet.
 | slicer, thdac | analog/slicer.sp, analog/thdac.sp | PMOS-input StrongARM with SR latch, 8-bit threshold DAC at about 2 mV a code |
 | clkbuf, bias | analog/clkbuf.sp, analog/bias.sp | phase buffers; reference currents for the LDO and the DACs |
 | rx_lane | analog/rx_lane.sp | top level, instances only |
+| rx_demux | rtl/rx_demux.sv | captures phase k on phase k+2, retimes to ph0, 1:4 into the word clock |
+| pam4_decode | rtl/pam4_decode.sv | thermometer to Gray, bubble count |
+| prbs7_gen, prbs7_check | rtl/prbs7_gen.sv, rtl/prbs7_check.sv | PRBS7 generator with error inject, self-synchronising checker |
+| margin_scan | rtl/margin_scan.sv | steps one threshold and counts checker errors at each code |
+| rx_seq | rtl/rx_seq.sv | muted offset calibration, AGC on the upper slicers, recalibration, mission, time-outs and flags |
+| rx_regs, rx_logic | rtl/rx_regs.sv, rtl/rx_logic.sv | register block and top |
+| model | model/*.sv | real-number channel, termination, VGA, CTLE, post-amplifier and slicers |
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn, and from the whole sign-off run
-(`signoff run signoff/grips.toml`) of 2026-12-19, which ran each bench named in the last column at every corner.
-Figures in bold miss their limit. The logic and the real-number model are not built yet, so no figure comes from the
-model.
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone on 2026-12-20, which ran each
+bench named in the last column at every corner. Lane and block figures come from the schematic, since no block is
+drawn. Training, the logic bench and the model's eye come from the real-number model, fitted to the schematic's
+block runs at the same corner in the same run (the logic bench reads the committed tt fit). The lane runs on the
+codes that the logic found on the model. Figures in bold miss their limit.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Run |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Run, source |
 |---|---|---|---|---|---|---|---|
-| PRBS7 symbol errors, 7 dB channel, 128 compared | 0 | 0 | 0 | 0 | 0 | 0 | lane |
-| smallest eye height at the slicer inputs (mV) | at least 40 | 76.8 | 58.1 | 81.7 | 78.9 | 73.2 | lane |
-| smallest eye width (UI) | at least 0.3 | 0.536 | 0.504 | 0.520 | 0.568 | 0.536 | lane |
-| energy, analog lane with clock buffers (pJ/bit) | at most 0.75 | 0.095 | | | | | lane |
-| VGA range (dB) | at least 7.5 | 8.35 | 8.17 | 8.44 | 8.41 | 8.16 | vga |
-| VGA smallest and largest step (dB) | 0.3 to 0.7 | 0.46, 0.65 | 0.45, 0.64 | 0.47, 0.65 | 0.46, 0.65 | 0.45, 0.64 | vga |
-| VGA lowest bandwidth (GHz) | at least 6 | 20.0 | 15.8 | 22.2 | 24.0 | 16.6 | vga |
-| VGA bandwidth spread (%) | at most 10 | 0.2 | 2.3 | 1.0 | 1.3 | 2.6 | vga |
-| spacing ratio at the post-amplifier output | at least 0.92 | 0.934 | **0.860** | 0.935 | 0.984 | **0.816** | vga_ctle |
-| slicer offset after trim, 8 seeds (mV) | at most 10 | 1.56 | 1.56 | 1.56 | 1.56 | 3.44 | slicer |
-| LDO phase margin, 0.2 and 3 mA loads (deg) | at least 45 | 61.4 | 69.7 | 57.4 | 54.4 | 67.8 | ldo |
-| spacing ratio at 120 mVppd (project row) | at least 0.92 | 0.971 | 0.923 | 0.990 | 0.996 | **0.844** | vga_ctle |
-| spacing ratio at 140 mVppd (project row) | at least 0.92 | 0.965 | 0.924 | 0.984 | 0.998 | **0.846** | vga_ctle |
-| CTLE boost at 4 GHz over DC, best code (project row, dB) | at least 9 | 10.10 | 9.24 | 10.66 | 10.60 | 9.10 | ctle |
-| threshold DAC span (project row, mV) | at least 500 | **479** | **445** | 595 | 530 | 554 | slicer |
-| threshold DAC LSB against 2.0 mV (project row, %) | at most 10 | 6.0 | **12.7** | **16.6** | 3.9 | 8.5 | slicer |
-| training within 50 us, in the model | at most 50 | | | | | | not built |
-| model against transistors on eye height (%) | at most 20 | | | | | | not built |
-| PRBS7 errors, 9 dB channel (stretch) | 0 | 0 | **1** | 0 | 0 | 0 | lane |
-| eye height with wire loads doubled (stretch, mV) | at least 30 | 67.2 | 50.4 | 72.9 | 78.7 | 70.1 | lane |
+| PRBS7 symbol errors, 7 dB channel, 128 compared | 0 | 0 | 0 | 0 | 0 | 0 | lane, schematic |
+| smallest eye height at the slicer inputs (mV) | at least 40 | 76.4 | 57.8 | 81.7 | 84.8 | 89.8 | lane, schematic |
+| smallest eye width (UI) | at least 0.3 | 0.536 | 0.504 | 0.520 | 0.552 | 0.544 | lane, schematic |
+| energy, analog lane with clock buffers (pJ/bit) | at most 0.75 | 0.093 | | | | | lane, schematic |
+| model against transistors on eye height (%) | at most 20 | 0.05 | 6.96 | 1.31 | 1.46 | 1.36 | lane, model and schematic |
+| training at 120 mVppd (us) | at most 50 | 1.35 | 1.64 | 1.64 | 1.92 | **saturated** | model |
+| training at 240 mVppd (us) | at most 50 | 2.93 | **saturated** | **saturated** | 2.21 | 1.49 | model |
+| logic bench failures | 0 | 0 | | | | | logic, model |
+| outputs unknown after reset | 0 | 0 | | | | | logic, Icarus |
+| VGA range (dB) | at least 7.5 | 8.35 | 8.17 | 8.44 | 8.41 | 8.16 | vga, schematic |
+| VGA smallest and largest step (dB) | 0.3 to 0.7 | 0.46, 0.65 | 0.45, 0.64 | 0.47, 0.65 | 0.46, 0.65 | 0.45, 0.64 | vga, schematic |
+| VGA lowest bandwidth (GHz) | at least 6 | 20.0 | 15.8 | 22.2 | 24.0 | 16.6 | vga, schematic |
+| VGA bandwidth spread (%) | at most 10 | 0.2 | 2.3 | 1.0 | 1.3 | 2.6 | vga, schematic |
+| spacing ratio at the post-amplifier output | at least 0.92 | 0.934 | **0.860** | 0.935 | 0.984 | **0.816** | vga_ctle, schematic |
+| slicer offset after trim, 8 seeds (mV) | at most 10 | 1.56 | 1.56 | 1.56 | 1.56 | 3.44 | slicer, schematic |
+| LDO phase margin, 0.2 and 3 mA loads (deg) | at least 45 | 61.4 | 69.7 | 57.4 | 54.4 | 67.8 | ldo, schematic |
+| spacing ratio at 120 mVppd (project row) | at least 0.92 | 0.971 | 0.923 | 0.990 | 0.996 | **0.844** | vga_ctle, schematic |
+| spacing ratio at 140 mVppd (project row) | at least 0.92 | 0.965 | 0.924 | 0.984 | 0.998 | **0.846** | vga_ctle, schematic |
+| CTLE boost at 4 GHz over DC, best code (project row, dB) | at least 9 | 10.10 | 9.24 | 10.66 | 10.60 | 9.10 | ctle, schematic |
+| threshold DAC span (project row, mV) | at least 500 | **479** | **445** | 595 | 530 | 554 | slicer, schematic |
+| threshold DAC LSB against 2.0 mV (project row, %) | at most 10 | 6.0 | **12.7** | **16.6** | 3.9 | 8.5 | slicer, schematic |
+| PRBS7 errors, 9 dB channel (stretch) | 0 | 0 | 0 | 0 | 0 | **2** | lane, schematic |
+| eye height with wire loads doubled (stretch, mV) | at least 30 | 71.8 | 50.2 | 72.6 | 84.6 | 84.0 | lane, schematic |
+| flow rows (routing, setup and hold slack) | | | | | | | not built |
 
+"saturated" means that training ended in mission with the agc_saturated flag, so no time is printed: at 240 mVppd
+code 0 without the coarse step still leaves the outer level above the Vo threshold at ss_hot and ss_cold, and at
+120 mVppd code 15 with the coarse step leaves it below at ff_hot. The lane still runs on the codes found there.
+Two planted faults run in the same sign-off run, each a patch under tests/faults/ applied to a copy. fault_logic
+(the DR4 bound of rx_seq without Vo) is caught by the logic bench. fault_slicer (the threshold DAC's sign switches at
+one fin) ends training saturated at tt at both swings, but signoff counts no catch while the training row also
+fails without it, so it stands in signoff/pending. The run took 72 minutes on 8 cores, over the 30 minutes that CI
+aims at, mostly in the fifteen transistor lanes.
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figures. The
-datasheet (doc/datasheet.rst) has each bench's figures at every corner, the design review (doc/design_review.rst) the faults
-found in the plan and what covers them, and doc/design_notes.rst the failures met while building.
+datasheet (doc/datasheet.rst) has each bench's figures at every corner, the logic's ports and registers and the
+model's equations; the design review (doc/design_review.rst) has the faults found in the plan and what covers them,
+and doc/design_notes.rst the failures met while building.
 
 ## Use
 
 ```
-make lane     # the transistor lane at tt: PAM4 PRBS7 through the 7 dB channel, 128 compared symbols
-make test     # the tests of the measurement code
+make lane     # characterise the blocks at tt, train the logic on the model, then the transistor lane on its codes
+make test     # the logic's unit checks in Icarus and the tests of the measurement code
 ```
 
-Both install what they need from PyPI (numpy, pytest, matplotlib). They need ngspice 45 on PATH and the ASAP7 kit
-under PDK_ROOT (default /opt/pdk), with its OSDI model of BSIM-CMG.
+Both install what they need from PyPI (numpy, pytest, matplotlib). They need ngspice 45 and Icarus Verilog 13
+(iverilog, vvp) on PATH and the ASAP7 kit under PDK_ROOT (default /opt/pdk), with its OSDI model of BSIM-CMG.
+`make model` trains on the model alone at CORNER, `make logic` runs the logic bench and the reset test, and
+`make model-random` runs 160,000 random symbols through the model at tt.
 
 Sign-off uses `signoff`, a tool that the project needs and does not contain: `signoff run signoff/grips.toml` runs
 every bench at the five corners and holds each figure to the limits in signoff/grips.limits.toml, a copy of the
