@@ -18,7 +18,9 @@ PERIOD = 4 * UI
 SETTLE = 24
 COMPARED = 128
 LEAD = 1.0e-9
-STEP = 1e-12
+# a 2 ps ceiling moves the eyes by under 0.2 mV against 1 ps in 60% of the time; 4 ps stalled at ff_cold
+STEP = 2e-12
+FINE_STEP = 1e-12
 PHASE_EDGE = 20e-12
 PHASE_IMPEDANCE = 50
 LOWER, MIDDLE, UPPER = 0, 1, 2
@@ -55,7 +57,7 @@ def frame(point, setting, source, phases):
     # stopped with "timestep too small" on the source's branch at a breakpoint of the data source
     # a 1 Gohm shunt on every node (0.7 nA at vdd, against DAC units near 1 uA) lets the operating point converge
     # at ff_cold, where gmin and source stepping both fail
-    lines.append(".option rshunt=1e9")
+    lines.append(".option rshunt=1e9 klu")
     lines += source
     lines += ["rsp srcpo srcp 50", "rsn srcno srcn 50", "xch srcp srcn padp padn 0 package lossdb={lossdb}"]
     lines += phases
@@ -89,16 +91,29 @@ def phase_lines(point, edge):
 
 
 def transient(point, folder, setting, sent, edge, end):
+    """The lane's waveforms and the step ceiling used. A run that stops at the 2 ps ceiling is run again at 1 ps."""
     lines = frame(point, setting, source_lines(point, sent), phase_lines(point, edge))
     saved = ["v(xlane.sp)", "v(xlane.sn)", "v(padp)", "v(padn)", "v(xlane.vinp)", "v(xlane.vinn)", "i(vdd)"]
     saved += [f"v(d{i})" for i in range(12)] + [f"v(ck{k})" for k in range(4)]
     lines.append(".save " + " ".join(saved))
-    lines += [".control", f"tran {STEP} {end} 0 {STEP}", "let tran_end = time[length(time) - 1]",
-              'echo "tran_end = $&tran_end"', "wrdata wave.txt " + " ".join(saved), ".endc"]
-    ngspice.run("\n".join(lines), folder, "lane", tran_end=end)
+
+    def deck(step):
+        return "\n".join(lines + [".control", f"tran {step} {end} 0 {step}", "let tran_end = time[length(time) - 1]",
+                                  'echo "tran_end = $&tran_end"', "wrdata wave.txt " + " ".join(saved), ".endc"])
+
+    step = STEP
+    try:
+        ngspice.run(deck(step), folder, "lane", tran_end=end)
+    except ngspice.SimulationError as stopped:
+        print(f"note: the lane stopped at a {STEP * 1e12:g} ps ceiling ({stopped}) and runs again at "
+              f"{FINE_STEP * 1e12:g} ps")
+        if (folder / "lane.log").exists():
+            (folder / "lane.log").replace(folder / "lane_coarse.log")
+        step = FINE_STEP
+        ngspice.run(deck(step), folder, "lane", tran_end=end)
     time, columns = ngspice.read_table(folder / "wave.txt", len(saved))
     time, columns = once_a_time(time, columns)
-    return time, dict(zip(saved, columns.T))
+    return time, dict(zip(saved, columns.T)), step
 
 
 def once_a_time(time, columns):
@@ -239,8 +254,9 @@ def main(argv=None):
     centre = LEAD + instant
     edge = centre - delay
     end = centre + (SETTLE + COMPARED + 3) * UI
-    time, wave = transient(point, folder, setting, sent, edge, end)
+    time, wave, step = transient(point, folder, setting, sent, edge, end)
     spent["lane"] = cpu() - began
+    print(f"step_ceiling_ps = {step * 1e12:g}")
 
     # comparison and eyes
     began = cpu()

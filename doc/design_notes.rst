@@ -295,3 +295,11 @@ Post-amplifier gain in two frames.
    At ff_hot that moves vddr by 28 mV and the post-amplifier's gain by 1.4 dB, so the ctle bench shows a 3.6 dB
    spread of that gain over corners where the lane has 2.2 dB. The characterisation uses the bias block
    (doc/design_review.rst, DR15).
+
+Lane transient over its time budget.
+   With a 1 ps step ceiling the transistor lane took 950 to 1270 CPU seconds of transient a corner, and the fifteen
+   lanes of a sign-off run held it at 72 minutes. Nearly every step sat on the ceiling (22,414 points for 20.7 ns at
+   tt). A 2 ps ceiling moved the eye heights by 0.11 mV at tt and 0.03 mV at ff_cold and left the decisions and the
+   energy as they were, in 58% of the time. A 4 ps ceiling stopped at ff_cold with "timestep too small" at 0.83 ns
+   (0.21 ns with the Sparse solver). The KLU solver gives the same waveform as Sparse in 89% of the time. The lane
+   now runs KLU with a 2 ps ceiling.

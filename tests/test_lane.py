@@ -132,3 +132,46 @@ def test_repeated_times_keep_their_second_sample():
     assert list(kept[:, 0]) == [0.0, 1.0, 2.0]
     with pytest.raises(Exception):
         lane.once_a_time(np.array([0.0, 2.0, 1.0]), columns[:3])
+
+
+def fake_runs(monkeypatch, failures):
+    decks = []
+
+    def run(deck, folder, name, tran_end=None):
+        decks.append(deck)
+        (folder / f"{name}.log").write_text("log")
+        if len(decks) <= failures:
+            raise lane.ngspice.SimulationError("lane: ngspice said 'timestep too small'")
+        columns = 2 * (7 + 12 + 4)
+        rows = np.column_stack([np.linspace(0, tran_end, 5)] * columns)
+        np.savetxt(folder / "wave.txt", rows)
+        return ""
+
+    monkeypatch.setattr(lane.ngspice, "run", run)
+    return decks
+
+
+def lane_args(tmp_path):
+    point = lane.ngspice.corner("tt")
+    setting = {"code": 4, "coarse": 0, "boost": 0, "dac": [0] * 12}
+    return point, tmp_path, setting, pam4.symbols(pam4.prbs7(64)), 0.5e-9, 2e-9
+
+
+def test_transient_runs_at_the_coarse_ceiling(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, 0)
+    time, wave, step = lane.transient(*lane_args(tmp_path))
+    assert step == 2e-12 and len(decks) == 1 and "tran 2e-12 " in decks[0]
+    assert time[-1] == pytest.approx(2e-9) and "v(d11)" in wave
+
+
+def test_a_stalled_transient_runs_again_at_1_ps(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, 1)
+    _, _, step = lane.transient(*lane_args(tmp_path))
+    assert step == 1e-12 and len(decks) == 2 and "tran 1e-12 " in decks[1]
+    assert (tmp_path / "lane_coarse.log").exists()
+
+
+def test_a_transient_that_stalls_twice_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, 2)
+    with pytest.raises(lane.ngspice.SimulationError):
+        lane.transient(*lane_args(tmp_path))
