@@ -97,9 +97,131 @@ ff_hot fell from 0.816 to 0.788 (0.846 to 0.816 at 140 mVppd), and at ss_hot the
 today, fell to 0.915 and 0.916. Judged against the real targets (the DAC's threshold at the Vo code, 125 mV at
 ss_hot for code 75) instead of 150 mV, ss_hot would still have saturated at 240 mVppd.
 
+Margins at the Vo code
+----------------------
+
+The table below judges the present design on the model, against the threshold of the Vo code 83 at each corner
+instead of a fixed 150 mV. The model was characterised at each corner from the schematic by
+benches/characterise.py, and its eye runs give the outer level at the sampling instant with boost 0. The top margin
+is the threshold over the outer level at 240 mVppd with code 0 and the coarse step clear, and the bottom margin is
+the outer level at 120 mVppd with code 15 and the coarse step set over the threshold. Both must be positive.
+
+.. list-table:: AGC margins at Vo code 83 (model, characterised from the schematic at each corner)
+   :header-rows: 1
+
+   * - Corner
+     - 240 mVppd, code 0 (mV)
+     - 120 mVppd, code 15 and coarse (mV)
+     - threshold of code 83 (mV)
+     - top margin (dB)
+     - bottom margin (dB)
+   * - tt
+     - 132.4
+     - 230.8
+     - 150.5
+     - 1.11
+     - 3.71
+   * - ss_hot
+     - 141.3
+     - 227.2
+     - 139.2
+     - -0.13
+     - 4.26
+   * - ss_cold
+     - 165.5
+     - 298.0
+     - 167.8
+     - 0.12
+     - 4.99
+   * - ff_cold
+     - 105.3
+     - 195.2
+     - 159.5
+     - 3.61
+     - 1.75
+   * - ff_hot
+     - 94.1
+     - 157.4
+     - 174.9
+     - 5.38
+     - -0.92
+
+Every corner has 4.1 to 5.4 dB of span beyond the 6 dB of input range, so the span itself is wide enough. The
+fault is where it sits. A change of the Vo code moves both margins of every corner together, and no code can serve
+both ss_hot at 240 mVppd and ff_hot at 120 mVppd: ss_hot needs the threshold raised by at least 0.13 dB and ff_hot
+needs it lowered by at least 0.92 dB, so the design is 1.05 dB short before any allowance for the AGC's decisions.
+
+Attempt 4: a DAC step that follows the resistors
+------------------------------------------------
+
+The DAC's reference step, a fifth of a weakly inverted gate-source voltage, was replaced by a 0.31 uA copy of the
+master current through 144 kohm (times rscale), 44.7 mV at tt as before. The thresholds would then follow the
+resistors that set most of the chain's gain, up at the slow corners and down at the fast ones. The code-83
+threshold became 150.5, 188.4, 140.2, 128.9 and 200.0 mV (tt, ss_hot, ss_cold, ff_cold, ff_hot), and the margins
+went to -1.44 dB at the top of ss_cold and -2.08 dB at the bottom of ff_hot. The old step falls with temperature,
+and the slicer needs that fall: without it the input-referred step rose by 1.8 dB at the hot corners against
+tt. A step that follows both the resistors and the temperature would need a reference that the bias block does
+not have. Not kept.
+
+Attempt 5: the constant-gm reference, as an ideal source
+--------------------------------------------------------
+
+The reviewed reference was judged before building it, by replacing the LDO's reference copy in the bias block with
+an ideal current of 4.30 uA times absolute temperature over 298.15 K, over rscale. The model was characterised from
+the schematic at each corner with it, and judged as above.
+
+.. list-table:: AGC margins at Vo code 83 with an ideal constant-gm reference (model)
+   :header-rows: 1
+
+   * - Corner
+     - reference (uA)
+     - 240 mVppd, code 0 (mV)
+     - 120 mVppd, code 15 and coarse (mV)
+     - threshold of code 83 (mV)
+     - top margin (dB)
+     - bottom margin (dB)
+   * - tt
+     - 4.30
+     - 135.6
+     - 235.6
+     - 150.5
+     - 0.90
+     - 3.89
+   * - ss_hot
+     - 4.55
+     - 148.0
+     - 236.0
+     - 140.5
+     - -0.45
+     - 4.51
+   * - ss_cold
+     - 2.80
+     - 137.1
+     - 253.4
+     - 154.3
+     - 1.02
+     - 4.31
+   * - ff_hot
+     - 6.82
+     - 119.6
+     - 193.7
+     - 173.6
+     - 3.24
+     - 0.95
+
+At ff_cold the characterisation stopped in its operating point with the LDO's reference node at 0.050 V, so that
+corner has no figure. The reference brings ff_hot to 0.95 dB at the bottom and ss_cold to 1.02 dB at the top, but
+ss_hot loses 0.32 dB at the top, because its current rises. Raising the Vo code by 0.45 to 0.95 dB would serve the
+four corners measured, a window of 0.5 dB. That leaves no more than 0.25 dB on either side for the AGC's decisions
+(ss_cold trained saturated at 0.12 dB), so the reference alone does not close the span. The threshold of the Vo
+code is what stands against it: it is 0.6 dB below tt at ss_hot and 1.3 dB above at ff_hot, the wrong way at both
+hot corners. With a DAC whose step at the Vo code held its tt value at every corner, the same reference would leave
+about 1 dB at every measured corner (hand estimate from the two tables).
+
 Result
 ------
 
-The span can't be closed inside the post-amplifier without breaking a row that holds today. The best design stays
-the present one. The change that the analysis points to, a reference for the LDO whose current goes as absolute
-temperature over R, alters the architecture. It was reviewed (doc/design_review.rst, AGC span) and is not built.
+The span can't be closed inside the post-amplifier without breaking a row that holds today, nor by the DAC's step
+or the constant-gm reference alone. The best design stays the present one. The change that the analysis points to
+is the constant-gm reference of the review (doc/design_review.rst, AGC span) together with a threshold DAC whose
+step near the Vo code holds over the corners, the open dac_lsb_spread row. Neither is built.
