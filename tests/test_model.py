@@ -238,6 +238,102 @@ def test_budget_rejects_a_missing_level():
         budget.estimate(sent * 0.01, np.zeros(sent.size), sent, 0.001)
 
 
+def cosine_wave(full, height, step):
+    """Symbol n as its level times height / 2 times cos(pi (t - n UI) / UI), zero at the symbol edges."""
+    time = np.arange(int(round((full.size - 1) * UI / step)) + 1) * step
+    index = np.clip(np.round(time / UI).astype(int), 0, full.size - 1)
+    return time, full[index] * height / 2 * np.cos(np.pi * (time - index * UI) / UI)
+
+
+def cosine_rates(sent, height, noise, offset, jitter=0.0):
+    """Closed form of the three eyes' rates with the thresholds held at -height, 0 and height."""
+    c, s = np.cos(np.pi * offset / UI), np.sin(np.pi * offset / UI)
+    count = {level: np.count_nonzero(sent == level) for level in (-3, -1, 1, 3)}
+
+    def tail(level, margin):
+        return budget.q(margin * height / np.hypot(noise, level * height / 2 * np.pi / UI * s * jitter))
+
+    outer, inner = tail(3, 1.5 * c - 1), tail(1, 1 - c / 2)
+    lower = count[-3] * outer + count[-1] * inner
+    middle = (count[-1] + count[1]) * tail(1, c / 2)
+    upper = count[3] * outer + count[1] * inner
+    return np.array([lower, middle, upper]) / sent.size
+
+
+def test_bathtub_of_a_cosine_eye_holds_its_thresholds():
+    full = np.array(pam4.symbols(pam4.prbs7(2 * 256)))
+    time, wave = cosine_wave(full, 0.06, 0.1e-12)
+    sent = full[2:250]
+    offsets = np.array([-40e-12, -20e-12, 0.0, 20e-12, 40e-12])
+    rates = budget.bathtub(time, wave, sent, 2 * UI, 0.01, offsets, jitter_rms=0.0)
+    for column, offset in enumerate(offsets):
+        assert np.allclose(rates[:, column], cosine_rates(sent, 0.06, 0.01, offset), rtol=1e-3)
+    assert np.allclose(rates[:, 0], rates[:, 4]) and np.all(rates[:, 1] > rates[:, 2])
+    # outer eyes lose their inner level first, because the thresholds stay put while the levels shrink
+    assert rates[0, 4] > 0.1 * np.count_nonzero(sent == -3) / sent.size
+
+
+def test_bathtub_adds_jitter_times_the_cosine_slope():
+    full = np.array(pam4.symbols(pam4.prbs7(2 * 256)))
+    time, wave = cosine_wave(full, 0.06, 0.1e-12)
+    sent = full[2:250]
+    rates = budget.bathtub(time, wave, sent, 2 * UI, 0.004, [20e-12], jitter_rms=10e-12)
+    assert np.allclose(rates[:, 0], cosine_rates(sent, 0.06, 0.004, 20e-12, 10e-12), rtol=1e-3)
+    quiet = budget.bathtub(time, wave, sent, 2 * UI, 0.004, [20e-12], jitter_rms=0.0)
+    assert rates[1, 0] > 100 * quiet[1, 0]
+
+
+def test_bathtub_from_a_dump_matches_the_estimate(tmp_path):
+    full = np.array(pam4.symbols(pam4.prbs7(2 * 160)))
+    time, wave = cosine_wave(full, 0.06, 1e-12)
+    np.savetxt(tmp_path / "eye.txt", np.column_stack([time * 1e12, wave]))
+    result = {"data_start_ps": 0.0, "instant_ps": 0.0}
+    rates, thresholds, _, count = budget.from_eye_run(result, tmp_path / "eye.txt", 0.01, 0.0)
+    time, signal, sent, first = budget.eye_samples(result, tmp_path / "eye.txt")
+    assert count == sent.size == 157 and first == pytest.approx(UI)
+    assert np.allclose(thresholds, [-0.06, 0.0, 0.06])
+    assert np.allclose(rates, cosine_rates(sent, 0.06, 0.01, 0.0), rtol=1e-9)
+    scan = budget.bathtub(time, signal, sent, first, 0.01, [0.0, 30e-12], jitter_rms=0.0)
+    assert np.allclose(scan[:, 0], rates)
+    assert np.allclose(scan[:, 1], cosine_rates(sent, 0.06, 0.01, 30e-12), rtol=1e-6)
+
+
+def test_bathtub_fails_on_a_missing_dump_or_run_figure(tmp_path):
+    with pytest.raises(model.ModelError):
+        budget.eye_samples({"data_start_ps": 0.0, "instant_ps": 0.0}, tmp_path / "eye.txt")
+    full = np.array(pam4.symbols(pam4.prbs7(2 * 160)))
+    time, wave = cosine_wave(full, 0.06, 1e-12)
+    np.savetxt(tmp_path / "eye.txt", np.column_stack([time * 1e12, wave]))
+    with pytest.raises(KeyError):
+        budget.eye_samples({"data_start_ps": 0.0}, tmp_path / "eye.txt")
+    time, signal, sent, first = budget.eye_samples({"data_start_ps": 0.0, "instant_ps": 0.0}, tmp_path / "eye.txt")
+    with pytest.raises(ValueError):
+        budget.bathtub(time, signal, sent, first, 0.01, [0.0, 3 * UI])
+    with pytest.raises(ValueError):
+        budget.bathtub(time, signal, sent, first, 0.01, [np.nan])
+
+
+def test_span_below_keeps_to_the_run_around_the_lowest_rate():
+    offsets = np.arange(-5, 6) * 1e-12
+    rates = np.array([0.5, 1e-3, 1e-9, 1e-13, 1e-20, 1e-14, 1e-11, 1e-13, 1e-5, 1e-13, 0.5])
+    assert budget.span_below(offsets, rates, 1e-12) == pytest.approx((-2e-12, 0.0))
+    assert budget.span_below(offsets, rates[::-1], 1e-12) == pytest.approx((0.0, 2e-12))
+    assert budget.span_below(offsets, rates, 1e-10) == pytest.approx((-2e-12, 2e-12))
+    assert budget.span_below(offsets, rates, 1.0) == pytest.approx((-5e-12, 5e-12))
+
+
+def test_span_below_rejects_a_rate_above_target_or_garbled_input():
+    offsets = np.arange(3) * 1e-12
+    with pytest.raises(ValueError):
+        budget.span_below(offsets, [0.1, 0.2, 0.3], 1e-12)
+    with pytest.raises(ValueError):
+        budget.span_below(offsets[::-1], [0.1, 1e-15, 0.3], 1e-12)
+    with pytest.raises(ValueError):
+        budget.span_below(offsets, [0.1, -1e-15, 0.3], 1e-12)
+    with pytest.raises(ValueError):
+        budget.span_below(offsets, [0.1, 1e-15], 1e-12)
+
+
 # logic bench judgement
 def test_scan_shape_accepts_a_bounded_run_in_both_orders():
     codes = np.arange(-40, 41, 4)
@@ -257,8 +353,29 @@ def test_scan_shape_rejects_an_open_side_or_a_mission_outside():
 
 
 def test_synthetic_case_is_the_generator_output():
+    # the curves go through tanh, whose last bit differs between numpy builds
     committed = json.loads((ROOT / "tests" / "cases" / "characterisation_synthetic.json").read_text())
-    assert json.loads(json.dumps(model_params.synthetic())) == committed
+    assert close(json.loads(json.dumps(model_params.synthetic())), committed)
+
+
+def close(made, committed):
+    if isinstance(made, dict):
+        return isinstance(committed, dict) and made.keys() == committed.keys() and all(
+            close(made[key], committed[key]) for key in made)
+    if isinstance(made, list):
+        return isinstance(committed, list) and len(made) == len(committed) and all(
+            close(one, other) for one, other in zip(made, committed))
+    if isinstance(made, float) and isinstance(committed, (int, float)):
+        return made == pytest.approx(committed, rel=1e-12, abs=1e-15)
+    return made == committed
+
+
+def test_closeness_catches_a_changed_value():
+    committed = {"gain": [1.0, 2.0], "name": "tt"}
+    assert close({"gain": [1.0, 2.0 * (1 + 1e-15)], "name": "tt"}, committed)
+    assert not close({"gain": [1.0, 2.0 * (1 + 1e-9)], "name": "tt"}, committed)
+    assert not close({"gain": [1.0], "name": "tt"}, committed)
+    assert not close({"gain": [1.0, 2.0], "name": "ss"}, committed)
 
 
 def test_missing_simulator_fails(tmp_path, monkeypatch):
