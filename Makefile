@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= build/run
 
-.PHONY: all deps lane lanes model characterise logic model-random channel vga ldo ctle vga_ctle slicer test signoff plots clean logic-units logic-lint logic-synth reset
+.PHONY: all deps lane lanes model characterise logic model-random channel vga ldo ctle vga_ctle slicer area test signoff plots clean logic-units logic-lint logic-synth reset
 
 all: test lane
 
@@ -29,6 +29,9 @@ lanes: deps
 
 channel vga ldo ctle vga_ctle slicer: deps
 	$(PYTHON) benches/$@.py --corner $(CORNER) --dir $(RUN)/$@/$(CORNER)
+
+area:
+	$(PYTHON) benches/area.py
 
 test: deps
 	$(PYTHON) tb/run_units.py --dir build/logic-units

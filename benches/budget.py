@@ -63,8 +63,41 @@ def estimate(values, slopes, sent, noise_rms, jitter_rms=JITTER_RMS_S, threshold
     return np.array(rates), np.array(centres), np.array(openings)
 
 
-def from_eye_run(result, dump, noise_rms, jitter_rms=JITTER_RMS_S):
-    """The estimate for an eye program's run: its dump, interpolated as the slicers sample, at the run's instant."""
+def bathtub(time, signal, sent, first, noise_rms, offsets, jitter_rms=JITTER_RMS_S):
+    """Symbol error rate of each eye (rows) at each sampling offset from first (columns). The thresholds stay where
+    estimate puts them at offset 0, as the slicers' DAC codes would hold them."""
+    values, slopes = sampled_eye(time, signal, sent, first)
+    _, thresholds, _ = estimate(values, slopes, sent, noise_rms, jitter_rms)
+    offsets = np.asarray(offsets, float)
+    if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise ValueError("the offsets must be finite numbers in one row")
+    rates = np.empty((3, offsets.size))
+    for column, offset in enumerate(offsets):
+        values, slopes = sampled_eye(time, signal, sent, first + offset)
+        rates[:, column] = estimate(values, slopes, sent, noise_rms, jitter_rms, thresholds)[0]
+    return rates
+
+
+def span_below(offsets, rates, target):
+    """(first, last) offset of the run around the lowest rate over which the rate stays at or below target."""
+    offsets, rates = np.asarray(offsets, float), np.asarray(rates, float)
+    if offsets.ndim != 1 or offsets.size < 2 or offsets.size != rates.size or np.any(np.diff(offsets) <= 0):
+        raise ValueError("the offsets must rise, with one rate for each")
+    if not np.all(np.isfinite(rates)) or np.any(rates < 0):
+        raise ValueError("the rates must be finite and not negative")
+    low = high = int(rates.argmin())
+    if rates[low] > target:
+        raise ValueError(f"the rate never falls to {target:g}")
+    while low > 0 and rates[low - 1] <= target:
+        low -= 1
+    while high < rates.size - 1 and rates[high + 1] <= target:
+        high += 1
+    return offsets[low], offsets[high]
+
+
+def eye_samples(result, dump):
+    """(time, signal, sent, first instant) of an eye program's run: its dump, interpolated as the slicers sample, the
+    PRBS7 symbols inside it less one at each end, and the run's sampling instant of the first of them."""
     time, signal = model.read_eye(dump)
     step = time[1] - time[0]
     factor = max(1, int(round(step / 1e-12)))
@@ -74,7 +107,13 @@ def from_eye_run(result, dump, noise_rms, jitter_rms=JITTER_RMS_S):
     first = int(np.ceil((time[0] - start - instant) / pam4.UI)) + 1
     last = int(np.floor((time[-1] - start - instant) / pam4.UI)) - 1
     sent = pam4.symbols(pam4.prbs7(2 * (last + 1)))[first:last]
-    values, slopes = sampled_eye(grid, fine, sent, start + first * pam4.UI + instant)
+    return grid, fine, sent, start + first * pam4.UI + instant
+
+
+def from_eye_run(result, dump, noise_rms, jitter_rms=JITTER_RMS_S):
+    """The estimate for an eye program's run at the run's instant."""
+    time, signal, sent, first = eye_samples(result, dump)
+    values, slopes = sampled_eye(time, signal, sent, first)
     return estimate(values, slopes, sent, noise_rms, jitter_rms) + (sent.size,)
 
 

@@ -63,6 +63,24 @@ def loss_db(frequency, s21, at):
     return -np.interp(at, frequency, 20 * np.log10(np.abs(s21)))
 
 
+def delays(frequency, s21, at):
+    """(phase delay, group delay) in s at one frequency: -phase / w and -d phase / d w, with the phase unwrapped
+    from 0 Hz."""
+    frequency = ngspice.vector(frequency, "frequencies", 3)
+    s21 = ngspice.vector(s21, "S21", 3, complex)
+    if frequency.size != s21.size:
+        raise ValueError("frequencies and S21 differ in count")
+    if frequency[0] != 0 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("the frequencies must start at 0 Hz and rise")
+    if not 0 < at <= frequency[-1]:
+        raise ValueError(f"{at:g} Hz lies outside the sweep or at 0 Hz")
+    if np.any(s21 == 0):
+        raise ValueError("S21 is zero at some frequency")
+    phase = np.unwrap(np.angle(s21))
+    omega = 2 * np.pi * frequency
+    return -np.interp(at, frequency, phase) / (2 * np.pi * at), -np.interp(at, frequency, np.gradient(phase, omega))
+
+
 def trapezoid_spectrum(frequency, width=UI, ramp=RAMP, start=0.0):
     """Spectrum of a unit pulse with linear ramps of the given length, width between its 50% points, whose rise
     starts at start."""
@@ -183,8 +201,10 @@ def measure(point, folder):
     time, wave = read_wave(folder / "pulse.txt", TRAN_END)
     expected_time, expected = pulse_from_s21(frequency, s21, amplitude)
     error_pct, _ = largest_difference_pct(time, wave, expected_time, expected, 0.0, TRAN_END)
+    phase_delay, group_delay = delays(frequency, s21, LOSS_HZ)
     return {"loss_db": loss_db(frequency, s21, LOSS_HZ), "dc_loss_db": loss_db(frequency, s21, 0.0),
-            "pulse_peak_mv": wave.max() * 1e3, "pulse_error_pct": error_pct}
+            "pulse_peak_mv": wave.max() * 1e3, "pulse_error_pct": error_pct, "phase_delay_ps": phase_delay * 1e12,
+            "group_delay_ps": group_delay * 1e12}
 
 
 def main(argv=None):
@@ -204,6 +224,8 @@ def main(argv=None):
     print(f"dc_loss_db = {figures['dc_loss_db']:.3f}")
     print(f"pulse_peak_mv = {figures['pulse_peak_mv']:.2f}")
     print(f"pulse_error_pct = {figures['pulse_error_pct']:.3f}")
+    print(f"phase_delay_ps = {figures['phase_delay_ps']:.1f}")
+    print(f"group_delay_ps = {figures['group_delay_ps']:.1f}")
     failed = False
     if abs(figures["loss_db"] - point["lossdb"]) > LOSS_TOLERANCE_DB:
         print(f"failed: the loss at 4 GHz misses {point['lossdb']:g} dB by more than {LOSS_TOLERANCE_DB} dB",

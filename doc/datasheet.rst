@@ -66,7 +66,8 @@ The lane bench (benches/lane.py) builds the corner's transistor deck of rx_lane 
 nanosecond, then launches PAM4 PRBS7 (x^7 + x^6 + 1, bits in pairs, first bit as MSB, Gray-mapped 00, 01, 11, 10 to
 -3, -1, +1, +3) at the corner's vinppd. Four 2 GHz phases, 125 ps apart with 20 ps edges, come from sources through
 50 ohm, and every d output and buffered clock carries 1 fF of capture load. 24 symbols settle and 128 are compared,
-at a maximum step of 1 ps. Each symbol's decision is read from its phase's three slicers at the next rising edge of
+at a maximum step of 2 ps with the KLU solver. A run that stops at that ceiling runs again at 1 ps, and the bench
+prints the ceiling it used (``lane.step_ceiling_ps``). Each symbol's decision is read from its phase's three slicers at the next rising edge of
 the opposite phase's buffered clock, as the logic will capture it.
 
 The controls come from the logic. The bench first characterises the blocks at the same corner
@@ -209,6 +210,15 @@ The eye above is the tt lane of that sign-off run at the slicer inputs (schemati
 lane.npz that the lane bench leaves in its run folder. doc/img/channel_loss.png, from the same script, is the
 package's loss at lossdb 7 and 9 from the channel's AC run.
 
+.. image:: img/bathtub_tt.png
+
+The bathtub above is the noise budget of benches/budget.py swept across the UI on an eye run of the model at tt
+(240 mVppd, VGA code 1, coarse step clear, boost 0, DAC codes -55, 0, 55 on every phase) from the committed tt
+characterisation, drawn by doc/plots.py (model). The thresholds are held at the eye centres of the model's sampling
+instant while the instant moves, as the DAC codes would hold them. At the instant the sum of the three eyes is the tt
+estimate in the table above, and it stays below 1e-12 from 17 ps before the instant to 9 ps after it, 26 ps of the
+125 ps UI.
+
 
 Blocks
 ------
@@ -244,7 +254,7 @@ series R-C branches for dielectric loss. The trace length follows lossdb linearl
      - 0.02, within 14% from 0.5 to 30 GHz (branch corners 1 and 17 GHz)
    * - characteristic impedance
      - 58 ohm at 1 GHz, 50 ohm at 4 GHz, 45 ohm at 16 GHz (real part)
-   * - delay at 4 GHz
+   * - phase delay at 4 GHz
      - 6.6 ps/mm
 
 .. list-table:: Calibrated package, SDD21 loss between 100 ohm ports, channel AC run (schematic of the package)
@@ -257,7 +267,7 @@ series R-C branches for dielectric loss. The trace length follows lossdb linearl
      - 4 GHz
      - 8 GHz
      - 16 GHz
-     - Delay at 4 GHz
+     - Phase delay at 4 GHz
    * - 7
      - 29.10 mm
      - 0.51 dB
@@ -275,13 +285,17 @@ series R-C branches for dielectric loss. The trace length follows lossdb linearl
      - 27.47 dB
      - 270 ps
 
+The group delay at 4 GHz is 206 ps at lossdb 7, 12 ps less than the phase delay (channel bench at tt,
+``python3 benches/channel.py --corner tt``, schematic of the package).
+
 At the 9 dB length a section is 0.92 mm. Against the distributed line with the same per-unit-length impedances the
 ladder stays within 0.1 dB and 0.5 degrees to 8 GHz and within 0.5 dB and 4 degrees to 16 GHz, and its pulse
 response within 0.2% of the peak. At 7 dB the errors are about half. Outside 7 to 9 dB the length is extrapolated
 and the loss at 4 GHz can miss lossdb by about 0.2 dB (5.2 dB at lossdb 5). A 20 ns transient of the package alone
 at a 1 ps step takes about 5 CPU seconds.
 
-The channel bench (benches/channel.py) prints the loss at 4 GHz and at DC, and the peak at the 2 x 50 ohm load of a
+The channel bench (benches/channel.py) prints the loss at 4 GHz and at DC, the phase delay and the group delay at
+4 GHz (the negative slope of the unwrapped phase against angular frequency), and the peak at the 2 x 50 ohm load of a
 one-UI pulse with 30 ps edges (10 to 90%) and an open-circuit height of 2 vinppd, which launches vinppd into 100 ohm.
 It checks the transient pulse against the pulse from an FFT of its own AC response. It fails when they differ by more
 than 1% of the peak or when the loss at 4 GHz misses lossdb by more than 0.1 dB.
@@ -1281,7 +1295,102 @@ with the coarse step set, a second calibration at the final gain and a second AG
 Area
 ----
 
-No block is drawn, so no area is measured. The transistors come to about 16,000 fins. The passives will set the
-area: 2 nF of vddr decoupling in vga_ldo, 11.2 pF of boost capacitors in the CTLE and 9 pF in rx_term. At a
-MOS-capacitor density of about 10 fF/um2, an assumed figure and not a kit value, the decoupling alone would take
-about 0.2 mm2.
+No block is drawn, so the area is estimated from the schematic. benches/area.py (``make area``) follows rx_lane
+through every subcircuit, counts each instance as often as it is placed (a vga_cell with the fins it is given), and
+sums the fins, resistance and capacitance of each block at rscale, cscale and wscale of 1. Wire loads (capacitors
+named Cw, or scaled by wscale) are parasitics and are left out. A netlist line that it cannot read, a missing
+subcircuit or a missing file stops it with an error.
+
+The densities are assumptions except for the fin area of the kit's standard cells. The kit holds no cell abstracts,
+so a cell is taken to be 0.27 um high (7.5 tracks) and as wide as its columns of gates in the kit's extracted netlist
+(netlist/asap7sc7p5t_28_R.sp) plus one 54 nm gate pitch at each edge, which makes INVx1 0.162 um wide for 6 fins.
+INVx1, INVx2, INVx4, NAND2xp5 and NAND2x1 then average 0.0053 um2 a fin, and an analog device is assumed to take
+twice that (0.0106 um2 a fin) for dummies, guard rings and local routing. A capacitor with a terminal on vss, vdd or
+vddr is assumed to be a MOS capacitor at 10 fF/um2, any other a MOM capacitor at 2 fF/um2. Resistors are assumed to
+take 0.5 um2 a kohm.
+
+.. list-table:: Area estimate of the lane, ``python3 benches/area.py`` (schematic counts, assumed densities)
+   :header-rows: 1
+
+   * - Block
+     - Instances
+     - Fins
+     - Resistance (kohm)
+     - MOS capacitors (pF)
+     - MOM capacitors (pF)
+     - Estimated area (um2)
+   * - rx_term
+     - 1
+     - 0
+     - 2000.1
+     - 5.0
+     - 4.0
+     - 3500
+   * - vga
+     - 1
+     - 2138
+     - 0
+     - 0.2
+     - 0
+     - 43
+   * - ctle
+     - 1
+     - 4864
+     - 67.9
+     - 0
+     - 11.2
+     - 5685
+   * - postamp
+     - 1
+     - 1486
+     - 1.43
+     - 0
+     - 0
+     - 16
+   * - vga_ldo
+     - 1
+     - 6284
+     - 100
+     - 2000
+     - 0.5
+     - 200367
+   * - bias
+     - 1
+     - 233
+     - 2000
+     - 0.3
+     - 0
+     - 1032
+   * - clkbuf
+     - 4
+     - 60
+     - 0
+     - 0
+     - 0
+     - 1
+   * - slicer
+     - 12
+     - 1584
+     - 0
+     - 0.096
+     - 0
+     - 26
+   * - thdac
+     - 12
+     - 5628
+     - 0
+     - 0
+     - 0
+     - 60
+   * - lane
+     -
+     - 22277
+     - 4169.4
+     - 2005.6
+     - 15.7
+     - 210730
+
+The lane comes to about 0.21 mm2, and the 2 nF decoupling capacitor of vddr in vga_ldo takes 0.200 mm2 of it. The
+next largest parts are the CTLE's 11.2 pF of boost capacitors (5600 um2), the coupling and centre-tap capacitors of
+rx_term (2500 um2) and the 1 Mohm bias resistors of rx_term and the 1.6 and 0.4 Mohm divider of the bias block
+(2000 um2 together). The 22,277 fins take about 240 um2, of which the LDO's 6000-fin pass device takes 64 um2.

@@ -11,6 +11,7 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import budget  # noqa: E402
 import channel  # noqa: E402
 import model  # noqa: E402
 import pam4  # noqa: E402
@@ -83,6 +84,39 @@ def training(folder):
     figure.savefig(IMAGES / "training_tt.png", dpi=80)
 
 
+def bathtub(folder, target=1e-12):
+    """Estimated symbol error rate of each eye against the sampling offset, from an eye run of the model at tt on the
+    committed characterisation, at the codes that training finds there at 240 mVppd."""
+    characterisation = json.loads((ROOT / "tests" / "cases" / "characterisation_tt.json").read_text())
+    setting = {"vga_code": 1, "coarse": 0, "boost": 0, "eye_symbols": 128}
+    setting |= {f"dac{s}": (-55, 0, 55)[s % 3] for s in range(12)}
+    result = model.simulate(characterisation, folder, "eye", 0.24, **setting)
+    time, signal, sent, first = budget.eye_samples(result, folder / "eye.txt")
+    noise = float(characterisation["noise"]["slicer_input_rms_v"])
+    offsets = np.arange(-62, 63) * 1e-12
+    rates = budget.bathtub(time, signal, sent, first, noise, offsets)
+    total = rates.sum(axis=0)
+    low, high = budget.span_below(offsets, total, target)
+    print(f"bathtub_ser_at_instant = {total[offsets.size // 2]:.1e}")
+    print(f"bathtub_span_ps = {low * 1e12:.0f} to {high * 1e12:.0f} at {target:g}")
+
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    floor = 1e-40
+    for name, row in zip(budget.NAMES, rates):
+        axes.semilogy(offsets * 1e12, np.maximum(row, floor), lw=0.8, label=f"{name} eye")
+    axes.semilogy(offsets * 1e12, np.maximum(total, floor), color="black", lw=1.2, label="sum")
+    axes.axhline(target, color="grey", lw=0.6, ls="--")
+    axes.set_xlim(-62.5, 62.5)
+    axes.set_ylim(1e-30, 1)
+    axes.set_xlabel("sampling offset from the model's instant (ps)")
+    axes.set_ylabel("symbol error rate, estimate")
+    axes.set_title("bathtub at tt, 240 mVppd, model eye and noise budget", fontsize=9)
+    axes.grid(lw=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "bathtub_tt.png", dpi=80)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--lane", default=str(ROOT / "build" / "run" / "lane" / "tt"))
@@ -94,6 +128,7 @@ def main():
     channel_loss(folder)
     eye(pathlib.Path(args.lane))
     training(folder / "training")
+    bathtub(folder / "bathtub")
 
 
 if __name__ == "__main__":

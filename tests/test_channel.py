@@ -78,6 +78,36 @@ def test_loss_rejects_a_frequency_outside_the_sweep_or_a_garbled_sweep():
         channel.loss_db(frequency[:-1], low_pass(frequency), 4e9)
 
 
+# delay
+
+def test_pure_delay_has_equal_phase_and_group_delay():
+    frequency = grid()
+    phase, group = channel.delays(frequency, np.exp(-2j * np.pi * frequency * 200e-12), 4e9)
+    assert phase == pytest.approx(200e-12, rel=1e-6)
+    assert group == pytest.approx(200e-12, rel=1e-6)
+
+
+def test_delays_of_a_single_pole():
+    frequency = grid()
+    omega = 2 * np.pi * 4e9
+    phase, group = channel.delays(frequency, 0.5 * low_pass(frequency), 4e9)
+    assert phase == pytest.approx(np.arctan(omega * TAU) / omega, rel=1e-4)
+    assert group == pytest.approx(TAU / (1 + (omega * TAU) ** 2), rel=1e-3)
+    assert phase > group
+
+
+def test_delays_reject_a_sweep_without_dc_or_a_frequency_outside():
+    frequency = grid()
+    with pytest.raises(ValueError):
+        channel.delays(frequency[1:], low_pass(frequency[1:]), 4e9)
+    with pytest.raises(ValueError):
+        channel.delays(frequency, low_pass(frequency), 0.0)
+    with pytest.raises(ValueError):
+        channel.delays(frequency, low_pass(frequency), 2 * TOP)
+    with pytest.raises(ValueError):
+        channel.delays(frequency, low_pass(frequency)[:-1], 4e9)
+
+
 # pulse from s21
 
 def test_trapezoid_spectrum_matches_a_sampled_pulse():
@@ -210,3 +240,4 @@ def test_package_pulse_matches_its_ac(tmp_path):
     assert figures["loss_db"] == pytest.approx(7.0, abs=channel.LOSS_TOLERANCE_DB)
     assert figures["pulse_error_pct"] < channel.PULSE_TOLERANCE_PCT
     assert 100 < figures["pulse_peak_mv"] < 240
+    assert 150 < figures["group_delay_ps"] < figures["phase_delay_ps"] < 300

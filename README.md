@@ -95,7 +95,8 @@ make test     # the logic's unit checks in Icarus and the tests of the measureme
 Both install what they need from PyPI (numpy, pytest, matplotlib). They need ngspice 45 and Icarus Verilog 13
 (iverilog, vvp) on PATH and the ASAP7 kit under PDK_ROOT (default /opt/pdk), with its OSDI model of BSIM-CMG.
 `make model` trains on the model alone at CORNER, `make logic` runs the logic bench and the reset test, and
-`make model-random` runs 160,000 random symbols through the model at tt.
+`make model-random` runs 160,000 random symbols through the model at tt. `make area` counts the lane's fins, resistors
+and capacitors from the netlists and estimates its area from assumed densities.
 
 Sign-off uses `signoff`, a tool that the project needs and does not contain: `signoff run signoff/grips.toml` runs
 every bench at the five corners and holds each figure to the limits in signoff/grips.limits.toml, a copy of the
