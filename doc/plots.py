@@ -37,7 +37,7 @@ def channel_loss(folder):
     figure.savefig(IMAGES / "channel_loss.png", dpi=80)
 
 
-def eye(run):
+def eye(run, name="tt", title="tt eye"):
     data = np.load(run / "lane.npz")
     time, signal, centre = data["time"], data["signal"], float(data["centre"])
     figure, axes = plt.subplots(figsize=(5, 3.2))
@@ -47,10 +47,10 @@ def eye(run):
     axes.set_xlim(-125, 125)
     axes.set_xlabel("time from the sampling instant (ps)")
     axes.set_ylabel("slicer input (mV)")
-    axes.set_title("tt eye at the slicer inputs, benches/lane.py, schematic")
+    axes.set_title(f"{title} at the slicer inputs, benches/lane.py, schematic", fontsize=9)
     axes.grid(lw=0.3)
     figure.tight_layout()
-    figure.savefig(IMAGES / "eye_tt.png", dpi=80)
+    figure.savefig(IMAGES / f"eye_{name}.png", dpi=80)
 
 
 def training(folder):
@@ -121,8 +121,17 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--lane", default=str(ROOT / "build" / "run" / "lane" / "tt"))
     parser.add_argument("--dir", default=str(ROOT / "build" / "run" / "plots"))
+    parser.add_argument("--eye", action="append", default=[], metavar="NAME=FOLDER",
+                        help="only the eye of a lane run folder, as doc/img/eye_NAME.png")
     args = parser.parse_args()
     IMAGES.mkdir(parents=True, exist_ok=True)
+    if args.eye:
+        for item in args.eye:
+            name, _, run = item.partition("=")
+            if not name or not run:
+                parser.error(f"--eye takes NAME=FOLDER, not {item}")
+            eye(pathlib.Path(run), name, name.replace("_", " ") + " eye")
+        return
     folder = pathlib.Path(args.dir)
     folder.mkdir(parents=True, exist_ok=True)
     channel_loss(folder)
