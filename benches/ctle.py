@@ -75,10 +75,11 @@ def best_boost(boosts_db):
 # deck pieces
 
 def supply():
-    """vdd, and vddr from the LDO with the bias block's 4 uA standing as an ideal source."""
-    if not (ngspice.ANALOG / "vga_ldo.sp").exists():
-        raise ngspice.SimulationError("analog/vga_ldo.sp is missing, and the bench runs only on the real LDO")
-    return ["vsupply vdd 0 {vdd}", "ildo vdd ldobias 4u", "xldo vdd 0 ldobias vddr vga_ldo"]
+    """vdd, and vddr from the LDO on the bias block's reference."""
+    for name in ("vga_ldo", "bias"):
+        if not (ngspice.ANALOG / f"{name}.sp").exists():
+            raise ngspice.SimulationError(f"analog/{name}.sp is missing, and the bench runs only on the real LDO")
+    return ["vsupply vdd 0 {vdd}"] + ngspice.bias_block("ldobias") + ["xldo vdd 0 ldobias vddr vga_ldo"]
 
 
 def slicers():
@@ -134,7 +135,7 @@ def deck(point):
     devices = amplifier_devices()
     nodes = sorted({high for _, high, _ in devices} | {low for _, _, low in devices} | {"vddr", "vbias", "vgap"})
     vdd = point["vdd"]
-    lines += ["", ".control", "op",
+    lines += ["", ".control", "op", "let ldo_reference_ua = i(vildo) * 1e6", "print ldo_reference_ua",
               "print " + " ".join(node(name) for name in nodes),
               "print " + " ".join(f"@{name}[vdssat]" for name, _, _ in devices)]
     sweep = f"ac dec 40 {LOW_HZ:g} {HIGH_HZ:g}"
@@ -177,6 +178,9 @@ def main():
 
     values = printed(text)
     check_bias(values)
+    reference = ngspice.values(text).get("ldo_reference_ua")
+    if reference is None:
+        raise ngspice.SimulationError("the operating point did not print the LDO's reference current")
     vdsat = {name[1:].split("[")[0]: value for name, value in values.items() if name.startswith("@")}
     margin = vds_margin(values, vdsat, [(name, node(high), node(low)) for name, high, low in amplifier_devices()])
 
@@ -200,6 +204,8 @@ def main():
     freq, ctle, _ = responses[phase][code]
     peak_hz, _ = peak(freq, ctle)
 
+    print(f"ldo_reference_ua = {reference:.3f}")
+    print(f"vddr_mv = {values['v(vddr)'] * 1e3:.1f}")
     print(f"boost_4ghz_db = {boost:.2f}")
     print(f"boost_code = {code}")
     print(f"peak_ghz = {peak_hz / 1e9:.2f}")

@@ -17,7 +17,6 @@ HEAVY_LOAD = 3.0e-3
 STEP_LOAD = 0.5e-3
 STEP_EDGE = 100e-12
 
-REPLICA_CURRENT = 4e-6
 LOADS = {"light": LIGHT_LOAD, "heavy": HEAVY_LOAD}
 SENSE_DEVICE = "nsense"
 PASS_DEVICE = "npass"
@@ -155,13 +154,15 @@ def replica_deck(point):
 {ngspice.header(point)}
 {ngspice.cells()}
 vdd vdd 0 {{vdd}}
-ibias vdd ibias {REPLICA_CURRENT}
+{chr(10).join(ngspice.bias_block("ibias"))}
 xldo vdd 0 ibias vddr vga_ldo
 rload vddr 0 {{{0.48 / LIGHT_LOAD}}}
 .control
 op
 let vref = v(ibias)
 print vref
+let ldo_reference_ua = i(vildo) * 1e6
+print ldo_reference_ua
 .endc
 """
 
@@ -173,7 +174,7 @@ def loop_deck(point, vref, open_cell):
         # middlebrook's voltage injection in series with the sense gate. The gate's impedance is so far above
         # vddr's that the current injection term drops out, and an inductor and capacitor break gave solver noise.
         parts.append(f"""vsupply_{name} vdd_{name} 0 {{vdd}}
-ibias_{name} vdd ibias_{name} {REPLICA_CURRENT}
+{chr(10).join(ngspice.bias_block(f"ibias_{name}", tag=f"_{name}"))}
 x{name} vdd_{name} 0 ibias_{name} vddr_{name} sense_{name} vga_ldo_open
 rload_{name} vddr_{name} 0 {load_resistor(vref, current)!r}
 vinject_{name} sense_{name} vddr_{name} dc 0 ac 1""")
@@ -199,7 +200,7 @@ def step_deck(point, vref):
     rise = STEP_START
     fall = STEP_START + STEP_HOLD
     for name, current in LOADS.items():
-        parts.append(f"""ibias_{name} vdd ibias_{name} {REPLICA_CURRENT}
+        parts.append(f"""{chr(10).join(ngspice.bias_block(f"ibias_{name}", tag=f"_{name}"))}
 x{name} vdd 0 ibias_{name} vddr_{name} vga_ldo
 rload_{name} vddr_{name} 0 {load_resistor(vref, current)!r}
 rstep_{name} vddr_{name} drain_{name} {load_resistor(vref, STEP_LOAD)!r}
@@ -229,6 +230,7 @@ def measure(point, folder):
     vref = found.get("vref")
     check_range("vref", vref, 0.3, 0.65)
     figures["vref_mv"] = vref * 1e3
+    figures["ldo_reference_ua"] = found["ldo_reference_ua"]
 
     text = ngspice.run(loop_deck(point, vref, open_loop_cell(netlist_text())), folder, "loop")
     found = ngspice.values(text)

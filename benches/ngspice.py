@@ -97,6 +97,13 @@ def cells(*extra):
     return "\n".join(lines)
 
 
+def bias_block(ldo_input, supply="vdd", tag=""):
+    """The lane's bias block on its 10 uA master current, feeding an LDO's reference input through the 0 V probe
+    vildo, so that the LDO sees the current that it gets in the lane."""
+    return [f"imaster{tag} {supply} master{tag} 10u", f"xbias{tag} {supply} 0 master{tag} ildo{tag} dacref{tag} bias",
+            f"vildo{tag} ildo{tag} {ldo_input} 0"]
+
+
 def work_folder(bench, point, given=None):
     if given:
         folder = pathlib.Path(given)

@@ -157,13 +157,9 @@ def require(*names):
 
 
 def supply(point):
-    """vdd, and vddr from the LDO with the bias block's 4 uA standing as an ideal source."""
-    require("vga_ldo")
-    return "\n".join([
-        "vsupply vdd 0 {vdd}",
-        "ildo vdd ldobias 4u",
-        "xldo vdd 0 ldobias vddr vga_ldo",
-    ])
+    """vdd, and vddr from the LDO on the bias block's reference."""
+    require("vga_ldo", "bias")
+    return "\n".join(["vsupply vdd 0 {vdd}"] + ngspice.bias_block("ldobias") + ["xldo vdd 0 ldobias vddr vga_ldo"])
 
 
 def load():
@@ -229,7 +225,8 @@ def op_deck(point, code):
     lines = front(point, code, False, source)
     devices = saturated_devices()
     nodes = sorted({node for _, high, low in devices for node in (high, low)})
-    lines += ["", ".control", "op", "print v(vddr) v(vbias) v(vinp) v(vinn) v(outp) v(outn)"]
+    lines += ["", ".control", "op", "print v(vddr) v(vbias) v(vinp) v(vinn) v(outp) v(outn)",
+              "let ldo_reference_ua = i(vildo) * 1e6", "print ldo_reference_ua"]
     lines += [f"print v({node})" for node in nodes]
     lines += [f"print @{name}[vdssat]" for name, _, _ in devices]
     lines += [".endc"]
@@ -273,6 +270,9 @@ def main():
     deck, devices = op_deck(point, CODES)
     text = ngspice.run(deck, folder, "op")
     found = printed(text)
+    reference = ngspice.values(text).get("ldo_reference_ua")
+    if reference is None:
+        raise ngspice.SimulationError("the operating point did not print the LDO's reference current")
     volts = {key[2:-1]: value for key, value in found.items() if key.startswith("v(")}
     sane(volts)
     vdsat = {name: found[f"@{name}[vdssat]"] for name, _, _ in devices if f"@{name}[vdssat]" in found}
@@ -307,6 +307,8 @@ def main():
         if name == "live":
             levels = level_means(time, output, symbols[SETTLE_SYMBOLS:], start)
 
+    print(f"ldo_reference_ua = {reference:.3f}")
+    print(f"vddr_mv = {volts['vddr'] * 1e3:.1f}")
     print(f"range_db = {gain_range(gains):.3f}")
     print(f"step_min_db = {steps(gains).min():.3f}")
     print(f"step_max_db = {steps(gains).max():.3f}")

@@ -361,10 +361,10 @@ and varies by 3% at most over the codes. The cells run at a gm/Id near 20 /V at 
 draws about 0.22 mA from vddr at rest at every corner, because the replica fixes the current density.
 
 The absolute gain follows the divider's resistor spread, because the divider takes about a sixth of the output
-conductance. Code 0 lies between -0.5 dB (ss_cold) and -2.0 dB (ff_hot), where the cell ratio alone held it within
+conductance. Code 0 lies between -0.6 dB (ss_cold) and -1.7 dB (ff_hot), where the cell ratio alone held it within
 0.4 dB.
 
-.. list-table:: VGA bench at every corner (schematic, CTLE at boost code 0 and postamp as load, vddr from vga_ldo)
+.. list-table:: VGA bench, ``python3 benches/vga.py`` at each corner on 2026-12-20 (schematic, CTLE at boost code 0 and postamp as load, vddr from vga_ldo on the bias block)
    :header-rows: 1
 
    * - Figure
@@ -373,24 +373,30 @@ conductance. Code 0 lies between -0.5 dB (ss_cold) and -2.0 dB (ff_hot), where t
      - ss_cold
      - ff_cold
      - ff_hot
+   * - LDO reference current (uA), vddr (mV)
+     - 4.16, 485
+     - 4.25, 475
+     - 3.58, 538
+     - 4.05, 495
+     - 4.99, 421
    * - gain at code 0 (dB)
-     - -1.06
-     - -1.48
-     - -0.53
-     - -0.91
-     - -2.02
+     - -1.02
+     - -1.42
+     - -0.60
+     - -0.90
+     - -1.74
    * - gain at code 15 (dB)
-     - 7.29
-     - 6.70
-     - 7.91
-     - 7.50
-     - 6.14
+     - 7.32
+     - 6.74
+     - 7.85
+     - 7.51
+     - 6.39
    * - range (dB)
-     - 8.35
-     - 8.17
-     - 8.44
-     - 8.41
+     - 8.34
      - 8.16
+     - 8.45
+     - 8.41
+     - 8.13
    * - smallest and largest step (dB)
      - 0.46, 0.65
      - 0.45, 0.64
@@ -398,53 +404,53 @@ conductance. Code 0 lies between -0.5 dB (ss_cold) and -2.0 dB (ff_hot), where t
      - 0.46, 0.65
      - 0.45, 0.64
    * - lowest bandwidth (GHz)
-     - 20.0
-     - 15.8
-     - 22.2
-     - 24.0
-     - 16.6
+     - 20.4
+     - 16.4
+     - 20.9
+     - 24.2
+     - 18.9
    * - bandwidth spread (%)
      - 0.2
-     - 2.3
+     - 2.4
      - 1.0
      - 1.3
-     - 2.6
+     - 2.5
    * - mute leak (uV peak-to-peak)
-     - 0.1
-     - 5
-     - 0.001
-     - 0.003
-     - 14
+     - 0.11
+     - 4.5
+     - 0.0022
+     - 0.0018
+     - 9.7
    * - vddr current muted, live (uA)
-     - 222, 251
-     - 227, 241
-     - 223, 262
-     - 222, 265
-     - 229, 244
+     - 232, 260
+     - 241, 256
+     - 199, 239
+     - 225, 268
+     - 284, 299
    * - least vds above vdsat (mV)
-     - 117
-     - 57
-     - 165
+     - 118
+     - 58
+     - 164
      - 152
-     - 55
+     - 61
    * - inputs off vbias (uV)
      - 3
-     - 7
-     - 4
-     - 1
+     - 8
      - 3
+     - 1
+     - 4
    * - spacing ratio at code 4
      - 0.951
-     - 0.929
-     - 0.967
+     - 0.930
+     - 0.963
      - 0.973
-     - 0.935
+     - 0.939
 
 Linearity
 ^^^^^^^^^
 
 At code 4 with 240 mVppd at the pads the VGA output carries the outer levels at about +-135 mV, and its spacing
-ratio falls to 0.929 at ss_hot and 0.935 at ff_hot. The compression is nearly the same at code 1 (0.939 at ss_hot),
+ratio falls to 0.930 at ss_hot and 0.939 at ff_hot. The compression is nearly the same at code 1 (0.939 at ss_hot),
 where the input and load cells match, so it comes from drain headroom and not from the cell ratio. The input
 devices keep only about 55 mV of vds above vdsat at rest at the hot corners, and the output swing takes that away at
 the outer levels. Larger enable switches do not help, because vref falls by the drop they save and the devices keep
@@ -505,10 +511,11 @@ vddr stays within 4 mV of vref at every corner.
      - 131 to 143 uA
      - amplifier only, the load and the 4 uA excluded
 
-.. list-table:: LDO bench, ``python3 benches/ldo.py`` at each corner (schematic)
+.. list-table:: LDO bench, ``python3 benches/ldo.py`` at each corner on 2026-12-20, reference from the bias block (schematic)
    :header-rows: 1
 
    * - Corner
+     - reference (uA)
      - vref (mV)
      - vddr - vref at 3 mA (mV)
      - dropout at 3 mA (mV)
@@ -517,45 +524,50 @@ vddr stays within 4 mV of vref at every corner.
      - ripple for 0.5 mA at 0.2, 3 mA (mV)
      - own current (uA)
    * - tt
-     - 479.9
+     - 4.16
+     - 484.5
      - +0.09
-     - 127.0
-     - 77.4, 61.4
-     - 148
-     - 2.11, 0.46
-     - 136
+     - 122.4
+     - 77.6, 61.9
+     - 151
+     - 2.07, 0.45
+     - 141
    * - ss_hot
-     - 465.1
-     - +0.24
-     - 76.1
-     - 76.8, 69.7
+     - 4.25
+     - 474.2
+     - +0.27
+     - 66.8
+     - 77.3, 70.2
      - 81
-     - 3.32, 0.62
-     - 135
+     - 3.35, 0.62
+     - 144
    * - ss_cold
-     - 549.2
-     - -0.19
-     - 34.2
-     - 80.6, 57.4
-     - 139
-     - 1.61, 0.41
-     - 131
+     - 3.58
+     - 537.6
+     - -0.14
+     - 45.9
+     - 80.6, 58.0
+     - 147
+     - 1.58, 0.39
+     - 117
    * - ff_cold
-     - 493.9
+     - 4.05
+     - 495.0
      - +0.03
-     - 171.3
-     - 76.8, 54.4
-     - 239
-     - 1.59, 0.38
-     - 137
+     - 170.2
+     - 77.0, 55.1
+     - 243
+     - 1.57, 0.37
+     - 139
    * - ff_hot
-     - 392.4
-     - +0.49
-     - 234.3
-     - 68.7, 67.8
-     - 118
-     - 3.48, 0.67
-     - 143
+     - 4.99
+     - 420.5
+     - +0.54
+     - 206.1
+     - 71.0, 67.6
+     - 130
+     - 3.25, 0.60
+     - 177
 
 CTLE and post-amplifier
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -586,7 +598,7 @@ The CTLE draws about 0.53 mA from vddr at tt. The post-amplifier's fixed cells a
 its coarse cells 10 slvt and 42 lvt fins, with 63 and 51 ohm source resistors, 600 ohm loads and a 96-fin vbias holder.
 It draws about 0.45 mA from vddr at tt with coarse on, 0.19 mA of it in the holder.
 
-.. list-table:: Bench figures (schematic, benches ctle and vga_ctle, 240 mV launched unless marked)
+.. list-table:: CTLE and vga_ctle benches at each corner on 2026-12-20, 240 mV launched unless marked, vddr from vga_ldo on the bias block (schematic)
    :header-rows: 1
 
    * - Figure
@@ -595,72 +607,78 @@ It draws about 0.45 mA from vddr at tt with coarse on, 0.19 mA of it in the hold
      - ss_cold
      - ff_cold
      - ff_hot
+   * - LDO reference current (uA), vddr (mV)
+     - 4.16, 485
+     - 4.25, 475
+     - 3.58, 538
+     - 4.05, 495
+     - 4.99, 421
    * - boost at 4 GHz over DC, dB (code 7)
-     - 10.10
-     - 9.24
-     - 10.66
-     - 10.60
-     - 9.10
+     - 10.15
+     - 9.32
+     - 10.51
+     - 10.62
+     - 9.43
    * - frequency of the peak, GHz
-     - 2.72
-     - 2.33
-     - 2.39
-     - 3.31
-     - 3.17
+     - 2.71
+     - 2.32
+     - 2.41
+     - 3.30
+     - 3.13
    * - CTLE DC gain, dB
      - -3.62
      - -3.93
      - -3.45
      - -3.53
-     - -4.05
+     - -4.03
    * - post-amplifier DC gain, coarse off, dB
-     - 6.90
-     - 7.49
-     - 8.43
-     - 5.56
-     - 4.86
+     - 7.17
+     - 7.85
+     - 7.68
+     - 5.65
+     - 6.29
    * - coarse step, dB
      - 2.90
-     - 2.73
+     - 2.72
      - 3.01
      - 2.97
-     - 2.75
+     - 2.72
    * - post-amplifier bandwidth, GHz
      - 14.4
      - 13.4
      - 12.8
      - 16.1
-     - 16.7
+     - 16.9
    * - least vds - vdsat, mV
-     - 94
-     - 30
-     - 146
-     - 138
+     - 95
      - 31
+     - 145
+     - 138
+     - 35
    * - spacing ratio (VGA code, coarse)
-     - 0.934 (0, off)
-     - 0.860 (0, off)
-     - 0.935 (0, off)
-     - 0.984 (3, off)
-     - 0.816 (4, on)
+     - 0.931 (0, off)
+     - 0.857 (0, off)
+     - 0.946 (0, off)
+     - 0.983 (3, off)
+     - 0.851 (1, on)
    * - outer level, mV
-     - 148
-     - 154
-     - 208
-     - 147
+     - 153
+     - 161
+     - 190
      - 149
+     - 154
    * - spacing ratio at 120 mV (code, coarse)
-     - 0.971 (5, on)
-     - 0.923 (5, on)
-     - 0.990 (5, off)
-     - 0.996 (9, on)
-     - 0.844 (15, on)
+     - 0.969 (5, on)
+     - 0.928 (4, on)
+     - 0.987 (1, on)
+     - 0.997 (8, on)
+     - 0.887 (11, on)
    * - spacing ratio at 140 mV (code, coarse)
-     - 0.965 (3, on)
-     - 0.924 (2, on)
-     - 0.984 (3, off)
+     - 0.967 (2, on)
+     - 0.930 (1, on)
+     - 0.991 (4, off)
      - 0.998 (6, on)
-     - 0.846 (12, on)
+     - 0.879 (9, on)
 
 Open items
 ^^^^^^^^^^
@@ -674,12 +692,13 @@ post-amplifier add 6 to 12%, most of it from drain headroom on the low vddr (0.3
 #. CTLE load equal to the input cell, low degeneration and the inductive load, post-amplifier with slvt and lvt parts:
    0.90 at tt, 0.79 at ss_hot, 0.73 at ff_hot.
 #. Input divider of 0.71 ahead of the CTLE cells and 600 ohm post-amplifier loads (the design as it stands): 0.93 at tt, 0.86 at
-   ss_hot, 0.82 at ff_hot. A divider of 0.5 with more post-amplifier gain gave 0.83 at ss_hot, a stronger vbias holder
+   ss_hot, 0.82 at ff_hot with the bench's LDO on an ideal 4 uA, and 0.86 and 0.85 at the hot corners on the bias block. A divider of 0.5 with more post-amplifier gain gave 0.83 at ss_hot, a stronger vbias holder
    added 0.01, and an NMOS to PMOS fin ratio that nulls the CTLE's common-mode sensitivity moved its trip point by 36 mV.
 
 The chain's gain also moves too much over corners for the training span. With 600 ohm loads, 240 mV at ss_cold ends
-at code 0 with the outer level at 208 mV, and 120 mV at ff_hot needs code 15 with the coarse step. The post-amplifier
-alone moves 3.6 dB between those corners, because its gain is a transconductance into a resistor, and the degeneration
+at code 0 with the outer level at 190 mV, and 120 mV at ff_hot needs code 11 with the coarse step in this bench and
+code 15 in the model's training. The post-amplifier alone moves 2.2 dB over the corners (5.65 dB at ff_cold, 7.85 dB
+at ss_hot), because its gain is a transconductance into a resistor, and the degeneration
 that would make it a resistor ratio does not fit under vddr. 510 ohm loads center the spread (tt at code 2) but give
 0.84 at ss_hot and 0.78 at ff_hot, and leave ff_hot at 131 mV for 120 mV launched.
 

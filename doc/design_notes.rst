@@ -293,8 +293,9 @@ VGA pole moved by the boost.
 Post-amplifier gain in two frames.
    The block benches feed the LDO an ideal 4 uA, while the lane's bias block gives 3.58 to 4.99 uA over the corners.
    At ff_hot that moves vddr by 28 mV and the post-amplifier's gain by 1.4 dB, so the ctle bench shows a 3.6 dB
-   spread of that gain over corners where the lane has 2.2 dB. The characterisation uses the bias block
-   (doc/design_review.rst, DR15).
+   spread of that gain over corners where the lane has 2.2 dB. The characterisation used the bias block, and now
+   the vga, ldo, ctle and vga_ctle benches do as well, through a 0 V probe that prints the reference current
+   (``ldo_reference_ua``) beside vddr (doc/design_review.rst, DR15).
 
 Lane transient over its time budget.
    With a 1 ps step ceiling the transistor lane took 950 to 1270 CPU seconds of transient a corner, and the fifteen
