@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CORNER ?= tt
 RUN ?= build/run
+WORKERS ?= 3
 
-.PHONY: all deps lane lanes model characterise logic model-random channel vga ldo ctle vga_ctle slicer area test signoff plots clean logic-units logic-lint logic-synth reset
+.PHONY: all deps lane lanes model characterise logic model-random channel vga ldo ctle vga_ctle slicer area crossed wires test signoff plots clean logic-units logic-lint logic-synth reset
 
 all: test lane
 
@@ -32,6 +33,9 @@ channel vga ldo ctle vga_ctle slicer: deps
 
 area:
 	$(PYTHON) benches/area.py
+
+crossed wires: deps
+	$(PYTHON) benches/sweep.py $@ --dir $(RUN)/$@ --workers $(WORKERS)
 
 test: deps
 	$(PYTHON) tb/run_units.py --dir build/logic-units

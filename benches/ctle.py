@@ -170,9 +170,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
     parser.add_argument("--dir")
+    ngspice.at_option(parser)
     args = parser.parse_args()
 
-    point = ngspice.corner(args.corner)
+    point = ngspice.corner(args.corner, **ngspice.changes(args.at))
     folder = ngspice.work_folder("ctle", point, args.dir)
     text = ngspice.run(deck(point), folder, "ctle")
 

@@ -218,8 +218,12 @@ def main(argv=None):
     parser.add_argument("--lossdb", type=float)
     parser.add_argument("--wscale", type=float)
     parser.add_argument("--vinppd", type=float)
+    ngspice.at_option(parser)
     args = parser.parse_args(argv)
-    point = ngspice.corner(args.corner, lossdb=args.lossdb, wscale=args.wscale, vinppd=args.vinppd)
+    changes = ngspice.changes(args.at) | {key: value for key, value in
+                                          (("lossdb", args.lossdb), ("wscale", args.wscale), ("vinppd", args.vinppd))
+                                          if value is not None}
+    point = ngspice.corner(args.corner, **changes)
     folder = ngspice.work_folder(args.bench, point, args.dir)
     spent = {}
 

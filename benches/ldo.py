@@ -280,9 +280,10 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
     parser.add_argument("--dir")
+    ngspice.at_option(parser)
     args = parser.parse_args()
     try:
-        point = ngspice.corner(args.corner)
+        point = ngspice.corner(args.corner, **ngspice.changes(args.at))
         folder = ngspice.work_folder("ldo", point, args.dir)
         figures = measure(point, folder)
     except (ngspice.SimulationError, ngspice.InputError, MeasurementError, OSError, KeyError) as failure:

@@ -1,3 +1,4 @@
+import math
 import os
 import pathlib
 import re
@@ -40,6 +41,39 @@ def checked(point):
     if not point["vdd"] > 0:
         raise InputError(f"vdd must be above 0 V, not {point['vdd']:g}")
     return point
+
+
+CHANGE_KEYS = ("vdd", "temp") + CORNER_KEYS
+
+
+def changes(text):
+    """{key: value} of '--at key=value[,key=value...]', which changes a corner's values, or an InputError."""
+    if text is None:
+        return {}
+    found = {}
+    for item in text.split(","):
+        key, sign, value = item.partition("=")
+        key = key.strip()
+        if not sign:
+            raise InputError(f"--at needs key=value, not '{item.strip()}'")
+        if key not in CHANGE_KEYS:
+            raise InputError(f"--at: unknown key '{key}', the keys are {', '.join(CHANGE_KEYS)}")
+        if key in found:
+            raise InputError(f"--at gives {key} twice")
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number):
+            raise InputError(f"--at: {key} must be a number, not '{value.strip()}'")
+        found[key] = number
+    return found
+
+
+def at_option(parser):
+    """The option --at of a block bench, read by changes()."""
+    parser.add_argument("--at", metavar="KEY=VALUE[,KEY=VALUE...]",
+                        help=f"change the corner's values, keys {', '.join(CHANGE_KEYS)}")
 
 
 def corners():

@@ -419,8 +419,9 @@ def main(argv=None):
     parser.add_argument("--corner")
     parser.add_argument("--dir")
     parser.add_argument("--skip-mismatch", action="store_true")
+    ngspice.at_option(parser)
     args = parser.parse_args(argv)
-    point = ngspice.corner(args.corner)
+    point = ngspice.corner(args.corner, **ngspice.changes(args.at))
     folder = ngspice.work_folder("slicer", point, args.dir)
     bench = Bench(point, folder)
     spent = {}

@@ -262,8 +262,9 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
     parser.add_argument("--dir")
+    ngspice.at_option(parser)
     args = parser.parse_args()
-    point = ngspice.corner(args.corner)
+    point = ngspice.corner(args.corner, **ngspice.changes(args.at))
     folder = ngspice.work_folder("vga", point, args.dir)
 
     # operating point at code 15

@@ -161,9 +161,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
     parser.add_argument("--dir")
+    ngspice.at_option(parser)
     args = parser.parse_args()
 
-    point = ngspice.corner(args.corner)
+    point = ngspice.corner(args.corner, **ngspice.changes(args.at))
     folder = ngspice.work_folder("vga_ctle", point, args.dir)
     chain = Chain(point, folder)
 

@@ -69,3 +69,24 @@ def test_the_corners_of_the_limits_pass_and_the_loss_range_holds_both_stretch_lo
     assert ngspice.corner("tt", lossdb=9.0, wscale=2.0, vinppd=0.12)["lossdb"] == 9.0
     with pytest.raises(ngspice.InputError):
         ngspice.corner("tt", lossdb=high + 0.5)
+
+
+AT_SCRIPTS = ["vga.py", "ldo.py", "ctle.py", "vga_ctle.py", "slicer.py", "lane.py"]
+
+
+@pytest.mark.parametrize("script", AT_SCRIPTS)
+@pytest.mark.parametrize("at, word", [("vdd", "key=value"), ("rscale=0.8,cscale", "key=value"),
+                                      ("vddr=0.7", "vddr"), ("vdd=low", "low"), ("temp=nan", "nan"),
+                                      ("rscale=0", "rscale")])
+def test_a_bad_change_of_the_corner_is_refused(script, at, word, tmp_path):
+    refused(script, "--corner", "ss_hot", "--at", at, word=word, tmp=tmp_path / "run")
+
+
+def test_changes_of_the_corner_are_read_and_applied():
+    assert ngspice.changes(None) == {}
+    assert ngspice.changes("rscale=0.8, cscale=0.8") == {"rscale": 0.8, "cscale": 0.8}
+    point = ngspice.corner("ss_hot", **ngspice.changes("vdd=0.735,temp=-40"))
+    assert (point["process"], point["vdd"], point["temp"], point["rscale"]) == ("ss", 0.735, -40.0, 1.2)
+    for bad in ("", "vdd=0.7,", "vdd=0.7,vdd=0.8", "wscale=inf", "vdd:0.7"):
+        with pytest.raises(ngspice.InputError):
+            ngspice.changes(bad)
