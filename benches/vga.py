@@ -177,6 +177,9 @@ def front(point, code, mute, source, tied=False):
     else:
         pins = [f"code{bit}" for bit in range(CODES)] + ["mute"]
     lines = [f"vga bench {point['name']}", ngspice.header(point), ngspice.cells(), "", "* supply", supply(point)]
+    # a 1 Gohm shunt on every node, as in the lane: at ss_cold with the passives 20% low the operating point of the
+    # code-11 AC run failed gmin and source stepping without it
+    lines.append(".option rshunt=1e9")
     lines += ["", "* ammeter on the vga's own supply", "vmeter vddr vddrvga 0"]
     lines += ["", "* 2 x 50 ohm source", source]
     lines += ["rsrcp srcp padp 50", "rsrcn srcn padn 50"]

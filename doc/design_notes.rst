@@ -304,3 +304,8 @@ Lane transient over its time budget.
    energy as they were, in 58% of the time. A 4 ps ceiling stopped at ff_cold with "timestep too small" at 0.83 ns
    (0.21 ns with the Sparse solver). The KLU solver gives the same waveform as Sparse in 89% of the time. The lane
    now runs KLU with a 2 ps ceiling.
+
+VGA bench lost its operating point at a crossed corner.
+   At ss_cold with every resistor and capacitor 20% low, the VGA bench's AC run failed gmin and source stepping at
+   the operating point of code 11, so the crossed-corner sweep recorded the run as failed. The bench now puts the
+   lane's 1 Gohm shunt on every node. It moves the figures at tt by 0.002 dB of range and 0.04 GHz of bandwidth.
