@@ -18,6 +18,7 @@ HOLD = 1.5e-9
 START = 0.3e-9
 WINDOW = 0.3e-9
 MAX_STEP = "20p"
+FINE_STEP = "2p"
 WEAK = (0.12, 0.14)
 PROBE = 8
 
@@ -113,7 +114,7 @@ def train(measure, target=TARGET, codes=CODES, probe=PROBE):
 
 # deck
 
-def deck(point, amplitude, code, coarse):
+def deck(point, amplitude, code, coarse, fine=False):
     time, level = pam4.pwl(levels_of(amplitude), ui=HOLD, hold=START)
     positive = " ".join(f"{t:.6e} {v / 2:.6f}" for t, v in zip(time, level))
     negative = " ".join(f"{t:.6e} {-v / 2:.6f}" for t, v in zip(time, level))
@@ -123,8 +124,12 @@ def deck(point, amplitude, code, coarse):
     # gear, because trapezoidal integration stalls on the LDO's bias node at the steps. a ceiling of 1 or 5 ps
     # stops with timestep too small at a source corner, so the step is left to the error control up to 20 ps.
     # only levels settled for over a nanosecond are read.
-    lines += ["", ".option method=gear", ".control", "save v(postp) v(postn) v(vddr) v(vbias)",
-              f"tran 1p {end:.6e} 0 {MAX_STEP}",
+    # the fine form is the lane's integration, seven times slower, for a run that stalls in gear: at ss_hot with the
+    # wires doubled gear stopped on the bias block's master node
+    method = ".option rshunt=1e9 klu" if fine else ".option method=gear"
+    step = FINE_STEP if fine else "1p"
+    lines += ["", method, ".control", "save v(postp) v(postn) v(vddr) v(vbias)",
+              f"tran {step} {end:.6e} 0 {FINE_STEP if fine else MAX_STEP}",
               "wrdata levels.txt v(postp)-v(postn) v(vddr)",
               "let tran_end = time[length(time) - 1]", "print tran_end", ".endc"]
     ends = START + HOLD * (np.arange(len(SYMBOLS)) + 1)
@@ -144,7 +149,13 @@ class Chain:
         if key not in self.found:
             text, end, ends = deck(self.point, amplitude, code, coarse)
             name = f"a{amplitude * 1e3:.0f}_c{code}_k{coarse}"
-            ngspice.run(text, self.folder, name, tran_end=end)
+            try:
+                ngspice.run(text, self.folder, name, tran_end=end)
+            except ngspice.SimulationError as stopped:
+                print(f"note: {name} stopped in gear ({stopped}) and runs again with the lane's integration")
+                (self.folder / f"{name}.log").replace(self.folder / f"{name}_gear.log")
+                text, end, ends = deck(self.point, amplitude, code, coarse, fine=True)
+                ngspice.run(text, self.folder, name, tran_end=end)
             path = self.folder / f"{name}.txt"
             (self.folder / "levels.txt").replace(path)
             time, table = ngspice.read_table(path, 2)

@@ -309,3 +309,10 @@ VGA bench lost its operating point at a crossed corner.
    At ss_cold with every resistor and capacitor 20% low, the VGA bench's AC run failed gmin and source stepping at
    the operating point of code 11, so the crossed-corner sweep recorded the run as failed. The bench now puts the
    lane's 1 Gohm shunt on every node. It moves the figures at tt by 0.002 dB of range and 0.04 GHz of bandwidth.
+
+Spacing bench stalled in gear with doubled wires.
+   With the bias block in the vga_ctle bench, one of its transients at ss_hot with every wire load doubled stopped
+   with "timestep too small" on the bias block's master node, in gear with a 20 ps ceiling, and also with a 5 ps
+   ceiling, a 1 Gohm node shunt, KLU or a looser abstol. The lane's integration (trapezoidal, KLU, a 1 Gohm shunt and a
+   2 ps ceiling) runs it through but takes seven times as long, so only a transient that stalls in gear runs again
+   that way, and the bench says so.

@@ -263,3 +263,33 @@ def test_train_clears_coarse_only_when_code0_is_above_target():
 
 def test_train_saturates_at_code15_with_coarse():
     assert vga_ctle.train(chain(0.01)) == (15, 1)
+
+
+def stalling_runs(monkeypatch, failures):
+    decks = []
+
+    def run(deck, folder, name, tran_end=None):
+        decks.append(deck)
+        (folder / f"{name}.log").write_text("log")
+        if len(decks) <= failures:
+            raise vga_ctle.ngspice.SimulationError(f"{name}: ngspice said 'timestep too small'")
+        time = np.linspace(0, tran_end, 400)
+        np.savetxt(folder / "levels.txt", np.column_stack([time, np.full(400, 0.1), time, np.full(400, 0.45)]))
+        return ""
+
+    monkeypatch.setattr(vga_ctle.ngspice, "run", run)
+    return decks
+
+
+def test_a_transient_that_stalls_in_gear_runs_again_finer(monkeypatch, tmp_path):
+    decks = stalling_runs(monkeypatch, 1)
+    chain = vga_ctle.Chain(vga_ctle.ngspice.corner("ss_hot"), tmp_path)
+    assert len(chain.levels(0.24, 0, 1)) == 4
+    assert len(decks) == 2 and "method=gear" in decks[0] and "method=gear" not in decks[1]
+    assert "tran 2p " in decks[1] and decks[1].count(" 2p") >= 2 and (tmp_path / "a240_c0_k1_gear.log").exists()
+
+
+def test_a_transient_that_stalls_twice_fails(monkeypatch, tmp_path):
+    stalling_runs(monkeypatch, 2)
+    with pytest.raises(vga_ctle.ngspice.SimulationError):
+        vga_ctle.Chain(vga_ctle.ngspice.corner("ss_hot"), tmp_path).levels(0.24, 0, 1)
