@@ -860,6 +860,105 @@ the budget at every corner, mainly from the input pair and the latch PMOS pair. 
 replica's voltage, from about 3.6 uA at ss_cold to 4.9 uA at ff_hot, because the output device has 85 mV across it at
 ss_cold and no room for a cascode.
 
+Crossed corners
+---------------
+
+Each block bench also ran once, outside CI, at eight crossings of the locked corners: ss_hot and ss_cold with every
+resistor and capacitor 20% low (rscale = cscale = 0.8), ff_hot and ff_cold with them 20% high (1.2), ff_hot and
+ff_cold at 0.665 V, and ss_hot and ss_cold at 0.735 V, each otherwise at its corner. ``make crossed``
+(benches/sweep.py) ran the vga, ldo, ctle, vga_ctle and slicer benches at each with ``--at``, judged every figure
+against its rows in signoff/grips.limits.toml and signoff/grips.toml, and wrote every figure with its verdict to
+doc/runs/crossed_corners.csv. Every figure is from the schematic, with the LDO on the bias block. The channel bench
+has no transistors and is left out. A case is named by its locked corner and what moved, and figures in bold miss
+their row.
+
+.. list-table:: Block benches at the crossed corners, ``make crossed`` on 2026-12-20 (schematic)
+   :header-rows: 1
+
+   * - Case
+     - VGA range, smallest and largest step (dB)
+     - VGA lowest bandwidth (GHz), spread (%)
+     - LDO phase margin (deg)
+     - CTLE boost at 4 GHz (dB)
+     - spacing ratio at 240, 120, 140 mV
+     - slicer offset after trim (mV), DAC span (mV), LSB spread (%)
+   * - limit
+     - at least 7.5; 0.3 to 0.7
+     - at least 6; at most 10
+     - at least 45
+     - at least 9
+     - at least 0.92 each
+     - at most 10; at least 500; at most 10
+   * - ss_hot_rc0.8
+     - 8.22, 0.46, 0.64
+     - 16.8, 1.6
+     - 67.2
+     - 9.40
+     - **0.889**, **0.911**, **0.902**
+     - 1.56, **441**, **13.5**
+   * - ss_cold_rc0.8
+     - 8.48, 0.47, 0.65
+     - 20.9, 1.3
+     - 62.1
+     - 10.58
+     - 0.968, 0.998, 0.996
+     - 1.56, 619, **21.4**
+   * - ff_hot_rc1.2
+     - 8.09, 0.45, 0.63
+     - 18.9, 3.3
+     - 65.2
+     - 9.12
+     - **0.775**, **0.905**, **0.880**
+     - 1.56, 554, 8.7
+   * - ff_cold_rc1.2
+     - 8.39, 0.46, 0.65
+     - 24.6, 1.2
+     - 50.3
+     - 10.31
+     - 0.937, 0.995, 0.991
+     - 1.56, 526, 3.2
+   * - ff_hot_vdd0.665
+     - 8.14, 0.45, 0.64
+     - 18.2, 2.5
+     - 67.8
+     - 9.33
+     - **0.839**, **0.877**, **0.871**
+     - 2.81, **480**, 5.8
+   * - ff_cold_vdd0.665
+     - 8.42, 0.46, 0.65
+     - 22.9, 1.2
+     - 55.9
+     - 10.47
+     - 0.986, 0.992, 0.996
+     - 1.56, 556, 9.1
+   * - ss_hot_vdd0.735
+     - 8.16, 0.45, 0.64
+     - 17.0, 2.5
+     - 69.7
+     - 9.40
+     - **0.855**, 0.933, 0.927
+     - 1.56, 502, 1.6
+   * - ss_cold_vdd0.735
+     - 8.44, 0.47, 0.65
+     - 21.8, 0.9
+     - 56.9
+     - 10.62
+     - 0.938, 0.984, 0.986
+     - 2.19, 568, **11.4**
+
+Fifteen figures miss their rows, in six of the eight cases. Most are of rows that also miss at a locked corner, and
+two are new: the weak-input spacing at ss_hot with fast passives and the DAC span at ff_hot at 0.665 V. The spacing
+ratios miss wherever the chain runs hot: 0.775 at 240 mV with slow passives at ff_hot, where the higher resistors
+put 2.4 dB more gain into the post-amplifier on the same low vddr, 0.839 to 0.871 at
+ff_hot at 0.665 V, where the bias block's lower reference lowers vddr, and 0.889 to 0.911 at ss_hot with fast
+passives, where the post-amplifier loses gain and the AGC moves it into the VGA. The DAC span misses at 441 mV (ss_hot
+with fast passives) and 480 mV (ff_hot at 0.665 V), and the LSB spread at 13.5%, 21.4% and 11.4% (ss_hot and ss_cold
+with fast passives, ss_cold at 0.735 V). The VGA, LDO, CTLE and trimmed-offset rows hold at every crossing. The first
+run of the sweep lost the VGA bench's operating point at ss_cold with fast passives, and the bench was mended
+(doc/design_notes.rst). The crossings that miss beyond their locked corner are kept as rows of signoff/grips.toml at
+their locked corner (spacing_ratio_slow_passives, spacing_ratio_120_fast_passives, spacing_ratio_120_low_supply,
+dac_span_low_supply and dac_lsb_spread_fast_passives) and stand in signoff/pending.
+
 Logic
 -----
 
