@@ -86,10 +86,10 @@ Eye height is the worst vertical opening of an eye at its best sampling instant 
 eye width the span of instants, in 1 ps steps, over which that eye stays open. Energy is the mean supply power from
 vdd over the compared window (LDO, VGA, CTLE, post-amplifier, slicers, DACs, clock buffers and bias, with the 10 uA
 reference) at 16 Gb/s. The baseline is the change of the differential voltage across the coupling capacitors between
-the first and the last 8 UI of the window. A run costs 19 to 24 CPU minutes (316 bits simulated) with eight lanes
+the first and the last 8 UI of the window. A run costs 9 to 12 CPU minutes (316 bits simulated) with eight lanes
 sharing the machine. The simulation has no noise, so a run proves no error rate.
 
-.. list-table:: Lane at every corner, 240 mVppd, on the logic's codes, from the whole sign-off run of .ci/run on 2026-12-20 (schematic, model for the model's eye)
+.. list-table:: Lane at every corner, 240 mVppd, on the logic's codes, from the whole sign-off run of .ci/run on a clean clone of 88f97f9 on 2026-12-20 (schematic, model for the model's eye)
    :header-rows: 1
 
    * - Figure
@@ -119,7 +119,7 @@ sharing the machine. The simulation has no noise, so a run proves no error rate.
    * - DAC codes, lower, middle, upper
      - -55, 0, 55
      - -55, 0, 55
-     - -55, 0, 55
+     - -56, -1, 54
      - -55, 0, 55
      - -55, 0, 55
    * - sampling delay through clkbuf (ps)
@@ -135,11 +135,11 @@ sharing the machine. The simulation has no noise, so a run proves no error rate.
      - 0
      - 0
    * - eye heights, lower, middle, upper (mV)
-     - 78.1, 80.4, 76.4
-     - 62.3, 65.6, 57.8
-     - 85.8, 84.1, 81.7
-     - 84.8, 86.7, 87.9
-     - 90.0, 105.3, 89.8
+     - 78.0, 80.3, 76.3
+     - 62.2, 65.5, 57.6
+     - 85.7, 84.0, 81.5
+     - 84.8, 86.5, 87.7
+     - 90.0, 105.2, 89.7
    * - smallest eye width (UI)
      - 0.536
      - 0.504
@@ -147,14 +147,14 @@ sharing the machine. The simulation has no noise, so a run proves no error rate.
      - 0.552
      - 0.544
    * - model's smallest eye at the same codes (mV), error (%)
-     - 76.4, 0.05
-     - 61.8, 6.96
-     - 80.6, 1.31
-     - 86.0, 1.46
-     - 91.0, 1.36
+     - 76.4, 0.19
+     - 61.8, 7.19
+     - 80.6, 1.05
+     - 86.0, 1.42
+     - 91.0, 1.49
    * - energy (pJ/bit)
      - 0.093
-     - 0.087
+     - 0.086
      - 0.073
      - 0.110
      - 0.135
@@ -171,37 +171,37 @@ sharing the machine. The simulation has no noise, so a run proves no error rate.
      - 1e-49
      - 1e-34
    * - CPU seconds: blocks and model, transient, whole lane
-     - 110, 1015, 1125
-     - 105, 1062, 1167
-     - 137, 1267, 1404
-     - 116, 1152, 1268
-     - 101, 1184, 1285
+     - 100, 447, 547
+     - 99, 437, 536
+     - 112, 577, 688
+     - 102, 569, 671
+     - 93, 569, 662
    * - 9 dB channel: boost, errors, smallest eye (mV)
-     - 0, 0, 62.8
-     - 0, 0, 38.7
-     - 0, 0, 56.8
-     - 0, 0, 80.7
-     - 1, 2, 78.9
+     - 0, 0, 62.6
+     - 0, 0, 38.5
+     - 0, 0, 56.7
+     - 0, 0, 80.5
+     - 1, 2, 78.8
    * - wire loads doubled: errors, smallest eye (mV)
-     - 0, 71.8
-     - 0, 50.2
-     - 0, 72.6
+     - 0, 71.7
+     - 0, 50.1
+     - 0, 72.4
      - 0, 84.6
-     - 0, 84.0
+     - 0, 83.8
 
 The lane carries PRBS7 without error through the 7 dB channel at every corner on the codes that the logic found on
-the model, with the smallest eye at ss_hot (57.8 mV, 0.504 UI). At ss_hot and ss_cold the training ends saturated at
+the model, with the smallest eye at ss_hot (57.6 mV, 0.504 UI). At ss_hot and ss_cold the training ends saturated at
 code 0, so the outer level sits above the Vo threshold there, and the lane still runs on those codes. Every lane
 picks boost 0, where the margin scans find the widest zero-error run; at boosts 1 to 7 the runs are not bounded
-inside the scan (ctle_boost_unused in signoff/pending). The model's smallest eye lies within 7% of the
+inside the scan (ctle_boost_unused in signoff/pending). The model's smallest eye lies within 7.2% of the
 transistors' at every corner, and within 1.5% except at ss_hot. The error-rate estimate adds the front end's noise
 from .noise (3.9 to 4.6 mV rms) and an assumed 1 ps rms of clock jitter to the model's eye, and is an estimate, not a
-measurement. The transient costs 1015 to 1267 CPU seconds with eight lanes sharing the machine.
+measurement. The transient costs 437 to 577 CPU seconds with eight lanes sharing the machine.
 
 Through the 9 dB channel the margin scans choose boost 1 at ff_hot, the only non-zero boost that any lane picks, and
-that lane makes 2 errors in 128 symbols with every eye at least 78.9 mV high, because the transistors' best instant
-lies 14 to 17 ps after the model's instant for boost 1. At ss_hot the 9 dB eye is 38.7 mV high and 0.440 UI wide, with
-no error. Doubling every wire load costs 4.6 to 9.2 mV of eye at tt, ss_hot, ss_cold and ff_hot and 0.2 mV at
+that lane makes 2 errors in 128 symbols with every eye at least 78.8 mV high. On the same codes at a 1 ps step ceiling
+the transistors' best instant lay 14 to 17 ps after the model's instant for boost 1. At ss_hot the 9 dB eye is
+38.5 mV high and 0.440 UI wide, with no error. Doubling every wire load costs 4.5 to 9.1 mV of eye at tt, ss_hot, ss_cold and ff_hot and 0.2 mV at
 ff_cold, and makes no error at any corner.
 
 .. image:: img/eye_tt.png
@@ -958,6 +958,125 @@ run of the sweep lost the VGA bench's operating point at ss_cold with fast passi
 (doc/design_notes.rst). The crossings that miss beyond their locked corner are kept as rows of signoff/grips.toml at
 their locked corner (spacing_ratio_slow_passives, spacing_ratio_120_fast_passives, spacing_ratio_120_low_supply,
 dac_span_low_supply and dac_lsb_spread_fast_passives) and stand in signoff/pending.
+
+Doubled wire loads
+------------------
+
+Every local net of the schematic carries 0.15 fF times wscale. ``make wires`` (benches/sweep.py) ran every block
+bench and the lane at every corner with wscale 2 and wrote every figure with its verdict to
+doc/runs/wires_doubled.csv. The table gives each figure at 1x, from the whole sign-off run of .ci/run on a clean
+clone of 88f97f9, and at 2x, from that sweep. Both are from the schematic, with the lane on the logic's codes found
+on the model at the same wire load.
+
+.. list-table:: Margins at 1x and 2x wire loads, each cell 1x, 2x (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - smallest eye height (mV)
+     - 76.3, 71.7
+     - 57.6, 50.1
+     - 81.5, 72.4
+     - 84.8, 84.6
+     - 89.7, 83.8
+   * - smallest eye width (UI)
+     - 0.536, 0.504
+     - 0.504, 0.464
+     - 0.520, 0.488
+     - 0.552, 0.536
+     - 0.544, 0.520
+   * - spacing ratio at 240 mV
+     - 0.931, 0.931
+     - 0.857, 0.863
+     - 0.946, 0.946
+     - 0.983, 0.983
+     - 0.851, 0.851
+   * - VGA range (dB)
+     - 8.35, 8.34
+     - 8.17, 8.17
+     - 8.45, 8.45
+     - 8.41, 8.41
+     - 8.13, 8.13
+   * - VGA smallest step (dB)
+     - 0.46, 0.46
+     - 0.45, 0.45
+     - 0.47, 0.47
+     - 0.46, 0.46
+     - 0.45, 0.45
+   * - VGA largest step (dB)
+     - 0.65, 0.65
+     - 0.64, 0.64
+     - 0.65, 0.65
+     - 0.65, 0.65
+     - 0.64, 0.64
+   * - VGA lowest bandwidth (GHz)
+     - 20.4, 17.0
+     - 16.4, 13.7
+     - 20.9, 17.3
+     - 24.2, 20.6
+     - 19.0, 16.2
+   * - VGA bandwidth spread (%)
+     - 0.2, 1.7
+     - 2.5, 3.5
+     - 1.0, 0.7
+     - 1.3, 0.5
+     - 2.5, 3.2
+   * - CTLE boost at 4 GHz (dB)
+     - 10.15, 10.22
+     - 9.32, 9.37
+     - 10.51, 10.59
+     - 10.62, 10.71
+     - 9.43, 9.50
+   * - LDO phase margin (deg)
+     - 61.9, 61.8
+     - 70.2, 70.2
+     - 58.0, 57.9
+     - 55.1, 54.9
+     - 67.6, 67.5
+   * - LDO dropout at 3 mA (mV)
+     - 122, 122
+     - 67, 67
+     - 46, 46
+     - 170, 170
+     - 206, 206
+   * - slicer offset after trim (mV)
+     - 1.56, 2.19
+     - 1.56, 3.44
+     - 1.56, 2.19
+     - 1.56, 1.56
+     - 3.44, 3.44
+   * - slicer sampling delay (ps)
+     - 48.3, 64.8
+     - 63.9, 87.9
+     - 61.9, 80.8
+     - 36.5, 47.8
+     - 40.6, 53.8
+   * - energy (pJ/bit)
+     - 0.0934, 0.0974
+     - 0.0865, 0.0904
+     - 0.0728, 0.0758
+     - 0.1097, 0.1138
+     - 0.1347, 0.1394
+
+Doubling the wires takes 0.2 to 9.1 mV off the smallest eye and 0.016 to 0.040 UI off its width, and makes no symbol
+error at any corner (ss_hot keeps 50.1 mV against the 30 mV of the stretch row and the 40 mV of the eye row). It
+lowers the VGA's bandwidth by 2.7 to 3.6 GHz, to 13.7 GHz at ss_hot, adds 11 to 24 ps to the slicers' sampling delay
+and about 4% to the energy. The levels, the VGA's gain steps, the LDO and the CTLE's boost hardly move, because they
+are set by the settled levels and the large nodes. Every row that misses at 2x also misses at 1x: the spacing ratios
+at ss_hot and ff_hot, the DAC span at tt and ss_hot (476 and 443 mV) and the LSB spread at ss_hot and ss_cold (13.1%
+and 19.3%, against 12.7% and 16.6% at 1x). At ss_hot every transient of the spacing bench stalled in gear at 2x and
+ran again with the lane's integration (doc/design_notes.rst).
+
+.. image:: img/eye_ss_hot.png
+
+.. image:: img/eye_ss_hot_wires_doubled.png
+
+The two eyes above are the worst corner's lane at 1x (from the sign-off run above) and at 2x wire loads (from
+``make wires``), at the slicer inputs (schematic), plotted by ``python3 doc/plots.py --eye NAME=FOLDER``.
 
 Logic
 -----

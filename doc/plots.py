@@ -47,7 +47,7 @@ def eye(run, name="tt", title="tt eye"):
     axes.set_xlim(-125, 125)
     axes.set_xlabel("time from the sampling instant (ps)")
     axes.set_ylabel("slicer input (mV)")
-    axes.set_title(f"{title} at the slicer inputs, benches/lane.py, schematic", fontsize=9)
+    axes.set_title(f"{title}, slicer inputs, benches/lane.py, schematic", fontsize=8)
     axes.grid(lw=0.3)
     figure.tight_layout()
     figure.savefig(IMAGES / f"eye_{name}.png", dpi=80)
@@ -130,7 +130,7 @@ def main():
             name, _, run = item.partition("=")
             if not name or not run:
                 parser.error(f"--eye takes NAME=FOLDER, not {item}")
-            eye(pathlib.Path(run), name, name.replace("_", " ") + " eye")
+            eye(pathlib.Path(run), name, name + " eye")
         return
     folder = pathlib.Path(args.dir)
     folder.mkdir(parents=True, exist_ok=True)
