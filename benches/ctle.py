@@ -135,7 +135,7 @@ def deck(point):
     devices = amplifier_devices()
     nodes = sorted({high for _, high, _ in devices} | {low for _, _, low in devices} | {"vddr", "vbias", "vgap"})
     vdd = point["vdd"]
-    lines += ["", ".control", "op", "let ldo_reference_ua = i(vildo) * 1e6", "print ldo_reference_ua",
+    lines += ["", ".control", "op"] + ngspice.REFERENCE_PROBE + [
               "print " + " ".join(node(name) for name in nodes),
               "print " + " ".join(f"@{name}[vdssat]" for name, _, _ in devices)]
     sweep = f"ac dec 40 {LOW_HZ:g} {HIGH_HZ:g}"
@@ -179,9 +179,7 @@ def main():
 
     values = printed(text)
     check_bias(values)
-    reference = ngspice.values(text).get("ldo_reference_ua")
-    if reference is None:
-        raise ngspice.SimulationError("the operating point did not print the LDO's reference current")
+    reference = ngspice.ldo_reference_ua(text)
     vdsat = {name[1:].split("[")[0]: value for name, value in values.items() if name.startswith("@")}
     margin = vds_margin(values, vdsat, [(name, node(high), node(low)) for name, high, low in amplifier_devices()])
 

@@ -101,16 +101,8 @@ def transient(point, folder, setting, sent, edge, end):
         return "\n".join(lines + [".control", f"tran {step} {end} 0 {step}", "let tran_end = time[length(time) - 1]",
                                   'echo "tran_end = $&tran_end"', "wrdata wave.txt " + " ".join(saved), ".endc"])
 
-    step = STEP
-    try:
-        ngspice.run(deck(step), folder, "lane", tran_end=end)
-    except ngspice.SimulationError as stopped:
-        print(f"note: the lane stopped at a {STEP * 1e12:g} ps ceiling ({stopped}) and runs again at "
-              f"{FINE_STEP * 1e12:g} ps")
-        if (folder / "lane.log").exists():
-            (folder / "lane.log").replace(folder / "lane_coarse.log")
-        step = FINE_STEP
-        ngspice.run(deck(step), folder, "lane", tran_end=end)
+    _, again = ngspice.run_again(deck(STEP), deck(FINE_STEP), folder, "lane", tran_end=end)
+    step = FINE_STEP if again else STEP
     time, columns = ngspice.read_table(folder / "wave.txt", len(saved))
     time, columns = once_a_time(time, columns)
     return time, dict(zip(saved, columns.T)), step

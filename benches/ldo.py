@@ -161,8 +161,7 @@ rload vddr 0 {{{0.48 / LIGHT_LOAD}}}
 op
 let vref = v(ibias)
 print vref
-let ldo_reference_ua = i(vildo) * 1e6
-print ldo_reference_ua
+{chr(10).join(ngspice.REFERENCE_PROBE)}
 .endc
 """
 
@@ -230,7 +229,7 @@ def measure(point, folder):
     vref = found.get("vref")
     check_range("vref", vref, 0.3, 0.65)
     figures["vref_mv"] = vref * 1e3
-    figures["ldo_reference_ua"] = found["ldo_reference_ua"]
+    figures["ldo_reference_ua"] = ngspice.ldo_reference_ua(text)
 
     text = ngspice.run(loop_deck(point, vref, open_loop_cell(netlist_text())), folder, "loop")
     found = ngspice.values(text)

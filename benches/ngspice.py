@@ -138,6 +138,17 @@ def bias_block(ldo_input, supply="vdd", tag=""):
             f"vildo{tag} ildo{tag} {ldo_input} 0"]
 
 
+REFERENCE_PROBE = ["let ldo_reference_ua = i(vildo) * 1e6", "print ldo_reference_ua"]
+
+
+def ldo_reference_ua(text):
+    """The LDO's reference current that an operating point printed through REFERENCE_PROBE."""
+    found = values(text).get("ldo_reference_ua")
+    if found is None:
+        raise SimulationError("the operating point did not print the LDO's reference current")
+    return found
+
+
 def work_folder(bench, point, given=None):
     if given:
         folder = pathlib.Path(given)
@@ -186,6 +197,19 @@ def run(deck, folder, name, tran_end=None):
         if not reached or reached[-1] < tran_end * 0.999:
             raise SimulationError(f"{name}: the transient did not reach {tran_end:g} s, see {log}")
     return done.stdout
+
+
+def run_again(deck, fallback, folder, name, tran_end=None):
+    """(output, whether the fallback ran) of deck, or of fallback where deck fails. The failed run's log is kept as
+    NAME_first.log, and a failing fallback raises."""
+    try:
+        return run(deck, folder, name, tran_end), False
+    except SimulationError as stopped:
+        print(f"note: {name} stopped ({stopped}) and runs again in its fallback form")
+        log = folder / f"{name}.log"
+        if log.exists():
+            log.replace(folder / f"{name}_first.log")
+        return run(fallback, folder, name, tran_end), True
 
 
 def values(text):

@@ -228,8 +228,7 @@ def op_deck(point, code):
     lines = front(point, code, False, source)
     devices = saturated_devices()
     nodes = sorted({node for _, high, low in devices for node in (high, low)})
-    lines += ["", ".control", "op", "print v(vddr) v(vbias) v(vinp) v(vinn) v(outp) v(outn)",
-              "let ldo_reference_ua = i(vildo) * 1e6", "print ldo_reference_ua"]
+    lines += ["", ".control", "op", "print v(vddr) v(vbias) v(vinp) v(vinn) v(outp) v(outn)"] + ngspice.REFERENCE_PROBE
     lines += [f"print v({node})" for node in nodes]
     lines += [f"print @{name}[vdssat]" for name, _, _ in devices]
     lines += [".endc"]
@@ -274,9 +273,7 @@ def main():
     deck, devices = op_deck(point, CODES)
     text = ngspice.run(deck, folder, "op")
     found = printed(text)
-    reference = ngspice.values(text).get("ldo_reference_ua")
-    if reference is None:
-        raise ngspice.SimulationError("the operating point did not print the LDO's reference current")
+    reference = ngspice.ldo_reference_ua(text)
     volts = {key[2:-1]: value for key, value in found.items() if key.startswith("v(")}
     sane(volts)
     vdsat = {name: found[f"@{name}[vdssat]"] for name, _, _ in devices if f"@{name}[vdssat]" in found}

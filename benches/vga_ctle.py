@@ -126,10 +126,9 @@ def deck(point, amplitude, code, coarse, fine=False):
     # only levels settled for over a nanosecond are read.
     # the fine form is the lane's integration, seven times slower, for a run that stalls in gear: at ss_hot with the
     # wires doubled gear stopped on the bias block's master node
-    method = ".option rshunt=1e9 klu" if fine else ".option method=gear"
-    step = FINE_STEP if fine else "1p"
-    lines += ["", method, ".control", "save v(postp) v(postn) v(vddr) v(vbias)",
-              f"tran {step} {end:.6e} 0 {FINE_STEP if fine else MAX_STEP}",
+    method, tran = (".option rshunt=1e9 klu", f"tran {FINE_STEP} {end:.6e} 0 {FINE_STEP}") if fine else (
+        ".option method=gear", f"tran 1p {end:.6e} 0 {MAX_STEP}")
+    lines += ["", method, ".control", "save v(postp) v(postn) v(vddr) v(vbias)", tran,
               "wrdata levels.txt v(postp)-v(postn) v(vddr)",
               "let tran_end = time[length(time) - 1]", "print tran_end", ".endc"]
     ends = START + HOLD * (np.arange(len(SYMBOLS)) + 1)
@@ -149,13 +148,8 @@ class Chain:
         if key not in self.found:
             text, end, ends = deck(self.point, amplitude, code, coarse)
             name = f"a{amplitude * 1e3:.0f}_c{code}_k{coarse}"
-            try:
-                ngspice.run(text, self.folder, name, tran_end=end)
-            except ngspice.SimulationError as stopped:
-                print(f"note: {name} stopped in gear ({stopped}) and runs again with the lane's integration")
-                (self.folder / f"{name}.log").replace(self.folder / f"{name}_gear.log")
-                text, end, ends = deck(self.point, amplitude, code, coarse, fine=True)
-                ngspice.run(text, self.folder, name, tran_end=end)
+            fine, _, _ = deck(self.point, amplitude, code, coarse, fine=True)
+            ngspice.run_again(text, fine, self.folder, name, tran_end=end)
             path = self.folder / f"{name}.txt"
             (self.folder / "levels.txt").replace(path)
             time, table = ngspice.read_table(path, 2)

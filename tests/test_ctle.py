@@ -286,7 +286,7 @@ def test_a_transient_that_stalls_in_gear_runs_again_finer(monkeypatch, tmp_path)
     chain = vga_ctle.Chain(vga_ctle.ngspice.corner("ss_hot"), tmp_path)
     assert len(chain.levels(0.24, 0, 1)) == 4
     assert len(decks) == 2 and "method=gear" in decks[0] and "method=gear" not in decks[1]
-    assert "tran 2p " in decks[1] and decks[1].count(" 2p") >= 2 and (tmp_path / "a240_c0_k1_gear.log").exists()
+    assert "tran 2p " in decks[1] and decks[1].count(" 2p") >= 2 and (tmp_path / "a240_c0_k1_first.log").exists()
 
 
 def test_a_transient_that_stalls_twice_fails(monkeypatch, tmp_path):

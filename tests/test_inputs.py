@@ -90,3 +90,28 @@ def test_changes_of_the_corner_are_read_and_applied():
     for bad in ("", "vdd=0.7,", "vdd=0.7,vdd=0.8", "wscale=inf", "vdd:0.7"):
         with pytest.raises(ngspice.InputError):
             ngspice.changes(bad)
+
+
+def test_the_ldo_reference_is_read_from_its_probe():
+    assert ngspice.ldo_reference_ua("ldo_reference_ua = 4.25e+00\nvref = 0.48\n") == pytest.approx(4.25)
+    for text in ("vref = 0.48\n", "ldo_reference_ua = \n"):
+        with pytest.raises(ngspice.SimulationError):
+            ngspice.ldo_reference_ua(text)
+
+
+def test_a_failed_run_runs_again_in_its_fallback_form(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name, tran_end=None):
+        decks.append(deck)
+        (folder / f"{name}.log").write_text(deck)
+        if deck == "first" or deck == "broken":
+            raise ngspice.SimulationError("timestep too small")
+        return "done"
+
+    monkeypatch.setattr(ngspice, "run", run)
+    assert ngspice.run_again("good", "second", tmp_path, "deck") == ("done", False) and decks == ["good"]
+    assert ngspice.run_again("first", "second", tmp_path, "deck") == ("done", True)
+    assert (tmp_path / "deck_first.log").read_text() == "first" and (tmp_path / "deck.log").read_text() == "second"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run_again("first", "broken", tmp_path, "deck")

@@ -168,7 +168,7 @@ def test_a_stalled_transient_runs_again_at_1_ps(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, 1)
     _, _, step = lane.transient(*lane_args(tmp_path))
     assert step == 1e-12 and len(decks) == 2 and "tran 1e-12 " in decks[1]
-    assert (tmp_path / "lane_coarse.log").exists()
+    assert (tmp_path / "lane_first.log").exists()
 
 
 def test_a_transient_that_stalls_twice_fails(monkeypatch, tmp_path):
