@@ -15,6 +15,7 @@ VGA_CODE = 4
 CLOCK_LEVELS = (0, 1)
 REFERENCE_HZ = 1e6
 TARGET_HZ = 4e9
+LIFT_HZ = 1e9
 LOW_HZ, HIGH_HZ = 1e6, 1e11
 
 
@@ -63,6 +64,19 @@ def bandwidth(freq, magnitude, reference=REFERENCE_HZ):
     low = high - 1
     fraction = (db[low] - target) / (db[low] - db[high])
     return float(10 ** (logf[low] + fraction * (logf[high] - logf[low])))
+
+
+def referred(ctle, vga, vga_open):
+    """|ctle| |vga| / |vga_open|, the CTLE's gain from the VGA's output at boost 0, so that the load that boost2's
+    divider bypass puts on the VGA counts against the boost."""
+    ctle, vga, vga_open = (np.abs(np.asarray(x, float)) for x in (ctle, vga, vga_open))
+    if not ctle.shape == vga.shape == vga_open.shape or ctle.ndim != 1:
+        raise ValueError("the CTLE and VGA responses differ in length")
+    if not (np.all(np.isfinite(ctle)) and np.all(np.isfinite(vga)) and np.all(np.isfinite(vga_open))):
+        raise ValueError("a CTLE or VGA response is not finite")
+    if np.any(vga_open == 0):
+        raise ValueError("the VGA's response at boost 0 is zero")
+    return ctle * vga / vga_open
 
 
 def best_boost(boosts_db):
@@ -145,7 +159,8 @@ def deck(point):
             lines += [f"alter vboost{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(3)]
             lines += [sweep, "let ctle = mag((v(ctlep) - v(ctlen)) / (v(vgap) - v(vgan)))",
                       "let post = mag((v(postp) - v(postn)) / (v(ctlep) - v(ctlen)))",
-                      f"wrdata boost{code}_{phase}.txt ctle post"]
+                      "let vga = mag((v(vgap) - v(vgan)) / (v(vinp) - v(vinn)))",
+                      f"wrdata boost{code}_{phase}.txt ctle post vga"]
         lines += [f"alter vboost{bit} dc=0" for bit in range(3)]
         lines += [f"alter vcoarse dc={vdd}", sweep,
                   "let post = mag((v(postp) - v(postn)) / (v(ctlep) - v(ctlen)))", f"wrdata coarse_{phase}.txt post"]
@@ -183,13 +198,19 @@ def main():
     vdsat = {name[1:].split("[")[0]: value for name, value in values.items() if name.startswith("@")}
     margin = vds_margin(values, vdsat, [(name, node(high), node(low)) for name, high, low in amplifier_devices()])
 
-    boosts, responses, post_dc, steps, post_bw = [], [], [], [], []
+    boosts, owns, responses, post_dc, steps, post_bw = [], [], [], [], [], []
     for phase in range(len(CLOCK_LEVELS)):
-        found = []
+        found, own = [], []
         for code in range(BOOST_CODES):
-            freq, table = ngspice.read_table(folder / f"boost{code}_{phase}.txt", 2)
-            found.append((freq, table[:, 0], table[:, 1]))
+            freq, table = ngspice.read_table(folder / f"boost{code}_{phase}.txt", 3)
+            if code == 0:
+                open_freq, vga_open = freq, table[:, 2]
+            elif not np.array_equal(freq, open_freq):
+                raise ValueError(f"the AC runs of boost {code} and 0 have different frequencies")
+            found.append((freq, referred(table[:, 0], table[:, 2], vga_open), table[:, 1]))
+            own.append(relative_db(freq, table[:, 0], TARGET_HZ))
         responses.append(found)
+        owns.append(own)
         boosts.append([relative_db(freq, ctle, TARGET_HZ) for freq, ctle, _ in found])
         freq, post_off = found[0][0], found[0][2]
         freq_on, table = ngspice.read_table(folder / f"coarse_{phase}.txt", 1)
@@ -197,6 +218,7 @@ def main():
         post_dc.append(level_db(freq, post_off, REFERENCE_HZ))
         steps.append(level_db(freq_on, post_on, REFERENCE_HZ) - post_dc[-1])
         post_bw.append(min(bandwidth(freq, post_off), bandwidth(freq_on, post_on)))
+    lifts = [[relative_db(freq, ctle, LIFT_HZ) for freq, ctle, _ in found] for found in responses]
     worst = np.min(boosts, axis=0)
     code, boost = best_boost(worst)
     phase = int(np.argmin(np.asarray(boosts)[:, code]))
@@ -207,7 +229,11 @@ def main():
     print(f"vddr_mv = {values['v(vddr)'] * 1e3:.1f}")
     print(f"boost_4ghz_db = {boost:.2f}")
     print(f"boost_code = {code}")
+    print(f"ctle_own_4ghz_db = {np.min(owns, axis=0)[code]:.2f}")
     print(f"peak_ghz = {peak_hz / 1e9:.2f}")
+    for each, (boost_db, lift_db) in enumerate(zip(worst, np.max(lifts, axis=0))):
+        print(f"boost_4ghz_db_{each} = {boost_db:.2f}")
+        print(f"lift_1ghz_db_{each} = {lift_db:.2f}")
     print(f"ctle_dc_db = {level_db(freq, ctle, REFERENCE_HZ):.2f}")
     print(f"postamp_dc_db = {min(post_dc):.2f}")
     print(f"coarse_step_db = {min(steps):.2f}")

@@ -181,6 +181,42 @@ def eye_error_pct(model_height, transistor_height):
     return 100 * abs(model_height - transistor_height) / transistor_height
 
 
+def boost_openings_mv(result, slicer):
+    """Smallest eye opening in mV over the scanned slicers at each boost code of a margin-scan run: the span between
+    the edges of the error-free run of threshold codes, read through the DAC's measured threshold curve. A scan that
+    found no error-free code, or a boost at which training did not reach mission, counts as closed."""
+    codes = np.asarray(slicer["codes"], float)
+    volts = np.asarray(slicer["threshold_v"], float)
+    if codes.size < 2 or codes.size != volts.size or np.any(np.diff(codes) <= 0) or np.any(np.diff(volts) <= 0):
+        raise ValueError("the DAC's threshold curve is not rising over its codes")
+    openings = []
+    for boost in range(8):
+        if result.get(f"boost_trained_{boost}") == 0:
+            openings.append(0.0)
+            continue
+        prefix = f"scan_b{boost}_s"
+        slicers = sorted({name[len(prefix):].split("_")[0] for name in result if name.startswith(prefix)
+                          and name.endswith("_valid")})
+        if not slicers:
+            raise ValueError(f"the model run has no margin scan at boost {boost}")
+        smallest = np.inf
+        for index in slicers:
+            try:
+                valid = int(result[f"{prefix}{index}_valid"])
+                if not valid:
+                    smallest = 0.0
+                    continue
+                low, high = int(result[f"{prefix}{index}_edge_low"]), int(result[f"{prefix}{index}_edge_high"])
+            except (KeyError, TypeError, ValueError):
+                raise ValueError(f"the margin scan of slicer {index} at boost {boost} is incomplete") from None
+            if high < low:
+                raise ValueError(f"the margin scan of slicer {index} at boost {boost} ends below its start")
+            opening = 1e3 * float(np.interp(high, codes, volts) - np.interp(low, codes, volts))
+            smallest = min(smallest, opening)
+        openings.append(smallest)
+    return openings
+
+
 def report_training(result):
     """The model's training figures. train_us is printed only when mission was reached with no flag."""
     clean = result.get("flags") == "none" and result.get("mission_clean") == 1
@@ -200,6 +236,7 @@ def report_training(result):
     if "best_boost" in result:
         for boost in range(8):
             print(f"boost_margin_{boost} = {int(result[f'boost_margin_{boost}'])}")
+            print(f"boost_width_{boost} = {int(result[f'boost_width_{boost}'])}")
 
 
 def main(argv=None):
@@ -230,6 +267,11 @@ def main(argv=None):
     trained = model.simulate(found, folder / "model", program, point["vinppd"])
     spent["model"] = cpu() - began
     report_training(trained)
+    if "best_boost" in trained:
+        openings = boost_openings_mv(trained, found["slicer"])
+        for boost, opening in enumerate(openings):
+            print(f"boost_eye_mv_{boost} = {opening:.1f}")
+        print(f"boost_gain_mv = {openings[int(trained['best_boost'])] - openings[0]:.1f}")
     if args.bench == "model":
         report_cpu(spent)
         return 0

@@ -176,6 +176,32 @@ def case_margin_scan(bench):
     return problems, f"run {low} to {high} about {mission_code}, end errors {errors[0]} and {errors[-1]}"
 
 
+EDGE_STEP = 8
+
+
+def case_scan_edges(bench):
+    """The boost program's edges, a coarse scan refined code by code, must land where a scan of every code puts them."""
+    slicer = 1
+    result = bench.run("scan_edges", "scan", 0.24, scan_slicer=slicer, scan_span=40, scan_step_log=0,
+                       scan_words_log=5, scan_edges=1)
+    if result["state"] != 3:
+        return [f"training ended in state {result['state']}"], ""
+    if not result[f"scan_m_s{slicer}_valid"] or not result[f"scan_e_s{slicer}_valid"]:
+        return ["a scan found no zero-error run"], ""
+    low, high = result[f"scan_m_s{slicer}_low"], result[f"scan_m_s{slicer}_high"]
+    edge_low, edge_high = result[f"scan_e_s{slicer}_edge_low"], result[f"scan_e_s{slicer}_edge_high"]
+    mission_code = result[f"scan_m_s{slicer}_mission"]
+    problems = []
+    if (mission_code - low) % EDGE_STEP == 0 or (high - mission_code) % EDGE_STEP == 0:
+        problems.append(f"an edge of {low} to {high} lies on the coarse grid about {mission_code}, so the case "
+                        "does not try the refinement")
+    if (edge_low, edge_high) != (low, high):
+        problems.append(f"edges {edge_low} to {edge_high} against {low} to {high} code by code")
+    if result["scan_edges_margin"] != min(mission_code - low, high - mission_code):
+        problems.append(f"margin {result['scan_edges_margin']} about {mission_code}")
+    return problems, f"edges {edge_low} to {edge_high} about {mission_code}, as code by code"
+
+
 def case_loopback(bench):
     result = bench.run("loopback", "loopback", 0.24, injects=INJECTS)
     problems = []
@@ -187,7 +213,7 @@ def case_loopback(bench):
 
 
 CASES = [case_mission_240, case_mission_120, case_cal_fail, case_cal_no_room, case_agc_saturated, case_cal_timeout, case_agc_timeout,
-         case_margin_scan, case_loopback]
+         case_margin_scan, case_scan_edges, case_loopback]
 
 
 def main(argv=None):

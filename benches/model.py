@@ -24,7 +24,7 @@ EXPECTED = {
     "train": TRAINING,
     "stop": TRAINING,
     "scan": TRAINING,
-    "boost": TRAINING + ["best_boost"] + [f"boost_margin_{b}" for b in range(8)],
+    "boost": TRAINING + ["best_boost"] + [f"boost_margin_{b}" for b in range(8)] + [f"boost_width_{b}" for b in range(8)],
     "eye": ["vga_code", "coarse", "boost", "dump_start_ps"] + [f"dac{s}" for s in range(12)] + COUNT,
     "random": TRAINING,
     "loopback": ["checker_lock", "errors", "checked_words", "injects"],

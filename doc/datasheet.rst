@@ -72,8 +72,13 @@ the opposite phase's buffered clock, as the logic will capture it.
 
 The controls come from the logic. The bench first characterises the blocks at the same corner
 (benches/characterise.py), fits the real-number model, and runs rx_logic on it. Software's part, written in the
-harness as a program, trains at boost 0, margin-scans the three thresholds of phase 0 at every boost code, keeps
-the boost with the widest smallest zero-error run, and trains again there. The VGA code, coarse step, boost and the
+harness as a program, trains at every boost code and margin-scans the three thresholds of phase 0 there, 32 words a
+point, in steps of 8 DAC codes and then code by code at each edge of the zero-error run. It keeps the boost whose
+mission codes lie farthest from the nearer edge of their runs (the smallest over the three), takes margins within
+one code as a tie that the narrowest run's width settles, and trains again there. The margin comes first because at
+the corners where the AGC saturates the mission codes sit off the eye centres. The bench prints each code's smallest run in mV through the
+DAC's measured threshold curve (``lane.boost_eye_mv_N``) and the chosen code's gain over code 0
+(``lane.boost_gain_mv``). The VGA code, coarse step, boost and the
 twelve DAC codes that the logic then drives go onto the transistor deck as static levels, and the phases are placed
 at the model's best sampling instant less the slicer's sampling delay through clkbuf. The lane deck has no
 mismatch, and the model that finds its codes carries only the deck's own systematic offsets. A training that ends
@@ -578,10 +583,12 @@ Design
 The CTLE is a pseudo-differential pair of inverter cells on vddr. Each half has an input cell and a load cell of the
 same size, both with a resistor in each source, and the load cell is diode-connected through a gate resistor. A
 resistive divider of 0.71 at the input sets the DC gain near -3 dB, because a load that copies the input cell cancels the
-cell's own curvature. The boost comes from two parts: capacitors switched across the source resistors of the input cell
-by boost0 to boost2, and the gate resistor, which makes the load inductive above a few GHz. The PMOS-side capacitors
-return to vss rather than vddr, because the block has no vdd to drive a PMOS switch, and vddr is an AC ground through
-the LDO's decoupling. There is no tail device.
+cell's own curvature. The gate resistor makes the load inductive above a few GHz, which gives code 0 about 3.6 dB of
+peaking at 4 GHz. The codes add capacitors across the source resistors of the input cell (boost0 to boost2), with
+zeros between 0.5 and 4.5 GHz so that each code lifts 4 GHz more than 1 GHz, and boost2 also bypasses the input
+divider through a capacitor across each 750 ohm leg, which adds up to 3 dB near 4 GHz where the degeneration runs out
+at ff_hot. The PMOS-side capacitors return to vss rather than vddr, because the block has no vdd to drive a PMOS
+switch, and vddr is an AC ground through the LDO's decoupling. There is no tail device.
 
 The post-amplifier is a pair of inverter cells into resistive loads returned to vbias. Each input cell is an slvt part
 with an lvt part in parallel. A second, smaller set of cells is enabled by coarse through switches in their sources,
@@ -592,8 +599,10 @@ Sizes
 ^^^^^
 
 The CTLE cells are 160 fins of slvt per device, with 390 ohm (PMOS side) and 311 ohm (NMOS side)
-source resistors, 30 kohm gate resistors and an input divider of 750 ohm in each leg and 3.6 kohm across. The boost
-capacitors are 0.4, 0.8 and 1.6 pF at each source, 11.2 pF in all, switched by NMOS devices of 128, 256 and 512 fins.
+source resistors, 14 kohm gate resistors and an input divider of 750 ohm in each leg and 3.6 kohm across. The boost
+capacitors are 100, 200 and 300 fF at each source, 2.4 pF in all, switched by NMOS devices of 68, 135 and 203 fins.
+The divider bypass is 300 fF in each leg, switched by 108 fins, with 50 kohm holding the switch's node at the gate's
+level while it is off. The runs that placed these values are in doc/attempts/ctle_codes.rst.
 The CTLE draws about 0.53 mA from vddr at tt. The post-amplifier's fixed cells are 24 slvt and 95 lvt fins per device,
 its coarse cells 10 slvt and 42 lvt fins, with 63 and 51 ohm source resistors, 600 ohm loads and a 96-fin vbias holder.
 It draws about 0.45 mA from vddr at tt with coarse on, 0.19 mA of it in the holder.
@@ -613,18 +622,24 @@ It draws about 0.45 mA from vddr at tt with coarse on, 0.19 mA of it in the hold
      - 3.58, 538
      - 4.05, 495
      - 4.99, 421
-   * - boost at 4 GHz over DC, dB (code 7)
-     - 10.15
-     - 9.32
-     - 10.51
-     - 10.62
-     - 9.43
-   * - frequency of the peak, GHz
-     - 2.71
-     - 2.32
-     - 2.41
-     - 3.30
-     - 3.13
+   * - boost at 4 GHz over DC from the VGA's output at boost 0, dB (code 7)
+     - 11.02
+     - 10.63
+     - 11.90
+     - 10.53
+     - 9.55
+   * - the CTLE's own boost at 4 GHz from its input, dB (code 7)
+     - 11.54
+     - 11.40
+     - 12.50
+     - 10.79
+     - 9.98
+   * - frequency of the peak at code 7, GHz
+     - 4.32
+     - 3.60
+     - 3.86
+     - 5.45
+     - 5.06
    * - CTLE DC gain, dB
      - -3.62
      - -3.93
@@ -679,6 +694,129 @@ It draws about 0.45 mA from vddr at tt with coarse on, 0.19 mA of it in the hold
      - 0.991 (4, off)
      - 0.998 (6, on)
      - 0.879 (9, on)
+
+The boost by code is below, from the VGA's output at boost 0. Boost2's divider bypass loads the VGA and takes 0.3 to
+0.8 dB off its gain at 4 GHz, so that loss counts against the boost, as it does in the lane. The ctle_boost row takes
+the same figure. Every corner rises monotonically over the codes. Codes 0 to 4 step the peaking at 4 GHz by 0.6 to
+3.3 dB a code, and codes 5 to 7 by 0.1 to 0.7 dB, where the degeneration nears its limit. The DC gain moves by about
+0.1 dB over the codes (the model's fit at tt). At 1 GHz the codes add at most 2.2 dB at ff_hot and 5.9 dB at
+ss_cold, where the resistors and capacitors are 20% high and every zero sits 1.44 times lower.
+
+.. list-table:: CTLE boost at 4 GHz over DC by boost code, dB (ctle bench at each corner on 2026-12-20, schematic, ``ctle.boost_4ghz_db_N``, the worse of the two clock levels)
+   :header-rows: 1
+
+   * - Corner
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - tt
+     - 3.71
+     - 5.93
+     - 7.62
+     - 8.46
+     - 10.13
+     - 10.59
+     - 10.86
+     - 11.02
+   * - ss_hot
+     - 3.53
+     - 6.28
+     - 7.63
+     - 8.18
+     - 10.06
+     - 10.36
+     - 10.52
+     - 10.63
+   * - ss_cold
+     - 3.63
+     - 6.94
+     - 8.62
+     - 9.28
+     - 11.24
+     - 11.59
+     - 11.78
+     - 11.90
+   * - ff_cold
+     - 3.74
+     - 5.05
+     - 6.60
+     - 7.71
+     - 9.07
+     - 9.77
+     - 10.23
+     - 10.53
+   * - ff_hot
+     - 3.73
+     - 4.82
+     - 6.11
+     - 7.02
+     - 8.35
+     - 8.93
+     - 9.31
+     - 9.55
+
+.. list-table:: CTLE gain at 1 GHz over DC by boost code, dB (same runs, ``ctle.lift_1ghz_db_N``, the higher of the two clock levels)
+   :header-rows: 1
+
+   * - Corner
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - tt
+     - 1.04
+     - 1.27
+     - 1.75
+     - 2.34
+     - 3.51
+     - 4.13
+     - 4.72
+     - 5.25
+   * - ss_hot
+     - 1.33
+     - 1.75
+     - 2.52
+     - 3.35
+     - 4.79
+     - 5.54
+     - 6.15
+     - 6.65
+   * - ss_cold
+     - 1.15
+     - 1.62
+     - 2.49
+     - 3.44
+     - 4.94
+     - 5.79
+     - 6.51
+     - 7.08
+   * - ff_cold
+     - 0.81
+     - 0.92
+     - 1.14
+     - 1.45
+     - 2.18
+     - 2.55
+     - 2.94
+     - 3.35
+   * - ff_hot
+     - 1.03
+     - 1.10
+     - 1.27
+     - 1.53
+     - 2.24
+     - 2.55
+     - 2.89
+     - 3.25
 
 Open items
 ^^^^^^^^^^
@@ -1398,35 +1536,35 @@ Gaussian tails. The jitter is an assumption, not a simulation, and the rate is a
      - -0.90 / 7.52
      - -1.74 / 6.39
    * - VGA pole, code 0 / 15 (GHz)
-     - 20.3 / 20.5
-     - 16.3 / 16.9
-     - 21.0 / 21.0
-     - 24.3 / 24.3
-     - 18.9 / 19.6
+     - 18.2 / 18.5
+     - 14.6 / 15.3
+     - 18.9 / 19.0
+     - 21.8 / 22.0
+     - 17.0 / 17.8
    * - CTLE DC gain (dB)
-     - -3.56
-     - -3.66
-     - -3.44
+     - -3.58
+     - -3.84
+     - -3.42
      - -3.51
-     - -3.75
+     - -3.97
    * - CTLE boost 0: zero, poles (GHz)
-     - 0.72, 1.31, 9.4
-     - 0.61, 1.06, 8.5
-     - 0.65, 1.16, 9.0
-     - 0.85, 1.62, 11.0
-     - 0.77, 1.40, 10.5
+     - 1.80, 5.23, 5.2
+     - 1.30, 2.39, 7.7
+     - 1.39, 2.64, 7.9
+     - 1.82, 3.77, 9.5
+     - 1.66, 3.23, 9.5
    * - CTLE boost 7: zero, poles (GHz)
-     - 0.22, 0.76, 7.8
-     - 0.16, 0.51, 7.5
-     - 0.16, 0.57, 7.2
-     - 0.31, 1.15, 8.8
-     - 0.31, 1.00, 9.2
+     - 0.63, 2.95, 12.6
+     - 0.46, 1.94, 12.6
+     - 0.46, 2.25, 12.6
+     - 0.90, 4.64, 13.1
+     - 0.90, 3.83, 13.7
    * - CTLE worst fit error (dB)
-     - 0.52
-     - 0.65
-     - 0.71
-     - 0.30
-     - 0.65
+     - 0.47
+     - 0.36
+     - 0.44
+     - 0.42
+     - 0.29
    * - post-amplifier gain, coarse clear / set (dB)
      - 7.14 / 10.05
      - 7.80 / 10.55
@@ -1458,11 +1596,11 @@ Gaussian tails. The jitter is an assumption, not a simulation, and the rate is a
      - 65.7
      - 73.8
    * - noise at the slicer inputs (mV rms)
-     - 3.86
-     - 4.59
-     - 3.78
-     - 2.86
-     - 3.64
+     - 3.62
+     - 4.30
+     - 3.54
+     - 2.68
+     - 3.41
    * - coupling time constant (us)
      - 1.99
      - 2.85
@@ -1476,16 +1614,16 @@ Gaussian tails. The jitter is an assumption, not a simulation, and the rate is a
      - 550.1
      - 550.5
    * - characterisation CPU (s)
-     - 62
-     - 76
-     - 93
-     - 84
-     - 73
+     - 60
+     - 59
+     - 69
+     - 67
+     - 57
 
 The tt column is the committed tests/cases/characterisation_tt.json, which the logic bench also reads. The other
-columns come from the model bench run by hand at each corner on 2026-12-20. The fit puts the CTLE's zero at 0.16 to
-0.85 GHz over the boost codes and corners, far below the 4 GHz where the boost is wanted (ctle_boost_unused in
-signoff/pending).
+columns come from benches/characterise.py run by hand at each corner on 2026-12-20. The fit puts the CTLE's zero at
+0.46 to 1.95 GHz over the boost codes and corners. The boost2 codes hold a second zero and pole from the divider's
+bypass, which one zero and two poles follow within 0.47 dB up to 20 GHz.
 
 Training on the model
 ---------------------
@@ -1572,11 +1710,11 @@ take 0.5 um2 a kohm.
      - 43
    * - ctle
      - 1
-     - 4864
-     - 67.9
+     - 3120
+     - 135.9
      - 0
-     - 11.2
-     - 5685
+     - 3.0
+     - 1601
    * - postamp
      - 1
      - 1486
@@ -1621,13 +1759,14 @@ take 0.5 um2 a kohm.
      - 60
    * - lane
      -
-     - 22277
-     - 4169.4
+     - 20533
+     - 4237.4
      - 2005.6
-     - 15.7
-     - 210730
+     - 7.5
+     - 206646
 
 The lane comes to about 0.21 mm2, and the 2 nF decoupling capacitor of vddr in vga_ldo takes 0.200 mm2 of it. The
-next largest parts are the CTLE's 11.2 pF of boost capacitors (5600 um2), the coupling and centre-tap capacitors of
-rx_term (2500 um2) and the 1 Mohm bias resistors of rx_term and the 1.6 and 0.4 Mohm divider of the bias block
-(2000 um2 together). The 22,277 fins take about 240 um2, of which the LDO's 6000-fin pass device takes 64 um2.
+next largest parts are the coupling and centre-tap capacitors of rx_term (2500 um2), the 1 Mohm bias resistors of
+rx_term and the 1.6 and 0.4 Mohm divider of the bias block (2000 um2 together) and the CTLE's 3.0 pF of boost and
+bypass capacitors (1500 um2). The 20,533 fins take about 217 um2, of which the LDO's 6000-fin pass device takes
+64 um2.

@@ -126,6 +126,23 @@ Transient stall. The staircase runs stopped with "timestep too small" at the LDO
 integration, and under gear integration with a step ceiling of 1 or 5 ps at a corner of the source. The vga_ctle bench
 uses gear integration with a 20 ps ceiling and reads only levels that have settled for over a nanosecond.
 
+Boost codes lifted the whole band. Capacitors of 0.4 to 1.6 pF put the zero at 0.15 to 1 GHz, so every code above 0
+lifted 1 to 2 GHz by 5 to 9 dB and the lane used code 0. The capacitors are now 100, 200 and 300 fF. Degeneration
+alone then reached at most 8.9 dB at ff_hot, so boost2 also bypasses the input divider through 300 fF. The runs are in
+doc/attempts/ctle_codes.rst.
+
+Bypass switch too large. With a 432-fin bypass switch the VGA's bandwidth at ss_hot fell from 16.4 to 11.1 GHz, since
+the off switch loads the VGA's output through the bypass capacitor, and the on switch's capacitance on the cells' gates
+took back part of the bypass. A 108-fin switch gives 14.7 GHz and 0.6 dB more boost at ff_hot.
+
+Open bypass node at ff_cold. With its switch off, the node between the bypass capacitor and the switch had no DC path,
+and the ctle bench lost its operating point at ff_cold. 50 kohm from that node to the gate now holds it.
+
+Boost counted without the VGA's loss. The bypass loads the VGA's output when boost2 is on, and the VGA then loses
+0.3 to 0.8 dB at 4 GHz. The ctle bench measured the boost from the VGA's output and printed 9.70 dB at ff_hot, while
+the chain gained 9.30 dB. The bench and the model's CTLE fit now refer the CTLE to the VGA's output at boost 0, and
+bit 2's boost capacitor is 300 fF rather than 200 fF.
+
 Slicer, threshold DAC, clock buffer and bias
 --------------------------------------------
 
@@ -200,6 +217,33 @@ Boost code 0 at every corner.
    above 0 lifts the chain by 5 to 9 dB at 1 to 2 GHz against DC and leaves a long first post-cursor. Code 0, with the
    load's inductive peaking alone, leaves the chain about 2 dB down at 4 GHz and gives the widest eye. The boost row
    (at least 9 dB at 4 GHz) is met by code 7 on the CTLE bench, but that code is not the one the lane uses.
+
+Higher boosts scanned closed.
+   The boost scan trained at boost 0 and scanned every other code with those thresholds. The eye's levels at the
+   sampling instant grow with the boost, so the thresholds sat off the centres of the other codes' eyes: at tt codes 4
+   to 7 of the new CTLE gave 24 to 36 errors at every threshold code while the model's eye at code 4 was 78.5 mV
+   high, and at ss_hot the first CTLE's codes 1 to 7 scanned closed. Each code is now trained before its scan.
+
+Boost codes tied in the scan.
+   With a scan step of 4 DAC codes (about 6.5 mV), codes 0 to 3 tied at ff_cold and codes 0 to 2 at ff_hot, and the
+   lowest code won, although the linear eyes of codes 2 and 3 were 6 to 9% wider. The scan now takes each edge of the
+   error-free run again code by code between its coarse points.
+
+Upper edge ran to the end of its window.
+   The code-by-code pass above a coarse edge indexed its results from the edge it was moving, so one clean code
+   carried the edge to the end of the window. At ss_cold it put the upper slicer's edge at 85 where a scan of every
+   code puts it at 80. The logic bench's scan_edges case now holds the refined edges to a scan of every code.
+
+Scan points saw half the pattern.
+   A point of 16 words gives each slicer of a phase 64 symbols, about half of the PRBS7 period, so a point next to an
+   edge passed or failed with the data it happened to see, and two scans of the same slicer differed by a code at
+   the edge. The boost program and the scan_edges case take 32 words a point.
+
+Boost chosen on the width of the run.
+   With every code trained, the widest run chose boost 2 at ss_hot, where the AGC saturates and the mission codes sit
+   off the eye centres. The model's upper run held the mission code only 15 codes above its lower edge, and the
+   transistor lane made 1 error in 128 symbols with a 64.7 mV eye. The program now takes the mission codes' margin to
+   the nearer edge first, with margins within one code as a tie that the width settles, and chose boost 1 there.
 
 Transient stopped at ff_cold on the logic's codes.
    With the codes that the logic found (code 1 with the coarse step, boost 0, DAC codes -55, 0 and +55), the ff_cold

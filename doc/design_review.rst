@@ -211,3 +211,43 @@ currents, the slicers' common mode moves by less than 18 mV, and the energy at t
 with their own degeneration were not recommended, because they leave ss_hot open and cost linearity at ff_hot.
 The order of work that the review gives is the bench fix of DR15, the reference with its start-up checks, the
 span centred on the measured thresholds, and only then any change of the coarse step.
+
+CTLE codes
+----------
+
+The first CTLE's codes placed the zero at 0.15 to 1 GHz, so every code above 0 lifted the whole band and the lane
+used code 0 at every corner. The codes were moved to step the peaking at 4 GHz with smaller boost capacitors, and
+boost2 now also bypasses the CTLE's input divider through a switched capacitor (doc/attempts/ctle_codes.rst). That
+adds a path at the block's input, so the change was read against the specification by a reviewer who had no part in
+it, with AC runs of the chain of the ctle bench at tt, ss_hot and ff_hot, PRBS7 transients at ff_hot, and the ctle
+bench at two crossed corners. The reviewer found no fault in the bypass switch's on-resistance (49 to 84 ohm against
+110 to 133 ohm of reactance at 4 GHz), in the off switch's node (within 0.4 mV of the gate), in the low band (at most
+0.10 dB from 1 to 300 MHz) or in the gate swing at 240 mVppd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - With boost2 on, the bypass loads the VGA's output and halves the VGA's bandwidth in the chain (18.8 to
+       8.9 GHz at tt, code 0). The ctle bench measured from the VGA's output and the model took the VGA's pole at
+       boost 0, so neither saw the 0.4 to 0.7 dB the VGA loses at 4 GHz. Code 7 at ff_hot then gave about 9.3 dB
+       to the chain against 9.7 dB printed, and the model overstated codes 4 to 7 by about 0.6 dB at 4 GHz.
+     - medium
+     - The ctle bench counts the boost from the VGA's output at boost 0, and the model's CTLE is fitted to the
+       same referred response. Bit 2's boost capacitor went from 200 to 300 fF, for 9.55 dB at ff_hot.
+     - Row ``ctle_boost`` at every corner; tests of the referral in tests/test_ctle.py and
+       tests/test_characterise.py.
+   * - CR2
+     - Codes with boost2 stay high far above 4 GHz: the CTLE alone is 9.2 dB up at 16 GHz at tt on code 7, and the
+       chain 3.2 dB up against 0.2 dB on code 3. That widens the noise bandwidth. No harm was shown, and the noise
+       budget was not run at those codes.
+     - low
+     - None. The noise budget takes its .noise run at boost 0, and says so. No lane picks a boost2 code on the
+       7 or 9 dB channel.
+     - Not covered. The noise at boost2 codes is not simulated.

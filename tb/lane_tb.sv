@@ -236,6 +236,65 @@ module lane_tb;
     width = value[16] ? $signed(value[15:8]) - $signed(value[7:0]) : -1;
   endtask
 
+  // which codes from first to last (at most eight) gave no error, without the margin logic
+  task automatic scan_points(input int slicer, input int first, input int last, input int words_log,
+                             input string tag, output logic [7:0] clean);
+    logic [31:0] value;
+    int points;
+    write(AddrScanCfg, {4'(words_log), 4'd0, 8'(last), 8'(first), 4'd0, 4'(slicer)});
+    control(CtrlScan);
+    points = 0;
+    clean = '0;
+    do begin
+      read(AddrPoint, value);
+      if (value[31]) begin
+        if (points < 8) clean[points] = (value[30:8] == '0);
+        $display("scan_%s_s%0d_fine_code%0d = %0d", tag, slicer, first + points, $signed(value[7:0]));
+        $display("scan_%s_s%0d_fine_errors%0d = %0d", tag, slicer, first + points, value[30:8]);
+        read_strobe(AddrPoint, value);
+        points++;
+      end
+      read(AddrStatus, value);
+    end while (!value[16] && points < 256);
+    if (points != last - first + 1) $error("scan of codes %0d to %0d gave %0d points", first, last, points);
+  endtask
+
+  // zero-error run to one code: the coarse scan, then the codes between its edges and the next coarse points;
+  // margin is the mission code's distance to the nearer edge
+  task automatic scan_edges(input int slicer, input int span, input int step_log, input int words_log,
+                            input string tag, output int width, output int margin);
+    logic [31:0] value;
+    int coarse, low, high, step, bottom, top, first, last, mission;
+    logic [7:0] clean;
+    scan(slicer, span, step_log, words_log, tag, coarse);
+    width = coarse;
+    margin = coarse;
+    if (coarse < 0) return;
+    read(AddrDac + 6'(slicer / 4), value);
+    mission = $signed(value[8 * (slicer % 4) +: 8]);
+    read(AddrMargin, value);
+    low = $signed(value[7:0]);
+    high = $signed(value[15:8]);
+    step = 1 << step_log;
+    bottom = $rtoi(slicer_codes[0]);
+    top = $rtoi(slicer_codes[slicer_code_count - 1]);
+    first = low - step + 1 < bottom ? bottom : low - step + 1;
+    if (step > 1 && first < low) begin
+      scan_points(slicer, first, low - 1, words_log, tag, clean);
+      for (int code = low - 1; code >= first && clean[code - first]; code--) low = code;
+    end
+    last = high + step - 1 > top ? top : high + step - 1;
+    first = high + 1;
+    if (step > 1 && last >= first) begin
+      scan_points(slicer, first, last, words_log, tag, clean);
+      for (int code = first; code <= last && clean[code - first]; code++) high = code;
+    end
+    $display("scan_%s_s%0d_edge_low = %0d", tag, slicer, low);
+    $display("scan_%s_s%0d_edge_high = %0d", tag, slicer, high);
+    width = high - low;
+    margin = mission - low < high - mission ? mission - low : high - mission;
+  endtask
+
   task automatic set_boost(input int boost_code);
     logic [31:0] value;
     read(AddrGain, value);
@@ -252,31 +311,44 @@ module lane_tb;
     if (status[3:0] == 4'd3) count_errors(mission_words);
   endtask
 
+  // every boost is trained before its scan, because the eye's levels at the sampling instant grow with the boost
+  // and thresholds trained at another boost sit off its centres
   task automatic program_boost();
     logic [31:0] status;
-    int span, step_log, words_log, phase, width, smallest, best, widest;
+    int span, step_log, words_log, phase, width, margin, narrowest, nearest, best, best_margin, best_width;
     if (!$value$plusargs("scan_span=%d", span)) span = 48;
     if (!$value$plusargs("scan_step_log=%d", step_log)) step_log = 3;
-    if (!$value$plusargs("scan_words_log=%d", words_log)) words_log = 4;
+    // 32 words, so that each slicer of a phase sees every symbol of the PRBS7 period
+    if (!$value$plusargs("scan_words_log=%d", words_log)) words_log = 5;
     if (!$value$plusargs("scan_phase=%d", phase)) phase = 0;
-    train(status);
-    if (status[3:0] != 4'd3) begin
-      report_training(status);
-      return;
-    end
     best = 0;
-    widest = -2;
+    best_margin = -3;
+    best_width = -3;
     for (int b = 0; b < 8; b++) begin
       set_boost(b);
-      wait_words(16);
-      smallest = 1000;
-      for (int j = 0; j < 3; j++) begin
-        scan(3 * phase + j, span, step_log, words_log, $sformatf("b%0d", b), width);
-        if (width < smallest) smallest = width;
+      train(status);
+      if (status[3:0] != 4'd3) begin
+        $display("boost_trained_%0d = 0", b);
+        $display("boost_margin_%0d = -2", b);
+        $display("boost_width_%0d = -2", b);
+        continue;
       end
-      $display("boost_margin_%0d = %0d", b, smallest);
-      if (smallest > widest) begin
-        widest = smallest;
+      $display("boost_trained_%0d = 1", b);
+      wait_words(16);
+      narrowest = 1000;
+      nearest = 1000;
+      for (int j = 0; j < 3; j++) begin
+        scan_edges(3 * phase + j, span, step_log, words_log, $sformatf("b%0d", b), width, margin);
+        if (width < narrowest) narrowest = width;
+        if (margin < nearest) nearest = margin;
+      end
+      $display("boost_margin_%0d = %0d", b, nearest);
+      $display("boost_width_%0d = %0d", b, narrowest);
+      // the mission codes' margin first, since a saturated AGC leaves them off the eye centres; margins within one
+      // code (about 1.7 mV, well inside the front end's noise) are a tie, which the run's width settles
+      if (nearest > best_margin + 1 || (nearest >= best_margin - 1 && narrowest > best_width)) begin
+        best_margin = nearest;
+        best_width = narrowest;
         best = b;
       end
     end
@@ -367,7 +439,7 @@ module lane_tb;
 
   task automatic program_scan();
     logic [31:0] status;
-    int slicer, span, step_log, words_log, width;
+    int slicer, span, step_log, words_log, width, edges, margin;
     if (!$value$plusargs("scan_slicer=%d", slicer)) slicer = 1;
     if (!$value$plusargs("scan_span=%d", span)) span = 64;
     if (!$value$plusargs("scan_step_log=%d", step_log)) step_log = 2;
@@ -377,6 +449,11 @@ module lane_tb;
     if (status[3:0] != 4'd3) return;
     scan(slicer, span, step_log, words_log, "m", width);
     $display("scan_width = %0d", width);
+    if ($value$plusargs("scan_edges=%d", edges) && edges != 0) begin
+      scan_edges(slicer, span, 3, words_log, "e", width, margin);
+      $display("scan_edges_width = %0d", width);
+      $display("scan_edges_margin = %0d", margin);
+    end
   endtask
 
   task automatic program_loopback();

@@ -75,7 +75,7 @@ def test_lane_holds_its_large_devices():
     rows = {name: tally for name, _, tally in area.blocks(area.read(sorted(area.ANALOG.glob("*.sp"))))}
     assert rows["vga_ldo"].mos_farads == pytest.approx(2e-9, rel=1e-3)
     assert 6000 < rows["vga_ldo"].fins < 7000
-    assert rows["ctle"].mom_farads == pytest.approx(11.2e-12)
+    assert rows["ctle"].mom_farads == pytest.approx(3.0e-12)
     assert rows["slicer"].fins == 12 * 132
     assert rows["clkbuf"].fins == 4 * 15
 

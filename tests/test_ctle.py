@@ -293,3 +293,24 @@ def test_a_transient_that_stalls_twice_fails(monkeypatch, tmp_path):
     stalling_runs(monkeypatch, 2)
     with pytest.raises(vga_ctle.ngspice.SimulationError):
         vga_ctle.Chain(vga_ctle.ngspice.corner("ss_hot"), tmp_path).levels(0.24, 0, 1)
+
+
+def test_referred_gain_carries_the_vga_loss():
+    gain = np.array([0.7, 1.4, 2.1])
+    vga_open = np.array([2.0, 2.0, 1.6])
+    vga = np.array([2.0, 1.6, 0.8])
+    assert ctle.referred(gain, vga, vga_open) == pytest.approx([0.7, 1.12, 1.05])
+    assert ctle.referred(gain, vga_open, vga)[2] == pytest.approx(4.2)
+
+
+@pytest.mark.parametrize("damage", ["length", "nan", "zero"])
+def test_referred_gain_refuses_garbled_responses(damage):
+    gain, vga, vga_open = np.ones(4), np.ones(4), np.ones(4)
+    if damage == "length":
+        vga = np.ones(3)
+    elif damage == "nan":
+        gain[1] = np.nan
+    else:
+        vga_open[2] = 0.0
+    with pytest.raises(ValueError):
+        ctle.referred(gain, vga, vga_open)

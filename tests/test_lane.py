@@ -175,3 +175,62 @@ def test_a_transient_that_stalls_twice_fails(monkeypatch, tmp_path):
     fake_runs(monkeypatch, 2)
     with pytest.raises(lane.ngspice.SimulationError):
         lane.transient(*lane_args(tmp_path))
+
+
+CURVE = {"codes": [-128, 0, 127], "threshold_v": [-0.256, 0.0, 0.254]}
+
+
+def scan_result(boost_spans):
+    result = {}
+    for boost, spans in enumerate(boost_spans):
+        for slicer, span in enumerate(spans):
+            tag = f"scan_b{boost}_s{slicer}"
+            if span is None:
+                result |= {f"{tag}_valid": 0, f"{tag}_low": 0, f"{tag}_high": 0}
+            else:
+                result |= {f"{tag}_valid": 1, f"{tag}_low": span[0] + 3, f"{tag}_high": span[1] - 5,
+                           f"{tag}_edge_low": span[0], f"{tag}_edge_high": span[1]}
+    return result
+
+
+def test_openings_take_the_smallest_slicer_through_the_dac_curve():
+    spans = [[(-8, 16), (-40, 40), (-16, 8)]] + [[(-24, 24)] * 3] * 7
+    openings = lane.boost_openings_mv(scan_result(spans), CURVE)
+    assert openings[0] == pytest.approx(48.0)
+    assert openings[1] == pytest.approx(96.0)
+    swapped = [[(-16, 8), (-40, 40), (-8, 16)]] + spans[1:]
+    assert lane.boost_openings_mv(scan_result(swapped), CURVE)[0] == pytest.approx(48.0)
+
+
+def test_openings_follow_an_unequal_dac_step():
+    spans = [[(0, 127)] * 3, [(-128, 0)] * 3] + [[(-8, 8)] * 3] * 6
+    openings = lane.boost_openings_mv(scan_result(spans), CURVE)
+    assert openings[0] == pytest.approx(254.0) and openings[1] == pytest.approx(256.0)
+
+
+def test_a_closed_scan_counts_as_no_opening():
+    spans = [[(-8, 8), None, (-8, 8)]] + [[(-8, 8)] * 3] * 7
+    assert lane.boost_openings_mv(scan_result(spans), CURVE)[0] == 0.0
+
+
+def test_a_boost_that_did_not_train_counts_as_closed():
+    result = {name: value for name, value in scan_result([[(-8, 8)] * 3] * 8).items() if not name.startswith("scan_b6_")}
+    result["boost_trained_6"] = 0
+    openings = lane.boost_openings_mv(result, CURVE)
+    assert openings[6] == 0.0 and openings[5] == pytest.approx(32.0)
+
+
+@pytest.mark.parametrize("damage", ["missing_boost", "missing_field", "reversed", "flat_curve"])
+def test_openings_refuse_a_broken_scan(damage):
+    result = scan_result([[(-8, 8)] * 3] * 8)
+    curve = CURVE
+    if damage == "missing_boost":
+        result = {name: value for name, value in result.items() if not name.startswith("scan_b5_")}
+    elif damage == "missing_field":
+        del result["scan_b2_s1_edge_high"]
+    elif damage == "reversed":
+        result["scan_b3_s0_edge_low"], result["scan_b3_s0_edge_high"] = 8, -8
+    else:
+        curve = {"codes": [-128, 0, 127], "threshold_v": [0.0, 0.0, 0.1]}
+    with pytest.raises(ValueError):
+        lane.boost_openings_mv(result, curve)

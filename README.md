@@ -24,7 +24,7 @@ the codes that the logic found on the model.
 | rx_term | analog/rx_term.sp | 50 ohm per side to a decoupled centre tap, 2 pF coupling, 1 Mohm to vbias |
 | vga, vga_cell | analog/vga.sp, analog/vga_cell.sp | gm/gm VGA, 15 thermometer cells (six 1X, four 1.5X, five 2X), mute by gate switching |
 | vga_ldo | analog/vga_ldo.sp | replica 1X cell at 4 uA sets vref; Miller-compensated LDO copies it onto vddr |
-| ctle | analog/ctle.sp | degenerated inverter cells with switched source capacitors (boost[2:0]) |
+| ctle | analog/ctle.sp | degenerated inverter cells with switched source capacitors and, on boost2, a switched bypass of the input divider (boost[2:0]) |
 | postamp | analog/postamp.sp | inverter cells into resistive loads, coarse 3 dB step |
 | slicer, thdac | analog/slicer.sp, analog/thdac.sp | PMOS-input StrongARM with SR latch, 8-bit threshold DAC at about 2 mV a code |
 | clkbuf, bias | analog/clkbuf.sp, analog/bias.sp | phase buffers; reference currents for the LDO and the DACs |
