@@ -218,11 +218,11 @@ package's loss at lossdb 7 and 9 from the channel's AC run.
 .. image:: img/bathtub_tt.png
 
 The bathtub above is the noise budget of benches/budget.py swept across the UI on an eye run of the model at tt
-(240 mVppd, VGA code 1, coarse step clear, boost 0, DAC codes -55, 0, 55 on every phase) from the committed tt
-characterisation, drawn by doc/plots.py (model). The thresholds are held at the eye centres of the model's sampling
-instant while the instant moves, as the DAC codes would hold them. At the instant the sum of the three eyes is the tt
-estimate in the table above, and it stays below 1e-12 from 17 ps before the instant to 9 ps after it, 26 ps of the
-125 ps UI.
+(240 mVppd, VGA code 3, coarse step clear, boost 1, DAC codes -55, 0, 55 on every phase, the codes that the lane's
+boost program finds) from the committed tt characterisation, drawn by doc/plots.py (model). The thresholds are held
+at the eye centres of the model's sampling instant while the instant moves, as the DAC codes would hold them. At the
+instant the sum of the three eyes is 2e-29, and it stays below 1e-12 from 7 ps before the instant to 23 ps after it,
+30 ps of the 125 ps UI.
 
 
 Blocks
@@ -1010,7 +1010,7 @@ doc/runs/crossed_corners.csv. Every figure is from the schematic, with the LDO o
 has no transistors and is left out. A case is named by its locked corner and what moved, and figures in bold miss
 their row.
 
-.. list-table:: Block benches at the crossed corners, ``make crossed`` on 2026-12-20 (schematic)
+.. list-table:: Block benches at the crossed corners, ``make crossed`` on 2026-12-20 at b5b38c5, the CTLE whose codes step the peaking (schematic)
    :header-rows: 1
 
    * - Case
@@ -1029,69 +1029,71 @@ their row.
      - at most 10; at least 500; at most 10
    * - ss_hot_rc0.8
      - 8.22, 0.46, 0.64
-     - 16.8, 1.6
+     - 15.0, 2.4
      - 67.2
-     - 9.40
+     - 9.27
      - **0.889**, **0.911**, **0.902**
      - 1.56, **441**, **13.5**
    * - ss_cold_rc0.8
      - 8.48, 0.47, 0.65
-     - 20.9, 1.3
+     - 18.8, 0.3
      - 62.1
-     - 10.58
-     - 0.968, 0.998, 0.996
+     - 10.23
+     - 0.968, 0.997, 0.995
      - 1.56, 619, **21.4**
    * - ff_hot_rc1.2
      - 8.09, 0.45, 0.63
-     - 18.9, 3.3
+     - 17.1, 4.2
      - 65.2
-     - 9.12
-     - **0.775**, **0.905**, **0.880**
+     - 10.75
+     - **0.784**, **0.898**, **0.873**
      - 1.56, 554, 8.7
    * - ff_cold_rc1.2
      - 8.39, 0.46, 0.65
-     - 24.6, 1.2
+     - 22.4, 0.2
      - 50.3
-     - 10.31
-     - 0.937, 0.995, 0.991
+     - 12.03
+     - 0.936, 0.995, 0.991
      - 1.56, 526, 3.2
    * - ff_hot_vdd0.665
      - 8.14, 0.45, 0.64
-     - 18.2, 2.5
+     - 16.3, 3.4
      - 67.8
-     - 9.33
-     - **0.839**, **0.877**, **0.871**
+     - 9.45
+     - **0.844**, **0.867**, **0.875**
      - 2.81, **480**, 5.8
    * - ff_cold_vdd0.665
      - 8.42, 0.46, 0.65
-     - 22.9, 1.2
+     - 20.7, 0.2
      - 55.9
-     - 10.47
-     - 0.986, 0.992, 0.996
+     - 10.39
+     - 0.986, 0.992, 0.995
      - 1.56, 556, 9.1
    * - ss_hot_vdd0.735
      - 8.16, 0.45, 0.64
-     - 17.0, 2.5
+     - 15.2, 3.5
      - 69.7
-     - 9.40
-     - **0.855**, 0.933, 0.927
+     - 10.74
+     - **0.856**, 0.934, 0.928
      - 1.56, 502, 1.6
    * - ss_cold_vdd0.735
      - 8.44, 0.47, 0.65
-     - 21.8, 0.9
+     - 19.8, 0.2
      - 56.9
-     - 10.62
+     - 12.05
      - 0.938, 0.984, 0.986
      - 2.19, 568, **11.4**
 
 Fifteen figures miss their rows, in six of the eight cases. Most are of rows that also miss at a locked corner, and
 two are new: the weak-input spacing at ss_hot with fast passives and the DAC span at ff_hot at 0.665 V. The spacing
-ratios miss wherever the chain runs hot: 0.775 at 240 mV with slow passives at ff_hot, where the higher resistors
-put 2.4 dB more gain into the post-amplifier on the same low vddr, 0.839 to 0.871 at
+ratios miss wherever the chain runs hot: 0.784 at 240 mV with slow passives at ff_hot, where the higher resistors
+put 2.4 dB more gain into the post-amplifier on the same low vddr, 0.844 to 0.875 at
 ff_hot at 0.665 V, where the bias block's lower reference lowers vddr, and 0.889 to 0.911 at ss_hot with fast
 passives, where the post-amplifier loses gain and the AGC moves it into the VGA. The DAC span misses at 441 mV (ss_hot
 with fast passives) and 480 mV (ff_hot at 0.665 V), and the LSB spread at 13.5%, 21.4% and 11.4% (ss_hot and ss_cold
-with fast passives, ss_cold at 0.735 V). The VGA, LDO, CTLE and trimmed-offset rows hold at every crossing. The first
+with fast passives, ss_cold at 0.735 V). The VGA, LDO, CTLE and trimmed-offset rows hold at every crossing, the CTLE's
+boost at 9.27 dB or more (ss_hot with fast passives). The same sweep on the CTLE before its codes were moved gave
+the same fifteen misses, with the spacing at 0.775 and 0.839 to 0.871 in those two cases. The first
 run of the sweep lost the VGA bench's operating point at ss_cold with fast passives, and the bench was mended
 (doc/design_notes.rst). The crossings that miss beyond their locked corner are kept as rows of signoff/grips.toml at
 their locked corner (spacing_ratio_slow_passives, spacing_ratio_120_fast_passives, spacing_ratio_120_low_supply,

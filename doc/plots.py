@@ -86,10 +86,14 @@ def training(folder):
 
 def bathtub(folder, target=1e-12):
     """Estimated symbol error rate of each eye against the sampling offset, from an eye run of the model at tt on the
-    committed characterisation, at the codes that training finds there at 240 mVppd."""
+    committed characterisation, at the codes that the lane's boost program finds there at 240 mVppd."""
     characterisation = json.loads((ROOT / "tests" / "cases" / "characterisation_tt.json").read_text())
-    setting = {"vga_code": 1, "coarse": 0, "boost": 0, "eye_symbols": 128}
-    setting |= {f"dac{s}": (-55, 0, 55)[s % 3] for s in range(12)}
+    trained = model.simulate(characterisation, folder / "boost", "boost", 0.24)
+    if trained.get("state") != 3:
+        raise ValueError(f"the boost program ended in state {trained.get('state')}")
+    setting = {name: int(trained[name]) for name in ("vga_code", "coarse", "boost")} | {"eye_symbols": 128}
+    setting |= {f"dac{s}": int(trained[f"dac{s}"]) for s in range(12)}
+    print("bathtub_setting = " + ", ".join(f"{name} {value}" for name, value in setting.items()))
     result = model.simulate(characterisation, folder, "eye", 0.24, **setting)
     time, signal, sent, first = budget.eye_samples(result, folder / "eye.txt")
     noise = float(characterisation["noise"]["slicer_input_rms_v"])
