@@ -94,7 +94,7 @@ reference) at 16 Gb/s. The baseline is the change of the differential voltage ac
 the first and the last 8 UI of the window. A run costs 9 to 12 CPU minutes (316 bits simulated) with eight lanes
 sharing the machine. The simulation has no noise, so a run proves no error rate.
 
-.. list-table:: Lane at every corner, 240 mVppd, on the logic's codes, from the whole sign-off run of .ci/run on a clean clone of 88f97f9 on 2026-12-20 (schematic, model for the model's eye)
+.. list-table:: Lane at every corner, 240 mVppd, on the logic's codes, from the whole sign-off run of .ci/run on a clean clone of 4d6a916 on 2026-12-20 (schematic, model for the model's eye)
    :header-rows: 1
 
    * - Figure
@@ -103,24 +103,30 @@ sharing the machine. The simulation has no noise, so a run proves no error rate.
      - ss_cold
      - ff_cold
      - ff_hot
-   * - training on the model
+   * - training on the model (model bench, boost 0)
+     - 2.64 us
      - 2.93 us
-     - agc_saturated
-     - agc_saturated
-     - 2.21 us
+     - 3.08 us
+     - 1.92 us
      - 1.49 us
+   * - the lane's own training at its boost
+     - mission
+     - agc_saturated
+     - agc_saturated
+     - mission
+     - mission
    * - VGA code, coarse step
-     - 1, off
+     - 3, off
      - 0, off
      - 0, off
-     - 1, on
-     - 6, on
-   * - boost code (zero-error run at boost 0, codes)
-     - 0 (32)
-     - 0 (24)
-     - 0 (32)
-     - 0 (40)
-     - 0 (40)
+     - 2, on
+     - 8, on
+   * - boost code, its smallest run over code 0's (mV)
+     - 1, +7.9
+     - 1, +6.3
+     - 1, +6.0
+     - 2, +1.7
+     - 2, +3.9
    * - DAC codes, lower, middle, upper
      - -55, 0, 55
      - -55, 0, 55
@@ -140,74 +146,76 @@ sharing the machine. The simulation has no noise, so a run proves no error rate.
      - 0
      - 0
    * - eye heights, lower, middle, upper (mV)
-     - 78.0, 80.3, 76.3
-     - 62.2, 65.5, 57.6
-     - 85.7, 84.0, 81.5
-     - 84.8, 86.5, 87.7
-     - 90.0, 105.2, 89.7
+     - 85.3, 91.7, 84.0
+     - 78.5, 87.7, 77.2
+     - 94.0, 94.2, 92.2
+     - 84.6, 86.5, 83.1
+     - 93.5, 117.4, 94.4
    * - smallest eye width (UI)
-     - 0.536
-     - 0.504
-     - 0.520
-     - 0.552
-     - 0.544
+     - 0.648
+     - 0.608
+     - 0.624
+     - 0.608
+     - 0.616
    * - model's smallest eye at the same codes (mV), error (%)
-     - 76.4, 0.19
-     - 61.8, 7.19
-     - 80.6, 1.05
-     - 86.0, 1.42
-     - 91.0, 1.49
+     - 87.5, 4.15
+     - 77.4, 0.30
+     - 92.3, 0.07
+     - 88.8, 6.85
+     - 94.6, 1.16
    * - energy (pJ/bit)
-     - 0.093
-     - 0.086
+     - 0.094
+     - 0.087
      - 0.073
      - 0.110
-     - 0.135
+     - 0.136
    * - baseline drift (mV)
      - 0.21
      - 0.17
-     - 0.19
+     - 0.18
      - 0.25
      - 0.23
    * - symbol error rate, estimate (model's eye, budget)
-     - 2e-24
-     - 3e-13
-     - 3e-28
-     - 1e-49
-     - 1e-34
-   * - CPU seconds: blocks and model, transient, whole lane
-     - 100, 447, 547
-     - 99, 437, 536
-     - 112, 577, 688
-     - 102, 569, 671
-     - 93, 569, 662
+     - 2e-29
+     - 1e-20
+     - 1e-33
+     - 9e-32
+     - 2e-33
+   * - CPU seconds: transient, whole lane
+     - 432, 571
+     - 444, 577
+     - 579, 721
+     - 415, 567
+     - 414, 551
    * - 9 dB channel: boost, errors, smallest eye (mV)
-     - 0, 0, 62.6
-     - 0, 0, 38.5
-     - 0, 0, 56.7
-     - 0, 0, 80.5
-     - 1, 2, 78.8
+     - 2, 0, 78.7
+     - 1, 0, 71.0
+     - 1, 0, 84.1
+     - 4, 0, 82.1
+     - 3, 0, 85.7
    * - wire loads doubled: errors, smallest eye (mV)
-     - 0, 71.7
-     - 0, 50.1
-     - 0, 72.4
-     - 0, 84.6
-     - 0, 83.8
+     - 0, 80.2
+     - 0, 77.2
+     - 0, 92.5
+     - 0, 84.7
+     - 0, 90.8
 
 The lane carries PRBS7 without error through the 7 dB channel at every corner on the codes that the logic found on
-the model, with the smallest eye at ss_hot (57.6 mV, 0.504 UI). At ss_hot and ss_cold the training ends saturated at
-code 0, so the outer level sits above the Vo threshold there, and the lane still runs on those codes. Every lane
-picks boost 0, where the margin scans find the widest zero-error run; at boosts 1 to 7 the runs are not bounded
-inside the scan (ctle_boost_unused in signoff/pending). The model's smallest eye lies within 7.2% of the
-transistors' at every corner, and within 1.5% except at ss_hot. The error-rate estimate adds the front end's noise
-from .noise (3.9 to 4.6 mV rms) and an assumed 1 ps rms of clock jitter to the model's eye, and is an estimate, not a
-measurement. The transient costs 437 to 577 CPU seconds with eight lanes sharing the machine.
+the model, with the smallest eye at ss_hot (77.2 mV, 0.608 UI). The boost program picks code 1 or 2 at every corner
+through the 7 dB channel, and a higher code through the 9 dB channel at tt, ff_cold and ff_hot (2, 4 and 3). At
+ss_hot and ss_cold the 9 dB channel keeps code 1, where the resistors and capacitors 20% high already give 6.3 to
+6.9 dB at 4 GHz, and at ss_hot code 2 scans within 2 mV of it. The model bench trains at boost 0, and at
+240 mVppd it reaches mission at every corner. The lane's own training runs at the boost it picked, and at ss_hot and
+ss_cold boost 1 raises the levels at the sampling instant so that the AGC ends saturated at code 0, with the outer
+level above the Vo threshold. The lane still runs on those codes. The model's smallest eye lies within 6.9% of the
+transistors' at every corner. The error-rate estimate adds the front end's noise from .noise (at boost 0) and an
+assumed 1 ps rms of clock jitter to the model's eye, and is an estimate, not a measurement. The transient costs 414
+to 579 CPU seconds with eight lanes sharing the machine, and the boost program, which trains and scans every code,
+costs 80 to 112 CPU seconds of the rest.
 
-Through the 9 dB channel the margin scans choose boost 1 at ff_hot, the only non-zero boost that any lane picks, and
-that lane makes 2 errors in 128 symbols with every eye at least 78.8 mV high. On the same codes at a 1 ps step ceiling
-the transistors' best instant lay 14 to 17 ps after the model's instant for boost 1. At ss_hot the 9 dB eye is
-38.5 mV high and 0.440 UI wide, with no error. Doubling every wire load costs 4.5 to 9.1 mV of eye at tt, ss_hot, ss_cold and ff_hot and 0.2 mV at
-ff_cold, and makes no error at any corner.
+Through the 9 dB channel every corner runs without error, with the smallest eye at ss_hot (71.0 mV). Doubling every
+wire load costs 3.9 mV of eye at tt and 2.7 mV at ff_hot, leaves ss_hot and ss_cold within 0.3 mV, gives ff_cold
+1.6 mV more at the model's instant for the doubled wires, and makes no error at any corner.
 
 .. image:: img/eye_tt.png
 
@@ -369,7 +377,7 @@ The absolute gain follows the divider's resistor spread, because the divider tak
 conductance. Code 0 lies between -0.6 dB (ss_cold) and -1.7 dB (ff_hot), where the cell ratio alone held it within
 0.4 dB.
 
-.. list-table:: VGA bench, ``python3 benches/vga.py`` at each corner on 2026-12-20 (schematic, CTLE at boost code 0 and postamp as load, vddr from vga_ldo on the bias block)
+.. list-table:: VGA bench, ``python3 benches/vga.py`` at each corner, from the whole sign-off run of .ci/run on a clean clone of 4d6a916 on 2026-12-20 (schematic, CTLE at boost code 0 and postamp as load, vddr from vga_ldo on the bias block)
    :header-rows: 1
 
    * - Figure
@@ -385,23 +393,23 @@ conductance. Code 0 lies between -0.6 dB (ss_cold) and -1.7 dB (ff_hot), where t
      - 4.05, 495
      - 4.99, 421
    * - gain at code 0 (dB)
-     - -1.02
-     - -1.42
-     - -0.60
-     - -0.90
-     - -1.74
+     - -1.06
+     - -1.47
+     - -0.65
+     - -0.94
+     - -1.77
    * - gain at code 15 (dB)
-     - 7.32
-     - 6.74
-     - 7.85
-     - 7.51
-     - 6.39
+     - 7.28
+     - 6.70
+     - 7.80
+     - 7.48
+     - 6.37
    * - range (dB)
-     - 8.34
-     - 8.16
+     - 8.35
+     - 8.17
      - 8.45
      - 8.41
-     - 8.13
+     - 8.14
    * - smallest and largest step (dB)
      - 0.46, 0.65
      - 0.45, 0.64
@@ -409,34 +417,34 @@ conductance. Code 0 lies between -0.6 dB (ss_cold) and -1.7 dB (ff_hot), where t
      - 0.46, 0.65
      - 0.45, 0.64
    * - lowest bandwidth (GHz)
-     - 20.4
-     - 16.4
-     - 20.9
-     - 24.2
+     - 18.3
+     - 14.7
      - 18.9
+     - 21.9
+     - 17.0
    * - bandwidth spread (%)
+     - 0.9
+     - 3.4
      - 0.2
-     - 2.4
-     - 1.0
-     - 1.3
-     - 2.5
+     - 0.3
+     - 3.4
    * - mute leak (uV peak-to-peak)
      - 0.11
-     - 4.5
-     - 0.0022
-     - 0.0018
-     - 9.7
+     - 4.6
+     - 0.0031
+     - 0.0015
+     - 9.8
    * - vddr current muted, live (uA)
-     - 232, 260
-     - 241, 256
-     - 199, 239
-     - 225, 268
+     - 232, 259
+     - 241, 255
+     - 199, 238
+     - 225, 267
      - 284, 299
    * - least vds above vdsat (mV)
-     - 118
+     - 117
      - 58
-     - 164
-     - 152
+     - 163
+     - 154
      - 61
    * - inputs off vbias (uV)
      - 3
@@ -445,17 +453,17 @@ conductance. Code 0 lies between -0.6 dB (ss_cold) and -1.7 dB (ff_hot), where t
      - 1
      - 4
    * - spacing ratio at code 4
-     - 0.951
-     - 0.930
-     - 0.963
-     - 0.973
-     - 0.939
+     - 0.952
+     - 0.931
+     - 0.964
+     - 0.974
+     - 0.940
 
 Linearity
 ^^^^^^^^^
 
 At code 4 with 240 mVppd at the pads the VGA output carries the outer levels at about +-135 mV, and its spacing
-ratio falls to 0.930 at ss_hot and 0.939 at ff_hot. The compression is nearly the same at code 1 (0.939 at ss_hot),
+ratio falls to 0.931 at ss_hot and 0.940 at ff_hot. The compression is nearly the same at code 1 (0.939 at ss_hot),
 where the input and load cells match, so it comes from drain headroom and not from the cell ratio. The input
 devices keep only about 55 mV of vds above vdsat at rest at the hot corners, and the output swing takes that away at
 the outer levels. Larger enable switches do not help, because vref falls by the drop they save and the devices keep
@@ -607,7 +615,7 @@ The CTLE draws about 0.53 mA from vddr at tt. The post-amplifier's fixed cells a
 its coarse cells 10 slvt and 42 lvt fins, with 63 and 51 ohm source resistors, 600 ohm loads and a 96-fin vbias holder.
 It draws about 0.45 mA from vddr at tt with coarse on, 0.19 mA of it in the holder.
 
-.. list-table:: CTLE and vga_ctle benches at each corner on 2026-12-20, 240 mV launched unless marked, vddr from vga_ldo on the bias block (schematic)
+.. list-table:: CTLE and vga_ctle benches at each corner, from the whole sign-off run of .ci/run on a clean clone of 4d6a916 on 2026-12-20, 240 mV launched unless marked, vddr from vga_ldo on the bias block (schematic)
    :header-rows: 1
 
    * - Figure
@@ -671,29 +679,29 @@ It draws about 0.45 mA from vddr at tt with coarse on, 0.19 mA of it in the hold
      - 138
      - 35
    * - spacing ratio (VGA code, coarse)
-     - 0.931 (0, off)
-     - 0.857 (0, off)
-     - 0.946 (0, off)
+     - 0.930 (0, off)
+     - 0.858 (0, off)
+     - 0.945 (0, off)
      - 0.983 (3, off)
-     - 0.851 (1, on)
+     - 0.856 (1, on)
    * - outer level, mV
      - 153
-     - 161
-     - 190
+     - 159
+     - 191
      - 149
-     - 154
+     - 151
    * - spacing ratio at 120 mV (code, coarse)
-     - 0.969 (5, on)
-     - 0.928 (4, on)
+     - 0.968 (5, on)
+     - 0.929 (4, on)
      - 0.987 (1, on)
-     - 0.997 (8, on)
-     - 0.887 (11, on)
+     - 0.996 (8, on)
+     - 0.877 (12, on)
    * - spacing ratio at 140 mV (code, coarse)
-     - 0.967 (2, on)
-     - 0.930 (1, on)
-     - 0.991 (4, off)
-     - 0.998 (6, on)
-     - 0.879 (9, on)
+     - 0.966 (2, on)
+     - 0.921 (2, on)
+     - 0.990 (4, off)
+     - 0.997 (6, on)
+     - 0.884 (9, on)
 
 The boost by code is below, from the VGA's output at boost 0. Boost2's divider bypass loads the VGA and takes 0.3 to
 0.8 dB off its gain at 4 GHz, so that loss counts against the boost, as it does in the lane. The ctle_boost row takes
@@ -702,7 +710,7 @@ the same figure. Every corner rises monotonically over the codes. Codes 0 to 4 s
 0.1 dB over the codes (the model's fit at tt). At 1 GHz the codes add at most 2.2 dB at ff_hot and 5.9 dB at
 ss_cold, where the resistors and capacitors are 20% high and every zero sits 1.44 times lower.
 
-.. list-table:: CTLE boost at 4 GHz over DC by boost code, dB (ctle bench at each corner on 2026-12-20, schematic, ``ctle.boost_4ghz_db_N``, the worse of the two clock levels)
+.. list-table:: CTLE boost at 4 GHz over DC by boost code, dB (ctle bench at each corner, the same sign-off run, schematic, ``ctle.boost_4ghz_db_N``, the worse of the two clock levels)
    :header-rows: 1
 
    * - Corner
@@ -830,11 +838,11 @@ post-amplifier add 6 to 12%, most of it from drain headroom on the low vddr (0.3
 #. CTLE load equal to the input cell, low degeneration and the inductive load, post-amplifier with slvt and lvt parts:
    0.90 at tt, 0.79 at ss_hot, 0.73 at ff_hot.
 #. Input divider of 0.71 ahead of the CTLE cells and 600 ohm post-amplifier loads (the design as it stands): 0.93 at tt, 0.86 at
-   ss_hot, 0.82 at ff_hot with the bench's LDO on an ideal 4 uA, and 0.86 and 0.85 at the hot corners on the bias block. A divider of 0.5 with more post-amplifier gain gave 0.83 at ss_hot, a stronger vbias holder
+   ss_hot, 0.82 at ff_hot with the bench's LDO on an ideal 4 uA, and 0.86 at both hot corners on the bias block. A divider of 0.5 with more post-amplifier gain gave 0.83 at ss_hot, a stronger vbias holder
    added 0.01, and an NMOS to PMOS fin ratio that nulls the CTLE's common-mode sensitivity moved its trip point by 36 mV.
 
 The chain's gain also moves too much over corners for the training span. With 600 ohm loads, 240 mV at ss_cold ends
-at code 0 with the outer level at 190 mV, and 120 mV at ff_hot needs code 11 with the coarse step in this bench and
+at code 0 with the outer level at 190 mV, and 120 mV at ff_hot needs code 12 with the coarse step in this bench and
 code 15 in the model's training. The post-amplifier alone moves 2.2 dB over the corners (5.65 dB at ff_cold, 7.85 dB
 at ss_hot), because its gain is a transconductance into a resistor, and the degeneration
 that would make it a resistor ratio does not fit under vddr. 510 ohm loads center the spread (tt at code 2) but give
@@ -1105,7 +1113,7 @@ Doubled wire loads
 Every local net of the schematic carries 0.15 fF times wscale. ``make wires`` (benches/sweep.py) ran every block
 bench and the lane at every corner with wscale 2 and wrote every figure with its verdict to
 doc/runs/wires_doubled.csv. The table gives each figure at 1x, from the whole sign-off run of .ci/run on a clean
-clone of 88f97f9, and at 2x, from that sweep. Both are from the schematic, with the lane on the logic's codes found
+clone of 4d6a916, and at 2x, from that sweep at b5b38c5, which holds the same circuits. Both are from the schematic, with the lane on the logic's codes found
 on the model at the same wire load.
 
 .. list-table:: Margins at 1x and 2x wire loads, each cell 1x, 2x (schematic)
@@ -1118,29 +1126,29 @@ on the model at the same wire load.
      - ff_cold
      - ff_hot
    * - smallest eye height (mV)
-     - 76.3, 71.7
-     - 57.6, 50.1
-     - 81.5, 72.4
-     - 84.8, 84.6
-     - 89.7, 83.8
+     - 84.0, 80.2
+     - 77.2, 77.2
+     - 92.2, 92.5
+     - 83.1, 84.7
+     - 93.5, 90.8
    * - smallest eye width (UI)
-     - 0.536, 0.504
-     - 0.504, 0.464
-     - 0.520, 0.488
-     - 0.552, 0.536
-     - 0.544, 0.520
+     - 0.648, 0.632
+     - 0.608, 0.584
+     - 0.624, 0.592
+     - 0.608, 0.616
+     - 0.616, 0.624
    * - spacing ratio at 240 mV
-     - 0.931, 0.931
-     - 0.857, 0.863
-     - 0.946, 0.946
+     - 0.930, 0.930
+     - 0.858, 0.864
+     - 0.945, 0.945
      - 0.983, 0.983
-     - 0.851, 0.851
+     - 0.856, 0.856
    * - VGA range (dB)
      - 8.35, 8.34
      - 8.17, 8.17
      - 8.45, 8.45
      - 8.41, 8.41
-     - 8.13, 8.13
+     - 8.14, 8.13
    * - VGA smallest step (dB)
      - 0.46, 0.46
      - 0.45, 0.45
@@ -1154,23 +1162,23 @@ on the model at the same wire load.
      - 0.65, 0.65
      - 0.64, 0.64
    * - VGA lowest bandwidth (GHz)
-     - 20.4, 17.0
-     - 16.4, 13.7
-     - 20.9, 17.3
-     - 24.2, 20.6
-     - 19.0, 16.2
+     - 18.3, 15.2
+     - 14.7, 12.3
+     - 18.9, 15.6
+     - 21.9, 18.5
+     - 17.0, 14.7
    * - VGA bandwidth spread (%)
-     - 0.2, 1.7
-     - 2.5, 3.5
-     - 1.0, 0.7
-     - 1.3, 0.5
-     - 2.5, 3.2
+     - 0.9, 2.5
+     - 3.4, 4.2
+     - 0.2, 1.4
+     - 0.3, 1.2
+     - 3.4, 3.8
    * - CTLE boost at 4 GHz (dB)
-     - 10.15, 10.22
-     - 9.32, 9.37
-     - 10.51, 10.59
-     - 10.62, 10.71
-     - 9.43, 9.50
+     - 11.02, 11.04
+     - 10.63, 10.63
+     - 11.90, 11.92
+     - 10.53, 10.57
+     - 9.55, 9.58
    * - LDO phase margin (deg)
      - 61.9, 61.8
      - 70.2, 70.2
@@ -1196,20 +1204,22 @@ on the model at the same wire load.
      - 36.5, 47.8
      - 40.6, 53.8
    * - energy (pJ/bit)
-     - 0.0934, 0.0974
+     - 0.0944, 0.0978
      - 0.0865, 0.0904
-     - 0.0728, 0.0758
-     - 0.1097, 0.1138
-     - 0.1347, 0.1394
+     - 0.0729, 0.0759
+     - 0.1103, 0.1145
+     - 0.1362, 0.1407
 
-Doubling the wires takes 0.2 to 9.1 mV off the smallest eye and 0.016 to 0.040 UI off its width, and makes no symbol
-error at any corner (ss_hot keeps 50.1 mV against the 30 mV of the stretch row and the 40 mV of the eye row). It
-lowers the VGA's bandwidth by 2.7 to 3.6 GHz, to 13.7 GHz at ss_hot, adds 11 to 24 ps to the slicers' sampling delay
-and about 4% to the energy. The levels, the VGA's gain steps, the LDO and the CTLE's boost hardly move, because they
-are set by the settled levels and the large nodes. Every row that misses at 2x also misses at 1x: the spacing ratios
-at ss_hot and ff_hot, the DAC span at tt and ss_hot (476 and 443 mV) and the LSB spread at ss_hot and ss_cold (13.1%
-and 19.3%, against 12.7% and 16.6% at 1x). At ss_hot every transient of the spacing bench stalled in gear at 2x and
-ran again with the lane's integration (doc/design_notes.rst).
+Doubling the wires takes 3.9 mV off the smallest eye at tt and 2.7 mV at ff_hot, leaves ss_hot and ss_cold within
+0.3 mV and gives ff_cold 1.6 mV more, each lane at the model's instant for its own wire load. It takes 0.016 to
+0.032 UI off the width at tt and the slow corners, and makes no symbol error at any corner (ss_hot keeps 77.2 mV
+against the 30 mV of the stretch row and the 40 mV of the eye row). It lowers the VGA's bandwidth by 2.3 to 3.4 GHz,
+to 12.3 GHz at ss_hot, adds 11 to 24 ps to the slicers' sampling delay and about 4% to the energy. The levels, the
+VGA's gain steps, the LDO and the CTLE's boost hardly move, because they are set by the settled levels and the large
+nodes. Every row that misses at 2x also misses at 1x: the spacing ratios at ss_hot and ff_hot, the DAC span at tt and
+ss_hot (476 and 443 mV) and the LSB spread at ss_hot and ss_cold (13.1% and 19.3%, against 12.7% and 16.6% at 1x).
+At ss_hot every transient of the spacing bench stalled in gear at 2x and ran again with the lane's integration
+(doc/design_notes.rst).
 
 .. image:: img/eye_ss_hot.png
 
@@ -1516,7 +1526,7 @@ and 15 and its poles at codes 0 and 15 (the codes between are interpolated in th
 response for every boost code fitted with one zero and two poles, the post-amplifier's curve and pole at each
 coarse setting, and the slicer's threshold at seven DAC codes, its sampling delay through clkbuf and its
 clock-to-output time. Each stage is loaded by the next one and biased by the lane's own bias block. A .noise run
-gives the noise at the slicer inputs. The characterisation takes 65 to 85 CPU seconds a corner.
+gives the noise at the slicer inputs. The characterisation took 35 to 48 CPU seconds a corner in the sign-off run.
 
 The noise budget (benches/budget.py) takes the model's sampled eye, adds the characterised noise and an assumed
 1 ps rms of random clock jitter times each sample's slope, and estimates each eye's symbol error rate as a sum of
@@ -1538,35 +1548,35 @@ Gaussian tails. The jitter is an assumption, not a simulation, and the rate is a
      - -0.90 / 7.52
      - -1.74 / 6.39
    * - VGA pole, code 0 / 15 (GHz)
-     - 18.2 / 18.5
+     - 18.1 / 18.5
      - 14.6 / 15.3
-     - 18.9 / 19.0
-     - 21.8 / 22.0
-     - 17.0 / 17.8
+     - 18.8 / 19.0
+     - 21.7 / 21.9
+     - 16.9 / 17.7
    * - CTLE DC gain (dB)
-     - -3.58
-     - -3.84
+     - -3.59
+     - -3.83
      - -3.42
-     - -3.51
-     - -3.97
+     - -3.53
+     - -3.96
    * - CTLE boost 0: zero, poles (GHz)
-     - 1.80, 5.23, 5.2
-     - 1.30, 2.39, 7.7
-     - 1.39, 2.64, 7.9
-     - 1.82, 3.77, 9.5
-     - 1.66, 3.23, 9.5
+     - 1.53, 3.01, 8.3
+     - 1.30, 2.38, 7.7
+     - 1.69, 4.88, 4.9
+     - 1.82, 3.77, 9.6
+     - 1.65, 3.21, 9.5
    * - CTLE boost 7: zero, poles (GHz)
-     - 0.63, 2.95, 12.6
-     - 0.46, 1.94, 12.6
-     - 0.46, 2.25, 12.6
-     - 0.90, 4.64, 13.1
-     - 0.90, 3.83, 13.7
+     - 0.60, 3.09, 6.7
+     - 0.44, 1.86, 7.3
+     - 0.43, 2.21, 7.0
+     - 0.84, 5.87, 5.9
+     - 0.87, 4.28, 7.0
    * - CTLE worst fit error (dB)
-     - 0.47
-     - 0.36
-     - 0.44
-     - 0.42
-     - 0.29
+     - 0.45
+     - 0.28
+     - 0.57
+     - 0.52
+     - 0.27
    * - post-amplifier gain, coarse clear / set (dB)
      - 7.14 / 10.05
      - 7.80 / 10.55
@@ -1599,10 +1609,10 @@ Gaussian tails. The jitter is an assumption, not a simulation, and the rate is a
      - 73.8
    * - noise at the slicer inputs (mV rms)
      - 3.62
-     - 4.30
+     - 4.31
      - 3.54
-     - 2.68
-     - 3.41
+     - 2.69
+     - 3.42
    * - coupling time constant (us)
      - 1.99
      - 2.85
@@ -1616,16 +1626,18 @@ Gaussian tails. The jitter is an assumption, not a simulation, and the rate is a
      - 550.1
      - 550.5
    * - characterisation CPU (s)
-     - 60
-     - 59
-     - 69
-     - 67
-     - 57
+     - 42
+     - 37
+     - 48
+     - 39
+     - 35
 
-The tt column is the committed tests/cases/characterisation_tt.json, which the logic bench also reads. The other
-columns come from benches/characterise.py run by hand at each corner on 2026-12-20. The fit puts the CTLE's zero at
-0.46 to 1.95 GHz over the boost codes and corners. The boost2 codes hold a second zero and pole from the divider's
-bypass, which one zero and two poles follow within 0.47 dB up to 20 GHz.
+The tt column is the committed tests/cases/characterisation_tt.json, which the logic bench also reads, and which
+matches the tt lane's own characterisation in the sign-off run of 4d6a916 in every figure but its CPU time. The other
+columns are the lane bench's characterisations at each corner in that run. The CTLE is fitted to its response from the
+VGA's output at boost 0, so that the load of boost2's bypass on the VGA counts against it. The fit puts the zero at
+0.43 to 1.92 GHz over the boost codes and corners. The boost2 codes hold a second zero and pole from the
+divider's bypass, which one zero and two poles follow within 0.57 dB up to 20 GHz.
 
 Training on the model
 ---------------------
@@ -1634,34 +1646,37 @@ Training runs rx_logic on the model of the same corner, with the offsets that th
 the systematic ones in the curves), from a write of ctrl.train to mission. Time counts from that write. A run that
 ends with a flag prints the flag and no time, and the lane still uses the codes it found.
 
-.. list-table:: Training at each corner, ``python3 benches/lane.py --bench model`` by hand at each corner and swing, 2026-12-20 (model fitted to the schematic)
+.. list-table:: Training at each corner, model bench at boost 0 in the whole sign-off run of .ci/run on a clean clone of 4d6a916 on 2026-12-20 (model fitted to the schematic)
    :header-rows: 1
 
    * - Corner
      - 120 mVppd: time, code, coarse
      - 240 mVppd: time, code, coarse
    * - tt
+     - 1.64 us, 9, set
+     - 2.64 us, 3, clear
+   * - ss_hot
      - 1.35 us, 7, set
      - 2.93 us, 1, clear
-   * - ss_hot
-     - 1.64 us, 5, set
-     - agc_saturated at code 0, clear
    * - ss_cold
-     - 1.64 us, 4, set
-     - agc_saturated at code 0, clear
+     - 1.35 us, 7, set
+     - 3.08 us, 1, clear
    * - ff_cold
-     - 1.92 us, 11, set
-     - 2.21 us, 1, set
+     - 2.21 us, 13, set
+     - 1.92 us, 3, set
    * - ff_hot
      - agc_saturated at code 15, set
-     - 1.49 us, 6, set
+     - 1.49 us, 8, set
 
-Training takes under 3 us wherever it ends clean, far inside the 50 us of the specification. It does not end clean
-at 240 mVppd at ss_hot and ss_cold, where code 0 without the coarse step still leaves the outer level above the
-threshold of the Vo code, nor at 120 mVppd at ff_hot, where code 15 with the coarse step leaves it below. The AGC
-span is short by about a code at both ends at once. No Vo code serves every corner: tt at 240 mVppd needs at least
-code 79 and ff_hot at 120 mVppd at most code 78 (model runs with the target register written). The cause and the
-change that the analysis points to are in doc/design_review.rst (AGC span) and doc/attempts/agc_span.rst.
+Training takes at most 3.1 us wherever it ends clean, far inside the 50 us of the specification. It does not end
+clean at 120 mVppd at ff_hot, where code 15 with the coarse step leaves the outer level below the threshold of the Vo
+code. The AGC sets the level at the sampling instant, and the CTLE's code 0 now peaks near 4 GHz rather than lifting
+1 to 2 GHz, so the levels at the instant are lower at boost 0 than with the first CTLE. 240 mVppd at ss_hot and
+ss_cold, which ended saturated at code 0 before, now ends clean at code 1, and every corner needs about two codes
+more gain. The lane's own training at the boost it picks raises the levels again, and ends saturated at code 0 at
+ss_hot and ss_cold. The span therefore still falls short at both ends once the boost is counted. The cause and the
+change that the analysis points to are in doc/design_review.rst (AGC span) and doc/attempts/agc_span.rst, whose
+margins were taken on the first CTLE.
 
 .. image:: img/training_tt.png
 

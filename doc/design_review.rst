@@ -129,8 +129,8 @@ the post-amplifier failed (doc/attempts/agc_span.rst). A change of the architect
 constant-gm reference for the LDO's replica, whose current goes as absolute temperature over R, and coarse cells
 with their own degeneration. It was reviewed against the specification by hand calculation, with short runs of
 the LDO and slicer benches at the new reference currents, by a reviewer who had no part in it, while Vo
-was still code 75. The review's faults follow. The change is not built, and the training row at 240 mVppd stays pending at the corners where the
-AGC saturates.
+was still code 75. The review's faults follow. The change is not built. With the CTLE whose codes step the peaking, the training row stays pending at 120 mVppd
+at ff_hot, and the lane's own training at boost 1 saturates at ss_hot and ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -248,6 +248,6 @@ bench at two crossed corners. The reviewer found no fault in the bypass switch's
        chain 3.2 dB up against 0.2 dB on code 3. That widens the noise bandwidth. No harm was shown, and the noise
        budget was not run at those codes.
      - low
-     - None. The noise budget takes its .noise run at boost 0, and says so. No lane picks a boost2 code on the
-       7 or 9 dB channel.
-     - Not covered. The noise at boost2 codes is not simulated.
+     - None yet. The noise budget takes its .noise run at boost 0, and says so. In the sign-off run of 4d6a916
+       only ff_cold through the 9 dB channel picks a boost2 code (code 4).
+     - Not covered. The noise at boost codes other than 0 is not simulated (cr2_boost_noise in signoff/pending).

@@ -225,3 +225,10 @@ The span can't be closed inside the post-amplifier without breaking a row that h
 or the constant-gm reference alone. The best design stays the present one. The change that the analysis points to
 is the constant-gm reference of the review (doc/design_review.rst, AGC span) together with a threshold DAC whose
 step near the Vo code holds over the corners, the open dac_lsb_spread row. Neither is built.
+
+The margins above were taken with the first CTLE, whose code 0 lifted 1 to 2 GHz. With the CTLE whose codes step the
+peaking near 4 GHz, the levels at the sampling instant are lower at boost 0, and the model bench in the sign-off run
+of 4d6a916 trains clean at 240 mVppd at every corner and at 120 mVppd everywhere but ff_hot, which still ends at code
+15 with the coarse step. The lane then picks boost 1 at ss_hot and ss_cold, which raises the levels at the instant
+again, and its own training there ends saturated at code 0. The span is still short at both ends once the boost is
+counted, and the margins were not taken again on the new CTLE.

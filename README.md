@@ -39,7 +39,7 @@ the codes that the logic found on the model.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of 88f97f9 on 2026-12-20, which ran each
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of 4d6a916 on 2026-12-20, which ran each
 bench named in the last column at every corner. Lane and block figures come from the schematic, since no block is
 drawn. Training, the logic bench and the model's eye come from the real-number model, fitted to the schematic's
 block runs at the same corner in the same run (the logic bench reads the committed tt fit). The lane runs on the
@@ -48,41 +48,44 @@ codes that the logic found on the model. Figures in bold miss their limit.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Run, source |
 |---|---|---|---|---|---|---|---|
 | PRBS7 symbol errors, 7 dB channel, 128 compared | 0 | 0 | 0 | 0 | 0 | 0 | lane, schematic |
-| smallest eye height at the slicer inputs (mV) | at least 40 | 76.3 | 57.6 | 81.5 | 84.8 | 89.7 | lane, schematic |
-| smallest eye width (UI) | at least 0.3 | 0.536 | 0.504 | 0.520 | 0.552 | 0.544 | lane, schematic |
-| energy, analog lane with clock buffers (pJ/bit) | at most 0.75 | 0.093 | | | | | lane, schematic |
-| model against transistors on eye height (%) | at most 20 | 0.19 | 7.19 | 1.05 | 1.42 | 1.49 | lane, model and schematic |
-| training at 120 mVppd (us) | at most 50 | 1.35 | 1.64 | 1.64 | 1.92 | **saturated** | model |
-| training at 240 mVppd (us) | at most 50 | 2.93 | **saturated** | **saturated** | 2.21 | 1.49 | model |
+| smallest eye height at the slicer inputs (mV) | at least 40 | 84.0 | 77.2 | 92.2 | 83.1 | 93.5 | lane, schematic |
+| smallest eye width (UI) | at least 0.3 | 0.648 | 0.608 | 0.624 | 0.608 | 0.616 | lane, schematic |
+| CTLE boost code that the logic picks, 7 and 9 dB channels | | 1, 2 | 1, 1 | 1, 1 | 2, 4 | 2, 3 | lane, model |
+| energy, analog lane with clock buffers (pJ/bit) | at most 0.75 | 0.094 | | | | | lane, schematic |
+| model against transistors on eye height (%) | at most 20 | 4.15 | 0.30 | 0.07 | 6.85 | 1.16 | lane, model and schematic |
+| training at 120 mVppd (us) | at most 50 | 1.64 | 1.35 | 1.35 | 2.21 | **saturated** | model |
+| training at 240 mVppd (us) | at most 50 | 2.64 | 2.93 | 3.08 | 1.92 | 1.49 | model |
 | logic bench failures | 0 | 0 | | | | | logic, model |
 | outputs unknown after reset | 0 | 0 | | | | | logic, Icarus |
-| VGA range (dB) | at least 7.5 | 8.35 | 8.17 | 8.45 | 8.41 | 8.13 | vga, schematic |
+| VGA range (dB) | at least 7.5 | 8.35 | 8.17 | 8.45 | 8.41 | 8.14 | vga, schematic |
 | VGA smallest and largest step (dB) | 0.3 to 0.7 | 0.46, 0.65 | 0.45, 0.64 | 0.47, 0.65 | 0.46, 0.65 | 0.45, 0.64 | vga, schematic |
-| VGA lowest bandwidth (GHz) | at least 6 | 20.4 | 16.4 | 20.9 | 24.2 | 19.0 | vga, schematic |
-| VGA bandwidth spread (%) | at most 10 | 0.2 | 2.5 | 1.0 | 1.3 | 2.5 | vga, schematic |
-| spacing ratio at the post-amplifier output | at least 0.92 | 0.931 | **0.857** | 0.946 | 0.983 | **0.851** | vga_ctle, schematic |
+| VGA lowest bandwidth (GHz) | at least 6 | 18.3 | 14.7 | 18.9 | 21.9 | 17.0 | vga, schematic |
+| VGA bandwidth spread (%) | at most 10 | 0.9 | 3.4 | 0.2 | 0.3 | 3.4 | vga, schematic |
+| spacing ratio at the post-amplifier output | at least 0.92 | 0.930 | **0.858** | 0.945 | 0.983 | **0.856** | vga_ctle, schematic |
 | slicer offset after trim, 8 seeds (mV) | at most 10 | 1.56 | 1.56 | 1.56 | 1.56 | 3.44 | slicer, schematic |
 | LDO phase margin, 0.2 and 3 mA loads (deg) | at least 45 | 61.9 | 70.2 | 58.0 | 55.1 | 67.6 | ldo, schematic |
-| spacing ratio at 120 mVppd (project row) | at least 0.92 | 0.969 | 0.928 | 0.987 | 0.997 | **0.887** | vga_ctle, schematic |
-| spacing ratio at 140 mVppd (project row) | at least 0.92 | 0.967 | 0.930 | 0.991 | 0.998 | **0.879** | vga_ctle, schematic |
-| CTLE boost at 4 GHz over DC, best code (project row, dB) | at least 9 | 10.15 | 9.32 | 10.51 | 10.62 | 9.43 | ctle, schematic |
+| spacing ratio at 120 mVppd (project row) | at least 0.92 | 0.968 | 0.929 | 0.987 | 0.996 | **0.877** | vga_ctle, schematic |
+| spacing ratio at 140 mVppd (project row) | at least 0.92 | 0.966 | 0.921 | 0.990 | 0.997 | **0.884** | vga_ctle, schematic |
+| CTLE boost at 4 GHz over DC from the VGA's output, best code (project row, dB) | at least 9 | 11.02 | 10.63 | 11.90 | 10.53 | 9.55 | ctle, schematic |
 | threshold DAC span (project row, mV) | at least 500 | **479** | **445** | 595 | 530 | 554 | slicer, schematic |
 | threshold DAC LSB against 2.0 mV (project row, %) | at most 10 | 6.0 | **12.7** | **16.6** | 3.9 | 8.5 | slicer, schematic |
-| crossed corners (project rows, one corner each) | see text | | **0.911** (120 mV, R and C low) | **21.4%** LSB (R and C low) | | **0.775** (R and C high), **0.877** (120 mV, 0.665 V), **480 mV** span (0.665 V) | vga_ctle and slicer, schematic |
-| PRBS7 errors, 9 dB channel (stretch) | 0 | 0 | 0 | 0 | 0 | **2** | lane, schematic |
-| eye height with wire loads doubled (stretch, mV) | at least 30 | 71.7 | 50.1 | 72.4 | 84.6 | 83.8 | lane, schematic |
+| crossed corners (project rows, one corner each) | see text | | **0.911** (120 mV, R and C low) | **21.4%** LSB (R and C low) | | **0.784** (R and C high), **0.867** (120 mV, 0.665 V), **480 mV** span (0.665 V) | vga_ctle and slicer, schematic |
+| PRBS7 errors, 9 dB channel (stretch) | 0 | 0 | 0 | 0 | 0 | 0 | lane, schematic |
+| eye height with wire loads doubled (stretch, mV) | at least 30 | 80.2 | 77.2 | 92.5 | 84.7 | 90.8 | lane, schematic |
 | flow rows (routing, setup and hold slack) | | | | | | | not built |
 
-"saturated" means that training ended in mission with the agc_saturated flag, so no time is printed: at 240 mVppd
-code 0 without the coarse step still leaves the outer level above the Vo threshold at ss_hot and ss_cold, and at
-120 mVppd code 15 with the coarse step leaves it below at ff_hot. The lane still runs on the codes found there.
-No Vo code serves both ends of the span (doc/attempts/agc_span.rst, five attempts): at code 83 ss_hot misses its
-top margin by 0.13 dB and ff_hot its bottom one by 0.92 dB on the model.
+"saturated" means that training ended in mission with the agc_saturated flag, so no time is printed: at 120 mVppd
+code 15 with the coarse step leaves the outer level below the Vo threshold at ff_hot. The model bench trains at boost
+0. The lane's own training at the boost it picks (code 1) ends saturated at code 0 at ss_hot and ss_cold, and the
+lane still runs on those codes. The span analysis and its five attempts are in doc/attempts/agc_span.rst.
+The CTLE's codes step the peaking at 4 GHz, by 0.6 to 3.3 dB a code up to code 4 and less above it, and the logic's
+boost program trains every code and picks the one whose mission thresholds keep the most margin in a margin scan
+(doc/attempts/ctle_codes.rst and the datasheet's CTLE and lane sections).
 Three planted faults run in the same sign-off run, each a patch under tests/faults/ applied to a copy. fault_logic
 (the DR4 bound of rx_seq without Vo) is caught by the logic bench, and fault_vga (a thermometer cell wired to the
 next cell's enable) by the VGA bench's smallest step. fault_slicer (the threshold DAC's sign switches at one fin)
 ends training saturated at tt at both swings, but signoff counts no catch while the training row also fails without
-it, so it stands in signoff/pending. The run ended SIGNOFF OPEN and took 36 minutes (2174 s) on 8 cores, with the
+it, so it stands in signoff/pending. The run ended SIGNOFF OPEN and took 36 minutes (2142 s) on 8 cores, with the
 lane's transient at a 2 ps step ceiling (doc/design_notes.rst). The block benches take the LDO's reference from the
 bias block, as the lane does. The crossed corners and the doubled wire loads ran outside CI (`make crossed`, `make
 wires`), with their results in doc/runs/ and the datasheet.
