@@ -271,20 +271,6 @@ def _shape_db(frequency, logs):
     return 20 * np.log10(np.abs(one_zero_two_poles(frequency, 1.0, zero, pole1, pole2)))
 
 
-def referred_ctle(frequency, vga, ctle, open_frequency, vga_open):
-    """The CTLE's response from the VGA's output at boost 0: ctle * vga / vga_open. Boost2's divider bypass loads
-    the VGA, and the model takes the VGA's pole at boost 0, so the loss counts against the CTLE."""
-    frequency, open_frequency = np.asarray(frequency, float), np.asarray(open_frequency, float)
-    vga, ctle, vga_open = (np.asarray(x, complex) for x in (vga, ctle, vga_open))
-    if frequency.shape != open_frequency.shape or not np.array_equal(frequency, open_frequency):
-        raise CharacterisationError("the AC runs of the boost and of boost 0 have different frequencies")
-    if not vga.shape == ctle.shape == vga_open.shape == frequency.shape:
-        raise CharacterisationError("the VGA and CTLE responses do not match their frequencies")
-    if np.any(np.abs(vga_open) == 0) or not np.all(np.isfinite(vga)) or not np.all(np.isfinite(ctle)):
-        raise CharacterisationError("a VGA or CTLE response is zero or not finite")
-    return ctle * vga / vga_open
-
-
 def fit_ctle(frequency, h, top=FIT_TOP_HZ):
     """dc, zero, pole1 and pole2 (Hz, pole1 <= pole2) of H = dc (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)) fitted to |h|
     in dB up to top, and the largest magnitude error of the fit there in dB. A grid search is polished by
@@ -637,7 +623,8 @@ def characterise(point, folder, spent=None):
             vga_pole[code] = bandwidth(frequency, vga)
         if code == SETTING["code"]:
             open_frequency, (vga_open, _, _) = responses[code, coarse, 0]
-            ctle_fit[boost] = fit_ctle(frequency, referred_ctle(frequency, vga, ctle, open_frequency, vga_open))
+            ctle_fit[boost] = fit_ctle(frequency, ngspice.referred_to_open_vga(frequency, ctle, vga, open_frequency,
+                                                                                  vga_open))
         if boost == 0 and post_gain[coarse] is None:
             post_gain[coarse] = level_at(frequency, post, REFERENCE_HZ)
             post_pole[coarse] = bandwidth(frequency, post)

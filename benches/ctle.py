@@ -66,19 +66,6 @@ def bandwidth(freq, magnitude, reference=REFERENCE_HZ):
     return float(10 ** (logf[low] + fraction * (logf[high] - logf[low])))
 
 
-def referred(ctle, vga, vga_open):
-    """|ctle| |vga| / |vga_open|, the CTLE's gain from the VGA's output at boost 0, so that the load that boost2's
-    divider bypass puts on the VGA counts against the boost."""
-    ctle, vga, vga_open = (np.abs(np.asarray(x, float)) for x in (ctle, vga, vga_open))
-    if not ctle.shape == vga.shape == vga_open.shape or ctle.ndim != 1:
-        raise ValueError("the CTLE and VGA responses differ in length")
-    if not (np.all(np.isfinite(ctle)) and np.all(np.isfinite(vga)) and np.all(np.isfinite(vga_open))):
-        raise ValueError("a CTLE or VGA response is not finite")
-    if np.any(vga_open == 0):
-        raise ValueError("the VGA's response at boost 0 is zero")
-    return ctle * vga / vga_open
-
-
 def best_boost(boosts_db):
     """(code, dB) of the largest boost; the lower code wins a tie."""
     boosts = ngspice.vector(boosts_db, "boosts", 1)
@@ -205,9 +192,8 @@ def main():
             freq, table = ngspice.read_table(folder / f"boost{code}_{phase}.txt", 3)
             if code == 0:
                 open_freq, vga_open = freq, table[:, 2]
-            elif not np.array_equal(freq, open_freq):
-                raise ValueError(f"the AC runs of boost {code} and 0 have different frequencies")
-            found.append((freq, referred(table[:, 0], table[:, 2], vga_open), table[:, 1]))
+            gain = ngspice.referred_to_open_vga(freq, table[:, 0], table[:, 2], open_freq, vga_open)
+            found.append((freq, gain, table[:, 1]))
             own.append(relative_db(freq, table[:, 0], TARGET_HZ))
         responses.append(found)
         owns.append(own)

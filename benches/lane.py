@@ -171,6 +171,12 @@ def setting_from_model(result):
     return setting
 
 
+def eye_options(setting, symbols):
+    """The model's eye program at the codes of setting_from_model, over so many symbols."""
+    return ({"vga_code": setting["code"], "coarse": setting["coarse"], "boost": setting["boost"], "eye_symbols": symbols}
+            | {f"dac{s}": code for s, code in enumerate(setting["dac"])})
+
+
 def eye_error_pct(model_height, transistor_height):
     """100 |model - transistor| / transistor of the smallest eye height; a closed transistor eye has no error."""
     if not np.isfinite(model_height) or not np.isfinite(transistor_height):
@@ -311,9 +317,7 @@ def main(argv=None):
 
     # the model's eye at the same codes, over a whole PRBS7 period
     began = cpu()
-    options = {"vga_code": setting["code"], "coarse": setting["coarse"], "boost": setting["boost"],
-               "eye_symbols": COMPARED} | {f"dac{s}": code for s, code in enumerate(setting["dac"])}
-    eye_run = model.simulate(found, folder / "eye", "eye", point["vinppd"], **options)
+    eye_run = model.simulate(found, folder / "eye", "eye", point["vinppd"], **eye_options(setting, COMPARED))
     model_heights, _, _ = model.eye(eye_run, folder / "eye" / "eye.txt")
     spent["model_eye"] = cpu() - began
 

@@ -149,6 +149,22 @@ def ldo_reference_ua(text):
     return found
 
 
+def referred_to_open_vga(frequency, gain, vga, open_frequency, vga_open):
+    """gain vga / vga_open, the CTLE's gain from the VGA's output at boost 0, complex or magnitude alike. Boost2's
+    divider bypass loads the VGA, and the VGA is taken at boost 0 elsewhere, so the loss counts against the CTLE."""
+    frequency, open_frequency = np.asarray(frequency, float), np.asarray(open_frequency, float)
+    gain, vga, vga_open = (np.asarray(x) for x in (gain, vga, vga_open))
+    if frequency.shape != open_frequency.shape or not np.array_equal(frequency, open_frequency):
+        raise ValueError("the AC runs of the boost and of boost 0 have different frequencies")
+    if frequency.ndim != 1 or not gain.shape == vga.shape == vga_open.shape == frequency.shape:
+        raise ValueError("the CTLE and VGA responses do not match their frequencies")
+    if not (np.all(np.isfinite(gain)) and np.all(np.isfinite(vga)) and np.all(np.isfinite(vga_open))):
+        raise ValueError("a CTLE or VGA response is not finite")
+    if np.any(vga_open == 0):
+        raise ValueError("the VGA's response at boost 0 is zero")
+    return gain * vga / vga_open
+
+
 def work_folder(bench, point, given=None):
     if given:
         folder = pathlib.Path(given)

@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import budget  # noqa: E402
 import channel  # noqa: E402
+import lane  # noqa: E402
 import model  # noqa: E402
 import pam4  # noqa: E402
 
@@ -91,8 +92,7 @@ def bathtub(folder, target=1e-12):
     trained = model.simulate(characterisation, folder / "boost", "boost", 0.24)
     if trained.get("state") != 3:
         raise ValueError(f"the boost program ended in state {trained.get('state')}")
-    setting = {name: int(trained[name]) for name in ("vga_code", "coarse", "boost")} | {"eye_symbols": 128}
-    setting |= {f"dac{s}": int(trained[f"dac{s}"]) for s in range(12)}
+    setting = lane.eye_options(lane.setting_from_model(trained), 128)
     print("bathtub_setting = " + ", ".join(f"{name} {value}" for name, value in setting.items()))
     result = model.simulate(characterisation, folder, "eye", 0.24, **setting)
     time, signal, sent, first = budget.eye_samples(result, folder / "eye.txt")

@@ -269,30 +269,3 @@ def test_thresholds_that_really_fall_fail():
     decide, calls = ideal_slicers(np.array([-0.05, 0.0, 0.05]))
     assert list(characterise.rising_thresholds(decide, [-0.05, 0.0, 0.05])) == [-0.05, 0.0, 0.05] and not calls
 
-
-def test_ctle_referred_to_the_open_vga_carries_the_vga_loss():
-    frequency = np.logspace(6, 10, 41)
-    pole = 1 / (1 + 1j * frequency / 8e9)
-    vga_open = 2.0 * pole
-    vga_loaded = 2.0 * pole / (1 + 1j * frequency / 8e9)
-    ctle = 0.7 * (1 + 1j * frequency / 2e9)
-    referred = characterise.referred_ctle(frequency, vga_loaded, ctle, frequency, vga_open)
-    assert abs(referred[0]) == pytest.approx(0.7, rel=1e-6)
-    assert abs(referred[-1]) == pytest.approx(abs(ctle[-1]) / abs(1 + 1j * 10e9 / 8e9), rel=1e-9)
-    swapped = characterise.referred_ctle(frequency, vga_open, ctle, frequency, vga_loaded)
-    assert abs(swapped[-1]) > abs(ctle[-1]) > abs(referred[-1])
-
-
-def test_ctle_referral_refuses_mismatched_or_garbled_runs():
-    frequency = np.logspace(6, 10, 11)
-    ones = np.ones(11, complex)
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.referred_ctle(frequency, ones, ones, frequency * 1.01, ones)
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.referred_ctle(frequency, ones[:10], ones[:10], frequency, ones)
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.referred_ctle(frequency, ones, ones, frequency, np.zeros(11, complex))
-    garbled = ones.copy()
-    garbled[3] = np.nan
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.referred_ctle(frequency, garbled, ones, frequency, ones)

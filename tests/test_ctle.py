@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import ctle  # noqa: E402
+import ngspice  # noqa: E402
 import vga_ctle  # noqa: E402
 
 FREQ = np.logspace(6, 11, 801)
@@ -295,22 +296,39 @@ def test_a_transient_that_stalls_twice_fails(monkeypatch, tmp_path):
         vga_ctle.Chain(vga_ctle.ngspice.corner("ss_hot"), tmp_path).levels(0.24, 0, 1)
 
 
+
 def test_referred_gain_carries_the_vga_loss():
+    frequency = np.array([1e6, 2e9, 8e9])
     gain = np.array([0.7, 1.4, 2.1])
     vga_open = np.array([2.0, 2.0, 1.6])
     vga = np.array([2.0, 1.6, 0.8])
-    assert ctle.referred(gain, vga, vga_open) == pytest.approx([0.7, 1.12, 1.05])
-    assert ctle.referred(gain, vga_open, vga)[2] == pytest.approx(4.2)
+    referred = ngspice.referred_to_open_vga(frequency, gain, vga, frequency, vga_open)
+    assert referred == pytest.approx([0.7, 1.12, 1.05])
+    assert ngspice.referred_to_open_vga(frequency, gain, vga_open, frequency, vga)[2] == pytest.approx(4.2)
 
 
-@pytest.mark.parametrize("damage", ["length", "nan", "zero"])
+def test_referred_gain_keeps_complex_responses():
+    frequency = np.logspace(6, 10, 41)
+    pole = 1 / (1 + 1j * frequency / 8e9)
+    vga_open = 2.0 * pole
+    vga_loaded = vga_open / (1 + 1j * frequency / 8e9)
+    gain = 0.7 * (1 + 1j * frequency / 2e9)
+    referred = ngspice.referred_to_open_vga(frequency, gain, vga_loaded, frequency, vga_open)
+    assert abs(referred[0]) == pytest.approx(0.7, rel=1e-6)
+    assert abs(referred[-1]) == pytest.approx(abs(gain[-1]) / abs(1 + 1j * 10e9 / 8e9), rel=1e-9)
+
+
+@pytest.mark.parametrize("damage", ["frequencies", "length", "nan", "zero"])
 def test_referred_gain_refuses_garbled_responses(damage):
+    frequency, open_frequency = np.logspace(6, 10, 4), np.logspace(6, 10, 4)
     gain, vga, vga_open = np.ones(4), np.ones(4), np.ones(4)
-    if damage == "length":
+    if damage == "frequencies":
+        open_frequency = open_frequency * 1.01
+    elif damage == "length":
         vga = np.ones(3)
     elif damage == "nan":
         gain[1] = np.nan
     else:
         vga_open[2] = 0.0
     with pytest.raises(ValueError):
-        ctle.referred(gain, vga, vga_open)
+        ngspice.referred_to_open_vga(frequency, gain, vga, open_frequency, vga_open)

@@ -234,3 +234,10 @@ def test_openings_refuse_a_broken_scan(damage):
         curve = {"codes": [-128, 0, 127], "threshold_v": [0.0, 0.0, 0.1]}
     with pytest.raises(ValueError):
         lane.boost_openings_mv(result, curve)
+
+
+def test_eye_options_follow_the_setting():
+    options = lane.eye_options(lane.setting_from_model(model_result(dac7=-3)), 64)
+    assert options["vga_code"] == 4 and options["coarse"] == 0 and options["boost"] == 2
+    assert options["eye_symbols"] == 64 and options["dac7"] == -3 and options["dac2"] == 50
+    assert sorted(name for name in options if name.startswith("dac")) == sorted(f"dac{s}" for s in range(12))
