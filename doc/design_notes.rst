@@ -101,6 +101,7 @@ gives part of the boost as inductive peaking, with no drop.
 
 Headroom at the hot corners. With about 100 mV across each source resistor on a 0.39 V vddr the CTLE's drains left
 saturation at the outer levels, and its DC spacing ratio was 0.71 at ff_hot. The degeneration was cut to about 40 mV.
+The attempts at the spacing ratio are in doc/attempts/spacing_ratio.rst.
 
 Cell ratio compresses. A load of 1.4 times the input cell gave -3 dB but compressed the outer levels by 5% at tt,
 because the two cells then run at different current densities and their curvatures no longer cancel. The load is now a
@@ -167,7 +168,8 @@ LSB spread over corners. With a reference copied from the master current, the LS
 mV at ss_hot, because the pair's gm moves with process and temperature. A reference copied from one input device's
 current tracked process but overshot at hot, from 1.17 mV at ss_cold to 3.04 mV at ff_hot. The present gm replica with
 a temperature-dependent step gives the figures in the table. The remaining spread follows ss_cold, where the large
-codes compress most.
+codes compress most. These three references are the attempts of the dac_span and dac_lsb_spread rows, recorded in
+doc/attempts/dac_span.rst.
 
 Offset. With a 4-fin input pair and a 2-fin latch PMOS pair the untrimmed sigma was 26 mV over eight seeds. Shifting
 one device at a time showed the latch PMOS referring 0.6 of its threshold to the input. Both became 10 fins, and sigma
@@ -279,6 +281,34 @@ Planted DR4 slip not caught.
    The logic bench's calibration case put 250 mV on one slicer, so the trim railed at -128, which both the right and
    the slipped bound catch. The case cal_no_room puts -120 mV on an upper slicer, so its trim lands at 64, inside the
    room that only the bound 127 - Vo catches.
+
+Logic layout
+------------
+
+Error counters missed the word clock.
+   The first run of the stock flow missed setup on clk_i by 0.49 ns at the slow corner, after the clock tree, on
+   the path from the PRBS generator through the checker's mismatch count into the margin scan's error sum. The
+   platform maps every adder onto the kit's full-adder cells, a ripple chain that ABC can't restructure, and the
+   count was written as a chain of 32 additions. The flow now leaves adders to ABC (ADDER_MAP_FILE empty), and the
+   checker counts in a tree of pair sums, which Yosys's equivalence check proves equal to the chain. The worst
+   register path on clk_i before placement then had 0.35 ns of slack.
+
+Carry select folded away.
+   An error sum split into a low adder for the count and a select between the high bits and their increment gave
+   exactly the old slack, because Yosys folds a select between x and x + 1 back into one adder. It was dropped.
+
+Hold buffers on the word hand-over.
+   clk_i took the word straight from the ph0 shift register, with the same edge at both ends. Against the 60 ps of
+   divider delay that the constraints allow and the word clock's larger tree, the fast corner needed 538 to 576 hold
+   buffers on those 48 paths. clk_i now takes the word from a ph2 copy, which leaves a quarter period of margin on
+   either side of its edge and delivers the same word, and the flow inserts no hold buffer.
+
+Phase trees' parasitics dropped.
+   Clock tree synthesis names each buffer after its clock net, so the buffers of the phase trees ended in a bus
+   index (clkbuf_0_ph_i[2]). OpenSTA's SPEF reader took each such name for a bus bit and dropped 130 resistor and
+   capacitor references at their pins, in the flow's own final report too, with only a warning. A hook after clock
+   tree synthesis (flow/clock_names.tcl) now replaces the brackets with underscores, and the bench fails on any
+   parasitic reference that OpenSTA can't find.
 
 Model
 -----

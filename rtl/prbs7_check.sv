@@ -16,6 +16,10 @@ module prbs7_check #(
   logic [6:0]  history_q;
   logic [38:0] bits;
   logic [31:0] mismatch;
+  logic [1:0]  count2 [16];
+  logic [2:0]  count4 [8];
+  logic [3:0]  count8 [4];
+  logic [4:0]  count16 [2];
   logic [3:0]  clean_q, dirty_q;
   logic        lock_q, armed_q;
   logic [31:0] errors_q, checked_q;
@@ -24,11 +28,16 @@ module prbs7_check #(
   // predict every bit from the received bits seven and six earlier
   always_comb begin
     bits = {history_q, data_i};
-    mismatches_o = '0;
-    for (int t = 31; t >= 0; t--) begin
-      mismatch[t]  = bits[t] ^ bits[t+7] ^ bits[t+6];
-      mismatches_o = mismatches_o + 6'(mismatch[t]);
-    end
+    for (int t = 0; t < 32; t++) mismatch[t] = bits[t] ^ bits[t+7] ^ bits[t+6];
+  end
+
+  // count the mismatches in a tree of pair sums
+  always_comb begin
+    for (int i = 0; i < 16; i++) count2[i] = 2'(mismatch[2*i]) + 2'(mismatch[2*i+1]);
+    for (int i = 0; i < 8; i++)  count4[i] = 3'(count2[2*i]) + 3'(count2[2*i+1]);
+    for (int i = 0; i < 4; i++)  count8[i] = 4'(count4[2*i]) + 4'(count4[2*i+1]);
+    for (int i = 0; i < 2; i++)  count16[i] = 5'(count8[2*i]) + 5'(count8[2*i+1]);
+    mismatches_o = 6'(count16[0]) + 6'(count16[1]);
   end
 
   // lock after a run of clean words, lose it after a run of words with errors

@@ -9,8 +9,9 @@ module rx_demux (
 
   logic [2:0]  capture0_q, capture1_q, capture2_q, capture3_q;
   logic [2:0]  phase0_q, phase1_q;
-  logic [47:0] shift_q;
+  logic [47:0] shift_q, handover_q;
   logic [2:0]  count_q;
+  logic        toggle_q;
   logic [47:0] word_q;
   logic        mark_q, mark_prev_q;
 
@@ -54,17 +55,28 @@ module rx_demux (
     end
   end
 
-  // clk_i is ph0 divided by four, so the shift register holds a whole word at every clk_i edge. Time clk_i as a
-  // clock generated from ph_i[0], because this transfer needs its hold fixed against the divider's delay.
-  // count_q[2] toggles once a word while the phases run, which marks a delivered word.
+  // clk_i is ph0 divided by four, so the shift register holds a whole word at every clk_i edge. clk_i rises with
+  // ph0 plus the divider's delay and its own tree, so it takes the word from a ph2 copy, which holds still for a
+  // quarter period on either side of that edge. count_q[2] toggles once a word while the phases run, which marks a
+  // delivered word.
+  always_ff @(posedge ph_i[2] or negedge rst_ni) begin
+    if (!rst_ni) begin
+      handover_q <= '0;
+      toggle_q   <= 1'b0;
+    end else begin
+      handover_q <= shift_q;
+      toggle_q   <= count_q[2];
+    end
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       word_q      <= '0;
       mark_q      <= 1'b0;
       mark_prev_q <= 1'b0;
     end else begin
-      word_q      <= shift_q;
-      mark_q      <= count_q[2];
+      word_q      <= handover_q;
+      mark_q      <= toggle_q;
       mark_prev_q <= mark_q;
     end
   end

@@ -1,0 +1,26 @@
+export PLATFORM         = asap7
+export DESIGN_NAME      = rx_logic
+export DESIGN_NICKNAME  = rx_logic
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES    = $(sort $(wildcard $(GRIPS_ROOT)/rtl/*.sv))
+export SDC_FILE         = $(GRIPS_ROOT)/flow/constraint.sdc
+
+# synthesis at the slow corner, repair at both
+export CORNER           = WC
+
+# the kit's full-adder cells turn every adder into a ripple chain that ABC can't restructure, and the error
+# counters then missed the word clock by 0.49 ns at the slow corner
+export ADDER_MAP_FILE   =
+export CORNERS          = slow fast
+export SLOW_LIB_FILES   = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
+
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN      = 2
+export PLACE_DENSITY    = 0.50
+
+export HOLD_SLACK_MARGIN  = 15
+export SETUP_SLACK_MARGIN = 10
+export POST_CTS_TCL       = $(GRIPS_ROOT)/flow/clock_names.tcl
