@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 DESIGN = "rx_logic"
 CORNERS = ("slow", "fast")
-CORES = min(4, os.cpu_count() or 1)
+CORES = os.cpu_count() or 1
 # the stock flow takes about 15 minutes on four cores; a run past this has hung
 FLOW_MINUTES = 45
 PLOT_WIDTH = 480
