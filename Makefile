@@ -33,7 +33,7 @@ channel vga ldo ctle vga_ctle slicer: deps
 
 # the logic through the stock OpenROAD flow, its figures and a picture of the routed block
 flow:
-	$(PYTHON) flow/flow.py --dir $(RUN)/flow --cores $(WORKERS) --plot doc/img/layout_rx_logic.png
+	$(PYTHON) flow/flow.py --dir $(RUN)/flow --plot doc/img/layout_rx_logic.png
 
 area:
 	$(PYTHON) benches/area.py

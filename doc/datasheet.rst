@@ -830,16 +830,9 @@ Open items
 ^^^^^^^^^^
 
 The spacing ratio misses 0.92 at the hot corners. The VGA itself compresses by about 6% there, and the CTLE and the
-post-amplifier add 6 to 12%, most of it from drain headroom on the low vddr (0.39 V at ff_hot). Attempts, each at
-240 mV launched:
-
-#. Degenerated CTLE with the 112/80 load and a degenerated slvt post-amplifier: 0.89 at tt, 0.60 for the CTLE and
-   post-amplifier alone at ff_hot.
-#. CTLE load equal to the input cell, low degeneration and the inductive load, post-amplifier with slvt and lvt parts:
-   0.90 at tt, 0.79 at ss_hot, 0.73 at ff_hot.
-#. Input divider of 0.71 ahead of the CTLE cells and 600 ohm post-amplifier loads (the design as it stands): 0.93 at tt, 0.86 at
-   ss_hot, 0.82 at ff_hot with the bench's LDO on an ideal 4 uA, and 0.86 at both hot corners on the bias block. A divider of 0.5 with more post-amplifier gain gave 0.83 at ss_hot, a stronger vbias holder
-   added 0.01, and an NMOS to PMOS fin ratio that nulls the CTLE's common-mode sensitivity moved its trip point by 36 mV.
+post-amplifier add 6 to 12%, most of it from drain headroom on the low vddr (0.39 V at ff_hot). The best figures are
+those of the present design in the table above, 0.858 at ss_hot and 0.856 at ff_hot at 240 mV. It is the third of
+three attempts, which are recorded in doc/attempts/spacing_ratio.rst.
 
 The chain's gain also moves too much over corners for the training span. With 600 ohm loads, 240 mV at ss_cold ends
 at code 0 with the outer level at 190 mV, and 120 mV at ff_hot needs code 12 with the coarse step in this bench and
@@ -999,12 +992,12 @@ Open items
 
 The LSB spread over corners is above the 10% of the plan at ss_cold and ss_hot, and the span is below 500 mV at tt and
 ss_hot. A larger reference current lifts the span at ss_hot but pushes ss_cold further out, because the large codes
-compress there first. The best figures are in the table above, and the three attempts are listed under design
-failures. The threshold at code 127 lies about 15% further from zero than the one at code -128, and the large codes
-compress, because the input pair is close to fully steered at 250 mV. The untrimmed offset is above the 12 mV sigma of
-the budget at every corner, mainly from the input pair and the latch PMOS pair. The 4 uA on ildo moves with the
-replica's voltage, from about 3.6 uA at ss_cold to 4.9 uA at ff_hot, because the output device has 85 mV across it at
-ss_cold and no room for a cascode.
+compress there first. The best figures are in the table above, and the three attempts at the DAC's reference are
+recorded in doc/attempts/dac_span.rst. The threshold at code 127 lies about 15% further from zero than the one at
+code -128, and the large codes compress, because the input pair is close to fully steered at 250 mV. The untrimmed
+offset is above the 12 mV sigma of the budget at every corner, mainly from the input pair and the latch PMOS pair.
+The 4 uA on ildo moves with the replica's voltage, from about 3.6 uA at ss_cold to 4.9 uA at ff_hot, because the
+output device has 85 mV across it at ss_cold and no room for a cascode.
 
 Crossed corners
 ---------------
@@ -1237,10 +1230,11 @@ holds the self-test. Only the demultiplexer's first stages run on the 2 GHz phas
 asynchronous active-low reset rst_ni.
 
 Phase k's three outputs are captured on the rising edge of the opposite phase (ph_i[(k+2)%4]) and retimed to
-ph_i[0]. Phase 1 passes through a ph_i[1] flip-flop on the way, so no path between two phases is shorter than
-250 ps. A four-deep shift register on ph_i[0] holds the last 16 symbols, and clk_i samples it as one word. The
-earliest symbol of every word is a phase-0 decision. A counter on ph_i[0], sampled by clk_i, marks each word
-that the phases actually delivered, so stopped phases stop the sequencer's counts.
+ph_i[0]. Phase 1 passes through a ph_i[1] flip-flop on the way, so no path between two phases is shorter than 250
+ps. A four-deep shift register on ph_i[0] holds the last 16 symbols. A ph_i[2] copy of it, taken a quarter period
+later, is what clk_i samples as one word, so the word clock's divider delay and tree have a quarter period of margin
+on either side of its edge. The earliest symbol of every word is a phase-0 decision. A counter on ph_i[0], carried
+over in the same copy, marks each word that the phases actually delivered, so stopped phases stop the sequencer's counts.
 
 A symbol's level is -3 + 2 times the count of ones in its thermometer (lower, middle, upper), so a bubble (any
 pattern other than 000, 001, 011, 111) is counted and decoded by its count of ones. The Gray map is 00, 01, 11, 10
@@ -1473,6 +1467,71 @@ The margin scan steps one slicer's DAC code from the first code to the last, set
 sums the checker's mismatches over 2^n words. Each point waits until scan_point is read with reg_re_i, so software
 sees every point. When the scan ends, the slicer returns to its mission code and scan_margin holds the zero-error
 run that contains that code. A train pulse aborts a scan.
+
+Layout
+~~~~~~
+
+rx_logic is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, asap7 platform, RVT cells)
+through flow/flow.py with flow/config.mk and flow/constraint.sdc. Synthesis maps to the slow Liberty corner, and the
+flow repairs setup and hold at the slow and fast corners together, with 10 ps of setup and 15 ps of hold margin.
+Adders are left to ABC, because the platform's full-adder cells make ripple chains that missed the word clock, and a
+hook after clock tree synthesis takes the brackets out of the phase trees' buffer names, which OpenSTA's SPEF reader
+would otherwise drop (doc/design_notes.rst). The bench then loads the routed block with one Liberty corner at a
+time, the parasitics that OpenRCX extracted and the constraints as written, and reports the worst setup and hold
+slack of each corner. Routing violations are the detailed router's DRC count, plus the nets that check_antennas
+flags and any unrouted net. A missing report, a slack that OpenSTA can't compute, a parasitic reference that it
+can't find, or what check_setup reports as an unclocked register, a port without its delay or a combinational loop
+stops the bench with an error.
+
+.. list-table:: Timing constraints (flow/constraint.sdc, ps)
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - ph_i[3:0]
+     - 500 period, rising at 0, 125, 250 and 375
+   * - clk_i
+     - 2000 period, rising with ph_i[0], plus 20 to 60 of divider delay outside the block
+   * - d_i of phase k
+     - 50 to 150 after the rising edge of ph_i[k] (slicer clk_to_q_ps spans 66 to 129)
+   * - register port, analog controls, data_o
+     - 400 outside the block on clk_i, BUFx2 drive, 2 fF load
+   * - rst_ni
+     - timed on clk_i, not timed into the phase flip-flops
+   * - uncertainty, derate
+     - 10 on every clock, 5% early and late on every cell and net
+
+.. list-table:: Flow results, flow bench of the whole sign-off run of .ci/run on a clean clone of 108ec6a on 2026-12-21 (layout, routed and extracted)
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Slow (SS)
+     - Fast (FF)
+   * - setup slack (ns)
+     - 0.069
+     - 0.086
+   * - hold slack (ns)
+     - 0.048
+     - 0.015
+   * - routing violations
+     - 0
+     -
+   * - cell area (um2), utilisation of the core
+     - 991, 43%
+     -
+
+The core is 2297 um2 in a die of 2718 um2 (the core's own rows, before fill, are 43% used). Of the 8286 standard
+cells, 799 are flip-flops and 799 are tie cells, because the kit's only flip-flop with an asynchronous reset also
+has a set pin that must be tied high. The flow inserts no hold buffer. The worst setup path at the slow corner runs
+from the target register through the read multiplexer to reg_rdata_o, and the worst at the fast corner from d_i
+into a phase-1 capture flip-flop. The worst hold path at both corners is a step of the ph_i[0] shift register.
+The planted slip tests/faults/fault_layout.patch stops detailed routing after its first pass, which leaves
+2004 violations that the bench counts, so the routing row fails on that copy.
+
+.. image:: img/layout_rx_logic.png
+   :width: 360
 
 Model
 -----

@@ -310,6 +310,13 @@ Phase trees' parasitics dropped.
    tree synthesis (flow/clock_names.tcl) now replaces the brackets with underscores, and the bench fails on any
    parasitic reference that OpenSTA can't find.
 
+Flow time.
+   The flow takes about 15 minutes on four cores, and detailed routing about 33 of its 50 CPU minutes, because the
+   router's first pass leaves about 1400 violations (2004 in its report, with rechecks), mostly on M2 and the largest
+   share end-of-line keep-outs, and the second pass costs as much again to clear them. One cell site of padding, a core at 30% with a placement density of 0.35,
+   and global-routing layer adjustments of 0.45, or 0.6 on M2, left 1141 to 1359 violations and the same CPU time.
+   The flow now runs on every core, and the whole sign-off run takes 50 minutes against an aim of 45.
+
 Model
 -----
 

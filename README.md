@@ -35,15 +35,19 @@ the codes that the logic found on the model.
 | margin_scan | rtl/margin_scan.sv | steps one threshold and counts checker errors at each code |
 | rx_seq | rtl/rx_seq.sv | muted offset calibration, AGC on the upper slicers, recalibration, mission, time-outs and flags |
 | rx_regs, rx_logic | rtl/rx_regs.sv, rtl/rx_logic.sv | register block and top |
+| flow | flow/config.mk, flow/constraint.sdc, flow/flow.py | rx_logic through the stock OpenROAD flow on asap7, timed at the slow and fast Liberty corners |
 | model | model/*.sv | real-number channel, termination, VGA, CTLE, post-amplifier and slicers |
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of 4d6a916 on 2026-12-20, which ran each
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of 108ec6a on 2026-12-21, which ran each
 bench named in the last column at every corner. Lane and block figures come from the schematic, since no block is
 drawn. Training, the logic bench and the model's eye come from the real-number model, fitted to the schematic's
 block runs at the same corner in the same run (the logic bench reads the committed tt fit). The lane runs on the
-codes that the logic found on the model. Figures in bold miss their limit.
+codes that the logic found on the model. Figures in bold miss their limit. Every lane, block and model figure of
+this run equals that of the run of 4d6a916 to the digits printed, on which the datasheet's tables were taken,
+because the logic's two changes since (a tree for the checker's count and a ph_i[2] copy of the word) deliver the
+same words on the same clock edges.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Run, source |
 |---|---|---|---|---|---|---|---|
@@ -72,7 +76,17 @@ codes that the logic found on the model. Figures in bold miss their limit.
 | crossed corners (project rows, one corner each) | see text | | **0.911** (120 mV, R and C low) | **21.4%** LSB (R and C low) | | **0.784** (R and C high), **0.867** (120 mV, 0.665 V), **480 mV** span (0.665 V) | vga_ctle and slicer, schematic |
 | PRBS7 errors, 9 dB channel (stretch) | 0 | 0 | 0 | 0 | 0 | 0 | lane, schematic |
 | eye height with wire loads doubled (stretch, mV) | at least 30 | 80.2 | 77.2 | 92.5 | 84.7 | 90.8 | lane, schematic |
-| flow rows (routing, setup and hold slack) | | | | | | | not built |
+
+The logic's layout comes from the flow bench of the same run (`python3 flow/flow.py`), which takes rx_logic through
+the stock OpenROAD flow and times the routed, extracted block at the kit's slow and fast Liberty corners with a 5%
+derate.
+
+| Row | Limit | Slow (SS) | Fast (FF) | Run, source |
+|---|---|---|---|---|
+| routing violations | 0 | 0 | | flow, layout |
+| setup slack (ns) | at least 0 | 0.069 | 0.086 | flow, layout |
+| hold slack (ns) | at least 0 | 0.048 | 0.015 | flow, layout |
+| cell area (um2), utilisation | | 991, 43% | | flow, layout |
 
 "saturated" means that training ended in mission with the agc_saturated flag, so no time is printed: at 120 mVppd
 code 15 with the coarse step leaves the outer level below the Vo threshold at ff_hot. The model bench trains at boost
@@ -81,12 +95,14 @@ lane still runs on those codes. The span analysis and its five attempts are in d
 The CTLE's codes step the peaking at 4 GHz, by 0.6 to 3.3 dB a code up to code 4 and less above it, and the logic's
 boost program trains every code and picks the one whose mission thresholds keep the most margin in a margin scan
 (doc/attempts/ctle_codes.rst and the datasheet's CTLE and lane sections).
-Three planted faults run in the same sign-off run, each a patch under tests/faults/ applied to a copy. fault_logic
-(the DR4 bound of rx_seq without Vo) is caught by the logic bench, and fault_vga (a thermometer cell wired to the
-next cell's enable) by the VGA bench's smallest step. fault_slicer (the threshold DAC's sign switches at one fin)
+Four planted faults run in the same sign-off run, each a patch under tests/faults/ applied to a copy. fault_logic
+(the DR4 bound of rx_seq without Vo) is caught by the logic bench, fault_vga (a thermometer cell wired to the next
+cell's enable) by the VGA bench's smallest step, and fault_layout (detailed routing stopped after its first pass)
+by the flow's routing violations (2004 violations). fault_slicer (the threshold DAC's sign switches at one fin)
 ends training saturated at tt at both swings, but signoff counts no catch while the training row also fails without
-it, so it stands in signoff/pending. The run ended SIGNOFF OPEN and took 36 minutes (2142 s) on 8 cores, with the
-lane's transient at a 2 ps step ceiling (doc/design_notes.rst). The block benches take the LDO's reference from the
+it, so it stands in signoff/pending. The run ended SIGNOFF OPEN and took 50 minutes (3028 s) on 8
+cores, with the lane's transient at a 2 ps step ceiling (doc/design_notes.rst), over the 45 minute aim of the
+project (signoff/pending, ci_wall_time). The block benches take the LDO's reference from the
 bias block, as the lane does. The crossed corners and the doubled wire loads ran outside CI (`make crossed`, `make
 wires`), with their results in doc/runs/ and the datasheet.
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figures. The
@@ -103,13 +119,16 @@ make test     # the logic's unit checks in Icarus and the tests of the measureme
 
 Both install what they need from PyPI (numpy, pytest, matplotlib). They need ngspice 45 and Icarus Verilog 13
 (iverilog, vvp) on PATH and the ASAP7 kit under PDK_ROOT (default /opt/pdk), with its OSDI model of BSIM-CMG.
-`make model` trains on the model alone at CORNER, `make logic` runs the logic bench and the reset test, and
-`make model-random` runs 160,000 random symbols through the model at tt. `make area` counts the lane's fins, resistors
+`make flow` takes the logic through the stock OpenROAD flow (OpenROAD-flow-scripts under FLOW_HOME, default
+/opt/orfs/flow), prints its figures and draws doc/img/layout_rx_logic.png. `make model` trains on the model alone
+at CORNER, `make logic` runs the logic bench and the reset test, and `make model-random` runs 160,000 random
+symbols through the model at tt and records them in doc/runs/model_random.txt. `make area` counts the lane's fins, resistors
 and capacitors from the netlists and estimates its area from assumed densities. `make crossed` runs every block bench at
 the eight crossed corners and `make wires` every block bench and the lane at doubled wire loads, three simulations
 at once (WORKERS), and each writes its judged figures to doc/runs/.
 
 Sign-off uses `signoff`, a tool that the project needs and does not contain: `signoff run signoff/grips.toml` runs
-every bench at the five corners and holds each figure to the limits in signoff/grips.limits.toml, a copy of the
-locked limits. Only a last line of SIGNOFF PASS is signed off. `.ci/run` runs the tests, then the whole sign-off
+every bench at the five corners, and the flow bench once at the kit's slow and fast Liberty corners, and holds each
+figure to the limits in signoff/grips.limits.toml, a copy of the locked limits. The flow bench needs OpenROAD and
+Yosys on PATH and OpenROAD-flow-scripts under FLOW_HOME. Only a last line of SIGNOFF PASS is signed off. `.ci/run` runs the tests, then the whole sign-off
 run, then prints signoff/pending and its own wall time.
