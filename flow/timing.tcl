@@ -1,4 +1,4 @@
-# one corner loaded at a time, so no generated latency mixes corners
+# one Liberty corner a run, with the routed block's own extraction
 read_db $::env(FLOW_ODB)
 foreach library $::env(FLOW_LIBS) {
   read_liberty $library
