@@ -18,9 +18,10 @@ PERIOD = 4 * UI
 SETTLE = 24
 COMPARED = 128
 LEAD = 1.0e-9
-# a 2 ps ceiling moves the eyes by under 0.2 mV against 1 ps in 60% of the time; 4 ps stalled at ff_cold
-STEP = 2e-12
-FINE_STEP = 1e-12
+# a 3 ps ceiling moves the eyes by under 0.3 mV and the widths by at most 1 ps against 2 ps, in 73% of the time;
+# 4 ps stalled at ff_cold
+STEP = 3e-12
+FINE_STEP = 2e-12
 PHASE_EDGE = 20e-12
 PHASE_IMPEDANCE = 50
 LOWER, MIDDLE, UPPER = 0, 1, 2
@@ -91,7 +92,7 @@ def phase_lines(point, edge):
 
 
 def transient(point, folder, setting, sent, edge, end):
-    """The lane's waveforms and the step ceiling used. A run that stops at the 2 ps ceiling is run again at 1 ps."""
+    """The lane's waveforms and the step ceiling used. A run that stops at the 3 ps ceiling is run again at 2 ps."""
     lines = frame(point, setting, source_lines(point, sent), phase_lines(point, edge))
     saved = ["v(xlane.sp)", "v(xlane.sn)", "v(padp)", "v(padn)", "v(xlane.vinp)", "v(xlane.vinn)", "i(vdd)"]
     saved += [f"v(d{i})" for i in range(12)] + [f"v(ck{k})" for k in range(4)]

@@ -66,7 +66,7 @@ The lane bench (benches/lane.py) builds the corner's transistor deck of rx_lane 
 nanosecond, then launches PAM4 PRBS7 (x^7 + x^6 + 1, bits in pairs, first bit as MSB, Gray-mapped 00, 01, 11, 10 to
 -3, -1, +1, +3) at the corner's vinppd. Four 2 GHz phases, 125 ps apart with 20 ps edges, come from sources through
 50 ohm, and every d output and buffered clock carries 1 fF of capture load. 24 symbols settle and 128 are compared,
-at a maximum step of 2 ps with the KLU solver. A run that stops at that ceiling runs again at 1 ps, and the bench
+at a maximum step of 3 ps with the KLU solver. A run that stops at that ceiling runs again at 2 ps, and the bench
 prints the ceiling it used (``lane.step_ceiling_ps``). Each symbol's decision is read from its phase's three slicers at the next rising edge of
 the opposite phase's buffered clock, as the logic will capture it.
 

@@ -315,7 +315,10 @@ Flow time.
    router's first pass leaves about 1400 violations (2004 in its report, with rechecks), mostly on M2 and the largest
    share end-of-line keep-outs, and the second pass costs as much again to clear them. One cell site of padding, a core at 30% with a placement density of 0.35,
    and global-routing layer adjustments of 0.45, or 0.6 on M2, left 1141 to 1359 violations and the same CPU time.
-   The flow now runs on every core, and the whole sign-off run takes 50 minutes against an aim of 45.
+   The flow now runs on every core. The stages' metrics reports, which nothing here reads, took about 100 of the 300
+   seconds before routing; with SKIP_REPORT_METRICS every stage from synthesis to routing wrote the same database
+   (the same hashes in the flow's log) and the five figures were the same, at four threads against the eight of the
+   sign-off run of 108ec6a (flow run outside CI).
 
 Model
 -----
@@ -384,7 +387,12 @@ Lane transient over its time budget.
    tt). A 2 ps ceiling moved the eye heights by 0.11 mV at tt and 0.03 mV at ff_cold and left the decisions and the
    energy as they were, in 58% of the time. A 4 ps ceiling stopped at ff_cold with "timestep too small" at 0.83 ns
    (0.21 ns with the Sparse solver). The KLU solver gives the same waveform as Sparse in 89% of the time. The lane
-   now runs KLU with a 2 ps ceiling.
+   ran KLU with a 2 ps ceiling, and the whole sign-off run took 45 to 50 minutes. A 3 ps ceiling (8,645 points at
+   tt against 12,070) took 27% less transient time, and against the 2 ps lanes of the sign-off run of 108ec6a it
+   moved the eye heights by at most 0.25 mV (ff_cold with doubled wires) and the widths by at most one 1 ps step
+   (ff_cold, 0.608 to 0.600 UI), with the same decisions and energy, at the five corners, with doubled wires at the
+   five and at 9 dB at tt, ss_hot and ff_cold (lane runs outside CI). The lane now runs at 3 ps and falls back to
+   2 ps.
 
 VGA bench lost its operating point at a crossed corner.
    At ss_cold with every resistor and capacitor 20% low, the VGA bench's AC run failed gmin and source stepping at

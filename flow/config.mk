@@ -24,3 +24,6 @@ export PLACE_DENSITY    = 0.50
 export HOLD_SLACK_MARGIN  = 15
 export SETUP_SLACK_MARGIN = 10
 export POST_CTS_TCL       = $(GRIPS_ROOT)/flow/clock_names.tcl
+
+# the stages' metrics reports are read by nothing here, and took a third of the time before routing
+export SKIP_REPORT_METRICS = 1

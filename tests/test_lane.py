@@ -160,14 +160,14 @@ def lane_args(tmp_path):
 def test_transient_runs_at_the_coarse_ceiling(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, 0)
     time, wave, step = lane.transient(*lane_args(tmp_path))
-    assert step == 2e-12 and len(decks) == 1 and "tran 2e-12 " in decks[0]
+    assert step == 3e-12 and len(decks) == 1 and "tran 3e-12 " in decks[0]
     assert time[-1] == pytest.approx(2e-9) and "v(d11)" in wave
 
 
-def test_a_stalled_transient_runs_again_at_1_ps(monkeypatch, tmp_path):
+def test_a_stalled_transient_runs_again_at_2_ps(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, 1)
     _, _, step = lane.transient(*lane_args(tmp_path))
-    assert step == 1e-12 and len(decks) == 2 and "tran 1e-12 " in decks[1]
+    assert step == 2e-12 and len(decks) == 2 and "tran 2e-12 " in decks[1]
     assert (tmp_path / "lane_first.log").exists()
 
 
