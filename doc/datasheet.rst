@@ -91,10 +91,10 @@ Eye height is the worst vertical opening of an eye at its best sampling instant 
 eye width the span of instants, in 1 ps steps, over which that eye stays open. Energy is the mean supply power from
 vdd over the compared window (LDO, VGA, CTLE, post-amplifier, slicers, DACs, clock buffers and bias, with the 10 uA
 reference) at 16 Gb/s. The baseline is the change of the differential voltage across the coupling capacitors between
-the first and the last 8 UI of the window. A run costs 9 to 12 CPU minutes (316 bits simulated) with eight lanes
+the first and the last 8 UI of the window. A run costs 6 to 9 CPU minutes (316 bits simulated) with eight lanes
 sharing the machine. The simulation has no noise, so a run proves no error rate.
 
-.. list-table:: Lane at every corner, 240 mVppd, on the logic's codes, from the whole sign-off run of .ci/run on a clean clone of 4d6a916 on 2026-12-20 (schematic, model for the model's eye)
+.. list-table:: Lane at every corner, 240 mVppd, on the logic's codes, from the whole sign-off run of .ci/run on a clean clone of 7dc1cf5 on 2026-12-21 (schematic, model for the model's eye)
    :header-rows: 1
 
    * - Figure
@@ -146,26 +146,26 @@ sharing the machine. The simulation has no noise, so a run proves no error rate.
      - 0
      - 0
    * - eye heights, lower, middle, upper (mV)
-     - 85.3, 91.7, 84.0
+     - 85.2, 91.7, 84.0
      - 78.5, 87.7, 77.2
-     - 94.0, 94.2, 92.2
-     - 84.6, 86.5, 83.1
-     - 93.5, 117.4, 94.4
+     - 94.1, 94.2, 92.2
+     - 84.6, 86.5, 83.0
+     - 93.5, 117.4, 94.5
    * - smallest eye width (UI)
      - 0.648
      - 0.608
      - 0.624
-     - 0.608
+     - 0.600
      - 0.616
    * - model's smallest eye at the same codes (mV), error (%)
-     - 87.5, 4.15
-     - 77.4, 0.30
-     - 92.3, 0.07
-     - 88.8, 6.85
-     - 94.6, 1.16
+     - 87.5, 4.19
+     - 77.4, 0.29
+     - 92.3, 0.03
+     - 88.8, 6.99
+     - 94.6, 1.15
    * - energy (pJ/bit)
      - 0.094
-     - 0.087
+     - 0.086
      - 0.073
      - 0.110
      - 0.136
@@ -173,7 +173,7 @@ sharing the machine. The simulation has no noise, so a run proves no error rate.
      - 0.21
      - 0.17
      - 0.18
-     - 0.25
+     - 0.24
      - 0.23
    * - symbol error rate, estimate (model's eye, budget)
      - 2e-29
@@ -182,40 +182,40 @@ sharing the machine. The simulation has no noise, so a run proves no error rate.
      - 9e-32
      - 2e-33
    * - CPU seconds: transient, whole lane
-     - 432, 571
-     - 444, 577
-     - 579, 721
-     - 415, 567
-     - 414, 551
+     - 266, 377
+     - 267, 374
+     - 416, 530
+     - 260, 377
+     - 249, 353
    * - 9 dB channel: boost, errors, smallest eye (mV)
-     - 2, 0, 78.7
-     - 1, 0, 71.0
-     - 1, 0, 84.1
-     - 4, 0, 82.1
-     - 3, 0, 85.7
+     - 2, 0, 78.6
+     - 1, 0, 70.8
+     - 1, 0, 84.0
+     - 4, 0, 82.2
+     - 3, 0, 85.6
    * - wire loads doubled: errors, smallest eye (mV)
      - 0, 80.2
      - 0, 77.2
      - 0, 92.5
-     - 0, 84.7
+     - 0, 84.5
      - 0, 90.8
 
 The lane carries PRBS7 without error through the 7 dB channel at every corner on the codes that the logic found on
-the model, with the smallest eye at ss_hot (77.2 mV, 0.608 UI). The boost program picks code 1 or 2 at every corner
+the model, with the smallest eye at ss_hot (77.2 mV) and the narrowest at ff_cold (0.600 UI). The boost program picks code 1 or 2 at every corner
 through the 7 dB channel, and a higher code through the 9 dB channel at tt, ff_cold and ff_hot (2, 4 and 3). At
 ss_hot and ss_cold the 9 dB channel keeps code 1, where the resistors and capacitors 20% high already give 6.3 to
 6.9 dB at 4 GHz, and at ss_hot code 2 scans within 2 mV of it. The model bench trains at boost 0, and at
 240 mVppd it reaches mission at every corner. The lane's own training runs at the boost it picked, and at ss_hot and
 ss_cold boost 1 raises the levels at the sampling instant so that the AGC ends saturated at code 0, with the outer
-level above the Vo threshold. The lane still runs on those codes. The model's smallest eye lies within 6.9% of the
+level above the Vo threshold. The lane still runs on those codes. The model's smallest eye lies within 7.0% of the
 transistors' at every corner. The error-rate estimate adds the front end's noise from .noise (at boost 0) and an
-assumed 1 ps rms of clock jitter to the model's eye, and is an estimate, not a measurement. The transient costs 414
-to 579 CPU seconds with eight lanes sharing the machine, and the boost program, which trains and scans every code,
-costs 80 to 112 CPU seconds of the rest.
+assumed 1 ps rms of clock jitter to the model's eye, and is an estimate, not a measurement. The transient costs 249
+to 416 CPU seconds at its 3 ps step ceiling with eight lanes sharing the machine, and the boost program, which trains and scans every code,
+costs 70 to 79 CPU seconds of the rest.
 
-Through the 9 dB channel every corner runs without error, with the smallest eye at ss_hot (71.0 mV). Doubling every
-wire load costs 3.9 mV of eye at tt and 2.7 mV at ff_hot, leaves ss_hot and ss_cold within 0.3 mV, gives ff_cold
-1.6 mV more at the model's instant for the doubled wires, and makes no error at any corner.
+Through the 9 dB channel every corner runs without error, with the smallest eye at ss_hot (70.8 mV). Doubling every
+wire load costs 3.8 mV of eye at tt and 2.7 mV at ff_hot, leaves ss_hot and ss_cold within 0.3 mV, gives ff_cold
+1.4 mV more at the model's instant for the doubled wires, and makes no error at any corner.
 
 .. image:: img/eye_tt.png
 

@@ -318,7 +318,8 @@ Flow time.
    The flow now runs on every core. The stages' metrics reports, which nothing here reads, took about 100 of the 300
    seconds before routing; with SKIP_REPORT_METRICS every stage from synthesis to routing wrote the same database
    (the same hashes in the flow's log) and the five figures were the same, at four threads against the eight of the
-   sign-off run of 108ec6a (flow run outside CI).
+   sign-off run of 108ec6a (flow run outside CI). In the whole sign-off run of 7dc1cf5 the flow bench took 869 s
+   among the lanes and fault_layout 492 s alone, against 1063 and 567 s before.
 
 Model
 -----
@@ -392,7 +393,8 @@ Lane transient over its time budget.
    moved the eye heights by at most 0.25 mV (ff_cold with doubled wires) and the widths by at most one 1 ps step
    (ff_cold, 0.608 to 0.600 UI), with the same decisions and energy, at the five corners, with doubled wires at the
    five and at 9 dB at tt, ss_hot and ff_cold (lane runs outside CI). The lane now runs at 3 ps and falls back to
-   2 ps.
+   2 ps. In the whole sign-off run of 7dc1cf5 its transient took 249 to 416 CPU seconds a corner, and the run 38
+   minutes.
 
 VGA bench lost its operating point at a crossed corner.
    At ss_cold with every resistor and capacitor 20% low, the VGA bench's AC run failed gmin and source stepping at

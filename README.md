@@ -40,23 +40,23 @@ the codes that the logic found on the model.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of 108ec6a on 2026-12-21, which ran each
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of 7dc1cf5 on 2026-12-21, which ran each
 bench named in the last column at every corner. Lane and block figures come from the schematic, since no block is
 drawn. Training, the logic bench and the model's eye come from the real-number model, fitted to the schematic's
 block runs at the same corner in the same run (the logic bench reads the committed tt fit). The lane runs on the
-codes that the logic found on the model. Figures in bold miss their limit. Every lane, block and model figure of
-this run equals that of the run of 4d6a916 to the digits printed, on which the datasheet's tables were taken,
-because the logic's two changes since (a tree for the checker's count and a ph_i[2] copy of the word) deliver the
-same words on the same clock edges.
+codes that the logic found on the model. Figures in bold miss their limit. Every block and model figure of this
+run equals that of the run of 4d6a916 to the digits printed, on which the datasheet's block tables were taken. The
+lane's figures moved by at most 0.25 mV of eye height and one 1 ps step of eye width, because its transient now
+runs at a 3 ps step ceiling (doc/design_notes.rst, Lane transient over its time budget).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Run, source |
 |---|---|---|---|---|---|---|---|
 | PRBS7 symbol errors, 7 dB channel, 128 compared | 0 | 0 | 0 | 0 | 0 | 0 | lane, schematic |
-| smallest eye height at the slicer inputs (mV) | at least 40 | 84.0 | 77.2 | 92.2 | 83.1 | 93.5 | lane, schematic |
-| smallest eye width (UI) | at least 0.3 | 0.648 | 0.608 | 0.624 | 0.608 | 0.616 | lane, schematic |
+| smallest eye height at the slicer inputs (mV) | at least 40 | 84.0 | 77.2 | 92.2 | 83.0 | 93.5 | lane, schematic |
+| smallest eye width (UI) | at least 0.3 | 0.648 | 0.608 | 0.624 | 0.600 | 0.616 | lane, schematic |
 | CTLE boost code that the logic picks, 7 and 9 dB channels | | 1, 2 | 1, 1 | 1, 1 | 2, 4 | 2, 3 | lane, model |
 | energy, analog lane with clock buffers (pJ/bit) | at most 0.75 | 0.094 | | | | | lane, schematic |
-| model against transistors on eye height (%) | at most 20 | 4.15 | 0.30 | 0.07 | 6.85 | 1.16 | lane, model and schematic |
+| model against transistors on eye height (%) | at most 20 | 4.19 | 0.29 | 0.03 | 6.99 | 1.15 | lane, model and schematic |
 | training at 120 mVppd (us) | at most 50 | 1.64 | 1.35 | 1.35 | 2.21 | **saturated** | model |
 | training at 240 mVppd (us) | at most 50 | 2.64 | 2.93 | 3.08 | 1.92 | 1.49 | model |
 | logic bench failures | 0 | 0 | | | | | logic, model |
@@ -75,7 +75,7 @@ same words on the same clock edges.
 | threshold DAC LSB against 2.0 mV (project row, %) | at most 10 | 6.0 | **12.7** | **16.6** | 3.9 | 8.5 | slicer, schematic |
 | crossed corners (project rows, one corner each) | see text | | **0.911** (120 mV, R and C low) | **21.4%** LSB (R and C low) | | **0.784** (R and C high), **0.867** (120 mV, 0.665 V), **480 mV** span (0.665 V) | vga_ctle and slicer, schematic |
 | PRBS7 errors, 9 dB channel (stretch) | 0 | 0 | 0 | 0 | 0 | 0 | lane, schematic |
-| eye height with wire loads doubled (stretch, mV) | at least 30 | 80.2 | 77.2 | 92.5 | 84.7 | 90.8 | lane, schematic |
+| eye height with wire loads doubled (stretch, mV) | at least 30 | 80.2 | 77.2 | 92.5 | 84.5 | 90.8 | lane, schematic |
 
 The logic's layout comes from the flow bench of the same run (`python3 flow/flow.py`), which takes rx_logic through
 the stock OpenROAD flow and times the routed, extracted block at the kit's slow and fast Liberty corners with a 5%
@@ -100,9 +100,8 @@ Four planted faults run in the same sign-off run, each a patch under tests/fault
 cell's enable) by the VGA bench's smallest step, and fault_layout (detailed routing stopped after its first pass)
 by the flow's routing violations (2004 violations). fault_slicer (the threshold DAC's sign switches at one fin)
 ends training saturated at tt at both swings, but signoff counts no catch while the training row also fails without
-it, so it stands in signoff/pending. The run ended SIGNOFF OPEN and took 50 minutes (3028 s) on 8
-cores, with the lane's transient at a 2 ps step ceiling (doc/design_notes.rst), over the 45 minute aim of the
-project (signoff/pending, ci_wall_time). The block benches take the LDO's reference from the
+it, so it stands in signoff/pending. The run ended SIGNOFF OPEN and took 38 minutes (2286 s) on 8 cores: the
+specification's rows 1752 s, the faults 493 s, and the set-up and tests the rest. The block benches take the LDO's reference from the
 bias block, as the lane does. The crossed corners and the doubled wire loads ran outside CI (`make crossed`, `make
 wires`), with their results in doc/runs/ and the datasheet.
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figures. The
