@@ -121,6 +121,108 @@ Loads of 510 ohm, tried to centre the training span, lowered the ratio at both h
 items). Two of the AGC span attempts that changed the post-amplifier also lowered it at ff_hot
 (doc/attempts/agc_span.rst).
 
+Levers across the chain
+-----------------------
+
+Four changes that act on every stage at once were measured on copies of the tree at 39d16f3, as groundwork for a
+change of the architecture. None was kept. Every figure is from the schematic, on the vga_ctle, ctle, vga and ldo
+benches run outside CI, and the stage figures come from the same decks with the VGA and CTLE outputs saved as well
+("own" is a stage's output ratio over its input's).
+
+#. Constant-gm reference. The bias block's reference for the LDO is replaced by an ideal 4.30 uA times absolute
+   temperature over 298.15 K, over rscale.
+#. The same, with lvt PMOS in every amplifier cell: the VGA cells and its replicas, the CTLE's input and load cells,
+   the post-amplifier (its weakly inverted part rvt) and its vbias holder, and the bias block's cell copy.
+#. The second, with the post-amplifier's fixed cells at 0.71 of their fins, 3 dB less fixed gain.
+#. The second, with a shunt-feedback post-amplifier: 80-fin inverters (lvt PMOS, slvt NMOS), 1.5 kohm input and
+   4.65 kohm feedback resistors, and the coarse step as a 3.75 kohm input resistor through a transmission gate.
+
+.. list-table:: Spacing ratio at 240 mVppd at the code that the bench picks, outer level in mV where it is not near 150 (schematic, copies outside CI)
+   :header-rows: 1
+
+   * - Design
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - ff_hot, 120 and 140 mVppd
+   * - present (sign-off run of 7dc1cf5)
+     - 0.930
+     - 0.858
+     - 0.945
+     - 0.983
+     - 0.856
+     - 0.877, 0.884
+   * - 1
+     - 0.928
+     - 0.855 (167)
+     - 0.971
+     - 0.979
+     - 0.865
+     - 0.920, 0.913
+   * - 2
+     - 0.942 (161)
+     - 0.880 (179)
+     - 0.980 (158)
+     - 0.988
+     - 0.910
+     - 0.942, 0.934
+   * - 3
+     -
+     - 0.896
+     -
+     -
+     - 0.881
+     - 0.933, 0.936
+   * - 4
+     - 0.938
+     - 0.905
+     - 0.936 (164)
+     - 0.952
+     - 0.915
+     - 0.938, 0.933
+
+.. list-table:: Each stage's own ratio at 240 mVppd, VGA, CTLE and post-amplifier (schematic, copies outside CI)
+   :header-rows: 1
+
+   * - Design
+     - ss_hot
+     - ff_hot
+   * - present
+     - 0.946, 0.948, 0.958
+     - 0.951, 0.957, 0.943
+   * - 1
+     -
+     - 0.952, 0.959, 0.950
+   * - 2
+     - 0.954, 0.973, 0.949 (at 179 mV)
+     - 0.963, 0.979, 0.967
+   * - 3
+     - 0.952, 0.970, 0.971
+     - 0.951, 0.967, 0.961
+   * - 4
+     - 0.955, 0.974, 0.975
+     - 0.964, 0.982, 0.969
+
+The reference alone moves the ratio by less than 0.01, and it leaves the post-amplifier's gain spread at 2.3 dB
+(7.38, 8.23, 5.95, 5.91 and 8.14 dB from tt to ff_hot), because the post-amplifier's weakly inverted part does not
+follow it. The lvt PMOS is the largest single step (0.045 at ff_hot), but with the reference's current it raises vddr
+to 547, 542, 573, 557 and 522 mV (36 to 101 mV above the present design's), so the chain at code 0 sits above 150 mV
+at tt and at both slow corners, and the LDO at ss_hot runs out of headroom: its dropout margin is -2.5 mV with the
+present 6000-fin pass device, 6.2 mV with 9000 fins and 11.0 mV with 12000 fins, where ss_cold keeps 20.0 mV at a
+phase margin of 46.4 degrees. Less fixed gain in the post-amplifier brings ss_hot to 150 mV but moves the gain into
+the VGA and costs ff_hot 0.03. Shunt feedback holds the post-amplifier's gain within 0.63 dB (tt 7.75, ss_hot 7.38,
+ff_cold 7.87 and ff_hot 7.24 dB), but its 1.5 kohm inputs take 1.3 dB off the CTLE, its coarse step is only 2.15 to
+2.29 dB, its bandwidth falls to 9.9 GHz at ss_hot, and its operating point failed at ss_cold in the ctle bench. Its
+loop gain of about three leaves it 2.5 to 3% of loss.
+
+With the headroom raised, the VGA is the largest loss at both hot corners. It grows with its input swing and its
+output swing alike, so it is set by the 240 mVppd input and not by the outer level alone. With the fourth design at
+ss_hot it loses 4.3% with 130 mV of outer level in and 109 mV out (code 0), 5.4% at 141 mV out (code 4) and 8.0% at
+178 mV out (code 8), against 2.4% with 98 mV in and 102 mV out and 0.9% with 65 mV in and 81 mV out. None of the
+four designs meets 0.92 at both hot corners, and the best, the fourth, is 0.005 short at ff_hot and 0.015 at ss_hot.
+
 Result
 ------
 
