@@ -251,3 +251,296 @@ bench at two crossed corners. The reviewer found no fault in the bypass switch's
      - None yet. The noise budget takes its .noise run at boost 0, and says so. In the sign-off run of 4d6a916
        only ff_cold through the 9 dB channel picks a boost2 code (code 4).
      - Not covered. The noise at boost codes other than 0 is not simulated (cr2_boost_noise in signoff/pending).
+
+Linearity and AGC window
+------------------------
+
+Built as planned, the chain misses the spacing ratio at both hot corners and the AGC window does not hold over the
+corners (signoff/pending, spacing_ratio and training). Every amplifier cell is a self-biased inverter on vddr, so each
+device keeps only vgs - V* of rest margin for the signal, and at the hot corners that is less than the outer
+levels need. The levers of doc/attempts/spacing_ratio.rst (Levers across the chain) show that no single change of a
+block closes the rows. With the headroom raised, the VGA's input cells become the largest loss, and they lose with
+the 240 mVppd input itself. The change below acts on the headroom, the VGA's input swing and the post-amplifier's
+gain at once. It is written here to be read before it is built.
+
+The change
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 60 28
+
+   * - Block
+     - Change
+     - Ports
+   * - bias
+     - The LDO's reference comes from a constant-gm reference (a beta multiplier on a kit resistor, with a start-up
+       path), so the replica's current goes as absolute temperature over R: 4.30 uA at tt, 2.80 uA at ss_cold,
+       4.55 uA at ss_hot, 4.20 uA at ff_cold and 6.82 uA at ff_hot. The cold current falls, which pays for the
+       higher threshold of the cells below, and the hot current rises, which lifts vddr where the margin is least.
+       A clamp on the replica's node takes current from the replica once vref nears 0.575 V, so resistors 20% low
+       at the slow corners can't push vref above what the LDO can give (LR1). The DAC's reference and the cell copy
+       that sets its common mode stay as they are (LR5).
+     - unchanged
+   * - vga_cell, vga, ctle, vga_ldo replica
+     - lvt PMOS in every signal device on vddr (switches stay slvt). At one current density V* hardly depends on
+       the flavour, so the PMOS gains about 60 mV of rest margin. The NMOS stays slvt, so the trip point, and with it
+       the common mode at the slicers, moves by less than 30 mV.
+     - unchanged
+   * - rx_term
+     - 0.8 pF from each coupling node to vss. With the 2 pF coupling capacitor it divides the input by about 0.7
+       at every frequency, with no DC path, so the VGA's input cells see 30% less swing.
+     - unchanged
+   * - postamp
+     - A shunt-feedback inverter on each side in place of the degenerated cells into resistive loads: the gain is
+       the ratio of the feedback resistor to the input resistor, so it holds over the corners, and the loop divides
+       the stage's own compression. The coarse control becomes four gain states 3 dB apart, set by switched input
+       resistors through transmission gates at the virtual ground, with values chosen for measured 3 dB steps at a
+       loop gain of at least 3 in every state (LR3). The output sits at the inverter's trip point, so the vbias
+       holder goes.
+     - coarse[1:0] for coarse; vbias dropped
+   * - vga_ldo
+     - The pass device doubles to 12000 fins for the higher vddr at the slow corners. The sink doubles with it, so
+       the pass-gate pole stays where it is, and the Miller network is sized again for at least 50 degrees at every
+       corner and crossing (LR2).
+     - unchanged
+   * - rx_seq, rx_regs, rx_logic
+     - The AGC steps the coarse state up when the code pins at 15 below target and down when it pins at 0 above it,
+       moving the code five steps back, and reports saturation only at state 3 and code 15 or at state 0 and code 0.
+       The register's coarse field is two bits.
+     - coarse_o[1:0]
+   * - model
+     - The post-amplifier's coarse step is one of four characterised gains, and the characterisation measures each.
+     - parameters only
+
+Budgets
+~~~~~~~
+
+The figures below were measured on copies of the netlists at 39d16f3, run outside CI on the schematic, with the
+reference as an ideal current of the values above (its circuit is not drawn yet). The post-amplifier on them has an
+80-fin inverter (lvt PMOS, slvt NMOS), 1.5 kohm input and 6.2 kohm feedback resistors, and one switched 3.75 kohm
+input resistor for the coarse step.
+
+.. list-table:: Headroom at the slow corners (ldo bench, 12000-fin pass device)
+   :header-rows: 1
+
+   * - Corner
+     - reference (uA)
+     - vddr (mV)
+     - dropout margin (mV)
+     - phase margin (deg)
+   * - ss_cold
+     - 2.80
+     - 573
+     - 20.0
+     - 46.4
+   * - ss_hot
+     - 4.55
+     - 543
+     - 11.0
+     - 63.9
+   * - ff_cold
+     - 4.20
+     - 557
+     - 114.2
+     - **43.4**
+   * - tt
+     - 4.30
+     - 547
+     - 68.9
+     - 50.4
+
+vddr stays under the 0.58 V that the LDO can give at ss_cold. The wider pass device is what keeps ss_hot out of
+dropout: with the present 6000 fins its margin is -2.5 mV, because the pass device's V* is largest at 105 C. The
+present compensation leaves ff_cold under the 45 degree row with the larger pass gate, so it must be sized again.
+
+At ff_hot one diode-connected fin at the reference's 3.41 uA keeps 95 mV of rest margin for the slvt NMOS and 140 mV
+for the lvt PMOS (DC operating point, V* as 2 Id/gm), against 86 and 70 mV for the present slvt cells at 2 uA a fin.
+The post-amplifier's output swings 75 mV on each side, so the NMOS keeps 20 mV beyond it and the loop takes the rest
+of the curvature. Each stage's own ratio at the codes that the bench picks at 240 mVppd, VGA, CTLE and
+post-amplifier, is 0.980, 0.986 and 0.971 at ss_hot and 0.983, 0.989 and 0.966 at ff_hot, against 0.946, 0.948 and
+0.958 and 0.951, 0.957 and 0.943 today. The post-amplifier is now the largest loss, because its loop gain is only
+about three.
+
+.. list-table:: Rows that the change acts on, measured on the copies (vga_ctle, ctle, vga and ldo benches)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - spacing ratio at 240, 120 and 140 mVppd
+     - 0.965, 0.980, 0.980
+     - 0.936, 0.959, 0.955
+     - 0.966, 0.989, 0.985
+     - 0.974, 0.989, 0.987
+     - 0.937, 0.949, 0.945
+   * - CTLE boost at 4 GHz (dB)
+     - 10.91
+     - 11.04
+     - 11.33
+     - 10.16
+     - 9.96
+   * - VGA range (dB), smallest and largest step (dB), lowest bandwidth (GHz)
+     - 8.34, 0.46, 0.65, 18.7
+     - 8.23, 0.46, 0.64, 15.7
+     - 8.43, 0.47, 0.65, 16.8
+     - 8.39, 0.46, 0.65, 22.7
+     - 8.18, 0.45, 0.64, 20.9
+   * - post-amplifier gain (dB), coarse step (dB), bandwidth (GHz)
+     - 10.07, 2.19, 8.6
+     - 9.64, 2.08, 7.8
+     - 10.40, 2.25, **7.4**
+     - 10.22, 2.23, 9.8
+     - 9.47, 2.06, 10.3
+
+The three crossed corners of the spacing rows gave 0.929 (ff_hot, resistors and capacitors 20% high, 240 mVppd),
+0.958 (ss_hot, 20% low, 120 mVppd) and 0.949 (ff_hot at 0.665 V, 120 mVppd), against 0.784, 0.911 and 0.867 today,
+but the first two held the reference at the locked corner's current. At the current that the reference's law gives
+for the crossed resistors, ff_hot with resistors 20% high gives 0.914, and ss_hot and ss_cold with resistors 20% low
+lift vref to 611 and 614 mV, out of the LDO's reach (LR1).
+
+AGC window. The settled outer level at the post-amplifier output, with 240 mVppd at code 0 and the coarse step
+clear, and with 120 mVppd at code 15 and the coarse step set, is held against the threshold of the Vo code (83) that
+the present DAC gives at each corner (doc/attempts/agc_span.rst). The top margin is the threshold over the first
+level and the bottom margin the second level over the threshold, and both must be positive.
+
+.. list-table:: AGC window on the copies, two coarse states (schematic, settled levels)
+   :header-rows: 1
+
+   * - Corner
+     - 240 mVppd, code 0 (mV)
+     - 120 mVppd, code 15 (mV)
+     - threshold of code 83 (mV)
+     - top margin (dB)
+     - bottom margin (dB)
+   * - tt
+     - 136.4
+     - 219.6
+     - 150.5
+     - 0.85
+     - 3.28
+   * - ss_hot
+     - 135.2
+     - 209.0
+     - 139.2
+     - 0.25
+     - 3.54
+   * - ss_cold
+     - 158.3
+     - 261.2
+     - 167.8
+     - 0.51
+     - 3.84
+   * - ff_cold
+     - 125.5
+     - 205.8
+     - 159.5
+     - 2.08
+     - 2.21
+   * - ff_hot
+     - 107.2
+     - 165.9
+     - 174.9
+     - 4.27
+     - **-0.46**
+
+Each corner has 3.8 to 4.4 dB of window beyond the input range, but the windows sit 4.0 dB apart from ss_cold to
+ff_hot, from the termination's 2 dB, the DAC's threshold at the Vo code (0.7 dB low at ss_hot and 1.3 dB high at
+ff_hot) and the rest of the chain. The four coarse states add a state below and one above. With the resistors of
+the copies the coarse step is 2.06 to 2.25 dB, and a second switched resistor for state 3 at ff_hot adds only
+1.41 dB more, because the loop gain falls as the input resistance falls, so the bottom margin there reaches only
+0.95 dB and the top margin at ss_hot about 2.3 dB (LR3). A threshold whose step at the Vo code holds over the corners
+would centre the windows further, and belongs to the DAC's own change.
+
+Weighed and not taken
+~~~~~~~~~~~~~~~~~~~~~
+
+A lower outer-level target shrinks every stage's swing, but the spacing row is taken at a 150 mV outer level, the
+VGA's input loss does not fall with it, and it costs the eyes in proportion. The constant-gm reference alone moves
+the spacing by less than 0.01. Less fixed gain in the post-amplifier moves the gain into the VGA and costs ff_hot
+0.03. lvt PMOS without the reference drops the present LDO out at ss_cold (-6.0 mV at vddr 588 mV). The slvt cells with
+the shunt-feedback post-amplifier and the attenuator give 0.919 at ss_hot and 0.895 at ff_hot, so the lvt PMOS is
+needed. The shunt-feedback post-amplifier without the attenuator (with 4.65 kohm feedback) gives 0.905 at ss_hot and
+0.915 at ff_hot, so the attenuator is needed too.
+
+Open for the build
+~~~~~~~~~~~~~~~~~~
+
+#. The post-amplifier's bandwidth is 7.4 to 10.3 GHz against 12.8 to 16.9 GHz today, and its coarse step is about
+   2.2 dB against 3. A larger inverter with lower resistors loads the CTLE more (its DC gain is already about
+   1.2 dB lower), so the stage may need two inverters of lower gain.
+#. The LDO's compensation at the 12000-fin pass device, and a dropout margin of 11 mV at ss_hot.
+#. The reference's circuit, its start-up, its clamp and its spread with the resistors, where the ideal source stood
+   in.
+#. The attenuator's 0.8 pF hangs on the pad node through the coupling capacitor, which with the source and
+   termination puts a pole near 10 GHz and costs some of the eye at 4 GHz, and it lowers the signal against the
+   VGA's input noise by 3 dB. Neither was run.
+#. The window at the sampling instant at the boost that the lane picks, rather than the settled level, and the
+   energy at tt with the larger post-amplifier.
+#. The lane's CPU time with the new post-amplifier and attenuator, against the 45 minute sign-off run.
+
+Review
+~~~~~~
+
+The change was read against the specification by a reviewer who had no part in it, with short runs of the ldo,
+vga_ctle, ctle and slicer benches on copies of the measured netlists. The reviewer found no peaking in the
+post-amplifier's loop at any corner or coarse state with the twelve slicers and the route, found that five codes
+(2.69 to 2.77 dB at ff_hot) overlap the coarse step so the AGC can't bounce between states, and that the longest
+AGC path to state 3 takes about 21 of its 32 steps. Eye height and width on transistors, the slicer's trimmed
+offset, the real reference's start-up and the lane's CPU time were not checked. The faults follow, with the changes
+above that answer them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR1
+     - The crossed-corner runs held the reference at the locked corner's current. At 4.30 uA times T/298.15 K over
+       rscale, ss_hot with resistors 20% low takes 6.82 uA, vref reaches 611 mV at 0.665 V, and the LDO leaves
+       regulation (649 mV at light load, -69 mV of dropout margin at heavy load). ss_cold with resistors 20% low gives
+       614 mV and -20.7 mV. ff_hot with resistors 20% high falls to 4.55 uA, vddr to 466 mV, and the spacing to
+       0.914.
+     - high
+     - A clamp on the replica's node limits vref near 0.575 V, and the copies write the reference as an expression
+       of rscale and temperature. The spacing at ff_hot with slow passives must be met at its true current.
+     - ldo bench at ss_hot and ss_cold with resistors and capacitors 20% low, vga_ctle at ff_hot with them 20% high
+       (make crossed), and the spacing row of that crossing.
+   * - LR2
+     - The 12000-fin pass device halves the pass-gate pole, and the LDO's phase margin falls to 43.4 degrees at
+       ff_cold (45 required) and 46.4 at ss_cold.
+     - high
+     - The sink current doubles with the pass device and the Miller network is sized again, for at least 50 degrees.
+     - ldo_phase_margin at the five corners and the crossed corners, at both loads.
+   * - LR3
+     - The coarse step on the copies is 2.06 to 2.25 dB, and a state 3 resistor for a nominal 3 dB adds 1.41 dB at
+       ff_hot, so 120 mVppd at code 15 gives 195.1 mV against the 174.9 mV threshold, 0.95 dB, not 2.5. The window
+       was also taken on settled levels at boost 0, while the lane picks boost 1 at ss_hot and ss_cold.
+     - medium
+     - Input resistors chosen for measured 3 dB steps, with the loop gain held at 3 or more in every state, and the
+       window taken at the sampling instant at the boost that the lane picks.
+     - The ctle bench prints every coarse step. Training at 120 and 240 mVppd at every corner on the model, and the
+       lane's own training at its boost.
+   * - LR4
+     - The AGC aims at the threshold of the Vo code, 174.9 mV at ff_hot, not at the bench's 150 mV, so each side
+       swings 87.5 mV against 95 mV of NMOS rest margin. There the spacing is 0.930 at code 13 (177 mV) and 0.914 if
+       training pins at code 15 (195 mV), and the vga_ctle rows, taken at 150 mV, do not see it.
+     - medium
+     - The vga_ctle bench also prints the spacing at a 180 mV outer level, above every corner's Vo threshold, and
+       the lane prints its own outer level and spacing at the sampling instant. A DAC step that holds at the Vo code
+       removes the cause.
+     - A project row on the spacing at 180 mV at every corner, and the lane's printed spacing.
+   * - LR5
+     - The copies moved the bias block's cell copy to lvt PMOS, which shifts the DAC replica's common node: the LSB
+       goes from 2.171 to 2.213 mV at ff_hot, and the LSB spread there from 8.5 to 10.6%.
+     - low
+     - The cell copy stays slvt, so the DAC and its reference are unchanged by this change.
+     - slicer bench, with its mismatch run, on the built tree.
+
