@@ -11,6 +11,7 @@ import characterise  # noqa: E402
 import model  # noqa: E402
 import ngspice  # noqa: E402
 import pam4  # noqa: E402
+import vga_ctle  # noqa: E402
 from characterise import cpu  # noqa: E402
 
 UI = pam4.UI
@@ -178,6 +179,12 @@ def eye_options(setting, symbols):
             | {f"dac{s}": code for s, code in enumerate(setting["dac"])})
 
 
+def level_figures(time, signal, compared, first):
+    """(outer level in V, spacing ratio) of the four levels' means at the sampling instants first + n UI."""
+    levels = pam4.levels_at(time, signal, compared, first)
+    return vga_ctle.outer(levels), vga_ctle.spacing_ratio(levels)
+
+
 def eye_error_pct(model_height, transistor_height):
     """100 |model - transistor| / transistor of the smallest eye height; a closed transistor eye has no error."""
     if not np.isfinite(model_height) or not np.isfinite(transistor_height):
@@ -311,6 +318,7 @@ def main(argv=None):
     signal = wave["v(xlane.sp)"] - wave["v(xlane.sn)"]
     compared = sent[SETTLE:SETTLE + COMPARED]
     heights, widths, best, _ = pam4.eyes(time, signal, compared, centre + SETTLE * UI)
+    outer_level, spacing = level_figures(time, signal, compared, centre + SETTLE * UI)
     start, stop = centre + SETTLE * UI, centre + (SETTLE + COMPARED) * UI
     energy = pam4.energy_pj_per_bit(time, -wave["i(vdd)"], point["vdd"], start, stop)
     drift = baseline(time, wave, start, stop)
@@ -336,6 +344,10 @@ def main(argv=None):
     print(f"eye_width_ui = {widths.min():.3f}")
     print(f"model_eye_height_mv = {model_heights.min() * 1e3:.2f}")
     print(f"model_eye_error_pct = {eye_error_pct(model_heights.min(), heights.min()):.2f}")
+    print("note: outer_level_mv and spacing_ratio take each level's mean at the logic's sampling instant over the "
+          "compared symbols, at the slicer inputs")
+    print(f"outer_level_mv = {outer_level * 1e3:.1f}")
+    print(f"spacing_ratio = {spacing:.4f}")
     print(f"energy_pj_bit = {energy:.4f}")
     print(f"baseline_mv = {drift * 1e3:.3f}")
     budget.report(eye_run, folder / "eye" / "eye.txt", found)

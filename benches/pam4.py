@@ -1,6 +1,7 @@
 import numpy as np
 
 UI = 125e-12
+LEVELS = (-3, -1, 1, 3)
 GRAY = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
 
 
@@ -51,6 +52,28 @@ def compare(sent, received, lags=range(-2, 3)):
     return best
 
 
+def _compared(time, signal, sent, first, ui):
+    """The arrays of a PAM4 waveform and the ideal centres of its compared symbols, or a ValueError."""
+    time, signal, sent = np.asarray(time, float), np.asarray(signal, float), np.asarray(sent)
+    if time.size < 2 or time.size != signal.size or np.any(np.diff(time) <= 0):
+        raise ValueError("the waveform needs rising times and one value for each")
+    if not np.isin(sent, LEVELS).all() or sent.size < 8:
+        raise ValueError("the sent symbols must be PAM4 levels, at least eight of them")
+    if any(np.count_nonzero(sent == level) == 0 for level in LEVELS):
+        raise ValueError("every PAM4 level must occur in the compared symbols")
+    centres = first + np.arange(sent.size) * ui
+    if centres[0] - ui / 2 < time[0] or centres[-1] + ui / 2 > time[-1]:
+        raise ValueError("the waveform does not cover the compared symbols")
+    return time, signal, sent, centres
+
+
+def levels_at(time, signal, sent, first, ui=UI):
+    """Mean of each level's samples at first + n * ui, in symbol order (-3, -1, +1, +3)."""
+    time, signal, sent, centres = _compared(time, signal, sent, first, ui)
+    sample = np.interp(centres, time, signal)
+    return np.array([sample[sent == level].mean() for level in LEVELS])
+
+
 def eyes(time, signal, sent, first, step=1e-12, ui=UI):
     """Eye heights and widths of a PAM4 waveform.
 
@@ -58,17 +81,8 @@ def eyes(time, signal, sent, first, step=1e-12, ui=UI):
     the opening of eye k is the lowest sample of the symbols above it less the highest of those below. Returns
     (heights in V, widths in UI, best offset of each eye in s, openings over the offsets), eyes ordered low to high.
     """
-    time, signal, sent = np.asarray(time, float), np.asarray(signal, float), np.asarray(sent)
-    if time.size < 2 or time.size != signal.size or np.any(np.diff(time) <= 0):
-        raise ValueError("the waveform needs rising times and one value for each")
-    if not np.isin(sent, (-3, -1, 1, 3)).all() or sent.size < 8:
-        raise ValueError("the sent symbols must be PAM4 levels, at least eight of them")
-    levels = (-3, -1, 1, 3)
-    if any(np.count_nonzero(sent == level) == 0 for level in levels):
-        raise ValueError("every PAM4 level must occur in the compared symbols")
-    centres = first + np.arange(sent.size) * ui
-    if centres[0] - ui / 2 < time[0] or centres[-1] + ui / 2 > time[-1]:
-        raise ValueError("the waveform does not cover the compared symbols")
+    time, signal, sent, centres = _compared(time, signal, sent, first, ui)
+    levels = LEVELS
     half = int(round(ui / 2 / step))
     offsets = np.arange(-half, half + 1) * step
     openings = np.empty((3, offsets.size))

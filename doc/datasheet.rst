@@ -91,8 +91,10 @@ Eye height is the worst vertical opening of an eye at its best sampling instant 
 eye width the span of instants, in 1 ps steps, over which that eye stays open. Energy is the mean supply power from
 vdd over the compared window (LDO, VGA, CTLE, post-amplifier, slicers, DACs, clock buffers and bias, with the 10 uA
 reference) at 16 Gb/s. The baseline is the change of the differential voltage across the coupling capacitors between
-the first and the last 8 UI of the window. A run costs 6 to 9 CPU minutes (316 bits simulated) with eight lanes
-sharing the machine. The simulation has no noise, so a run proves no error rate.
+the first and the last 8 UI of the window. The outer level and the spacing ratio (``lane.outer_level_mv``,
+``lane.spacing_ratio``) take the mean of each level's samples at the logic's sampling instant over the compared
+symbols, so that they can be set beside the settled levels of the vga_ctle bench. A run costs 6 to 9 CPU minutes (316
+bits simulated) with eight lanes sharing the machine. The simulation has no noise, so a run proves no error rate.
 
 .. list-table:: Lane at every corner, 240 mVppd, on the logic's codes, from the whole sign-off run of .ci/run on a clean clone of 7dc1cf5 on 2026-12-21 (schematic, model for the model's eye)
    :header-rows: 1

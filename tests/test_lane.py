@@ -241,3 +241,33 @@ def test_eye_options_follow_the_setting():
     assert options["vga_code"] == 4 and options["coarse"] == 0 and options["boost"] == 2
     assert options["eye_symbols"] == 64 and options["dac7"] == -3 and options["dac2"] == 50
     assert sorted(name for name in options if name.startswith("dac")) == sorted(f"dac{s}" for s in range(12))
+
+
+def stepped_lane(sent, levels, first, step=1e-12):
+    """Each symbol held flat for its UI, centred on first + n UI."""
+    time = first - pam4.UI / 2 + np.arange(int(round(sent.size * pam4.UI / step))) * step
+    index = np.minimum(((time - first + pam4.UI / 2) / pam4.UI + 1e-6).astype(int), sent.size - 1)
+    return time, np.array([levels[s] for s in sent])[index]
+
+
+def test_level_figures_of_compressed_outer_levels():
+    sent = pam4.symbols(pam4.prbs7(256))
+    time, signal = stepped_lane(sent, {-3: -0.135, -1: -0.05, 1: 0.05, 3: 0.135}, 1e-9)
+    outer, spacing = lane.level_figures(time, signal, sent[1:-1], 1e-9 + pam4.UI)
+    assert outer == pytest.approx(0.135)
+    assert spacing == pytest.approx(0.085 / 0.1)
+
+
+def test_level_figures_of_compressed_inner_levels():
+    sent = pam4.symbols(pam4.prbs7(256))
+    time, signal = stepped_lane(sent, {-3: -0.15, -1: -0.04, 1: 0.04, 3: 0.15}, 1e-9)
+    outer, spacing = lane.level_figures(time, signal, sent[1:-1], 1e-9 + pam4.UI)
+    assert outer == pytest.approx(0.15)
+    assert spacing == pytest.approx(0.08 / 0.11)
+
+
+def test_level_figures_refuse_an_inverted_lane():
+    sent = pam4.symbols(pam4.prbs7(256))
+    time, signal = stepped_lane(sent, {-3: 0.15, -1: 0.05, 1: -0.05, 3: -0.15}, 1e-9)
+    with pytest.raises(ValueError):
+        lane.level_figures(time, signal, sent[1:-1], 1e-9 + pam4.UI)

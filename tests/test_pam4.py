@@ -117,6 +117,48 @@ def test_eyes_reject_short_or_garbled_waveforms():
         pam4.eyes(np.arange(10) * 1e-12, np.zeros(10), np.ones(20, int), first=0)
 
 
+def test_levels_at_the_instant_of_a_known_waveform():
+    sent = pam4.symbols(pam4.prbs7(254))
+    levels = {-3: -0.135, -1: -0.05, 1: 0.05, 3: 0.135}
+    time, signal = _linear_eye(sent, levels)
+    found = pam4.levels_at(time, signal, sent[2:-2], first=2 * pam4.UI)
+    assert np.allclose(found, [-0.135, -0.05, 0.05, 0.135], atol=1e-6)
+
+
+def test_levels_at_follow_the_instant():
+    sent = pam4.symbols(pam4.prbs7(254))
+    levels = {-3: -0.15, -1: -0.05, 1: 0.05, 3: 0.15}
+    time, signal = _linear_eye(sent, levels, shift=20e-12)
+    on_time = pam4.levels_at(time, signal, sent[2:-2], first=2 * pam4.UI + 20e-12)
+    early = pam4.levels_at(time, signal, sent[2:-2], first=2 * pam4.UI)
+    assert np.allclose(on_time, [-0.15, -0.05, 0.05, 0.15], atol=1e-6)
+    assert early[3] - early[0] < 0.29
+
+
+def test_levels_at_average_each_level():
+    sent = pam4.symbols(pam4.prbs7(254))[2:-2]
+    first = 2 * pam4.UI
+    time = first + np.arange(sent.size) * pam4.UI
+    signal = sent * 0.05
+    signal = np.where(sent == 3, np.where(np.arange(sent.size) % 2 == 0, 0.14, 0.16), signal)
+    found = pam4.levels_at(np.concatenate(([time[0] - pam4.UI], time, [time[-1] + pam4.UI])),
+                           np.concatenate(([0.0], signal, [0.0])), sent, first)
+    outer = sent == 3
+    assert found[3] == pytest.approx(signal[outer].mean())
+    assert found[0] == pytest.approx(-0.15)
+
+
+def test_levels_at_reject_a_missing_level_or_a_short_waveform():
+    sent = pam4.symbols(pam4.prbs7(254))
+    time, signal = _linear_eye(sent, {-3: -0.15, -1: -0.05, 1: 0.05, 3: 0.15})
+    with pytest.raises(ValueError):
+        pam4.levels_at(time, signal, np.where(sent[2:-2] == 3, 1, sent[2:-2]), first=2 * pam4.UI)
+    with pytest.raises(ValueError):
+        pam4.levels_at(time[:50], signal[:50], sent[2:-2], first=2 * pam4.UI)
+    with pytest.raises(ValueError):
+        pam4.levels_at(time, signal[:-1], sent[2:-2], first=2 * pam4.UI)
+
+
 def test_energy_of_a_known_current():
     time = np.linspace(0, 10e-9, 101)
     current = np.full(time.size, 1e-3)
