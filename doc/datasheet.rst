@@ -96,7 +96,7 @@ the first and the last 8 UI of the window. The outer level and the spacing ratio
 symbols, so that they can be set beside the settled levels of the vga_ctle bench. A run costs 6 to 9 CPU minutes (316
 bits simulated) with eight lanes sharing the machine. The simulation has no noise, so a run proves no error rate.
 
-.. list-table:: Lane at every corner, 240 mVppd, on the logic's codes, from the whole sign-off run of .ci/run on a clean clone of 7dc1cf5 on 2026-12-21 (schematic, model for the model's eye)
+.. list-table:: Lane at every corner, 240 mVppd, on the logic's codes, from the whole sign-off run of .ci/run on a clean clone of 9fa817e on 2026-12-21 (schematic, model for the model's eye)
    :header-rows: 1
 
    * - Figure
@@ -159,6 +159,12 @@ bits simulated) with eight lanes sharing the machine. The simulation has no nois
      - 0.624
      - 0.600
      - 0.616
+   * - outer level (mV) and spacing ratio at the sampling instant
+     - 151.7, 0.9383
+     - 138.1, 0.8955
+     - 164.5, 0.9513
+     - 152.2, 0.9592
+     - 178.1, 0.8524
    * - model's smallest eye at the same codes (mV), error (%)
      - 87.5, 4.19
      - 77.4, 0.29
@@ -184,11 +190,11 @@ bits simulated) with eight lanes sharing the machine. The simulation has no nois
      - 9e-32
      - 2e-33
    * - CPU seconds: transient, whole lane
-     - 266, 377
-     - 267, 374
-     - 416, 530
-     - 260, 377
-     - 249, 353
+     - 310, 451
+     - 327, 459
+     - 464, 597
+     - 323, 472
+     - 294, 424
    * - 9 dB channel: boost, errors, smallest eye (mV)
      - 2, 0, 78.6
      - 1, 0, 70.8
@@ -211,9 +217,12 @@ ss_hot and ss_cold the 9 dB channel keeps code 1, where the resistors and capaci
 ss_cold boost 1 raises the levels at the sampling instant so that the AGC ends saturated at code 0, with the outer
 level above the Vo threshold. The lane still runs on those codes. The model's smallest eye lies within 7.0% of the
 transistors' at every corner. The error-rate estimate adds the front end's noise from .noise (at boost 0) and an
-assumed 1 ps rms of clock jitter to the model's eye, and is an estimate, not a measurement. The transient costs 249
-to 416 CPU seconds at its 3 ps step ceiling with eight lanes sharing the machine, and the boost program, which trains and scans every code,
-costs 70 to 79 CPU seconds of the rest.
+assumed 1 ps rms of clock jitter to the model's eye, and is an estimate, not a measurement. The transient costs 294
+to 464 CPU seconds at its 3 ps step ceiling with eight lanes sharing the machine, and the boost program, which trains and scans every code,
+costs 84 to 102 CPU seconds of the rest. At the sampling instant the outer level lies between 138 mV (ss_hot)
+and 178 mV (ff_hot), because the AGC places it at each corner's threshold of the Vo code, and the spacing ratio is
+lowest at ff_hot (0.852), where the largest swing meets the least headroom (doc/design_review.rst, Linearity and
+AGC window).
 
 Through the 9 dB channel every corner runs without error, with the smallest eye at ss_hot (70.8 mV). Doubling every
 wire load costs 3.8 mV of eye at tt and 2.7 mV at ff_hot, leaves ss_hot and ss_cold within 0.3 mV, gives ff_cold

@@ -394,7 +394,7 @@ Lane transient over its time budget.
    (ff_cold, 0.608 to 0.600 UI), with the same decisions and energy, at the five corners, with doubled wires at the
    five and at 9 dB at tt, ss_hot and ff_cold (lane runs outside CI). The lane now runs at 3 ps and falls back to
    2 ps. In the whole sign-off run of 7dc1cf5 its transient took 249 to 416 CPU seconds a corner, and the run 38
-   minutes.
+   minutes. The run of 9fa817e gave the same figures with 294 to 464 CPU seconds a corner, and took 41 minutes.
 
 VGA bench lost its operating point at a crossed corner.
    At ss_cold with every resistor and capacitor 20% low, the VGA bench's AC run failed gmin and source stepping at

@@ -536,7 +536,8 @@ above that answer them.
      - The vga_ctle bench also prints the spacing at a 180 mV outer level, above every corner's Vo threshold, and
        the lane prints its own outer level and spacing at the sampling instant. A DAC step that holds at the Vo code
        removes the cause.
-     - A project row on the spacing at 180 mV at every corner, and the lane's printed spacing.
+     - A project row on the spacing at 180 mV at every corner (not built), and the lane's printed outer level and
+       spacing, which the sign-off run of 9fa817e gives as 178.1 mV and 0.852 at ff_hot on the present design.
    * - LR5
      - The copies moved the bias block's cell copy to lvt PMOS, which shifts the DAC replica's common node: the LSB
        goes from 2.171 to 2.213 mV at ff_hot, and the LSB spread there from 8.5 to 10.6%.

@@ -40,7 +40,7 @@ the codes that the logic found on the model.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of 7dc1cf5 on 2026-12-21, which ran each
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of 9fa817e on 2026-12-21, which ran each
 bench named in the last column at every corner. Lane and block figures come from the schematic, since no block is
 drawn. Training, the logic bench and the model's eye come from the real-number model, fitted to the schematic's
 block runs at the same corner in the same run (the logic bench reads the committed tt fit). The lane runs on the
@@ -54,6 +54,7 @@ runs at a 3 ps step ceiling (doc/design_notes.rst, Lane transient over its time 
 | PRBS7 symbol errors, 7 dB channel, 128 compared | 0 | 0 | 0 | 0 | 0 | 0 | lane, schematic |
 | smallest eye height at the slicer inputs (mV) | at least 40 | 84.0 | 77.2 | 92.2 | 83.0 | 93.5 | lane, schematic |
 | smallest eye width (UI) | at least 0.3 | 0.648 | 0.608 | 0.624 | 0.600 | 0.616 | lane, schematic |
+| outer level (mV) and spacing ratio at the slicer inputs at the sampling instant (project figure) | | 151.7, 0.938 | 138.1, 0.896 | 164.5, 0.951 | 152.2, 0.959 | 178.1, 0.852 | lane, schematic |
 | CTLE boost code that the logic picks, 7 and 9 dB channels | | 1, 2 | 1, 1 | 1, 1 | 2, 4 | 2, 3 | lane, model |
 | energy, analog lane with clock buffers (pJ/bit) | at most 0.75 | 0.094 | | | | | lane, schematic |
 | model against transistors on eye height (%) | at most 20 | 4.19 | 0.29 | 0.03 | 6.99 | 1.15 | lane, model and schematic |
@@ -100,8 +101,9 @@ Four planted faults run in the same sign-off run, each a patch under tests/fault
 cell's enable) by the VGA bench's smallest step, and fault_layout (detailed routing stopped after its first pass)
 by the flow's routing violations (2004 violations). fault_slicer (the threshold DAC's sign switches at one fin)
 ends training saturated at tt at both swings, but signoff counts no catch while the training row also fails without
-it, so it stands in signoff/pending. The run ended SIGNOFF OPEN and took 38 minutes (2286 s) on 8 cores: the
-specification's rows 1752 s, the faults 493 s, and the set-up and tests the rest. The block benches take the LDO's reference from the
+it, so it stands in signoff/pending. The run ended SIGNOFF OPEN and took 41 minutes (2446 s) on 8 cores: the
+specification's rows 1905 s, the faults 489 s, and the set-up and tests the rest. The run of 7dc1cf5, with the same
+figures, took 38 minutes (2286 s), with each lane about 20% fewer CPU seconds on the same machine. The block benches take the LDO's reference from the
 bias block, as the lane does. The crossed corners and the doubled wire loads ran outside CI (`make crossed`, `make
 wires`), with their results in doc/runs/ and the datasheet.
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figures. The
