@@ -82,15 +82,14 @@ def eyes(time, signal, sent, first, step=1e-12, ui=UI):
     (heights in V, widths in UI, best offset of each eye in s, openings over the offsets), eyes ordered low to high.
     """
     time, signal, sent, centres = _compared(time, signal, sent, first, ui)
-    levels = LEVELS
     half = int(round(ui / 2 / step))
     offsets = np.arange(-half, half + 1) * step
     openings = np.empty((3, offsets.size))
     for column, offset in enumerate(offsets):
         sample = np.interp(centres + offset, time, signal)
         for eye in range(3):
-            above = sample[sent >= levels[eye + 1]]
-            below = sample[sent <= levels[eye]]
+            above = sample[sent >= LEVELS[eye + 1]]
+            below = sample[sent <= LEVELS[eye]]
             openings[eye, column] = above.min() - below.max()
     heights = openings.max(axis=1)
     best = offsets[openings.argmax(axis=1)]

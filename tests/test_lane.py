@@ -250,20 +250,13 @@ def stepped_lane(sent, levels, first, step=1e-12):
     return time, np.array([levels[s] for s in sent])[index]
 
 
-def test_level_figures_of_compressed_outer_levels():
+@pytest.mark.parametrize("outer, inner, spacing", [(0.135, 0.05, 0.085 / 0.1), (0.15, 0.04, 0.08 / 0.11)])
+def test_level_figures_of_compressed_levels(outer, inner, spacing):
     sent = pam4.symbols(pam4.prbs7(256))
-    time, signal = stepped_lane(sent, {-3: -0.135, -1: -0.05, 1: 0.05, 3: 0.135}, 1e-9)
-    outer, spacing = lane.level_figures(time, signal, sent[1:-1], 1e-9 + pam4.UI)
-    assert outer == pytest.approx(0.135)
-    assert spacing == pytest.approx(0.085 / 0.1)
-
-
-def test_level_figures_of_compressed_inner_levels():
-    sent = pam4.symbols(pam4.prbs7(256))
-    time, signal = stepped_lane(sent, {-3: -0.15, -1: -0.04, 1: 0.04, 3: 0.15}, 1e-9)
-    outer, spacing = lane.level_figures(time, signal, sent[1:-1], 1e-9 + pam4.UI)
-    assert outer == pytest.approx(0.15)
-    assert spacing == pytest.approx(0.08 / 0.11)
+    time, signal = stepped_lane(sent, {-3: -outer, -1: -inner, 1: inner, 3: outer}, 1e-9)
+    found_outer, found_spacing = lane.level_figures(time, signal, sent[1:-1], 1e-9 + pam4.UI)
+    assert found_outer == pytest.approx(outer)
+    assert found_spacing == pytest.approx(spacing)
 
 
 def test_level_figures_refuse_an_inverted_lane():
