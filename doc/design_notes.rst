@@ -313,13 +313,14 @@ Phase trees' parasitics dropped.
 Flow time.
    The flow takes about 15 minutes on four cores, and detailed routing about 33 of its 50 CPU minutes, because the
    router's first pass leaves about 1400 violations (2004 in its report, with rechecks), mostly on M2 and the largest
-   share end-of-line keep-outs, and the second pass costs as much again to clear them. One cell site of padding, a core at 30% with a placement density of 0.35,
-   and global-routing layer adjustments of 0.45, or 0.6 on M2, left 1141 to 1359 violations and the same CPU time.
-   The flow now runs on every core. The stages' metrics reports, which nothing here reads, took about 100 of the 300
-   seconds before routing; with SKIP_REPORT_METRICS every stage from synthesis to routing wrote the same database
-   (the same hashes in the flow's log) and the five figures were the same, at four threads against the eight of the
-   sign-off run of 108ec6a (flow run outside CI). In the whole sign-off run of 7dc1cf5 the flow bench took 869 s
-   among the lanes and fault_layout 492 s alone, against 1063 and 567 s before.
+   share end-of-line keep-outs, and the second pass costs as much again to clear them. One cell site of padding, a
+   core at 30% with a placement density of 0.35, and global-routing layer adjustments of 0.45, or 0.6 on M2, left 1141
+   to 1359 violations and the same CPU time. The flow now runs on every core. The stages' metrics reports, which
+   nothing here reads, took about 100 of the 300 seconds before routing; with SKIP_REPORT_METRICS every stage from
+   synthesis to routing wrote the same database (the same hashes in the flow's log) and the five figures were the
+   same, at four threads against the eight of the sign-off run of 108ec6a (flow run outside CI). In the whole sign-off
+   run of 7dc1cf5 the flow bench took 869 s among the lanes and fault_layout 492 s alone, against 1063 and 567 s
+   before.
 
 Model
 -----

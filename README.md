@@ -96,16 +96,16 @@ lane still runs on those codes. The span analysis and its five attempts are in d
 The CTLE's codes step the peaking at 4 GHz, by 0.6 to 3.3 dB a code up to code 4 and less above it, and the logic's
 boost program trains every code and picks the one whose mission thresholds keep the most margin in a margin scan
 (doc/attempts/ctle_codes.rst and the datasheet's CTLE and lane sections).
-Four planted faults run in the same sign-off run, each a patch under tests/faults/ applied to a copy. fault_logic
-(the DR4 bound of rx_seq without Vo) is caught by the logic bench, fault_vga (a thermometer cell wired to the next
-cell's enable) by the VGA bench's smallest step, and fault_layout (detailed routing stopped after its first pass)
-by the flow's routing violations (2004 violations). fault_slicer (the threshold DAC's sign switches at one fin)
-ends training saturated at tt at both swings, but signoff counts no catch while the training row also fails without
-it, so it stands in signoff/pending. The run ended SIGNOFF OPEN and took 41 minutes (2446 s) on 8 cores: the
-specification's rows 1905 s, the faults 489 s, and the set-up and tests the rest. The run of 7dc1cf5, with the same
-figures, took 38 minutes (2286 s), with each lane about 20% fewer CPU seconds on the same machine. The block benches take the LDO's reference from the
-bias block, as the lane does. The crossed corners and the doubled wire loads ran outside CI (`make crossed`, `make
-wires`), with their results in doc/runs/ and the datasheet.
+Four planted faults run in the same sign-off run, each a patch under tests/faults/ applied to a copy. fault_logic (the
+DR4 bound of rx_seq without Vo) is caught by the logic bench, fault_vga (a thermometer cell wired to the next cell's
+enable) by the VGA bench's smallest step, and fault_layout (detailed routing stopped after its first pass) by the
+flow's routing violations (2004 violations). fault_slicer (the threshold DAC's sign switches at one fin) ends training
+saturated at tt at both swings, but signoff counts no catch while the training row also fails without it, so it stands
+in signoff/pending. The run ended SIGNOFF OPEN and took 41 minutes (2446 s) on 8 cores: the specification's rows
+1905 s, the faults 489 s, and the set-up and tests the rest. The run of 7dc1cf5, with the same figures, took 38 minutes
+(2286 s), with each lane about 20% fewer CPU seconds on the same machine. The block benches take the LDO's reference
+from the bias block, as the lane does. The crossed corners and the doubled wire loads ran outside CI (`make crossed`,
+`make wires`), with their results in doc/runs/ and the datasheet.
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figures. The
 datasheet (doc/datasheet.rst) has each bench's figures at every corner, the logic's ports and registers and the
 model's equations; the design review (doc/design_review.rst) has the faults found in the plan and what covers them,
