@@ -16,14 +16,15 @@ Rfp fp gip {50k*rscale}
 Rfn fn gin {50k*rscale}
 
 * input cell, 160 fins, the least that keeps 9 dB of boost at 4 GHz at the hot corners
-Nipp outn gip spp vddr pmos_slvt l=20n nfin=160
+* lvt pmos for rest margin at the hot corners
+Nipp outn gip spp vddr pmos_lvt l=20n nfin=160
 Ninp outn gip snp vss nmos_slvt l=20n nfin=160
 * degeneration, about 40 mV of drop, which leaves the cells their vds at ff_hot
 * the pmos side is 25% higher so the cell trips at the vga's common mode
 Rspp vddr spp {390*rscale}
 Rsnp snp vss {311*rscale}
 * load cell, a copy of the input cell, so the cell transfer cancels and stays linear
-Nlpp outn gp lpp vddr pmos_slvt l=20n nfin=160
+Nlpp outn gp lpp vddr pmos_lvt l=20n nfin=160
 Nlnp outn gp lnp vss nmos_slvt l=20n nfin=160
 Rlpp vddr lpp {390*rscale}
 Rlnp lnp vss {311*rscale}
@@ -44,11 +45,11 @@ Nb2spp b2spp boost2 vss vss nmos_slvt l=20n nfin=203
 Cb2snp snp b2snp {300f*cscale}
 Nb2snp b2snp boost2 vss vss nmos_slvt l=20n nfin=203
 
-Nipn outp gin spn vddr pmos_slvt l=20n nfin=160
+Nipn outp gin spn vddr pmos_lvt l=20n nfin=160
 Ninn outp gin snn vss nmos_slvt l=20n nfin=160
 Rspn vddr spn {390*rscale}
 Rsnn snn vss {311*rscale}
-Nlpn outp gn lpn vddr pmos_slvt l=20n nfin=160
+Nlpn outp gn lpn vddr pmos_lvt l=20n nfin=160
 Nlnn outp gn lnn vss nmos_slvt l=20n nfin=160
 Rlpn vddr lpn {390*rscale}
 Rlnn lnn vss {311*rscale}

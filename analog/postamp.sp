@@ -1,66 +1,77 @@
-.subckt postamp inp inn outp outn coarse vddr vss vbias
+.subckt postamp inp inn outp outn coarse0 coarse1 vddr vss
 
-* fixed input cells, slvt with lvt in parallel. the lvt part runs in weak inversion, and its expansion
-* offsets the compression of the slvt part at the low vddr of the hot corners
-Nipp outn inp spp vddr pmos_slvt l=20n nfin=24
-Nilpp outn inp spp vddr pmos_lvt l=20n nfin=95
-Ninp outn inp snp vss nmos_slvt l=20n nfin=24
-Nilnp outn inp snp vss nmos_lvt l=20n nfin=95
-Nipn outp inn spn vddr pmos_slvt l=20n nfin=24
-Nilpn outp inn spn vddr pmos_lvt l=20n nfin=95
-Ninn outp inn snn vss nmos_slvt l=20n nfin=24
-Nilnn outp inn snn vss nmos_lvt l=20n nfin=95
+* first stage, 6 dB step on coarse1
+* each switch shorts part of its feedback resistor at the virtual ground, so it carries almost no swing and the
+* stage before sees the same load in every state. the first stage has the larger step, so that in states 0 and 1
+* it keeps little swing
+Rap inp ap {1.6k*rscale} $ the ctle's load
+Rafp mp axp {2k*rscale} $ about 1 dB with the switch closed
+Ragp axp ap {3.1k*rscale} $ 6 dB more with it open
+Natnp axp coarse1b ap vss nmos_slvt l=20n nfin=16 $ ron small against 3.1 kohm
+Natpp axp coarse1 ap vddr pmos_slvt l=20n nfin=16
+Napp mp ap vddr vddr pmos_lvt l=20n nfin=72 $ trips near the ctle's output level
+Nanp mp ap vss vss nmos_slvt l=20n nfin=56
 
-* coarse cells, 0.44 of the fixed ones for the 3 dB step
-Ncpp outn inp cpp vddr pmos_slvt l=20n nfin=10
-Nclpp outn inp cpp vddr pmos_lvt l=20n nfin=42
-Ncnp outn inp cnp vss nmos_slvt l=20n nfin=10
-Nclnp outn inp cnp vss nmos_lvt l=20n nfin=42
-Ncpn outp inn cpn vddr pmos_slvt l=20n nfin=10
-Nclpn outp inn cpn vddr pmos_lvt l=20n nfin=42
-Ncnn outp inn cnn vss nmos_slvt l=20n nfin=10
-Nclnn outp inn cnn vss nmos_lvt l=20n nfin=42
+Ran inn an {1.6k*rscale}
+Rafn mn axn {2k*rscale}
+Ragn axn an {3.1k*rscale}
+Natnn axn coarse1b an vss nmos_slvt l=20n nfin=16
+Natpn axn coarse1 an vddr pmos_slvt l=20n nfin=16
+Napn mn an vddr vddr pmos_lvt l=20n nfin=72
+Nann mn an vss vss nmos_slvt l=20n nfin=56
 
-* coarse switches, their ron degenerates the coarse cells as the resistors do the fixed ones
-Nsnp cnp coarse vss vss nmos_slvt l=20n nfin=45
-Nsnn cnn coarse vss vss nmos_slvt l=20n nfin=45
-Nspp cpp coarseb vddr vddr pmos_slvt l=20n nfin=67
-Nspn cpn coarseb vddr vddr pmos_slvt l=20n nfin=67
+* second stage, 3 dB step on coarse0
+Rbp mp bp {2k*rscale} $ the first stage's load
+Rbfp outp bxp {4.1k*rscale} $ 5 dB with the switch closed
+Rbgp bxp bp {2.5k*rscale} $ 3 dB more with it open
+Nbtnp bxp coarse0b bp vss nmos_slvt l=20n nfin=16 $ ron small against 2.5 kohm
+Nbtpp bxp coarse0 bp vddr pmos_slvt l=20n nfin=16
+Nbpp outp bp vddr vddr pmos_lvt l=20n nfin=112 $ drives the slicers and the route
+Nbnp outp bp vss vss nmos_slvt l=20n nfin=64 $ trips a few mV above the first stage, lifting the output
 
-* coarseb from an inverter on vddr, the only supply here
-Ncbp coarseb coarse vddr vddr pmos_slvt l=20n nfin=1
-Ncbn coarseb coarse vss vss nmos_slvt l=20n nfin=1
+Rbn mn bn {2k*rscale}
+Rbfn outn bxn {4.1k*rscale}
+Rbgn bxn bn {2.5k*rscale}
+Nbtnn bxn coarse0b bn vss nmos_slvt l=20n nfin=16
+Nbtpn bxn coarse0 bn vddr pmos_slvt l=20n nfin=16
+Nbpn outn bn vddr vddr pmos_lvt l=20n nfin=112
+Nbnn outn bn vss vss nmos_slvt l=20n nfin=64
 
-* degeneration, gm*R near 0.2, which limits the lvt part's expansion at cold
-* the pmos side is higher so the output sits at vbias and the loads carry no dc
-Rspp vddr spp {63*rscale}
-Rsnp snp vss {51*rscale}
-Rspn vddr spn {63*rscale}
-Rsnn snn vss {51*rscale}
+* cross-coupled load on the first stage
+* its negative differential conductance cancels part of the second stage's input load and raises the loop gain,
+* and its common-mode conductance damps the common-mode gain. larger pairs, or one on the output, cost more
+* linearity at the hot corners than the loop gain gives back
+Nxpp mp mn vddr vddr pmos_lvt l=20n nfin=6
+Nxnp mp mn vss vss nmos_slvt l=20n nfin=4
+Nxpn mn mp vddr vddr pmos_lvt l=20n nfin=6
+Nxnn mn mp vss vss nmos_slvt l=20n nfin=4
 
-* loads, 600 ohm against 12 fF of slicers and route and about 6 fF of drains
-Rlp outn vbias {600*rscale}
-Rln outp vbias {600*rscale}
+* neutralization from each virtual ground to the opposite output, about the inverters' gate-drain capacitance
+* across the feedback resistors. more than this peaks the low states
+Cnap mn ap {0.55f*cscale}
+Cnan mp an {0.55f*cscale}
+Cnbp outn bp {0.8f*cscale}
+Cnbn outp bn {0.8f*cscale}
 
-* vbias holder, a copy of the vga's replica cell at 48 times its size. the vga's own replica is near 5 kohm,
-* so without it the loads would move vbias with the input common mode at the postamp's open-loop gain
-Nhp vbias vbias hp vddr pmos_slvt l=20n nfin=96
-Nhps hp vss vddr vddr pmos_slvt l=20n nfin=192
-Nhn vbias vbias hn vss nmos_slvt l=20n nfin=96
-Nhns hn vddr vss vss nmos_slvt l=20n nfin=192
+* switch controls on vddr
+Nc0p coarse0b coarse0 vddr vddr pmos_slvt l=20n nfin=1
+Nc0n coarse0b coarse0 vss vss nmos_slvt l=20n nfin=1
+Nc1p coarse1b coarse1 vddr vddr pmos_slvt l=20n nfin=1
+Nc1n coarse1b coarse1 vss vss nmos_slvt l=20n nfin=1
 
 * wire load
-Cwspp spp vss {0.15f*wscale}
-Cwsnp snp vss {0.15f*wscale}
-Cwspn spn vss {0.15f*wscale}
-Cwsnn snn vss {0.15f*wscale}
-Cwcpp cpp vss {0.15f*wscale}
-Cwcnp cnp vss {0.15f*wscale}
-Cwcpn cpn vss {0.15f*wscale}
-Cwcnn cnn vss {0.15f*wscale}
-Cwcoarseb coarseb vss {0.15f*wscale}
-Cwhp hp vss {0.15f*wscale}
-Cwhn hn vss {0.15f*wscale}
+Cwap ap vss {0.15f*wscale}
+Cwan an vss {0.15f*wscale}
+Cwaxp axp vss {0.15f*wscale}
+Cwaxn axn vss {0.15f*wscale}
+Cwmp mp vss {0.15f*wscale}
+Cwmn mn vss {0.15f*wscale}
+Cwbp bp vss {0.15f*wscale}
+Cwbn bn vss {0.15f*wscale}
+Cwbxp bxp vss {0.15f*wscale}
+Cwbxn bxn vss {0.15f*wscale}
+Cwc0 coarse0b vss {0.15f*wscale}
+Cwc1 coarse1b vss {0.15f*wscale}
 Cwoutp outp vss {0.15f*wscale}
 Cwoutn outn vss {0.15f*wscale}
 

@@ -1,7 +1,7 @@
 .subckt rx_lane padp padn ph0 ph1 ph2 ph3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11
 + ck0 ck1 ck2 ck3
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 mute coarse boost0 boost1 boost2
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 mute coarse0 coarse1 boost0 boost1 boost2
 + dac0_0 dac0_1 dac0_2 dac0_3 dac0_4 dac0_5 dac0_6 dac0_7 dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6 dac1_7 dac2_0 dac2_1 dac2_2 dac2_3 dac2_4 dac2_5 dac2_6 dac2_7
 + dac3_0 dac3_1 dac3_2 dac3_3 dac3_4 dac3_5 dac3_6 dac3_7 dac4_0 dac4_1 dac4_2 dac4_3 dac4_4 dac4_5 dac4_6 dac4_7 dac5_0 dac5_1 dac5_2 dac5_3 dac5_4 dac5_5 dac5_6 dac5_7
 + dac6_0 dac6_1 dac6_2 dac6_3 dac6_4 dac6_5 dac6_6 dac6_7 dac7_0 dac7_1 dac7_2 dac7_3 dac7_4 dac7_5 dac7_6 dac7_7 dac8_0 dac8_1 dac8_2 dac8_3 dac8_4 dac8_5 dac8_6 dac8_7
@@ -12,7 +12,7 @@
 xterm padp padn vinp vinn vbias vss rx_term
 xvga vinp vinn vgap vgan code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 mute vbias vddr vss vga
 xctle vgap vgan ctp ctn boost0 boost1 boost2 vddr vss ctle
-xpost ctp ctn sp sn coarse vddr vss vbias postamp
+xpost ctp ctn sp sn coarse0 coarse1 vddr vss postamp
 xldo vdd vss ildo vddr vga_ldo
 xbias vdd vss ibias ildo iref bias
 

@@ -10,6 +10,10 @@ Cctap ctap vss {5p*cscale}
 Ccp padp vinp {2p*cscale}
 Ccn padn vinn {2p*cscale}
 
+* attenuator, 0.8 pF against the 2 pF coupling divides the input by 0.7 at every frequency
+Cap vinp vss {0.8p*cscale}
+Can vinn vss {0.8p*cscale}
+
 * 1 Mohm, a 2 us coupling constant, holds the baseline wander of random PAM4 under 1 mV rms
 Rbp vinp vbias {1meg*rscale}
 Rbn vinn vbias {1meg*rscale}

@@ -23,6 +23,7 @@ MOS_CAP_FF_PER_UM2 = 10.0
 MOM_CAP_FF_PER_UM2 = 2.0
 RESISTOR_UM2_PER_KOHM = 0.5
 SUPPLIES = frozenset({"vss", "vdd", "vddr", "0"})
+SOLVER_HINTS = frozenset({".nodeset", ".ic"})
 SCALES = {"rscale": 1.0, "cscale": 1.0, "wscale": 1.0}
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -202,6 +203,8 @@ def count(subcircuits, name, scope=None, stack=()):
     local |= scope or {}
     tally = Tally()
     for where, fields in cell.lines:
+        if fields[0].lower() in SOLVER_HINTS:
+            continue
         try:
             positional, named = split_fields(fields)
         except NetlistError as problem:

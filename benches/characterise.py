@@ -18,12 +18,16 @@ UI = pam4.UI
 EDGE = 30e-12
 CODES = 16
 BOOSTS = 8
-COARSE = 2
-SETTING = {"code": 0, "coarse": 0, "boost": 0}
+COARSE = 4
+# coarse is the post-amplifier's state, 2 coarse1 + coarse0. the noise and the CTLE are taken in state 1, where
+# 240 mVppd trains at tt
+SETTING = {"code": 0, "coarse": 1, "boost": 0}
 # signoff runs benches side by side, so each characterisation runs one simulation at a time
 WORKERS = 1
 
 REFERENCE_HZ = 50e6
+# the post-amplifier's delay beyond its pole is taken up to the Nyquist frequency, where the eye's timing is set
+DELAY_TOP_HZ = 4e9
 SWEEP = "ac dec 20 1e7 4e10"
 FIT_TOP_HZ = 20e9
 PULSE_STEP_HZ = 50e6
@@ -39,7 +43,6 @@ CURVE_MARGIN = 1.5
 MINIMUM_SPAN = 0.1
 LAUNCHED = 0.24
 VGA_CURVE_CODES = (0, 4, 15)
-QUICK_START = ".options gminsteps=0 srcsteps=1"
 
 SLICER_CODES = (-128, -80, -50, 0, 50, 80, 127)
 SLICER_LSB = 0.0019
@@ -73,6 +76,13 @@ def ac_source():
 
 # small signal
 
+def coarse_nodes(state):
+    """coarse0 and coarse1 of a post-amplifier state, tied to the supply or to ground."""
+    if state not in range(COARSE):
+        raise CharacterisationError(f"the post-amplifier has no state {state!r}")
+    return " ".join("supply" if (state >> bit) & 1 else "0" for bit in range(2))
+
+
 def front_lines(point, code, coarse, name):
     """Source, package, rx_term, supply, reference, VGA, CTLE, post-amplifier and twelve slicers as in the lane, with
     boost from sources. The DAC and clock buffers are left out: they sit behind the slicers' inputs and add half the
@@ -85,7 +95,7 @@ def front_lines(point, code, coarse, name):
     lines += ["xch srcp srcn padp padn 0 package lossdb={lossdb}", "xterm padp padn vinp vinn vbias 0 rx_term",
               f"xvga vinp vinn vgap vgan {codes} 0 vbias vddr 0 vga",
               "xctle vgap vgan ctp ctn boost0 boost1 boost2 vddr 0 ctle",
-              f"xpost ctp ctn sp sn {'supply' if coarse else '0'} vddr 0 vbias postamp",
+              f"xpost ctp ctn sp sn {coarse_nodes(coarse)} vddr 0 postamp",
               "vboost0 boost0 0 0", "vboost1 boost1 0 0", "vboost2 boost2 0 0"]
     lines += [f"xs{k} sp sn {'supply' if k < 6 else '0'} q{k} qb{k} supply 0 dp{k} dn{k} slicer" for k in range(12)]
     return lines
@@ -99,26 +109,19 @@ def operating_point(point, folder, code, coarse):
     """Node voltages of the front end at one setting, from an operating point started from zero."""
     name = f"op_{code}_{coarse}"
     lines = front_lines(point, code, coarse, name) + [".control", "op", "print all", ".endc"]
-    found = {node: float(value) for node, value in PRINTED_NODE.findall(quick_run(lines, folder, name))}
+    found = {node: float(value) for node, value in PRINTED_NODE.findall(ngspice.run("\n".join(lines), folder, name))}
     found = {node: value for node, value in found.items() if not re.fullmatch(FIXED_NODES, node)}
     if len(found) < 100:
         raise ngspice.SimulationError(f"{name}: the operating point printed {len(found)} node voltages")
     return found
 
 
-def quick_run(lines, folder, name):
-    """A run whose operating point is tried first by source stepping alone, which saves a tenth, and again with the
-    defaults if that fails."""
-    try:
-        return ngspice.run("\n".join(lines[:1] + [QUICK_START] + lines[1:]), folder, name)
-    except ngspice.SimulationError:
-        return ngspice.run("\n".join(lines), folder, name)
-
-
 def nodesets(solution):
     """.nodeset lines of an operating point. From zero the front end takes 600 Newton steps and gmin stepping; from its
     own solution it takes five. Started from another code's solution it fails over to gmin stepping again, so every
-    code and coarse setting gets its own operating point, while boost, which moves no dc level, reuses it."""
+    code gets its own operating point, while boost, which moves no dc level, reuses it. Another post-amplifier state
+    moves only the post-amplifier's nodes, and from the same code's solution its short gmin stepping costs a small
+    part of a start from zero."""
     pairs = list(solution.items())
     return [".nodeset " + " ".join(f"v({node})={value:.10g}" for node, value in pairs[i:i + 16])
             for i in range(0, len(pairs), 16)]
@@ -155,22 +158,40 @@ def noise_deck(point, solution):
 
 
 def ac_settings():
-    """(code, coarse) of the AC decks, with the boosts run in each: VGA codes 0 and 15, the coarse step at the upper
-    one, where it does not move the VGA's response."""
-    return {(SETTING["code"], 0): tuple(range(BOOSTS)), (15, 1): (0,)}
+    """(code, state) of the AC decks, with the boosts run in each: every boost at the noise setting, and boost 0 at VGA
+    code 15 in each post-amplifier state, which does not move the VGA's response."""
+    settings = {(SETTING["code"], SETTING["coarse"]): tuple(range(BOOSTS))}
+    return settings | {(CODES - 1, state): (0,) for state in range(COARSE)}
 
 
 def small_signal(point, folder):
-    """AC runs of the front end: {(code, coarse, boost): (frequency, [vga, ctle, post])}, the coupling response and
+    """AC runs of the front end: {(code, state, boost): (frequency, [vga, ctle, post])}, the coupling response and
     the channel's response at the VGA pins, and the noise density at the slicer inputs."""
     settings = ac_settings()
+    noise_setting = (SETTING["code"], SETTING["coarse"])
+    first = {}
+    for code, state in settings:
+        first.setdefault(code, (code, state))
+
+    def run_ac(key):
+        code, state = key
+        extra = pulse_and_coupling() if key == noise_setting else ()
+        name, deck = ac_deck(point, code, state, solutions[first[code]], settings[key], extra)
+        try:
+            ngspice.run(deck, folder, name)
+        except ngspice.SimulationError:
+            if key == first[code]:
+                raise
+            # a state that does not converge from its neighbour's solution gets its own from zero
+            name, deck = ac_deck(point, code, state, operating_point(point, folder, code, state), settings[key], extra)
+            ngspice.run(deck, folder, name)
+
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        solutions = dict(zip(settings, pool.map(lambda key: operating_point(point, folder, *key), settings)))
-        decks = [ac_deck(point, code, coarse, solutions[code, coarse], boosts,
-                         pulse_and_coupling() if (code, coarse) == (SETTING["code"], SETTING["coarse"]) else ())
-                 for (code, coarse), boosts in settings.items()]
-        decks.append(noise_deck(point, solutions[SETTING["code"], SETTING["coarse"]]))
-        list(pool.map(lambda deck: ngspice.run(deck[1], folder, deck[0]), decks))
+        starts = list(dict.fromkeys(first.values()))
+        solutions = dict(zip(starts, pool.map(lambda key: operating_point(point, folder, *key), starts)))
+        list(pool.map(run_ac, settings))
+        name, deck = noise_deck(point, solutions[noise_setting])
+        ngspice.run(deck, folder, name)
     responses = {}
     for (code, coarse), boosts in settings.items():
         for boost in boosts:
@@ -179,6 +200,66 @@ def small_signal(point, folder):
     coupling = read_complex(folder / "coupling.txt", 1)
     frequency, noise = ngspice.read_table(folder / "noise.txt", 1)
     return responses, channel, coupling, (frequency, noise[:, 0])
+
+
+def postamp_by_state(responses, code=CODES - 1, reference=SETTING["coarse"]):
+    """Gain at REFERENCE_HZ and bandwidth of the post-amplifier in each state, state 0 first, from the boost-0 runs at
+    code, and the CTLE's gain in each state over its gain in the reference state. The model takes the CTLE in the
+    reference state only, so the change of the CTLE's gain under each state's input load counts against the
+    post-amplifier, as boost2's load on the VGA counts against the CTLE. The gains must rise with the state."""
+    missing = [state for state in range(COARSE) if (code, state, 0) not in responses]
+    if missing:
+        raise CharacterisationError(f"the post-amplifier has no boost-0 run at code {code} in state {missing}")
+    frequency, (_, ctle_reference, _) = responses[code, reference, 0]
+    gain, pole, load, delay = [], [], [], []
+    for state in range(COARSE):
+        at, (_, ctle, post) = responses[code, state, 0]
+        if not np.array_equal(at, frequency):
+            raise CharacterisationError("the post-amplifier's states were run at different frequencies")
+        ratio = ngspice.vector(ctle, "CTLE responses", 3, complex) / ngspice.vector(ctle_reference, "CTLE responses",
+                                                                                     3, complex)
+        gain.append(level_at(frequency, post * ratio, REFERENCE_HZ))
+        pole.append(bandwidth(frequency, post * ratio))
+        load.append(level_at(frequency, ratio, REFERENCE_HZ))
+        delay.append(excess_delay(frequency, post * ratio, pole[-1]))
+    if np.any(np.diff(gain) <= 0):
+        raise CharacterisationError(f"the post-amplifier's gains {np.round(gain, 3)} do not rise with the state: are "
+                                    "coarse0 and coarse1 swapped?")
+    return gain, pole, load, delay
+
+
+def excess_delay(frequency, h, pole_hz, top=DELAY_TOP_HZ):
+    """Delay of h beyond the one pole at pole_hz that the model gives it, from the phase of their ratio below top:
+    the least-squares slope of the phase against angular frequency, through the origin."""
+    frequency = ngspice.vector(frequency, "frequencies", 3)
+    h = ngspice.vector(h, "response", 3, complex)
+    if frequency.size != h.size:
+        raise CharacterisationError("a response needs one value at each frequency")
+    if not np.isfinite(pole_hz) or pole_hz <= 0:
+        raise CharacterisationError(f"a pole at {pole_hz} Hz is not a positive frequency")
+    band = frequency <= top
+    if np.count_nonzero(band) < 3 or frequency[0] >= top / 4:
+        raise CharacterisationError(f"the response has too few points below {top:g} Hz for its delay")
+    omega = 2 * np.pi * frequency[band]
+    phase = np.unwrap(np.angle(h[band] * (1 + 1j * frequency[band] / pole_hz)))
+    return float(-np.dot(phase, omega) / np.dot(omega, omega))
+
+
+def scaled_input(inputs, outputs, factor):
+    """A static curve's outputs at factor times each input: linear between the samples, and along the end segments
+    beyond them, where a factor above 1 reaches."""
+    inputs = ngspice.vector(inputs, "curve inputs", 2)
+    outputs = ngspice.vector(outputs, "curve outputs", 2)
+    if inputs.size != outputs.size or np.any(np.diff(inputs) <= 0):
+        raise CharacterisationError("a curve needs rising inputs and one output for each")
+    if not np.isfinite(factor) or factor <= 0:
+        raise CharacterisationError(f"an input scale of {factor} is not a positive number")
+    wanted = factor * inputs
+    found = np.interp(wanted, inputs, outputs)
+    below, above = wanted < inputs[0], wanted > inputs[-1]
+    found[below] = outputs[0] + (wanted[below] - inputs[0]) * (outputs[1] - outputs[0]) / (inputs[1] - inputs[0])
+    found[above] = outputs[-1] + (wanted[above] - inputs[-1]) * (outputs[-1] - outputs[-2]) / (inputs[-1] - inputs[-2])
+    return found
 
 
 def read_complex(path, columns):
@@ -377,7 +458,7 @@ def integrated_noise(frequency, density):
 
 # static curves
 
-def chain_lines(point, cut, code=SETTING["code"], coarse=0):
+def chain_lines(point, cut, code=SETTING["code"], coarse=SETTING["coarse"]):
     """Supply, reference, VGA, CTLE and post-amplifier as in the lane, with the stage named by cut fed from b-sources
     at the common mode of the stage before it (its own inputs are gates)."""
     codes = " ".join("supply" if i < code else "0" for i in range(15))
@@ -389,9 +470,9 @@ def chain_lines(point, cut, code=SETTING["code"], coarse=0):
     post_in = ("pinp", "pinn") if cut == "postamp" else ("ctp", "ctn")
     lines += [f"xvga {vga_in[0]} {vga_in[1]} vgap vgan {codes} 0 vbias vddr 0 vga",
               f"xctle {ctle_in[0]} {ctle_in[1]} ctp ctn 0 0 0 vddr 0 ctle",
-              f"xpost {post_in[0]} {post_in[1]} sp sn {'supply' if coarse else '0'} vddr 0 vbias postamp"]
-    # the twelve slicers are left out: at dc their inputs are gates, whose leakage is nothing against the 600 ohm
-    # loads, and they would double the cost of each operating point
+              f"xpost {post_in[0]} {post_in[1]} sp sn {coarse_nodes(coarse)} vddr 0 postamp"]
+    # the twelve slicers are left out: at dc their inputs are gates, whose leakage is nothing against the
+    # post-amplifier's output, and they would double the cost of each operating point
     centre = {"vga": "v(vbias)", "ctle": "(v(vgap) + v(vgan)) / 2", "postamp": "(v(ctp) + v(ctn)) / 2"}[cut]
     positive, negative = {"vga": ("vinp", "vinn"), "ctle": ("cinp", "cinn"), "postamp": ("pinp", "pinn")}[cut]
     lines += [f"b{positive} {positive} 0 v = {centre} + v(difference) / 2",
@@ -399,7 +480,7 @@ def chain_lines(point, cut, code=SETTING["code"], coarse=0):
     return lines
 
 
-def curve_deck(point, cut, span, code=SETTING["code"], coarse=0):
+def curve_deck(point, cut, span, code=SETTING["code"], coarse=SETTING["coarse"]):
     """A dc sweep of the stage's differential input. Every setting gets its own deck, because a sweep that steps a
     control fails to converge at each step on these blocks and falls back to gmin stepping."""
     step = 2 * span / (CURVE_POINTS - 1)
@@ -419,10 +500,10 @@ def read_curve(path, span):
 
 
 def run_curves(point, folder, runs, span):
-    """{(cut, code, coarse): (inputs, outputs)} of the runs, all over the same span."""
+    """{(cut, code, state): (inputs, outputs)} of the runs, all over the same span."""
     decks = [curve_deck(point, cut, span, code, coarse) for cut, code, coarse in runs]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        list(pool.map(lambda deck: quick_run(deck[1].split("\n"), folder, deck[0]), decks))
+        list(pool.map(lambda deck: ngspice.run(deck[1], folder, deck[0]), decks))
     return {run: read_curve(folder / f"{name}.txt", span) for run, (name, _) in zip(runs, decks)}
 
 
@@ -440,17 +521,17 @@ def peaking(fits, top=FIT_TOP_HZ):
 
 
 def static_curves(point, folder, swing_in, fits):
-    """Static curves of the VGA at VGA_CURVE_CODES, the CTLE and the post-amplifier at both coarse settings, stage by
+    """Static curves of the VGA at VGA_CURVE_CODES, the CTLE and the post-amplifier in each of its states, stage by
     stage: each curve spans 1.5 times the largest swing of its input at LAUNCHED, which the curves before it give. The
     VGA at code 15 sets the CTLE's, and the CTLE's curve with the most peaking of any boost the post-amplifier's."""
-    spans, curves = {}, {}
+    spans, curves, state = {}, {}, SETTING["coarse"]
     spans["vga"] = span_for(swing_in, MINIMUM_SPAN)
-    curves |= run_curves(point, folder, [("vga", code, 0) for code in VGA_CURVE_CODES], spans["vga"])
-    inputs, outputs = curves["vga", VGA_CURVE_CODES[-1], 0]
+    curves |= run_curves(point, folder, [("vga", code, state) for code in VGA_CURVE_CODES], spans["vga"])
+    inputs, outputs = curves["vga", VGA_CURVE_CODES[-1], state]
     swing = {"vga": swing_in, "ctle": float(np.abs(outputs[np.abs(inputs) <= swing_in * (1 + 1e-9)]).max())}
     spans["ctle"] = span_for(swing["ctle"], MINIMUM_SPAN)
-    curves |= run_curves(point, folder, [("ctle", SETTING["code"], 0)], spans["ctle"])
-    inputs, outputs = curves["ctle", SETTING["code"], 0]
+    curves |= run_curves(point, folder, [("ctle", SETTING["code"], state)], spans["ctle"])
+    inputs, outputs = curves["ctle", SETTING["code"], state]
     swing["postamp"] = float(np.abs(outputs[np.abs(inputs) <= swing["ctle"] * (1 + 1e-9)]).max()) * peaking(fits)
     spans["postamp"] = span_for(swing["postamp"], MINIMUM_SPAN)
     curves |= run_curves(point, folder, [("postamp", SETTING["code"], coarse) for coarse in range(COARSE)],
@@ -617,27 +698,27 @@ def characterise(point, folder, spent=None):
     spent["small_signal"] = cpu() - began
 
     fins = enabled_fins()
-    vga_pole, ctle_fit, post_gain, post_pole = {}, [None] * BOOSTS, [None] * COARSE, [None] * COARSE
-    for (code, coarse, boost), (frequency, (vga, ctle, post)) in responses.items():
-        if boost == 0:
+    vga_pole, ctle_fit = {}, [None] * BOOSTS
+    for (code, coarse, boost), (frequency, (vga, ctle, _)) in sorted(responses.items()):
+        if boost == 0 and code not in vga_pole:
             vga_pole[code] = bandwidth(frequency, vga)
         if code == SETTING["code"]:
             open_frequency, (vga_open, _, _) = responses[code, coarse, 0]
             ctle_fit[boost] = fit_ctle(frequency, ngspice.referred_to_open_vga(frequency, ctle, vga, open_frequency,
                                                                                   vga_open))
-        if boost == 0 and post_gain[coarse] is None:
-            post_gain[coarse] = level_at(frequency, post, REFERENCE_HZ)
-            post_pole[coarse] = bandwidth(frequency, post)
+    post_gain, post_pole, ctle_load, post_delay = postamp_by_state(responses)
 
     began = cpu()
     curves, reach = static_curves(point, folder, largest_swing(dt, pulse, LAUNCHED / 2), ctle_fit)
     spent["static_curves"] = cpu() - began
-    vga_in = curves["vga", VGA_CURVE_CODES[0], 0][0]
-    vga_out = by_fins(fins, {code: curves["vga", code, 0][1] for code in VGA_CURVE_CODES})
-    vga_gain = by_fins(fins, {code: slope_at_zero(*curves["vga", code, 0]) for code in VGA_CURVE_CODES})
-    ctle_in, ctle_out = curves["ctle", SETTING["code"], 0]
+    state = SETTING["coarse"]
+    vga_in = curves["vga", VGA_CURVE_CODES[0], state][0]
+    vga_out = by_fins(fins, {code: curves["vga", code, state][1] for code in VGA_CURVE_CODES})
+    vga_gain = by_fins(fins, {code: slope_at_zero(*curves["vga", code, state]) for code in VGA_CURVE_CODES})
+    ctle_in, ctle_out = curves["ctle", SETTING["code"], state]
     post_in = curves["postamp", SETTING["code"], 0][0]
-    post_out = [curves["postamp", SETTING["code"], coarse][1] for coarse in range(COARSE)]
+    post_out = [scaled_input(post_in, curves["postamp", SETTING["code"], coarse][1], ctle_load[coarse])
+                for coarse in range(COARSE)]
 
     began = cpu()
     slicer = slicer_figures(point, folder)
@@ -660,19 +741,23 @@ def characterise(point, folder, spent=None):
                  "fit_error_db": [fit[4] for fit in ctle_fit], "fit_top_hz": FIT_TOP_HZ,
                  "curve_in_v": [float(v) for v in ctle_in], "curve_out_v": [float(v) for v in ctle_out],
                  "offset_v": input_offset(ctle_in, ctle_out)},
-        "postamp": {"gain": post_gain, "pole_hz": post_pole, "curve_in_v": [float(v) for v in post_in],
+        "postamp": {"gain": post_gain, "pole_hz": post_pole, "excess_delay_s": post_delay, "ctle_load_db": [float(20 * np.log10(k)) for k in ctle_load],
+                    "curve_in_v": [float(v) for v in post_in],
                     "curve_out_v": [[float(v) for v in out] for out in post_out],
-                    "offset_v": input_offset(post_in, post_out[0])},
+                    "offset_v": input_offset(post_in, post_out[state])},
         "slicer": slicer,
         "noise": {"slicer_input_rms_v": noise_rms,
                   "source": ("ngspice .noise of the front end (package, rx_term, VGA, CTLE, post-amplifier and "
-                             f"twelve slicers, half in evaluation) at VGA code {SETTING['code']}, coarse "
-                             f"{SETTING['coarse']}, boost {SETTING['boost']}, output density integrated from 1 MHz to "
-                             "40 GHz; the slicers' own noise is not in it")},
+                             f"twelve slicers, half in evaluation) at VGA code {SETTING['code']}, post-amplifier "
+                             f"state {SETTING['coarse']}, boost {SETTING['boost']}, output density integrated from "
+                             "1 MHz to 40 GHz; the slicers' own noise is not in it")},
         "swing_v": reach,
         "notes": ["VGA gain, pole and curve between the measured codes are interpolated linearly in the enabled "
                   "input fins", f"offset_v is the systematic input offset read off the curve (code {SETTING['code']}, "
-                  "coarse 0) and is already in the curves", "the lane deck has no mismatch"],
+                  f"coarse state {state}) and is already in the curves", "the post-amplifier's lists hold its four "
+                  "states in order, state = 2 coarse1 + coarse0", "the post-amplifier's gain, pole and curve in each "
+                  f"state include the CTLE's change of gain under that state's load (ctle_load_db), against state "
+                  f"{SETTING['coarse']}, where the CTLE is taken", "the lane deck has no mismatch"],
         "slicer_runs": runs,
         "cpu_s": float(sum(spent.values())),
     }

@@ -17,6 +17,10 @@ REFERENCE_HZ = 1e6
 TARGET_HZ = 4e9
 LIFT_HZ = 1e9
 LOW_HZ, HIGH_HZ = 1e6, 1e11
+POST_STATES = 4
+POST_START = 0.25
+VDDR_START = 0.55
+POST_NODES = ("xpost.ap", "xpost.an", "xpost.mp", "xpost.mn", "xpost.bp", "xpost.bn", "postp", "postn")
 
 
 def _response(freq, magnitude):
@@ -91,8 +95,9 @@ def slicers():
     return lines
 
 
-def chain(point, source, vga_code=VGA_CODE, boost=0, coarse=0):
-    """Source, rx_term, vga, ctle, postamp and slicers, with the controls as named voltage sources."""
+def chain(point, source, vga_code=VGA_CODE, boost=0, state=0):
+    """Source, rx_term, vga, ctle, postamp and slicers, with the controls as named voltage sources. state is the
+    post-amplifier's coarse gain state, 2 coarse1 + coarse0."""
     if not (ngspice.ANALOG / "vga.sp").exists():
         raise ngspice.SimulationError("analog/vga.sp is missing")
     vdd = point["vdd"]
@@ -103,11 +108,17 @@ def chain(point, source, vga_code=VGA_CODE, boost=0, coarse=0):
               "xterm padp padn vinp vinn vbias 0 rx_term",
               f"xvga vinp vinn vgap vgan {codes} mute vbias vddr 0 vga",
               "xctle vgap vgan ctlep ctlen boost0 boost1 boost2 vddr 0 ctle",
-              "xpost ctlep ctlen postp postn coarse vddr 0 vbias postamp"]
+              "xpost ctlep ctlen postp postn coarse0 coarse1 vddr 0 postamp"]
     lines += ["", "* slicer loads"] + slicers()
-    lines += ["", "* static controls", "vmute mute 0 0", f"vcoarse coarse 0 {vdd if coarse else 0}"]
+    lines += ["", "* static controls", "vmute mute 0 0"]
+    lines += [f"vcoarse{bit} coarse{bit} 0 {vdd if state >> bit & 1 else 0}" for bit in range(2)]
     lines += [f"vcode{bit} code{bit} 0 {vdd if bit < vga_code else 0}" for bit in range(VGA_CODES)]
     lines += [f"vboost{bit} boost{bit} 0 {vdd if boost >> bit & 1 else 0}" for bit in range(3)]
+    # start vddr and the post-amplifier's nodes near their levels, since the operating point fails to converge
+    # without them
+    lines += ["", f".nodeset v(vddr)={VDDR_START} " + " ".join(f"v({name})={POST_START}" for name in POST_NODES)]
+    # the lane's 1 Gohm shunt on every node, without which the operating point fails at ss_cold at 0.735 V
+    lines.append(".option rshunt=1e9")
     return lines
 
 
@@ -118,12 +129,16 @@ def amplifier_devices():
         for cell, p_source, n_source in (("i", "sp", "sn"), ("l", "lp", "ln")):
             devices.append((f"n.xctle.n{cell}p{side}", f"xctle.{p_source}{side}", out))
             devices.append((f"n.xctle.n{cell}n{side}", out, f"xctle.{n_source}{side}"))
-    for side, out in (("p", "postn"), ("n", "postp")):
-        devices.append((f"n.xpost.nip{side}", f"xpost.sp{side}", out))
-        devices.append((f"n.xpost.nin{side}", out, f"xpost.sn{side}"))
-        devices.append((f"n.xpost.nilp{side}", f"xpost.sp{side}", out))
-        devices.append((f"n.xpost.niln{side}", out, f"xpost.sn{side}"))
+    for side in ("p", "n"):
+        for stage, out in (("a", f"xpost.m{side}"), ("b", f"post{side}")):
+            devices.append((f"n.xpost.n{stage}p{side}", "vddr", out))
+            devices.append((f"n.xpost.n{stage}n{side}", out, "0"))
     return devices
+
+
+def states(state, vdd):
+    """alter lines that set the post-amplifier's coarse state."""
+    return [f"alter vcoarse{bit} dc={vdd if state >> bit & 1 else 0}" for bit in range(2)]
 
 
 def node(name):
@@ -134,23 +149,26 @@ def deck(point):
     source = "vsrcp srcp 0 0 ac 0.5\nvsrcn srcn 0 0 ac -0.5"
     lines = [f"ctle bench {point['name']}"] + chain(point, source)
     devices = amplifier_devices()
-    nodes = sorted({high for _, high, _ in devices} | {low for _, _, low in devices} | {"vddr", "vbias", "vgap"})
+    nodes = sorted(({high for _, high, _ in devices} | {low for _, _, low in devices} | {"vddr", "vbias", "vgap"}) - {"0"})
     vdd = point["vdd"]
     lines += ["", ".control", "op"] + ngspice.REFERENCE_PROBE + [
               "print " + " ".join(node(name) for name in nodes),
               "print " + " ".join(f"@{name}[vdssat]" for name, _, _ in devices)]
     sweep = f"ac dec 40 {LOW_HZ:g} {HIGH_HZ:g}"
+    post = "let post = mag((v(postp) - v(postn)) / (v(ctlep) - v(ctlen)))"
     for phase, clock in enumerate(CLOCK_LEVELS):
-        lines += [f"alter vclock dc={clock * vdd}", "alter vcoarse dc=0"]
+        lines += [f"alter vclock dc={clock * vdd}"] + states(0, vdd)
         for code in range(BOOST_CODES):
             lines += [f"alter vboost{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(3)]
-            lines += [sweep, "let ctle = mag((v(ctlep) - v(ctlen)) / (v(vgap) - v(vgan)))",
-                      "let post = mag((v(postp) - v(postn)) / (v(ctlep) - v(ctlen)))",
+            lines += [sweep, "let ctle = mag((v(ctlep) - v(ctlen)) / (v(vgap) - v(vgan)))", post,
                       "let vga = mag((v(vgap) - v(vgan)) / (v(vinp) - v(vinn)))",
                       f"wrdata boost{code}_{phase}.txt ctle post vga"]
         lines += [f"alter vboost{bit} dc=0" for bit in range(3)]
-        lines += [f"alter vcoarse dc={vdd}", sweep,
-                  "let post = mag((v(postp) - v(postn)) / (v(ctlep) - v(ctlen)))", f"wrdata coarse_{phase}.txt post"]
+        for state in range(1, POST_STATES):
+            lines += states(state, vdd) + [sweep, post, f"wrdata state{state}_{phase}.txt post"]
+    for state in range(POST_STATES):
+        lines += states(state, vdd) + ["op", f"let postamp_out_mv_{state} = (v(postp) + v(postn)) * 500",
+                                       f"print postamp_out_mv_{state}"]
     lines += [".endc"]
     return "\n".join(lines)
 
@@ -183,9 +201,10 @@ def main():
     check_bias(values)
     reference = ngspice.ldo_reference_ua(text)
     vdsat = {name[1:].split("[")[0]: value for name, value in values.items() if name.startswith("@")}
+    values["v(0)"] = 0.0
     margin = vds_margin(values, vdsat, [(name, node(high), node(low)) for name, high, low in amplifier_devices()])
 
-    boosts, owns, responses, post_dc, steps, post_bw = [], [], [], [], [], []
+    boosts, owns, responses, post_dc, post_bw = [], [], [], [], []
     for phase in range(len(CLOCK_LEVELS)):
         found, own = [], []
         for code in range(BOOST_CODES):
@@ -198,12 +217,13 @@ def main():
         responses.append(found)
         owns.append(own)
         boosts.append([relative_db(freq, ctle, TARGET_HZ) for freq, ctle, _ in found])
-        freq, post_off = found[0][0], found[0][2]
-        freq_on, table = ngspice.read_table(folder / f"coarse_{phase}.txt", 1)
-        post_on = table[:, 0]
-        post_dc.append(level_db(freq, post_off, REFERENCE_HZ))
-        steps.append(level_db(freq_on, post_on, REFERENCE_HZ) - post_dc[-1])
-        post_bw.append(min(bandwidth(freq, post_off), bandwidth(freq_on, post_on)))
+        posts = [(found[0][0], found[0][2])]
+        for state in range(1, POST_STATES):
+            freq, table = ngspice.read_table(folder / f"state{state}_{phase}.txt", 1)
+            posts.append((freq, table[:, 0]))
+        post_dc.append([level_db(freq, post, REFERENCE_HZ) for freq, post in posts])
+        post_bw.append([bandwidth(freq, post) for freq, post in posts])
+    steps = np.diff(post_dc, axis=1)
     lifts = [[relative_db(freq, ctle, LIFT_HZ) for freq, ctle, _ in found] for found in responses]
     worst = np.min(boosts, axis=0)
     code, boost = best_boost(worst)
@@ -221,9 +241,17 @@ def main():
         print(f"boost_4ghz_db_{each} = {boost_db:.2f}")
         print(f"lift_1ghz_db_{each} = {lift_db:.2f}")
     print(f"ctle_dc_db = {level_db(freq, ctle, REFERENCE_HZ):.2f}")
-    print(f"postamp_dc_db = {min(post_dc):.2f}")
-    print(f"coarse_step_db = {min(steps):.2f}")
-    print(f"postamp_bw_ghz = {min(post_bw) / 1e9:.2f}")
+    gains, bands = np.min(post_dc, axis=0), np.min(post_bw, axis=0)
+    print(f"postamp_dc_db = {gains[0]:.2f}")
+    for state in range(POST_STATES):
+        print(f"postamp_dc_db_{state} = {gains[state]:.2f}")
+        print(f"postamp_bw_ghz_{state} = {bands[state] / 1e9:.2f}")
+        print(f"postamp_out_mv_{state} = {ngspice.values(text)[f'postamp_out_mv_{state}']:.1f}")
+    for state in range(1, POST_STATES):
+        print(f"coarse_step_db_{state} = {np.min(steps[:, state - 1]):.2f}")
+    print(f"coarse_step_db = {np.min(steps):.2f}")
+    print(f"coarse_step_max_db = {np.max(steps):.2f}")
+    print(f"postamp_bw_ghz = {np.min(bands) / 1e9:.2f}")
     print(f"vds_margin_mv = {margin * 1e3:.1f}")
 
 

@@ -33,7 +33,7 @@ CAPTURE_LOAD = "1f"
 def controls(setting):
     """Static control levels for the lane's ports, as name: 0 or 1."""
     levels = {f"code{i}": int(i < setting["code"]) for i in range(15)}
-    levels |= {"mute": 0, "coarse": setting["coarse"]}
+    levels |= {"mute": 0} | {f"coarse{bit}": (setting["coarse"] >> bit) & 1 for bit in range(2)}
     levels |= {f"boost{i}": (setting["boost"] >> i) & 1 for i in range(3)}
     for slicer, dac in enumerate(setting["dac"]):
         word = dac & 0xFF
@@ -45,7 +45,7 @@ def lane_ports():
     """The supply node is not called vdd: on an instance line this long, ngspice 45 turns a node that shares its name
     with a parameter into that parameter's expression, and the lane loses its supply."""
     return (["padp", "padn", "ph0", "ph1", "ph2", "ph3"] + [f"d{i}" for i in range(12)] + [f"ck{i}" for i in range(4)]
-            + [f"code{i}" for i in range(15)] + ["mute", "coarse", "boost0", "boost1", "boost2"]
+            + [f"code{i}" for i in range(15)] + ["mute", "coarse0", "coarse1", "boost0", "boost1", "boost2"]
             + [f"dac{s}_{b}" for s in range(12) for b in range(8)] + ["ibias", "supply", "0"])
 
 
@@ -160,13 +160,14 @@ def baseline(time, wave, start, stop):
 
 
 def setting_from_model(result):
-    """VGA code, coarse step, boost and the twelve DAC codes that the logic drives at the end of a model run."""
+    """VGA code, post-amplifier state, boost and the twelve DAC codes that the logic drives at the end of a model
+    run."""
     try:
         setting = {"code": int(result["vga_code"]), "coarse": int(result["coarse"]), "boost": int(result["boost"]),
                    "dac": [int(result[f"dac{s}"]) for s in range(SLICERS)]}
     except (KeyError, TypeError, ValueError) as missing:
         raise ValueError(f"the model run did not give the lane's controls: {missing}") from None
-    if not 0 <= setting["code"] <= 15 or setting["coarse"] not in (0, 1) or not 0 <= setting["boost"] <= 7:
+    if not 0 <= setting["code"] <= 15 or not 0 <= setting["coarse"] <= 3 or not 0 <= setting["boost"] <= 7:
         raise ValueError(f"the model's controls are out of range: {setting}")
     if any(not -128 <= code <= 127 for code in setting["dac"]):
         raise ValueError(f"a DAC code lies outside -128 to 127: {setting['dac']}")
@@ -295,7 +296,8 @@ def main(argv=None):
     setting = setting_from_model(trained)
     instant = float(trained.get("instant_ps", trained["instants_ps"][setting["boost"]])) * 1e-12
     delay = found["slicer"]["sample_delay_s"]
-    print("note: the VGA code, coarse step, boost, DAC codes and sampling instant are the logic's, found on the model")
+    print("note: the VGA code, post-amplifier state, boost, DAC codes and sampling instant are the logic's, found on "
+          "the model")
     print("note: the lane deck has no mismatch")
     print(f"sample_delay_ps = {delay * 1e12:.2f}")
     print(f"instant_ps = {instant * 1e12:.2f}")

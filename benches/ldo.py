@@ -32,6 +32,13 @@ STEP_END = 520e-9
 STEP_TMAX = 10e-12
 STEP_SWITCH_FINS = 200
 
+# supply ramp from 0 V, and the part of the end that is averaged
+RAMP = 1e-6
+RAMP_END = 3e-6
+RAMP_TMAX = 1e-9
+RAMP_AVERAGE = 200e-9
+STARTUP_TOLERANCE = 0.02
+
 
 class MeasurementError(ValueError):
     pass
@@ -166,6 +173,18 @@ print vref
 """
 
 
+def starting_point(vref, gates=None):
+    """A .nodeset of each copy's reference and vddr at the replica's vref, and of its pass gate where known. From
+    zero the two copies' operating point failed at ff_cold with resistors and capacitors 20% high. The loop run
+    converges from vref alone, and the step run also needs the pass gates that the loop run found."""
+    nodes = []
+    for name in LOADS:
+        nodes += [f"v(ibias_{name})={vref!r}", f"v(vddr_{name})={vref!r}"]
+        if gates:
+            nodes.append(f"v(x{name}.gate)={gates[name]!r}")
+    return ".nodeset " + " ".join(nodes)
+
+
 def loop_deck(point, vref, open_cell):
     parts = [f"ldo loop gain\n{ngspice.header(point)}\n{ngspice.cells()}\n{open_cell}",
              "vdd vdd 0 {vdd}"]
@@ -177,6 +196,7 @@ def loop_deck(point, vref, open_cell):
 x{name} vdd_{name} 0 ibias_{name} vddr_{name} sense_{name} vga_ldo_open
 rload_{name} vddr_{name} 0 {load_resistor(vref, current)!r}
 vinject_{name} sense_{name} vddr_{name} dc 0 ac 1""")
+    parts.append(starting_point(vref))
     probes = {}
     for name in LOADS:
         probes |= {f"vref_{name}": f"v(ibias_{name})", f"vddr_{name}": f"v(vddr_{name})",
@@ -194,7 +214,7 @@ wrdata loop.dat {" ".join(f"real({c}) imag({c})" for c in columns.split())}
     return "\n".join(parts)
 
 
-def step_deck(point, vref):
+def step_deck(point, vref, gates):
     parts = [f"ldo load step\n{ngspice.header(point)}\n{ngspice.cells()}", "vdd vdd 0 {vdd}"]
     rise = STEP_START
     fall = STEP_START + STEP_HOLD
@@ -205,6 +225,7 @@ rload_{name} vddr_{name} 0 {load_resistor(vref, current)!r}
 rstep_{name} vddr_{name} drain_{name} {load_resistor(vref, STEP_LOAD)!r}
 nstep_{name} drain_{name} switch_{name} 0 0 nmos_slvt l=20n nfin={STEP_SWITCH_FINS}
 rdrive_{name} edge switch_{name} 50""")
+    parts.append(starting_point(vref, gates))
     parts.append(f"""vedge edge 0 pwl(0 0 {rise} 0 {rise + STEP_EDGE} {{vdd}} {fall} {{vdd}} {fall + STEP_EDGE} 0)
 .control
 tran {STEP_TMAX} {STEP_END} 0 {STEP_TMAX}
@@ -214,6 +235,38 @@ print tran_end
 .endc
 """)
     return "\n".join(parts)
+
+
+def ramp_deck(point):
+    lines = [f"ldo start-up\n{ngspice.header(point)}\n{ngspice.cells()}",
+             f"vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})"]
+    lines += ngspice.bias_block("ibias")
+    lines.append(f"""xldo vdd 0 ibias vddr vga_ldo
+rload vddr 0 {{{0.48 / LIGHT_LOAD}}}
+.control
+tran {RAMP_TMAX} {RAMP_END} 0 {RAMP_TMAX}
+wrdata ramp.dat i(vildo)
+let tran_end = time[length(time)-1]
+print tran_end
+.endc
+""")
+    return "\n".join(lines)
+
+
+def settled_mean(time, wave, start, stop):
+    """Mean of a wave over a window, integrated over the raw samples."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    _finite("settled mean", time, wave)
+    if time.shape != wave.shape:
+        raise MeasurementError("settled mean: time and wave differ in length")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("settled mean: fewer than two points in the window")
+    span = time[inside][-1] - time[inside][0]
+    if span <= 0:
+        raise MeasurementError("settled mean: the window has no length")
+    return float(np.trapezoid(wave[inside], time[inside]) / span)
 
 
 def check_range(name, value, low, high):
@@ -230,6 +283,15 @@ def measure(point, folder):
     check_range("vref", vref, 0.3, 0.65)
     figures["vref_mv"] = vref * 1e3
     figures["ldo_reference_ua"] = ngspice.ldo_reference_ua(text)
+
+    # start-up from a supply ramp
+    ngspice.run(ramp_deck(point), folder, "ramp", tran_end=RAMP_END)
+    time, columns = ngspice.read_table(folder / "ramp.dat", 1)
+    started = settled_mean(time, columns[:, 0], RAMP_END - RAMP_AVERAGE, RAMP_END) * 1e6
+    figures["ldo_reference_startup_ua"] = started
+    if abs(started / figures["ldo_reference_ua"] - 1) > STARTUP_TOLERANCE:
+        raise MeasurementError(f"start-up: {started:.3f} uA after the supply ramp, against "
+                               f"{figures['ldo_reference_ua']:.3f} uA at the operating point")
 
     text = ngspice.run(loop_deck(point, vref, open_loop_cell(netlist_text())), folder, "loop")
     found = ngspice.values(text)
@@ -257,7 +319,8 @@ def measure(point, folder):
     worse_load, figures["phase_margin_deg"] = worse(margins)
     figures["unity_gain_mhz"] = crossings[worse_load] / 1e6
 
-    ngspice.run(step_deck(point, vref), folder, "step", tran_end=STEP_END)
+    gates = {name: found[f"gate_{name}"] for name in LOADS}
+    ngspice.run(step_deck(point, vref, gates), folder, "step", tran_end=STEP_END)
     time, columns = ngspice.read_table(folder / "step.dat", 2 * len(LOADS))
     ripples = {}
     for number, name in enumerate(LOADS):

@@ -21,8 +21,11 @@ TRAIN_LIMIT_US = 50.0
 UNREACHABLE_MV = 250.0
 # an upper slicer whose trim lands near +60 codes leaves no room for trim + Vo inside the dac
 NO_ROOM_MV = -120.0
-# 30 mVppd stays below the target even at code 15 with the coarse step
+# 30 mVppd stays below the target even at code 15 in the top coarse state
 WEAK_VINPPD = 0.03
+# training starts in coarse state 2, so 330 mVppd ends in state 0 and 70 mVppd in state 3 only through handovers
+STRONG_HANDOVER_VINPPD = 0.33
+WEAK_HANDOVER_VINPPD = 0.07
 INJECTS = 5
 # the checker is self-synchronising, so one flipped bit counts three mismatches
 MISMATCHES_PER_INJECT = 3
@@ -73,7 +76,7 @@ def mission(result, vinppd):
         problems.append(f"checker lock {result.get('checker_lock')}, {result.get('checked_words')} words checked")
     if result.get("errors") != 0 or result.get("decision_errors") != 0:
         problems.append(f"{result.get('errors')} checker errors, {result.get('decision_errors')} decision errors")
-    detail = (f"{vinppd * 1e3:.0f} mVppd, train_us {result.get('train_us')}, code {result['vga_code']}, coarse "
+    detail = (f"{vinppd * 1e3:.0f} mVppd, train_us {result.get('train_us')}, code {result['vga_code']}, coarse state "
               f"{result['coarse']}, {result.get('checked_words')} words checked")
     return problems, detail
 
@@ -114,9 +117,26 @@ def case_cal_no_room(bench):
 def case_agc_saturated(bench):
     result = bench.run("agc_saturated", "train", WEAK_VINPPD)
     problems, detail = flagged(result, "agc_saturated", 3)
-    if (result["vga_code"], result["coarse"]) != (15, 1):
-        problems.append(f"ended at code {result['vga_code']}, coarse {result['coarse']}")
+    if (result["vga_code"], result["coarse"]) != (15, 3):
+        problems.append(f"ended at code {result['vga_code']}, coarse state {result['coarse']}")
     return problems, detail
+
+
+def handover(result, vinppd, state):
+    problems, detail = mission(result, vinppd)
+    if result["coarse"] != state:
+        problems.append(f"ended in coarse state {result['coarse']}, not {state}")
+    return problems, f"{detail}, {result['agc_steps']} AGC steps in {result['agc_rounds']} rounds"
+
+
+def case_handover_down(bench):
+    result = bench.run("handover_down", "train", STRONG_HANDOVER_VINPPD)
+    return handover(result, STRONG_HANDOVER_VINPPD, 0)
+
+
+def case_handover_up(bench):
+    result = bench.run("handover_up", "train", WEAK_HANDOVER_VINPPD)
+    return handover(result, WEAK_HANDOVER_VINPPD, 3)
 
 
 def case_cal_timeout(bench):
@@ -181,7 +201,8 @@ EDGE_STEP = 8
 
 def case_scan_edges(bench):
     """The boost program's edges, a coarse scan refined code by code, must land where a scan of every code puts them."""
-    slicer = 1
+    # slicer 2, because on the committed tt characterisation slicer 1's upper edge lies on the coarse grid
+    slicer = 2
     result = bench.run("scan_edges", "scan", 0.24, scan_slicer=slicer, scan_span=40, scan_step_log=0,
                        scan_words_log=5, scan_edges=1)
     if result["state"] != 3:
@@ -212,8 +233,8 @@ def case_loopback(bench):
     return problems, f"{result['errors']} errors in {result['checked_words']} words"
 
 
-CASES = [case_mission_240, case_mission_120, case_cal_fail, case_cal_no_room, case_agc_saturated, case_cal_timeout, case_agc_timeout,
-         case_margin_scan, case_scan_edges, case_loopback]
+CASES = [case_mission_240, case_mission_120, case_handover_down, case_handover_up, case_cal_fail, case_cal_no_room,
+         case_agc_saturated, case_cal_timeout, case_agc_timeout, case_margin_scan, case_scan_edges, case_loopback]
 
 
 def main(argv=None):

@@ -163,10 +163,10 @@ def supply(point):
 
 
 def load():
-    """The CTLE at boost code 0 into the postamp, which shares vbias with the vga as in the lane."""
+    """The CTLE at boost code 0 into the postamp in its lowest gain state."""
     require("ctle", "postamp")
     return "\n".join(["xctle outp outn ctlep ctlen 0 0 0 vddr 0 ctle",
-                      "xpost ctlep ctlen postp postn 0 vddr 0 vbias postamp"])
+                      "xpost ctlep ctlen postp postn 0 0 vddr 0 postamp"])
 
 
 def front(point, code, mute, source, tied=False):

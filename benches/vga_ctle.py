@@ -21,6 +21,11 @@ MAX_STEP = "20p"
 FINE_STEP = "2p"
 WEAK = (0.12, 0.14)
 PROBE = 8
+STATES = 4
+START_STATE = 2
+STATE_CODES = 5
+# the AGC aims at the threshold of the Vo code, up to 175 mV at ff_hot, so the spacing is also taken at 180 mV
+HIGH_TARGET = 0.180
 
 
 def levels_of(amplitude):
@@ -105,22 +110,36 @@ def first_guess(measure, target, codes=CODES, probe=PROBE):
     return int(np.clip(round(np.log(target / low) / per_code), 0, codes - 1))
 
 
-def train(measure, target=TARGET, codes=CODES, probe=PROBE):
-    """(code, coarse) as training picks them: coarse on first, cleared only when code 0 is still above target."""
-    coarse = 0 if measure(0, 1) > target else 1
-    level = lambda code: measure(code, coarse)  # noqa: E731
-    return nearest_code(level, target, codes, first_guess(level, target, codes, probe)), coarse
+def train(measure, target=TARGET, codes=CODES, probe=PROBE, states=STATES):
+    """(code, state) as the AGC picks them. It starts at state 2 and moves the code toward the target. A code pinned
+    at the top below the target steps the state up and the code back by STATE_CODES, a code pinned at 0 above the
+    target steps the state down and the code forward, and only state 3 code 15 or state 0 code 0 saturate."""
+    state = START_STATE
+    level = lambda code: measure(code, state)  # noqa: E731
+    code = nearest_code(level, target, codes, first_guess(level, target, codes, probe))
+    moves = set()
+    while True:
+        if code == codes - 1 and state < states - 1 and level(code) < target:
+            move, state, start = 1, state + 1, code - STATE_CODES
+        elif code == 0 and state > 0 and level(code) > target:
+            move, state, start = -1, state - 1, code + STATE_CODES
+        else:
+            return code, state
+        if -move in moves:
+            raise ValueError(f"the AGC moves back and forth between states {state - move} and {state}")
+        moves.add(move)
+        code = nearest_code(level, target, codes, start)
 
 
 # deck
 
-def deck(point, amplitude, code, coarse, fine=False):
+def deck(point, amplitude, code, state, fine=False):
     time, level = pam4.pwl(levels_of(amplitude), ui=HOLD, hold=START)
     positive = " ".join(f"{t:.6e} {v / 2:.6f}" for t, v in zip(time, level))
     negative = " ".join(f"{t:.6e} {-v / 2:.6f}" for t, v in zip(time, level))
     source = f"vsrcp srcp 0 pwl({positive})\nvsrcn srcn 0 pwl({negative})"
     end = time[-1]
-    lines = [f"vga and ctle bench {point['name']}"] + ctle.chain(point, source, vga_code=code, boost=0, coarse=coarse)
+    lines = [f"vga and ctle bench {point['name']}"] + ctle.chain(point, source, vga_code=code, boost=0, state=state)
     # gear, because trapezoidal integration stalls on the LDO's bias node at the steps. a ceiling of 1 or 5 ps
     # stops with timestep too small at a source corner, so the step is left to the error control up to 20 ps.
     # only levels settled for over a nanosecond are read.
@@ -136,19 +155,19 @@ def deck(point, amplitude, code, coarse, fine=False):
 
 
 class Chain:
-    """Settled post-amplifier levels in symbol order, one transient for each swing, code and coarse setting."""
+    """Settled post-amplifier levels in symbol order, one transient for each swing, code and coarse state."""
 
     def __init__(self, point, folder):
         self.point = point
         self.folder = folder
         self.found = {}
 
-    def levels(self, amplitude, code, coarse):
-        key = (amplitude, code, coarse)
+    def levels(self, amplitude, code, state):
+        key = (amplitude, code, state)
         if key not in self.found:
-            text, end, ends = deck(self.point, amplitude, code, coarse)
-            name = f"a{amplitude * 1e3:.0f}_c{code}_k{coarse}"
-            fine, _, _ = deck(self.point, amplitude, code, coarse, fine=True)
+            text, end, ends = deck(self.point, amplitude, code, state)
+            name = f"a{amplitude * 1e3:.0f}_c{code}_s{state}"
+            fine, _, _ = deck(self.point, amplitude, code, state, fine=True)
             ngspice.run_again(text, fine, self.folder, name, tran_end=end)
             path = self.folder / f"{name}.txt"
             (self.folder / "levels.txt").replace(path)
@@ -158,8 +177,8 @@ class Chain:
             self.found[key] = settled(time, table[:, 0], ends)[::-1]
         return self.found[key]
 
-    def outer(self, amplitude, code, coarse):
-        return outer(self.levels(amplitude, code, coarse))
+    def outer(self, amplitude, code, state):
+        return outer(self.levels(amplitude, code, state))
 
 
 def main():
@@ -174,23 +193,35 @@ def main():
     chain = Chain(point, folder)
 
     results = {}
-    for amplitude in (point["vinppd"],) + WEAK:
-        code, coarse = train(lambda code, coarse: chain.outer(amplitude, code, coarse))
-        levels = chain.levels(amplitude, code, coarse)
-        results[amplitude] = (spacing_ratio(levels), outer(levels), code, coarse)
+    strong = point["vinppd"]
+    runs = [(strong, TARGET)] + [(amplitude, TARGET) for amplitude in WEAK] + [(strong, HIGH_TARGET)]
+    for amplitude, target in runs:
+        code, state = train(lambda code, state: chain.outer(amplitude, code, state), target)
+        levels = chain.levels(amplitude, code, state)
+        results[amplitude, target] = (spacing_ratio(levels), outer(levels), code, state)
 
-    ratio, level, code, coarse = results[point["vinppd"]]
+    ratio, level, code, state = results[strong, TARGET]
     print(f"spacing_ratio = {ratio:.4f}")
     print(f"outer_mv = {level * 1e3:.1f}")
     print(f"vga_code = {code}")
-    print(f"coarse = {coarse}")
+    print(f"coarse = {state}")
     for amplitude in WEAK:
-        ratio, level, code, coarse = results[amplitude]
+        ratio, level, code, state = results[amplitude, TARGET]
         suffix = f"{amplitude * 1e3:.0f}"
         print(f"spacing_ratio_{suffix} = {ratio:.4f}")
         print(f"outer_{suffix}_mv = {level * 1e3:.1f}")
         print(f"vga_code_{suffix} = {code}")
-        print(f"coarse_{suffix} = {coarse}")
+        print(f"coarse_{suffix} = {state}")
+    ratio, level, code, state = results[strong, HIGH_TARGET]
+    suffix = f"{HIGH_TARGET * 1e3:.0f}mv"
+    print(f"spacing_ratio_{suffix} = {ratio:.4f}")
+    print(f"outer_{suffix}_mv = {level * 1e3:.1f}")
+    print(f"vga_code_{suffix} = {code}")
+    print(f"coarse_{suffix} = {state}")
+
+    # ends of the AGC window: the strong input at the least gain and the weakest at the most
+    print(f"outer_least_gain_mv = {chain.outer(strong, 0, 0) * 1e3:.1f}")
+    print(f"outer_most_gain_mv = {chain.outer(min(WEAK), CODES - 1, STATES - 1) * 1e3:.1f}")
     print(f"transients = {len(chain.found)}")
 
 

@@ -42,9 +42,9 @@ Ports
    * - mute
      - in
      - 1 opens the VGA's input switches and ties its gates to vbias
-   * - coarse
+   * - coarse0, coarse1
      - in
-     - 1 adds the post-amplifier's 3 dB step
+     - post-amplifier gain state, 2 coarse1 + coarse0, state 0 the lowest, about 3 dB a state
    * - boost0 to boost2
      - in
      - CTLE boost code
@@ -350,8 +350,9 @@ Design
 ^^^^^^
 
 The termination (rx_term) places 50 ohm from each pad to a centre tap that is decoupled to vss by 5 pF, and couples
-each pad through 2 pF to the VGA input. A 1 Mohm resistor from each input to vbias sets the input common mode and
-gives a 2 us coupling constant. Random PAM4 at +-150 mV outer levels then wanders by about 0.6 mV rms (0.8 mV with
+each pad through 2 pF to the VGA input. 0.8 pF from each input to vss divides the signal by about 0.7 at every
+frequency, so the VGA's input cells see 30% less swing. A 1 Mohm resistor from each input to vbias sets the input
+common mode and gives a 2 us coupling constant. Random PAM4 at +-150 mV outer levels then wanders by about 0.6 mV rms (0.8 mV with
 resistors and capacitors 20% low), against 4.4 mV rms with 20 kohm. The gate leakage of the VGA inputs through
 1 Mohm moves the inputs off vbias by less than 10 uV at every corner, ff_hot included.
 
@@ -360,8 +361,10 @@ thermometer-coded input cells (code0 to code5 1X, code6 to code9 1.5X, code10 to
 diode-connected load cell, all vga_cell instances. The gain is the ratio of the enabled input transconductance to the
 output conductance, which is the load cell's together with the CTLE's input divider. The side driven by inp drives
 outn and the other drives outp, so the differential gain from the coupling nodes to the outputs is positive. A
-diode-connected cell of 4 fins makes vbias, the trip point of the cells, and every cell runs at about 2 uA a fin
-because vddr is the LDO's copy of the 1X replica's vref.
+diode-connected cell of 4 fins makes vbias, the trip point of the cells, and every cell runs at one current density
+because vddr is the LDO's copy of the 1X replica's vref. Each cell has an lvt PMOS and an slvt NMOS. At one current
+density V* hardly depends on the flavour, so the higher PMOS threshold gives the signal about 60 mV more rest margin
+at the hot corners, while the slvt NMOS keeps the trip point within 30 mV of the all-slvt cell.
 
 Each code bit drives an inverter on vddr that makes enb, and a second inverter that makes en, so the switches of
 the code cells see the same gate drive as those of the always-on and load cells. Mute opens a transmission gate
@@ -487,14 +490,16 @@ VGA supply regulator
 Design
 ^^^^^^
 
-The replica 1X vga_cell (fins=2, input tied to output, enabled) runs from the ibias pin at the 4 uA that the bias
-block delivers, so vref is the voltage on ibias. A two-stage amplifier compares vref with vddr and drives a PMOS pass
+The replica 1X vga_cell (fins=2, input tied to output, enabled) runs from the ibias pin at the current that the
+bias block's constant-gm reference delivers, so vref is the voltage on ibias. That current goes as absolute
+temperature over the reference's resistor (4.30 uA at tt), so vddr rises at the hot corners, where the cells need
+the most rest margin, and falls at ss_cold, where the pass device has the least room. A two-stage amplifier compares vref with vddr and drives a PMOS pass
 device from vdd to vddr. Every bias current in the amplifier is a copy of the replica's NMOS half (input device and
 enable switch at the same fin ratio), so the block needs nothing besides the 4 uA and tracks the replica over corners.
 
 The decoupling capacitor makes vddr the loop's dominant pole. The resistor in series with the Miller capacitor puts
 the amplifier's zero near 3 MHz, so from there through the crossover the amplifier's gain is flat at about
-gm1 times Rcomp (about 25) and the loop falls at 20 dB per decade. The pass gate pole sets the upper end. Because the
+gm1 times Rcomp (about 40) and the loop falls at 20 dB per decade. The pass gate pole sets the upper end. Because the
 pass device's gm follows the load current, the crossover moves by about ten times between the lightest and the
 heaviest load, and the heaviest load at ff_cold (capacitor 20% low) has the least margin.
 
@@ -517,20 +522,24 @@ vddr stays within 4 mV of vref at every corner.
      - Size
      - Reason
    * - pass device
-     - pmos_rvt, 6000 fins
-     - 0.5 uA per fin at 3 mA, so its vdsat is about 80 mV at ss_cold and 34 mV of dropout is left
+     - pmos_rvt, 12000 fins
+     - 0.25 uA per fin at 3 mA, so its vdsat stays near 110 mV at ss_hot, where the pass device's V* is largest
    * - decoupling
      - 2 nF
      - keeps the heavy-load crossover below the pass gate pole and the light-load step ripple near 3.5 mV
    * - Miller network
-     - 0.5 pF with 100 kohm
+     - 0.5 pF with 110 kohm
      - zero near 3 MHz, below the light-load crossover (6 to 27 MHz)
    * - input stage
      - 32 uA tail, 8-fin slvt pair
      - moderate inversion at vref, with the tail's headroom kept at ff_hot (vref 0.39 V)
    * - second stage
-     - 96 uA, 48-fin slvt PMOS
-     - drives the pass gate (about 0.2 pF) fast enough for 54 degrees at ff_cold
+     - 192 uA, 96-fin slvt PMOS and 96-fin sink
+     - drives the pass gate of the 12000-fin device fast enough for 58 degrees at ff_cold
+   * - sink gate node
+     - 0.2 pF
+     - the sink's gate also biases the tail and the replica, and without it the sink's gate-drain capacitance couples
+       the pass gate's swing back into the loop (17 degrees at ff_cold)
    * - supply current
      - 131 to 143 uA
      - amplifier only, the load and the 4 uA excluded
@@ -607,24 +616,32 @@ peaking at 4 GHz. The codes add capacitors across the source resistors of the in
 zeros between 0.5 and 4.5 GHz so that each code lifts 4 GHz more than 1 GHz, and boost2 also bypasses the input
 divider through a capacitor across each 750 ohm leg, which adds up to 3 dB near 4 GHz where the degeneration runs out
 at ff_hot. The PMOS-side capacitors return to vss rather than vddr, because the block has no vdd to drive a PMOS
-switch, and vddr is an AC ground through the LDO's decoupling. There is no tail device.
+switch, and vddr is an AC ground through the LDO's decoupling. There is no tail device. The cells' PMOS devices are
+lvt and their NMOS devices slvt, as in the VGA.
 
-The post-amplifier is a pair of inverter cells into resistive loads returned to vbias. Each input cell is an slvt part
-with an lvt part in parallel. A second, smaller set of cells is enabled by coarse through switches in their sources,
-which add 3 dB of transconductance while the load resistors and the output node stay the same. A copy of the VGA's
-replica cell holds vbias locally.
+The post-amplifier is two shunt-feedback inverter stages on each side, each inverter an lvt PMOS and an slvt NMOS.
+A stage's gain is the ratio of its feedback resistor to its input resistor, so it holds over the corners, and its
+loop divides its own compression by the loop gain. The output sits at the inverters' trip point, so no bias line is
+needed. coarse1 sets a 6 dB step in the first stage and coarse0 a 3 dB step in the second, which gives four gain
+states 3 dB apart (state = 2 coarse1 + coarse0). Each step shorts part of a feedback resistor through a transmission
+gate at the virtual ground, where the swing is smallest, so the CTLE sees the same 1.6 kohm in every state. An
+inverter's open-loop gain near 15 could not hold a loop gain of 3 at the top state's 16 dB in one stage, hence the
+two. A small cross-coupled pair on the first stage's output raises its loop gain, and 0.55 and 0.8 fF from each
+virtual ground to the opposite output cancel most of the inverters' gate-drain capacitance across the feedback
+resistors.
 
 Sizes
 ^^^^^
 
-The CTLE cells are 160 fins of slvt per device, with 390 ohm (PMOS side) and 311 ohm (NMOS side)
+The CTLE cells are 160 fins per device (lvt PMOS, slvt NMOS), with 390 ohm (PMOS side) and 311 ohm (NMOS side)
 source resistors, 14 kohm gate resistors and an input divider of 750 ohm in each leg and 3.6 kohm across. The boost
 capacitors are 100, 200 and 300 fF at each source, 2.4 pF in all, switched by NMOS devices of 68, 135 and 203 fins.
 The divider bypass is 300 fF in each leg, switched by 108 fins, with 50 kohm holding the switch's node at the gate's
 level while it is off. The runs that placed these values are in doc/attempts/ctle_codes.rst.
-The CTLE draws about 0.53 mA from vddr at tt. The post-amplifier's fixed cells are 24 slvt and 95 lvt fins per device,
-its coarse cells 10 slvt and 42 lvt fins, with 63 and 51 ohm source resistors, 600 ohm loads and a 96-fin vbias holder.
-It draws about 0.45 mA from vddr at tt with coarse on, 0.19 mA of it in the holder.
+The post-amplifier's first stage has 72 PMOS and 56 NMOS fins, 1.6 kohm in and 2 plus 3.1 kohm back, and its
+second stage 112 and 64 fins, 2 kohm in and 4.1 plus 2.5 kohm back, the second resistor of each shorted by a 16-fin
+transmission gate. The cross-coupled pair is 6 PMOS and 4 NMOS fins. The post-amplifier takes about 0.5 mW at tt
+and 0.9 mW at ff_hot from vddr, against its budget of 2.5 mW.
 
 .. list-table:: CTLE and vga_ctle benches at each corner, from the whole sign-off run of .ci/run on a clean clone of 4d6a916 on 2026-12-20, 240 mV launched unless marked, vddr from vga_ldo on the bias block (schematic)
    :header-rows: 1
@@ -874,8 +891,13 @@ zero. Code 0 injects nothing, and the step from code 0 to code -1 is one unit ra
 integration node also takes a dummy switch and a dummy bus while its own bus is open, so both nodes see one bus at
 every code.
 
-The bias block mirrors the master 10 uA into the 4 uA for the LDO's replica cell (ildo) and into its own copy of that
-cell, whose trip point is the chain's common mode. Two copies of a slicer input device with its share of the tail sit
+The LDO's replica cell takes its current (ildo) from a constant-gm reference in the bias block: a beta multiplier
+in weak inversion on 60.5 kohm, whose current goes as absolute temperature over the resistor, with a four-fold
+output, three-high PMOS stacks against drain-induced shift, and a start-up path of 0.35 uA. A clamp steers current
+away from the replica once vref comes within a drop proportional to absolute temperature of vdd (92 mV at tt,
+114 mV at ss_hot, 68 mV at ss_cold), as the pass device's saturation voltage does, so resistors 20% low at the slow
+corners can't lift vref out of the LDO's reach. The bias block mirrors the master 10 uA into its own copy of the
+replica cell, whose trip point is the chain's common mode. Two copies of a slicer input device with its share of the tail sit
 at that common mode and a step above it. Their current difference is the input pair's gm times the step, and it feeds
 a 19-fin copy of the DAC's unit stack, whose gate is the line iref shared by all twelve DACs. The step is a fifth of
 the gate-source voltage of a weakly inverted PMOS at 1 uA, which falls with temperature.
@@ -1007,8 +1029,8 @@ compress there first. The best figures are in the table above, and the three att
 recorded in doc/attempts/dac_span.rst. The threshold at code 127 lies about 15% further from zero than the one at
 code -128, and the large codes compress, because the input pair is close to fully steered at 250 mV. The untrimmed
 offset is above the 12 mV sigma of the budget at every corner, mainly from the input pair and the latch PMOS pair.
-The 4 uA on ildo moves with the replica's voltage, from about 3.6 uA at ss_cold to 4.9 uA at ff_hot, because the
-output device has 85 mV across it at ss_cold and no room for a cascode.
+The reference's current follows its law within -6% at ss_cold and +6.5% at ff_hot, mostly through its output's
+drain-induced shift with the supply.
 
 Crossed corners
 ---------------
@@ -1308,8 +1330,8 @@ Ports
      - VGA input mute
    * - coarse_o
      - out
-     - 1
-     - post-amplifier coarse step
+     - 2
+     - post-amplifier coarse state, 0 lowest gain to 3 highest, about 3 dB apart
    * - boost_o
      - out
      - 3
@@ -1326,7 +1348,7 @@ Ports
 Registers
 ~~~~~~~~~
 
-Addresses are word addresses. Unmapped addresses read 0. Writes to the gain code, the coarse bit and the trims are
+Addresses are word addresses. Unmapped addresses read 0. Writes to the gain code, the coarse state and the trims are
 dropped while training runs, because the sequencer owns them then.
 
 .. list-table:: Register map
@@ -1365,8 +1387,8 @@ dropped while training runs, because the sequencer owns them then.
    * - 0x04
      - gain
      - rw
-     - 0x107
-     - [3:0] VGA code, [8] coarse, [18:16] boost. Training writes code and coarse, boost is software's
+     - 0x207
+     - [3:0] VGA code, [9:8] coarse state, [18:16] boost. Training writes code and coarse state, boost is software's
    * - 0x05
      - agc
      - ro
@@ -1417,22 +1439,21 @@ dropped while training runs, because the sequencer owns them then.
 Training
 ~~~~~~~~
 
-A write of ctrl[0] starts training from any state unless manual is set. The VGA code starts at 7 with the coarse
-step set. Each round is an offset calibration followed by an AGC run, and training ends after the round whose AGC
-code holds, that is ends at the same coarse setting and within one code of the round before. At least two rounds
-run, and at most three. Every step waits 8 delivered words after its code change before it counts.
+A write of ctrl[0] starts training from any state unless manual is set. The VGA code starts at 7 in coarse state 2.
+Each round is an offset calibration followed by an AGC run, and training ends after the round whose AGC code holds,
+that is ends in the same coarse state and within one code of the round before. At least two rounds run, and at most
+three. Every step waits 8 delivered words after its code change before it counts.
 
 Calibration mutes the VGA and searches all twelve trims at once, one bit a step from the MSB, in offset binary
 starting at 0. A bit is kept when more than 32 of the slicer's 64 decisions were 1. The DACs carry the trims
 themselves during calibration. A trim fails the round with cal_fail when it ends at -128, above 127 - Vo, or, on
 a lower slicer, below -128 + round(2 Vo / 3).
 
-The AGC places the four upper slicers at trim + Vo and counts their ones over 1024 symbols. The code moves one
-step toward 128 hits. When the direction reverses, the AGC ends on whichever of the two codes counted nearer 128.
-At code 0 still above target with coarse set, coarse is cleared and the code moves to 5. At code 15 below target
-with coarse clear, coarse is set and the code moves to 10. Code 15 below target with coarse set, or code 0 above
-target with coarse clear, ends the round with agc_saturated. A round that takes 32 steps without ending keeps its
-last code and sets the step limit flag.
+The AGC places the four upper slicers at trim + Vo and counts their ones over 1024 symbols. The code moves one step
+toward 128 hits. When the direction reverses, the AGC ends on whichever of the two codes counted nearer 128. At code 0
+still above target the coarse state falls by one and the code moves to 5, and at code 15 below target the state rises
+by one and the code moves to 10. Code 15 below target in state 3, or code 0 above target in state 0, ends the round
+with agc_saturated. A round that takes 32 steps without ending keeps its last code and sets the step limit flag.
 
 In mission the thresholds are trim - round(2 Vo / 3), trim and trim + round(2 Vo / 3) for the lower, middle and
 upper slicers. A saturated, unsettled or step-limited run still ends in mission with its flag set and status[8]
@@ -1565,8 +1586,10 @@ the same cubic at their own instants, so the step costs less than 2% of eye heig
      - symbol n launched at t0 + nT as s_n vinppd / 6 differential (s_n in -3, -1, +1, +3), PRBS7 or seeded random
      - vinppd
    * - channel
-     - x(t) = sum over n of s_n (vinppd / 6) p(t - nT), p truncated to 24 UI
-     - ``channel.pulse_v``, 1 V launched into 100 ohm, at the VGA input pins
+     - x(t) = sum over n of s_n (vinppd / 6) p(t - nT - d_post), p truncated to 24 UI, where d_post is the
+       post-amplifier's delay beyond its one pole, the mean over its four states, because a fixed delay passes
+       through every stage unchanged
+     - ``channel.pulse_v``, 1 V launched into 100 ohm, at the VGA input pins; ``postamp.excess_delay_s``
    * - termination
      - y = x - b, with db/dt = (x - b) / tau
      - ``term.tau_s``
@@ -1578,7 +1601,7 @@ the same cubic at their own instants, so the step costs less than 2% of eye heig
      - ``ctle.dc_gain``, ``zero_hz``, ``pole1_hz``, ``pole2_hz`` by boost, ``ctle.curve_out_v``
    * - post-amplifier
      - y = f_coarse(x + v_post) through one pole at p_coarse
-     - ``postamp.curve_out_v`` and ``pole_hz`` by coarse step
+     - ``postamp.curve_out_v`` and ``pole_hz`` by coarse state, 0 to 3
    * - slicer s
      - d_s = 1 when v(t_k + t_d) > V_th(code_s) + v_s, valid t_cq later until the next decision
      - ``slicer.threshold_v`` at the measured codes (linear between them), ``sample_delay_s``, ``clk_to_q_s``

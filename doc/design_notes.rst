@@ -408,3 +408,39 @@ Spacing bench stalled in gear with doubled wires.
    ceiling, a 1 Gohm node shunt, KLU or a looser abstol. The lane's integration (trapezoidal, KLU, a 1 Gohm shunt and a
    2 ps ceiling) runs it through but takes seven times as long, so only a transient that stalls in gear runs again
    that way, and the bench says so.
+
+Shunt-feedback post-amplifier in one stage.
+   A single shunt-feedback inverter (80 fins, 1.5 kohm in, 6.2 kohm back) gave 10 dB at a loop gain near 3.3 but
+   only 7.4 to 10.3 GHz of bandwidth, and its coarse step was 2.1 dB against 3. An inverter's open-loop gain near 15
+   can't hold a loop gain of 3 at the 16 dB of the top coarse state. The post-amplifier is now two stages of lower
+   gain each, with the 6 dB step in the first and the 3 dB step in the second, which gives loop gains of 3.3 to 8.6
+   (return ratio at 1 MHz on a deck outside the benches) and at least 13 GHz in every state at every corner (ctle
+   bench on the schematic).
+
+Post-amplifier operating point without a start.
+   The two-stage post-amplifier's operating point failed to converge in the ctle bench even at tt. The bench's chain,
+   which the vga_ctle bench shares, sets nodesets on vddr and the post-amplifier's nodes. The lane's deck converges
+   without them, through its 1 Gohm shunt on every node.
+
+LDO phase margin fell with a wider sink.
+   With the pass device at 12000 fins the phase margin at ff_cold fell to 44.8 degrees, and widening the sink made it
+   worse. The sink's gate node also biases the tail and the replica, and the sink's gate-drain capacitance coupled
+   the pass gate's swing onto it. 0.2 pF on that node gives 17 degrees more at ff_cold (ldo bench).
+
+Reference clamp at a fixed level.
+   A clamp that held vref at 0.575 V kept ss_cold with fast passives in regulation, but not ss_hot, where the pass
+   device's saturation voltage is largest and vref must stay under about 550 mV. The clamp's knee now sits a drop
+   proportional to absolute temperature below vdd, as the pass device's saturation voltage does.
+
+Operating points stalled on an ideal reference.
+   An ideal current source stood in for the LDO's reference while the blocks were sized. It does not ramp with the
+   supply, so every operating point's source stepping failed on the bias node and cost about 50 CPU seconds, and a
+   tt characterisation took 760 CPU seconds. With the transistor reference it takes 60.
+
+Sampling instant early after the two-stage post-amplifier.
+   With the two-stage post-amplifier the transistor lane at 120 mVppd at ff_hot made 2 errors in 128 symbols,
+   both a -1 after a -3, though its eyes were 101 mV high. The eyes' centres lay 7 to 12 ps after the instant
+   that the logic had found on the model, against 1 to 7 ps before. The post-amplifier's group delay below 4 GHz is
+   15 to 20 ps over its states, about twice the delay of the one pole that the model gives it. The characterisation
+   now measures each state's delay beyond its pole (8.0 to 10.8 ps at tt), and the model delays the channel's pulse
+   by their mean, which is exact for a fixed delay because it passes through every stage unchanged.

@@ -5,6 +5,7 @@ package lane_params;
   localparam int MaxPulse = 1024;
   localparam int MaxCurve = 4096;
   localparam int MaxCodes = 64;
+  localparam int CoarseStates = 4;
 
   real ui_ps;
   int steps_per_ui;
@@ -23,7 +24,7 @@ package lane_params;
   int ctle_curve_points;
   real ctle_curve_v [MaxCurve];
 
-  real postamp_pole_hz [2];
+  real postamp_pole_hz [CoarseStates];
   real postamp_curve_first_v, postamp_curve_step_v;
   int postamp_curve_points;
   real postamp_curve_v [MaxCurve];
@@ -138,15 +139,15 @@ package lane_params;
     entry("ctle_curve_v", ctle_curve_points, ctle_curve_points);
     for (int i = 0; i < count; i++) ctle_curve_v[i] = values[i];
 
-    entry("postamp_pole_hz", 2, 2);
-    for (int i = 0; i < 2; i++) postamp_pole_hz[i] = values[i];
+    entry("postamp_pole_hz", CoarseStates, CoarseStates);
+    for (int i = 0; i < CoarseStates; i++) postamp_pole_hz[i] = values[i];
     entry("postamp_curve_first_v", 1, 1);
     postamp_curve_first_v = values[0];
     entry("postamp_curve_step_v", 1, 1);
     postamp_curve_step_v = values[0];
     entry("postamp_curve_points", 1, 1);
     postamp_curve_points = $rtoi(values[0]);
-    entry("postamp_curve_v", 2 * postamp_curve_points, 2 * postamp_curve_points);
+    entry("postamp_curve_v", CoarseStates * postamp_curve_points, CoarseStates * postamp_curve_points);
     for (int i = 0; i < count; i++) postamp_curve_v[i] = values[i];
 
     entry("slicer_codes", 2, MaxCodes);

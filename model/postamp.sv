@@ -1,8 +1,8 @@
 `timescale 1ps/1fs
 
-// static curve of the coarse setting, then one pole
+// static curve of the coarse state, then one pole
 module postamp (
-  input logic coarse_i
+  input logic [1:0] coarse_i
 );
   import lane_params::*;
 
@@ -26,7 +26,7 @@ module postamp (
     int at;
     offset_v = input_offset_v;
     inverse_step = 1.0 / postamp_curve_step_v;
-    for (int c = 0; c < 2; c++)
+    for (int c = 0; c < CoarseStates; c++)
       for (int i = 0; i < postamp_curve_points - 1; i++) begin
         at = c * postamp_curve_points + i;
         slope_v[at] = postamp_curve_v[at + 1] - postamp_curve_v[at];

@@ -4,7 +4,7 @@ module rx_lane_model (
   input  logic [3:0]  ph_i,
   input  logic [14:0] vga_code_i,
   input  logic        mute_i,
-  input  logic        coarse_i,
+  input  logic [1:0]  coarse_i,
   input  logic [2:0]  boost_i,
   input  logic [95:0] dac_code_i,
   output logic [11:0] d_o

@@ -10,7 +10,7 @@ module rx_logic (
   output logic [31:0] reg_rdata_o,
   output logic [14:0] vga_code_o,
   output logic        mute_o,
-  output logic        coarse_o,
+  output logic [1:0]  coarse_o,
   output logic [2:0]  boost_o,
   output logic [95:0] dac_code_o,
   output logic [31:0] data_o
@@ -31,12 +31,13 @@ module rx_logic (
   logic [7:0]  target;
   logic [23:0] timeout;
   logic [3:0]  code;
-  logic        coarse;
+  logic [1:0]  coarse;
   logic [95:0] trim;
   logic [31:0] scan_config;
   logic        scan_read;
 
-  logic        training, trim_we, gain_we, seq_coarse, seq_mute;
+  logic        training, trim_we, gain_we, seq_mute;
+  logic [1:0]  seq_coarse;
   logic [95:0] seq_trim, seq_dac;
   logic [3:0]  seq_code, state;
   logic        cal_fail, saturated, cal_timeout, agc_timeout, unsettled, step_limit;

@@ -2,6 +2,7 @@ module rx_regs #(
   parameter logic [7:0]  TargetReset  = 8'd83,
   parameter logic [23:0] TimeoutReset = 24'd1024,
   parameter logic [3:0]  CodeReset    = 4'd7,
+  parameter logic [1:0]  CoarseReset  = 2'd2,
   parameter logic [31:0] ScanReset    = 32'h427f_8001
 ) (
   input  logic        clk_i,
@@ -24,7 +25,7 @@ module rx_regs #(
   output logic [7:0]  target_o,
   output logic [23:0] timeout_o,
   output logic [3:0]  code_o,
-  output logic        coarse_o,
+  output logic [1:0]  coarse_o,
   output logic [2:0]  boost_o,
   output logic [95:0] trim_o,
   output logic [31:0] scan_config_o,
@@ -35,7 +36,7 @@ module rx_regs #(
   input  logic [95:0] trim_i,
   input  logic        gain_we_i,
   input  logic [3:0]  code_i,
-  input  logic        coarse_i,
+  input  logic [1:0]  coarse_i,
   input  logic [3:0]  state_i,
   input  logic        cal_fail_i,
   input  logic        saturated_i,
@@ -79,7 +80,7 @@ module rx_regs #(
   logic [7:0]  target_q;
   logic [23:0] timeout_q;
   logic [3:0]  code_q;
-  logic        coarse_q;
+  logic [1:0]  coarse_q;
   logic [2:0]  boost_q;
   logic [95:0] trim_q;
   logic [31:0] scan_config_q;
@@ -123,13 +124,13 @@ module rx_regs #(
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       code_q   <= CodeReset;
-      coarse_q <= 1'b1;
+      coarse_q <= CoarseReset;
     end else if (gain_we_i) begin
       code_q   <= code_i;
       coarse_q <= coarse_i;
     end else if (reg_we_i && (reg_addr_i == AddrGain) && !training_i) begin
       code_q   <= reg_wdata_i[3:0];
-      coarse_q <= reg_wdata_i[8];
+      coarse_q <= reg_wdata_i[9:8];
     end
   end
 
@@ -171,7 +172,7 @@ module rx_regs #(
       AddrStatus:  reg_rdata_o = status;
       AddrTarget:  reg_rdata_o = {24'd0, target_q};
       AddrTimeout: reg_rdata_o = {8'd0, timeout_q};
-      AddrGain:    reg_rdata_o = {13'd0, boost_q, 7'd0, coarse_q, 4'd0, code_q};
+      AddrGain:    reg_rdata_o = {13'd0, boost_q, 6'd0, coarse_q, 4'd0, code_q};
       AddrAgc:     reg_rdata_o = {4'd0, rounds_i, steps_i, 5'd0, hits_i};
       AddrTrim:    reg_rdata_o = trim_q[31:0];
       AddrTrim + 6'd1: reg_rdata_o = trim_q[63:32];

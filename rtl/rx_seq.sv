@@ -4,6 +4,7 @@ module rx_seq #(
   parameter int unsigned AgcWords      = 64,
   parameter int unsigned AgcHits       = 128,
   parameter int unsigned StartCode     = 7,
+  parameter logic [1:0]  StartCoarse   = 2'd2,
   parameter int unsigned HandoverSteps = 5,
   parameter int unsigned MaxSteps      = 32,
   parameter int unsigned MaxRounds     = 3
@@ -19,12 +20,12 @@ module rx_seq #(
   input  logic [47:0] therm_i,
   input  logic [95:0] trim_i,
   input  logic [3:0]  code_i,
-  input  logic        coarse_i,
+  input  logic [1:0]  coarse_i,
   output logic        trim_we_o,
   output logic [95:0] trim_o,
   output logic        gain_we_o,
   output logic [3:0]  code_o,
-  output logic        coarse_o,
+  output logic [1:0]  coarse_o,
   output logic        training_o,
   output logic        mute_o,
   output logic [95:0] dac_o,
@@ -64,7 +65,7 @@ module rx_seq #(
   logic [10:0] prev_hits_q, prev_hits_d;
   logic        round_valid_q, round_valid_d;
   logic [3:0]  round_code_q, round_code_d;
-  logic        round_coarse_q, round_coarse_d;
+  logic [1:0]  round_coarse_q, round_coarse_d;
   logic [3:0]  rounds_q, rounds_d;
   logic [5:0]  steps_round_q, steps_round_d;
   logic [7:0]  steps_q, steps_d;
@@ -87,7 +88,8 @@ module rx_seq #(
   logic [10:0] miss_now, miss_prev;
   logic        agc_end;
   logic [3:0]  agc_code, agc_end_code;
-  logic        agc_coarse, agc_saturated, agc_limit;
+  logic [1:0]  agc_coarse;
+  logic        agc_saturated, agc_limit;
   logic        agc_prev_valid;
 
   function automatic logic [7:0] clamp(input logic signed [9:0] value);
@@ -134,7 +136,7 @@ module rx_seq #(
     end
   end
 
-  // one AGC step: move toward AgcHits, stop on a dither, hand the coarse step over at the ends
+  // one AGC step: move toward AgcHits, stop on a dither, move the coarse state at the ends of the code
   always_comb begin
     hits_total     = hits_q + 11'(word_hits);
     miss_now       = (hits_total > 11'(AgcHits)) ? hits_total - 11'(AgcHits) : 11'(AgcHits) - hits_total;
@@ -155,20 +157,20 @@ module rx_seq #(
     end else if (hits_total < 11'(AgcHits)) begin
       if (code_i != 4'd15) begin
         agc_code = code_i + 4'd1;
-      end else if (coarse_i) begin
+      end else if (coarse_i == 2'd3) begin
         agc_end       = 1'b1;
         agc_saturated = 1'b1;
       end else begin
         agc_code       = 4'(15 - HandoverSteps);
-        agc_coarse     = 1'b1;
+        agc_coarse     = coarse_i + 2'd1;
         agc_prev_valid = 1'b0;
       end
     end else begin
       if (code_i != 4'd0) begin
         agc_code = code_i - 4'd1;
-      end else if (coarse_i) begin
+      end else if (coarse_i != 2'd0) begin
         agc_code       = 4'(HandoverSteps);
-        agc_coarse     = 1'b0;
+        agc_coarse     = coarse_i - 2'd1;
         agc_prev_valid = 1'b0;
       end else begin
         agc_end       = 1'b1;
@@ -271,7 +273,7 @@ module rx_seq #(
           prev_up_d     = (hits_total < 11'(AgcHits));
           prev_code_d   = code_i;
           prev_hits_d   = hits_total;
-          // the code holds when it ends within a step of the last round's, at the same coarse setting.
+          // the code holds when it ends within a step of the last round's, in the same coarse state.
           // a tie between two dithering codes can flip with noise from round to round.
           if (agc_end) begin
             saturated_d    = agc_saturated;
@@ -325,7 +327,7 @@ module rx_seq #(
       trim_o         = trim_first;
       gain_we_o      = 1'b1;
       code_o         = 4'(StartCode);
-      coarse_o       = 1'b1;
+      coarse_o       = StartCoarse;
     end else if (manual_i) begin
       state_d   = Idle;
       trim_we_o = 1'b0;
@@ -347,7 +349,7 @@ module rx_seq #(
       prev_hits_q    <= '0;
       round_valid_q  <= 1'b0;
       round_code_q   <= '0;
-      round_coarse_q <= 1'b0;
+      round_coarse_q <= '0;
       rounds_q       <= '0;
       steps_round_q  <= '0;
       steps_q        <= '0;

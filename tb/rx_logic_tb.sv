@@ -11,7 +11,8 @@ module rx_logic_tb;
   logic [5:0]  reg_addr;
   logic [31:0] reg_wdata, reg_rdata;
   logic [14:0] vga_code;
-  logic        mute, coarse;
+  logic        mute;
+  logic [1:0]  coarse;
   logic [2:0]  boost;
   logic [95:0] dac_code;
   logic [31:0] data;
@@ -34,7 +35,7 @@ module rx_logic_tb;
     .data_o      (data)
   );
 
-  // stand-in lane: outer level amplitude_mv at 0 dB, gain -1 + 0.57 code + 3 coarse dB,
+  // stand-in lane: outer level amplitude_mv at 0 dB, gain -1 + 0.57 code + 3 (coarse - 1) dB,
   // an offset ahead of the gain, twelve ideal slicers with offsets, 2 mV a DAC code and gaussian noise
   real    amplitude_mv;
   real    ahead_mv;
@@ -51,12 +52,12 @@ module rx_logic_tb;
     return $countones(thermometer);
   endfunction
 
-  function automatic real gain(input int code, input bit coarse_on);
-    return 10.0 ** ((-1.0 + 0.57 * code + 3.0 * coarse_on) / 20.0);
+  function automatic real gain(input int code, input int coarse_state);
+    return 10.0 ** ((-1.0 + 0.57 * code + 3.0 * (coarse_state - 1)) / 20.0);
   endfunction
 
-  function automatic real outer_mv(input int code, input bit coarse_on);
-    return amplitude_mv * gain(code, coarse_on);
+  function automatic real outer_mv(input int code, input int coarse_state);
+    return amplitude_mv * gain(code, coarse_state);
   endfunction
 
   function automatic real threshold_mv(input int s);
@@ -168,12 +169,13 @@ module rx_logic_tb;
     $display("%s: status %h after %0.2f us, code %0d coarse %0d", name, status, micros, code_of(vga_code), coarse);
   endtask
 
-  // the two codes around the target for a rule that starts with coarse set
-  task automatic expected_codes(output int low, output bit low_coarse);
+  // the two codes around the target for a rule that starts in coarse state 2
+  task automatic expected_codes(output int low, output int low_coarse);
     real target;
     target = 150.0;
-    low_coarse = 1'b1;
-    if (outer_mv(0, 1'b1) > target) low_coarse = 1'b0;
+    low_coarse = 2;
+    while (low_coarse > 0 && outer_mv(0, low_coarse) > target) low_coarse--;
+    while (low_coarse < 3 && outer_mv(15, low_coarse) < target) low_coarse++;
     low = -1;
     for (int c = 0; c < 16; c++) if (outer_mv(c, low_coarse) <= target) low = c;
   endtask
@@ -199,8 +201,7 @@ module rx_logic_tb;
   task automatic check_mission(input logic [31:0] status, input real micros, input int most_rounds = 2);
     logic [95:0] trims;
     logic [31:0] value;
-    int  low, step;
-    bit  low_coarse;
+    int  low, low_coarse, step;
 
     check(status[3:0] == 4'd3, $sformatf("state %0d, not mission", status[3:0]));
     check(status[8], "mission with a flag");
@@ -216,7 +217,7 @@ module rx_logic_tb;
             $sformatf("slicer %0d trim %0d, expected %0.1f", s, trim_of(trims, s), expected));
     end
 
-    // the code is one of the two around the target, coarse by the rule, and the one nearer 128 hits
+    // the code is one of the two around the target, the coarse state by the rule, and the one nearer 128 hits
     // when the hits expected with the noise tell them apart
     expected_codes(low, low_coarse);
     check(coarse == low_coarse, $sformatf("coarse %0d, expected %0d", coarse, low_coarse));
@@ -344,19 +345,29 @@ module rx_logic_tb;
       setup(20.0, 1.5);
       train(status, micros);
       check(status[3:0] == 4'd3 && status[10] && !status[8], $sformatf("status %h", status));
-      check(code_of(vga_code) == 15 && coarse, $sformatf("code %0d coarse %0d", code_of(vga_code), coarse));
+      check(code_of(vga_code) == 15 && coarse == 2'd3, $sformatf("code %0d coarse %0d", code_of(vga_code), coarse));
     end else if (name == "saturate_high") begin
       setup(400.0, 1.5);
       train(status, micros);
       check(status[3:0] == 4'd3 && status[10] && !status[8], $sformatf("status %h", status));
-      check(code_of(vga_code) == 0 && !coarse, $sformatf("code %0d coarse %0d", code_of(vga_code), coarse));
+      check(code_of(vga_code) == 0 && coarse == 2'd0, $sformatf("code %0d coarse %0d", code_of(vga_code), coarse));
       read(6'h05, value);
-      check(value[23:16] >= 8'd7, $sformatf("%0d steps cannot include the handover", value[23:16]));
+      check(value[23:16] >= 8'd20, $sformatf("%0d steps cannot include both handovers", value[23:16]));
     end else if (name == "mission_coarse") begin
       setup(100.0, 1.5);
       train(status, micros);
       check_mission(status, micros);
-      check(coarse, "coarse cleared where code 0 with coarse is below target");
+      check(coarse == 2'd2, "coarse state left where code 0 in state 2 is below target");
+    end else if (name == "handover_down") begin
+      setup(200.0, 1.5);
+      train(status, micros);
+      check_mission(status, micros);
+      check(coarse == 2'd0, $sformatf("coarse state %0d, expected 0", coarse));
+    end else if (name == "handover_up") begin
+      setup(40.0, 1.5);
+      train(status, micros);
+      check_mission(status, micros);
+      check(coarse == 2'd3, $sformatf("coarse state %0d, expected 3", coarse));
     end else if (name == "timeout_calibrate") begin
       write(6'h03, 32'd300);
       write(6'h00, 32'h1);
@@ -434,10 +445,12 @@ module rx_logic_tb;
       check(status[16] && !status[15], "scan not done");
     end else if (name == "manual") begin
       write(6'h00, 32'h20);
-      write(6'h04, {13'd0, 3'd5, 7'd0, 1'b0, 4'd0, 4'd9});
+      write(6'h04, {13'd0, 3'd5, 6'd0, 2'd1, 4'd0, 4'd9});
       write(6'h08, 32'h0403_02fe);
       repeat (2) @(posedge clk);
-      check(code_of(vga_code) == 9 && !coarse && boost == 3'd5, "gain register not driven in manual mode");
+      check(code_of(vga_code) == 9 && coarse == 2'd1 && boost == 3'd5, "gain register not driven in manual mode");
+      read(6'h04, value);
+      check(value == 32'h0005_0109, $sformatf("gain reads %h", value));
       check($signed(dac_code[7:0]) == -2 - 50 && $signed(dac_code[15:8]) == 2 && $signed(dac_code[23:16]) == 3 + 50,
             $sformatf("manual codes %h", dac_code[31:0]));
       write(6'h00, 32'h60);
@@ -455,7 +468,7 @@ module rx_logic_tb;
       read(6'h03, value);
       check(value == 32'd1024, $sformatf("timeout resets to %0d", value));
       read(6'h04, value);
-      check(value == 32'h0000_0107, $sformatf("gain resets to %h", value));
+      check(value == 32'h0000_0207, $sformatf("gain resets to %h", value));
       // the checker's lock follows the stand-in's data, which may already be clean here
       read(6'h01, value);
       check((value & ~32'h4000) == 32'h0, $sformatf("status resets to %h", value));

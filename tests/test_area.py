@@ -65,6 +65,15 @@ def test_wire_loads_are_left_out_by_name_and_by_value(tmp_path):
     assert rows_of(path)["pair"][1].mos_farads == pytest.approx(rows_of(LANE)["pair"][1].mos_farads + 16e-15)
 
 
+def test_solver_hints_count_nothing_and_other_dot_cards_fail(tmp_path):
+    hinted = garbled(tmp_path, "Rtop a b {2k*rscale}", "Rtop a b {2k*rscale}\n.nodeset v(a)=0.3 v(b)=0.2")
+    assert rows_of(hinted)["pair"][1].ohms == pytest.approx(rows_of(LANE)["pair"][1].ohms)
+    assert rows_of(hinted)["pair"][1].fins == rows_of(LANE)["pair"][1].fins
+    with pytest.raises(area.NetlistError):
+        area.blocks(area.read([garbled(tmp_path, "Rtop a b {2k*rscale}", "Rtop a b {2k*rscale}\n.option gmin=1e-15")]),
+                    "top")
+
+
 def test_area_weighs_each_part_by_its_density():
     tally = area.Tally(fins=1000, ohms=4e3, mos_farads=50e-15, mom_farads=10e-15)
     assert area.area_um2(tally, 0.01) == pytest.approx(10 + 4 * area.RESISTOR_UM2_PER_KOHM
@@ -74,7 +83,7 @@ def test_area_weighs_each_part_by_its_density():
 def test_lane_holds_its_large_devices():
     rows = {name: tally for name, _, tally in area.blocks(area.read(sorted(area.ANALOG.glob("*.sp"))))}
     assert rows["vga_ldo"].mos_farads == pytest.approx(2e-9, rel=1e-3)
-    assert 6000 < rows["vga_ldo"].fins < 7000
+    assert 12000 < rows["vga_ldo"].fins < 13000
     assert rows["ctle"].mom_farads == pytest.approx(3.0e-12)
     assert rows["slicer"].fins == 12 * 132
     assert rows["clkbuf"].fins == 4 * 15

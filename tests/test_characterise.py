@@ -269,3 +269,170 @@ def test_thresholds_that_really_fall_fail():
     decide, calls = ideal_slicers(np.array([-0.05, 0.0, 0.05]))
     assert list(characterise.rising_thresholds(decide, [-0.05, 0.0, 0.05])) == [-0.05, 0.0, 0.05] and not calls
 
+
+
+@pytest.mark.parametrize("state, nodes", [(0, "0 0"), (1, "supply 0"), (2, "0 supply"), (3, "supply supply")])
+def test_coarse_nodes_of_each_state(state, nodes):
+    assert characterise.coarse_nodes(state) == nodes
+
+
+@pytest.mark.parametrize("state", [-1, 4, None])
+def test_coarse_nodes_refuse_a_state_out_of_range(state):
+    with pytest.raises(ValueError):
+        characterise.coarse_nodes(state)
+
+
+def postamp_ports():
+    text = (Path(__file__).resolve().parent.parent / "analog" / "postamp.sp").read_text()
+    line = next(line for line in text.split("\n") if line.lower().startswith(".subckt postamp "))
+    return line.split()[2:]
+
+
+@pytest.mark.parametrize("state", range(4))
+def test_every_deck_instances_the_postamp_in_its_state(state):
+    point = characterise.ngspice.corner("tt")
+    decks = {"front": characterise.front_lines(point, 4, state, "test"),
+             "chain": characterise.chain_lines(point, "postamp", 4, state)}
+    for name, lines in decks.items():
+        instance = next(line for line in lines if line.startswith("xpost "))
+        nodes = dict(zip(postamp_ports(), instance.split()[1:-1]))
+        assert len(instance.split()) == len(postamp_ports()) + 2, name
+        assert f"{nodes['coarse0']} {nodes['coarse1']}" == characterise.coarse_nodes(state), name
+        assert nodes["vddr"] == "vddr" and nodes["vss"] == "0" and "vbias" not in instance, name
+
+
+def test_ac_settings_run_every_state_at_code_15():
+    settings = characterise.ac_settings()
+    assert sorted(state for (code, state), boosts in settings.items() if code == 15 and boosts == (0,)) == [0, 1, 2, 3]
+    noise = (characterise.SETTING["code"], characterise.SETTING["coarse"])
+    assert settings[noise] == tuple(range(characterise.BOOSTS))
+
+
+FREQUENCY = np.logspace(7, np.log10(40e9), 73)
+
+
+def postamp_responses(gains, poles, ctle_gains=(0.6, 0.6, 0.6, 0.6)):
+    flat = np.ones(FREQUENCY.size, complex)
+    responses = {(0, 1, boost): (FREQUENCY, [flat, flat * 0.6, flat]) for boost in range(8)}
+    for state in range(4):
+        post = gains[state] / (1 + 1j * FREQUENCY / poles[state])
+        responses[15, state, 0] = (FREQUENCY, [flat, flat * ctle_gains[state], post])
+    return responses
+
+
+def test_postamp_gain_and_pole_in_each_state():
+    gains, poles = [1.5, 2.12, 3.0, 4.24], [12e9, 10e9, 8e9, 6e9]
+    found_gain, found_pole, load, delay = characterise.postamp_by_state(postamp_responses(gains, poles))
+    assert found_gain == pytest.approx(gains, rel=1e-3)
+    assert found_pole == pytest.approx(poles, rel=0.01)
+    assert load == pytest.approx([1.0] * 4)
+    assert delay == pytest.approx([0.0] * 4, abs=0.2e-12)
+
+
+def test_postamp_gain_counts_the_ctle_load_of_each_state():
+    ctle = (0.63, 0.6, 0.57, 0.55)
+    found_gain, _, load, _ = characterise.postamp_by_state(postamp_responses([1.5, 2.12, 3.0, 4.24], [12e9] * 4, ctle))
+    assert load == pytest.approx([k / 0.6 for k in ctle], rel=1e-3)
+    assert found_gain == pytest.approx([g * k / 0.6 for g, k in zip([1.5, 2.12, 3.0, 4.24], ctle)], rel=1e-3)
+
+
+@pytest.mark.parametrize("delay", [9e-12, -4e-12])
+def test_excess_delay_of_a_pole_and_a_delay(delay):
+    h = 2.0 / (1 + 1j * FREQUENCY / 12e9) * np.exp(-2j * np.pi * FREQUENCY * delay)
+    assert characterise.excess_delay(FREQUENCY, h, 12e9) == pytest.approx(delay, abs=0.05e-12)
+
+
+def test_excess_delay_of_two_poles_against_their_bandwidth():
+    h = 1 / (1 + 1j * FREQUENCY / 20e9) ** 2
+    pole = characterise.bandwidth(FREQUENCY, h)
+    assert pole == pytest.approx(0.6436 * 20e9, rel=0.01)
+    expected = 2 / (2 * np.pi * 20e9) - 1 / (2 * np.pi * pole)
+    assert characterise.excess_delay(FREQUENCY, h, pole) == pytest.approx(expected, rel=0.05)
+
+
+@pytest.mark.parametrize("frequency, h, pole", [
+    (FREQUENCY[:-1], np.ones(FREQUENCY.size, complex), 12e9),
+    (FREQUENCY, np.ones(FREQUENCY.size, complex), 0.0),
+    (FREQUENCY, np.ones(FREQUENCY.size, complex), float("nan")),
+    (FREQUENCY[FREQUENCY > 2e9], np.ones(np.count_nonzero(FREQUENCY > 2e9), complex), 12e9),
+])
+def test_excess_delay_refuses_a_garbled_response(frequency, h, pole):
+    with pytest.raises(ValueError):
+        characterise.excess_delay(frequency, h, pole)
+
+
+def test_postamp_states_must_all_be_run_and_rise():
+    responses = postamp_responses([1.5, 2.12, 3.0, 4.24], [12e9] * 4)
+    del responses[15, 2, 0]
+    with pytest.raises(ValueError):
+        characterise.postamp_by_state(responses)
+    with pytest.raises(ValueError):
+        characterise.postamp_by_state(postamp_responses([1.5, 3.0, 2.12, 4.24], [12e9] * 4))
+    responses = postamp_responses([1.5, 2.12, 3.0, 4.24], [12e9] * 4)
+    responses[15, 3, 0] = (FREQUENCY * 1.01, responses[15, 3, 0][1])
+    with pytest.raises(ValueError):
+        characterise.postamp_by_state(responses)
+
+
+def test_scaled_input_of_a_line_and_a_compressing_curve():
+    inputs = np.linspace(-0.2, 0.2, 41)
+    assert characterise.scaled_input(inputs, 2 * inputs, 1.1) == pytest.approx(2.2 * inputs)
+    assert characterise.scaled_input(inputs, 2 * inputs, 0.9) == pytest.approx(1.8 * inputs)
+    curve = 0.1 * np.tanh(inputs / 0.1)
+    found = characterise.scaled_input(inputs, curve, 0.5)
+    assert found == pytest.approx(0.1 * np.tanh(0.5 * inputs / 0.1), abs=2e-4)
+    assert np.all(np.diff(characterise.scaled_input(inputs, curve, 1.05)) > 0)
+
+
+@pytest.mark.parametrize("factor", [0.0, -1.0, np.nan])
+def test_scaled_input_refuses_a_bad_factor_or_curve(factor):
+    inputs = np.linspace(-0.2, 0.2, 41)
+    with pytest.raises(ValueError):
+        characterise.scaled_input(inputs, inputs, factor)
+    with pytest.raises(ValueError):
+        characterise.scaled_input(inputs[::-1], inputs, 1.0)
+
+
+def fake_front_end(monkeypatch, failing=()):
+    """ngspice runs that write flat tables for every wrdata of a deck, failing once for each deck name in failing."""
+    started, decks = [], []
+
+    def operating_point(point, folder, code, state):
+        started.append((code, state))
+        return {"sp": 0.3 + 0.01 * state, "vddr": 0.55}
+
+    def run(deck, folder, name, tran_end=None):
+        decks.append((name, deck))
+        if name in failing and [n for n, _ in decks].count(name) == 1:
+            raise characterise.ngspice.SimulationError(f"{name}: ngspice said 'gmin stepping failed'")
+        for line in deck.split("\n"):
+            if line.startswith("wrdata "):
+                words = line.split()
+                table = np.column_stack([np.logspace(6, 10, 41)] * (2 * (len(words) - 2)))
+                np.savetxt(folder / words[1], table + 1.0)
+        return ""
+
+    monkeypatch.setattr(characterise, "operating_point", operating_point)
+    monkeypatch.setattr(characterise.ngspice, "run", run)
+    return started, decks
+
+
+def test_only_the_first_state_of_each_code_starts_from_zero(monkeypatch, tmp_path):
+    started, decks = fake_front_end(monkeypatch)
+    responses, *_ = characterise.small_signal(characterise.ngspice.corner("tt"), tmp_path)
+    assert started == [(0, characterise.SETTING["coarse"]), (15, 0)]
+    assert sorted({(code, state) for code, state, _ in responses}) == [(0, 1), (15, 0), (15, 1), (15, 2), (15, 3)]
+    deck = dict(decks)["ac_15_3"]
+    assert "v(sp)=0.3 " in deck and "xpost ctp ctn sp sn supply supply vddr 0 postamp" in deck
+
+
+def test_a_state_that_fails_from_its_neighbour_gets_its_own_start(monkeypatch, tmp_path):
+    started, decks = fake_front_end(monkeypatch, failing=("ac_15_2",))
+    characterise.small_signal(characterise.ngspice.corner("tt"), tmp_path)
+    assert started[-1] == (15, 2) and "v(sp)=0.32 " in dict(decks)["ac_15_2"]
+
+
+def test_a_first_state_that_fails_stops_the_run(monkeypatch, tmp_path):
+    fake_front_end(monkeypatch, failing=("ac_15_0",))
+    with pytest.raises(characterise.ngspice.SimulationError):
+        characterise.small_signal(characterise.ngspice.corner("tt"), tmp_path)

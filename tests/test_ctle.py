@@ -140,6 +140,18 @@ def test_bias_check_fails_on_a_collapsed_node():
         ctle.check_bias(missing)
 
 
+def test_amplifier_devices_are_in_the_netlists():
+    text = "\n".join((ctle.ngspice.ANALOG / f"{name}.sp").read_text().lower() for name in ("ctle", "postamp"))
+    names = {line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith("*")}
+    for device, _, _ in ctle.amplifier_devices():
+        assert device.split(".")[-1] in names
+
+
+def test_states_set_both_coarse_bits():
+    assert ctle.states(2, 0.7) == ["alter vcoarse0 dc=0", "alter vcoarse1 dc=0.7"]
+    assert ctle.states(1, 0.7) == ["alter vcoarse0 dc=0.7", "alter vcoarse1 dc=0"]
+
+
 # levels and spacing
 
 def test_spacing_ratio_of_equal_levels():
@@ -206,12 +218,16 @@ def test_settled_fails_outside_the_waveform():
 STEP_DB = 0.57
 
 
-def chain(at_code0, coarse_db=3.0, calls=None):
-    def measure(code, coarse):
+def chain(at_code0, state_db=3.0, calls=None):
+    def measure(code, state):
         if calls is not None:
-            calls.append((code, coarse))
-        return at_code0 * 10 ** ((STEP_DB * code + coarse_db * coarse) / 20)
+            calls.append((code, state))
+        return at_code0 * 10 ** ((STEP_DB * code + state_db * state) / 20)
     return measure
+
+
+def nearest(measure, state, target=0.15):
+    return int(np.argmin([abs(measure(code, state) - target) for code in range(16)]))
 
 
 def test_nearest_code_from_either_side():
@@ -245,25 +261,42 @@ def test_first_guess_rejects_a_falling_or_negative_level():
         vga_ctle.first_guess(lambda code: -0.1, 0.15)
 
 
-def test_train_keeps_coarse_when_code0_is_below_target():
+def test_train_starts_and_stays_at_state_2():
     calls = []
-    code, coarse = vga_ctle.train(chain(0.06, calls=calls))
-    assert coarse == 1
-    level = chain(0.06)
-    assert code == int(np.argmin([abs(level(c, 1) - 0.15) for c in range(16)]))
-    assert calls[0] == (0, 1)
+    measure = chain(0.05, calls=calls)
+    assert vga_ctle.train(measure) == (nearest(measure, 2), 2)
+    assert {state for _, state in calls} == {2}
 
 
-def test_train_clears_coarse_only_when_code0_is_above_target():
-    code, coarse = vga_ctle.train(chain(0.13))
-    assert coarse == 0
-    level = chain(0.13)
-    assert code == int(np.argmin([abs(level(c, 0) - 0.15) for c in range(16)]))
-    assert vga_ctle.train(chain(0.2)) == (0, 0)
+def test_train_steps_up_and_moves_the_code_back():
+    calls = []
+    measure = chain(0.025, calls=calls)
+    code, state = vga_ctle.train(measure)
+    assert (code, state) == (nearest(measure, 3), 3)
+    assert (15, 2) in calls and (10, 3) in calls
 
 
-def test_train_saturates_at_code15_with_coarse():
-    assert vga_ctle.train(chain(0.01)) == (15, 1)
+def test_train_steps_down_twice_and_moves_the_code_forward():
+    calls = []
+    measure = chain(0.14, calls=calls)
+    code, state = vga_ctle.train(measure)
+    assert (code, state) == (nearest(measure, 0), 0)
+    assert (0, 2) in calls and (5, 1) in calls and (0, 1) in calls and (5, 0) in calls
+
+
+def test_train_saturates_only_at_the_outer_states():
+    assert vga_ctle.train(chain(0.005)) == (15, 3)
+    assert vga_ctle.train(chain(0.5)) == (0, 0)
+
+
+def test_train_takes_its_target():
+    measure = chain(0.05)
+    assert vga_ctle.train(measure, target=0.18) == (nearest(measure, 2, 0.18), 2)
+
+
+def test_train_fails_when_the_states_overlap_too_little():
+    with pytest.raises(ValueError):
+        vga_ctle.train(chain(0.02, state_db=10.0), target=0.18)
 
 
 def stalling_runs(monkeypatch, failures):
@@ -287,7 +320,7 @@ def test_a_transient_that_stalls_in_gear_runs_again_finer(monkeypatch, tmp_path)
     chain = vga_ctle.Chain(vga_ctle.ngspice.corner("ss_hot"), tmp_path)
     assert len(chain.levels(0.24, 0, 1)) == 4
     assert len(decks) == 2 and "method=gear" in decks[0] and "method=gear" not in decks[1]
-    assert "tran 2p " in decks[1] and decks[1].count(" 2p") >= 2 and (tmp_path / "a240_c0_k1_first.log").exists()
+    assert "tran 2p " in decks[1] and decks[1].count(" 2p") >= 2 and (tmp_path / "a240_c0_s1_first.log").exists()
 
 
 def test_a_transient_that_stalls_twice_fails(monkeypatch, tmp_path):

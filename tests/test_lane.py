@@ -1,3 +1,4 @@
+import itertools
 import sys
 from pathlib import Path
 
@@ -20,11 +21,16 @@ def test_setting_follows_the_model_run():
     assert setting["dac"][:3] == [-50, 0, 50] and setting["dac"][7] == -3
 
 
-@pytest.mark.parametrize("changes", [{"vga_code": 16}, {"coarse": 2}, {"boost": -1}, {"dac4": 128}, {"dac0": -129},
-                                     {"vga_code": "x"}])
+@pytest.mark.parametrize("changes", [{"vga_code": 16}, {"coarse": 4}, {"coarse": -1}, {"boost": -1}, {"dac4": 128},
+                                     {"dac0": -129}, {"vga_code": "x"}, {"coarse": None}])
 def test_setting_refuses_controls_out_of_range(changes):
     with pytest.raises(ValueError):
         lane.setting_from_model(model_result(**changes))
+
+
+@pytest.mark.parametrize("state", [0, 1, 2, 3])
+def test_setting_takes_every_postamp_state(state):
+    assert lane.setting_from_model(model_result(coarse=state))["coarse"] == state
 
 
 def test_setting_needs_every_dac_code():
@@ -51,7 +57,22 @@ def test_controls_are_thermometer_and_twos_complement():
     assert [levels[f"boost{i}"] for i in range(3)] == [1, 0, 1]
     assert [levels[f"dac0_{bit}"] for bit in range(8)] == [0, 1, 1, 1, 0, 0, 1, 1]
     assert [levels[f"dac2_{bit}"] for bit in range(8)] == [0, 1, 0, 0, 1, 1, 0, 0]
-    assert levels["coarse"] == 1 and levels["mute"] == 0
+    assert levels["coarse0"] == 1 and levels["coarse1"] == 0 and levels["mute"] == 0
+    assert "coarse" not in levels
+
+
+@pytest.mark.parametrize("state, bits", [(0, (0, 0)), (1, (1, 0)), (2, (0, 1)), (3, (1, 1))])
+def test_postamp_state_drives_coarse0_and_coarse1(state, bits):
+    levels = lane.controls({"code": 0, "coarse": state, "boost": 0, "dac": [0] * 12})
+    assert (levels["coarse0"], levels["coarse1"]) == bits
+
+
+def test_lane_ports_follow_the_netlist():
+    text = (Path(__file__).resolve().parent.parent / "analog" / "rx_lane.sp").read_text()
+    header = text[text.lower().index(".subckt rx_lane"):].split("\n")
+    lines = [header[0]] + [line[1:] for line in itertools.takewhile(lambda line: line.startswith("+"), header[1:])]
+    ports = " ".join(lines).split()[2:]
+    assert lane.lane_ports() == [{"vdd": "supply", "vss": "0"}.get(port, port) for port in ports]
 
 
 def test_crossings_find_rising_and_falling_edges():
@@ -162,6 +183,18 @@ def test_transient_runs_at_the_coarse_ceiling(monkeypatch, tmp_path):
     time, wave, step = lane.transient(*lane_args(tmp_path))
     assert step == 3e-12 and len(decks) == 1 and "tran 3e-12 " in decks[0]
     assert time[-1] == pytest.approx(2e-9) and "v(d11)" in wave
+
+
+@pytest.mark.parametrize("state, coarse0, coarse1", [(2, "0", "supply"), (1, "supply", "0")])
+def test_the_lane_deck_drives_the_postamp_state(monkeypatch, tmp_path, state, coarse0, coarse1):
+    decks = fake_runs(monkeypatch, 0)
+    point, folder, setting, sent, edge, end = lane_args(tmp_path)
+    lane.transient(point, folder, setting | {"coarse": state}, sent, edge, end)
+    instance = next(line for line in decks[0].split("\n") if line.startswith("xlane "))
+    nodes = dict(zip(lane.lane_ports(), instance.split()[1:-1]))
+    assert len(instance.split()) == len(lane.lane_ports()) + 2
+    assert nodes["coarse0"] == coarse0 and nodes["coarse1"] == coarse1 and nodes["mute"] == "0"
+    assert " coarse " not in instance
 
 
 def test_a_stalled_transient_runs_again_at_2_ps(monkeypatch, tmp_path):

@@ -166,6 +166,37 @@ def test_garbled_wave_fails(garble):
         ldo.peak_to_peak(time, wave, start, stop)
 
 
+# start-up
+
+def test_settled_mean_of_a_ramp_is_its_midpoint():
+    time = np.linspace(0, 3e-6, 3001)
+    wave = 4e-6 + 1e-6 * time / 3e-6
+    assert ldo.settled_mean(time, wave, 2e-6, 3e-6) == pytest.approx(4.833333e-6, rel=1e-5)
+
+
+def test_settled_mean_weighs_uneven_samples_by_time():
+    time = np.array([0.0, 1e-9, 1e-9, 10e-9])
+    wave = np.array([1.0, 1.0, 3.0, 3.0])
+    assert ldo.settled_mean(time, wave, 0, 10e-9) == pytest.approx(2.8, rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "empty window", "reversed"])
+def test_garbled_settled_mean_fails(garble):
+    time = np.linspace(0, 3e-6, 301)
+    wave = np.full_like(time, 4.3e-6)
+    start, stop = 2.8e-6, 3e-6
+    if garble == "nan":
+        wave[-1] = np.nan
+    elif garble == "short":
+        wave = wave[:-1]
+    elif garble == "empty window":
+        start, stop = 2.8001e-6, 2.8002e-6
+    elif garble == "reversed":
+        start, stop = stop, start
+    with pytest.raises(ldo.MeasurementError):
+        ldo.settled_mean(time, wave, start, stop)
+
+
 # dropout
 
 def test_dropout_at_ss_cold():

@@ -30,8 +30,8 @@ def flat():
                 "offset_v": 0.0},
         "ctle": {"dc_gain": [1.0] * 8, "zero_hz": [fast] * 8, "pole1_hz": [fast] * 8, "pole2_hz": [fast] * 8,
                  "fit_error_db": [0.0] * 8, "curve_in_v": identity, "curve_out_v": identity, "offset_v": 0.0},
-        "postamp": {"gain": [1.0, 1.0], "pole_hz": [fast, fast], "curve_in_v": identity,
-                    "curve_out_v": [identity, identity], "offset_v": 0.0},
+        "postamp": {"gain": [1.0] * 4, "pole_hz": [fast] * 4, "excess_delay_s": [0.0] * 4, "curve_in_v": identity,
+                    "curve_out_v": [identity] * 4, "offset_v": 0.0},
         "slicer": {"codes": [-128, 127], "threshold_v": [-0.256, 0.254], "sample_delay_s": 40e-12,
                    "clk_to_q_s": 80e-12},
         "noise": {"slicer_input_rms_v": 1e-3, "source": "test"},
@@ -60,12 +60,21 @@ def amplitude(time, wave, frequency):
 def test_check_rejects_missing_and_garbled():
     good = flat()
     model_params.check(good)
-    for broken in ("drop", "short", "text", "falling"):
+    for broken in ("drop", "short", "text", "falling", "two states", "no delay", "delay", "long delay"):
         bad = copy.deepcopy(good)
         if broken == "drop":
             del bad["ctle"]["zero_hz"]
         elif broken == "short":
             bad["vga"]["pole_hz"] = bad["vga"]["pole_hz"][:15]
+        elif broken == "two states":
+            post = bad["postamp"]
+            post |= {"pole_hz": post["pole_hz"][:2], "curve_out_v": post["curve_out_v"][:2]}
+        elif broken == "no delay":
+            del bad["postamp"]["excess_delay_s"]
+        elif broken == "delay":
+            bad["postamp"]["excess_delay_s"] = [0.0, 0.0, float("nan"), 0.0]
+        elif broken == "long delay":
+            bad["postamp"]["excess_delay_s"] = [0.0, 0.0, 0.0, UI / 3]
         elif broken == "text":
             bad["term"]["tau_s"] = "2u"
         else:
@@ -80,6 +89,17 @@ def test_pulse_table_samples_the_pulse_on_the_grid():
     assert table.shape[1] == 4
     assert np.array_equal(table[0], np.ones(4)) and not table[1:].any()
     assert tail == 0.0
+
+
+def test_pulse_table_delays_the_pulse_by_the_mean_postamp_delay():
+    lane = flat()
+    lane["channel"]["pulse_v"] = list(np.arange(500) * 1e-3)
+    lane["postamp"]["excess_delay_s"] = [4e-12, 8e-12, 12e-12, 16e-12]
+    table, _ = model_params.pulse_table(model_params.check(lane), 4)
+    grid = np.arange(table.size) * UI / 4
+    inside = (grid > 10e-12) & (grid < 500e-12)
+    assert table.ravel()[inside] == pytest.approx((grid[inside] - 10e-12) * 1e-3 / 1e-12)
+    assert table.ravel()[0] == 0.0 and not table.ravel()[grid > 510e-12].any()
 
 
 def test_pole_is_exact_for_a_ramp_and_unity_at_dc():
@@ -175,6 +195,16 @@ def test_flat_lane_gives_the_launched_levels(tmp_path):
     assert np.allclose(heights, VINPPD / 3, atol=1e-4)
     assert result["decision_errors"] == 0 and result["decisions"] > 200
     assert result["checker_lock"] == 1 and result["errors"] == 0
+
+
+@pytest.mark.parametrize("state", [0, 1, 3])
+def test_coarse_state_picks_its_own_curve(tmp_path, state):
+    lane = flat()
+    gains = [0.5, 0.7, 1.0, 1.4]
+    lane["postamp"]["curve_out_v"] = [[gain * v for v in lane["postamp"]["curve_in_v"]] for gain in gains]
+    eye_run(lane, tmp_path, coarse=state)
+    _, signal = model.read_eye(tmp_path / "eye.txt")
+    assert np.abs(signal).max() == pytest.approx(gains[state] * VINPPD / 2, rel=1e-3)
 
 
 def test_mute_keeps_the_offsets(tmp_path):

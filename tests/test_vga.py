@@ -304,3 +304,13 @@ def test_has_cell_reads_signoff_netlist(tmp_path, monkeypatch):
     assert not vga.has_cell("postamp")
     with pytest.raises(vga.ngspice.SimulationError):
         vga.require("ctle", "postamp")
+
+
+def test_load_instances_the_postamp_on_its_own_ports():
+    text = (Path(__file__).resolve().parent.parent / "analog" / "postamp.sp").read_text()
+    ports = next(line for line in text.split("\n") if line.lower().startswith(".subckt postamp ")).split()[2:]
+    instance = next(line for line in vga.load().split("\n") if line.startswith("xpost "))
+    nodes = dict(zip(ports, instance.split()[1:-1]))
+    assert len(instance.split()) == len(ports) + 2
+    assert (nodes["coarse0"], nodes["coarse1"]) == ("0", "0") and nodes["inp"] == "ctlep"
+    assert "vbias" not in instance

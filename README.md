@@ -4,7 +4,7 @@ GRIPS is the receive slice of a 16 Gb/s PAM4 optical receiver on the ASAP7 predi
 8 GBd PAM4 symbols from the pads that face a separate TIA die, through a wire-bonded package, resolves them with
 twelve StrongARM slicers at quarter rate, and delivers 32 bits a word at 500 MHz. Every amplifier stage is an
 inverter-based gm/gm stage on vddr, the output of a replica-biased LDO, so current density and trip point hold over
-process, supply and temperature. The analog lane is hand-written SPICE, simulated with ngspice 45. The logic is
+process, supply and temperature. The post-amplifier's gain is a resistor ratio set by shunt feedback. The analog lane is hand-written SPICE, simulated with ngspice 45. The logic is
 synthesisable SystemVerilog that deserialises, Gray-decodes, trains and self-tests the lane. A real-number model of
 the lane, fitted to the transistor blocks at each corner, runs the logic in Icarus, and the transistor lane runs on
 the codes that the logic found on the model.
@@ -16,18 +16,18 @@ the codes that the logic found on the model.
                                                                      bias: ildo, iref          clkbuf x4 <- ph[3:0], 2 GHz    |
                                                                                                                           v
                      rx_logic (rtl/): demux, Gray decode, PRBS7 checker, margin scan, training, registers -> 32 bits, 500 MHz
-                     sets the VGA code, mute, coarse step, boost and the twelve DAC codes
+                     sets the VGA code, mute, coarse state, boost and the twelve DAC codes
 ```
 
 | Block | File | Function |
 |---|---|---|
-| rx_term | analog/rx_term.sp | 50 ohm per side to a decoupled centre tap, 2 pF coupling, 1 Mohm to vbias |
-| vga, vga_cell | analog/vga.sp, analog/vga_cell.sp | gm/gm VGA, 15 thermometer cells (six 1X, four 1.5X, five 2X), mute by gate switching |
-| vga_ldo | analog/vga_ldo.sp | replica 1X cell at 4 uA sets vref; Miller-compensated LDO copies it onto vddr |
+| rx_term | analog/rx_term.sp | 50 ohm per side to a decoupled centre tap, 2 pF coupling into 0.8 pF to vss (0.7), 1 Mohm to vbias |
+| vga, vga_cell | analog/vga.sp, analog/vga_cell.sp | gm/gm VGA of lvt PMOS and slvt NMOS cells, 15 thermometer cells (six 1X, four 1.5X, five 2X), mute by gate switching |
+| vga_ldo | analog/vga_ldo.sp | replica 1X cell on the constant-gm reference sets vref; Miller-compensated LDO with a 12000-fin pass device copies it onto vddr |
 | ctle | analog/ctle.sp | degenerated inverter cells with switched source capacitors and, on boost2, a switched bypass of the input divider (boost[2:0]) |
-| postamp | analog/postamp.sp | inverter cells into resistive loads, coarse 3 dB step |
+| postamp | analog/postamp.sp | two shunt-feedback inverter stages, four gain states 3 dB apart (coarse[1:0]) |
 | slicer, thdac | analog/slicer.sp, analog/thdac.sp | PMOS-input StrongARM with SR latch, 8-bit threshold DAC at about 2 mV a code |
-| clkbuf, bias | analog/clkbuf.sp, analog/bias.sp | phase buffers; reference currents for the LDO and the DACs |
+| clkbuf, bias | analog/clkbuf.sp, analog/bias.sp | phase buffers; a constant-gm reference with a clamp for the LDO, reference current for the DACs |
 | rx_lane | analog/rx_lane.sp | top level, instances only |
 | rx_demux | rtl/rx_demux.sv | captures phase k on phase k+2, retimes to ph0, 1:4 into the word clock |
 | pam4_decode | rtl/pam4_decode.sv | thermometer to Gray, bubble count |
