@@ -3,9 +3,10 @@ GRIPS datasheet
 
 GRIPS receives 8 GBd PAM4 from a TIA die through a wire-bonded package and slices it at quarter rate on the ASAP7
 predictive FinFET kit at 0.7 V. The termination couples the pads through 2 pF to a gm/gm VGA of inverter cells.
-A CTLE of degenerated inverter cells and a post-amplifier into resistive loads follow, and the post-amplifier drives
+A CTLE of degenerated inverter cells and a two-stage shunt-feedback post-amplifier follow, and the post-amplifier drives
 twelve StrongARM slicers, three for each of four 2 GHz phases, whose thresholds come from 8-bit current-steering
-DACs. Every amplifier stage runs on vddr, which an LDO copies from a replica of the VGA's 1X cell at 4 uA, so every
+DACs. Every amplifier stage runs on vddr, which an LDO copies from a replica of the VGA's 1X cell on a constant-gm
+reference, so every
 inverter cell sits at the same current density and trip point over corners. The slicers run on vdd with PMOS inputs
 at the chain's common mode of about vddr/2.
 
@@ -78,7 +79,7 @@ mission codes lie farthest from the nearer edge of their runs (the smallest over
 one code as a tie that the narrowest run's width settles, and trains again there. The margin comes first because at
 the corners where the AGC saturates the mission codes sit off the eye centres. The bench prints each code's smallest run in mV through the
 DAC's measured threshold curve (``lane.boost_eye_mv_N``) and the chosen code's gain over code 0
-(``lane.boost_gain_mv``). The VGA code, coarse step, boost and the
+(``lane.boost_gain_mv``). The VGA code, coarse state (coarse0 and coarse1), boost and the
 twelve DAC codes that the logic then drives go onto the transistor deck as static levels, and the phases are placed
 at the model's best sampling instant less the slicer's sampling delay through clkbuf. The lane deck has no
 mismatch, and the model that finds its codes carries only the deck's own systematic offsets. A training that ends
@@ -91,12 +92,12 @@ Eye height is the worst vertical opening of an eye at its best sampling instant 
 eye width the span of instants, in 1 ps steps, over which that eye stays open. Energy is the mean supply power from
 vdd over the compared window (LDO, VGA, CTLE, post-amplifier, slicers, DACs, clock buffers and bias, with the 10 uA
 reference) at 16 Gb/s. The baseline is the change of the differential voltage across the coupling capacitors between
-the first and the last 8 UI of the window. The outer level and the spacing ratio (``lane.outer_level_mv``,
+the first and the last 8 UI of the window, which with the attenuator also carries about 30% of the signal. The outer level and the spacing ratio (``lane.outer_level_mv``,
 ``lane.spacing_ratio``) take the mean of each level's samples at the logic's sampling instant over the compared
-symbols, so that they can be set beside the settled levels of the vga_ctle bench. A run costs 6 to 9 CPU minutes (316
+symbols, so that they can be set beside the settled levels of the vga_ctle bench. A run costs 8 to 10 CPU minutes (316
 bits simulated) with eight lanes sharing the machine. The simulation has no noise, so a run proves no error rate.
 
-.. list-table:: Lane at every corner, 240 mVppd, on the logic's codes, from the whole sign-off run of .ci/run on a clean clone of 9fa817e on 2026-12-21 (schematic, model for the model's eye)
+.. list-table:: Lane at every corner, 240 mVppd, on the logic's codes, from the whole sign-off run of .ci/run on a clean clone of fd6b4be on 2026-12-21 (schematic, model for the model's eye)
    :header-rows: 1
 
    * - Figure
@@ -106,31 +107,31 @@ bits simulated) with eight lanes sharing the machine. The simulation has no nois
      - ff_cold
      - ff_hot
    * - training on the model (model bench, boost 0)
-     - 2.64 us
-     - 2.93 us
-     - 3.08 us
-     - 1.92 us
-     - 1.49 us
+     - 2.21 us
+     - 2.21 us
+     - 2.50 us
+     - 1.78 us
+     - 1.35 us
    * - the lane's own training at its boost
      - mission
-     - agc_saturated
-     - agc_saturated
      - mission
      - mission
-   * - VGA code, coarse step
-     - 3, off
-     - 0, off
-     - 0, off
-     - 2, on
-     - 8, on
+     - mission
+     - mission
+   * - VGA code, coarse state
+     - 5, 1
+     - 4, 1
+     - 3, 1
+     - 2, 2
+     - 7, 2
    * - boost code, its smallest run over code 0's (mV)
-     - 1, +7.9
-     - 1, +6.3
-     - 1, +6.0
-     - 2, +1.7
-     - 2, +3.9
+     - 2, +13.5
+     - 1, +24.3
+     - 1, +27.6
+     - 3, +14.8
+     - 3, +10.6
    * - DAC codes, lower, middle, upper
-     - -55, 0, 55
+     - -56, -1, 54
      - -55, 0, 55
      - -56, -1, 54
      - -55, 0, 55
@@ -148,85 +149,89 @@ bits simulated) with eight lanes sharing the machine. The simulation has no nois
      - 0
      - 0
    * - eye heights, lower, middle, upper (mV)
-     - 85.2, 91.7, 84.0
-     - 78.5, 87.7, 77.2
-     - 94.1, 94.2, 92.2
-     - 84.6, 86.5, 83.0
-     - 93.5, 117.4, 94.5
+     - 85.0, 87.8, 85.4
+     - 78.6, 83.0, 76.3
+     - 86.9, 89.1, 84.2
+     - 89.8, 93.7, 89.5
+     - 98.3, 107.6, 97.9
    * - smallest eye width (UI)
-     - 0.648
-     - 0.608
      - 0.624
-     - 0.600
+     - 0.616
+     - 0.632
+     - 0.616
      - 0.616
    * - outer level (mV) and spacing ratio at the sampling instant
-     - 151.7, 0.9383
-     - 138.1, 0.8955
-     - 164.5, 0.9513
-     - 152.2, 0.9592
-     - 178.1, 0.8524
+     - 152.5, 0.9538
+     - 139.2, 0.9412
+     - 153.5, 0.9469
+     - 168.4, 0.9621
+     - 181.8, 0.9158
    * - model's smallest eye at the same codes (mV), error (%)
-     - 87.5, 4.19
-     - 77.4, 0.29
-     - 92.3, 0.03
-     - 88.8, 6.99
-     - 94.6, 1.15
+     - 87.8, 3.24
+     - 78.6, 2.95
+     - 87.6, 4.06
+     - 92.2, 3.02
+     - 98.1, 0.14
    * - energy (pJ/bit)
-     - 0.094
-     - 0.086
-     - 0.073
-     - 0.110
-     - 0.136
-   * - baseline drift (mV)
-     - 0.21
-     - 0.17
-     - 0.18
-     - 0.24
-     - 0.23
+     - 0.116
+     - 0.109
+     - 0.075
+     - 0.130
+     - 0.195
    * - symbol error rate, estimate (model's eye, budget)
-     - 2e-29
-     - 1e-20
-     - 1e-33
-     - 9e-32
-     - 2e-33
+     - 6e-10
+     - 2e-8
+     - 3e-11
+     - 4e-14
+     - 6e-13
+   * - noise at the slicer inputs in the budget (mV rms)
+     - 6.688
+     - 7.441
+     - 6.492
+     - 5.669
+     - 6.496
    * - CPU seconds: transient, whole lane
-     - 310, 451
-     - 327, 459
-     - 464, 597
-     - 323, 472
-     - 294, 424
+     - 345, 518
+     - 342, 522
+     - 344, 552
+     - 322, 537
+     - 342, 502
    * - 9 dB channel: boost, errors, smallest eye (mV)
-     - 2, 0, 78.6
-     - 1, 0, 70.8
-     - 1, 0, 84.0
-     - 4, 0, 82.2
-     - 3, 0, 85.6
+     - 3, 0, 79.1
+     - 2, 0, 75.6
+     - 2, 0, 78.4
+     - 4, 0, 88.8
+     - 4, 0, 99.7
    * - wire loads doubled: errors, smallest eye (mV)
-     - 0, 80.2
-     - 0, 77.2
-     - 0, 92.5
-     - 0, 84.5
-     - 0, 90.8
+     - 0, 85.0
+     - 0, 77.6
+     - 0, 85.4
+     - 0, 81.6
+     - 0, 98.0
 
 The lane carries PRBS7 without error through the 7 dB channel at every corner on the codes that the logic found on
-the model, with the smallest eye at ss_hot (77.2 mV) and the narrowest at ff_cold (0.600 UI). The boost program picks code 1 or 2 at every corner
-through the 7 dB channel, and a higher code through the 9 dB channel at tt, ff_cold and ff_hot (2, 4 and 3). At
-ss_hot and ss_cold the 9 dB channel keeps code 1, where the resistors and capacitors 20% high already give 6.3 to
-6.9 dB at 4 GHz, and at ss_hot code 2 scans within 2 mV of it. The model bench trains at boost 0, and at
-240 mVppd it reaches mission at every corner. The lane's own training runs at the boost it picked, and at ss_hot and
-ss_cold boost 1 raises the levels at the sampling instant so that the AGC ends saturated at code 0, with the outer
-level above the Vo threshold. The lane still runs on those codes. The model's smallest eye lies within 7.0% of the
-transistors' at every corner. The error-rate estimate adds the front end's noise from .noise (at boost 0) and an
-assumed 1 ps rms of clock jitter to the model's eye, and is an estimate, not a measurement. The transient costs 294
-to 464 CPU seconds at its 3 ps step ceiling with eight lanes sharing the machine, and the boost program, which trains and scans every code,
-costs 84 to 102 CPU seconds of the rest. At the sampling instant the outer level lies between 138 mV (ss_hot)
-and 178 mV (ff_hot), because the AGC places it at each corner's threshold of the Vo code, and the spacing ratio is
-lowest at ff_hot (0.852), where the largest swing meets the least headroom (doc/design_review.rst, Linearity and
-AGC window).
+the model, with the smallest eye at ss_hot (76.3 mV) and the narrowest at ss_hot, ff_cold and ff_hot (0.616 UI).
+The lane's own training ends in mission with no flag at every corner at the boost it picks, and the boost program
+picks one code more through the 9 dB channel than through the 7 dB one at every corner. The model's smallest eye
+lies within 4.1% of the transistors' at every corner. The model delays the channel's pulse by the post-amplifier's
+delay beyond its one pole, without which the eyes' centres lay 7 to 12 ps after the logic's instant
+(doc/design_notes.rst, Sampling instant early after the two-stage post-amplifier). At the sampling instant the
+outer level lies between 139 mV (ss_hot) and 182 mV (ff_hot), because the AGC places it at each corner's threshold of
+the Vo code, and the spacing ratio there is lowest at ff_hot (0.916), where the largest swing meets the least
+headroom. The vga_ctle rows, taken on settled levels, give 0.945 at 150 mV and 0.926 at 180 mV at ff_hot.
 
-Through the 9 dB channel every corner runs without error, with the smallest eye at ss_hot (70.8 mV). Doubling every
-wire load costs 3.8 mV of eye at tt and 2.7 mV at ff_hot, leaves ss_hot and ss_cold within 0.3 mV, gives ff_cold
-1.4 mV more at the model's instant for the doubled wires, and makes no error at any corner.
+The error-rate estimate adds the front end's noise from .noise (at boost 0, post-amplifier state 1) and an assumed
+1 ps rms of clock jitter to the model's eye, and is an estimate, not a measurement. The noise at the slicer inputs
+is 5.7 to 7.4 mV rms, about twice what it was before the chain was changed for linearity, and the estimate is above
+1e-12 at tt, ss_hot and ss_cold (signoff/pending, noise_margin). The lane's baseline figure (``lane.baseline_mv``)
+takes the change of the voltage across the coupling capacitors, which with the attenuator also carries about 30% of
+the signal, so it is left out of the table. The transient costs 322 to 345 CPU seconds at its 3 ps step ceiling with
+eight lanes sharing the machine, and the whole lane 502 to 552.
+
+A transistor lane at 120 mVppd at ff_hot, where the AGC needs state 3 (code 13), runs without error with a smallest
+eye of 102.3 mV (project row prbs_120). Through the 9 dB channel every corner runs without error, with the smallest
+eye at ss_hot (75.6 mV). Doubling every wire load leaves every corner without error, with the smallest eye at
+ss_hot (77.6 mV) and the largest loss at ff_cold (7.9 mV).
 
 .. image:: img/eye_tt.png
 
@@ -237,11 +242,12 @@ package's loss at lossdb 7 and 9 from the channel's AC run.
 .. image:: img/bathtub_tt.png
 
 The bathtub above is the noise budget of benches/budget.py swept across the UI on an eye run of the model at tt
-(240 mVppd, VGA code 3, coarse step clear, boost 1, DAC codes -55, 0, 55 on every phase, the codes that the lane's
+(240 mVppd, VGA code 5, coarse state 1, boost 2, DAC codes -56, -1, 54 on every phase, the codes that the lane's
 boost program finds) from the committed tt characterisation, drawn by doc/plots.py (model). The thresholds are held
 at the eye centres of the model's sampling instant while the instant moves, as the DAC codes would hold them. At the
-instant the sum of the three eyes is 2e-29, and it stays below 1e-12 from 7 ps before the instant to 23 ps after it,
-30 ps of the 125 ps UI.
+instant the sum of the three eyes is 6.3e-10, and its least, 1.6e-11, lies just after the instant, so it never falls
+to 1e-12 (signoff/pending, noise_margin). Before the chain was changed for linearity it was 2e-29 at the instant,
+with 3.6 mV rms of noise against the 6.7 mV rms of the committed characterisation now.
 
 
 Blocks
@@ -353,8 +359,9 @@ The termination (rx_term) places 50 ohm from each pad to a centre tap that is de
 each pad through 2 pF to the VGA input. 0.8 pF from each input to vss divides the signal by about 0.7 at every
 frequency, so the VGA's input cells see 30% less swing. A 1 Mohm resistor from each input to vbias sets the input
 common mode and gives a 2 us coupling constant. Random PAM4 at +-150 mV outer levels then wanders by about 0.6 mV rms (0.8 mV with
-resistors and capacitors 20% low), against 4.4 mV rms with 20 kohm. The gate leakage of the VGA inputs through
-1 Mohm moves the inputs off vbias by less than 10 uV at every corner, ff_hot included.
+resistors and capacitors 20% low), against 4.4 mV rms with 20 kohm. The inputs sit 1.4 to 2.3 mV off vbias over the corners
+(vga bench), against 1 to 8 uV with the all-slvt cells, through a current into the 1 Mohm resistors whose source was
+not traced.
 
 The VGA is a pseudo-differential gm/gm stage on vddr. Each side has an always-on input cell, fifteen
 thermometer-coded input cells (code0 to code5 1X, code6 to code9 1.5X, code10 to code14 2X) and a fixed
@@ -391,7 +398,7 @@ The absolute gain follows the divider's resistor spread, because the divider tak
 conductance. Code 0 lies between -0.6 dB (ss_cold) and -1.7 dB (ff_hot), where the cell ratio alone held it within
 0.4 dB.
 
-.. list-table:: VGA bench, ``python3 benches/vga.py`` at each corner, from the whole sign-off run of .ci/run on a clean clone of 4d6a916 on 2026-12-20 (schematic, CTLE at boost code 0 and postamp as load, vddr from vga_ldo on the bias block)
+.. list-table:: VGA bench, ``python3 benches/vga.py`` at each corner, from the whole sign-off run of .ci/run on a clean clone of fd6b4be on 2026-12-21 (schematic, CTLE at boost code 0 and postamp as load, vddr from vga_ldo on the bias block)
    :header-rows: 1
 
    * - Figure
@@ -401,88 +408,84 @@ conductance. Code 0 lies between -0.6 dB (ss_cold) and -1.7 dB (ff_hot), where t
      - ff_cold
      - ff_hot
    * - LDO reference current (uA), vddr (mV)
-     - 4.16, 485
-     - 4.25, 475
-     - 3.58, 538
-     - 4.05, 495
-     - 4.99, 421
+     - 4.31, 547
+     - 4.48, 541
+     - 2.64, 568
+     - 4.21, 557
+     - 7.28, 533
    * - gain at code 0 (dB)
      - -1.06
-     - -1.47
-     - -0.65
-     - -0.94
-     - -1.77
+     - -1.37
+     - -1.01
+     - -0.96
+     - -1.33
    * - gain at code 15 (dB)
      - 7.28
-     - 6.70
-     - 7.80
-     - 7.48
-     - 6.37
+     - 6.87
+     - 7.42
+     - 7.43
+     - 6.85
    * - range (dB)
-     - 8.35
+     - 8.34
+     - 8.23
+     - 8.43
+     - 8.39
      - 8.17
-     - 8.45
-     - 8.41
-     - 8.14
    * - smallest and largest step (dB)
      - 0.46, 0.65
-     - 0.45, 0.64
+     - 0.46, 0.64
      - 0.47, 0.65
      - 0.46, 0.65
      - 0.45, 0.64
    * - lowest bandwidth (GHz)
-     - 18.3
-     - 14.7
-     - 18.9
-     - 21.9
-     - 17.0
+     - 18.7
+     - 15.5
+     - 16.3
+     - 22.6
+     - 21.5
    * - bandwidth spread (%)
-     - 0.9
-     - 3.4
-     - 0.2
-     - 0.3
-     - 3.4
+     - 3.1
+     - 2.8
+     - 2.5
+     - 2.5
+     - 2.9
    * - mute leak (uV peak-to-peak)
-     - 0.11
-     - 4.6
-     - 0.0031
-     - 0.0015
-     - 9.8
+     - 0.059
+     - 2.5
+     - 0.0023
+     - 0.002
+     - 3.2
    * - vddr current muted, live (uA)
-     - 232, 259
-     - 241, 255
-     - 199, 238
-     - 225, 267
-     - 284, 299
+     - 241, 256
+     - 256, 264
+     - 147, 168
+     - 235, 257
+     - 415, 424
    * - least vds above vdsat (mV)
-     - 117
-     - 58
-     - 163
-     - 154
-     - 61
+     - 138
+     - 110
+     - 167
+     - 157
+     - 107
    * - inputs off vbias (uV)
-     - 3
-     - 8
-     - 3
-     - 1
-     - 4
+     - 1856
+     - 2237
+     - 2325
+     - 1488
+     - 1443
    * - spacing ratio at code 4
-     - 0.952
-     - 0.931
-     - 0.964
-     - 0.974
-     - 0.940
+     - 0.988
+     - 0.978
+     - 0.991
+     - 0.997
+     - 0.977
 
 Linearity
 ^^^^^^^^^
 
-At code 4 with 240 mVppd at the pads the VGA output carries the outer levels at about +-135 mV, and its spacing
-ratio falls to 0.931 at ss_hot and 0.940 at ff_hot. The compression is nearly the same at code 1 (0.939 at ss_hot),
-where the input and load cells match, so it comes from drain headroom and not from the cell ratio. The input
-devices keep only about 55 mV of vds above vdsat at rest at the hot corners, and the output swing takes that away at
-the outer levels. Larger enable switches do not help, because vref falls by the drop they save and the devices keep
-their bias. At 0.6 times the swing the ratio is 0.978 at both hot corners, so moving the CTLE's input division into
-the VGA (a gain table about 3 dB lower with a larger load cell) would cut the VGA's compression by about two thirds.
+At code 4 with 240 mVppd at the pads the VGA's spacing ratio is 0.978 at ss_hot and 0.977 at ff_hot, against
+0.931 and 0.940 with the all-slvt cells and no attenuator. The attenuator lowers the VGA's swing by 0.7, and the lvt
+PMOS gives its input devices about 60 mV more rest margin at the hot corners.
 
 VGA supply regulator
 ~~~~~~~~~~~~~~~~~~~~
@@ -495,7 +498,7 @@ bias block's constant-gm reference delivers, so vref is the voltage on ibias. Th
 temperature over the reference's resistor (4.30 uA at tt), so vddr rises at the hot corners, where the cells need
 the most rest margin, and falls at ss_cold, where the pass device has the least room. A two-stage amplifier compares vref with vddr and drives a PMOS pass
 device from vdd to vddr. Every bias current in the amplifier is a copy of the replica's NMOS half (input device and
-enable switch at the same fin ratio), so the block needs nothing besides the 4 uA and tracks the replica over corners.
+enable switch at the same fin ratio), so the block needs nothing besides the reference current and tracks the replica over corners.
 
 The decoupling capacitor makes vddr the loop's dominant pole. The resistor in series with the Miller capacitor puts
 the amplifier's zero near 3 MHz, so from there through the crossover the amplifier's gain is flat at about
@@ -511,9 +514,8 @@ Sizes
 ^^^^^
 
 The block is specified for a vddr load of 0.2 to 3 mA. The pass device is sized so that it stays in saturation at
-ss_cold, where vref is highest and vdd lowest. At 5 mA it still keeps 23 mV of dropout at ss_cold, but the phase
-margin at ff_cold falls to 45 degrees, and 3 nF of decoupling would bring it back to 54 degrees. Over 0.05 to 5 mA
-vddr stays within 4 mV of vref at every corner.
+ss_cold, where vref is highest and vdd lowest, and at ss_hot, where its V* is largest. Loads beyond 3 mA were run
+only with the 6000-fin pass device of the earlier design.
 
 .. list-table:: Sizes
    :header-rows: 1
@@ -541,10 +543,10 @@ vddr stays within 4 mV of vref at every corner.
      - the sink's gate also biases the tail and the replica, and without it the sink's gate-drain capacitance couples
        the pass gate's swing back into the loop (17 degrees at ff_cold)
    * - supply current
-     - 131 to 143 uA
-     - amplifier only, the load and the 4 uA excluded
+     - 154 to 451 uA
+     - amplifier with the 192 uA sink at tt, the load and the reference excluded
 
-.. list-table:: LDO bench, ``python3 benches/ldo.py`` at each corner on 2026-12-20, reference from the bias block (schematic)
+.. list-table:: LDO bench, ``python3 benches/ldo.py`` at each corner, from the whole sign-off run of fd6b4be, reference from the bias block (schematic)
    :header-rows: 1
 
    * - Corner
@@ -557,50 +559,54 @@ vddr stays within 4 mV of vref at every corner.
      - ripple for 0.5 mA at 0.2, 3 mA (mV)
      - own current (uA)
    * - tt
-     - 4.16
-     - 484.5
-     - +0.09
-     - 122.4
-     - 77.6, 61.9
-     - 151
-     - 2.07, 0.45
-     - 141
+     - 4.30
+     - 546.7
+     - +0.10
+     - 68.9
+     - 78.1, 63.8
+     - 162
+     - 2.02, 0.40
+     - 259
    * - ss_hot
-     - 4.25
-     - 474.2
-     - +0.27
-     - 66.8
-     - 77.3, 70.2
-     - 81
-     - 3.35, 0.62
-     - 144
+     - 4.47
+     - 539.7
+     - +0.70
+     - 13.6
+     - 81.5, 72.5
+     - 71
+     - 4.84, 0.62
+     - 268
    * - ss_cold
-     - 3.58
-     - 537.6
-     - -0.14
-     - 45.9
-     - 80.6, 58.0
-     - 147
-     - 1.58, 0.39
-     - 117
+     - 2.63
+     - 567.9
+     - -0.20
+     - 25.7
+     - 79.3, 59.4
+     - 145
+     - 1.73, 0.39
+     - 154
    * - ff_cold
-     - 4.05
-     - 495.0
-     - +0.03
-     - 170.2
-     - 77.0, 55.1
-     - 243
-     - 1.57, 0.37
-     - 139
+     - 4.19
+     - 556.6
+     - +0.10
+     - 114.4
+     - 76.2, 58.5
+     - 280
+     - 1.47, 0.32
+     - 256
    * - ff_hot
-     - 4.99
-     - 420.5
-     - +0.54
-     - 206.1
-     - 71.0, 67.6
-     - 130
-     - 3.25, 0.60
-     - 177
+     - 7.26
+     - 531.6
+     - +1.10
+     - 101.7
+     - 78.9, 70.1
+     - 136
+     - 3.87, 0.51
+     - 451
+
+The reference comes back to its operating point after a supply ramp from 0 V in 1 us at every corner
+(``ldo.ldo_reference_startup_ua``, within 2%). The dropout margin is least at ss_hot (13.6 mV), where the pass
+device's V* is largest. The own current includes the doubled sink.
 
 CTLE and post-amplifier
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -643,7 +649,7 @@ second stage 112 and 64 fins, 2 kohm in and 4.1 plus 2.5 kohm back, the second r
 transmission gate. The cross-coupled pair is 6 PMOS and 4 NMOS fins. The post-amplifier takes about 0.5 mW at tt
 and 0.9 mW at ff_hot from vddr, against its budget of 2.5 mW.
 
-.. list-table:: CTLE and vga_ctle benches at each corner, from the whole sign-off run of .ci/run on a clean clone of 4d6a916 on 2026-12-20, 240 mV launched unless marked, vddr from vga_ldo on the bias block (schematic)
+.. list-table:: CTLE and vga_ctle benches at each corner, from the whole sign-off run of .ci/run on a clean clone of fd6b4be on 2026-12-21, 240 mV launched unless marked, vddr from vga_ldo on the bias block (schematic)
    :header-rows: 1
 
    * - Figure
@@ -653,90 +659,108 @@ and 0.9 mW at ff_hot from vddr, against its budget of 2.5 mW.
      - ff_cold
      - ff_hot
    * - LDO reference current (uA), vddr (mV)
-     - 4.16, 485
-     - 4.25, 475
-     - 3.58, 538
-     - 4.05, 495
-     - 4.99, 421
+     - 4.31, 547
+     - 4.48, 541
+     - 2.64, 568
+     - 4.21, 557
+     - 7.28, 533
    * - boost at 4 GHz over DC from the VGA's output at boost 0, dB (code 7)
-     - 11.02
-     - 10.63
-     - 11.90
-     - 10.53
-     - 9.55
+     - 10.87
+     - 10.94
+     - 11.14
+     - 10.13
+     - 10.03
    * - the CTLE's own boost at 4 GHz from its input, dB (code 7)
-     - 11.54
-     - 11.40
-     - 12.50
-     - 10.79
-     - 9.98
+     - 11.28
+     - 11.55
+     - 11.74
+     - 10.36
+     - 10.26
    * - frequency of the peak at code 7, GHz
-     - 4.32
-     - 3.60
-     - 3.86
-     - 5.45
-     - 5.06
+     - 5.56
+     - 4.70
+     - 4.76
+     - 6.89
+     - 6.84
    * - CTLE DC gain, dB
-     - -3.62
-     - -3.93
-     - -3.45
-     - -3.53
-     - -4.03
-   * - post-amplifier DC gain, coarse off, dB
-     - 7.17
-     - 7.85
-     - 7.68
-     - 5.65
-     - 6.29
-   * - coarse step, dB
-     - 2.90
-     - 2.72
-     - 3.01
-     - 2.97
-     - 2.72
-   * - post-amplifier bandwidth, GHz
-     - 14.4
-     - 13.4
-     - 12.8
-     - 16.1
-     - 16.9
+     - -4.81
+     - -4.95
+     - -4.69
+     - -4.77
+     - -5.04
+   * - post-amplifier DC gain, states 0 / 1 / 2 / 3, dB
+     - 6.75 / 9.89 / 13.05 / 16.21
+     - 6.29 / 9.32 / 12.37 / 15.42
+     - 6.91 / 10.13 / 13.34 / 16.57
+     - 6.82 / 10.02 / 13.24 / 16.45
+     - 6.15 / 9.17 / 12.22 / 15.25
+   * - coarse steps, smallest and largest, dB
+     - 3.14, 3.17
+     - 3.03, 3.05
+     - 3.20, 3.23
+     - 3.20, 3.22
+     - 3.02, 3.05
+   * - post-amplifier bandwidth, states 0 / 1 / 2 / 3, GHz
+     - 17.9 / 14.1 / 17.0 / 13.8
+     - 16.2 / 13.1 / 15.6 / 12.9
+     - 16.8 / 13.5 / 16.4 / 13.5
+     - 19.8 / 15.2 / 18.6 / 14.8
+     - 19.1 / 14.9 / 17.8 / 14.2
+   * - post-amplifier output level, states 0 / 3, mV
+     - 248.6 / 228.7
+     - 259.5 / 241.3
+     - 252.8 / 232.4
+     - 242.7 / 222.9
+     - 249.6 / 228.4
    * - least vds - vdsat, mV
-     - 95
-     - 31
-     - 145
-     - 138
-     - 35
-   * - spacing ratio (VGA code, coarse)
-     - 0.930 (0, off)
-     - 0.858 (0, off)
-     - 0.945 (0, off)
-     - 0.983 (3, off)
-     - 0.856 (1, on)
+     - 111
+     - 85
+     - 144
+     - 134
+     - 72
+   * - spacing ratio (VGA code, coarse state)
+     - 0.967 (2, 1)
+     - 0.944 (2, 1)
+     - 0.961 (6, 0)
+     - 0.977 (3, 1)
+     - 0.945 (0, 2)
    * - outer level, mV
+     - 154
+     - 148
      - 153
-     - 159
-     - 191
-     - 149
      - 151
-   * - spacing ratio at 120 mV (code, coarse)
-     - 0.968 (5, on)
-     - 0.929 (4, on)
-     - 0.987 (1, on)
-     - 0.996 (8, on)
-     - 0.877 (12, on)
-   * - spacing ratio at 140 mV (code, coarse)
-     - 0.966 (2, on)
-     - 0.921 (2, on)
-     - 0.990 (4, off)
-     - 0.997 (6, on)
-     - 0.884 (9, on)
+     - 148
+   * - spacing ratio at 120 mV (code, coarse state)
+     - 0.981 (7, 2)
+     - 0.966 (7, 2)
+     - 0.989 (4, 2)
+     - 0.989 (8, 2)
+     - 0.954 (11, 2)
+   * - spacing ratio at 140 mV (code, coarse state)
+     - 0.980 (4, 2)
+     - 0.962 (5, 2)
+     - 0.986 (2, 2)
+     - 0.987 (6, 2)
+     - 0.951 (9, 2)
+   * - spacing ratio at a 180 mV outer level (code, coarse state)
+     - 0.960 (5, 1)
+     - 0.923 (6, 1)
+     - 0.969 (2, 1)
+     - 0.973 (0, 2)
+     - 0.926 (3, 2)
+   * - outer level at the window's ends: 240 mV in state 0 at code 0, 120 mV in state 3 at code 15, mV
+     - 93, 340
+     - 92, 312
+     - 106, 402
+     - 85, 329
+     - 74, 254
 
-The boost by code is below, from the VGA's output at boost 0. Boost2's divider bypass loads the VGA and takes 0.3 to
-0.8 dB off its gain at 4 GHz, so that loss counts against the boost, as it does in the lane. The ctle_boost row takes
-the same figure. Every corner rises monotonically over the codes. Codes 0 to 4 step the peaking at 4 GHz by 0.6 to
-3.3 dB a code, and codes 5 to 7 by 0.1 to 0.7 dB, where the degeneration nears its limit. The DC gain moves by about
-0.1 dB over the codes (the model's fit at tt). At 1 GHz the codes add at most 2.2 dB at ff_hot and 5.9 dB at
-ss_cold, where the resistors and capacitors are 20% high and every zero sits 1.44 times lower.
+The boost by code is below, from the VGA's output at boost 0. Boost2's divider bypass loads the VGA and takes some
+of its gain at 4 GHz, so that loss counts against the boost, as it does in the lane. The ctle_boost row takes the
+same figure. Every corner rises monotonically over the codes. Codes 0 to 4 step the peaking at 4 GHz by 0.6 to
+3.2 dB a code, and codes 5 to 7 by 0.1 to 0.7 dB, where the degeneration nears its limit. At 1 GHz code 7 lifts
+3.2 to 3.3 dB at ff_cold and ff_hot and 6.6 dB at ss_hot and ss_cold, where the resistors and capacitors are 20% high
+and every zero sits 1.44 times lower.
 
 .. list-table:: CTLE boost at 4 GHz over DC by boost code, dB (ctle bench at each corner, the same sign-off run, schematic, ``ctle.boost_4ghz_db_N``, the worse of the two clock levels)
    :header-rows: 1
@@ -751,50 +775,50 @@ ss_cold, where the resistors and capacitors are 20% high and every zero sits 1.4
      - 6
      - 7
    * - tt
-     - 3.71
-     - 5.93
-     - 7.62
-     - 8.46
-     - 10.13
-     - 10.59
-     - 10.86
-     - 11.02
+     - 3.31
+     - 5.60
+     - 7.38
+     - 8.30
+     - 9.90
+     - 10.40
+     - 10.69
+     - 10.87
    * - ss_hot
-     - 3.53
-     - 6.28
-     - 7.63
-     - 8.18
-     - 10.06
-     - 10.36
-     - 10.52
-     - 10.63
+     - 3.45
+     - 6.43
+     - 7.93
+     - 8.55
+     - 10.32
+     - 10.65
+     - 10.83
+     - 10.94
    * - ss_cold
-     - 3.63
-     - 6.94
-     - 8.62
-     - 9.28
-     - 11.24
-     - 11.59
-     - 11.78
-     - 11.90
+     - 3.41
+     - 6.57
+     - 8.15
+     - 8.77
+     - 10.54
+     - 10.86
+     - 11.04
+     - 11.14
    * - ff_cold
-     - 3.74
-     - 5.05
-     - 6.60
-     - 7.71
-     - 9.07
-     - 9.77
-     - 10.23
-     - 10.53
+     - 3.17
+     - 4.49
+     - 6.07
+     - 7.22
+     - 8.59
+     - 9.32
+     - 9.81
+     - 10.13
    * - ff_hot
-     - 3.73
-     - 4.82
-     - 6.11
-     - 7.02
-     - 8.35
-     - 8.93
-     - 9.31
-     - 9.55
+     - 3.30
+     - 4.53
+     - 6.02
+     - 7.13
+     - 8.51
+     - 9.23
+     - 9.70
+     - 10.03
 
 .. list-table:: CTLE gain at 1 GHz over DC by boost code, dB (same runs, ``ctle.lift_1ghz_db_N``, the higher of the two clock levels)
    :header-rows: 1
@@ -809,65 +833,56 @@ ss_cold, where the resistors and capacitors are 20% high and every zero sits 1.4
      - 6
      - 7
    * - tt
-     - 1.04
-     - 1.27
-     - 1.75
-     - 2.34
-     - 3.51
-     - 4.13
-     - 4.72
-     - 5.25
-   * - ss_hot
-     - 1.33
-     - 1.75
-     - 2.52
-     - 3.35
-     - 4.79
-     - 5.54
-     - 6.15
-     - 6.65
-   * - ss_cold
-     - 1.15
-     - 1.62
-     - 2.49
-     - 3.44
-     - 4.94
-     - 5.79
-     - 6.51
-     - 7.08
-   * - ff_cold
-     - 0.81
-     - 0.92
-     - 1.14
-     - 1.45
+     - 0.87
+     - 1.11
+     - 1.58
      - 2.18
-     - 2.55
-     - 2.94
-     - 3.35
+     - 3.37
+     - 3.99
+     - 4.59
+     - 5.12
+   * - ss_hot
+     - 1.14
+     - 1.57
+     - 2.35
+     - 3.21
+     - 4.67
+     - 5.44
+     - 6.09
+     - 6.61
+   * - ss_cold
+     - 1.00
+     - 1.44
+     - 2.27
+     - 3.16
+     - 4.63
+     - 5.42
+     - 6.08
+     - 6.60
+   * - ff_cold
+     - 0.68
+     - 0.79
+     - 1.01
+     - 1.32
+     - 2.06
+     - 2.43
+     - 2.83
+     - 3.23
    * - ff_hot
-     - 1.03
-     - 1.10
-     - 1.27
-     - 1.53
-     - 2.24
-     - 2.55
+     - 0.90
+     - 0.97
+     - 1.15
+     - 1.43
+     - 2.18
+     - 2.51
      - 2.89
-     - 3.25
+     - 3.28
 
-Open items
-^^^^^^^^^^
-
-The spacing ratio misses 0.92 at the hot corners. The VGA itself compresses by about 6% there, and the CTLE and the
-post-amplifier add 6 to 12%, most of it from drain headroom on the low vddr (0.39 V at ff_hot). The best figures are
-those of the present design in the table above, 0.858 at ss_hot and 0.856 at ff_hot at 240 mV. It is the third of
-three attempts, which are recorded in doc/attempts/spacing_ratio.rst.
-
-The chain's gain also moves too much over corners for the training span. With 600 ohm loads, 240 mV at ss_cold ends
-at code 0 with the outer level at 190 mV, and 120 mV at ff_hot needs code 12 with the coarse step in this bench and
-code 15 in the model's training. The post-amplifier alone moves 2.2 dB over the corners (5.65 dB at ff_cold, 7.85 dB
-at ss_hot), because its gain is a transconductance into a resistor, and the degeneration
-that would make it a resistor ratio does not fit under vddr. 510 ohm loads center the spread (tt at code 2) but give
-0.84 at ss_hot and 0.78 at ff_hot, and leave ff_hot at 131 mV for 120 mV launched.
+The post-amplifier steps 3.0 to 3.2 dB a state at every corner, and its lowest bandwidth is 12.9 GHz (ss_hot,
+state 3). Its output level moves by 20 mV over the states and sits within 30 mV of the old post-amplifier's level, for
+which the slicers are biased. The spacing at a 180 mV outer level, above the lanes' levels at the sampling instant,
+is lowest at ss_hot (0.923) and ff_hot (0.926). The earlier chain, whose three attempts at the spacing are in
+doc/attempts/spacing_ratio.rst, gave 0.858 at ss_hot and 0.856 at ff_hot.
 
 Slicer, threshold DAC, clock buffer and bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -934,7 +949,7 @@ slicers' ck, the capture flop's clock and 8 fF of route.
      - master 10 uA in
    * - bias
      - ildo
-     - 4 uA out to the LDO's replica cell
+     - constant-gm reference out to the LDO's replica cell (4.30 uA at tt)
    * - clkbuf
      - ckin, ckout
      - bench phase in, buffered clock out
@@ -945,8 +960,9 @@ Sizes
 The input pair has 10 slvt fins a side for about 8 mV of offset from each device, and the latch PMOS pair, which
 refers about 0.6 of its offset to the input, has 10 fins as well. The tail has 20 fins and the latch NMOS pair 3. The
 DAC unit is a two-high stack of one-fin rvt devices at 1.2 uA at tt (0.7 to 2.0 uA over the corners), and the largest
-bit has 64 units. The bias block draws 124 uA from vdd at tt (79 uA at ss_cold, 188 uA at ff_hot), mostly in the two
-replica devices. A slicer with its DAC at code -128 and a third of its clock buffer draws 54 to 122 uW over the
+bit has 64 units. The bias block drew 124 uA from vdd at tt (79 uA at ss_cold, 188 uA at ff_hot), mostly in the two
+replica devices, before the constant-gm reference (8.3 uA at tt) took the place of its 4 uA LDO leg, and was not
+measured again since. A slicer with its DAC at code -128 and a third of its clock buffer draws 54 to 122 uW over the
 corners (79 uW at tt).
 
 Testbench
@@ -962,7 +978,7 @@ decision a step in place of 64) and measures the residual at the final code (to 
 input about the code-0 threshold, sample_delay_ps a 10 mV step about it swept against the phase (mean of both step
 directions), and power_uw code -128.
 
-.. list-table:: Slicer bench at every corner, ``python3 benches/slicer.py``, eight mismatch seeds (schematic)
+.. list-table:: Slicer bench at every corner, ``python3 benches/slicer.py``, eight mismatch seeds, from the whole sign-off run of fd6b4be (schematic)
    :header-rows: 1
 
    * - Corner
@@ -981,25 +997,25 @@ directions), and power_uw code -128.
      - 1.880
      - 6.0
      - 48.3
-     - 91.2
+     - 91.5
      - 79
    * - ss_hot
      - 1.56
-     - 17.3
-     - 445
-     - 1.746
-     - 12.7
+     - 17.7
+     - 448
+     - 1.757
+     - 12.1
      - 63.9
-     - 128.6
+     - 129.0
      - 54
    * - ss_cold
      - 1.56
      - 13.7
-     - 595
-     - 2.332
-     - 16.6
-     - 61.9
-     - 122.6
+     - 557
+     - 2.186
+     - 9.3
+     - 61.4
+     - 119.5
      - 63
    * - ff_cold
      - 1.56
@@ -1009,22 +1025,23 @@ directions), and power_uw code -128.
      - 3.9
      - 36.5
      - 65.8
-     - 122
+     - 121
    * - ff_hot
-     - 3.44
-     - 20.8
-     - 554
-     - 2.171
-     - 8.5
+     - 4.69
+     - 20.4
+     - 559
+     - 2.194
+     - 9.7
      - 40.6
-     - 73.8
-     - 109
+     - 74.7
+     - 108
 
 Open items
 ^^^^^^^^^^
 
-The LSB spread over corners is above the 10% of the plan at ss_cold and ss_hot, and the span is below 500 mV at tt and
-ss_hot. A larger reference current lifts the span at ss_hot but pushes ss_cold further out, because the large codes
+The LSB spread over corners is above the 10% of the plan at ss_hot, and the span is below 500 mV at tt and ss_hot.
+With the post-amplifier's output level and the lvt replica cell of the linearity change, ss_cold's spread fell from
+16.6% to 9.3% and its span from 595 to 557 mV, and ff_hot's trimmed offset rose from 3.44 to 4.69 mV. A larger reference current lifts the span at ss_hot but pushes ss_cold further out, because the large codes
 compress there first. The best figures are in the table above, and the three attempts at the DAC's reference are
 recorded in doc/attempts/dac_span.rst. The threshold at code 127 lies about 15% further from zero than the one at
 code -128, and the large codes compress, because the input pair is close to fully steered at 250 mV. The untrimmed
@@ -1044,7 +1061,7 @@ doc/runs/crossed_corners.csv. Every figure is from the schematic, with the LDO o
 has no transistors and is left out. A case is named by its locked corner and what moved, and figures in bold miss
 their row.
 
-.. list-table:: Block benches at the crossed corners, ``make crossed`` on 2026-12-20 at b5b38c5, the CTLE whose codes step the peaking (schematic)
+.. list-table:: Block benches at the crossed corners, ``make crossed`` on 2026-12-21 at fd6b4be (schematic)
    :header-rows: 1
 
    * - Case
@@ -1052,7 +1069,7 @@ their row.
      - VGA lowest bandwidth (GHz), spread (%)
      - LDO phase margin (deg)
      - CTLE boost at 4 GHz (dB)
-     - spacing ratio at 240, 120, 140 mV
+     - spacing ratio at 240, 120, 140 mV and at a 180 mV outer level
      - slicer offset after trim (mV), DAC span (mV), LSB spread (%)
    * - limit
      - at least 7.5; 0.3 to 0.7
@@ -1062,76 +1079,73 @@ their row.
      - at least 0.92 each
      - at most 10; at least 500; at most 10
    * - ss_hot_rc0.8
-     - 8.22, 0.46, 0.64
-     - 15.0, 2.4
-     - 67.2
-     - 9.27
-     - **0.889**, **0.911**, **0.902**
-     - 1.56, **441**, **13.5**
+     - 8.29, 0.46, 0.64
+     - 16.5, 1.8
+     - 73.2
+     - 9.12
+     - 0.950, 0.961, 0.961, 0.934
+     - 0.94, **446**, **12.5**
    * - ss_cold_rc0.8
-     - 8.48, 0.47, 0.65
-     - 18.8, 0.3
-     - 62.1
-     - 10.23
-     - 0.968, 0.997, 0.995
-     - 1.56, 619, **21.4**
+     - 8.47, 0.47, 0.65
+     - 17.9, 1.6
+     - 59.2
+     - 9.41
+     - 0.973, 0.988, 0.987, 0.970
+     - 1.56, 597, **17.1**
    * - ff_hot_rc1.2
-     - 8.09, 0.45, 0.63
-     - 17.1, 4.2
-     - 65.2
-     - 10.75
-     - **0.784**, **0.898**, **0.873**
+     - 8.17, 0.45, 0.64
+     - 17.5, 3.6
+     - 68.5
+     - 11.16
+     - 0.927, 0.948, 0.943, **0.894**
      - 1.56, 554, 8.7
    * - ff_cold_rc1.2
-     - 8.39, 0.46, 0.65
-     - 22.4, 0.2
-     - 50.3
-     - 12.03
-     - 0.936, 0.995, 0.991
-     - 1.56, 526, 3.2
+     - 8.36, 0.46, 0.65
+     - 18.4, 3.8
+     - 56.8
+     - 11.29
+     - 0.954, 0.991, 0.991, 0.967
+     - 2.81, 516, 1.3
    * - ff_hot_vdd0.665
-     - 8.14, 0.45, 0.64
-     - 16.3, 3.4
-     - 67.8
-     - 9.45
-     - **0.844**, **0.867**, **0.875**
-     - 2.81, **480**, 5.8
+     - 8.18, 0.45, 0.64
+     - 21.0, 2.9
+     - 71.5
+     - 9.95
+     - 0.945, 0.954, 0.951, 0.927
+     - 2.19, **491**, 3.7
    * - ff_cold_vdd0.665
-     - 8.42, 0.46, 0.65
-     - 20.7, 0.2
-     - 55.9
-     - 10.39
-     - 0.986, 0.992, 0.995
-     - 1.56, 556, 9.1
+     - 8.39, 0.46, 0.65
+     - 22.0, 2.5
+     - 57.6
+     - 10.03
+     - 0.977, 0.989, 0.987, 0.974
+     - 1.56, 561, **10.1**
    * - ss_hot_vdd0.735
-     - 8.16, 0.45, 0.64
-     - 15.2, 3.5
-     - 69.7
-     - 10.74
-     - **0.856**, 0.934, 0.928
-     - 1.56, 502, 1.6
+     - 8.22, 0.46, 0.64
+     - 15.9, 2.9
+     - 71.6
+     - 11.08
+     - 0.945, 0.966, 0.962, 0.929
+     - 2.19, 503, 1.4
    * - ss_cold_vdd0.735
-     - 8.44, 0.47, 0.65
-     - 19.8, 0.2
-     - 56.9
-     - 12.05
-     - 0.938, 0.984, 0.986
-     - 2.19, 568, **11.4**
+     - 8.43, 0.47, 0.65
+     - 16.7, 2.6
+     - 60.9
+     - 11.28
+     - 0.965, 0.988, 0.985, 0.969
+     - 2.19, 549, 7.6
 
-Fifteen figures miss their rows, in six of the eight cases. Most are of rows that also miss at a locked corner, and
-two are new: the weak-input spacing at ss_hot with fast passives and the DAC span at ff_hot at 0.665 V. The spacing
-ratios miss wherever the chain runs hot: 0.784 at 240 mV with slow passives at ff_hot, where the higher resistors
-put 2.4 dB more gain into the post-amplifier on the same low vddr, 0.844 to 0.875 at
-ff_hot at 0.665 V, where the bias block's lower reference lowers vddr, and 0.889 to 0.911 at ss_hot with fast
-passives, where the post-amplifier loses gain and the AGC moves it into the VGA. The DAC span misses at 441 mV (ss_hot
-with fast passives) and 480 mV (ff_hot at 0.665 V), and the LSB spread at 13.5%, 21.4% and 11.4% (ss_hot and ss_cold
-with fast passives, ss_cold at 0.735 V). The VGA, LDO, CTLE and trimmed-offset rows hold at every crossing, the CTLE's
-boost at 9.27 dB or more (ss_hot with fast passives). The same sweep on the CTLE before its codes were moved gave
-the same fifteen misses, with the spacing at 0.775 and 0.839 to 0.871 in those two cases. The first
-run of the sweep lost the VGA bench's operating point at ss_cold with fast passives, and the bench was mended
-(doc/design_notes.rst). The crossings that miss beyond their locked corner are kept as rows of signoff/grips.toml at
-their locked corner (spacing_ratio_slow_passives, spacing_ratio_120_fast_passives, spacing_ratio_120_low_supply,
-dac_span_low_supply and dac_lsb_spread_fast_passives) and stand in signoff/pending.
+Six figures miss their rows, in five of the eight cases, and all but one are the threshold DAC's: its span at ss_hot
+with fast passives (446 mV) and at ff_hot at 0.665 V (491 mV), and its LSB spread at ss_hot and ss_cold with fast
+passives (12.5% and 17.1%) and at ff_cold at 0.665 V (10.1%, a new miss, against 9.1% before the linearity change).
+The sixth is the spacing at a 180 mV outer level at ff_hot with slow passives (0.894), a project figure that is held
+only at the locked corners. Every spacing row at 240, 120 and 140 mV holds at every crossing, the lowest 0.927 at ff_hot
+with slow passives, against 0.784 before the change, and the VGA, LDO, CTLE and trimmed-offset rows hold everywhere,
+the LDO's phase margin at 56.8 degrees or more and the CTLE's boost at 9.12 dB or more (ss_hot with fast passives).
+The ctle bench lost its operating point at ss_cold at 0.735 V in the first run of this sweep, and the bench's chain
+now carries the lane's 1 Gohm shunt on every node. The crossings kept as rows of signoff/grips.toml at their locked
+corner are spacing_ratio_slow_passives, spacing_ratio_120_fast_passives, spacing_ratio_120_low_supply (all met),
+dac_span_low_supply and dac_lsb_spread_fast_passives (both in signoff/pending).
 
 Doubled wire loads
 ------------------
@@ -1139,8 +1153,8 @@ Doubled wire loads
 Every local net of the schematic carries 0.15 fF times wscale. ``make wires`` (benches/sweep.py) ran every block
 bench and the lane at every corner with wscale 2 and wrote every figure with its verdict to
 doc/runs/wires_doubled.csv. The table gives each figure at 1x, from the whole sign-off run of .ci/run on a clean
-clone of 4d6a916, and at 2x, from that sweep at b5b38c5, which holds the same circuits. Both are from the schematic, with the lane on the logic's codes found
-on the model at the same wire load.
+clone of fd6b4be, and at 2x, from that sweep at fd6b4be. Both are from
+the schematic, with the lane on the logic's codes found on the model at the same wire load.
 
 .. list-table:: Margins at 1x and 2x wire loads, each cell 1x, 2x (schematic)
    :header-rows: 1
@@ -1152,100 +1166,97 @@ on the model at the same wire load.
      - ff_cold
      - ff_hot
    * - smallest eye height (mV)
-     - 84.0, 80.2
-     - 77.2, 77.2
-     - 92.2, 92.5
-     - 83.1, 84.7
-     - 93.5, 90.8
+     - 85.0, 85.0
+     - 76.3, 77.6
+     - 84.2, 85.4
+     - 89.5, 81.6
+     - 97.9, 98.0
    * - smallest eye width (UI)
-     - 0.648, 0.632
-     - 0.608, 0.584
-     - 0.624, 0.592
-     - 0.608, 0.616
-     - 0.616, 0.624
+     - 0.624, 0.616
+     - 0.616, 0.592
+     - 0.632, 0.608
+     - 0.616, 0.616
+     - 0.616, 0.616
    * - spacing ratio at 240 mV
-     - 0.930, 0.930
-     - 0.858, 0.864
+     - 0.967, 0.967
+     - 0.944, 0.944
+     - 0.961, 0.960
+     - 0.977, 0.977
      - 0.945, 0.945
-     - 0.983, 0.983
-     - 0.856, 0.856
    * - VGA range (dB)
-     - 8.35, 8.34
+     - 8.34, 8.34
+     - 8.23, 8.23
+     - 8.43, 8.43
+     - 8.39, 8.39
      - 8.17, 8.17
-     - 8.45, 8.45
-     - 8.41, 8.41
-     - 8.14, 8.13
    * - VGA smallest step (dB)
-     - 0.46, 0.46
-     - 0.45, 0.45
-     - 0.47, 0.47
-     - 0.46, 0.46
-     - 0.45, 0.45
+     - 0.461, 0.460
+     - 0.455, 0.455
+     - 0.465, 0.465
+     - 0.463, 0.463
+     - 0.453, 0.453
    * - VGA largest step (dB)
-     - 0.65, 0.65
-     - 0.64, 0.64
-     - 0.65, 0.65
-     - 0.65, 0.65
-     - 0.64, 0.64
+     - 0.646, 0.645
+     - 0.641, 0.640
+     - 0.650, 0.650
+     - 0.648, 0.648
+     - 0.638, 0.638
    * - VGA lowest bandwidth (GHz)
-     - 18.3, 15.2
-     - 14.7, 12.3
-     - 18.9, 15.6
-     - 21.9, 18.5
-     - 17.0, 14.7
+     - 18.7, 15.7
+     - 15.5, 13.0
+     - 16.3, 13.5
+     - 22.6, 19.2
+     - 21.5, 18.4
    * - VGA bandwidth spread (%)
-     - 0.9, 2.5
-     - 3.4, 4.2
-     - 0.2, 1.4
-     - 0.3, 1.2
-     - 3.4, 3.8
+     - 3.1, 4.0
+     - 2.8, 3.3
+     - 2.5, 3.1
+     - 2.5, 3.3
+     - 2.9, 3.4
    * - CTLE boost at 4 GHz (dB)
-     - 11.02, 11.04
-     - 10.63, 10.63
-     - 11.90, 11.92
-     - 10.53, 10.57
-     - 9.55, 9.58
+     - 10.87, 10.93
+     - 10.94, 11.00
+     - 11.14, 11.20
+     - 10.13, 10.20
+     - 10.03, 10.09
    * - LDO phase margin (deg)
-     - 61.9, 61.8
-     - 70.2, 70.2
-     - 58.0, 57.9
-     - 55.1, 54.9
-     - 67.6, 67.5
+     - 63.8, 63.6
+     - 72.5, 72.4
+     - 59.4, 59.2
+     - 58.5, 58.3
+     - 70.1, 70.0
    * - LDO dropout at 3 mA (mV)
-     - 122, 122
-     - 67, 67
-     - 46, 46
-     - 170, 170
-     - 206, 206
+     - 68.9, 68.9
+     - 13.6, 13.6
+     - 25.7, 25.7
+     - 114.4, 114.4
+     - 101.7, 101.7
    * - slicer offset after trim (mV)
      - 1.56, 2.19
      - 1.56, 3.44
      - 1.56, 2.19
      - 1.56, 1.56
-     - 3.44, 3.44
+     - 4.69, 2.81
    * - slicer sampling delay (ps)
      - 48.3, 64.8
      - 63.9, 87.9
-     - 61.9, 80.8
-     - 36.5, 47.8
-     - 40.6, 53.8
+     - 61.4, 80.3
+     - 36.5, 48.3
+     - 40.6, 54.3
    * - energy (pJ/bit)
-     - 0.0944, 0.0978
-     - 0.0865, 0.0904
-     - 0.0729, 0.0759
-     - 0.1103, 0.1145
-     - 0.1362, 0.1407
+     - 0.116, 0.120
+     - 0.109, 0.113
+     - 0.075, 0.078
+     - 0.130, 0.134
+     - 0.195, 0.200
 
-Doubling the wires takes 3.9 mV off the smallest eye at tt and 2.7 mV at ff_hot, leaves ss_hot and ss_cold within
-0.3 mV and gives ff_cold 1.6 mV more, each lane at the model's instant for its own wire load. It takes 0.016 to
-0.032 UI off the width at tt and the slow corners, and makes no symbol error at any corner (ss_hot keeps 77.2 mV
-against the 30 mV of the stretch row and the 40 mV of the eye row). It lowers the VGA's bandwidth by 2.3 to 3.4 GHz,
-to 12.3 GHz at ss_hot, adds 11 to 24 ps to the slicers' sampling delay and about 4% to the energy. The levels, the
-VGA's gain steps, the LDO and the CTLE's boost hardly move, because they are set by the settled levels and the large
-nodes. Every row that misses at 2x also misses at 1x: the spacing ratios at ss_hot and ff_hot, the DAC span at tt and
-ss_hot (476 and 443 mV) and the LSB spread at ss_hot and ss_cold (13.1% and 19.3%, against 12.7% and 16.6% at 1x).
-At ss_hot every transient of the spacing bench stalled in gear at 2x and ran again with the lane's integration
-(doc/design_notes.rst).
+Doubling the wires leaves the smallest eye within 1.4 mV at tt, ss_hot, ss_cold and ff_hot and takes 7.9 mV off it
+at ff_cold, each lane at the model's instant for its own wire load. It takes up to 0.024 UI off the width, and makes
+no symbol error at any corner (ss_hot keeps 77.6 mV against the 30 mV of the stretch row and the 40 mV of the eye
+row). It lowers the VGA's bandwidth by 2.5 to 3.4 GHz, to 13.0 GHz at ss_hot, adds 12 to 24 ps to the slicers'
+sampling delay and about 4% to the energy. The VGA's gain steps, the LDO and the CTLE's boost hardly move. Every row
+that misses at 2x also misses at 1x: the DAC span at tt and ss_hot (477 and 444 mV) and the LSB spread at ss_hot
+(12.9%). The LSB spread at ss_cold is 12.4% at 2x against 9.3% at 1x, a miss of the 2x load only.
 
 .. image:: img/eye_ss_hot.png
 
@@ -1534,7 +1545,7 @@ stops the bench with an error.
    * - uncertainty, derate
      - 10 on every clock, 5% early and late on every cell and net
 
-.. list-table:: Flow results, flow bench of the whole sign-off run of .ci/run on a clean clone of 108ec6a on 2026-12-21 (layout, routed and extracted)
+.. list-table:: Flow results, flow bench of the whole sign-off run of .ci/run on a clean clone of fd6b4be on 2026-12-21 (layout, routed and extracted)
    :header-rows: 1
    :widths: 50 25 25
 
@@ -1542,18 +1553,19 @@ stops the bench with an error.
      - Slow (SS)
      - Fast (FF)
    * - setup slack (ns)
-     - 0.069
-     - 0.086
+     - 0.071
+     - 0.087
    * - hold slack (ns)
-     - 0.048
-     - 0.015
+     - 0.050
+     - 0.017
    * - routing violations
      - 0
      -
    * - cell area (um2), utilisation of the core
-     - 991, 43%
+     - 1031, 43%
      -
 
+The figures of the rest of this section are from the flow of 108ec6a, before the coarse field became two bits.
 The core is 2297 um2 in a die of 2718 um2 (the core's own rows, before fill, are 43% used). Of the 8286 standard
 cells, 799 are flip-flops and 799 are tie cells, because the kit's only flip-flop with an asynchronous reset also
 has a set pin that must be tied high. The flow inserts no hold buffer. The worst setup path at the slow corner runs
@@ -1616,8 +1628,8 @@ three eyes of a PRBS7 superposition), and the harness places ph0 there less the 
 The parameters come from benches/characterise.py at the same corner, in the same bench run. It measures the
 channel's pulse response by an AC run and an FFT (coupling high-pass divided out), the VGA's curves at codes 0, 4
 and 15 and its poles at codes 0 and 15 (the codes between are interpolated in the enabled input fins), the CTLE's
-response for every boost code fitted with one zero and two poles, the post-amplifier's curve and pole at each
-coarse setting, and the slicer's threshold at seven DAC codes, its sampling delay through clkbuf and its
+response for every boost code fitted with one zero and two poles, the post-amplifier's curve, pole and delay beyond
+that pole in each of its four coarse states (the delay as the slope of the phase against frequency up to 4 GHz), and the slicer's threshold at seven DAC codes, its sampling delay through clkbuf and its
 clock-to-output time. Each stage is loaded by the next one and biased by the lane's own bias block. A .noise run
 gives the noise at the slicer inputs. The characterisation took 35 to 48 CPU seconds a corner in the sign-off run.
 
@@ -1625,7 +1637,7 @@ The noise budget (benches/budget.py) takes the model's sampled eye, adds the cha
 1 ps rms of random clock jitter times each sample's slope, and estimates each eye's symbol error rate as a sum of
 Gaussian tails. The jitter is an assumption, not a simulation, and the rate is an estimate.
 
-.. list-table:: Model parameters at each corner, from benches/characterise.py (schematic)
+.. list-table:: Model parameters at each corner, from benches/characterise.py in the lane bench of the whole sign-off run of fd6b4be (schematic)
    :header-rows: 1
 
    * - Parameter
@@ -1635,59 +1647,65 @@ Gaussian tails. The jitter is an assumption, not a simulation, and the rate is a
      - ff_cold
      - ff_hot
    * - VGA gain, code 0 / 15 (dB)
-     - -1.03 / 7.32
-     - -1.43 / 6.73
-     - -0.60 / 7.85
+     - -1.00 / 7.39
+     - -1.29 / 6.98
+     - -0.89 / 7.61
      - -0.90 / 7.52
-     - -1.74 / 6.39
+     - -1.29 / 6.89
    * - VGA pole, code 0 / 15 (GHz)
-     - 18.1 / 18.5
-     - 14.6 / 15.3
-     - 18.8 / 19.0
-     - 21.7 / 21.9
-     - 16.9 / 17.7
+     - 18.7 / 19.3
+     - 15.5 / 15.9
+     - 16.2 / 16.7
+     - 22.6 / 23.2
+     - 21.5 / 22.1
    * - CTLE DC gain (dB)
-     - -3.59
-     - -3.83
-     - -3.42
-     - -3.53
-     - -3.96
+     - -4.77
+     - -4.82
+     - -4.67
+     - -4.75
+     - -4.90
    * - CTLE boost 0: zero, poles (GHz)
-     - 1.53, 3.01, 8.3
-     - 1.30, 2.38, 7.7
-     - 1.69, 4.88, 4.9
-     - 1.82, 3.77, 9.6
-     - 1.65, 3.21, 9.5
+     - 1.62, 2.67, 20.0
+     - 1.40, 2.28, 17.8
+     - 1.45, 2.40, 18.1
+     - 1.89, 3.17, 23.1
+     - 1.74, 2.87, 23.1
    * - CTLE boost 7: zero, poles (GHz)
-     - 0.60, 3.09, 6.7
-     - 0.44, 1.86, 7.3
-     - 0.43, 2.21, 7.0
-     - 0.84, 5.87, 5.9
-     - 0.87, 4.28, 7.0
+     - 0.60, 2.51, 14.3
+     - 0.44, 1.71, 14.3
+     - 0.44, 1.78, 14.1
+     - 0.87, 3.93, 14.1
+     - 0.86, 3.72, 14.7
    * - CTLE worst fit error (dB)
-     - 0.45
      - 0.28
-     - 0.57
-     - 0.52
-     - 0.27
-   * - post-amplifier gain, coarse clear / set (dB)
-     - 7.14 / 10.05
-     - 7.80 / 10.55
-     - 7.63 / 10.66
-     - 5.62 / 8.61
-     - 6.26 / 9.01
-   * - post-amplifier pole, coarse clear / set (GHz)
-     - 16.7 / 17.0
-     - 15.1 / 15.7
-     - 14.4 / 14.7
-     - 19.2 / 19.5
-     - 20.1 / 20.6
+     - 0.29
+     - 0.31
+     - 0.22
+     - 0.21
+   * - post-amplifier gain, states 0 / 1 / 2 / 3 (dB)
+     - 6.75 / 9.88 / 13.11 / 16.25
+     - 6.29 / 9.31 / 12.43 / 15.47
+     - 6.91 / 10.12 / 13.38 / 16.60
+     - 6.82 / 10.01 / 13.29 / 16.49
+     - 6.16 / 9.17 / 12.29 / 15.30
+   * - post-amplifier pole, states 0 / 1 / 2 / 3 (GHz)
+     - 19.2 / 15.1 / 18.1 / 14.7
+     - 17.2 / 14.0 / 16.5 / 13.7
+     - 17.9 / 14.4 / 17.5 / 14.5
+     - 21.4 / 16.5 / 20.0 / 15.9
+     - 20.5 / 16.0 / 18.7 / 15.0
+   * - post-amplifier delay beyond its pole, states 0 / 1 / 2 / 3 (ps)
+     - 8.0 / 9.0 / 9.7 / 10.8
+     - 9.0 / 10.3 / 10.8 / 12.2
+     - 8.6 / 9.9 / 10.3 / 11.9
+     - 7.0 / 7.8 / 8.5 / 9.4
+     - 7.3 / 8.0 / 8.6 / 9.4
    * - slicer threshold at codes -55, 55, 83 (mV)
-     - -83.9, 94.6, 150.5
-     - -82.9, 91.2, 139.2
-     - -89.9, 97.6, 167.8
-     - -83.1, 101.7, 159.5
-     - -97.4, 112.2, 174.9
+     - -83.9, 95.4, 150.5
+     - -83.9, 90.4, 139.2
+     - -87.4, 95.1, 153.0
+     - -83.4, 100.9, 159.5
+     - -98.4, 111.9, 173.6
    * - sampling delay (ps)
      - 47.7
      - 63.9
@@ -1695,42 +1713,42 @@ Gaussian tails. The jitter is an assumption, not a simulation, and the rate is a
      - 37.6
      - 40.6
    * - clock to output (ps)
-     - 91.3
-     - 128.7
-     - 122.6
-     - 65.7
-     - 73.8
+     - 91.6
+     - 129.0
+     - 119.5
+     - 65.8
+     - 74.8
    * - noise at the slicer inputs (mV rms)
-     - 3.62
-     - 4.31
-     - 3.54
-     - 2.69
-     - 3.42
+     - 6.69
+     - 7.44
+     - 6.49
+     - 5.67
+     - 6.50
    * - coupling time constant (us)
-     - 1.99
-     - 2.85
-     - 2.86
-     - 1.28
-     - 1.27
+     - 2.79
+     - 4.00
+     - 4.00
+     - 1.79
+     - 1.78
    * - channel pulse peak (mV for 1 V)
-     - 624.3
-     - 685.9
-     - 685.6
-     - 550.1
-     - 550.5
+     - 431.2
+     - 464.7
+     - 464.6
+     - 385.3
+     - 385.5
    * - characterisation CPU (s)
-     - 42
-     - 37
-     - 48
-     - 39
-     - 35
+     - 75
+     - 72
+     - 100
+     - 115
+     - 73
 
-The tt column is the committed tests/cases/characterisation_tt.json, which the logic bench also reads, and which
-matches the tt lane's own characterisation in the sign-off run of 4d6a916 in every figure but its CPU time. The other
-columns are the lane bench's characterisations at each corner in that run. The CTLE is fitted to its response from the
-VGA's output at boost 0, so that the load of boost2's bypass on the VGA counts against it. The fit puts the zero at
-0.43 to 1.92 GHz over the boost codes and corners. The boost2 codes hold a second zero and pole from the
-divider's bypass, which one zero and two poles follow within 0.57 dB up to 20 GHz.
+The columns are the lane bench's characterisations at each corner in the whole sign-off run of fd6b4be. The
+committed tests/cases/characterisation_tt.json, which the logic bench reads, was made by the same code at tt outside
+that run. The CTLE is fitted to its response from the VGA's output at boost 0 in post-amplifier state 1, so that the
+load of boost2's bypass on the VGA counts against it, and the change of the CTLE's gain under the post-amplifier's
+input in the other states counts against the post-amplifier. The channel's pulse peak is about 0.7 of what it was
+before the attenuator, and the noise at the slicer inputs about twice (signoff/pending, noise_margin).
 
 Training on the model
 ---------------------
@@ -1739,43 +1757,40 @@ Training runs rx_logic on the model of the same corner, with the offsets that th
 the systematic ones in the curves), from a write of ctrl.train to mission. Time counts from that write. A run that
 ends with a flag prints the flag and no time, and the lane still uses the codes it found.
 
-.. list-table:: Training at each corner, model bench at boost 0 in the whole sign-off run of .ci/run on a clean clone of 4d6a916 on 2026-12-20 (model fitted to the schematic)
+.. list-table:: Training at each corner, model bench at boost 0 in the whole sign-off run of .ci/run on a clean clone of fd6b4be on 2026-12-21 (model fitted to the schematic)
    :header-rows: 1
 
    * - Corner
-     - 120 mVppd: time, code, coarse
-     - 240 mVppd: time, code, coarse
+     - 120 mVppd: time, code, coarse state
+     - 240 mVppd: time, code, coarse state
    * - tt
-     - 1.64 us, 9, set
-     - 2.64 us, 3, clear
+     - 1.92 us, 11, 2
+     - 2.21 us, 1, 2
    * - ss_hot
-     - 1.35 us, 7, set
-     - 2.93 us, 1, clear
+     - 1.92 us, 11, 2
+     - 2.21 us, 0, 2
    * - ss_cold
-     - 1.35 us, 7, set
-     - 3.08 us, 1, clear
+     - 1.64 us, 9, 2
+     - 2.50 us, 4, 1
    * - ff_cold
-     - 2.21 us, 13, set
-     - 1.92 us, 3, set
+     - 2.21 us, 14, 2
+     - 1.78 us, 3, 2
    * - ff_hot
-     - agc_saturated at code 15, set
-     - 1.49 us, 8, set
+     - 3.08 us, 13, 3
+     - 1.35 us, 8, 2
 
-Training takes at most 3.1 us wherever it ends clean, far inside the 50 us of the specification. It does not end
-clean at 120 mVppd at ff_hot, where code 15 with the coarse step leaves the outer level below the threshold of the Vo
-code. The AGC sets the level at the sampling instant, and the CTLE's code 0 now peaks near 4 GHz rather than lifting
-1 to 2 GHz, so the levels at the instant are lower at boost 0 than with the first CTLE. 240 mVppd at ss_hot and
-ss_cold, which ended saturated at code 0 before, now ends clean at code 1, and every corner needs about two codes
-more gain. The lane's own training at the boost it picks raises the levels again, and ends saturated at code 0 at
-ss_hot and ss_cold. The span therefore still falls short at both ends once the boost is counted. The cause and the
-change that the analysis points to are in doc/design_review.rst (AGC span) and doc/attempts/agc_span.rst, whose
-margins were taken on the first CTLE.
+Training ends clean at every corner at both swings, in at most 3.1 us, far inside the 50 us of the specification.
+The AGC starts at code 7 in coarse state 2, and 120 mVppd at ff_hot hands over to state 3, where it ends at code 13.
+The window that the four states leave, taken on settled levels in the vga_ctle bench (state 0 at code 0 with 240 mVppd
+against state 3 at code 15 with 120 mVppd), reaches from 74 to 254 mV at ff_hot and from 106 to 402 mV at ss_cold,
+around the outer levels of 139 to 182 mV that the lanes of the same run settle at. The lane's own training at the boost it picks
+ends with no flag at every corner (Lane).
 
 .. image:: img/training_tt.png
 
 The plot is the control trace of the harness (``+trace``) for the two swings at tt, made by doc/plots.py from
 the committed tt characterisation (model). Each training runs two rounds: a muted calibration, the AGC from code 7
-with the coarse step set, a second calibration at the final gain and a second AGC run that confirms the code.
+in coarse state 2, a second calibration at the final gain and a second AGC run that confirms the code.
 
 Area
 ----
@@ -1808,75 +1823,75 @@ take 0.5 um2 a kohm.
      - 1
      - 0
      - 2000.1
-     - 5.0
+     - 6.6
      - 4.0
-     - 3500
+     - 3660
    * - vga
      - 1
      - 2138
-     - 0
+     - 0.0
      - 0.2
-     - 0
+     - 0.0
      - 43
    * - ctle
      - 1
      - 3120
      - 135.9
-     - 0
+     - 0.0
      - 3.0
      - 1601
    * - postamp
      - 1
-     - 1486
-     - 1.43
-     - 0
-     - 0
-     - 16
+     - 760
+     - 30.6
+     - 0.0
+     - 0.0
+     - 25
    * - vga_ldo
      - 1
-     - 6284
-     - 100
-     - 2000
+     - 12476
+     - 110.0
+     - 2000.2
      - 0.5
-     - 200367
+     - 200457
    * - bias
      - 1
-     - 233
-     - 2000
+     - 603
+     - 4135.5
      - 0.3
-     - 0
-     - 1032
+     - 0.0
+     - 2104
    * - clkbuf
      - 4
      - 60
-     - 0
-     - 0
-     - 0
+     - 0.0
+     - 0.0
+     - 0.0
      - 1
    * - slicer
      - 12
      - 1584
-     - 0
-     - 0.096
-     - 0
+     - 0.0
+     - 0.1
+     - 0.0
      - 26
    * - thdac
      - 12
      - 5628
-     - 0
-     - 0
-     - 0
+     - 0.0
+     - 0.0
+     - 0.0
      - 60
    * - lane
-     -
-     - 20533
-     - 4237.4
-     - 2005.6
+     - 
+     - 26369
+     - 6412.1
+     - 2007.4
      - 7.5
-     - 206646
+     - 207976
 
 The lane comes to about 0.21 mm2, and the 2 nF decoupling capacitor of vddr in vga_ldo takes 0.200 mm2 of it. The
-next largest parts are the coupling and centre-tap capacitors of rx_term (2500 um2), the 1 Mohm bias resistors of
-rx_term and the 1.6 and 0.4 Mohm divider of the bias block (2000 um2 together) and the CTLE's 3.0 pF of boost and
-bypass capacitors (1500 um2). The 20,533 fins take about 217 um2, of which the LDO's 6000-fin pass device takes
-64 um2.
+next largest parts are the coupling, attenuator and centre-tap capacitors of rx_term (2600 um2), the 1 Mohm bias
+resistors of rx_term and the resistors of the bias block, the constant-gm reference's 60.5 kohm and its 2 Mohm
+start-up resistor among them (3100 um2 together), and the CTLE's 3.0 pF of boost and bypass capacitors (1500 um2).
+The 26,369 fins take about 280 um2, of which the LDO's 12000-fin pass device takes 127 um2.

@@ -396,6 +396,8 @@ Lane transient over its time budget.
    five and at 9 dB at tt, ss_hot and ff_cold (lane runs outside CI). The lane now runs at 3 ps and falls back to
    2 ps. In the whole sign-off run of 7dc1cf5 its transient took 249 to 416 CPU seconds a corner, and the run 38
    minutes. The run of 9fa817e gave the same figures with 294 to 464 CPU seconds a corner, and took 41 minutes.
+   The run of fd6b4be, with the two-stage post-amplifier and one lane more (120 mVppd at ff_hot), took 43 minutes
+   (2606 s), with 221 to 385 CPU seconds of transient a lane.
 
 VGA bench lost its operating point at a crossed corner.
    At ss_cold with every resistor and capacitor 20% low, the VGA bench's AC run failed gmin and source stepping at
@@ -435,7 +437,10 @@ Reference clamp at a fixed level.
 Operating points stalled on an ideal reference.
    An ideal current source stood in for the LDO's reference while the blocks were sized. It does not ramp with the
    supply, so every operating point's source stepping failed on the bias node and cost about 50 CPU seconds, and a
-   tt characterisation took 760 CPU seconds. With the transistor reference it takes 60.
+   tt characterisation took 760 CPU seconds. With the transistor reference tt took 60, but at ff_cold and ss_cold the
+   characterisation's quick start (source stepping alone) still failed on most decks, and its AC runs and curves took
+   600 CPU seconds more. The quick start is gone, and the characterisation takes 72 to 115 CPU seconds over the
+   corners (lane bench, whole sign-off run of fd6b4be).
 
 Sampling instant early after the two-stage post-amplifier.
    With the two-stage post-amplifier the transistor lane at 120 mVppd at ff_hot made 2 errors in 128 symbols,

@@ -492,7 +492,7 @@ the supply.
 
 The LDO keeps the doubled sink and driver. Its margin was lost not at the pass gate but at the sink's gate node, which
 also biases the tail and the replica, where the sink's gate-drain capacitance coupled the pass gate's swing back.
-0.2 pF on that node and 110 kohm in the Miller network (from 100) give at least 56.9 degrees at every corner and
+0.2 pF on that node and 110 kohm in the Miller network (from 100) give at least 56.8 degrees at every corner and
 crossing run, at both loads (LR2).
 
 The vga_ctle bench prints the spacing at a 180 mV outer level (spacing_ratio_180mv) and the settled outer levels at
@@ -555,8 +555,8 @@ above that answer them.
      - The vga_ctle bench also prints the spacing at a 180 mV outer level, above every corner's Vo threshold, and
        the lane prints its own outer level and spacing at the sampling instant. A DAC step that holds at the Vo code
        removes the cause.
-     - A project row on the spacing at 180 mV at every corner (not built), and the lane's printed outer level and
-       spacing, which the sign-off run of 9fa817e gives as 178.1 mV and 0.852 at ff_hot on the present design.
+     - The project row spacing_ratio_180mv at every corner, and the lane's printed outer level and spacing, which
+       the sign-off run of 9fa817e gave as 178.1 mV and 0.852 at ff_hot before the change.
    * - LR5
      - The copies moved the bias block's cell copy to lvt PMOS, which shifts the DAC replica's common node: the LSB
        goes from 2.171 to 2.213 mV at ff_hot, and the LSB spread there from 8.5 to 10.6%.
@@ -564,3 +564,42 @@ above that answer them.
      - The cell copy stays slvt, so the DAC and its reference are unchanged by this change.
      - slicer bench, with its mismatch run, on the built tree.
 
+Status after the build
+~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are from the whole sign-off run of .ci/run on a clean clone of fd6b4be (schematic, training on the
+model), unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Fault
+     - Result
+   * - LR1
+     - The clamp holds vref at 547.9 mV at ss_hot and 582.2 mV at ss_cold with every resistor and capacitor 20% low,
+       where the reference gives 4.72 and 3.08 uA, and the LDO keeps 5.0 and 11.4 mV of dropout margin (ldo bench in
+       ``make crossed`` on the built tree, doc/runs/crossed_corners.csv). The spacing at ff_hot with them 20% high is
+       0.927 (spacing_ratio_slow_passives), at the reference's own current there (4.86 uA).
+   * - LR2
+     - The phase margin is at least 58.6 degrees at the five corners (ff_cold) and 56.8 degrees at the eight
+       crossings (ff_cold with resistors and capacitors 20% high, ``make crossed``), at both loads.
+   * - LR3
+     - The coarse steps are 3.02 to 3.23 dB at every corner (ctle bench), with loop gains of 3.3 to 8.6 (a deck
+       outside the benches). Training ends clean at 120 and 240 mVppd at every corner in 1.35 to 3.08 us, and the
+       lane's own training at the boost it picks ends with no flag at every corner. 120 mVppd at ff_hot ends in state 3
+       at code 13.
+   * - LR4
+     - spacing_ratio_180mv is 0.923 at ss_hot and 0.926 at ff_hot, and at least 0.960 elsewhere. The lane's outer level
+       at its sampling instant is 139 to 182 mV, and its spacing there is 0.916 at ff_hot (182 mV) and at least 0.941
+       elsewhere. That lane figure is no row. It lies under 0.92 at the largest outer level of the corners, and why it
+       falls below the settled figure at 180 mV (0.926) was not traced.
+   * - LR5
+     - The cell copy and the DAC's reference are as they were. The LSB at tt is 1.880 mV before and after. The spread
+       moved with the post-amplifier's output level and the lvt replica cell, to 12.1% at ss_hot and 9.3% at ss_cold
+       (signoff/pending, dac_lsb_spread).
+
+Found after the build and not yet answered: the noise at the slicer inputs rose from 3.6 to 6.7 mV rms at tt and the
+budget's error-rate estimate from 2e-29 to 6e-10 (signoff/pending, noise_margin). The attenuator lowers the signal
+against the VGA's input noise by 3 dB, as the review's open items had said without a run, and the share of the
+post-amplifier was not traced.

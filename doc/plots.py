@@ -100,9 +100,12 @@ def bathtub(folder, target=1e-12):
     offsets = np.arange(-62, 63) * 1e-12
     rates = budget.bathtub(time, signal, sent, first, noise, offsets)
     total = rates.sum(axis=0)
-    low, high = budget.span_below(offsets, total, target)
     print(f"bathtub_ser_at_instant = {total[offsets.size // 2]:.1e}")
-    print(f"bathtub_span_ps = {low * 1e12:.0f} to {high * 1e12:.0f} at {target:g}")
+    if total.min() < target:
+        low, high = budget.span_below(offsets, total, target)
+        print(f"bathtub_span_ps = {low * 1e12:.0f} to {high * 1e12:.0f} at {target:g}")
+    else:
+        print(f"note: the estimated rate never falls to {target:g}, its least is {total.min():.1e}")
 
     figure, axes = plt.subplots(figsize=(5, 3.2))
     floor = 1e-40

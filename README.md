@@ -40,43 +40,49 @@ the codes that the logic found on the model.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of 9fa817e on 2026-12-21, which ran each
-bench named in the last column at every corner. Lane and block figures come from the schematic, since no block is
-drawn. Training, the logic bench and the model's eye come from the real-number model, fitted to the schematic's
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of fd6b4be on 2026-12-21, which ran
+each bench named in the last column at every corner. Lane and block figures come from the schematic, since no block
+is drawn. Training, the logic bench and the model's eye come from the real-number model, fitted to the schematic's
 block runs at the same corner in the same run (the logic bench reads the committed tt fit). The lane runs on the
-codes that the logic found on the model. Figures in bold miss their limit. Every block and model figure of this
-run equals that of the run of 4d6a916 to the digits printed, on which the datasheet's block tables were taken. The
-lane's figures moved by at most 0.25 mV of eye height and one 1 ps step of eye width, because its transient now
-runs at a 3 ps step ceiling (doc/design_notes.rst, Lane transient over its time budget).
+codes that the logic found on the model. Figures in bold miss their limit. The rows marked "before" give the eye heights,
+widths and energy of the sign-off run of 9fa817e, before the chain was changed for linearity (doc/design_review.rst,
+Linearity and AGC window).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Run, source |
 |---|---|---|---|---|---|---|---|
 | PRBS7 symbol errors, 7 dB channel, 128 compared | 0 | 0 | 0 | 0 | 0 | 0 | lane, schematic |
-| smallest eye height at the slicer inputs (mV) | at least 40 | 84.0 | 77.2 | 92.2 | 83.0 | 93.5 | lane, schematic |
-| smallest eye width (UI) | at least 0.3 | 0.648 | 0.608 | 0.624 | 0.600 | 0.616 | lane, schematic |
-| outer level (mV) and spacing ratio at the slicer inputs at the sampling instant (project figure) | | 151.7, 0.938 | 138.1, 0.896 | 164.5, 0.951 | 152.2, 0.959 | 178.1, 0.852 | lane, schematic |
-| CTLE boost code that the logic picks, 7 and 9 dB channels | | 1, 2 | 1, 1 | 1, 1 | 2, 4 | 2, 3 | lane, model |
-| energy, analog lane with clock buffers (pJ/bit) | at most 0.75 | 0.094 | | | | | lane, schematic |
-| model against transistors on eye height (%) | at most 20 | 4.19 | 0.29 | 0.03 | 6.99 | 1.15 | lane, model and schematic |
-| training at 120 mVppd (us) | at most 50 | 1.64 | 1.35 | 1.35 | 2.21 | **saturated** | model |
-| training at 240 mVppd (us) | at most 50 | 2.64 | 2.93 | 3.08 | 1.92 | 1.49 | model |
+| smallest eye height at the slicer inputs (mV) | at least 40 | 85.1 | 76.3 | 84.2 | 89.5 | 97.9 | lane, schematic |
+| the same, before (mV) | | 84.0 | 77.2 | 92.2 | 83.0 | 93.5 | lane of 9fa817e, schematic |
+| smallest eye width (UI) | at least 0.3 | 0.624 | 0.616 | 0.632 | 0.616 | 0.616 | lane, schematic |
+| the same, before (UI) | | 0.648 | 0.608 | 0.624 | 0.600 | 0.616 | lane of 9fa817e, schematic |
+| outer level (mV) and spacing ratio at the slicer inputs at the sampling instant (project figure) | | 152.5, 0.954 | 139.2, 0.941 | 153.5, 0.947 | 168.4, 0.962 | 181.8, 0.916 | lane, schematic |
+| VGA code and coarse state that the logic picks | | 5, 1 | 4, 1 | 3, 1 | 2, 2 | 7, 2 | lane, model |
+| CTLE boost code that the logic picks, 7 and 9 dB channels | | 2, 3 | 1, 2 | 1, 2 | 3, 4 | 3, 4 | lane, model |
+| PRBS7 errors at 120 mVppd (project row) | 0 | | | | | 0 (eye 102.3 mV, code 13, state 3) | lane, schematic |
+| energy, analog lane with clock buffers (pJ/bit) | at most 0.75 | 0.116 | | | | | lane, schematic |
+| the same, before (pJ/bit) | | 0.094 | | | | | lane of 9fa817e, schematic |
+| model against transistors on eye height (%) | at most 20 | 3.24 | 2.95 | 4.06 | 3.02 | 0.14 | lane, model and schematic |
+| training at 120 mVppd (us) | at most 50 | 1.92 | 1.92 | 1.64 | 2.21 | 3.08 | model |
+| training at 240 mVppd (us) | at most 50 | 2.21 | 2.21 | 2.50 | 1.78 | 1.35 | model |
 | logic bench failures | 0 | 0 | | | | | logic, model |
 | outputs unknown after reset | 0 | 0 | | | | | logic, Icarus |
-| VGA range (dB) | at least 7.5 | 8.35 | 8.17 | 8.45 | 8.41 | 8.14 | vga, schematic |
-| VGA smallest and largest step (dB) | 0.3 to 0.7 | 0.46, 0.65 | 0.45, 0.64 | 0.47, 0.65 | 0.46, 0.65 | 0.45, 0.64 | vga, schematic |
-| VGA lowest bandwidth (GHz) | at least 6 | 18.3 | 14.7 | 18.9 | 21.9 | 17.0 | vga, schematic |
-| VGA bandwidth spread (%) | at most 10 | 0.9 | 3.4 | 0.2 | 0.3 | 3.4 | vga, schematic |
-| spacing ratio at the post-amplifier output | at least 0.92 | 0.930 | **0.858** | 0.945 | 0.983 | **0.856** | vga_ctle, schematic |
-| slicer offset after trim, 8 seeds (mV) | at most 10 | 1.56 | 1.56 | 1.56 | 1.56 | 3.44 | slicer, schematic |
-| LDO phase margin, 0.2 and 3 mA loads (deg) | at least 45 | 61.9 | 70.2 | 58.0 | 55.1 | 67.6 | ldo, schematic |
-| spacing ratio at 120 mVppd (project row) | at least 0.92 | 0.968 | 0.929 | 0.987 | 0.996 | **0.877** | vga_ctle, schematic |
-| spacing ratio at 140 mVppd (project row) | at least 0.92 | 0.966 | 0.921 | 0.990 | 0.997 | **0.884** | vga_ctle, schematic |
-| CTLE boost at 4 GHz over DC from the VGA's output, best code (project row, dB) | at least 9 | 11.02 | 10.63 | 11.90 | 10.53 | 9.55 | ctle, schematic |
-| threshold DAC span (project row, mV) | at least 500 | **479** | **445** | 595 | 530 | 554 | slicer, schematic |
-| threshold DAC LSB against 2.0 mV (project row, %) | at most 10 | 6.0 | **12.7** | **16.6** | 3.9 | 8.5 | slicer, schematic |
-| crossed corners (project rows, one corner each) | see text | | **0.911** (120 mV, R and C low) | **21.4%** LSB (R and C low) | | **0.784** (R and C high), **0.867** (120 mV, 0.665 V), **480 mV** span (0.665 V) | vga_ctle and slicer, schematic |
+| VGA range (dB) | at least 7.5 | 8.34 | 8.23 | 8.43 | 8.39 | 8.17 | vga, schematic |
+| VGA smallest and largest step (dB) | 0.3 to 0.7 | 0.46, 0.65 | 0.46, 0.64 | 0.47, 0.65 | 0.46, 0.65 | 0.45, 0.64 | vga, schematic |
+| VGA lowest bandwidth (GHz) | at least 6 | 18.7 | 15.5 | 16.3 | 22.6 | 21.5 | vga, schematic |
+| VGA bandwidth spread (%) | at most 10 | 3.1 | 2.8 | 2.6 | 2.5 | 2.9 | vga, schematic |
+| spacing ratio at the post-amplifier output | at least 0.92 | 0.967 | 0.944 | 0.961 | 0.977 | 0.945 | vga_ctle, schematic |
+| slicer offset after trim, 8 seeds (mV) | at most 10 | 1.56 | 1.56 | 1.56 | 1.56 | 4.69 | slicer, schematic |
+| LDO phase margin, 0.2 and 3 mA loads (deg) | at least 45 | 63.8 | 72.5 | 59.4 | 58.6 | 70.1 | ldo, schematic |
+| spacing ratio at 120 mVppd (project row) | at least 0.92 | 0.981 | 0.966 | 0.989 | 0.989 | 0.954 | vga_ctle, schematic |
+| spacing ratio at 140 mVppd (project row) | at least 0.92 | 0.980 | 0.962 | 0.986 | 0.987 | 0.951 | vga_ctle, schematic |
+| spacing ratio at a 180 mV outer level (project row) | at least 0.92 | 0.960 | 0.923 | 0.969 | 0.973 | 0.926 | vga_ctle, schematic |
+| CTLE boost at 4 GHz over DC from the VGA's output, best code (project row, dB) | at least 9 | 10.87 | 10.94 | 11.14 | 10.13 | 10.03 | ctle, schematic |
+| post-amplifier coarse steps (project figure, dB) | | 3.14 to 3.17 | 3.03 to 3.05 | 3.20 to 3.23 | 3.20 to 3.22 | 3.02 to 3.05 | ctle, schematic |
+| threshold DAC span (project row, mV) | at least 500 | **479** | **448** | 557 | 530 | 559 | slicer, schematic |
+| threshold DAC LSB against 2.0 mV (project row, %) | at most 10 | 6.0 | **12.1** | 9.3 | 3.9 | 9.7 | slicer, schematic |
+| crossed corners (project rows, one corner each) | see text | | 0.961 (120 mV, R and C low) | **17.1%** LSB (R and C low) | | 0.927 (R and C high), 0.954 (120 mV, 0.665 V), **491 mV** span (0.665 V) | vga_ctle and slicer, schematic |
 | PRBS7 errors, 9 dB channel (stretch) | 0 | 0 | 0 | 0 | 0 | 0 | lane, schematic |
-| eye height with wire loads doubled (stretch, mV) | at least 30 | 80.2 | 77.2 | 92.5 | 84.5 | 90.8 | lane, schematic |
+| eye height with wire loads doubled (stretch, mV) | at least 30 | 85.0 | 77.6 | 85.4 | 81.6 | 97.9 | lane, schematic |
 
 The logic's layout comes from the flow bench of the same run (`python3 flow/flow.py`), which takes rx_logic through
 the stock OpenROAD flow and times the routed, extracted block at the kit's slow and fast Liberty corners with a 5%
@@ -85,27 +91,28 @@ derate.
 | Row | Limit | Slow (SS) | Fast (FF) | Run, source |
 |---|---|---|---|---|
 | routing violations | 0 | 0 | | flow, layout |
-| setup slack (ns) | at least 0 | 0.069 | 0.086 | flow, layout |
-| hold slack (ns) | at least 0 | 0.048 | 0.015 | flow, layout |
-| cell area (um2), utilisation | | 991, 43% | | flow, layout |
+| setup slack (ns) | at least 0 | 0.071 | 0.087 | flow, layout |
+| hold slack (ns) | at least 0 | 0.050 | 0.017 | flow, layout |
+| cell area (um2), utilisation | | 1031, 43% | | flow, layout |
 
-"saturated" means that training ended in mission with the agc_saturated flag, so no time is printed: at 120 mVppd
-code 15 with the coarse step leaves the outer level below the Vo threshold at ff_hot. The model bench trains at boost
-0. The lane's own training at the boost it picks (code 1) ends saturated at code 0 at ss_hot and ss_cold, and the
-lane still runs on those codes. The span analysis and its five attempts are in doc/attempts/agc_span.rst.
-The CTLE's codes step the peaking at 4 GHz, by 0.6 to 3.3 dB a code up to code 4 and less above it, and the logic's
-boost program trains every code and picks the one whose mission thresholds keep the most margin in a margin scan
-(doc/attempts/ctle_codes.rst and the datasheet's CTLE and lane sections).
-Four planted faults run in the same sign-off run, each a patch under tests/faults/ applied to a copy. fault_logic (the
-DR4 bound of rx_seq without Vo) is caught by the logic bench, fault_vga (a thermometer cell wired to the next cell's
-enable) by the VGA bench's smallest step, and fault_layout (detailed routing stopped after its first pass) by the
-flow's routing violations (2004 violations). fault_slicer (the threshold DAC's sign switches at one fin) ends training
-saturated at tt at both swings, but signoff counts no catch while the training row also fails without it, so it stands
-in signoff/pending. The run ended SIGNOFF OPEN and took 41 minutes (2446 s) on 8 cores: the specification's rows
-1905 s, the faults 489 s, and the set-up and tests the rest. The run of 7dc1cf5, with the same figures, took 38 minutes
-(2286 s), with each lane about 20% fewer CPU seconds on the same machine. The block benches take the LDO's reference
-from the bias block, as the lane does. The crossed corners and the doubled wire loads ran outside CI (`make crossed`,
-`make wires`), with their results in doc/runs/ and the datasheet.
+The chain now keeps its spacing at every corner: lvt PMOS cells give the hot corners rest margin, a constant-gm
+reference lifts vddr where it is least, a 0.7 attenuator at the VGA's input lowers its swing, and a two-stage
+shunt-feedback post-amplifier with four coarse states 3 dB apart holds its gain over the corners (doc/design_review.rst,
+Linearity and AGC window). Training ends clean at every corner at both swings on the model, and the lane's own
+training at the boost it picks ends with no flag at every corner, for the 9 dB channel too, which picks one boost
+code more than the 7 dB channel everywhere. The lane's spacing at its sampling instant at ff_hot, 0.916 at a 182 mV
+outer level, is a project figure and no row; the vga_ctle rows take settled levels.
+The CTLE's codes step the peaking at 4 GHz, and the logic's boost program trains every code and picks the one whose
+mission thresholds keep the most margin in a margin scan (doc/attempts/ctle_codes.rst and the datasheet's CTLE and
+lane sections).
+Four planted faults run in the same sign-off run, each a patch under tests/faults/ applied to a copy, and each is
+caught. fault_logic (the DR4 bound of rx_seq without Vo) by the logic bench, fault_vga (a thermometer cell wired to
+the next cell's enable) by the VGA bench's smallest step, fault_layout (detailed routing stopped after its first
+pass) by the flow's routing violations (2499), and fault_slicer (the threshold DAC's sign switches at one fin) by
+training, which gives no time at 4 of its 10 points. The run ended SIGNOFF OPEN and took 43 minutes (2606 s) on
+8 cores: the specification's rows 1959 s, the faults 582 s, and the set-up and tests the rest. The block benches
+take the LDO's reference from the bias block, as the lane does. The crossed corners and the doubled wire loads ran
+outside CI (`make crossed`, `make wires`), with their results in doc/runs/ and the datasheet.
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figures. The
 datasheet (doc/datasheet.rst) has each bench's figures at every corner, the logic's ports and registers and the
 model's equations; the design review (doc/design_review.rst) has the faults found in the plan and what covers them,
