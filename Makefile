@@ -3,7 +3,7 @@ CORNER ?= tt
 RUN ?= build/run
 WORKERS ?= 3
 
-.PHONY: all deps lane lanes model characterise logic model-random channel vga ldo ctle vga_ctle slicer area crossed wires flow test signoff plots clean logic-units logic-lint logic-synth reset
+.PHONY: all deps lane lanes model characterise logic model-random channel vga ldo ctle vga_ctle slicer area crossed wires stretch flow test signoff plots clean logic-units logic-lint logic-synth reset
 
 all: test lane
 
@@ -38,7 +38,7 @@ flow:
 area:
 	$(PYTHON) benches/area.py
 
-crossed wires: deps
+crossed wires stretch: deps
 	$(PYTHON) benches/sweep.py $@ --dir $(RUN)/$@ --workers $(WORKERS)
 
 test: deps

@@ -31,10 +31,13 @@ CROSSINGS = (
     ("ss_cold_vdd0.735", "ss_cold", {"vdd": 0.735}),
 )
 WIRES = tuple((f"{corner}_wires2", corner, {"wscale": 2.0}) for corner in LOCKED)
+NINE_DB = tuple((f"{corner}_9db", corner, {"lossdb": 9.0}) for corner in LOCKED)
 # the channel bench has no transistors, so no sweep runs it
 SWEEPS = {
     "crossed": {"benches": BLOCKS, "cases": CROSSINGS, "results": "crossed_corners.csv"},
     "wires": {"benches": BLOCKS + ("lane",), "cases": WIRES, "results": "wires_doubled.csv"},
+    # the two stretch rows run in sign-off at two corners each, and here at all five
+    "stretch": {"benches": ("lane",), "cases": NINE_DB + WIRES, "results": "stretch.csv"},
 }
 # every ngspice run of a bench is single-threaded, so this bounds the simulations at once
 WORKERS = 3

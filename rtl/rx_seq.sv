@@ -3,9 +3,10 @@ module rx_seq #(
   parameter int unsigned CalWords      = 16,
   parameter int unsigned AgcWords      = 64,
   parameter int unsigned AgcHits       = 128,
-  parameter int unsigned StartCode     = 7,
+  parameter int unsigned StartCode     = 10,
   parameter logic [1:0]  StartCoarse   = 2'd2,
   parameter int unsigned HandoverSteps = 5,
+  parameter int unsigned Coarse2Lowest = 10,
   parameter int unsigned MaxSteps      = 32,
   parameter int unsigned MaxRounds     = 3
 ) (
@@ -89,6 +90,7 @@ module rx_seq #(
   logic        agc_end;
   logic [3:0]  agc_code, agc_end_code;
   logic [1:0]  agc_coarse;
+  logic [3:0]  agc_lowest;
   logic        agc_saturated, agc_limit;
   logic        agc_prev_valid;
 
@@ -149,6 +151,11 @@ module rx_seq #(
     agc_limit      = 1'b0;
     agc_prev_valid = 1'b1;
 
+    // state 2 hands over at its lowest code, which matches code 15 of state 1, so the chain takes its gain in the VGA
+    // before the post-amplifier's upper states. from state 2 up the input attenuator is out of the path, and an
+    // input that state 1 can serve would swing the VGA's input further than 240 mVppd does in state 1
+    agc_lowest = (coarse_i == 2'd2) ? 4'(Coarse2Lowest) : 4'd0;
+
     if (hits_total == 11'(AgcHits)) begin
       agc_end = 1'b1;
     end else if (prev_valid_q && (prev_up_q != (hits_total < 11'(AgcHits)))) begin
@@ -166,10 +173,10 @@ module rx_seq #(
         agc_prev_valid = 1'b0;
       end
     end else begin
-      if (code_i != 4'd0) begin
+      if (code_i > agc_lowest) begin
         agc_code = code_i - 4'd1;
       end else if (coarse_i != 2'd0) begin
-        agc_code       = 4'(HandoverSteps);
+        agc_code       = code_i + 4'(HandoverSteps);
         agc_coarse     = coarse_i - 2'd1;
         agc_prev_valid = 1'b0;
       end else begin

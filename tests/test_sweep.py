@@ -158,6 +158,17 @@ def test_the_wire_sweep_doubles_the_wires_of_every_locked_corner_and_runs_the_la
     assert "eye_height_mv" in sweep.limits(rows, "lane", "ss_hot", {})
 
 
+def test_the_stretch_sweep_runs_both_stretch_lanes_at_every_locked_corner():
+    stretch = sweep.SWEEPS["stretch"]
+    assert stretch["benches"] == ("lane",)
+    cases = {(corner, tuple(changes.items())) for _, corner, changes in stretch["cases"]}
+    assert cases == {(corner, (change,)) for corner in ngspice.corners() for change in (("lossdb", 9.0), ("wscale", 2.0))}
+    rows = sweep.rows()
+    for corner in ngspice.corners():
+        assert sweep.limits(rows, "lane", corner, {"lossdb": 9.0})["errors"] == (None, 0.0)
+        assert sweep.limits(rows, "lane", corner, {"wscale": 2.0})["eye_height_mv"] == (40.0, None)
+
+
 def test_a_bad_sweep_or_worker_count_is_refused(capsys):
     with pytest.raises(SystemExit):
         sweep.main(["nothing"])
