@@ -38,18 +38,23 @@ def sampled_eye(time, signal, sent, first, ui=pam4.UI):
     return values, np.interp(instants, time, gradient)
 
 
-def estimate(values, slopes, sent, noise_rms, jitter_rms=JITTER_RMS_S, thresholds=None):
+def estimate(values, slopes, sent, noise_rms, jitter_rms=JITTER_RMS_S, thresholds=None, slicer_noise_rms=0.0,
+             buffer_jitter_rms=0.0):
     """Symbol error rate of each eye, per symbol sent: every sample of the two levels beside the eye adds
-    Q(margin / sigma), sigma from the noise and the jitter times the sample's slope. Thresholds default to each
-    eye's centre at the sampling instant. Returns (rates, thresholds, openings)."""
+    Q(margin / sigma). sigma adds the noise and the slicers' own input-referred noise in quadrature with the slope
+    times the jitter, which adds the clock buffers' jitter in quadrature. Thresholds default to each eye's centre at
+    the sampling instant. Returns (rates, thresholds, openings)."""
     values, slopes, sent = np.asarray(values, float), np.asarray(slopes, float), np.asarray(sent)
     if not (values.size == slopes.size == sent.size) or values.size == 0:
         raise ValueError("values, slopes and symbols differ in count")
     if not np.all(np.isfinite(values)) or not np.all(np.isfinite(slopes)):
         raise ValueError("the sampled eye holds a value that is not finite")
-    if noise_rms <= 0 or jitter_rms < 0:
+    if not noise_rms > 0 or not jitter_rms >= 0:
         raise ValueError("the noise must be positive and the jitter not negative")
-    sigma = np.sqrt(noise_rms ** 2 + (slopes * jitter_rms) ** 2)
+    if not slicer_noise_rms >= 0 or not buffer_jitter_rms >= 0:
+        raise ValueError("the slicers' noise and the buffers' jitter must not be negative")
+    jitter = np.hypot(jitter_rms, buffer_jitter_rms)
+    sigma = np.sqrt(noise_rms ** 2 + slicer_noise_rms ** 2 + (slopes * jitter) ** 2)
     rates, centres, openings = [], [], []
     for eye in range(3):
         below, above = sent == LEVELS[eye], sent == LEVELS[eye + 1]
@@ -63,18 +68,20 @@ def estimate(values, slopes, sent, noise_rms, jitter_rms=JITTER_RMS_S, threshold
     return np.array(rates), np.array(centres), np.array(openings)
 
 
-def bathtub(time, signal, sent, first, noise_rms, offsets, jitter_rms=JITTER_RMS_S):
+def bathtub(time, signal, sent, first, noise_rms, offsets, jitter_rms=JITTER_RMS_S, slicer_noise_rms=0.0,
+            buffer_jitter_rms=0.0):
     """Symbol error rate of each eye (rows) at each sampling offset from first (columns). The thresholds stay where
     estimate puts them at offset 0, as the slicers' DAC codes would hold them."""
+    terms = {"slicer_noise_rms": slicer_noise_rms, "buffer_jitter_rms": buffer_jitter_rms}
     values, slopes = sampled_eye(time, signal, sent, first)
-    _, thresholds, _ = estimate(values, slopes, sent, noise_rms, jitter_rms)
+    _, thresholds, _ = estimate(values, slopes, sent, noise_rms, jitter_rms, **terms)
     offsets = np.asarray(offsets, float)
     if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
         raise ValueError("the offsets must be finite numbers in one row")
     rates = np.empty((3, offsets.size))
     for column, offset in enumerate(offsets):
         values, slopes = sampled_eye(time, signal, sent, first + offset)
-        rates[:, column] = estimate(values, slopes, sent, noise_rms, jitter_rms, thresholds)[0]
+        rates[:, column] = estimate(values, slopes, sent, noise_rms, jitter_rms, thresholds, **terms)[0]
     return rates
 
 
@@ -110,21 +117,40 @@ def eye_samples(result, dump):
     return grid, fine, sent, start + first * pam4.UI + instant
 
 
-def from_eye_run(result, dump, noise_rms, jitter_rms=JITTER_RMS_S):
+def from_eye_run(result, dump, noise_rms, jitter_rms=JITTER_RMS_S, slicer_noise_rms=0.0, buffer_jitter_rms=0.0):
     """The estimate for an eye program's run at the run's instant."""
     time, signal, sent, first = eye_samples(result, dump)
     values, slopes = sampled_eye(time, signal, sent, first)
-    return estimate(values, slopes, sent, noise_rms, jitter_rms) + (sent.size,)
+    return estimate(values, slopes, sent, noise_rms, jitter_rms, slicer_noise_rms=slicer_noise_rms,
+                    buffer_jitter_rms=buffer_jitter_rms) + (sent.size,)
 
 
-def report(result, dump, characterisation):
+def term_note(what, value, source, unit, scale):
+    """A note line on one added quadrature term, or on its being left out."""
+    if value == 0:
+        return f"note: {what} is left out of the estimate"
+    if not source:
+        raise ValueError(f"{what} of {value:g} needs a source")
+    return f"note: {what} of {value * scale:.3f} {unit} rms ({source}) is added in quadrature"
+
+
+def report(result, dump, noise_rms, noise_source, slicer_noise_rms=0.0, slicer_noise_source=None,
+           buffer_jitter_rms=0.0, buffer_jitter_source=None):
     """Prints the estimate for an eye program's run, with what it assumes."""
-    noise = float(characterisation["noise"]["slicer_input_rms_v"])
-    rates, thresholds, openings, count = from_eye_run(result, dump, noise)
-    print(f"note: an estimate from the model's eye over {count} PRBS7 symbols, with Gaussian noise of "
-          f"{noise * 1e3:.3f} mV rms at the slicer inputs ({characterisation['noise'].get('source', 'no source given')}) "
-          f"and an assumed {JITTER_RMS_S * 1e12:.1f} ps rms of random clock jitter times the local slope; thresholds "
-          "at the eye centres; no other impairment")
+    notes = [term_note("the slicers' own input-referred noise", slicer_noise_rms, slicer_noise_source, "mV", 1e3),
+             term_note("the clock buffers' jitter", buffer_jitter_rms, buffer_jitter_source, "ps", 1e12)]
+    if not noise_source:
+        raise ValueError("the noise needs a source")
+    rates, thresholds, openings, count = from_eye_run(result, dump, noise_rms, slicer_noise_rms=slicer_noise_rms,
+                                                      buffer_jitter_rms=buffer_jitter_rms)
+    print(f"note: the error-rate estimate takes the model's eye over {count} PRBS7 symbols, with each threshold at "
+          "its eye's centre at the sampling instant and no impairment beyond those listed")
+    print(f"note: the estimate assumes Gaussian noise of {noise_rms * 1e3:.3f} mV rms at the slicer inputs "
+          f"({noise_source})")
+    print(f"note: the estimate assumes {JITTER_RMS_S * 1e12:.1f} ps rms of random clock jitter times the local "
+          "slope, which no simulation in the project gives")
+    for line in notes:
+        print(line)
     for name, rate, opening in zip(NAMES, rates, openings):
         print(f"ser_estimate_{name} = {rate:.3e}")
         print(f"eye_opening_{name}_mv = {opening * 1e3:.2f}")
@@ -141,7 +167,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     characterisation = json.loads(pathlib.Path(args.characterisation).read_text())
     result = model.simulate(characterisation, args.dir, "eye", args.vinppd, **dict(i.split("=", 1) for i in args.set))
-    report(result, pathlib.Path(args.dir) / "eye.txt", characterisation)
+    report(result, pathlib.Path(args.dir) / "eye.txt", float(characterisation["noise"]["slicer_input_rms_v"]),
+           characterisation["noise"].get("source", ""))
     return 0
 
 

@@ -37,6 +37,16 @@ PULSE_LENGTH = 16e-9
 TAU_SWEEP = "ac dec 10 1e3 1e8"
 TAU_TOP_HZ = 1e6
 NOISE_SWEEP = "noise v(sp,sn) vsp dec 10 1e6 4e10"
+NOISE_SUMMARY = NOISE_SWEEP + " 1"
+GAIN_SWEEP = "ac dec 10 1e6 4e10"
+NOISE_ENTRY = re.compile(r"^\s*(onoise_total\S*)\s*=\s*(\S+)\s*$")
+NOISE_GENERATOR = re.compile(r"(.+)_(id|thermal|1overf|rd|rs|rg|igs|igd|igb|igbs|igbd|corl)")
+NOISE_BLOCKS = {"xterm": "term", "xvga": "vga", "xctle": "ctle", "xpost": "postamp", "xch": "package",
+                "rsp": "source", "rsn": "source"}
+NOISE_BLOCK_NAMES = ("term", "vga", "ctle", "postamp", "slicers", "package", "source", "other")
+SHARE_TOLERANCE = 0.03
+INPUT_SPOT_HZ = 1e9
+INPUT_BAND_HZ = (10e6, 5e9)
 
 CURVE_POINTS = 41
 CURVE_MARGIN = 1.5
@@ -83,10 +93,10 @@ def coarse_nodes(state):
     return " ".join("supply" if (state >> bit) & 1 else "0" for bit in range(2))
 
 
-def front_lines(point, code, coarse, name):
+def front_lines(point, code, coarse, name, boost=0):
     """Source, package, rx_term, supply, reference, VGA, CTLE, post-amplifier and twelve slicers as in the lane, with
-    boost from sources. The DAC and clock buffers are left out: they sit behind the slicers' inputs and add half the
-    devices. Six slicers are held in evaluation and six in reset, as at any instant of the running lane."""
+    boost from sources at 0 or vdd. The DAC and clock buffers are left out: they sit behind the slicers' inputs and add
+    half the devices. Six slicers are held in evaluation and six in reset, as at any instant of the running lane."""
     codes = " ".join("supply" if i < code else "0" for i in range(15))
     lines = [f"* grips front end for {name} at {point['name']}", ngspice.header(point),
              ngspice.cells("channel/package.sp"), ".option rshunt=1e9", "vdd supply 0 {vdd}", "iref supply ibias 10u",
@@ -96,7 +106,7 @@ def front_lines(point, code, coarse, name):
               f"xvga vinp vinn vgap vgan {codes} 0 vbias vddr 0 vga",
               "xctle vgap vgan ctp ctn boost0 boost1 boost2 vddr 0 ctle",
               f"xpost ctp ctn sp sn {coarse_nodes(coarse)} vddr 0 postamp",
-              "vboost0 boost0 0 0", "vboost1 boost1 0 0", "vboost2 boost2 0 0"]
+              *(f"vboost{bit} boost{bit} 0 {'{vdd}' if (boost >> bit) & 1 else 0}" for bit in range(3))]
     lines += [f"xs{k} sp sn {'supply' if k < 6 else '0'} q{k} qb{k} supply 0 dp{k} dn{k} slicer" for k in range(12)]
     return lines
 
@@ -454,6 +464,145 @@ def integrated_noise(frequency, density):
     if not np.any(density > 0):
         raise CharacterisationError("the noise density is zero everywhere: the output nodes may not exist")
     return float(np.sqrt(np.trapezoid(density ** 2, frequency)))
+
+
+# noise at a setting
+
+def setting_noise_deck(point, setting, solution):
+    """.noise with a summary at one setting, then the gain from the pads to the slicer inputs over the same sweep. The
+    ac may follow the noise in one run, while a noise after alter or ac stops ngspice 45 (see noise_deck)."""
+    code, coarse, boost = checked_setting(setting)
+    name = f"noise_{code}_{coarse}_{boost}"
+    lines = front_lines(point, code, coarse, name, boost) + nodesets(solution)
+    lines += [".control", NOISE_SUMMARY, "setplot noise1", f"wrdata {name}_density.txt onoise_spectrum",
+              "setplot noise2", "print all", GAIN_SWEEP, "let gain = (v(sp) - v(sn)) / (v(padp) - v(padn))",
+              f"wrdata {name}_gain.txt real(gain) imag(gain)", ".endc"]
+    return name, "\n".join(lines)
+
+
+def checked_setting(setting):
+    try:
+        code, coarse, boost = (int(setting[key]) for key in ("code", "coarse", "boost"))
+    except (KeyError, TypeError, ValueError):
+        raise CharacterisationError(f"a setting needs a code, a coarse state and a boost, not {setting!r}") from None
+    if code not in range(CODES) or coarse not in range(COARSE) or boost not in range(BOOSTS):
+        raise CharacterisationError(f"the setting {code}, {coarse}, {boost} lies outside the front end's controls")
+    return code, coarse, boost
+
+
+def block_of(device):
+    """The block that a device of the front end's deck belongs to, from its top instance."""
+    parts = device.split(".")
+    if len(parts) == 1:
+        top = parts[0]
+    elif len(parts) >= 3 and len(parts[0]) == 1:
+        top = parts[1]
+    else:
+        raise CharacterisationError(f"the noise summary names a device '{device}' that is not in a known form")
+    if re.fullmatch(r"xs(\d+)", top) and int(top[2:]) < 12:
+        return "slicers"
+    return NOISE_BLOCKS.get(top, "other")
+
+
+def noise_shares(text, tolerance=SHARE_TOLERANCE):
+    """(onoise_total in V rms, {block: share of the integrated noise power}) from `print all` in the noise2 plot.
+    Each generator's entry is squared and summed by block. The entries of whole devices are not sums of their
+    generators, so they are left out, and the generators must add up to onoise_total within the tolerance."""
+    total, power = None, dict.fromkeys(NOISE_BLOCK_NAMES, 0.0)
+    generators = 0
+    for line in text.splitlines():
+        if not line.lstrip().startswith("onoise_total"):
+            continue
+        match = NOISE_ENTRY.match(line)
+        if match is None:
+            raise CharacterisationError(f"the noise summary holds a garbled line '{line.strip()}'")
+        name, value = match.groups()
+        try:
+            value = float(value)
+        except ValueError:
+            raise CharacterisationError(f"the noise summary gives {name} as '{value}'") from None
+        if not np.isfinite(value) or value < 0:
+            raise CharacterisationError(f"the noise summary gives {name} as {value}")
+        if name == "onoise_total":
+            if total is not None:
+                raise CharacterisationError("the noise summary gives onoise_total twice")
+            total = value
+            continue
+        generator = NOISE_GENERATOR.fullmatch(name[len("onoise_total_"):])
+        if generator is None:
+            continue
+        power[block_of(generator.group(1))] += value ** 2
+        generators += 1
+    if total is None or total <= 0:
+        raise CharacterisationError("the noise summary holds no onoise_total above zero")
+    if generators == 0:
+        raise CharacterisationError("the noise summary holds no generator entries")
+    summed = sum(power.values())
+    if abs(np.sqrt(summed) / total - 1) > tolerance:
+        raise CharacterisationError(f"the generators add up to {np.sqrt(summed) * 1e3:.3f} mV rms against an "
+                                    f"onoise_total of {total * 1e3:.3f} mV")
+    return total, {block: value / summed for block, value in power.items()}
+
+
+def input_referred(frequency, density, gain_frequency, gain):
+    """Output noise density over |gain| at each noise frequency, the gain interpolated on a log axis."""
+    frequency = ngspice.vector(frequency, "noise frequencies", 2)
+    density = ngspice.vector(density, "noise densities", 2)
+    gain_frequency, magnitude = ngspice.magnitude_response(gain_frequency, np.abs(ngspice.vector(gain, "gains", 3,
+                                                                                                   complex)))
+    if frequency.size != density.size or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise CharacterisationError("the noise needs rising positive frequencies and one density for each")
+    if frequency[0] < gain_frequency[0] * (1 - 1e-3) or frequency[-1] > gain_frequency[-1] * (1 + 1e-3):
+        raise CharacterisationError("the gain's sweep does not cover the noise's")
+    at = np.clip(np.log10(frequency), np.log10(gain_frequency[0]), np.log10(gain_frequency[-1]))
+    return density / 10 ** np.interp(at, np.log10(gain_frequency), np.log10(magnitude))
+
+
+def density_at(frequency, density, at):
+    """A noise density at one frequency, interpolated on log axes."""
+    frequency = ngspice.vector(frequency, "noise frequencies", 2)
+    density = ngspice.vector(density, "noise densities", 2)
+    if frequency.size != density.size or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise CharacterisationError("the noise needs rising positive frequencies and one density for each")
+    if np.any(density <= 0):
+        raise CharacterisationError("a noise density is not above zero")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise CharacterisationError(f"{at:g} Hz lies outside the noise sweep")
+    return float(10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(density)))
+
+
+def band_noise(frequency, density, low, high):
+    """rms of a noise density from low to high, with the density at the band's ends interpolated on log axes."""
+    if not 0 < low < high:
+        raise CharacterisationError(f"the band {low:g} to {high:g} Hz is empty")
+    ends = [density_at(frequency, density, edge) for edge in (low, high)]
+    inside = (frequency > low) & (frequency < high)
+    return integrated_noise(np.concatenate(([low], frequency[inside], [high])),
+                            np.concatenate(([ends[0]], density[inside], [ends[1]])))
+
+
+def noise_at(point, folder, setting):
+    """The front end's noise at one setting (code, coarse, boost), from that setting's own operating point: the
+    density at the slicer inputs and its rms, each block's share, and the noise referred to the pads."""
+    code, coarse, boost = checked_setting(setting)
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    solution = operating_point(point, folder, code, coarse)
+    name, deck = setting_noise_deck(point, setting, solution)
+    text = ngspice.run(deck, folder, name)
+    frequency, density = ngspice.read_table(folder / f"{name}_density.txt", 1)
+    density = density[:, 0]
+    gain_frequency, (gain,) = read_complex(folder / f"{name}_gain.txt", 1)
+    total, shares = noise_shares(text)
+    referred = input_referred(frequency, density, gain_frequency, gain)
+    return {"setting": {"code": code, "coarse": coarse, "boost": boost},
+            "frequency_hz": frequency, "density_v": density, "rms_v": integrated_noise(frequency, density),
+            "onoise_total_v": total, "shares": shares, "input_density_v": referred,
+            "input_spot_v": density_at(frequency, referred, INPUT_SPOT_HZ),
+            "input_band_rms_v": band_noise(frequency, referred, *INPUT_BAND_HZ),
+            "source": (f"ngspice .noise of the front end at VGA code {code}, post-amplifier state {coarse}, boost "
+                       f"{boost} from its own operating point, output density integrated from 1 MHz to 40 GHz, "
+                       "without the slicers' own noise")}
 
 
 # static curves

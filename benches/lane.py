@@ -232,6 +232,33 @@ def boost_openings_mv(result, slicer):
     return openings
 
 
+def report_noise(point, folder, setting, spent):
+    """Runs the front end's noise at the setting and prints its figures; returns characterise.noise_at's dict."""
+    began = cpu()
+    found = characterise.noise_at(point, folder, setting)
+    spent["noise"] = cpu() - began
+    print(f"note: the noise figures come from {found['source']}")
+    print("note: the input noise is referred to the pads (v(padp) - v(padn)) through the gain of an ac run at the "
+          "same setting")
+    print(f"noise_mv = {found['rms_v'] * 1e3:.3f}")
+    for name in ("code", "coarse", "boost"):
+        print(f"noise_{name} = {found['setting'][name]}")
+    for block, share in found["shares"].items():
+        print(f"noise_share_{block}_pct = {share * 100:.2f}")
+    print(f"input_noise_1ghz_nv = {found['input_spot_v'] * 1e9:.3f}")
+    print(f"input_noise_5ghz_uv = {found['input_band_rms_v'] * 1e6:.2f}")
+    return found
+
+
+def model_eye(found, folder, point, setting, spent):
+    """The model's eye program at the setting: (run, dump, heights)."""
+    began = cpu()
+    run = model.simulate(found, folder, "eye", point["vinppd"], **eye_options(setting, COMPARED))
+    heights, _, _ = model.eye(run, folder / "eye.txt")
+    spent["model_eye"] = cpu() - began
+    return run, folder / "eye.txt", heights
+
+
 def report_training(result):
     """The model's training figures. train_us is printed only when mission was reached with no flag."""
     clean = result.get("flags") == "none" and result.get("mission_clean") == 1
@@ -288,6 +315,23 @@ def main(argv=None):
             print(f"boost_eye_mv_{boost} = {opening:.1f}")
         print(f"boost_gain_mv = {openings[int(trained['best_boost'])] - openings[0]:.1f}")
     if args.bench == "model":
+        # the error-rate estimate takes the boost program's codes, as the lane bench does, while train_us stays the
+        # train program's
+        began = cpu()
+        boosted = model.simulate(found, folder / "boost", "boost", point["vinppd"])
+        spent["boost"] = cpu() - began
+        if boosted.get("state") != 3:
+            raise ValueError(f"the boost program on the model ended in state {boosted.get('state')} with flags "
+                             f"{boosted.get('flags')}, so there are no codes for the noise estimate")
+        setting = setting_from_model(boosted)
+        print("note: the noise, the model's eye and the estimate are taken at the VGA code, post-amplifier state, "
+              "boost and DAC codes that the boost program ends on")
+        noise = report_noise(point, folder / "noise", setting, spent)
+        eye_run, dump, model_heights = model_eye(found, folder / "eye", point, setting, spent)
+        for name, height in zip(budget.NAMES, model_heights):
+            print(f"model_eye_height_{name}_mv = {height * 1e3:.2f}")
+        print(f"model_eye_height_mv = {model_heights.min() * 1e3:.2f}")
+        budget.report(eye_run, dump, noise["rms_v"], noise["source"])
         report_cpu(spent)
         return 0
     if trained.get("state") != 3:
@@ -327,10 +371,7 @@ def main(argv=None):
     spent["compare"] = cpu() - began
 
     # the model's eye at the same codes, over a whole PRBS7 period
-    began = cpu()
-    eye_run = model.simulate(found, folder / "eye", "eye", point["vinppd"], **eye_options(setting, COMPARED))
-    model_heights, _, _ = model.eye(eye_run, folder / "eye" / "eye.txt")
-    spent["model_eye"] = cpu() - began
+    eye_run, dump, model_heights = model_eye(found, folder / "eye", point, setting, spent)
 
     print(f"lag = {lag - SETTLE}")
     print(f"bubbles = {bubbles}")
@@ -352,7 +393,8 @@ def main(argv=None):
     print(f"spacing_ratio = {spacing:.4f}")
     print(f"energy_pj_bit = {energy:.4f}")
     print(f"baseline_mv = {drift * 1e3:.3f}")
-    budget.report(eye_run, folder / "eye" / "eye.txt", found)
+    noise = report_noise(point, folder / "noise", setting, spent)
+    budget.report(eye_run, dump, noise["rms_v"], noise["source"])
     report_cpu(spent)
     np.savez(folder / "lane.npz", time=time, signal=signal, sent=sent, centre=centre, heights=heights)
     return 0

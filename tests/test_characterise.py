@@ -436,3 +436,148 @@ def test_a_first_state_that_fails_stops_the_run(monkeypatch, tmp_path):
     fake_front_end(monkeypatch, failing=("ac_15_0",))
     with pytest.raises(characterise.ngspice.SimulationError):
         characterise.small_signal(characterise.ngspice.corner("tt"), tmp_path)
+
+
+# noise at a setting
+
+BLOCK_POWER = {"term": 0.2e-6, "vga": 4e-6, "ctle": 2.5e-6, "postamp": 2e-6, "slicers": 0.75e-6, "package": 0.25e-6,
+               "source": 0.2e-6, "other": 0.1e-6}
+
+
+def summary_text(power=None, total=None, drop=None):
+    """A `print all` of the noise2 plot: generators of the given block powers (V^2) spread over devices, with device
+    entries and input noise that must be left out, and one name printed twice, as BSIM-CMG's _id is."""
+    power = BLOCK_POWER if power is None else power
+    generators = [
+        ("n.xvga.xcp3.nin_id", 0.5 * power["vga"]), ("n.xvga.xcp3.nin_id", 0.25 * power["vga"]),
+        ("n.xvga.xonp.nin_igd", 0.25 * power["vga"]), ("r.xterm.rtp_thermal", power["term"]),
+        ("n.xctle.ntail_1overf", 0.4 * power["ctle"]), ("r.xctle.rload_thermal", 0.6 * power["ctle"]),
+        ("r.xpost.rbp_thermal", power["postamp"]), ("n.xs3.nin_id", 2 / 3 * power["slicers"]),
+        ("n.xs11.nin_corl", 1 / 3 * power["slicers"]), ("r.xch.rskin1_thermal", power["package"]),
+        ("rsp_thermal", 0.5 * power["source"]), ("rsn_thermal", 0.5 * power["source"]),
+        ("n.xldo.npass_rd", power["other"])]
+    lines = ["inoise_total = 7.7e+01", "inoise_total_n.xvga.xcp3.nin_id = 3.0e+00"]
+    total = np.sqrt(sum(value for _, value in generators)) if total is None else total
+    lines.append(f"onoise_total = {total:.10e}")
+    for name, value in generators:
+        lines.append(f"onoise_total_{name} = {np.sqrt(value):.10e}")
+    lines += ["onoise_total_n.xvga.xcp3.nin = 5.0e-02", "onoise_total_r.xpost.rbp = 4.0e-02",
+              "onoise_total_rsp = 1.0e-02", "onoise_total_r.xpost.rbp_1overf = 0.0000000000e+00"]
+    if drop is not None:
+        lines = [line for line in lines if not line.startswith(f"onoise_total_{drop} ")]
+    return "\n".join(lines) + "\n"
+
+
+def test_noise_shares_group_the_generators_by_block():
+    total, shares = characterise.noise_shares(summary_text())
+    assert total == pytest.approx(np.sqrt(10e-6), rel=1e-9)
+    assert list(shares) == list(characterise.NOISE_BLOCK_NAMES)
+    for block, power in BLOCK_POWER.items():
+        assert shares[block] == pytest.approx(power / 10e-6, rel=1e-6), block
+
+
+@pytest.mark.parametrize("vga, postamp", [(6e-6, 1e-6), (1e-6, 6e-6)])
+def test_noise_shares_follow_unequal_blocks_in_both_orders(vga, postamp):
+    power = dict.fromkeys(BLOCK_POWER, 0.0) | {"vga": vga, "postamp": postamp, "slicers": 1e-6}
+    _, shares = characterise.noise_shares(summary_text(power))
+    assert shares["vga"] == pytest.approx(vga / 8e-6, rel=1e-6)
+    assert shares["postamp"] == pytest.approx(postamp / 8e-6, rel=1e-6)
+    assert shares["slicers"] == pytest.approx(1 / 8, rel=1e-6) and shares["ctle"] == 0
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("onoise_total_r.xpost.rbp_thermal = ", "onoise_total_r.xpost.rbp_thermal = x"),
+    lambda text: text.replace("onoise_total_n.xs3.nin_id = ", "onoise_total_n.xs3.nin_id =\n"),
+    lambda text: text.replace("onoise_total_rsn_thermal = ", "onoise_total_rsn_thermal = nan #"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("onoise_total =")),
+    lambda text: text + "onoise_total = 1e-3\n",
+    lambda text: "\n".join(line for line in text.splitlines() if line.startswith("onoise_total =")),
+    lambda text: "",
+])
+def test_noise_shares_fail_on_a_garbled_or_missing_line(damage):
+    with pytest.raises(ValueError):
+        characterise.noise_shares(damage(summary_text()))
+
+
+def test_noise_shares_fail_when_the_generators_miss_the_total():
+    exact = np.sqrt(10e-6)
+    characterise.noise_shares(summary_text(total=exact * 1.01))
+    with pytest.raises(ValueError):
+        characterise.noise_shares(summary_text(total=exact * 1.1))
+    with pytest.raises(ValueError):
+        characterise.noise_shares(summary_text(total=exact * 0.9))
+    with pytest.raises(ValueError):
+        characterise.noise_shares(summary_text(total=exact, drop="r.xpost.rbp_thermal"))
+
+
+def test_blocks_of_devices_by_top_instance():
+    assert characterise.block_of("n.xs11.xlatch.nin") == "slicers"
+    assert characterise.block_of("n.xs12.nin") == "other"
+    assert characterise.block_of("r.xch.rskin1") == "package"
+    assert characterise.block_of("rsn") == "source"
+    assert characterise.block_of("n.xbias.ncella") == "other"
+    with pytest.raises(ValueError):
+        characterise.block_of("xvga.nin")
+
+
+NOISE_GRID = np.logspace(6, np.log10(4e10), 47)
+# ngspice's ac grid drifts from the noise grid by a part in a thousand towards its top
+GAIN_GRID = np.logspace(6, np.log10(4e10), 47) * (1 + 1e-4 * np.arange(47) / 46)
+
+
+@pytest.mark.parametrize("gain", [2.0, 4.0, -2j])
+def test_input_noise_of_a_flat_density_over_a_flat_gain(gain):
+    density = np.full(NOISE_GRID.size, 20e-9)
+    referred = characterise.input_referred(NOISE_GRID, density, GAIN_GRID, np.full(GAIN_GRID.size, gain))
+    assert characterise.density_at(NOISE_GRID, referred, 1e9) == pytest.approx(20e-9 / abs(gain), rel=1e-9)
+    rms = characterise.band_noise(NOISE_GRID, referred, 10e6, 5e9)
+    assert rms == pytest.approx(20e-9 / abs(gain) * np.sqrt(5e9 - 10e6), rel=1e-6)
+
+
+def test_input_noise_follows_a_rising_gain_and_the_band():
+    density = np.full(NOISE_GRID.size, 20e-9)
+    gain = GAIN_GRID / 1e9
+    referred = characterise.input_referred(NOISE_GRID, density, GAIN_GRID, gain)
+    assert characterise.density_at(NOISE_GRID, referred, 1e9) == pytest.approx(20e-9, rel=1e-3)
+    assert characterise.density_at(NOISE_GRID, referred, 1e8) == pytest.approx(200e-9, rel=1e-3)
+    flat = np.full(NOISE_GRID.size, 10e-9)
+    assert characterise.band_noise(NOISE_GRID, flat, 10e6, 2.5e9) == pytest.approx(10e-9 * np.sqrt(2.49e9), rel=1e-6)
+
+
+def test_input_noise_fails_on_a_short_or_garbled_sweep():
+    density = np.full(NOISE_GRID.size, 20e-9)
+    gain = np.full(GAIN_GRID.size, 2.0)
+    with pytest.raises(ValueError):
+        characterise.input_referred(NOISE_GRID, density, GAIN_GRID[:-5], gain[:-5])
+    with pytest.raises(ValueError):
+        characterise.input_referred(NOISE_GRID, density, GAIN_GRID, np.where(GAIN_GRID > 1e9, 0.0, gain))
+    with pytest.raises(ValueError):
+        characterise.input_referred(NOISE_GRID, density[:-1], GAIN_GRID, gain)
+    with pytest.raises(ValueError):
+        characterise.band_noise(NOISE_GRID, density, 5e9, 10e6)
+    with pytest.raises(ValueError):
+        characterise.band_noise(NOISE_GRID, density, 10e6, 5e10)
+    with pytest.raises(ValueError):
+        characterise.density_at(NOISE_GRID, np.where(NOISE_GRID > 1e9, np.nan, density), 1e9)
+
+
+@pytest.mark.parametrize("boost, tied", [(1, ("{vdd}", "0", "0")), (4, ("0", "0", "{vdd}")),
+                                         (6, ("0", "{vdd}", "{vdd}"))])
+def test_noise_deck_ties_boost_and_runs_the_summary(boost, tied):
+    point = characterise.ngspice.corner("tt")
+    name, deck = characterise.setting_noise_deck(point, {"code": 9, "coarse": 2, "boost": boost}, {"xvga.tail": 0.3})
+    lines = deck.split("\n")
+    assert name == f"noise_9_2_{boost}"
+    for bit, level in enumerate(tied):
+        assert f"vboost{bit} boost{bit} 0 {level}" in lines
+    post = next(line for line in lines if line.startswith("xpost "))
+    assert post.split()[5:7] == ["0", "supply"]
+    vga = next(line for line in lines if line.startswith("xvga "))
+    assert vga.split()[5:20] == ["supply"] * 9 + ["0"] * 6
+    summary = lines.index("noise v(sp,sn) vsp dec 10 1e6 4e10 1")
+    assert lines[summary + 3:summary + 5] == ["setplot noise2", "print all"]
+    assert lines.index("ac dec 10 1e6 4e10") > summary and ".nodeset v(xvga.tail)=0.3" in lines
+    with pytest.raises(ValueError):
+        characterise.setting_noise_deck(point, {"code": 9, "coarse": 4, "boost": 0}, {})
+    with pytest.raises(ValueError):
+        characterise.setting_noise_deck(point, {"code": 9, "boost": 0}, {})

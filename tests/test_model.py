@@ -268,6 +268,77 @@ def test_budget_rejects_a_missing_level():
         budget.estimate(sent * 0.01, np.zeros(sent.size), sent, 0.001)
 
 
+
+def mixed_slope_eye():
+    """Levels at +-30 and +-90 mV about thresholds 60 mV apart, half the samples on a 5 V/ns slope and half flat."""
+    sent = np.tile(np.array(pam4.symbols(pam4.prbs7(254))), 2)
+    slopes = np.where(np.arange(sent.size) % 2 == 0, 5e9, 0.0)
+    return sent / 2 * 0.06, slopes, sent
+
+
+def closed_rates(sent, slopes, sigma_of):
+    sigma = sigma_of(slopes)
+    rates = []
+    for low, high in ((-3, -1), (-1, 1), (1, 3)):
+        inside = (sent == low) | (sent == high)
+        rates.append(sum(budget.q(0.03 / sigma[i]) for i in np.nonzero(inside)[0]) / sent.size)
+    return np.array(rates)
+
+
+@pytest.mark.parametrize("slicer, buffer", [(5e-3, 0.0), (10e-3, 0.0), (0.0, 1e-12), (0.0, 2e-12), (4e-3, 1.5e-12)])
+def test_budget_adds_the_slicers_noise_and_the_buffers_jitter(slicer, buffer):
+    values, slopes, sent = mixed_slope_eye()
+    rates, _, _ = budget.estimate(values, slopes, sent, 5e-3, 1e-12, slicer_noise_rms=slicer, buffer_jitter_rms=buffer)
+    expected = closed_rates(sent, slopes,
+                            lambda slope: np.sqrt(25e-6 + slicer ** 2 + slope ** 2 * (1e-24 + buffer ** 2)))
+    assert np.allclose(rates, expected, rtol=1e-9)
+
+
+def test_budget_terms_double_visibly_and_keep_their_roles():
+    values, slopes, sent = mixed_slope_eye()
+
+    def middle(**terms):
+        return budget.estimate(values, slopes, sent, 5e-3, 1e-12, **terms)[0][1]
+
+    bare = middle()
+    assert middle(slicer_noise_rms=0.0, buffer_jitter_rms=0.0) == bare
+    assert middle(slicer_noise_rms=10e-3) > 10 * middle(slicer_noise_rms=5e-3) > 10 * bare
+    assert middle(buffer_jitter_rms=2e-12) > 10 * middle(buffer_jitter_rms=1e-12) > 10 * bare
+    # without the assumed jitter, 1 ps on 5 V/ns is 5 mV on the sloped half of the samples only
+    alone = budget.estimate(values, slopes, sent, 5e-3, 0.0, buffer_jitter_rms=1e-12)[0][1]
+    assert alone == pytest.approx(budget.estimate(values, slopes, sent, 5e-3, 1e-12)[0][1], rel=1e-12)
+    assert alone < 0.6 * budget.estimate(values, slopes, sent, 5e-3, 0.0, slicer_noise_rms=5e-3)[0][1]
+    with pytest.raises(ValueError):
+        middle(slicer_noise_rms=-1e-3)
+    with pytest.raises(ValueError):
+        middle(buffer_jitter_rms=-1e-12)
+
+
+def test_budget_report_names_each_assumption(tmp_path, capsys):
+    full = np.array(pam4.symbols(pam4.prbs7(2 * 160)))
+    time, wave = cosine_wave(full, 0.06, 1e-12)
+    np.savetxt(tmp_path / "eye.txt", np.column_stack([time * 1e12, wave]))
+    result = {"data_start_ps": 0.0, "instant_ps": 0.0}
+    rates = budget.report(result, tmp_path / "eye.txt", 0.01, ".noise at VGA code 9, state 2, boost 2")
+    text = capsys.readouterr().out
+    assert "over 157 PRBS7 symbols" in text and "centre" in text
+    assert "10.000 mV rms" in text and ".noise at VGA code 9, state 2, boost 2" in text
+    assert "1.0 ps rms" in text and "no simulation" in text
+    assert "input-referred noise is left out" in text and "jitter is left out" in text
+    figures = model.parse(text)
+    assert figures["ser_estimate"] == pytest.approx(rates.sum(), rel=1e-3)
+    added = budget.report(result, tmp_path / "eye.txt", 0.01, "test", slicer_noise_rms=2e-3,
+                          slicer_noise_source="slicer bench", buffer_jitter_rms=0.5e-12,
+                          buffer_jitter_source="clkbuf bench")
+    text = capsys.readouterr().out
+    assert "2.000 mV rms (slicer bench)" in text and "0.500 ps rms (clkbuf bench)" in text
+    assert "left out" not in text and np.all(added > rates)
+    with pytest.raises(ValueError):
+        budget.report(result, tmp_path / "eye.txt", 0.01, "test", slicer_noise_rms=2e-3)
+    with pytest.raises(ValueError):
+        budget.report(result, tmp_path / "eye.txt", 0.01, "")
+
+
 def cosine_wave(full, height, step):
     """Symbol n as its level times height / 2 times cos(pi (t - n UI) / UI), zero at the symbol edges."""
     time = np.arange(int(round((full.size - 1) * UI / step)) + 1) * step
