@@ -48,12 +48,17 @@ Nxnn mn mp vss vss nmos_slvt l=20n nfin=4
 
 * neutralization from each virtual ground to the opposite output, about the inverters' gate-drain capacitance
 * across the feedback resistors. more than this peaks the low states
-* feedback capacitors, a closed-loop pole near 6 GHz in each stage. the 8 GBd eye needs little above the
-* nyquist frequency, while half the noise power at the slicers lay above 8 GHz
-Cfap mp ap {2.5f*cscale}
-Cfan mn an {2.5f*cscale}
-Cfbp outp bp {2.5f*cscale}
-Cfbn outn bn {2.5f*cscale}
+* feedback capacitors, one across each feedback resistor at the same time constant, so that a stage's pole does not
+* move with its switch. the 8 GBd eye needs little above the nyquist frequency, while half the noise power at the
+* slicers lay above 8 GHz
+Cfap mp axp {3f*cscale} $ 6 ps with 2 kohm
+Cgap axp ap {3.75f*cscale} $ 6 ps with 1.6 kohm
+Cfan mn axn {3f*cscale}
+Cgan axn an {3.75f*cscale}
+Cfbp outp bxp {4f*cscale} $ 16.4 ps with 4.1 kohm
+Cgbp bxp bp {6.6f*cscale} $ 16.5 ps with 2.5 kohm
+Cfbn outn bxn {4f*cscale}
+Cgbn bxn bn {6.6f*cscale}
 
 Cnap mn ap {0.55f*cscale}
 Cnan mp an {0.55f*cscale}
