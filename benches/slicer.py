@@ -266,11 +266,11 @@ class Bench:
             lines.append(f"vc{k}_{bit} c{k}_{bit} 0 {{vdd*{level}}}")
         return lines
 
-    def simulate(self, rows, cycles, saved, extra="", tmax=TMAX, pad=True):
+    def simulate(self, rows, cycles, saved, extra="", tmax=TMAX, pad=True, end=None):
         """One transient of cycles evaluations; rows are (source, code, slicer, dac, supply) per slicer, padded with
-        bare slicers to whole clock buffers unless pad is false. Returns the phase edges (50% of the source), time and
-        waves. The operating point is tried first without gmin stepping, which halves the run, and again with the defaults if
-        that fails."""
+        bare slicers to whole clock buffers unless pad is false, and ending just after the last read unless end is
+        given. Returns the phase edges (50% of the source), time and waves. The operating point is tried first without
+        gmin stepping, which halves the run, and again with the defaults if that fails."""
         buffers = -(-len(rows) // SLICERS_PER_BUFFER)
         edges = LEAD + PERIOD * np.arange(cycles)
         body = [f"vph pho 0 pulse(0 {{vdd}} {LEAD - EDGE / 2:.4e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.4e} {PERIOD})",
@@ -282,7 +282,7 @@ class Bench:
                 body += self.instance(k, *rows[k])
             else:
                 body += self.instance(k, 0.0, 0, dac=None)
-        end = edges[-1] + READ + 10e-12
+        end = edges[-1] + READ + 10e-12 if end is None else end
         self.runs += 1
         name = f"run{self.runs}"
         body += [".save " + " ".join(saved), ".control", f"tran {STEP} {end:.5e} 0 {tmax}",
