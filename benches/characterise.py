@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
 import pam4  # noqa: E402
+import sampler  # noqa: E402
 import slicer as slicer_bench  # noqa: E402
 import vga as vga_bench  # noqa: E402
 
@@ -845,8 +846,13 @@ def slicer_figures(point, folder):
     bench.zero = float(thresholds[SLICER_CODES.index(0)])
     rising, falling = bench.sample_delay(DELAY_WINDOW, DELAY_STEPS)
     rise, fall = clock_to_q(bench)
+    noise, gain, capacitance, _ = sampler.slicer_noise(bench)
     return {"codes": [int(code) for code in SLICER_CODES], "threshold_v": [float(v) for v in thresholds],
             "sample_delay_s": float((rising + falling) / 2), "clk_to_q_s": float(max(rise, fall)),
+            "noise_rms_v": float(noise),
+            "noise_source": (f"kT/C of the integration nodes ({capacitance * 1e15:.2f} fF each) referred to the input "
+                             f"through the pair's gain ({gain:.2f}) at the latch's take-over, from one evaluation "
+                             "at +-5 mV; the pair's own drain noise over the integration is not in it"),
             "runs": bench.runs}
 
 

@@ -232,6 +232,16 @@ def boost_openings_mv(result, slicer):
     return openings
 
 
+def slicer_terms(found):
+    """The estimate's slicer noise from the characterisation, and a plain word on the clock buffers' jitter."""
+    slicer = found["slicer"]
+    print(f"slicer_noise_mv = {slicer['noise_rms_v'] * 1e3:.3f}")
+    print("note: the clock buffers' own jitter is not a separate term. A static .noise at the buffer's trip point "
+          "(benches/sampler.py) overstates it by the dc gain that the edge never sees, so the assumed jitter at the "
+          "slicers stands for the phases and the buffers together")
+    return {"slicer_noise_rms": slicer["noise_rms_v"], "slicer_noise_source": slicer["noise_source"]}
+
+
 def report_noise(point, folder, setting, spent):
     """Runs the front end's noise at the setting and prints its figures; returns characterise.noise_at's dict."""
     began = cpu()
@@ -331,7 +341,7 @@ def main(argv=None):
         for name, height in zip(budget.NAMES, model_heights):
             print(f"model_eye_height_{name}_mv = {height * 1e3:.2f}")
         print(f"model_eye_height_mv = {model_heights.min() * 1e3:.2f}")
-        budget.report(eye_run, dump, noise["rms_v"], noise["source"])
+        budget.report(eye_run, dump, noise["rms_v"], noise["source"], **slicer_terms(found))
         report_cpu(spent)
         return 0
     if trained.get("state") != 3:
@@ -394,7 +404,7 @@ def main(argv=None):
     print(f"energy_pj_bit = {energy:.4f}")
     print(f"baseline_mv = {drift * 1e3:.3f}")
     noise = report_noise(point, folder / "noise", setting, spent)
-    budget.report(eye_run, dump, noise["rms_v"], noise["source"])
+    budget.report(eye_run, dump, noise["rms_v"], noise["source"], **slicer_terms(found))
     report_cpu(spent)
     np.savez(folder / "lane.npz", time=time, signal=signal, sent=sent, centre=centre, heights=heights)
     return 0

@@ -224,6 +224,15 @@ def main():
     print(f"vga_code_{suffix} = {code}")
     print(f"coarse_{suffix} = {state}")
 
+    # the strongest input that state 2 serves, where the VGA takes it without the attenuator: the swing at which
+    # state 2's lowest code meets the target, scaled from the weak input there, where the chain is near linear
+    weak = min(WEAK)
+    entry = weak * TARGET / chain.outer(weak, STATE2_LOWEST, 2)
+    levels = chain.levels(entry, STATE2_LOWEST, 2)
+    print(f"swing_state2_entry_mv = {entry * 1e3:.1f}")
+    print(f"outer_state2_entry_mv = {outer(levels) * 1e3:.1f}")
+    print(f"spacing_ratio_state2_entry = {spacing_ratio(levels):.4f}")
+
     # ends of the AGC window: the strong input at the least gain and the weakest at the most
     print(f"outer_least_gain_mv = {chain.outer(strong, 0, 0) * 1e3:.1f}")
     print(f"outer_most_gain_mv = {chain.outer(min(WEAK), CODES - 1, STATES - 1) * 1e3:.1f}")

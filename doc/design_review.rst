@@ -603,3 +603,81 @@ Found after the build and not yet answered: the noise at the slicer inputs rose 
 budget's error-rate estimate from 2e-29 to 6e-10 (signoff/pending, noise_margin). The attenuator lowers the signal
 against the VGA's input noise by 3 dB, as the review's open items had said without a run, and the share of the
 post-amplifier was not traced.
+
+Noise at the weak end of the input range
+----------------------------------------
+
+The linearity change moved the chain's gain toward its back: 3 dB of attenuation before the VGA, the CTLE's 3 dB
+input divider, and up to 16 dB in the post-amplifier. The noise budget was taken at VGA code 0, post-amplifier state
+1 and boost 0 only, the setting of the strongest input, so it did not see what that costs at the weak end (NR1). At
+the codes that the logic trains to, the noise at the slicer inputs and the error-rate estimate on the model's eye
+are as below (model bench of branch 8fbe055 with the noise at the trained setting, every corner, schematic blocks;
+1 ps rms of assumed jitter, thresholds at the eye centres). Over the band the CTLE gives 39 to 52% of the noise
+power, its two 14 kohm active-inductor gate resistors and its input divider most, the post-amplifier 28 to 54% and
+the VGA 9 to 27%, and 45% of the power lies above 8 GHz.
+
+.. list-table:: Before the change (model bench, noise at the trained setting)
+   :header-rows: 1
+
+   * - Corner
+     - 120 mVppd: setting, noise (mV rms), estimate
+     - 240 mVppd: setting, noise (mV rms), estimate
+   * - tt
+     - (9, 2, 2), 10.20, 7.5e-6
+     - (5, 1, 2), 7.34, 7.0e-9
+   * - ss_hot
+     - (10, 2, 1), 10.75, 1.9e-5
+     - (4, 1, 1), 7.91, 1.2e-7
+   * - ss_cold
+     - (8, 2, 1), 9.72, 6.7e-7
+     - (3, 1, 1), 6.96, 3.1e-10
+   * - ff_cold
+     - (12, 2, 3), 9.17, 2.0e-7
+     - (2, 2, 3), 8.46, 1.0e-8
+   * - ff_hot
+     - (13, 3, 3), 13.07, 4.6e-5
+     - (7, 2, 3), 9.49, 3.4e-8
+
+A setting is (VGA code, post-amplifier state, boost). The change below acts on the noise bandwidth and on where the
+chain takes its gain. It is written here to be read before it is built.
+
+The change
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 60 26
+
+   * - Block
+     - Change
+     - Ports
+   * - postamp
+     - A capacitor across each feedback resistor, at one time constant per stage (6 ps in the first, 16.4 ps in the
+       second), so the closed loop rolls off above the Nyquist frequency and a stage's pole does not move with its
+       switch. The post-amplifier's bandwidth falls from 15 to 19 GHz to 5.7 to 6.5 GHz at tt.
+     - unchanged
+   * - rx_term
+     - The attenuator's 0.8 pF returns to vss through a 1600-fin rvt switch, which coarse1 opens. In states 2 and 3
+       the VGA takes the whole input, 3 dB more than in states 0 and 1. The switch's drive is an inverter on vdd.
+     - coarse1 and vdd added
+   * - postamp
+     - coarse1's step in the first stage falls from 6 to 3 dB (1.6 kohm switched in place of 3.1 kohm), so that
+       coarse1 with the attenuator still steps the chain by 6 dB and the states stay 3 dB apart.
+     - unchanged
+   * - rx_lane
+     - coarse1 and vdd to rx_term.
+     - unchanged
+   * - rx_seq
+     - State 2's lowest code is 10, where it hands over to state 1 at code 15, and training starts at state 2 code 10.
+       The chain then takes its gain in the VGA before the post-amplifier's upper states, and an input that state 1
+       can serve never reaches the VGA without the attenuator.
+     - parameter Coarse2Lowest
+   * - model
+     - The termination multiplies its output by a gain of each coarse state (term.gain), measured at 50 MHz from the
+       pads to the VGA's pins against state 1, where the channel's pulse is taken. The harness places the phases at the
+       linear eye's best instant for the boost and the state that training ends in.
+     - parameters only
+   * - budget
+     - The noise is taken from a .noise run at the setting that training ends in, and the estimate adds the slicers'
+       own noise from a run (kT/C of the integration nodes through the pair's gain at the latch's take-over).
+     - none

@@ -77,9 +77,9 @@ module lane_tb;
   real shift_ps = 0.0;
   bit  phases_on = 1'b1;
 
-  task automatic place_phases(input int boost_code);
+  task automatic place_phases(input int boost_code, input int coarse_state);
     real target_ps;
-    instant_ps = best_instant_ps[boost_code];
+    instant_ps = best_instant_ps[CoarseStates * boost_code + coarse_state];
     target_ps = DataStartPs + instant_ps - slicer_sample_delay_ps;
     shift_ps = target_ps - phase_ps;
     shift_ps = shift_ps - 500.0 * $floor(shift_ps / 500.0);
@@ -121,6 +121,7 @@ module lane_tb;
 
   // training
   task automatic train(output logic [31:0] status);
+    logic [31:0] value;
     int words;
     control(CtrlTrain);
     train_start_ps = $realtime - 1000.0;
@@ -130,6 +131,9 @@ module lane_tb;
       words++;
     end while (!(status[3:0] == 4'd3 || status[3:0] == 4'd4) && words < train_words);
     train_end_ps = $realtime;
+    // the phases follow the state that the AGC ended in, whose pole moves the eye's centre by a few ps
+    read(AddrGain, value);
+    place_phases(value[18:16], value[9:8]);
   endtask
 
   task automatic report_training(input logic [31:0] status);
@@ -301,7 +305,7 @@ module lane_tb;
     read(AddrGain, value);
     value[18:16] = 3'(boost_code);
     write(AddrGain, value);
-    place_phases(boost_code);
+    place_phases(boost_code, value[9:8]);
   endtask
 
   // programs
@@ -379,7 +383,7 @@ module lane_tb;
       end
       write(AddrTrim + 6'(w), value);
     end
-    place_phases(boost_code);
+    place_phases(boost_code, coarse_state);
     wait_words(16);
     u_lane.dump_file = $fopen(dump_path, "w");
     if (u_lane.dump_file == 0) $error("cannot open the dump file %s", dump_path);
@@ -545,7 +549,7 @@ module lane_tb;
     #1;
     configure();
     phase_ps = $realtime;
-    place_phases(0);
+    place_phases(0, 2);
     fork clocks(); join_none
     #(ResetPs);
     rst_n = 1'b1;
