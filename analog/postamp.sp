@@ -55,10 +55,10 @@ Cfap mp axp {3f*cscale} $ 6 ps with 2 kohm
 Cgap axp ap {3.75f*cscale} $ 6 ps with 1.6 kohm
 Cfan mn axn {3f*cscale}
 Cgan axn an {3.75f*cscale}
-Cfbp outp bxp {4f*cscale} $ 16.4 ps with 4.1 kohm
-Cgbp bxp bp {6.6f*cscale} $ 16.5 ps with 2.5 kohm
-Cfbn outn bxn {4f*cscale}
-Cgbn bxn bn {6.6f*cscale}
+Cfbp outp bxp {4.9f*cscale} $ 20 ps with 4.1 kohm
+Cgbp bxp bp {8f*cscale} $ 20 ps with 2.5 kohm
+Cfbn outn bxn {4.9f*cscale}
+Cgbn bxn bn {8f*cscale}
 
 Cnap mn ap {0.55f*cscale}
 Cnan mp an {0.55f*cscale}

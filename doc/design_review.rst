@@ -652,9 +652,9 @@ The change
      - Change
      - Ports
    * - postamp
-     - A capacitor across each feedback resistor, at one time constant per stage (6 ps in the first, 16.4 ps in the
+     - A capacitor across each feedback resistor, at one time constant per stage (6 ps in the first, 20 ps in the
        second), so the closed loop rolls off above the Nyquist frequency and a stage's pole does not move with its
-       switch. The post-amplifier's bandwidth falls from 15 to 19 GHz to 5.7 to 6.5 GHz at tt.
+       switch. The post-amplifier's bandwidth falls from 15 to 19 GHz to about 5 to 6 GHz at tt.
      - unchanged
    * - rx_term
      - The attenuator's 0.8 pF returns to vss through a 1600-fin rvt switch, which coarse1 opens. In states 2 and 3
@@ -666,6 +666,9 @@ The change
      - unchanged
    * - rx_lane
      - coarse1 and vdd to rx_term.
+     - unchanged
+   * - vga
+     - The mute's series gates double to 64 fins, which halves their share of the noise (7% at 120 mVppd at tt).
      - unchanged
    * - rx_seq
      - State 2's lowest code is 10, where it hands over to state 1 at code 15, and training starts at state 2 code 10.
@@ -681,3 +684,84 @@ The change
      - The noise is taken from a .noise run at the setting that training ends in, and the estimate adds the slicers'
        own noise from a run (kT/C of the integration nodes through the pair's gain at the latch's take-over).
      - none
+
+Budgets
+~~~~~~~
+
+The figures below were measured on copies of the netlists of the change (schematic), with the model characterised
+at each corner and the real logic trained on it by the boost program (scripts outside the benches). The noise is the
+.noise at the slicer inputs from 1 MHz to 40 GHz at the trained setting, and the estimate leaves out the slicers' own
+noise, which adds 0.4 to 1.2 mV in quadrature.
+
+.. list-table:: Noise at the slow cold and fast hot corners, before and after the change
+   :header-rows: 1
+
+   * - Corner, swing
+     - Setting before, after
+     - Noise before, after (mV rms)
+     - Share of VGA, CTLE, post-amplifier after (%)
+     - Estimate before, after
+   * - ss_cold, 120 mVppd
+     - (8, 2, 1), (13, 1, 2)
+     - 9.72, 4.59
+     - 13, 48, 39
+     - 6.7e-7, 4.3e-20
+   * - ss_cold, 240 mVppd
+     - (3, 1, 1), (2, 1, 2)
+     - 6.96, 4.42
+     - 7, 51, 42
+     - 3.1e-10, 8.5e-20
+   * - ff_hot, 120 mVppd
+     - (13, 3, 3), (12, 3, 3)
+     - 13.07, 7.35
+     - 16, 51, 32
+     - 4.6e-5, **6.6e-12**
+   * - ff_hot, 240 mVppd
+     - (7, 2, 3), (13, 1, 3)
+     - 9.49, 5.43
+     - 14, 42, 43
+     - 3.4e-8, 5.8e-19
+
+At tt the noise at 120 mVppd falls from 10.20 to 5.17 mV and the estimate from 7.5e-6 to 1.4e-16; at ss_hot from
+10.75 to 5.32 mV and from 1.9e-5 to 7.0e-13, and at ff_cold to 4.89 mV and 4.2e-17. About half the gain comes from
+the noise bandwidth: the chain's gain from the pads at 8 GHz falls from that at 4 GHz to about half of it, and the
+share of the noise power above 8 GHz from 45% to about 10%. The other half comes from the front gain: in states 2 and
+3 the VGA takes the input undivided, and state 2's lowest code puts weak inputs at high VGA codes in state 1 before
+the post-amplifier's upper states. The noise referred to the pads at 1 GHz is 17 to 19 nV/sqrt(Hz) at the weak
+end and 24 to 38 at the strong end.
+
+ff_hot at 120 mVppd stays above 1e-12. Its chain is the widest (the feedback capacitors' time constants are 0.64 of
+tt's with resistors and capacitors 20% low, and the post-amplifier's poles sit at 7.5 to 9 GHz), it runs at 105 C,
+and it trains to state 3 at boost 3, where the gain from the pads at 8 GHz is still 1.5 times that at 50 MHz.
+
+Swing. The change moves no DC level: the feedback capacitors and the attenuator's switch carry no current, so vddr,
+vref, the LDO's load and the rest margins of every stage are as before. In states 0 and 1 the signal path is as
+before. In states 2 and 3 the VGA's input is undivided, so each input cell swings 1.4 times what it did at the same
+input. With state 2's lowest code at 10, state 2 serves only inputs that need more gain than state 1's code 15,
+which is at most the swing at which state 1's code 15 meets the target. The largest VGA input in states 2 and 3 is
+then that swing times 0.98, against 0.7 times 240 mVppd in state 1. It exceeds it only where 240 mVppd trains
+above code 10 in state 1, at ff_hot (code 13 on the model): there the inputs that state 2 serves reach the VGA at up
+to about 1.2 times the swing of 240 mVppd in state 1, at a code five lower. The vga_ctle bench prints the spacing at
+that entry (``vga_ctle.spacing_ratio_state2_entry``) at every corner.
+
+Headroom. The attenuator's switch returns its bottom plate to vss when closed. When open, the plate follows the
+input through 0.8 pF, about 50 mV either side of vss at the weak end, which leaves the rvt switch off (it leaks like
+110 kohm at ff_hot, against 4 kohm of reactance at 50 MHz). An slvt switch leaks like 2 kohm at 105 C, so the
+attenuator stayed in circuit at the hot corners (a gain of 1.03 in place of 1.38 at ff_hot).
+
+Training. Starting at state 2 code 10 puts 240 mVppd through one handover to state 1 at code 15 and ten steps down,
+about 12 of the AGC's 32 steps. The sequencer's unit checks cover the new floor (handover_lowest, and mission_coarse
+at 55 mV where state 2 holds).
+
+Weighed and not taken
+~~~~~~~~~~~~~~~~~~~~~
+
+One capacitor across each whole feedback path, 2.5 fF, gave the same noise, but a stage's pole then moved with its
+switch (5.4 to 7.8 GHz at tt) and the logic's instant, taken in state 0, sat 5 to 10 ps before the eye's centre in
+the other states. 4 fF across each whole path closed the ss_hot eye at 120 mVppd to 62 mV. The CTLE's gate resistor
+halved, with 4 fF more at its gate for the same zero, cut the low-frequency noise at tt from 66 to 56 nV/sqrt(Hz) at
+the slicers, but the load peaked more, the boost program chose other codes and the estimate got worse at four corners
+on the same copies. A lower impedance in the CTLE and post-amplifier from the energy margin, and the CTLE's divider
+replaced by a cell ratio, were not tried, because each moves every gain of the AGC window and the second gives the
+CTLE's cells 1.4 times their swing. State 2's lowest code at 5 left ff_hot at 240 mVppd in state 2, with the VGA's
+input 1.4 times its swing in state 1.
