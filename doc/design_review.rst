@@ -724,11 +724,11 @@ noise, which adds 0.4 to 1.2 mV in quadrature.
 
 At tt the noise at 120 mVppd falls from 10.20 to 5.17 mV and the estimate from 7.5e-6 to 1.4e-16; at ss_hot from
 10.75 to 5.32 mV and from 1.9e-5 to 7.0e-13, and at ff_cold to 4.89 mV and 4.2e-17. About half the gain comes from
-the noise bandwidth: the chain's gain from the pads at 8 GHz falls from that at 4 GHz to about half of it, and the
-share of the noise power above 8 GHz from 45% to about 10%. The other half comes from the front gain: in states 2 and
+the noise bandwidth: at tt and the slow corners the chain's gain from the pads at 8 GHz falls to a half to two thirds
+of that at 4 GHz, and the share of the noise power above 8 GHz from 45% to 7 to 12%. The other half comes from the front gain: in states 2 and
 3 the VGA takes the input undivided, and state 2's lowest code puts weak inputs at high VGA codes in state 1 before
-the post-amplifier's upper states. The noise referred to the pads at 1 GHz is 17 to 19 nV/sqrt(Hz) at the weak
-end and 24 to 38 at the strong end.
+the post-amplifier's upper states. Referred to the pads, the noise at 1 GHz at ss_cold and ff_hot is 17 to 19 nV/sqrt(Hz) at the
+weak end and 24 to 38 at the strong end.
 
 ff_hot at 120 mVppd stays above 1e-12. Its chain is the widest (the feedback capacitors' time constants are 0.64 of
 tt's with resistors and capacitors 20% low, and the post-amplifier's poles sit at 7.5 to 9 GHz), it runs at 105 C,
