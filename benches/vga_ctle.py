@@ -25,7 +25,7 @@ STATES = 4
 START_STATE = 2
 STATE_CODES = 5
 # state 2 hands over to state 1 at this code, as rx_seq does, since the input attenuator leaves the path from state 2
-STATE2_LOWEST = CODES - 1 - STATE_CODES
+STATE2_LOWEST = 8
 # the AGC aims at the threshold of the Vo code, up to 175 mV at ff_hot, so the spacing is also taken at 180 mV
 HIGH_TARGET = 0.180
 

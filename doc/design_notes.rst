@@ -449,3 +449,37 @@ Sampling instant early after the two-stage post-amplifier.
    15 to 20 ps over its states, about twice the delay of the one pole that the model gives it. The characterisation
    now measures each state's delay beyond its pole (8.0 to 10.8 ps at tt), and the model delays the channel's pulse
    by their mean, which is exact for a fixed delay because it passes through every stage unchanged.
+
+Noise
+-----
+
+Attenuator switch leaked at the hot corners.
+   The attenuator's 0.8 pF first returned to vss through a 1600-fin slvt switch. Open at 105 C, an slvt device
+   leaks like about 2 kohm at that width, against 4 kohm of the capacitor's reactance at 50 MHz, so the attenuator
+   stayed in circuit: the termination's gain from state 1 to state 2 was 1.03 at ff_hot and 1.17 at ss_hot, in
+   place of 1.38, and 120 mVppd pinned at state 3 code 15 at ff_hot. An rvt switch of the same width leaks like
+   110 kohm there and is 4 ohm when closed.
+
+Sampling instant early with a switched feedback pole.
+   One capacitor across each stage's whole feedback path set a closed-loop pole that moved with the stage's switch,
+   5.4 to 7.8 GHz at tt. The harness placed the phases at the linear eye's best instant in post-amplifier state 0,
+   and in the other states the model eye's centre lay 5 to 10 ps later, where the estimate at 240 mVppd at tt was
+   1.2e-10 at the instant and 4e-19 10 ps later. Each feedback resistor now has its own capacitor at one time
+   constant per stage, and the harness places the phases for the state that training ends in.
+
+State 2's lowest code at 5.
+   With the attenuator out from state 2 up, a floor of 5 left ff_hot at 240 mVppd in state 2 at code 7, which puts
+   1.4 times the swing of state 1 on the VGA's input cells. The floor is 10, where state 2 meets state 1's code 15,
+   and training starts there.
+
+Gate resistor halved in the CTLE.
+   Halving the CTLE's 14 kohm active-inductor gate resistor, with 4 fF more at the gate, cut the noise at 1 GHz at
+   the slicers from 66 to 56 nV/sqrt(Hz) at tt, but the load peaked more, the boost program trained other codes and
+   the estimate got worse at four corners. The resistor stays at 14 kohm.
+
+Clock buffer jitter from a static .noise.
+   A .noise of the clock buffer biased where its output sits at vdd/2, divided by the edge's slope, gives 1.4 to
+   4.4 ps rms over the corners (benches/sampler.py). At that bias the two inverters have a dc gain of 120 to 670
+   that the edge never sees: at tt a 1 uA step drawn from the first stage's output moved the edge by 0.20 ps against
+   47 ps predicted by the static transfer (a deck outside the benches). The figure is printed by the sampler bench
+   and not used in the estimate.

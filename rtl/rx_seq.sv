@@ -6,7 +6,7 @@ module rx_seq #(
   parameter int unsigned StartCode     = 10,
   parameter logic [1:0]  StartCoarse   = 2'd2,
   parameter int unsigned HandoverSteps = 5,
-  parameter int unsigned Coarse2Lowest = 10,
+  parameter int unsigned Coarse2Lowest = 8,
   parameter int unsigned MaxSteps      = 32,
   parameter int unsigned MaxRounds     = 3
 ) (
@@ -151,9 +151,10 @@ module rx_seq #(
     agc_limit      = 1'b0;
     agc_prev_valid = 1'b1;
 
-    // state 2 hands over at its lowest code, which matches code 15 of state 1, so the chain takes its gain in the VGA
-    // before the post-amplifier's upper states. from state 2 up the input attenuator is out of the path, and an
-    // input that state 1 can serve would swing the VGA's input further than 240 mVppd does in state 1
+    // state 2 hands over at its lowest code, two below the code that matches state 1's code 15, so the chain takes
+    // its gain in the VGA before the post-amplifier's upper states while the two codes keep the states from bouncing.
+    // from state 2 up the input attenuator is out of the path, and an input that state 1 serves well would swing the
+    // VGA's input further than 240 mVppd does in state 1
     agc_lowest = (coarse_i == 2'd2) ? 4'(Coarse2Lowest) : 4'd0;
 
     if (hits_total == 11'(AgcHits)) begin

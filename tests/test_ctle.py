@@ -281,14 +281,14 @@ def test_train_steps_down_twice_and_moves_the_code_forward():
     measure = chain(0.14, calls=calls)
     code, state = vga_ctle.train(measure)
     assert (code, state) == (nearest(measure, 0), 0)
-    assert (10, 2) in calls and (15, 1) in calls and (0, 1) in calls and (5, 0) in calls
+    assert (8, 2) in calls and (13, 1) in calls and (0, 1) in calls and (5, 0) in calls
 
 
-def test_train_leaves_state_2_at_code_10_for_a_code_that_state_1_holds():
+def test_train_leaves_state_2_at_code_8_for_a_code_that_state_1_holds():
     calls = []
     measure = chain(0.05, calls=calls)
     assert vga_ctle.train(measure) == (nearest(measure, 1), 1)
-    assert (10, 2) in calls and (15, 1) in calls
+    assert (8, 2) in calls and (13, 1) in calls
 
 
 def test_train_saturates_only_at_the_outer_states():

@@ -1,0 +1,93 @@
+Noise margin: attempts on the changed chain
+===========================================
+
+Two project rows of signoff/grips.toml hold the model bench's error-rate estimate at 1e-12 or less at 120 and at 240
+mVppd launched at every corner (``model.ser_estimate``). The estimate takes the model's eye at the setting that the
+boost program ends on, the front end's .noise at that setting, the slicers' own noise and 1 ps rms of assumed random
+jitter at the slicers, with thresholds at the eye centres (doc/datasheet.rst, Noise). The attempts below were
+measured on copies of the netlists with the model characterised at each corner and the real logic trained on it,
+by scripts outside the benches, and their estimates leave out the slicers' own noise (0.4 to 1.2 mV rms, which adds in
+quadrature). A setting is (VGA code, post-amplifier state, boost). Every figure is from the schematic.
+
+Starting point
+--------------
+
+At the codes that training ends on, the chain of 8fbe055 gave 10.20 mV rms of noise at the slicer inputs at tt at
+120 mVppd and an estimate of 7.5e-6 (model bench with the noise at the trained setting, doc/design_review.rst, Noise
+at the weak end of the input range). The worst corner was ff_hot, at 13.07 mV and 4.6e-5.
+
+Attempt 1: noise bandwidth and an attenuator that leaves the path
+------------------------------------------------------------------
+
+A 2.5 fF capacitor across each of the post-amplifier's two feedback paths, the input attenuator's switch opened by
+coarse1 with coarse1's step in the first stage cut to 3 dB, and state 2's lowest code at 10. An slvt switch first
+left the attenuator in at the hot corners (gain 1.03 in place of 1.38 at ff_hot), so the switch is rvt.
+
+.. list-table:: Estimate at 120 mVppd (model on copies)
+   :header-rows: 1
+
+   * - Corner
+     - Setting
+     - Noise (mV rms)
+     - Smallest model eye (mV)
+     - Estimate
+   * - tt
+     - (10, 2, 2)
+     - 5.62
+     - 86.1
+     - 3.8e-14
+   * - ss_hot
+     - (11, 2, 1)
+     - 5.60
+     - 71.0
+     - **2.5e-11**
+   * - ss_cold
+     - (15, 1, 1)
+     - 4.82
+     - 71.3
+     - **5.4e-12**
+   * - ff_cold
+     - (13, 2, 3)
+     - 5.44
+     - 94.0
+     - 5.0e-14
+   * - ff_hot
+     - (13, 3, 1)
+     - 7.24
+     - 83.7
+     - **3.9e-9**
+
+The instant that the harness placed the phases at, the linear eye's best in post-amplifier state 0, sat 5 to 10 ps
+before the model eye's centre in the other states: at tt at 240 mVppd the estimate was 1.2e-10 at that instant and
+4e-19 10 ps later. A capacitor across a whole feedback path sets a pole that moves with the stage's switch (5.4 to
+7.8 GHz at tt), so the eye's centre moves with the state.
+
+Attempt 2: the CTLE's gate resistor and the mute gates
+------------------------------------------------------
+
+Attempt 1 with the CTLE's gate resistor at 7 kohm and 4 fF more at its gate, and the VGA's mute gates at 64 fins.
+The noise at 1 GHz fell, but the load peaked more, the boost program chose other codes, and the estimate got worse:
+8.8e-13 at tt, 2.9e-9 at ss_hot, 4.7e-11 at ss_cold, 1.3e-13 at ff_cold and 2.1e-6 at ff_hot. The gate resistor
+was set back to 14 kohm.
+
+Attempt 3: one time constant per stage, and the instant by state
+----------------------------------------------------------------
+
+Each feedback resistor got its own capacitor at one time constant per stage (6 ps and 16.4 ps), so a stage's pole
+holds in both switch states, and the harness places the phases at the linear eye's best instant for the boost and
+the state that training ends in. At 120 mVppd: 8.7e-15 at tt, **2.3e-12** at ss_hot, 8.5e-19 at ss_cold, 9.6e-16
+at ff_cold and **1.2e-11** at ff_hot; at 240 mVppd every corner met 1e-12 (1.5e-13 at ss_hot the highest).
+
+Attempt 4: a longer second stage and wider mute gates (built)
+-------------------------------------------------------------
+
+Attempt 3 with the second stage at 20 ps and the VGA's mute gates at 64 fins. At 120 mVppd: 1.4e-16 at tt (5.17 mV),
+7.0e-13 at ss_hot (5.32 mV, eye 71.1 mV), 4.3e-20 at ss_cold, 4.2e-17 at ff_cold, and **6.6e-12** at ff_hot (7.35
+mV at (12, 3, 3), eye 96.9 mV). At 240 mVppd ff_hot gave 5.8e-19.
+
+ff_hot at 120 mVppd is the corner left. Its feedback time constants are 0.64 of tt's, with resistors and capacitors
+20% low, so its post-amplifier's poles sit at 7.5 to 9 GHz against about 5 to 6 at tt, it runs at 105 C, and it
+trains to state 3 at boost 3, where the chain's gain from the pads at 8 GHz is still 1.5 times that at 50 MHz.
+A time constant long enough for ff_hot closes the ss_hot eye (4 fF across each whole path gave 62 mV at ss_hot at
+120 mVppd), because the capacitors and resistors move together over the corners. What the whole sign-off run gives
+for the built chain is in signoff/pending and the datasheet.
