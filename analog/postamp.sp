@@ -1,12 +1,12 @@
 .subckt postamp inp inn outp outn coarse0 coarse1 vddr vss
 
-* first stage, 3 dB step on coarse1, which also opens the input attenuator's switch
+* first stage, 6 dB step on coarse1
 * each switch shorts part of its feedback resistor at the virtual ground, so it carries almost no swing and the
 * stage before sees the same load in every state. the first stage has the larger step, so that in states 0 and 1
 * it keeps little swing
 Rap inp ap {1.6k*rscale} $ the ctle's load
 Rafp mp axp {2k*rscale} $ about 1 dB with the switch closed
-Ragp axp ap {1.6k*rscale} $ 3 dB more with it open, the attenuator's 3 dB making up the 6 dB of coarse1
+Ragp axp ap {3.1k*rscale} $ 6 dB more with it open
 Natnp axp coarse1b ap vss nmos_slvt l=20n nfin=16 $ ron small against 3.1 kohm
 Natpp axp coarse1 ap vddr pmos_slvt l=20n nfin=16
 Napp mp ap vddr vddr pmos_lvt l=20n nfin=72 $ trips near the ctle's output level
@@ -14,7 +14,7 @@ Nanp mp ap vss vss nmos_slvt l=20n nfin=56
 
 Ran inn an {1.6k*rscale}
 Rafn mn axn {2k*rscale}
-Ragn axn an {1.6k*rscale}
+Ragn axn an {3.1k*rscale}
 Natnn axn coarse1b an vss nmos_slvt l=20n nfin=16
 Natpn axn coarse1 an vddr pmos_slvt l=20n nfin=16
 Napn mn an vddr vddr pmos_lvt l=20n nfin=72
@@ -46,20 +46,20 @@ Nxnp mp mn vss vss nmos_slvt l=20n nfin=4
 Nxpn mn mp vddr vddr pmos_lvt l=20n nfin=6
 Nxnn mn mp vss vss nmos_slvt l=20n nfin=4
 
-* neutralization from each virtual ground to the opposite output, about the inverters' gate-drain capacitance
-* across the feedback resistors. more than this peaks the low states
 * feedback capacitors, one across each feedback resistor at the same time constant, so that a stage's pole does not
 * move with its switch. the 8 GBd eye needs little above the nyquist frequency, while half the noise power at the
 * slicers lay above 8 GHz
 Cfap mp axp {3f*cscale} $ 6 ps with 2 kohm
-Cgap axp ap {3.75f*cscale} $ 6 ps with 1.6 kohm
+Cgap axp ap {1.9f*cscale} $ 5.9 ps with 3.1 kohm
 Cfan mn axn {3f*cscale}
-Cgan axn an {3.75f*cscale}
+Cgan axn an {1.9f*cscale}
 Cfbp outp bxp {4.9f*cscale} $ 20 ps with 4.1 kohm
 Cgbp bxp bp {8f*cscale} $ 20 ps with 2.5 kohm
 Cfbn outn bxn {4.9f*cscale}
 Cgbn bxn bn {8f*cscale}
 
+* neutralization from each virtual ground to the opposite output, about the inverters' gate-drain capacitance
+* across the feedback resistors. more than this peaks the low states
 Cnap mn ap {0.55f*cscale}
 Cnan mp an {0.55f*cscale}
 Cnbp outn bp {0.8f*cscale}

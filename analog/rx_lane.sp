@@ -9,7 +9,7 @@
 + ibias vdd vss
 
 * front end
-xterm padp padn vinp vinn vbias coarse1 vdd vss rx_term
+xterm padp padn vinp vinn vbias vss rx_term
 xvga vinp vinn vgap vgan code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 mute vbias vddr vss vga
 xctle vgap vgan ctp ctn boost0 boost1 boost2 vddr vss ctle
 xpost ctp ctn sp sn coarse0 coarse1 vddr vss postamp

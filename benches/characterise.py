@@ -103,9 +103,7 @@ def front_lines(point, code, coarse, name, boost=0):
              ngspice.cells("channel/package.sp"), ".option rshunt=1e9", "vdd supply 0 {vdd}", "iref supply ibias 10u",
              "xldo supply 0 ildo vddr vga_ldo", "xbias supply 0 ibias ildo iref bias"]
     lines += ac_source() + ["rsp srcpo srcp 50", "rsn srcno srcn 50"]
-    attenuator = coarse_nodes(coarse).split()[1]
-    lines += ["xch srcp srcn padp padn 0 package lossdb={lossdb}",
-              f"xterm padp padn vinp vinn vbias {attenuator} supply 0 rx_term",
+    lines += ["xch srcp srcn padp padn 0 package lossdb={lossdb}", "xterm padp padn vinp vinn vbias 0 rx_term",
               f"xvga vinp vinn vgap vgan {codes} 0 vbias vddr 0 vga",
               "xctle vgap vgan ctp ctn boost0 boost1 boost2 vddr 0 ctle",
               f"xpost ctp ctn sp sn {coarse_nodes(coarse)} vddr 0 postamp",
@@ -148,10 +146,7 @@ def ac_deck(point, code, coarse, solution, boosts=(0,), extra=()):
         lines += [SWEEP, "let vin = v(vinp) - v(vinn)", "let vga = v(vgap) - v(vgan)", "let ctle = v(ctp) - v(ctn)",
                   "let post = v(sp) - v(sn)",
                   f"wrdata {name}_{boost}.txt real(vga/vin) imag(vga/vin) real(ctle/vga) imag(ctle/vga) "
-                  "real(post/ctle) imag(post/ctle)"]
-        if boost == 0:
-            lines += ["let pad = v(padp) - v(padn)", f"wrdata {name}_term.txt real(vin/pad) imag(vin/pad)"]
-        lines.append("destroy all")
+                  "real(post/ctle) imag(post/ctle)", "destroy all"]
     lines += [f"alter vboost{bit} dc = 0" for bit in range(3)] + list(extra) + [".endc"]
     return name, "\n".join(lines)
 
@@ -212,25 +207,13 @@ def small_signal(point, folder):
     for (code, coarse), boosts in settings.items():
         for boost in boosts:
             responses[code, coarse, boost] = read_complex(folder / f"ac_{code}_{coarse}_{boost}.txt", 3)
-    term = {state: read_complex(folder / f"ac_{code}_{state}_term.txt", 1) for code, state in settings
-            if code == CODES - 1}
     channel = read_complex(folder / "channel.txt", 1)
     coupling = read_complex(folder / "coupling.txt", 1)
     frequency, noise = ngspice.read_table(folder / "noise.txt", 1)
-    return responses, channel, coupling, (frequency, noise[:, 0]), term
+    return responses, channel, coupling, (frequency, noise[:, 0])
 
 
-def term_by_state(term, reference=SETTING["coarse"]):
-    """Gain from the pads to the VGA's pins at REFERENCE_HZ in each post-amplifier state, state 0 first, over the
-    gain in the reference state, where the channel's pulse is taken. coarse1 opens the input attenuator's switch."""
-    missing = [state for state in range(COARSE) if state not in term]
-    if missing:
-        raise CharacterisationError(f"the termination has no run in state {missing}")
-    level = [level_at(term[state][0], term[state][1][0], REFERENCE_HZ) for state in range(COARSE)]
-    return [float(value / level[reference]) for value in level]
-
-
-def postamp_by_state(responses, code=CODES - 1, reference=SETTING["coarse"], term=(1.0,) * COARSE):
+def postamp_by_state(responses, code=CODES - 1, reference=SETTING["coarse"]):
     """Gain at REFERENCE_HZ and bandwidth of the post-amplifier in each state, state 0 first, from the boost-0 runs at
     code, and the CTLE's gain in each state over its gain in the reference state. The model takes the CTLE in the
     reference state only, so the change of the CTLE's gain under each state's input load counts against the
@@ -250,10 +233,9 @@ def postamp_by_state(responses, code=CODES - 1, reference=SETTING["coarse"], ter
         pole.append(bandwidth(frequency, post * ratio))
         load.append(level_at(frequency, ratio, REFERENCE_HZ))
         delay.append(excess_delay(frequency, post * ratio, pole[-1]))
-    chain = np.array(gain) * np.asarray(term, float)
-    if chain.shape != (COARSE,) or np.any(np.diff(chain) <= 0):
-        raise CharacterisationError(f"the post-amplifier's gains {np.round(gain, 3)} with the termination's "
-                                    f"{np.round(term, 3)} do not rise with the state: are coarse0 and coarse1 swapped?")
+    if np.any(np.diff(gain) <= 0):
+        raise CharacterisationError(f"the post-amplifier's gains {np.round(gain, 3)} do not rise with the state: are "
+                                    "coarse0 and coarse1 swapped?")
     return gain, pole, load, delay
 
 
@@ -865,7 +847,7 @@ def characterise(point, folder, spent=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     began = cpu()
-    responses, channel, coupling, (noise_frequency, noise_density), term = small_signal(point, folder)
+    responses, channel, coupling, (noise_frequency, noise_density) = small_signal(point, folder)
     tau, dt, pulse = channel_pulse(channel, coupling)
     noise_rms = integrated_noise(noise_frequency, noise_density)
     spent["small_signal"] = cpu() - began
@@ -879,11 +861,10 @@ def characterise(point, folder, spent=None):
             open_frequency, (vga_open, _, _) = responses[code, coarse, 0]
             ctle_fit[boost] = fit_ctle(frequency, ngspice.referred_to_open_vga(frequency, ctle, vga, open_frequency,
                                                                                   vga_open))
-    term_gain = term_by_state(term)
-    post_gain, post_pole, ctle_load, post_delay = postamp_by_state(responses, term=term_gain)
+    post_gain, post_pole, ctle_load, post_delay = postamp_by_state(responses)
 
     began = cpu()
-    curves, reach = static_curves(point, folder, largest_swing(dt, pulse, LAUNCHED / 2) * max(term_gain), ctle_fit)
+    curves, reach = static_curves(point, folder, largest_swing(dt, pulse, LAUNCHED / 2), ctle_fit)
     spent["static_curves"] = cpu() - began
     state = SETTING["coarse"]
     vga_in = curves["vga", VGA_CURVE_CODES[0], state][0]
@@ -905,7 +886,7 @@ def characterise(point, folder, spent=None):
         "rscale": point["rscale"], "cscale": point["cscale"], "wscale": point["wscale"], "lossdb": point["lossdb"],
         "ui_s": UI,
         "channel": {"dt_s": dt, "pulse_v": [float(v) for v in pulse]},
-        "term": {"tau_s": tau, "gain": term_gain},
+        "term": {"tau_s": tau},
         "vga": {"gain": [float(g) for g in vga_gain], "pole_hz": [float(p) for p in by_fins(fins, vga_pole)],
                 "curve_in_v": [float(v) for v in vga_in], "curve_out_v": [[float(v) for v in out] for out in vga_out],
                 "offset_v": input_offset(vga_in, vga_out[SETTING["code"]]),

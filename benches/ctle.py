@@ -105,7 +105,7 @@ def chain(point, source, vga_code=VGA_CODE, boost=0, state=0):
     lines = [ngspice.header(point), ngspice.cells(), "", "* supply"] + supply()
     lines += ["", "* 2 x 50 ohm source", source, "rsrcp srcp padp 50", "rsrcn srcn padn 50"]
     lines += ["", "* chain",
-              "xterm padp padn vinp vinn vbias coarse1 vdd 0 rx_term",
+              "xterm padp padn vinp vinn vbias 0 rx_term",
               f"xvga vinp vinn vgap vgan {codes} mute vbias vddr 0 vga",
               "xctle vgap vgan ctlep ctlen boost0 boost1 boost2 vddr 0 ctle",
               "xpost ctlep ctlen postp postn coarse0 coarse1 vddr 0 postamp"]

@@ -23,8 +23,8 @@ UNREACHABLE_MV = 250.0
 NO_ROOM_MV = -120.0
 # 30 mVppd stays below the target even at code 15 in the top coarse state
 WEAK_VINPPD = 0.03
-# training starts in coarse state 2, so 400 mVppd ends in state 0 and 70 mVppd in state 3 only through handovers
-STRONG_HANDOVER_VINPPD = 0.40
+# training starts in coarse state 2, so 330 mVppd ends in state 0 and 70 mVppd in state 3 only through handovers
+STRONG_HANDOVER_VINPPD = 0.33
 WEAK_HANDOVER_VINPPD = 0.07
 INJECTS = 5
 # the checker is self-synchronising, so one flipped bit counts three mismatches

@@ -69,9 +69,6 @@ def check(characterisation):
         found["pulse_dt"] = _positive(c["channel"]["dt_s"], "channel dt_s")
         found["pulse"] = _vector(c["channel"]["pulse_v"], "channel pulse_v", least=8)
         found["tau"] = _positive(c["term"]["tau_s"], "term tau_s")
-        found["term_gain"] = np.array([_positive(v, "term gain") for v in _vector(c["term"]["gain"], "term gain", COARSE)])
-        if found["term_gain"].size != COARSE:
-            raise ValueError("term gain needs one value for each of the 4 coarse states")
 
         vga = c["vga"]
         found["vga_pole"] = np.array([_positive(v, "vga pole_hz") for v in _vector(vga["pole_hz"], "vga pole_hz", CODES)])
@@ -240,7 +237,6 @@ def render(characterisation, source="characterisation", steps=STEPS_PER_UI):
              _line("channel_taps", table.shape[0], "{:d}"),
              _line("channel_pulse_v", table),
              _line("term_tau_s", found["tau"]),
-             _line("term_gain", found["term_gain"]),
              _line("vga_pole_hz", found["vga_pole"]),
              _line("vga_curve_first_v", found["vga_grid"][0]),
              _line("vga_curve_step_v", found["vga_grid"][1] - found["vga_grid"][0]),
@@ -308,7 +304,7 @@ def synthetic():
         "lossdb": 7, "ui_s": UI,
         "note": "made-up blocks from benches/model_params.py --synthetic, not a characterisation of the lane",
         "channel": {"dt_s": dt, "pulse_v": [float(v) for v in pulse]},
-        "term": {"tau_s": 2e-6, "gain": [1.0] * COARSE},
+        "term": {"tau_s": 2e-6},
         "vga": {"gain": [float(g) for g in gains], "pole_hz": [20e9] * CODES, "curve_in_v": list(vga_in),
                 "curve_out_v": [list(map(float, out)) for out in vga_out], "offset_v": 0.0},
         "ctle": {"dc_gain": [0.66] * BOOSTS, "zero_hz": [6.0e9, 4.0e9, 3.0e9, 2.4e9, 2.0e9, 1.7e9, 1.5e9, 1.3e9],

@@ -184,7 +184,7 @@ def front(point, code, mute, source, tied=False):
     lines += ["", "* 2 x 50 ohm source", source]
     lines += ["rsrcp srcp padp 50", "rsrcn srcn padn 50"]
     lines += ["", "* termination, vga, next stage",
-              "xterm padp padn vinp vinn vbias 0 vdd 0 rx_term",
+              "xterm padp padn vinp vinn vbias 0 rx_term",
               f"xvga vinp vinn outp outn {' '.join(pins)} vbias vddrvga 0 vga",
               load()]
     if not tied:

@@ -24,8 +24,6 @@ PROBE = 8
 STATES = 4
 START_STATE = 2
 STATE_CODES = 5
-# state 2 hands over to state 1 at this code, as rx_seq does, since the input attenuator leaves the path from state 2
-STATE2_LOWEST = 8
 # the AGC aims at the threshold of the Vo code, up to 175 mV at ff_hot, so the spacing is also taken at 180 mV
 HIGH_TARGET = 0.180
 
@@ -76,20 +74,20 @@ def outer(levels):
     return float((levels[-1] - levels[0]) / 2)
 
 
-def nearest_code(measure, target, codes=CODES, start=0, lowest=0):
+def nearest_code(measure, target, codes=CODES, start=0):
     """Code whose outer level lies nearest the target, for a level that rises with the code.
 
-    Steps one code at a time from start toward the target, as the AGC does, and stops once the target is crossed
-    or at lowest and codes - 1. The lower code wins a tie.
+    Steps one code at a time from start toward the target, as the AGC does, and stops once the target is crossed.
+    The lower code wins a tie.
     """
-    if not 0 <= lowest <= start < codes:
-        raise ValueError(f"start code {start} is outside {lowest} to {codes - 1}")
+    if not 0 <= start < codes:
+        raise ValueError(f"start code {start} is outside 0 to {codes - 1}")
     code = start
     level = measure(code)
     direction = 1 if level < target else -1
     while True:
         following = code + direction
-        if not lowest <= following < codes:
+        if not 0 <= following < codes:
             return code
         after = measure(following)
         if (after >= target) if direction > 0 else (after < target):
@@ -114,26 +112,23 @@ def first_guess(measure, target, codes=CODES, probe=PROBE):
 
 def train(measure, target=TARGET, codes=CODES, probe=PROBE, states=STATES):
     """(code, state) as the AGC picks them. It starts at state 2 and moves the code toward the target. A code pinned
-    at the top below the target steps the state up and the code back by STATE_CODES, a code pinned at its state's
-    lowest (STATE2_LOWEST in state 2, 0 elsewhere) above the target steps the state down and the code forward, and
-    only state 3 code 15 or state 0 code 0 saturate."""
+    at the top below the target steps the state up and the code back by STATE_CODES, a code pinned at 0 above the
+    target steps the state down and the code forward, and only state 3 code 15 or state 0 code 0 saturate."""
     state = START_STATE
     level = lambda code: measure(code, state)  # noqa: E731
-    lowest = lambda: STATE2_LOWEST if state == 2 else 0  # noqa: E731
-    guess = max(lowest(), first_guess(level, target, codes, probe))
-    code = nearest_code(level, target, codes, guess, lowest())
+    code = nearest_code(level, target, codes, first_guess(level, target, codes, probe))
     moves = set()
     while True:
         if code == codes - 1 and state < states - 1 and level(code) < target:
             move, state, start = 1, state + 1, code - STATE_CODES
-        elif code == lowest() and state > 0 and level(code) > target:
+        elif code == 0 and state > 0 and level(code) > target:
             move, state, start = -1, state - 1, code + STATE_CODES
         else:
             return code, state
         if -move in moves:
             raise ValueError(f"the AGC moves back and forth between states {state - move} and {state}")
         moves.add(move)
-        code = nearest_code(level, target, codes, start, lowest())
+        code = nearest_code(level, target, codes, start)
 
 
 # deck
@@ -223,15 +218,6 @@ def main():
     print(f"outer_{suffix}_mv = {level * 1e3:.1f}")
     print(f"vga_code_{suffix} = {code}")
     print(f"coarse_{suffix} = {state}")
-
-    # the strongest input that state 2 serves, where the VGA takes it without the attenuator: the swing at which
-    # state 2's lowest code meets the target, scaled from the weak input there, where the chain is near linear
-    weak = min(WEAK)
-    entry = weak * TARGET / chain.outer(weak, STATE2_LOWEST, 2)
-    levels = chain.levels(entry, STATE2_LOWEST, 2)
-    print(f"swing_state2_entry_mv = {entry * 1e3:.1f}")
-    print(f"outer_state2_entry_mv = {outer(levels) * 1e3:.1f}")
-    print(f"spacing_ratio_state2_entry = {spacing_ratio(levels):.4f}")
 
     # ends of the AGC window: the strong input at the least gain and the weakest at the most
     print(f"outer_least_gain_mv = {chain.outer(strong, 0, 0) * 1e3:.1f}")

@@ -13,7 +13,6 @@ package lane_params;
   int channel_taps;
   real channel_pulse_v [MaxPulse];
   real term_tau_ps;
-  real term_gain [CoarseStates];
 
   real vga_pole_hz [16];
   real vga_curve_first_v, vga_curve_step_v;
@@ -111,8 +110,6 @@ package lane_params;
     for (int i = 0; i < count; i++) channel_pulse_v[i] = values[i];
     entry("term_tau_s", 1, 1);
     term_tau_ps = values[0] * 1e12;
-    entry("term_gain", CoarseStates, CoarseStates);
-    for (int i = 0; i < CoarseStates; i++) term_gain[i] = values[i];
 
     entry("vga_pole_hz", 16, 16);
     for (int i = 0; i < 16; i++) vga_pole_hz[i] = values[i];

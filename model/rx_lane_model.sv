@@ -30,7 +30,7 @@ module rx_lane_model (
 
   pam4_source   u_source ();
   channel       u_channel ();
-  term_highpass u_term (.coarse_i(coarse_i));
+  term_highpass u_term ();
   vga           u_vga (.code_i(vga_code_i), .mute_i(mute_i));
   ctle          u_ctle (.boost_i(boost_i));
   postamp       u_postamp (.coarse_i(coarse_i));

@@ -3,10 +3,9 @@ module rx_seq #(
   parameter int unsigned CalWords      = 16,
   parameter int unsigned AgcWords      = 64,
   parameter int unsigned AgcHits       = 128,
-  parameter int unsigned StartCode     = 10,
+  parameter int unsigned StartCode     = 7,
   parameter logic [1:0]  StartCoarse   = 2'd2,
   parameter int unsigned HandoverSteps = 5,
-  parameter int unsigned Coarse2Lowest = 8,
   parameter int unsigned MaxSteps      = 32,
   parameter int unsigned MaxRounds     = 3
 ) (
@@ -90,7 +89,6 @@ module rx_seq #(
   logic        agc_end;
   logic [3:0]  agc_code, agc_end_code;
   logic [1:0]  agc_coarse;
-  logic [3:0]  agc_lowest;
   logic        agc_saturated, agc_limit;
   logic        agc_prev_valid;
 
@@ -151,12 +149,6 @@ module rx_seq #(
     agc_limit      = 1'b0;
     agc_prev_valid = 1'b1;
 
-    // state 2 hands over at its lowest code, two below the code that matches state 1's code 15, so the chain takes
-    // its gain in the VGA before the post-amplifier's upper states while the two codes keep the states from bouncing.
-    // from state 2 up the input attenuator is out of the path, and an input that state 1 serves well would swing the
-    // VGA's input further than 240 mVppd does in state 1
-    agc_lowest = (coarse_i == 2'd2) ? 4'(Coarse2Lowest) : 4'd0;
-
     if (hits_total == 11'(AgcHits)) begin
       agc_end = 1'b1;
     end else if (prev_valid_q && (prev_up_q != (hits_total < 11'(AgcHits)))) begin
@@ -174,10 +166,10 @@ module rx_seq #(
         agc_prev_valid = 1'b0;
       end
     end else begin
-      if (code_i > agc_lowest) begin
+      if (code_i != 4'd0) begin
         agc_code = code_i - 4'd1;
       end else if (coarse_i != 2'd0) begin
-        agc_code       = code_i + 4'(HandoverSteps);
+        agc_code       = 4'(HandoverSteps);
         agc_coarse     = coarse_i - 2'd1;
         agc_prev_valid = 1'b0;
       end else begin

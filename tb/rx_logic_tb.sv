@@ -174,7 +174,7 @@ module rx_logic_tb;
     real target;
     target = 150.0;
     low_coarse = 2;
-    while (low_coarse > 0 && outer_mv(low_coarse == 2 ? 8 : 0, low_coarse) > target) low_coarse--;
+    while (low_coarse > 0 && outer_mv(0, low_coarse) > target) low_coarse--;
     while (low_coarse < 3 && outer_mv(15, low_coarse) < target) low_coarse++;
     low = -1;
     for (int c = 0; c < 16; c++) if (outer_mv(c, low_coarse) <= target) low = c;
@@ -354,17 +354,10 @@ module rx_logic_tb;
       read(6'h05, value);
       check(value[23:16] >= 8'd20, $sformatf("%0d steps cannot include both handovers", value[23:16]));
     end else if (name == "mission_coarse") begin
-      setup(55.0, 1.5);
+      setup(100.0, 1.5);
       train(status, micros);
       check_mission(status, micros);
-      check(coarse == 2'd2, "coarse state left where code 8 in state 2 is below target");
-    end else if (name == "handover_lowest") begin
-      setup(80.0, 1.5);
-      train(status, micros);
-      check_mission(status, micros);
-      check(coarse == 2'd1 && code_of(vga_code) >= 8,
-            $sformatf("code %0d coarse %0d, expected state 1 where code 8 in state 2 is above target",
-                      code_of(vga_code), coarse));
+      check(coarse == 2'd2, "coarse state left where code 0 in state 2 is below target");
     end else if (name == "handover_down") begin
       setup(200.0, 1.5);
       train(status, micros);

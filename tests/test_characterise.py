@@ -582,31 +582,3 @@ def test_noise_deck_ties_boost_and_runs_the_summary(boost, tied):
     with pytest.raises(ValueError):
         characterise.setting_noise_deck(point, {"code": 9, "boost": 0}, {})
 
-
-def term_runs(levels):
-    frequency = np.logspace(7, 10, 31)
-    return {state: (frequency, [np.full(frequency.size, level, complex)]) for state, level in enumerate(levels)}
-
-
-def test_term_gain_is_each_state_over_the_reference_state():
-    found = characterise.term_by_state(term_runs([0.70, 0.71, 0.99, 1.00]))
-    assert found == pytest.approx([0.70 / 0.71, 1.0, 0.99 / 0.71, 1.00 / 0.71])
-    swapped = characterise.term_by_state(term_runs([0.99, 1.00, 0.70, 0.71]))
-    assert swapped == pytest.approx([0.99 / 1.00, 1.0, 0.70 / 1.00, 0.71 / 1.00])
-
-
-def test_term_gain_needs_every_state():
-    runs = term_runs([0.7, 0.7, 1.0, 1.0])
-    del runs[3]
-    with pytest.raises(ValueError):
-        characterise.term_by_state(runs)
-
-
-def test_chain_gain_by_state_counts_the_termination():
-    responses = postamp_responses([1.5, 2.12, 2.0, 2.9], [12e9] * 4)
-    gain, *_ = characterise.postamp_by_state(responses, term=[1.0, 1.0, 1.4, 1.4])
-    assert gain == pytest.approx([1.5, 2.12, 2.0, 2.9], rel=1e-3)
-    with pytest.raises(ValueError):
-        characterise.postamp_by_state(responses)
-    with pytest.raises(ValueError):
-        characterise.postamp_by_state(responses, term=[1.0, 1.4, 1.0, 1.4])

@@ -263,7 +263,7 @@ def test_first_guess_rejects_a_falling_or_negative_level():
 
 def test_train_starts_and_stays_at_state_2():
     calls = []
-    measure = chain(0.034, calls=calls)
+    measure = chain(0.05, calls=calls)
     assert vga_ctle.train(measure) == (nearest(measure, 2), 2)
     assert {state for _, state in calls} == {2}
 
@@ -281,14 +281,7 @@ def test_train_steps_down_twice_and_moves_the_code_forward():
     measure = chain(0.14, calls=calls)
     code, state = vga_ctle.train(measure)
     assert (code, state) == (nearest(measure, 0), 0)
-    assert (8, 2) in calls and (13, 1) in calls and (0, 1) in calls and (5, 0) in calls
-
-
-def test_train_leaves_state_2_at_code_8_for_a_code_that_state_1_holds():
-    calls = []
-    measure = chain(0.05, calls=calls)
-    assert vga_ctle.train(measure) == (nearest(measure, 1), 1)
-    assert (8, 2) in calls and (13, 1) in calls
+    assert (0, 2) in calls and (5, 1) in calls and (0, 1) in calls and (5, 0) in calls
 
 
 def test_train_saturates_only_at_the_outer_states():
@@ -297,7 +290,7 @@ def test_train_saturates_only_at_the_outer_states():
 
 
 def test_train_takes_its_target():
-    measure = chain(0.034)
+    measure = chain(0.05)
     assert vga_ctle.train(measure, target=0.18) == (nearest(measure, 2, 0.18), 2)
 
 

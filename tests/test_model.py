@@ -25,7 +25,7 @@ def flat():
     return {
         "corner": "flat", "ui_s": UI,
         "channel": {"dt_s": 1e-12, "pulse_v": [1.0] * 125 + [0.0] * 375},
-        "term": {"tau_s": 1.0, "gain": [1.0] * 4},
+        "term": {"tau_s": 1.0},
         "vga": {"gain": [1.0] * 16, "pole_hz": [fast] * 16, "curve_in_v": identity, "curve_out_v": [identity] * 16,
                 "offset_v": 0.0},
         "ctle": {"dc_gain": [1.0] * 8, "zero_hz": [fast] * 8, "pole1_hz": [fast] * 8, "pole2_hz": [fast] * 8,
@@ -60,8 +60,7 @@ def amplitude(time, wave, frequency):
 def test_check_rejects_missing_and_garbled():
     good = flat()
     model_params.check(good)
-    for broken in ("drop", "short", "text", "falling", "two states", "no delay", "delay", "long delay", "no term gain",
-                   "three term gains", "negative term gain"):
+    for broken in ("drop", "short", "text", "falling", "two states", "no delay", "delay", "long delay"):
         bad = copy.deepcopy(good)
         if broken == "drop":
             del bad["ctle"]["zero_hz"]
@@ -78,12 +77,6 @@ def test_check_rejects_missing_and_garbled():
             bad["postamp"]["excess_delay_s"] = [0.0, 0.0, 0.0, UI / 3]
         elif broken == "text":
             bad["term"]["tau_s"] = "2u"
-        elif broken == "no term gain":
-            del bad["term"]["gain"]
-        elif broken == "three term gains":
-            bad["term"]["gain"] = [1.0] * 3
-        elif broken == "negative term gain":
-            bad["term"]["gain"] = [1.0, 1.0, -1.4, 1.4]
         else:
             bad["postamp"]["curve_out_v"][1] = bad["postamp"]["curve_out_v"][1][::-1]
         with pytest.raises(ValueError):
@@ -212,15 +205,6 @@ def test_coarse_state_picks_its_own_curve(tmp_path, state):
     eye_run(lane, tmp_path, coarse=state)
     _, signal = model.read_eye(tmp_path / "eye.txt")
     assert np.abs(signal).max() == pytest.approx(gains[state] * VINPPD / 2, rel=1e-3)
-
-
-@pytest.mark.parametrize("state", [0, 2])
-def test_the_termination_scales_by_its_coarse_state(tmp_path, state):
-    lane = flat()
-    lane["term"]["gain"] = [0.7, 0.75, 1.4, 1.45]
-    eye_run(lane, tmp_path, coarse=state)
-    _, signal = model.read_eye(tmp_path / "eye.txt")
-    assert np.abs(signal).max() == pytest.approx(lane["term"]["gain"][state] * VINPPD / 2, rel=1e-3)
 
 
 def test_mute_keeps_the_offsets(tmp_path):
