@@ -654,36 +654,22 @@ The change
    * - postamp
      - A capacitor across each feedback resistor, at one time constant per stage (6 ps in the first, 20 ps in the
        second), so the closed loop rolls off above the Nyquist frequency and a stage's pole does not move with its
-       switch. The post-amplifier's bandwidth falls from 15 to 19 GHz to about 5 to 6 GHz at tt.
-     - unchanged
-   * - rx_term
-     - The attenuator's 0.8 pF returns to vss through a 1600-fin rvt switch, which coarse1 opens. In states 2 and 3
-       the VGA takes the whole input, 3 dB more than in states 0 and 1. The switch's drive is an inverter on vdd.
-     - coarse1 and vdd added
-   * - postamp
-     - coarse1's step in the first stage falls from 6 to 3 dB (1.6 kohm switched in place of 3.1 kohm), so that
-       coarse1 with the attenuator still steps the chain by 6 dB and the states stay 3 dB apart.
-     - unchanged
-   * - rx_lane
-     - coarse1 and vdd to rx_term.
+       switch. The post-amplifier's bandwidth falls from 15 to 19 GHz to 5.1 to 5.7 GHz at tt.
      - unchanged
    * - vga
      - The mute's series gates double to 64 fins, which halves their share of the noise (7% at 120 mVppd at tt).
      - unchanged
-   * - rx_seq
-     - State 2's lowest code is 10, where it hands over to state 1 at code 15, and training starts at state 2 code 10.
-       The chain then takes its gain in the VGA before the post-amplifier's upper states, and an input that state 1
-       can serve never reaches the VGA without the attenuator.
-     - parameter Coarse2Lowest
    * - model
-     - The termination multiplies its output by a gain of each coarse state (term.gain), measured at 50 MHz from the
-       pads to the VGA's pins against state 1, where the channel's pulse is taken. The harness places the phases at the
-       linear eye's best instant for the boost and the state that training ends in.
+     - The harness places the phases at the linear eye's best instant for the boost and the post-amplifier state that
+       training ends in. With the post-amplifier's poles near 5 GHz the eye's centre moves by up to 5 ps between states.
      - parameters only
    * - budget
      - The noise is taken from a .noise run at the setting that training ends in, and the estimate adds the slicers'
        own noise from a run (kT/C of the integration nodes through the pair's gain at the latch's take-over).
      - none
+
+An input attenuator that leaves the path in the upper coarse states was written down and reviewed with this change,
+and withdrawn after it was measured (Withdrawn, below).
 
 Budgets
 ~~~~~~~
@@ -693,65 +679,54 @@ at each corner and the real logic trained on it by the boost program (scripts ou
 .noise at the slicer inputs from 1 MHz to 40 GHz at the trained setting, and the estimate leaves out the slicers' own
 noise, which adds 0.4 to 1.2 mV in quadrature.
 
-.. list-table:: Noise at the slow cold and fast hot corners, before and after the change
+.. list-table:: Noise and estimate before and after the change, on the model with the real logic
    :header-rows: 1
 
-   * - Corner, swing
-     - Setting before, after
-     - Noise before, after (mV rms)
-     - Share of VGA, CTLE, post-amplifier after (%)
-     - Estimate before, after
-   * - ss_cold, 120 mVppd
-     - (8, 2, 1), (13, 1, 2)
-     - 9.72, 4.59
-     - 13, 48, 39
-     - 6.7e-7, 4.3e-20
-   * - ss_cold, 240 mVppd
-     - (3, 1, 1), (2, 1, 2)
-     - 6.96, 4.42
-     - 7, 51, 42
-     - 3.1e-10, 8.5e-20
-   * - ff_hot, 120 mVppd
-     - (13, 3, 3), (12, 3, 3)
-     - 13.07, 7.35
-     - 16, 51, 32
-     - 4.6e-5, **6.6e-12**
-   * - ff_hot, 240 mVppd
-     - (7, 2, 3), (13, 1, 3)
-     - 9.49, 5.43
-     - 14, 42, 43
-     - 3.4e-8, 5.8e-19
+   * - Corner
+     - 120 mVppd: setting, noise (mV rms), estimate
+     - 240 mVppd: setting, noise (mV rms), estimate
+   * - tt
+     - (9, 2, 2), 6.76, **7.6e-11**
+     - (3, 1, 3), 5.10, 9.7e-15
+   * - ss_hot
+     - (9, 2, 2), 6.86, **1.7e-9**
+     - (4, 1, 2), 5.21, 1.3e-14
+   * - ss_cold
+     - (7, 2, 2), 6.07, 2.4e-13
+     - (2, 1, 2), 4.49, 2.3e-21
+   * - ff_cold
+     - (12, 2, 3), 6.48, **3.0e-12**
+     - (1, 2, 3), 6.16, **1.5e-12**
+   * - ff_hot
+     - (12, 3, 3), 9.63, **3.4e-8**
+     - (7, 2, 3), 6.98, 6.8e-13
 
-At tt the noise at 120 mVppd falls from 10.20 to 5.17 mV and the estimate from 7.5e-6 to 1.4e-16; at ss_hot from
-10.75 to 5.32 mV and from 1.9e-5 to 7.0e-13, and at ff_cold to 4.89 mV and 4.2e-17. About half the gain comes from
-the noise bandwidth: at tt and the slow corners the chain's gain from the pads at 8 GHz falls to a half to two thirds
-of that at 4 GHz, and the share of the noise power above 8 GHz from 45% to 7 to 12%. The other half comes from the front gain: in states 2 and
-3 the VGA takes the input undivided, and state 2's lowest code puts weak inputs at high VGA codes in state 1 before
-the post-amplifier's upper states. Referred to the pads, the noise at 1 GHz at ss_cold and ff_hot is 17 to 19 nV/sqrt(Hz) at the
-weak end and 24 to 38 at the strong end.
+Against the figures before the change, the noise at the weak end falls by a third to 6.1 to 9.6 mV and the
+estimate by four to six decades, and at the strong end the estimate meets 1e-12 at four corners. The gain comes
+from the noise bandwidth: at tt at 120 mVppd the chain's gain from the pads at 8 GHz falls to two thirds of that at
+4 GHz, and the share of the noise power above 8 GHz from 45% to 10%. The weak end still misses 1e-12 at four corners,
+because the chain takes most of its gain behind the VGA at the codes that 120 mVppd trains to: the CTLE gives 56 to
+59% of the noise power there, its gate resistors and input divider most, and the post-amplifier 26 to 28%. ff_hot is the widest corner: its feedback time constants are
+0.64 of tt's with resistors and capacitors 20% low, so the post-amplifier's poles sit at 6.8 to 8 GHz, and it runs
+at 105 C in state 3 at boost 3.
 
-ff_hot at 120 mVppd stays above 1e-12. Its chain is the widest (the feedback capacitors' time constants are 0.64 of
-tt's with resistors and capacitors 20% low, and the post-amplifier's poles sit at 7.5 to 9 GHz), it runs at 105 C,
-and it trains to state 3 at boost 3, where the gain from the pads at 8 GHz is still 1.5 times that at 50 MHz.
+Swing and headroom. The feedback capacitors and the mute gates carry no current, so vddr, vref, the LDO's load, the
+rest margins of every stage and the settled levels of the spacing rows are as before. The wider mute gates double
+the capacitance that couples the input past them when muted.
 
-Swing. The change moves no DC level: the feedback capacitors and the attenuator's switch carry no current, so vddr,
-vref, the LDO's load and the rest margins of every stage are as before. In states 0 and 1 the signal path is as
-before. In states 2 and 3 the VGA's input is undivided, so each input cell swings 1.4 times what it did at the same
-input. With state 2's lowest code at 10, state 2 serves only inputs that need more gain than state 1's code 15,
-which is at most the swing at which state 1's code 15 meets the target. The largest VGA input in states 2 and 3 is
-then that swing times 0.98, against 0.7 times 240 mVppd in state 1. It exceeds it only where 240 mVppd trains
-above code 10 in state 1, at ff_hot (code 13 on the model): there the inputs that state 2 serves reach the VGA at up
-to about 1.2 times the swing of 240 mVppd in state 1, at a code five lower. The vga_ctle bench prints the spacing at
-that entry (``vga_ctle.spacing_ratio_state2_entry``) at every corner.
+Withdrawn
+~~~~~~~~~
 
-Headroom. The attenuator's switch returns its bottom plate to vss when closed. When open, the plate follows the
-input through 0.8 pF, about 50 mV either side of vss at the weak end, which leaves the rvt switch off (it leaks like
-110 kohm at ff_hot, against 4 kohm of reactance at 50 MHz). An slvt switch leaks like 2 kohm at 105 C, so the
-attenuator stayed in circuit at the hot corners (a gain of 1.03 in place of 1.38 at ff_hot).
-
-Training. Starting at state 2 code 10 puts 240 mVppd through one handover to state 1 at code 15 and ten steps down,
-about 12 of the AGC's 32 steps. The sequencer's unit checks cover the new floor (handover_lowest, and mission_coarse
-at 55 mV where state 2 holds).
+The first form of the change also opened the input attenuator in coarse states 2 and 3, through a 1600-fin rvt switch
+on coarse1, with coarse1's step in the post-amplifier's first stage cut to 3 dB, and gave state 2 a lowest code of 8,
+so that an input that state 1 can serve never reached the VGA undivided. On the model it met 1e-12 at 120 mVppd at
+every corner but ff_hot (1.4e-16 at tt, 7.0e-13 at ss_hot, 6.6e-12 at ff_hot). The vga_ctle bench on its copy at
+ff_hot gave 0.909 for spacing_ratio_180mv (0.926 before), 0.933 at 120 mVppd (0.954) and 0.9205 with slow passives
+(0.927), and its AGC moved back and forth between states 1 and 2 at 0.665 V. The lowest code pushes an input that needs
+more gain at a low-gain corner, such as 240 mVppd with a 180 mV target at ff_hot, onto VGA code 10 in state 1, where
+the VGA compresses, and without it that input would reach the VGA undivided in state 2. The AGC judges by gain
+alone, so it can't tell a strong input at a low-gain corner from a weaker one at a high-gain corner, and the switch
+was withdrawn. The measurements are in doc/attempts/noise_margin.rst.
 
 Weighed and not taken
 ~~~~~~~~~~~~~~~~~~~~~
@@ -763,5 +738,4 @@ halved, with 4 fF more at its gate for the same zero, cut the low-frequency nois
 the slicers, but the load peaked more, the boost program chose other codes and the estimate got worse at four corners
 on the same copies. A lower impedance in the CTLE and post-amplifier from the energy margin, and the CTLE's divider
 replaced by a cell ratio, were not tried, because each moves every gain of the AGC window and the second gives the
-CTLE's cells 1.4 times their swing. State 2's lowest code at 5 left ff_hot at 240 mVppd in state 2, with the VGA's
-input 1.4 times its swing in state 1.
+CTLE's cells 1.4 times their swing.
