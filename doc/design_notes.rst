@@ -467,10 +467,12 @@ Sampling instant early with a switched feedback pole.
    1.2e-10 at the instant and 4e-19 10 ps later. Each feedback resistor now has its own capacitor at one time
    constant per stage, and the harness places the phases for the state that training ends in.
 
-State 2's lowest code at 5.
-   With the attenuator out from state 2 up, a floor of 5 left ff_hot at 240 mVppd in state 2 at code 7, which puts
-   1.4 times the swing of state 1 on the VGA's input cells. The floor is 10, where state 2 meets state 1's code 15,
-   and training starts there.
+Attenuator switch against the AGC's window.
+   Opening the input attenuator in the upper coarse states gave the weak end 3 dB of front gain, but an input that
+   needs more gain at a low-gain corner then reached the VGA undivided. A lowest code of 5 in state 2 left ff_hot at
+   240 mVppd in state 2 at code 7, and a lowest code of 10 pushed 240 mVppd with a 180 mV target at ff_hot onto
+   VGA code 10 in state 1, where spacing_ratio_180mv fell to 0.909, and made the AGC bounce between the states at
+   0.665 V. The switch was withdrawn (doc/attempts/noise_margin.rst).
 
 Gate resistor halved in the CTLE.
    Halving the CTLE's 14 kohm active-inductor gate resistor, with 4 fF more at the gate, cut the noise at 1 GHz at

@@ -78,16 +78,52 @@ holds in both switch states, and the harness places the phases at the linear eye
 the state that training ends in. At 120 mVppd: 8.7e-15 at tt, **2.3e-12** at ss_hot, 8.5e-19 at ss_cold, 9.6e-16
 at ff_cold and **1.2e-11** at ff_hot; at 240 mVppd every corner met 1e-12 (1.5e-13 at ss_hot the highest).
 
-Attempt 4: a longer second stage and wider mute gates (built)
--------------------------------------------------------------
+Attempt 4: a longer second stage and wider mute gates
+-----------------------------------------------------
 
 Attempt 3 with the second stage at 20 ps and the VGA's mute gates at 64 fins. At 120 mVppd: 1.4e-16 at tt (5.17 mV),
 7.0e-13 at ss_hot (5.32 mV, eye 71.1 mV), 4.3e-20 at ss_cold, 4.2e-17 at ff_cold, and **6.6e-12** at ff_hot (7.35
 mV at (12, 3, 3), eye 96.9 mV). At 240 mVppd ff_hot gave 5.8e-19.
 
-ff_hot at 120 mVppd is the corner left. Its feedback time constants are 0.64 of tt's, with resistors and capacitors
-20% low, so its post-amplifier's poles sit at 7.5 to 9 GHz against about 5 to 6 at tt, it runs at 105 C, and it
-trains to state 3 at boost 3, where the chain's gain from the pads at 8 GHz is still 1.5 times that at 50 MHz.
-A time constant long enough for ff_hot closes the ss_hot eye (4 fF across each whole path gave 62 mV at ss_hot at
-120 mVppd), because the capacitors and resistors move together over the corners. What the whole sign-off run gives
-for the built chain is in signoff/pending and the datasheet.
+The vga_ctle bench on the copy of attempt 3 at ff_hot (``signoff sim signoff/grips.toml vga_ctle --corner ff_hot``,
+with state 2's lowest code at 10) then missed three spacing rows or came within a thousandth of them:
+spacing_ratio_180mv 0.909 (0.926 before), spacing_ratio_120 0.933 (0.954), spacing_ratio_slow_passives 0.9205
+(0.927), and at 0.665 V its AGC moved back and forth between states 1 and 2. The lowest code moves the gain of a
+strong input at a low-gain corner into the VGA, and without it such an input reaches the VGA undivided in state 2.
+The attenuator's switch and the lowest code were withdrawn (doc/design_review.rst, Noise at the weak end of the input
+range, Withdrawn).
+
+Built form: the feedback capacitors alone
+-----------------------------------------
+
+Attempt 4 without the attenuator's switch, with coarse1's 6 dB step and the AGC's handovers as before, so that no
+swing moves. The first stage's capacitors are 3 and 1.9 fF, for 6 ps across its 2 and 3.1 kohm.
+
+.. list-table:: Estimate of the built form on copies (model, without the slicers' own noise)
+   :header-rows: 1
+
+   * - Corner
+     - 120 mVppd: setting, noise (mV rms), estimate
+     - 240 mVppd: setting, noise (mV rms), estimate
+   * - tt
+     - (9, 2, 2), 6.76, **7.6e-11**
+     - (3, 1, 3), 5.10, 9.7e-15
+   * - ss_hot
+     - (9, 2, 2), 6.86, **1.7e-9**
+     - (4, 1, 2), 5.21, 1.3e-14
+   * - ss_cold
+     - (7, 2, 2), 6.07, 2.4e-13
+     - (2, 1, 2), 4.49, 2.3e-21
+   * - ff_cold
+     - (12, 2, 3), 6.48, **3.0e-12**
+     - (1, 2, 3), 6.16, **1.5e-12**
+   * - ff_hot
+     - (12, 3, 3), 9.63, **3.4e-8**
+     - (7, 2, 3), 6.98, 6.8e-13
+
+The weak end misses at four corners. What remains is the share of the noise that the stages behind the VGA add at
+the codes that 120 mVppd trains to, where the CTLE gives 56 to 59% of the noise power and the post-amplifier 26 to
+28%. The levers left are more front gain that does not cost the VGA's linearity at the strong end, which the AGC
+can't place by gain alone, and a lower impedance in the CTLE and post-amplifier from the energy margin, which moves
+every gain of the AGC window. What the whole sign-off run gives for the built chain is in signoff/pending and the
+datasheet.
