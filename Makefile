@@ -3,7 +3,7 @@ CORNER ?= tt
 RUN ?= build/run
 WORKERS ?= 3
 
-.PHONY: all deps lane lanes model characterise logic model-random channel vga ldo ctle vga_ctle slicer area crossed wires stretch flow test signoff plots clean logic-units logic-lint logic-synth reset
+.PHONY: all deps lane lanes model characterise logic model-random channel vga ldo ctle vga_ctle slicer area crossed wires stretch sensitivity flow test signoff plots clean logic-units logic-lint logic-synth reset
 
 all: test lane
 
@@ -40,6 +40,10 @@ area:
 
 crossed wires stretch: deps
 	$(PYTHON) benches/sweep.py $@ --dir $(RUN)/$@ --workers $(WORKERS)
+
+# the smallest launched swing at which the model's error-rate estimate meets 1e-12, every corner
+sensitivity: deps
+	$(PYTHON) benches/sensitivity.py --corners tt,ss_hot,ss_cold,ff_cold,ff_hot --workers $(WORKERS) --run $(RUN) --out doc/runs/sensitivity.txt
 
 test: deps
 	$(PYTHON) tb/run_units.py --dir build/logic-units

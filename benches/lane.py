@@ -174,6 +174,22 @@ def setting_from_model(result):
     return setting
 
 
+class Untrained(ValueError):
+    pass
+
+
+def boosted_setting(found, folder, vinppd, spent):
+    """The boost program's run on the model and the setting that it ends on. A run that ends outside mission is
+    Untrained."""
+    began = cpu()
+    boosted = model.simulate(found, folder, "boost", vinppd)
+    spent["boost"] = cpu() - began
+    if boosted.get("state") != 3:
+        raise Untrained(f"the boost program on the model ended in state {boosted.get('state')} with flags "
+                        f"{boosted.get('flags')}, so there are no codes for the noise estimate")
+    return boosted, setting_from_model(boosted)
+
+
 def eye_options(setting, symbols):
     """The model's eye program at the codes of setting_from_model, over so many symbols."""
     return ({"vga_code": setting["code"], "coarse": setting["coarse"], "boost": setting["boost"], "eye_symbols": symbols}
@@ -327,13 +343,7 @@ def main(argv=None):
     if args.bench == "model":
         # the error-rate estimate takes the boost program's codes, as the lane bench does, while train_us stays the
         # train program's
-        began = cpu()
-        boosted = model.simulate(found, folder / "boost", "boost", point["vinppd"])
-        spent["boost"] = cpu() - began
-        if boosted.get("state") != 3:
-            raise ValueError(f"the boost program on the model ended in state {boosted.get('state')} with flags "
-                             f"{boosted.get('flags')}, so there are no codes for the noise estimate")
-        setting = setting_from_model(boosted)
+        _, setting = boosted_setting(found, folder / "boost", point["vinppd"], spent)
         print("note: the noise, the model's eye and the estimate are taken at the VGA code, post-amplifier state, "
               "boost and DAC codes that the boost program ends on")
         noise = report_noise(point, folder / "noise", setting, spent)

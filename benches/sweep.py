@@ -180,8 +180,9 @@ def simulate(bench, case, corner, changes, run_root, timeout=TIMEOUT_S):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    command = [sys.executable, str(ROOT / "benches" / f"{bench}.py"), "--corner", corner, "--at", at_text(changes),
-               "--dir", str(folder)]
+    command = [sys.executable, str(ROOT / "benches" / f"{bench}.py"), "--corner", corner, "--dir", str(folder)]
+    if changes:
+        command += ["--at", at_text(changes)]
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     process = subprocess.Popen(command, cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                                start_new_session=True)

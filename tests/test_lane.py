@@ -297,3 +297,15 @@ def test_level_figures_refuse_an_inverted_lane():
     time, signal = stepped_lane(sent, {-3: 0.15, -1: 0.05, 1: -0.05, 3: -0.15}, 1e-9)
     with pytest.raises(ValueError):
         lane.level_figures(time, signal, sent[1:-1], 1e-9 + pam4.UI)
+
+
+def test_the_boost_program_gives_a_setting_only_in_mission(monkeypatch, tmp_path):
+    ended = {"state": 3, "flags": "agc_saturated"} | model_result(vga_code=15)
+    monkeypatch.setattr(lane.model, "simulate", lambda found, folder, program, vinppd: ended | {"program": program})
+    spent = {}
+    boosted, setting = lane.boosted_setting({}, tmp_path, 0.12, spent)
+    assert boosted["program"] == "boost" and setting["code"] == 15 and "boost" in spent
+    for state in (2, 4, None):
+        ended["state"] = state
+        with pytest.raises(lane.Untrained, match=f"state {state}"):
+            lane.boosted_setting({}, tmp_path, 0.12, spent)

@@ -133,7 +133,9 @@ at CORNER, `make logic` runs the logic bench and the reset test, and `make model
 symbols through the model at tt and records them in doc/runs/model_random.txt. `make area` counts the lane's fins, resistors
 and capacitors from the netlists and estimates its area from assumed densities. `make crossed` runs every block bench at
 the eight crossed corners and `make wires` every block bench and the lane at doubled wire loads, three simulations
-at once (WORKERS), and each writes its judged figures to doc/runs/.
+at once (WORKERS), and each writes its judged figures to doc/runs/. `make sensitivity` finds, at each of the five
+corners and WORKERS corners at once, the smallest launched swing on a 5 mV grid from 40 to 240 mVppd at which the
+model's error-rate estimate meets 1e-12, and writes doc/runs/sensitivity.txt.
 
 Sign-off uses `signoff`, a tool that the project needs and does not contain: `signoff run signoff/grips.toml` runs
 every bench at the five corners, and the flow bench once at the kit's slow and fast Liberty corners, and holds each
