@@ -40,7 +40,7 @@ def grid(low, high, step):
 
 
 def checked(swing, value):
-    """A run's estimate as a float, or None where the logic did not reach mission."""
+    """A run's estimate as a float, or None where the logic did not reach mission cleanly."""
     if value is None:
         return None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
@@ -139,7 +139,9 @@ def at_swing(found, point, folder, swing, terms, noises):
     figures = {"trained": 1, "clean": int(boosted.get("flags") == "none"), "estimate": float(sum(rates)),
                "vga_code": setting["code"], "coarse": setting["coarse"], "boost": setting["boost"],
                "noise_mv": noise["rms_v"] * 1e3, "model_eye_height_mv": float(min(heights)) * 1e3, "cpu": cpu() - began}
-    return figures["estimate"], figures, f"ended in mission with flags: {boosted.get('flags')}"
+    # a training that ended with a flag does not count as meeting, whatever its estimate
+    estimate = figures["estimate"] if figures["clean"] else None
+    return estimate, figures, f"ended in mission with flags: {boosted.get('flags')}"
 
 
 def print_swing(swing, figures, state):

@@ -263,7 +263,8 @@ def test_the_noise_is_run_once_a_setting(swing_parts):
     for swing in (120, 140, 160, 140):
         value, figures, _ = sensitivity.at_swing({}, {"name": "tt", "vinppd": 0.24}, folder, swing, terms, noises)
         assert figures["clean"] == (swing != 140)
-        assert value == pytest.approx(3e-13 + (6e-3 if swing < 160 else 5e-3) * 1e-10)
+        assert figures["estimate"] == pytest.approx(3e-13 + (6e-3 if swing < 160 else 5e-3) * 1e-10)
+        assert value == (None if swing == 140 else figures["estimate"])
     assert calls["noise"] == 2 and set(noises) == {(9, 2, 2), (7, 1, 2)}
 
 
