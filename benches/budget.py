@@ -128,7 +128,7 @@ def from_eye_run(result, dump, noise_rms, jitter_rms=JITTER_RMS_S, slicer_noise_
 def term_note(what, value, source, unit, scale):
     """A note line on one added quadrature term, or on its being left out."""
     if value == 0:
-        return f"note: {what} is left out of the estimate"
+        return f"note: {what} is not a separate term of the estimate"
     if not source:
         raise ValueError(f"{what} of {value:g} needs a source")
     return f"note: {what} of {value * scale:.3f} {unit} rms ({source}) is added in quadrature"

@@ -923,9 +923,23 @@ def main(argv=None):
     parser.add_argument("--corner")
     parser.add_argument("--dir")
     parser.add_argument("--json")
+    parser.add_argument("--noise", metavar="CODE,STATE,BOOST", help="only the front end's noise at this setting")
     args = parser.parse_args(argv)
     point = ngspice.corner(args.corner)
     folder = ngspice.work_folder("characterise", point, args.dir)
+    if args.noise:
+        try:
+            code, coarse, boost = (int(word) for word in args.noise.split(","))
+        except ValueError:
+            parser.error(f"--noise takes CODE,STATE,BOOST, not {args.noise}")
+        found = noise_at(point, folder, {"code": code, "coarse": coarse, "boost": boost})
+        print(f"note: {found['source']}")
+        print(f"noise_mv = {found['rms_v'] * 1e3:.3f}")
+        print(f"input_noise_1ghz_nv = {found['input_spot_v'] * 1e9:.2f}")
+        print(f"input_noise_5ghz_uv = {found['input_band_rms_v'] * 1e6:.1f}")
+        for block, share in found["shares"].items():
+            print(f"noise_share_{block}_pct = {share * 100:.2f}")
+        return 0
     spent = {}
     found = characterise(point, folder, spent)
     if args.json:

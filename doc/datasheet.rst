@@ -250,6 +250,68 @@ to 1e-12 (signoff/pending, noise_margin). Before the chain was changed for linea
 with 3.6 mV rms of noise against the 6.7 mV rms of the committed characterisation now.
 
 
+Noise
+-----
+
+ngspice's devices are silent in a transient, so the lane's noise shows only in the noise budget. The model bench
+(``benches/lane.py --bench model``) trains the real logic on the model with the boost program at the corner and swing,
+runs the front end's .noise at the VGA code, post-amplifier state and boost that training ends on (package,
+rx_term, VGA, CTLE, post-amplifier and the twelve slicers' inputs, from the setting's own operating point, 1 MHz to
+40 GHz at the slicer inputs), and runs the model's eye at those codes over a PRBS7 period. The estimate sums, over
+every sample of the two levels beside each eye, the Gaussian tail of its margin to the eye's centre, with a sigma of
+the front end's noise, the slicers' own noise and 1 ps rms of jitter times the sample's slope, in quadrature. The lane
+bench prints the same estimate at its own codes.
+
+What the estimate assumes:
+
+* The front end's noise is the .noise at the trained setting, integrated to 40 GHz. The slicers' sampling aperture
+  (8 to 24 ps over the corners, from ``python3 benches/sampler.py``) would filter part of it, and is not applied.
+* The slicers' own noise comes from one evaluation at +-5 mV in the characterisation: the kT/C of the two
+  integration nodes (5.1 to 7.2 fF each) referred to the input through the pair's gain at the instant where the latch
+  takes over (1.15 to 2.5). The input pair's drain noise over the integration is not in it, and a hand estimate puts
+  it at about twice that figure at tt.
+* The jitter, 1 ps rms at the slicers, is an assumption and stands for the clock phases and the clock buffers
+  together. A static .noise at the buffer's trip point gives 1.4 to 4.4 ps over the corners (benches/sampler.py),
+  which overstates the buffer by the dc gain of 120 to 670 that its edge never sees, so it is not used.
+* The thresholds sit at the eye centres of the model's sampling instant, and the instant is the linear eye's best
+  for the boost and the post-amplifier state that training ends in.
+
+@@NOISE_TABLE@@
+
+Referred to the pads (differential, the output density over the gain from the pads at each frequency), the chain's
+noise at tt is below, beside the inverter-based VGA of "Design of an Inverter-Based Variable Gain Amplifier for PAM-4
+Optical Receivers" (section Noise Results), which is the VGA alone at 1.8 V. GRIPS's figures include the CTLE and
+the post-amplifier behind the VGA, the whole of the chain's noise (``python3 benches/characterise.py --corner tt
+--noise CODE,STATE,BOOST``, schematic).
+
+.. list-table:: Noise referred to the pads at tt
+   :header-rows: 1
+
+   * - Setting
+     - 1 GHz (nV/sqrt(Hz))
+     - 10 MHz to 5 GHz (uV rms)
+     - at the slicer inputs, 1 MHz to 40 GHz (mV rms)
+     - reference VGA: 1 GHz (nV/sqrt(Hz)), 10 MHz to 5 GHz (uV rms)
+   * - lowest gain (VGA code 0, state 0, boost 0)
+     - 54.5
+     - 3170
+     - 3.52
+     - 2.3, 162
+   * - highest gain (VGA code 15, state 3, boost 0)
+     - 19.0
+     - 1097
+     - 8.65
+     - 1.26, 89
+
+At the lowest gain the CTLE gives 44% of the noise power at the slicer inputs and the post-amplifier 53%, and at the
+highest gain 61% and 28%, the VGA 3% and 11%. Most of the gap to the reference lies behind the VGA: the chain's
+small signal passes the CTLE's input divider and active-inductor gate resistors and the post-amplifier's input
+resistors at a low level.
+
+@@SHARE_TABLE@@
+
+@@SENSITIVITY@@
+
 Blocks
 ------
 

@@ -13,8 +13,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import budget  # noqa: E402
 import channel  # noqa: E402
+import characterise  # noqa: E402
 import lane  # noqa: E402
 import model  # noqa: E402
+import ngspice  # noqa: E402
 import pam4  # noqa: E402
 
 IMAGES = ROOT / "doc" / "img"
@@ -85,20 +87,24 @@ def training(folder):
     figure.savefig(IMAGES / "training_tt.png", dpi=80)
 
 
-def bathtub(folder, target=1e-12):
+def bathtub(folder, swing=0.12, target=1e-12):
     """Estimated symbol error rate of each eye against the sampling offset, from an eye run of the model at tt on the
-    committed characterisation, at the codes that the lane's boost program finds there at 240 mVppd."""
+    committed characterisation, at the codes that the lane's boost program finds there at the swing, with the front
+    end's .noise at those codes and the slicers' own noise."""
     characterisation = json.loads((ROOT / "tests" / "cases" / "characterisation_tt.json").read_text())
-    trained = model.simulate(characterisation, folder / "boost", "boost", 0.24)
+    trained = model.simulate(characterisation, folder / "boost", "boost", swing)
     if trained.get("state") != 3:
         raise ValueError(f"the boost program ended in state {trained.get('state')}")
-    setting = lane.eye_options(lane.setting_from_model(trained), 128)
+    found = lane.setting_from_model(trained)
+    setting = lane.eye_options(found, 128)
     print("bathtub_setting = " + ", ".join(f"{name} {value}" for name, value in setting.items()))
-    result = model.simulate(characterisation, folder, "eye", 0.24, **setting)
+    result = model.simulate(characterisation, folder, "eye", swing, **setting)
     time, signal, sent, first = budget.eye_samples(result, folder / "eye.txt")
-    noise = float(characterisation["noise"]["slicer_input_rms_v"])
+    noise = characterise.noise_at(ngspice.corner("tt"), folder / "noise", found)["rms_v"]
+    slicer = float(characterisation["slicer"]["noise_rms_v"])
+    print(f"bathtub_noise_mv = {noise * 1e3:.3f}")
     offsets = np.arange(-62, 63) * 1e-12
-    rates = budget.bathtub(time, signal, sent, first, noise, offsets)
+    rates = budget.bathtub(time, signal, sent, first, noise, offsets, slicer_noise_rms=slicer)
     total = rates.sum(axis=0)
     print(f"bathtub_ser_at_instant = {total[offsets.size // 2]:.1e}")
     if total.min() < target:
@@ -117,7 +123,7 @@ def bathtub(folder, target=1e-12):
     axes.set_ylim(1e-30, 1)
     axes.set_xlabel("sampling offset from the model's instant (ps)")
     axes.set_ylabel("symbol error rate, estimate")
-    axes.set_title("bathtub at tt, 240 mVppd, model eye and noise budget", fontsize=9)
+    axes.set_title(f"bathtub at tt, {swing * 1e3:.0f} mVppd, model eye and noise budget", fontsize=9)
     axes.grid(lw=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

@@ -324,7 +324,7 @@ def test_budget_report_names_each_assumption(tmp_path, capsys):
     assert "over 157 PRBS7 symbols" in text and "centre" in text
     assert "10.000 mV rms" in text and ".noise at VGA code 9, state 2, boost 2" in text
     assert "1.0 ps rms" in text and "no simulation" in text
-    assert "input-referred noise is left out" in text and "jitter is left out" in text
+    assert "input-referred noise is not a separate term" in text and "jitter is not a separate term" in text
     figures = model.parse(text)
     assert figures["ser_estimate"] == pytest.approx(rates.sum(), rel=1e-3)
     added = budget.report(result, tmp_path / "eye.txt", 0.01, "test", slicer_noise_rms=2e-3,
@@ -332,7 +332,7 @@ def test_budget_report_names_each_assumption(tmp_path, capsys):
                           buffer_jitter_source="clkbuf bench")
     text = capsys.readouterr().out
     assert "2.000 mV rms (slicer bench)" in text and "0.500 ps rms (clkbuf bench)" in text
-    assert "left out" not in text and np.all(added > rates)
+    assert "not a separate term" not in text and np.all(added > rates)
     with pytest.raises(ValueError):
         budget.report(result, tmp_path / "eye.txt", 0.01, "test", slicer_noise_rms=2e-3)
     with pytest.raises(ValueError):
