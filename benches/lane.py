@@ -343,9 +343,11 @@ def main(argv=None):
     if args.bench == "model":
         # the error-rate estimate takes the boost program's codes, as the lane bench does, while train_us stays the
         # train program's
-        _, setting = boosted_setting(found, folder / "boost", point["vinppd"], spent)
+        boosted, setting = boosted_setting(found, folder / "boost", point["vinppd"], spent)
         print("note: the noise, the model's eye and the estimate are taken at the VGA code, post-amplifier state, "
-              "boost and DAC codes that the boost program ends on")
+              f"boost and DAC codes that the boost program ends on, whose training ended with flags: "
+              f"{boosted.get('flags')}")
+        print(f"boost_clean = {int(boosted.get('flags') == 'none' and boosted.get('mission_clean') == 1)}")
         noise = report_noise(point, folder / "noise", setting, spent)
         eye_run, dump, model_heights = model_eye(found, folder / "eye", point, setting, spent)
         for name, height in zip(budget.NAMES, model_heights):

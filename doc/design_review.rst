@@ -248,9 +248,23 @@ bench at two crossed corners. The reviewer found no fault in the bypass switch's
        chain 3.2 dB up against 0.2 dB on code 3. That widens the noise bandwidth. No harm was shown, and the noise
        budget was not run at those codes.
      - low
-     - None yet. The noise budget takes its .noise run at boost 0, and says so. In the sign-off run of 4d6a916
-       only ff_cold through the 9 dB channel picks a boost2 code (code 4).
-     - Not covered. The noise at boost codes other than 0 is not simulated (cr2_boost_noise in signoff/pending).
+     - The noise budget takes its .noise at the VGA code, post-amplifier state and boost that training ends on,
+       and the post-amplifier's feedback capacitors roll the chain off above the Nyquist frequency (Noise at the
+       weak end of the input range).
+     - The model bench's ``model.noise_mv`` and ``model.ser_estimate`` at the trained setting at every corner at
+       120 and 240 mVppd, and the lane bench's estimate at its own codes.
+   * - NR1
+     - The noise budget was taken at VGA code 0, state 1, boost 0, the strongest input's setting. At the codes that
+       120 mVppd trains to the noise at the slicer inputs is 10.2 mV rms at tt and 10.75 mV at ss_hot, against 6.7
+       and 7.4 mV, and the estimate on the model's eye falls from about 1e-10 to 7.5e-6 and 1.9e-5.
+     - high
+     - The noise and the estimate are taken at the trained setting at both ends of the input range, the estimate adds
+       the slicers' own noise, and the post-amplifier's bandwidth is cut to the eye's needs (Noise at the weak end of
+       the input range). The estimate still misses 1e-12 at the weak end at four corners, with three recorded
+       attempts (doc/attempts/noise_margin.rst).
+     - Project rows ``ser_estimate_120`` and ``ser_estimate_240`` on the model bench at every corner
+       (signoff/pending where missed), the datasheet's noise referred to the pads and sensitivity (``make
+       sensitivity``, doc/runs/sensitivity.txt).
 
 Linearity and AGC window
 ------------------------
@@ -739,3 +753,54 @@ the slicers, but the load peaked more, the boost program chose other codes and t
 on the same copies. A lower impedance in the CTLE and post-amplifier from the energy margin, and the CTLE's divider
 replaced by a cell ratio, were not tried, because each moves every gain of the AGC window and the second gives the
 CTLE's cells 1.4 times their swing.
+
+Review
+~~~~~~
+
+The change, in its first form with the attenuator's switch and state 2's lowest code, was read against the
+specification by a reviewer who had no part in it, with the logic's unit checks, the vga_ctle bench on a copy at
+ff_hot, the model on the copies' characterisations and AC runs of the front end in both switch positions. The reviewer
+found the noise figures reproduced (7.35 mV rms and the same shares at ff_hot at (12, 3, 3)), the feedback
+capacitors' time constants as stated, the harness's instant table indexed as the testbench reads it, and the
+switch's closed resistance and open node sound at ff_hot. The four faults below all concern the switch and the lowest
+code, and were answered by withdrawing both. The switch's charge injection at a handover and its operating point away
+from ff_hot were not checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - NR2
+     - State 2 code 10 gives 0.45 to 0.51 dB more than state 1 code 15, so with state 2's lowest code at 10 a target
+       between them has no end point: at tt at 150 mVppd the train program ends unsettled after 96 AGC steps, and the
+       boost program at tt at 120 mVppd ends at (15, 1, 2) with the same flags, which the model bench did not print.
+     - high
+     - The lowest code is withdrawn, so every handover again keeps five codes of overlap. The model bench prints the
+       boost program's flags and ``model.boost_clean``, and the sensitivity counts a flagged training as missing.
+     - The training row at 120 and 240 mVppd at every corner, ``model.boost_clean``, tests/test_sensitivity.py.
+   * - NR3
+     - With the switch open about 0.6 pF leaves each pad, and the pads' response changes (state 2 over state 1 at
+       ss_cold: +15% at 4 GHz, +55% at 8 GHz, the pulse 10 ps earlier), while the model scaled state 1's pulse by one
+       gain. The instant then kept 58 to 82% of the linear eye in states 2 and 3 (ss_cold state 3: 362.9 ps against
+       340.7 ps).
+     - high
+     - The switch is withdrawn, so the pads' load is the same in every state.
+     - Not applicable after the withdrawal. The instant by state remains and is covered by the eye rows and
+       ``lane.model_eye_error_pct``.
+   * - NR4
+     - spacing_ratio_180mv at ff_hot falls to 0.9096 (0.9263 before), because the lowest code puts 240 mVppd with a
+       180 mV target onto state 1 code 10; spacing_ratio_120 falls from 0.9537 to 0.9334.
+     - high
+     - The switch and the lowest code are withdrawn, so the AGC's states are as before.
+     - The spacing rows at every corner and crossing (vga_ctle bench).
+   * - NR5
+     - The bench's check of state 2's entry was taken at a 150 mV target. At ff_hot's real target, 153 and 162 mVppd at
+       state 2 code 10 give 0.910 and 0.901.
+     - medium
+     - Withdrawn with the switch; the check is gone from the vga_ctle bench.
+     - Not applicable after the withdrawal.
