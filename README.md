@@ -25,7 +25,7 @@ the codes that the logic found on the model.
 | vga, vga_cell | analog/vga.sp, analog/vga_cell.sp | gm/gm VGA of lvt PMOS and slvt NMOS cells, 15 thermometer cells (six 1X, four 1.5X, five 2X), mute by gate switching |
 | vga_ldo | analog/vga_ldo.sp | replica 1X cell on the constant-gm reference sets vref; Miller-compensated LDO with a 12000-fin pass device copies it onto vddr |
 | ctle | analog/ctle.sp | degenerated inverter cells with switched source capacitors and, on boost2, a switched bypass of the input divider (boost[2:0]) |
-| postamp | analog/postamp.sp | two shunt-feedback inverter stages, four gain states 3 dB apart (coarse[1:0]) |
+| postamp | analog/postamp.sp | two shunt-feedback inverter stages, four gain states 3 dB apart (coarse[1:0]), feedback capacitors that roll it off near 5 GHz |
 | slicer, thdac | analog/slicer.sp, analog/thdac.sp | PMOS-input StrongARM with SR latch, 8-bit threshold DAC at about 2 mV a code |
 | clkbuf, bias | analog/clkbuf.sp, analog/bias.sp | phase buffers; a constant-gm reference with a clamp for the LDO, reference current for the DACs |
 | rx_lane | analog/rx_lane.sp | top level, instances only |
@@ -133,7 +133,9 @@ at CORNER, `make logic` runs the logic bench and the reset test, and `make model
 symbols through the model at tt and records them in doc/runs/model_random.txt. `make area` counts the lane's fins, resistors
 and capacitors from the netlists and estimates its area from assumed densities. `make crossed` runs every block bench at
 the eight crossed corners and `make wires` every block bench and the lane at doubled wire loads, three simulations
-at once (WORKERS), and each writes its judged figures to doc/runs/. `make sensitivity` finds, at each of the five
+at once (WORKERS), and each writes its judged figures to doc/runs/. `make stretch` runs the two stretch lanes (9 dB
+channel, doubled wire loads) at all five corners, of which sign-off runs two corners each, and writes
+doc/runs/stretch.csv. `make sensitivity` finds, at each of the five
 corners and WORKERS corners at once, the smallest launched swing on a 5 mV grid from 40 to 240 mVppd at which the
 model's error-rate estimate meets 1e-12, and writes doc/runs/sensitivity.txt.
 
