@@ -276,8 +276,6 @@ What the estimate assumes:
 * The thresholds sit at the eye centres of the model's sampling instant, and the instant is the linear eye's best
   for the boost and the post-amplifier state that training ends in.
 
-@@NOISE_TABLE@@
-
 Referred to the pads (differential, the output density over the gain from the pads at each frequency), the chain's
 noise at tt is below, beside the inverter-based VGA of "Design of an Inverter-Based Variable Gain Amplifier for PAM-4
 Optical Receivers" (section Noise Results), which is the VGA alone at 1.8 V. GRIPS's figures include the CTLE and
@@ -307,10 +305,6 @@ At the lowest gain the CTLE gives 44% of the noise power at the slicer inputs an
 highest gain 61% and 28%, the VGA 3% and 11%. Most of the gap to the reference lies behind the VGA: the chain's
 small signal passes the CTLE's input divider and active-inductor gate resistors and the post-amplifier's input
 resistors at a low level.
-
-@@SHARE_TABLE@@
-
-@@SENSITIVITY@@
 
 Blocks
 ------
