@@ -690,7 +690,9 @@ gate at the virtual ground, where the swing is smallest, so the CTLE sees the sa
 inverter's open-loop gain near 15 could not hold a loop gain of 3 at the top state's 16 dB in one stage, hence the
 two. A small cross-coupled pair on the first stage's output raises its loop gain, and 0.55 and 0.8 fF from each
 virtual ground to the opposite output cancel most of the inverters' gate-drain capacitance across the feedback
-resistors.
+resistors. A capacitor across each feedback resistor, at one time constant per stage (6 ps in the first, 20 ps in the
+second), rolls each stage off above the Nyquist frequency, so the chain's noise bandwidth suits 8 GBd, and a
+stage's pole stays put when its switch shorts part of the resistor, because every part has the same time constant.
 
 Sizes
 ^^^^^
@@ -1687,11 +1689,13 @@ and 15 and its poles at codes 0 and 15 (the codes between are interpolated in th
 response for every boost code fitted with one zero and two poles, the post-amplifier's curve, pole and delay beyond
 that pole in each of its four coarse states (the delay as the slope of the phase against frequency up to 4 GHz), and the slicer's threshold at seven DAC codes, its sampling delay through clkbuf and its
 clock-to-output time. Each stage is loaded by the next one and biased by the lane's own bias block. A .noise run
-gives the noise at the slicer inputs. The characterisation took 35 to 48 CPU seconds a corner in the sign-off run.
+gives the noise at the slicer inputs at VGA code 0, state 1, boost 0, and one more evaluation of the slicer gives its
+own input-referred noise. The characterisation took 35 to 48 CPU seconds a corner in the sign-off run of fd6b4be.
 
-The noise budget (benches/budget.py) takes the model's sampled eye, adds the characterised noise and an assumed
-1 ps rms of random clock jitter times each sample's slope, and estimates each eye's symbol error rate as a sum of
-Gaussian tails. The jitter is an assumption, not a simulation, and the rate is an estimate.
+The noise budget (benches/budget.py) takes the model's sampled eye, adds the front end's noise from a .noise run at
+the setting that training ends on, the slicers' own noise and an assumed 1 ps rms of random clock jitter times each
+sample's slope, and estimates each eye's symbol error rate as a sum of Gaussian tails (Noise, above). The jitter is an
+assumption, not a simulation, and the rate is an estimate.
 
 .. list-table:: Model parameters at each corner, from benches/characterise.py in the lane bench of the whole sign-off run of fd6b4be (schematic)
    :header-rows: 1
