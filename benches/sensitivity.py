@@ -231,11 +231,8 @@ def corner_main(args):
 
 def judged(corner, status, output, error):
     """The corner's lines for the results file: its output, indented, or one line with its error."""
-    failed = None
-    if status != 0:
-        lines = [line.strip() for line in (error or "").splitlines() if line.strip()]
-        failed = lines[-1] if lines else f"exit status {status}"
-    else:
+    failed = sweep.failure(status, error)
+    if failed is None:
         try:
             figures = sweep.figures(output)
         except ValueError as problem:

@@ -132,14 +132,19 @@ def verdict(value, low, high):
     return "pass"
 
 
+def failure(status, error):
+    """The last error line of a run that exited non-zero, or its exit status; None for a run that exited 0."""
+    if status == 0:
+        return None
+    lines = [line.strip() for line in (error or "").splitlines() if line.strip()]
+    return lines[-1] if lines else f"exit status {status}"
+
+
 def judge(case, bench, status, output, error, bounds):
     """Result lines (dicts of COLUMNS) of one run: every printed figure and every row's figure, or one line
     'run failed' with the last error line when the run failed or printed a garbled figure."""
-    failed = None
-    if status != 0:
-        lines = [line.strip() for line in (error or "").splitlines() if line.strip()]
-        failed = lines[-1] if lines else f"exit status {status}"
-    else:
+    failed = failure(status, error)
+    if failed is None:
         try:
             found = figures(output)
         except ValueError as problem:
