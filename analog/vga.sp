@@ -7,10 +7,10 @@ Nmutep mutb mute vddr vddr pmos_lvt l=20n nfin=1 $ static level
 Nmuten mutb mute vss vss nmos_lvt l=20n nfin=1
 
 * series gates from the coupling nodes
-Nswpn inp mutb gp vss nmos_slvt l=20n nfin=64 $ 64 fins, so its channel noise is a small part of the chain's
-Nswpp inp mute gp vddr pmos_slvt l=20n nfin=64 $ same as the nmos half, both at half overdrive
-Nswnn inn mutb gn vss nmos_slvt l=20n nfin=64 $ 64 fins, so its channel noise is a small part of the chain's
-Nswnp inn mute gn vddr pmos_slvt l=20n nfin=64 $ same as the nmos half, both at half overdrive
+Nswpn inp mutb gp vss nmos_slvt l=20n nfin=32 $ 32 fins put the gate-node pole near 55 GHz
+Nswpp inp mute gp vddr pmos_slvt l=20n nfin=32 $ same as the nmos half, both at half overdrive
+Nswnn inn mutb gn vss nmos_slvt l=20n nfin=32 $ 32 fins put the gate-node pole near 55 GHz
+Nswnp inn mute gn vddr pmos_slvt l=20n nfin=32 $ same as the nmos half, both at half overdrive
 
 * gates to vbias when muted
 Ntiepn gp mute vbias vss nmos_slvt l=20n nfin=4 $ carries no current, only holds the gates

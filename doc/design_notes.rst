@@ -485,3 +485,8 @@ Clock buffer jitter from a static .noise.
    that the edge never sees: at tt a 1 uA step drawn from the first stage's output moved the edge by 0.20 ps against
    47 ps predicted by the static transfer (a deck outside the benches). The figure is printed by the sampler bench
    and not used in the estimate.
+
+Operating point lost with wider mute gates.
+   With the VGA's mute gates at 64 fins the ctle bench's first operating point at ff_cold failed dynamic and true gmin
+   stepping, source stepping and the transient start, and the bench stopped on the error. The gates' share of the
+   noise was 7% at 120 mVppd at tt, so they stay at 32 fins, with which the bench converges.

@@ -670,9 +670,6 @@ The change
        second), so the closed loop rolls off above the Nyquist frequency and a stage's pole does not move with its
        switch. The post-amplifier's bandwidth falls from 15 to 19 GHz to 5.1 to 5.7 GHz at tt.
      - unchanged
-   * - vga
-     - The mute's series gates double to 64 fins, which halves their share of the noise (7% at 120 mVppd at tt).
-     - unchanged
    * - model
      - The harness places the phases at the linear eye's best instant for the boost and the post-amplifier state that
        training ends in. With the post-amplifier's poles near 5 GHz the eye's centre moves by up to 5 ps between states.
@@ -724,9 +721,10 @@ because the chain takes most of its gain behind the VGA at the codes that 120 mV
 0.64 of tt's with resistors and capacitors 20% low, so the post-amplifier's poles sit at 6.8 to 8 GHz, and it runs
 at 105 C in state 3 at boost 3.
 
-Swing and headroom. The feedback capacitors and the mute gates carry no current, so vddr, vref, the LDO's load, the
-rest margins of every stage and the settled levels of the spacing rows are as before. The wider mute gates double
-the capacitance that couples the input past them when muted.
+Swing and headroom. The feedback capacitors carry no current, so vddr, vref, the LDO's load, the rest margins of
+every stage and the settled levels of the spacing rows are as before. The copies that the budgets above were taken on
+also had the mute's series gates at 64 fins, which halved their 7% share of the noise at 120 mVppd at tt. They were
+set back to 32 fins, because the ctle bench's operating point then failed at ff_cold.
 
 Withdrawn
 ~~~~~~~~~

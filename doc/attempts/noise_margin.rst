@@ -93,13 +93,15 @@ strong input at a low-gain corner into the VGA, and without it such an input rea
 The attenuator's switch and the lowest code were withdrawn (doc/design_review.rst, Noise at the weak end of the input
 range, Withdrawn).
 
-Built form: the feedback capacitors alone
------------------------------------------
+Attempt 5: the feedback capacitors and the wider mute gates
+-----------------------------------------------------------
 
 Attempt 4 without the attenuator's switch, with coarse1's 6 dB step and the AGC's handovers as before, so that no
-swing moves. The first stage's capacitors are 3 and 1.9 fF, for 6 ps across its 2 and 3.1 kohm.
+swing moves. The first stage's capacitors are 3 and 1.9 fF, for 6 ps across its 2 and 3.1 kohm. The built form is
+this attempt with the mute gates back at 32 fins, because at 64 fins the ctle bench's operating point failed at
+ff_cold. Its figures from the whole sign-off run are in the datasheet (Noise).
 
-.. list-table:: Estimate of the built form on copies (model, without the slicers' own noise)
+.. list-table:: Estimate of attempt 5 on copies (model, without the slicers' own noise)
    :header-rows: 1
 
    * - Corner
