@@ -276,6 +276,77 @@ What the estimate assumes:
 * The thresholds sit at the eye centres of the model's sampling instant, and the instant is the linear eye's best
   for the boost and the post-amplifier state that training ends in.
 
+.. list-table:: Noise budget at the trained setting, model bench of the whole sign-off run of .ci/run on a clean clone of 774dbea (schematic blocks, model eye)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - setting (code, state, boost) at 120 / 240 mVppd
+     - (9, 2, 2) / (4, 1, 2)
+     - (9, 2, 2) / (4, 1, 2)
+     - (7, 2, 2) / (2, 1, 2)
+     - (12, 2, 3) / (1, 2, 3)
+     - (13, 3, 3) / (7, 2, 3)
+   * - noise at the slicer inputs, 120 / 240 mVppd (mV rms)
+     - 6.90 / 5.08
+     - 6.99 / 5.25
+     - 6.16 / 4.53
+     - 6.70 / 6.21
+     - 10.01 / 7.10
+   * - slicers' own noise (mV rms)
+     - 0.71
+     - 0.84
+     - 0.41
+     - 0.56
+     - 1.15
+   * - smallest model eye, 120 / 240 mVppd (mV)
+     - 82.1 / 83.0
+     - 75.0 / 75.0
+     - 83.3 / 82.0
+     - 89.4 / 87.2
+     - 102.5 / 98.3
+   * - estimate at 120 mVppd (row ser_estimate_120)
+     - **2.0e-10**
+     - **3.8e-09**
+     - 5.9e-13
+     - **4.9e-12**
+     - **2.3e-08**
+   * - estimate at 240 mVppd (row ser_estimate_240)
+     - 2.9e-17
+     - 4.0e-14
+     - 5.5e-21
+     - 7.6e-13
+     - **3.0e-12**
+   * - noise at the pads at 1 GHz, 120 / 240 mVppd (nV/sqrt(Hz))
+     - 25.8 / 38.4
+     - 30.5 / 45.2
+     - 25.8 / 38.1
+     - 17.2 / 34.4
+     - 21.9 / 31.9
+   * - noise at the pads, 10 MHz to 5 GHz, 120 / 240 mVppd (mV rms)
+     - 1.39 / 2.07
+     - 1.68 / 2.49
+     - 1.40 / 2.07
+     - 0.93 / 1.84
+     - 1.19 / 1.72
+
+The estimate meets 1e-12 at 240 mVppd at every corner but ff_hot (3.0e-12), and at 120 mVppd only at ss_cold
+(5.9e-13); both rows stand in signoff/pending, with the attempts in doc/attempts/noise_margin.rst. The feedback
+capacitors cut the noise by a third and the estimates by two to six decades, but at the codes that 120 mVppd trains
+to most of the chain's gain lies behind the VGA, where the CTLE's gate resistors and input divider and the
+post-amplifier's input resistors add most of the noise. ff_hot is worst: its feedback time constants are 0.64 of
+tt's, so its noise bandwidth is the widest, and it runs at 105 C in the top coarse state.
+
+Before the post-amplifier's feedback capacitors, the same bench (with the noise at the trained setting, on the
+chain of 8fbe055, without the slicers' own noise) gave at 120 and 240 mVppd: tt 10.20 and 7.34 mV rms, estimates
+7.5e-6 and 7.0e-9; ss_hot 10.75 and 7.91 mV, 1.9e-5 and 1.2e-7; ss_cold 9.72 and 6.96 mV, 6.7e-7 and 3.1e-10;
+ff_cold 9.17 and 8.46 mV, 2.0e-7 and 1.0e-8; ff_hot 13.07 and 9.49 mV, 4.6e-5 and 3.4e-8 (signoff sim of the model
+bench at every corner, schematic). The budget then took its noise at VGA code 0, state 1, boost 0 only, 5.7 to 7.4 mV.
+
 Referred to the pads (differential, the output density over the gain from the pads at each frequency), the chain's
 noise at tt is below, beside the inverter-based VGA of "Design of an Inverter-Based Variable Gain Amplifier for PAM-4
 Optical Receivers" (section Noise Results), which is the VGA alone at 1.8 V. GRIPS's figures include the CTLE and
@@ -292,19 +363,40 @@ the post-amplifier behind the VGA, the whole of the chain's noise (``python3 ben
      - reference VGA: 1 GHz (nV/sqrt(Hz)), 10 MHz to 5 GHz (uV rms)
    * - lowest gain (VGA code 0, state 0, boost 0)
      - 54.5
-     - 3170
-     - 3.52
+     - 3173
+     - 3.53
      - 2.3, 162
    * - highest gain (VGA code 15, state 3, boost 0)
-     - 19.0
-     - 1097
-     - 8.65
+     - 19.2
+     - 1116
+     - 8.84
      - 1.26, 89
 
 At the lowest gain the CTLE gives 44% of the noise power at the slicer inputs and the post-amplifier 53%, and at the
-highest gain 61% and 28%, the VGA 3% and 11%. Most of the gap to the reference lies behind the VGA: the chain's
+highest gain 58% and 27%, the VGA 4% and 14%. Most of the gap to the reference lies behind the VGA: the chain's
 small signal passes the CTLE's input divider and active-inductor gate resistors and the post-amplifier's input
 resistors at a low level.
+
+The shares at the two ends of the input range at tt, from the same model benches:
+
+.. list-table:: Share of the noise power at the slicer inputs at tt, by block (%)
+   :header-rows: 1
+
+   * - Swing, setting
+     - VGA
+     - CTLE
+     - post-amplifier
+     - termination, package and source
+   * - 120 mVppd, (9, 2, 2)
+     - 17.0
+     - 57.2
+     - 25.5
+     - 0.3
+   * - 240 mVppd, (4, 1, 2)
+     - 9.6
+     - 48.2
+     - 42.1
+     - 0.1
 
 Blocks
 ------
