@@ -802,3 +802,31 @@ from ff_hot were not checked.
      - medium
      - Withdrawn with the switch; the check is gone from the vga_ctle bench.
      - Not applicable after the withdrawal.
+
+Status after the build
+~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are from the whole sign-off run of .ci/run on a clean clone of 774dbea (schematic, model for the
+estimates).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Fault
+     - Result
+   * - NR1
+     - The noise at the trained setting is 6.2 to 10.0 mV rms at 120 mVppd and 4.5 to 7.1 mV at 240 mVppd, against 9.2
+       to 13.1 and 7.0 to 9.5 before. The estimate meets 1e-12 at 240 mVppd at four corners (ff_hot 3.0e-12) and at
+       120 mVppd at ss_cold only (tt 2.0e-10, ss_hot 3.8e-9, ff_cold 4.9e-12, ff_hot 2.3e-8), so both rows stand in
+       signoff/pending with the attempts of doc/attempts/noise_margin.rst.
+   * - CR2
+     - The model bench takes its noise at the boost that training ends on: boost 2 or 3 at every corner and swing.
+   * - NR2 to NR5
+     - Withdrawn with the attenuator's switch. Training ends clean at 120 and 240 mVppd at every corner in 1.49 to
+       3.22 us, and the boost program's training is clean at every corner and swing (``model.boost_clean``).
+
+The lane keeps every row it met before. Its eyes are 72.3 to 98.6 mV high against 76.3 to 97.9 mV before, and their
+smallest width falls from 0.616 to 0.464 UI at the slow corners, where the feedback capacitors' time constants are
+1.44 times tt's. The spacing rows, the VGA's rows, the CTLE's boost and the LDO's phase margin are as before, since
+the capacitors move no DC level and sit behind the vga_ctle bench's settled levels.

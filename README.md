@@ -40,35 +40,39 @@ the codes that the logic found on the model.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of fd6b4be on 2026-12-21, which ran
-each bench named in the last column at every corner. Lane and block figures come from the schematic, since no block
-is drawn. Training, the logic bench and the model's eye come from the real-number model, fitted to the schematic's
-block runs at the same corner in the same run (the logic bench reads the committed tt fit). The lane runs on the
-codes that the logic found on the model. Figures in bold miss their limit. The rows marked "before" give the eye heights,
-widths and energy of the sign-off run of 9fa817e, before the chain was changed for linearity (doc/design_review.rst,
-Linearity and AGC window).
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of 774dbea on 2026-12-21, which ran
+each bench named in the last column at every corner, unless another run is named. Lane and block figures come from the
+schematic, since no block is drawn. Training, the logic bench, the model's eye and the noise budget come from the
+real-number model, fitted to the schematic's block runs at the same corner in the same run (the logic bench reads the
+committed tt fit), and the noise from .noise runs of the schematic. The lane runs on the codes that the logic found on
+the model. Figures in bold miss their limit. The rows marked "before" are from the sign-off run of fd6b4be, before the
+post-amplifier's feedback capacitors (doc/design_review.rst, Noise at the weak end of the input range).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Run, source |
 |---|---|---|---|---|---|---|---|
 | PRBS7 symbol errors, 7 dB channel, 128 compared | 0 | 0 | 0 | 0 | 0 | 0 | lane, schematic |
-| smallest eye height at the slicer inputs (mV) | at least 40 | 85.1 | 76.3 | 84.2 | 89.5 | 97.9 | lane, schematic |
-| the same, before (mV) | | 84.0 | 77.2 | 92.2 | 83.0 | 93.5 | lane of 9fa817e, schematic |
-| smallest eye width (UI) | at least 0.3 | 0.624 | 0.616 | 0.632 | 0.616 | 0.616 | lane, schematic |
-| the same, before (UI) | | 0.648 | 0.608 | 0.624 | 0.600 | 0.616 | lane of 9fa817e, schematic |
-| outer level (mV) and spacing ratio at the slicer inputs at the sampling instant (project figure) | | 152.5, 0.954 | 139.2, 0.941 | 153.5, 0.947 | 168.4, 0.962 | 181.8, 0.916 | lane, schematic |
-| VGA code and coarse state that the logic picks | | 5, 1 | 4, 1 | 3, 1 | 2, 2 | 7, 2 | lane, model |
-| CTLE boost code that the logic picks, 7 and 9 dB channels | | 2, 3 | 1, 2 | 1, 2 | 3, 4 | 3, 4 | lane, model |
-| PRBS7 errors at 120 mVppd (project row) | 0 | | | | | 0 (eye 102.3 mV, code 13, state 3) | lane, schematic |
+| smallest eye height at the slicer inputs (mV) | at least 40 | 79.7 | 72.3 | 77.9 | 83.8 | 98.6 | lane, schematic |
+| the same, before (mV) | | 85.1 | 76.3 | 84.2 | 89.5 | 97.9 | lane of fd6b4be, schematic |
+| smallest eye width (UI) | at least 0.3 | 0.560 | 0.464 | 0.464 | 0.632 | 0.624 | lane, schematic |
+| the same, before (UI) | | 0.624 | 0.616 | 0.632 | 0.616 | 0.616 | lane of fd6b4be, schematic |
+| outer level (mV) and spacing ratio at the slicer inputs at the sampling instant (project figure) | | 145.3, 0.953 | 144.1, 0.944 | 151.9, 0.961 | 156.8, 0.961 | 181.1, 0.918 | lane, schematic |
+| VGA code, coarse state and boost that the logic picks | | 4, 1, 2 | 4, 1, 2 | 2, 1, 2 | 1, 2, 3 | 7, 2, 3 | lane, model |
+| PRBS7 errors at 120 mVppd (project row) | 0 | | | | | @@PRBS120@@ | lane, schematic |
 | energy, analog lane with clock buffers (pJ/bit) | at most 0.75 | 0.116 | | | | | lane, schematic |
-| the same, before (pJ/bit) | | 0.094 | | | | | lane of 9fa817e, schematic |
-| model against transistors on eye height (%) | at most 20 | 3.24 | 2.95 | 4.06 | 3.02 | 0.14 | lane, model and schematic |
-| training at 120 mVppd (us) | at most 50 | 1.92 | 1.92 | 1.64 | 2.21 | 3.08 | model |
-| training at 240 mVppd (us) | at most 50 | 2.21 | 2.21 | 2.50 | 1.78 | 1.35 | model |
+| model against transistors on eye height (%) | at most 20 | 4.14 | 3.84 | 5.32 | 4.16 | 0.25 | lane, model and schematic |
+| training at 120 mVppd (us) | at most 50 | 2.07 | 2.21 | 1.78 | 2.36 | 3.22 | model |
+| training at 240 mVppd (us) | at most 50 | 2.07 | 1.92 | 2.21 | 1.78 | 1.49 | model |
+| noise at the slicer inputs at the trained setting, 120 and 240 mVppd (project figure, mV rms) | | 6.90, 5.08 | 6.99, 5.25 | 6.16, 4.53 | 6.70, 6.21 | 10.01, 7.10 | model, .noise of the schematic |
+| the same, before (mV rms) | | 10.20, 7.34 | 10.75, 7.91 | 9.72, 6.96 | 9.17, 8.46 | 13.07, 9.49 | model bench of 8fbe055 |
+| error-rate estimate at 120 mVppd (project row) | at most 1e-12 | **2.0e-10** | **3.8e-9** | 5.9e-13 | **4.9e-12** | **2.3e-8** | model, .noise of the schematic |
+| error-rate estimate at 240 mVppd (project row) | at most 1e-12 | 2.9e-17 | 4.0e-14 | 5.5e-21 | 7.6e-13 | **3.0e-12** | model, .noise of the schematic |
+| the same at 120 and 240 mVppd, before | | 7.5e-6, 7.0e-9 | 1.9e-5, 1.2e-7 | 6.7e-7, 3.1e-10 | 2.0e-7, 1.0e-8 | 4.6e-5, 3.4e-8 | model bench of 8fbe055 |
+| sensitivity: smallest swing at which the estimate meets 1e-12 (mVppd) | | @@SENS@@ | make sensitivity, model |
 | logic bench failures | 0 | 0 | | | | | logic, model |
 | outputs unknown after reset | 0 | 0 | | | | | logic, Icarus |
 | VGA range (dB) | at least 7.5 | 8.34 | 8.23 | 8.43 | 8.39 | 8.17 | vga, schematic |
 | VGA smallest and largest step (dB) | 0.3 to 0.7 | 0.46, 0.65 | 0.46, 0.64 | 0.47, 0.65 | 0.46, 0.65 | 0.45, 0.64 | vga, schematic |
-| VGA lowest bandwidth (GHz) | at least 6 | 18.7 | 15.5 | 16.3 | 22.6 | 21.5 | vga, schematic |
+| VGA lowest bandwidth (GHz) | at least 6 | 18.7 | 15.5 | 16.3 | 22.7 | 21.5 | vga, schematic |
 | VGA bandwidth spread (%) | at most 10 | 3.1 | 2.8 | 2.6 | 2.5 | 2.9 | vga, schematic |
 | spacing ratio at the post-amplifier output | at least 0.92 | 0.967 | 0.944 | 0.961 | 0.977 | 0.945 | vga_ctle, schematic |
 | slicer offset after trim, 8 seeds (mV) | at most 10 | 1.56 | 1.56 | 1.56 | 1.56 | 4.69 | slicer, schematic |
@@ -76,13 +80,13 @@ Linearity and AGC window).
 | spacing ratio at 120 mVppd (project row) | at least 0.92 | 0.981 | 0.966 | 0.989 | 0.989 | 0.954 | vga_ctle, schematic |
 | spacing ratio at 140 mVppd (project row) | at least 0.92 | 0.980 | 0.962 | 0.986 | 0.987 | 0.951 | vga_ctle, schematic |
 | spacing ratio at a 180 mV outer level (project row) | at least 0.92 | 0.960 | 0.923 | 0.969 | 0.973 | 0.926 | vga_ctle, schematic |
-| CTLE boost at 4 GHz over DC from the VGA's output, best code (project row, dB) | at least 9 | 10.87 | 10.94 | 11.14 | 10.13 | 10.03 | ctle, schematic |
+| CTLE boost at 4 GHz over DC from the VGA's output, best code (project row, dB) | at least 9 | 10.87 | 10.95 | 11.14 | 10.13 | 10.03 | ctle, schematic |
 | post-amplifier coarse steps (project figure, dB) | | 3.14 to 3.17 | 3.03 to 3.05 | 3.20 to 3.23 | 3.20 to 3.22 | 3.02 to 3.05 | ctle, schematic |
 | threshold DAC span (project row, mV) | at least 500 | **479** | **448** | 557 | 530 | 559 | slicer, schematic |
 | threshold DAC LSB against 2.0 mV (project row, %) | at most 10 | 6.0 | **12.1** | 9.3 | 3.9 | 9.7 | slicer, schematic |
 | crossed corners (project rows, one corner each) | see text | | 0.961 (120 mV, R and C low) | **17.1%** LSB (R and C low) | | 0.927 (R and C high), 0.954 (120 mV, 0.665 V), **491 mV** span (0.665 V) | vga_ctle and slicer, schematic |
-| PRBS7 errors, 9 dB channel (stretch) | 0 | 0 | 0 | 0 | 0 | 0 | lane, schematic |
-| eye height with wire loads doubled (stretch, mV) | at least 30 | 85.0 | 77.6 | 85.4 | 81.6 | 97.9 | lane, schematic |
+| PRBS7 errors and smallest eye (mV), 9 dB channel (stretch) | 0 | @@S9@@ | lane, schematic |
+| eye height with wire loads doubled (stretch, mV) | at least 30 | @@SW@@ | lane, schematic |
 
 The logic's layout comes from the flow bench of the same run (`python3 flow/flow.py`), which takes rx_logic through
 the stock OpenROAD flow and times the routed, extracted block at the kit's slow and fast Liberty corners with a 5%
