@@ -343,7 +343,14 @@ def main(argv=None):
     if args.bench == "model":
         # the error-rate estimate takes the boost program's codes, as the lane bench does, while train_us stays the
         # train program's
-        boosted, setting = boosted_setting(found, folder / "boost", point["vinppd"], spent)
+        try:
+            boosted, setting = boosted_setting(found, folder / "boost", point["vinppd"], spent)
+        except Untrained as problem:
+            # train_us above stands for the training row, so the bench ends cleanly and the estimate's rows find no
+            # figure
+            print(f"note: {problem}; no noise, eye or estimate is run")
+            report_cpu(spent)
+            return 0
         print("note: the noise, the model's eye and the estimate are taken at the VGA code, post-amplifier state, "
               f"boost and DAC codes that the boost program ends on, whose training ended with flags: "
               f"{boosted.get('flags')}")

@@ -266,9 +266,11 @@ def aperture(instants, fractions):
 
 def slicer_noise(bench, change=2 * DIFFERENCE):
     """(input-referred noise in V rms, pair gain, capacitance per integration node in F, t_l in s from the phase's
-    50% edge) from one evaluation of two slicers at code 0, at +change/2 and -change/2 about zero, on one clock
-    buffer. The gain is a difference, so the slicer's own threshold at code 0 (under a millivolt) drops out."""
-    rows = [(change / 2, 0, "slicer", "thdac", "vdd"), (-change / 2, 0, "slicer", "thdac", "vdd")]
+    50% edge) from one evaluation of two slicers at code 0, at +change/2 and -change/2 about the code-0 threshold
+    where the bench has measured it (bench.zero), else about zero, on one clock buffer. The gain is a difference, so
+    the threshold itself drops out."""
+    centre = 0.0 if bench.zero is None else bench.zero
+    rows = [(centre + change / 2, 0, "slicer", "thdac", "vdd"), (centre - change / 2, 0, "slicer", "thdac", "vdd")]
     saved = [f"v(dac{side}{k})" for k in range(2) for side in "pn"]
     saved += ["@n.xs0.ntail[ids]", "@n.xs1.ntail[ids]", "v(q0)", "v(q1)"]
     edges, time, wave = bench.simulate(rows, 1, saved)

@@ -97,7 +97,7 @@ the first and the last 8 UI of the window, which with the attenuator also carrie
 symbols, so that they can be set beside the settled levels of the vga_ctle bench. A run costs 8 to 10 CPU minutes (316
 bits simulated) with eight lanes sharing the machine. The simulation has no noise, so a run proves no error rate.
 
-.. list-table:: Lane at every corner, 240 mVppd, on the logic's codes, from the whole sign-off run of .ci/run on a clean clone of fd6b4be on 2026-12-21 (schematic, model for the model's eye)
+.. list-table:: Lane at every corner, 240 mVppd, on the logic's codes, from the whole sign-off run of .ci/run on a clean clone of 774dbea on 2026-12-21 (schematic, model for the model's eye and the estimate)
    :header-rows: 1
 
    * - Figure
@@ -107,11 +107,11 @@ bits simulated) with eight lanes sharing the machine. The simulation has no nois
      - ff_cold
      - ff_hot
    * - training on the model (model bench, boost 0)
+     - 2.07 us
+     - 1.92 us
      - 2.21 us
-     - 2.21 us
-     - 2.50 us
      - 1.78 us
-     - 1.35 us
+     - 1.49 us
    * - the lane's own training at its boost
      - mission
      - mission
@@ -119,17 +119,17 @@ bits simulated) with eight lanes sharing the machine. The simulation has no nois
      - mission
      - mission
    * - VGA code, coarse state
-     - 5, 1
      - 4, 1
-     - 3, 1
-     - 2, 2
+     - 4, 1
+     - 2, 1
+     - 1, 2
      - 7, 2
    * - boost code, its smallest run over code 0's (mV)
-     - 2, +13.5
-     - 1, +24.3
-     - 1, +27.6
-     - 3, +14.8
-     - 3, +10.6
+     - 2, +50.4
+     - 2, +66.9
+     - 2, +78.7
+     - 3, +23.0
+     - 3, +29.7
    * - DAC codes, lower, middle, upper
      - -56, -1, 54
      - -55, 0, 55
@@ -149,89 +149,93 @@ bits simulated) with eight lanes sharing the machine. The simulation has no nois
      - 0
      - 0
    * - eye heights, lower, middle, upper (mV)
-     - 85.0, 87.8, 85.4
-     - 78.6, 83.0, 76.3
-     - 86.9, 89.1, 84.2
-     - 89.8, 93.7, 89.5
-     - 98.3, 107.6, 97.9
+     - 81.0, 83.8, 79.7
+     - 72.3, 79.5, 76.8
+     - 77.9, 82.8, 81.8
+     - 83.8, 87.6, 84.0
+     - 98.6, 108.4, 98.8
    * - smallest eye width (UI)
-     - 0.624
-     - 0.616
+     - 0.560
+     - 0.464
+     - 0.464
      - 0.632
-     - 0.616
-     - 0.616
+     - 0.624
    * - outer level (mV) and spacing ratio at the sampling instant
-     - 152.5, 0.9538
-     - 139.2, 0.9412
-     - 153.5, 0.9469
-     - 168.4, 0.9621
-     - 181.8, 0.9158
+     - 145.3, 0.953
+     - 144.1, 0.944
+     - 151.9, 0.961
+     - 156.8, 0.961
+     - 181.1, 0.918
    * - model's smallest eye at the same codes (mV), error (%)
-     - 87.8, 3.24
-     - 78.6, 2.95
-     - 87.6, 4.06
-     - 92.2, 3.02
-     - 98.1, 0.14
+     - 83.0, 4.14
+     - 75.0, 3.84
+     - 82.0, 5.32
+     - 87.2, 4.16
+     - 98.3, 0.25
    * - energy (pJ/bit)
      - 0.116
      - 0.109
      - 0.075
-     - 0.130
+     - 0.129
      - 0.195
-   * - symbol error rate, estimate (model's eye, budget)
-     - 6e-10
-     - 2e-8
-     - 3e-11
+   * - symbol error rate, estimate (model's eye, noise at the lane's codes)
+     - 3e-17
      - 4e-14
-     - 6e-13
-   * - noise at the slicer inputs in the budget (mV rms)
-     - 6.688
-     - 7.441
-     - 6.492
-     - 5.669
-     - 6.496
+     - 5e-21
+     - 8e-13
+     - 3e-12
+   * - noise at the slicer inputs at the lane's codes (mV rms)
+     - 5.078
+     - 5.250
+     - 4.525
+     - 6.214
+     - 7.099
    * - CPU seconds: transient, whole lane
-     - 345, 518
-     - 342, 522
-     - 344, 552
-     - 322, 537
-     - 342, 502
+     - 690, 1051
+     - 498, 853
+     - 520, 926
+     - 689, 1098
+     - 680, 1002
    * - 9 dB channel: boost, errors, smallest eye (mV)
-     - 3, 0, 79.1
-     - 2, 0, 75.6
-     - 2, 0, 78.4
-     - 4, 0, 88.8
-     - 4, 0, 99.7
+     - in make stretch
+     - 2, 0, 63.6
+     - 3, 0, 69.1
+     - in make stretch
+     - in make stretch
    * - wire loads doubled: errors, smallest eye (mV)
-     - 0, 85.0
-     - 0, 77.6
-     - 0, 85.4
-     - 0, 81.6
-     - 0, 98.0
+     - in make stretch
+     - 0, 69.6
+     - in make stretch
+     - 0, 83.5
+     - in make stretch
 
 The lane carries PRBS7 without error through the 7 dB channel at every corner on the codes that the logic found on
-the model, with the smallest eye at ss_hot (76.3 mV) and the narrowest at ss_hot, ff_cold and ff_hot (0.616 UI).
-The lane's own training ends in mission with no flag at every corner at the boost it picks, and the boost program
-picks one code more through the 9 dB channel than through the 7 dB one at every corner. The model's smallest eye
-lies within 4.1% of the transistors' at every corner. The model delays the channel's pulse by the post-amplifier's
-delay beyond its one pole, without which the eyes' centres lay 7 to 12 ps after the logic's instant
-(doc/design_notes.rst, Sampling instant early after the two-stage post-amplifier). At the sampling instant the
-outer level lies between 139 mV (ss_hot) and 182 mV (ff_hot), because the AGC places it at each corner's threshold of
-the Vo code, and the spacing ratio there is lowest at ff_hot (0.916), where the largest swing meets the least
-headroom. The vga_ctle rows, taken on settled levels, give 0.945 at 150 mV and 0.926 at 180 mV at ff_hot.
+the model, with the smallest eye at ss_hot (72.3 mV) and the narrowest at ss_hot and ss_cold (0.464 UI). The
+post-amplifier's feedback capacitors cost up to 6.3 mV of eye height (ss_cold) and, at the slow corners, where their
+time constants are 1.44 times tt's, 0.15 UI of width against the sign-off run of fd6b4be. The lane's own training
+ends in mission with no flag at every corner at the boost it picks. The model's smallest eye lies within 5.4% of the
+transistors' at every corner. The model delays the channel's pulse by the post-amplifier's delay beyond its one pole,
+without which the eyes' centres lay 7 to 12 ps after the logic's instant (doc/design_notes.rst, Sampling instant
+early after the two-stage post-amplifier), and the harness places the phases for the post-amplifier state that
+training ends in. At the sampling instant the outer level lies between 144 mV (ss_hot) and 181 mV (ff_hot), because
+the AGC places it at each corner's threshold of the Vo code, and the spacing ratio there is lowest at ff_hot (0.918),
+where the largest swing meets the least headroom. The vga_ctle rows, taken on settled levels, give 0.945 at 150 mV
+and 0.926 at 180 mV at ff_hot.
 
-The error-rate estimate adds the front end's noise from .noise (at boost 0, post-amplifier state 1) and an assumed
-1 ps rms of clock jitter to the model's eye, and is an estimate, not a measurement. The noise at the slicer inputs
-is 5.7 to 7.4 mV rms, about twice what it was before the chain was changed for linearity, and the estimate is above
-1e-12 at tt, ss_hot and ss_cold (signoff/pending, noise_margin). The lane's baseline figure (``lane.baseline_mv``)
-takes the change of the voltage across the coupling capacitors, which with the attenuator also carries about 30% of
-the signal, so it is left out of the table. The transient costs 322 to 345 CPU seconds at its 3 ps step ceiling with
-eight lanes sharing the machine, and the whole lane 502 to 552.
+The error-rate estimate takes the front end's .noise at the lane's own codes, the slicers' own noise and an assumed
+1 ps rms of clock jitter on the model's eye, and is an estimate, not a measurement (Noise, below). The lane's
+baseline figure (``lane.baseline_mv``) takes the change of the voltage across the coupling capacitors, which with the
+attenuator also carries about 30% of the signal, so it is left out of the table. The transient costs 426 to 690 CPU
+seconds at its 3 ps step ceiling with eight benches sharing the machine, against 322 to 345 before the feedback
+capacitors, and the whole lane 772 to 1098.
 
-A transistor lane at 120 mVppd at ff_hot, where the AGC needs state 3 (code 13), runs without error with a smallest
-eye of 102.3 mV (project row prbs_120). Through the 9 dB channel every corner runs without error, with the smallest
-eye at ss_hot (75.6 mV). Doubling every wire load leaves every corner without error, with the smallest eye at
-ss_hot (77.6 mV) and the largest loss at ff_cold (7.9 mV).
+A transistor lane at 120 mVppd at ff_hot, where the AGC needs state 3 (code 13, boost 3), runs without error with a
+smallest eye of 102.8 mV (project row prbs_120). The stretch rows run in sign-off at two corners each: through the 9 dB
+channel ss_hot and ss_cold run without error (smallest eyes 63.6 and 69.1 mV, widths 0.464 and 0.408 UI), and with
+every wire load doubled ss_hot and ff_cold keep eyes of 69.6 and 83.5 mV. ``make stretch`` runs both at all five
+corners and writes doc/runs/stretch.csv. It has not completed on this chain: a run on 774dbea's copy with the wider
+mute gates, stopped before its last four lanes, gave no error at 9 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot
+(eyes 79.2, 63.4, 68.1, 77.5 and 98.9 mV) and 84.1 mV at tt with the wire loads doubled (lane bench, schematic).
 
 .. image:: img/eye_tt.png
 
@@ -242,12 +246,12 @@ package's loss at lossdb 7 and 9 from the channel's AC run.
 .. image:: img/bathtub_tt.png
 
 The bathtub above is the noise budget of benches/budget.py swept across the UI on an eye run of the model at tt
-(240 mVppd, VGA code 5, coarse state 1, boost 2, DAC codes -56, -1, 54 on every phase, the codes that the lane's
-boost program finds) from the committed tt characterisation, drawn by doc/plots.py (model). The thresholds are held
-at the eye centres of the model's sampling instant while the instant moves, as the DAC codes would hold them. At the
-instant the sum of the three eyes is 6.3e-10, and its least, 1.6e-11, lies just after the instant, so it never falls
-to 1e-12 (signoff/pending, noise_margin). Before the chain was changed for linearity it was 2e-29 at the instant,
-with 3.6 mV rms of noise against the 6.7 mV rms of the committed characterisation now.
+at 120 mVppd (VGA code 9, coarse state 2, boost 2, DAC codes -56, -1, 54 on every phase, the codes that the lane's
+boost program finds) from the committed tt characterisation, with the front end's .noise at those codes (6.90 mV
+rms) and the slicers' own noise, drawn by doc/plots.py (model). The thresholds are held at the eye centres of the
+model's sampling instant while the instant moves, as the DAC codes would hold them. The sum of the three eyes is
+2.0e-10 at the instant, which is also its least, so at the weak end of the input range it never falls to 1e-12
+(signoff/pending, ser_estimate_120).
 
 
 Noise

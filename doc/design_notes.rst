@@ -490,3 +490,10 @@ Operating point lost with wider mute gates.
    With the VGA's mute gates at 64 fins the ctle bench's first operating point at ff_cold failed dynamic and true gmin
    stepping, source stepping and the transient start, and the bench stopped on the error. The gates' share of the
    noise was 7% at 120 mVppd at tt, so they stay at 32 fins, with which the bench converges.
+
+Planted slicer fault stopped the characterisation.
+   The slicers' own noise was first measured at +-5 mV about 0 V. Under fault_slicer, whose DAC sign switches at one
+   fin, both slicers decided 0 there, the characterisation stopped, and the model bench exited with an error at all
+   ten points, so the fault's training row went from pass to no value rather than to fail (whole sign-off run of
+   774dbea). The measurement is now centred on the code-0 threshold that the characterisation has just found, and the
+   model bench ends cleanly, without the estimate, when the boost program does not reach mission.

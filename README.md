@@ -57,7 +57,7 @@ post-amplifier's feedback capacitors (doc/design_review.rst, Noise at the weak e
 | the same, before (UI) | | 0.624 | 0.616 | 0.632 | 0.616 | 0.616 | lane of fd6b4be, schematic |
 | outer level (mV) and spacing ratio at the slicer inputs at the sampling instant (project figure) | | 145.3, 0.953 | 144.1, 0.944 | 151.9, 0.961 | 156.8, 0.961 | 181.1, 0.918 | lane, schematic |
 | VGA code, coarse state and boost that the logic picks | | 4, 1, 2 | 4, 1, 2 | 2, 1, 2 | 1, 2, 3 | 7, 2, 3 | lane, model |
-| PRBS7 errors at 120 mVppd (project row) | 0 | | | | | @@PRBS120@@ | lane, schematic |
+| PRBS7 errors at 120 mVppd (project row) | 0 | | | | | 0 (eye 102.8 mV, code 13, state 3, boost 3) | lane, schematic |
 | energy, analog lane with clock buffers (pJ/bit) | at most 0.75 | 0.116 | | | | | lane, schematic |
 | model against transistors on eye height (%) | at most 20 | 4.14 | 3.84 | 5.32 | 4.16 | 0.25 | lane, model and schematic |
 | training at 120 mVppd (us) | at most 50 | 2.07 | 2.21 | 1.78 | 2.36 | 3.22 | model |
@@ -67,7 +67,6 @@ post-amplifier's feedback capacitors (doc/design_review.rst, Noise at the weak e
 | error-rate estimate at 120 mVppd (project row) | at most 1e-12 | **2.0e-10** | **3.8e-9** | 5.9e-13 | **4.9e-12** | **2.3e-8** | model, .noise of the schematic |
 | error-rate estimate at 240 mVppd (project row) | at most 1e-12 | 2.9e-17 | 4.0e-14 | 5.5e-21 | 7.6e-13 | **3.0e-12** | model, .noise of the schematic |
 | the same at 120 and 240 mVppd, before | | 7.5e-6, 7.0e-9 | 1.9e-5, 1.2e-7 | 6.7e-7, 3.1e-10 | 2.0e-7, 1.0e-8 | 4.6e-5, 3.4e-8 | model bench of 8fbe055 |
-| sensitivity: smallest swing at which the estimate meets 1e-12 (mVppd) | | @@SENS@@ | make sensitivity, model |
 | logic bench failures | 0 | 0 | | | | | logic, model |
 | outputs unknown after reset | 0 | 0 | | | | | logic, Icarus |
 | VGA range (dB) | at least 7.5 | 8.34 | 8.23 | 8.43 | 8.39 | 8.17 | vga, schematic |
@@ -85,8 +84,8 @@ post-amplifier's feedback capacitors (doc/design_review.rst, Noise at the weak e
 | threshold DAC span (project row, mV) | at least 500 | **479** | **448** | 557 | 530 | 559 | slicer, schematic |
 | threshold DAC LSB against 2.0 mV (project row, %) | at most 10 | 6.0 | **12.1** | 9.3 | 3.9 | 9.7 | slicer, schematic |
 | crossed corners (project rows, one corner each) | see text | | 0.961 (120 mV, R and C low) | **17.1%** LSB (R and C low) | | 0.927 (R and C high), 0.954 (120 mV, 0.665 V), **491 mV** span (0.665 V) | vga_ctle and slicer, schematic |
-| PRBS7 errors and smallest eye (mV), 9 dB channel (stretch) | 0 | @@S9@@ | lane, schematic |
-| eye height with wire loads doubled (stretch, mV) | at least 30 | @@SW@@ | lane, schematic |
+| PRBS7 errors and smallest eye (mV), 9 dB channel (stretch) | 0 | | 0, 63.6 | 0, 69.1 | | | lane, schematic |
+| eye height with wire loads doubled (stretch, mV) | at least 30 | | 69.6 | | 83.5 | | lane, schematic |
 
 The logic's layout comes from the flow bench of the same run (`python3 flow/flow.py`), which takes rx_logic through
 the stock OpenROAD flow and times the routed, extracted block at the kit's slow and fast Liberty corners with a 5%
@@ -99,24 +98,30 @@ derate.
 | hold slack (ns) | at least 0 | 0.050 | 0.017 | flow, layout |
 | cell area (um2), utilisation | | 1031, 43% | | flow, layout |
 
-The chain now keeps its spacing at every corner: lvt PMOS cells give the hot corners rest margin, a constant-gm
+The chain keeps its spacing at every corner: lvt PMOS cells give the hot corners rest margin, a constant-gm
 reference lifts vddr where it is least, a 0.7 attenuator at the VGA's input lowers its swing, and a two-stage
 shunt-feedback post-amplifier with four coarse states 3 dB apart holds its gain over the corners (doc/design_review.rst,
-Linearity and AGC window). Training ends clean at every corner at both swings on the model, and the lane's own
-training at the boost it picks ends with no flag at every corner, for the 9 dB channel too, which picks one boost
-code more than the 7 dB channel everywhere. The lane's spacing at its sampling instant at ff_hot, 0.916 at a 182 mV
-outer level, is a project figure and no row; the vga_ctle rows take settled levels.
-The CTLE's codes step the peaking at 4 GHz, and the logic's boost program trains every code and picks the one whose
-mission thresholds keep the most margin in a margin scan (doc/attempts/ctle_codes.rst and the datasheet's CTLE and
-lane sections).
-Four planted faults run in the same sign-off run, each a patch under tests/faults/ applied to a copy, and each is
-caught. fault_logic (the DR4 bound of rx_seq without Vo) by the logic bench, fault_vga (a thermometer cell wired to
-the next cell's enable) by the VGA bench's smallest step, fault_layout (detailed routing stopped after its first
-pass) by the flow's routing violations (2499), and fault_slicer (the threshold DAC's sign switches at one fin) by
-training, which gives no time at 4 of its 10 points. The run ended SIGNOFF OPEN and took 43 minutes (2606 s) on
-8 cores: the specification's rows 1959 s, the faults 582 s, and the set-up and tests the rest. The block benches
-take the LDO's reference from the bias block, as the lane does. The crossed corners and the doubled wire loads ran
-outside CI (`make crossed`, `make wires`), with their results in doc/runs/ and the datasheet.
+Linearity and AGC window). A capacitor across each of the post-amplifier's feedback resistors rolls the chain off above
+the Nyquist frequency, which cut the noise at the slicer inputs by a third and the error-rate estimate by two to six
+decades, at a cost of up to 6.3 mV of eye height and, at the slow corners, 0.15 UI of eye width (doc/design_review.rst,
+Noise at the weak end of the input range). The noise budget takes its .noise at the code, coarse state and boost that
+training ends on, and adds the slicers' own noise from a run; the 1 ps rms of jitter at the slicers is an assumption.
+The estimate meets 1e-12 at 240 mVppd at every corner but ff_hot, and at 120 mVppd only at ss_cold: at the weak end
+the chain takes most of its gain behind the VGA, where the CTLE and post-amplifier add most of the noise
+(signoff/pending, doc/attempts/noise_margin.rst). An input attenuator that left the path in the upper coarse states
+met the weak end at four corners on the model, and was withdrawn because it cost the VGA's linearity at the strong
+end. Training ends clean at every corner at both swings on the model, and the lane's own training at the boost it
+picks ends with no flag at every corner. The CTLE's codes step the peaking at 4 GHz, and the logic's boost program
+trains every code and picks the one whose mission thresholds keep the most margin in a margin scan
+(doc/attempts/ctle_codes.rst and the datasheet's CTLE and lane sections).
+Four planted faults run in the same sign-off run, each a patch under tests/faults/ applied to a copy: fault_logic
+(the DR4 bound of rx_seq without Vo) against the logic bench, fault_vga (a thermometer cell wired to the next cell's
+enable) against the VGA bench's smallest step, fault_layout (detailed routing stopped after its first pass) against
+the flow's routing violations, and fault_slicer (the threshold DAC's sign switches at one fin) against training.
+In the whole sign-off run of 774dbea fault_logic, fault_vga and fault_layout were caught, and fault_slicer was not judged: the characterisation's slicer-noise run, then centred on 0 V, stopped the model bench under the planted fault at all ten points, so the training row went to no value rather than to fail. The run is now centred on the measured code-0 threshold and the model bench ends cleanly when the boost program does not reach mission (doc/design_notes.rst, Planted slicer fault stopped the characterisation). The run ended SIGNOFF FAIL on that fault alone, with every failing row on signoff/pending, and took 4772 s on 8 cores (spec 3378 s, faults 1279 s), over the 45 minute aim (signoff/pending, ci_time). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
+ss_hot and ff_cold), and `make stretch` runs both at all five corners (doc/runs/stretch.csv). The crossed corners and
+the block benches at doubled wire loads were not run again for this change (`make crossed`, `make wires`, results of
+fd6b4be in doc/runs/); the crossings that hold rows run in sign-off.
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figures. The
 datasheet (doc/datasheet.rst) has each bench's figures at every corner, the logic's ports and registers and the
 model's equations; the design review (doc/design_review.rst) has the faults found in the plan and what covers them,
