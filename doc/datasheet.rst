@@ -233,9 +233,10 @@ A transistor lane at 120 mVppd at ff_hot, where the AGC needs state 3 (code 13, 
 smallest eye of 102.8 mV (project row prbs_120). The stretch rows run in sign-off at two corners each: through the 9 dB
 channel ss_hot and ss_cold run without error (smallest eyes 63.6 and 69.1 mV, widths 0.464 and 0.408 UI), and with
 every wire load doubled ss_hot and ff_cold keep eyes of 69.6 and 83.5 mV. ``make stretch`` runs both at all five
-corners and writes doc/runs/stretch.csv. It has not completed on this chain: a run on 774dbea's copy with the wider
-mute gates, stopped before its last four lanes, gave no error at 9 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot
-(eyes 79.2, 63.4, 68.1, 77.5 and 98.9 mV) and 84.1 mV at tt with the wire loads doubled (lane bench, schematic).
+corners and writes doc/runs/stretch.csv, which it has not yet written for this chain: a run of it on 774dbea was
+stopped before its last four lanes. Its finished lanes gave no error through the 9 dB channel at every corner (smallest
+eyes 79.7, 63.6, 69.1, 76.9 and 99.1 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot) and 84.1 mV at tt with the wire
+loads doubled (lane bench, schematic); ss_cold and ff_hot with the wire loads doubled were not run.
 
 .. image:: img/eye_tt.png
 
