@@ -118,7 +118,7 @@ Four planted faults run in the same sign-off run, each a patch under tests/fault
 (the DR4 bound of rx_seq without Vo) against the logic bench, fault_vga (a thermometer cell wired to the next cell's
 enable) against the VGA bench's smallest step, fault_layout (detailed routing stopped after its first pass) against
 the flow's routing violations, and fault_slicer (the threshold DAC's sign switches at one fin) against training.
-In the whole sign-off run of 774dbea fault_logic, fault_vga and fault_layout were caught, and fault_slicer was not judged: the characterisation's slicer-noise run, then centred on 0 V, stopped the model bench under the planted fault at all ten points, so the training row went to no value rather than to fail. The run is now centred on the measured code-0 threshold and the model bench ends cleanly when the boost program does not reach mission (doc/design_notes.rst, Planted slicer fault stopped the characterisation). The run ended SIGNOFF FAIL on that fault alone, with every failing row on signoff/pending, and took 4772 s on 8 cores (spec 3378 s, faults 1279 s), over the 45 minute aim (signoff/pending, ci_time). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
+In the whole sign-off run of 774dbea fault_logic, fault_vga and fault_layout were caught, and fault_slicer was not judged: the characterisation's slicer-noise run, then centred on 0 V, stopped the model bench under the planted fault at all ten points, so the training row went to no value rather than to fail. The run is now centred on the measured code-0 threshold and the model bench ends cleanly when the boost program does not reach mission (doc/design_notes.rst, Planted slicer fault stopped the characterisation). With the patch on a copy of the fixed tree, the model bench (`signoff sim`, not the faults check) ends training unclean at 240 mVppd at tt, ss_hot, ss_cold and ff_cold, so the training row fails there; the faults check itself was not run again. The run ended SIGNOFF FAIL on that fault alone, with every failing row on signoff/pending, and took 4772 s on 8 cores (spec 3378 s, faults 1279 s), over the 45 minute aim (signoff/pending, ci_time). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
 ss_hot and ff_cold), and `make stretch` runs both at all five corners (doc/runs/stretch.csv). The crossed corners and
 the block benches at doubled wire loads were not run again for this change (`make crossed`, `make wires`, results of
 fd6b4be in doc/runs/); the crossings that hold rows run in sign-off.
