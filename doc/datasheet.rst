@@ -403,6 +403,15 @@ The shares at the two ends of the input range at tt, from the same model benches
      - 42.1
      - 0.1
 
+Sensitivity. ``make sensitivity`` (benches/sensitivity.py, results in doc/runs/sensitivity.txt) searches, at each
+corner, the smallest launched swing on a 5 mV grid from 40 to 240 mVppd at which the model bench's estimate meets
+1e-12, with a clean training, on the model fitted at that corner (schematic block runs, commit after 774dbea with the
+slicer-noise run centred on its threshold). It gives 225 mVppd at tt, 215 at ss_hot, 100 at ss_cold and 135 at
+ff_cold, and none at ff_hot, where 240 mVppd gives 3.0e-12. The estimate is not monotonic in the swing: it falls in
+steps where training moves to a lower coarse state and the VGA takes more of the gain (at tt 5.8e-12 at 210 mVppd,
+3.8e-11 at 215 and 2.8e-18 at 225; at ss_cold 8.5e-13 at 100 and 5.2e-12 at 80), so the search's result is the
+lower end of the highest run of meeting swings that its grid found, not a bound below which every swing fails.
+
 Blocks
 ------
 

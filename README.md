@@ -67,6 +67,7 @@ post-amplifier's feedback capacitors (doc/design_review.rst, Noise at the weak e
 | error-rate estimate at 120 mVppd (project row) | at most 1e-12 | **2.0e-10** | **3.8e-9** | 5.9e-13 | **4.9e-12** | **2.3e-8** | model, .noise of the schematic |
 | error-rate estimate at 240 mVppd (project row) | at most 1e-12 | 2.9e-17 | 4.0e-14 | 5.5e-21 | 7.6e-13 | **3.0e-12** | model, .noise of the schematic |
 | the same at 120 and 240 mVppd, before | | 7.5e-6, 7.0e-9 | 1.9e-5, 1.2e-7 | 6.7e-7, 3.1e-10 | 2.0e-7, 1.0e-8 | 4.6e-5, 3.4e-8 | model bench of 8fbe055 |
+| sensitivity: smallest swing found at which the estimate meets 1e-12 (project figure, mVppd) | | 225 | 215 | 100 | 135 | none up to 240 | make sensitivity, model |
 | logic bench failures | 0 | 0 | | | | | logic, model |
 | outputs unknown after reset | 0 | 0 | | | | | logic, Icarus |
 | VGA range (dB) | at least 7.5 | 8.34 | 8.23 | 8.43 | 8.39 | 8.17 | vga, schematic |
