@@ -252,9 +252,9 @@ def slicer_terms(found):
     """The estimate's slicer noise from the characterisation, and a plain word on the clock buffers' jitter."""
     slicer = found["slicer"]
     print(f"slicer_noise_mv = {slicer['noise_rms_v'] * 1e3:.3f}")
-    print("note: the clock buffers' own jitter is not a separate term. A static .noise at the buffer's trip point "
-          "(benches/sampler.py) overstates it by the dc gain that the edge never sees, so the assumed jitter at the "
-          "slicers stands for the phases and the buffers together")
+    print("note: a static .noise at the clock buffer's trip point (benches/sampler.py) overstates its jitter by the dc "
+          "gain that the edge never sees, so the assumed jitter at the slicers stands for the phases and the buffers "
+          "together")
     return {"slicer_noise_rms": slicer["noise_rms_v"], "slicer_noise_source": slicer["noise_source"]}
 
 

@@ -276,7 +276,8 @@ def slicer_noise(bench, change=2 * DIFFERENCE):
     edges, time, wave = bench.simulate(rows, 1, saved)
     decided = [slicer.decisions_at(time, wave[f"v(q{k})"], edges, bench.vdd)[0] for k in range(2)]
     if decided != [1, 0]:
-        raise MeasurementError(f"the slicers at +-{change / 2 * 1e3:.1f} mV decided {decided}, not [1, 0]")
+        raise MeasurementError(f"the slicers at +-{change / 2 * 1e3:.1f} mV about {centre * 1e3:.2f} mV decided "
+                               f"{decided}, not [1, 0]")
 
     time, wave = _before_latch(time, wave)
     plus = wave["v(dacp0)"] - wave["v(dacn0)"]
