@@ -3,7 +3,7 @@ CORNER ?= tt
 RUN ?= build/run
 WORKERS ?= 3
 
-.PHONY: all deps lane lanes model characterise logic model-random channel vga ldo ctle vga_ctle slicer area crossed wires stretch sensitivity flow test signoff plots clean logic-units logic-lint logic-synth reset
+.PHONY: all deps lane lanes model noise characterise logic model-random channel vga ldo ctle vga_ctle slicer area crossed wires stretch sensitivity flow test signoff plots clean logic-units logic-lint logic-synth reset
 
 all: test lane
 
@@ -16,8 +16,8 @@ deps:
 lane: deps
 	$(PYTHON) benches/lane.py --corner $(CORNER) --dir $(RUN)/lane/$(CORNER)
 
-model: deps
-	$(PYTHON) benches/lane.py --bench model --corner $(CORNER) --dir $(RUN)/model/$(CORNER)
+model noise: deps
+	$(PYTHON) benches/lane.py --bench $@ --corner $(CORNER) --dir $(RUN)/$@/$(CORNER)
 
 characterise: deps
 	$(PYTHON) benches/characterise.py --corner $(CORNER) --dir $(RUN)/characterise/$(CORNER)

@@ -11,6 +11,7 @@ import characterise  # noqa: E402
 import model  # noqa: E402
 import ngspice  # noqa: E402
 import pam4  # noqa: E402
+import shared  # noqa: E402
 import vga_ctle  # noqa: E402
 from characterise import cpu  # noqa: E402
 
@@ -19,8 +20,9 @@ PERIOD = 4 * UI
 SETTLE = 24
 COMPARED = 128
 LEAD = 1.0e-9
-# a 3 ps ceiling moves the eyes by under 0.3 mV and the widths by at most 1 ps against 2 ps, in 73% of the time;
-# 4 ps stalled at ff_cold
+# a 3 ps ceiling moved the eyes by under 0.3 mV and the widths by at most 1 ps against 2 ps, in 73% of the time;
+# 4 ps stalled at ff_cold. with the sources behavioural the step stays at the ceiling: at tt the slicer inputs moved
+# by at most 0.71 mV (0.12 mV rms) against pulse and pwl sources, on 6913 points in place of 14082
 STEP = 3e-12
 FINE_STEP = 2e-12
 PHASE_EDGE = 20e-12
@@ -28,6 +30,8 @@ PHASE_IMPEDANCE = 50
 LOWER, MIDDLE, UPPER = 0, 1, 2
 SLICERS = 12
 CAPTURE_LOAD = "1f"
+# the corner parameters that no characterisation reads
+UNUSED = ("vinppd",)
 
 
 def controls(setting):
@@ -74,27 +78,39 @@ def pattern(count):
     return pam4.symbols(bits)
 
 
+def corners_of(points):
+    """A behavioural pwl() of time through (time, value) points whose times rise."""
+    return "pwl(time, " + ", ".join(f"{t:.10e}, {v:.6g}" for t, v in points) + ")"
+
+
 def source_lines(point, sent):
+    """The launched pattern, as behavioural sources: a pwl() of time in a B source sets no breakpoints, so the step
+    stays at its ceiling through an edge rather than starting again at a tenth of it after every corner of the
+    pattern."""
     times, values = pam4.pwl(sent, start=0.0, hold=LEAD)
     amplitude = point["vinppd"] / 3
-    corners = " ".join(f"{t:.10e} {v * amplitude / 2:.6g}" for t, v in zip(times, values))
-    negative = " ".join(f"{t:.10e} {-v * amplitude / 2:.6g}" for t, v in zip(times, values))
-    return [f"vsp srcpo 0 pwl({corners})", f"vsn srcno 0 pwl({negative})"]
+    corners = corners_of(zip(times, values * amplitude / 2))
+    return [f"bsp srcpo 0 v={corners}", f"bsn srcno 0 v=-{corners}"]
 
 
-def phase_lines(point, edge):
-    """Four 2 GHz phases, phase k rising (50%) at edge + k UI, each through a driver's impedance."""
+def phase_lines(edge, end):
+    """Four 2 GHz phases to end, phase k rising (50%) at edge + k UI, each through a driver's impedance, as
+    behavioural sources for the reason of source_lines."""
     lines = []
     for k in range(4):
         rise = (edge + k * UI - PHASE_EDGE / 2) % PERIOD
-        lines += [f"vph{k} pho{k} 0 pulse(0 {{vdd}} {rise:.10e} {PHASE_EDGE} {PHASE_EDGE} {PERIOD / 2 - PHASE_EDGE:.10e} {PERIOD})",
-                  f"rph{k} pho{k} ph{k} {PHASE_IMPEDANCE}"]
+        points = [(0.0, 0.0)]
+        for start in rise + PERIOD * np.arange(int((end - rise) // PERIOD) + 2):
+            points += [(start, 0.0), (start + PHASE_EDGE, 1.0), (start + PERIOD / 2, 1.0),
+                       (start + PERIOD / 2 + PHASE_EDGE, 0.0)]
+        points = [point for n, point in enumerate(points) if n == 0 or point[0] > points[n - 1][0]]
+        lines += [f"bph{k} pho{k} 0 v=vdd*{corners_of(points)}", f"rph{k} pho{k} ph{k} {PHASE_IMPEDANCE}"]
     return lines
 
 
 def transient(point, folder, setting, sent, edge, end):
     """The lane's waveforms and the step ceiling used. A run that stops at the 3 ps ceiling is run again at 2 ps."""
-    lines = frame(point, setting, source_lines(point, sent), phase_lines(point, edge))
+    lines = frame(point, setting, source_lines(point, sent), phase_lines(edge, end))
     saved = ["v(xlane.sp)", "v(xlane.sn)", "v(padp)", "v(padn)", "v(xlane.vinp)", "v(xlane.vinn)", "i(vdd)"]
     saved += [f"v(d{i})" for i in range(12)] + [f"v(ck{k})" for k in range(4)]
     lines.append(".save " + " ".join(saved))
@@ -178,11 +194,20 @@ class Untrained(ValueError):
     pass
 
 
-def boosted_setting(found, folder, vinppd, spent):
-    """The boost program's run on the model and the setting that it ends on. A run that ends outside mission is
-    Untrained."""
+def boost_run(found, folder, point):
+    """The boost program on the model at the point, run once for the benches of one corner and swing."""
+    result, made = shared.once("boost", point, lambda: model.simulate(found, folder, "boost", point["vinppd"]))
+    if not made:
+        print(f"note: the boost program's run at {point['name']} and {point['vinppd'] * 1e3:g} mVppd is the one that an "
+              f"earlier bench made with the same sources, netlists and parameters ({shared.FOLDER})")
+    return result
+
+
+def boosted_setting(found, folder, vinppd, spent, point=None):
+    """The boost program's run on the model and the setting that it ends on, shared by the benches of the point where
+    one is given. A run that ends outside mission is Untrained."""
     began = cpu()
-    boosted = model.simulate(found, folder, "boost", vinppd)
+    boosted = model.simulate(found, folder, "boost", vinppd) if point is None else boost_run(found, folder, point)
     spent["boost"] = cpu() - began
     if boosted.get("state") != 3:
         raise Untrained(f"the boost program on the model ended in state {boosted.get('state')} with flags "
@@ -307,9 +332,32 @@ def report_training(result):
             print(f"boost_width_{boost} = {int(result[f'boost_width_{boost}'])}")
 
 
+def estimate(point, folder, found, spent):
+    """The noise bench: the front end's noise, the model's eye and the error-rate estimate at the codes that the boost
+    program ends on. A boost program that ends outside mission prints boost_clean = 0 and no estimate."""
+    try:
+        boosted, setting = boosted_setting(found, folder / "boost", point["vinppd"], spent, point)
+    except Untrained as problem:
+        print(f"note: {problem}; no noise, eye or estimate is run")
+        print("boost_clean = 0")
+        report_cpu(spent)
+        return 0
+    print("note: the noise, the model's eye and the estimate are taken at the VGA code, post-amplifier state, boost "
+          f"and DAC codes that the boost program ends on, whose training ended with flags: {boosted.get('flags')}")
+    print(f"boost_clean = {int(boosted.get('flags') == 'none' and boosted.get('mission_clean') == 1)}")
+    noise = report_noise(point, folder / "noise", setting, spent)
+    eye_run, dump, model_heights = model_eye(found, folder / "eye", point, setting, spent)
+    for name, height in zip(budget.NAMES, model_heights):
+        print(f"model_eye_height_{name}_mv = {height * 1e3:.2f}")
+    print(f"model_eye_height_mv = {model_heights.min() * 1e3:.2f}")
+    budget.report(eye_run, dump, noise["rms_v"], noise["source"], **slicer_terms(found))
+    report_cpu(spent)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--bench", choices=("model", "lane"), default="lane")
+    parser.add_argument("--bench", choices=("model", "noise", "lane"), default="lane")
     parser.add_argument("--corner")
     parser.add_argument("--dir")
     parser.add_argument("--lossdb", type=float)
@@ -324,15 +372,26 @@ def main(argv=None):
     folder = ngspice.work_folder(args.bench, point, args.dir)
     spent = {}
 
-    # model parameters from short block runs
-    found = characterise.characterise(point, folder / "characterise", spent)
+    # model parameters from short block runs, which read no launched swing, so that the benches of one corner share
+    # them
+    found, made = shared.once("characterisation", point,
+                              lambda: characterise.characterise(point, folder / "characterise", spent), unused=UNUSED)
     (folder / "characterisation.json").write_text(json.dumps(found, indent=1))
-    print(f"note: the model's parameters come from block runs at {point['name']} in this run")
+    if made:
+        print(f"note: the model's parameters come from block runs at {point['name']} in this run")
+    else:
+        print(f"note: the model's parameters come from the block runs at {point['name']} that an earlier bench made "
+              f"with the same sources, netlists and parameters but the launched swing ({shared.FOLDER})")
+
+    if args.bench == "noise":
+        return estimate(point, folder, found, spent)
 
     # the real logic on the model
     began = cpu()
-    program = "train" if args.bench == "model" else "boost"
-    trained = model.simulate(found, folder / "model", program, point["vinppd"])
+    if args.bench == "model":
+        trained = model.simulate(found, folder / "model", "train", point["vinppd"])
+    else:
+        trained = boost_run(found, folder / "model", point)
     spent["model"] = cpu() - began
     report_training(trained)
     if "best_boost" in trained:
@@ -341,26 +400,6 @@ def main(argv=None):
             print(f"boost_eye_mv_{boost} = {opening:.1f}")
         print(f"boost_gain_mv = {openings[int(trained['best_boost'])] - openings[0]:.1f}")
     if args.bench == "model":
-        # the error-rate estimate takes the boost program's codes, as the lane bench does, while train_us stays the
-        # train program's
-        try:
-            boosted, setting = boosted_setting(found, folder / "boost", point["vinppd"], spent)
-        except Untrained as problem:
-            # train_us above stands for the training row, so the bench ends cleanly and the estimate's rows find no
-            # figure
-            print(f"note: {problem}; no noise, eye or estimate is run")
-            report_cpu(spent)
-            return 0
-        print("note: the noise, the model's eye and the estimate are taken at the VGA code, post-amplifier state, "
-              f"boost and DAC codes that the boost program ends on, whose training ended with flags: "
-              f"{boosted.get('flags')}")
-        print(f"boost_clean = {int(boosted.get('flags') == 'none' and boosted.get('mission_clean') == 1)}")
-        noise = report_noise(point, folder / "noise", setting, spent)
-        eye_run, dump, model_heights = model_eye(found, folder / "eye", point, setting, spent)
-        for name, height in zip(budget.NAMES, model_heights):
-            print(f"model_eye_height_{name}_mv = {height * 1e3:.2f}")
-        print(f"model_eye_height_mv = {model_heights.min() * 1e3:.2f}")
-        budget.report(eye_run, dump, noise["rms_v"], noise["source"], **slicer_terms(found))
         report_cpu(spent)
         return 0
     if trained.get("state") != 3:

@@ -68,13 +68,21 @@ nanosecond, then launches PAM4 PRBS7 (x^7 + x^6 + 1, bits in pairs, first bit as
 -3, -1, +1, +3) at the corner's vinppd. Four 2 GHz phases, 125 ps apart with 20 ps edges, come from sources through
 50 ohm, and every d output and buffered clock carries 1 fF of capture load. 24 symbols settle and 128 are compared,
 at a maximum step of 3 ps with the KLU solver. A run that stops at that ceiling runs again at 2 ps, and the bench
-prints the ceiling it used (``lane.step_ceiling_ps``). Each symbol's decision is read from its phase's three slicers at the next rising edge of
+prints the ceiling it used (``lane.step_ceiling_ps``). The source and the phases are behavioural (a pwl() of time in a
+B source), which sets no breakpoints, so the step stays at its ceiling through their edges: at tt the slicer inputs
+moved by at most 0.71 mV (0.12 mV rms) against independent pwl and pulse sources, on 6913 time points in place of
+14082 and 222 CPU seconds in place of 358, from the lane deck of the tt lane bench run alone on the machine
+(schematic). Each symbol's decision is read from its phase's three slicers at the next rising edge of
 the opposite phase's buffered clock, as the logic will capture it.
 
 The controls come from the logic. The bench first characterises the blocks at the same corner
 (benches/characterise.py), fits the real-number model, and runs rx_logic on it. Software's part, written in the
 harness as a program, trains at every boost code and margin-scans the three thresholds of phase 0 there, 32 words a
-point, in steps of 8 DAC codes and then code by code at each edge of the zero-error run. It keeps the boost whose
+point, in steps of 8 DAC codes, and then halves the codes between each edge of the zero-error run and the next
+coarse point. Each point counts every symbol of the PRBS7 period at each slicer, and a threshold between two levels
+is clean only above every sample of the lower level and below every sample of the upper, so the clean codes form one
+run and halving finds the edge that a code-by-code walk finds, in three points in place of seven (the same edges,
+margins, boost and codes at tt at 120 mVppd, in 56 simulated us in place of 71). It keeps the boost whose
 mission codes lie farthest from the nearer edge of their runs (the smallest over the three), takes margins within
 one code as a tie that the narrowest run's width settles, and trains again there. The margin comes first because at
 the corners where the AGC saturates the mission codes sit off the eye centres. The bench prints each code's smallest run in mV through the
@@ -258,14 +266,17 @@ model's sampling instant while the instant moves, as the DAC codes would hold th
 Noise
 -----
 
-ngspice's devices are silent in a transient, so the lane's noise shows only in the noise budget. The model bench
-(``benches/lane.py --bench model``) trains the real logic on the model with the boost program at the corner and swing,
+ngspice's devices are silent in a transient, so the lane's noise shows only in the noise budget. The noise bench
+(``benches/lane.py --bench noise``) trains the real logic on the model with the boost program at the corner and swing,
 runs the front end's .noise at the VGA code, post-amplifier state and boost that training ends on (package,
 rx_term, VGA, CTLE, post-amplifier and the twelve slicers' inputs, from the setting's own operating point, 1 MHz to
 40 GHz at the slicer inputs), and runs the model's eye at those codes over a PRBS7 period. The estimate sums, over
 every sample of the two levels beside each eye, the Gaussian tail of its margin to the eye's centre, with a sigma of
 the front end's noise, the slicers' own noise and 1 ps rms of jitter times the sample's slope, in quadrature. The lane
-bench prints the same estimate at its own codes.
+bench prints the same estimate at its own codes, which are the boost program's at the corner's 240 mVppd, so the
+estimate at 240 mVppd is the lane bench's (``lane.ser_estimate``) and the one at 120 mVppd the noise bench's
+(``noise.ser_estimate``). The model bench (``benches/lane.py --bench model``) runs the train program alone, for the
+training row.
 
 What the estimate assumes:
 

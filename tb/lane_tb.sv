@@ -264,13 +264,22 @@ module lane_tb;
     if (points != last - first + 1) $error("scan of codes %0d to %0d gave %0d points", first, last, points);
   endtask
 
-  // zero-error run to one code: the coarse scan, then the codes between its edges and the next coarse points;
-  // margin is the mission code's distance to the nearer edge
+  // whether a single code gives no error
+  task automatic clean_at(input int slicer, input int code, input int words_log, input string tag, output bit clean);
+    logic [7:0] found;
+    scan_points(slicer, code, code, words_log, tag, found);
+    clean = found[0];
+  endtask
+
+  // zero-error run to one code: the coarse scan, then each edge halved between its last clean and first dirty
+  // coarse points. a point counts every symbol of the PRBS7 period at each slicer, and a threshold between two levels
+  // is clean only above every sample of the lower level and below every sample of the upper, so the clean codes form
+  // one run and halving finds the same edge as a walk. margin is the mission code's distance to the nearer edge
   task automatic scan_edges(input int slicer, input int span, input int step_log, input int words_log,
                             input string tag, output int width, output int margin);
     logic [31:0] value;
-    int coarse, low, high, step, bottom, top, first, last, mission;
-    logic [7:0] clean;
+    int coarse, low, high, step, bottom, top, dirty, middle, mission;
+    bit clean;
     scan(slicer, span, step_log, words_log, tag, coarse);
     width = coarse;
     margin = coarse;
@@ -283,16 +292,19 @@ module lane_tb;
     step = 1 << step_log;
     bottom = $rtoi(slicer_codes[0]);
     top = $rtoi(slicer_codes[slicer_code_count - 1]);
-    first = low - step + 1 < bottom ? bottom : low - step + 1;
-    if (step > 1 && first < low) begin
-      scan_points(slicer, first, low - 1, words_log, tag, clean);
-      for (int code = low - 1; code >= first && clean[code - first]; code--) low = code;
+    dirty = low - step < bottom - 1 ? bottom - 1 : low - step;
+    while (low - dirty > 1) begin
+      middle = (low + dirty) / 2;
+      clean_at(slicer, middle, words_log, tag, clean);
+      if (clean) low = middle;
+      else dirty = middle;
     end
-    last = high + step - 1 > top ? top : high + step - 1;
-    first = high + 1;
-    if (step > 1 && last >= first) begin
-      scan_points(slicer, first, last, words_log, tag, clean);
-      for (int code = first; code <= last && clean[code - first]; code++) high = code;
+    dirty = high + step > top + 1 ? top + 1 : high + step;
+    while (dirty - high > 1) begin
+      middle = (high + dirty) / 2;
+      clean_at(slicer, middle, words_log, tag, clean);
+      if (clean) high = middle;
+      else dirty = middle;
     end
     $display("scan_%s_s%0d_edge_low = %0d", tag, slicer, low);
     $display("scan_%s_s%0d_edge_high = %0d", tag, slicer, high);

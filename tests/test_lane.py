@@ -210,6 +210,40 @@ def test_a_transient_that_stalls_twice_fails(monkeypatch, tmp_path):
         lane.transient(*lane_args(tmp_path))
 
 
+def pwl_points(line):
+    """(times, values) of a behavioural source's pwl(time, ...)."""
+    numbers = [float(word) for word in line.split("pwl(time, ")[1].rstrip(")").split(", ")]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+@pytest.mark.parametrize("k", [0, 1, 2, 3])
+def test_each_phase_rises_at_its_edge_and_keeps_half_a_period(k):
+    edge, end = 0.3e-9, 3e-9
+    line = lane.phase_lines(edge, end)[2 * k]
+    assert line.startswith(f"bph{k} pho{k} 0 v=vdd*pwl(time, ")
+    times, values = pwl_points(line)
+    assert np.all(np.diff(times) > 0) and set(values) == {0.0, 1.0}
+    rising = lane.crossings(times, values, 0.5, rising=True)
+    falling = lane.crossings(times, values, 0.5, rising=False)
+    first = (edge + k * lane.UI) % lane.PERIOD
+    assert rising[0] == pytest.approx(first, abs=1e-15)
+    assert np.diff(rising) == pytest.approx(lane.PERIOD, abs=1e-15)
+    assert falling[0] - rising[0] == pytest.approx(lane.PERIOD / 2, abs=1e-15)
+    assert times[-1] > end
+
+
+def test_the_pattern_swings_the_launched_amplitude_with_opposite_halves():
+    point = lane.ngspice.corner("tt", vinppd=0.12)
+    sent = np.array([3, -3, 1, -1, 3])
+    positive, negative = lane.source_lines(point, sent)
+    assert positive.startswith("bsp srcpo 0 v=pwl(time, ") and negative.startswith("bsn srcno 0 v=-pwl(time, ")
+    assert negative.split("v=-")[1] == positive.split("v=")[1]
+    times, values = pwl_points(positive)
+    held = [values[np.searchsorted(times, lane.LEAD + (n + 0.5) * lane.UI) - 1] for n in range(len(sent))]
+    assert held == pytest.approx(list(sent * 0.12 / 6), abs=1e-9)
+    assert values.max() - values.min() == pytest.approx(0.12, abs=1e-9)
+
+
 CURVE = {"codes": [-128, 0, 127], "threshold_v": [-0.256, 0.0, 0.254]}
 
 

@@ -152,5 +152,5 @@ model's error-rate estimate meets 1e-12, and writes doc/runs/sensitivity.txt.
 Sign-off uses `signoff`, a tool that the project needs and does not contain: `signoff run signoff/grips.toml` runs
 every bench at the five corners, and the flow bench once at the kit's slow and fast Liberty corners, and holds each
 figure to the limits in signoff/grips.limits.toml, a copy of the locked limits. The flow bench needs OpenROAD and
-Yosys on PATH and OpenROAD-flow-scripts under FLOW_HOME. Only a last line of SIGNOFF PASS is signed off. `.ci/run` runs the tests, then the whole sign-off
-run, then prints signoff/pending and its own wall time.
+Yosys on PATH and OpenROAD-flow-scripts under FLOW_HOME. Only a last line of SIGNOFF PASS is signed off. `.ci/run` runs the tests beside the whole
+sign-off run, then prints the tests' log, signoff/pending and its own wall time, and fails if either failed.
