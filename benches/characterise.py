@@ -840,8 +840,9 @@ def slicer_figures(point, folder):
 
 # whole
 
-def characterise(point, folder, spent=None):
-    """The characterisation dict of the lane's blocks at one corner."""
+def front_end(point, folder, spent=None):
+    """The characterisation of the lane's front end at one corner, without the slicers: channel, termination, VGA,
+    CTLE, post-amplifier and the noise at their inputs."""
     spent = {} if spent is None else spent
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -875,11 +876,6 @@ def characterise(point, folder, spent=None):
     post_out = [scaled_input(post_in, curves["postamp", SETTING["code"], coarse][1], ctle_load[coarse])
                 for coarse in range(COARSE)]
 
-    began = cpu()
-    slicer = slicer_figures(point, folder)
-    spent["slicer"] = cpu() - began
-    runs = slicer.pop("runs")
-
     return {
         "generated_by": "benches/characterise.py",
         "corner": point["name"], "process": point["process"], "vdd": point["vdd"], "temp": point["temp"],
@@ -900,7 +896,6 @@ def characterise(point, folder, spent=None):
                     "curve_in_v": [float(v) for v in post_in],
                     "curve_out_v": [[float(v) for v in out] for out in post_out],
                     "offset_v": input_offset(post_in, post_out[state])},
-        "slicer": slicer,
         "noise": {"slicer_input_rms_v": noise_rms,
                   "source": ("ngspice .noise of the front end (package, rx_term, VGA, CTLE, post-amplifier and "
                              f"twelve slicers, half in evaluation) at VGA code {SETTING['code']}, post-amplifier "
@@ -913,9 +908,34 @@ def characterise(point, folder, spent=None):
                   "states in order, state = 2 coarse1 + coarse0", "the post-amplifier's gain, pole and curve in each "
                   f"state include the CTLE's change of gain under that state's load (ctle_load_db), against state "
                   f"{SETTING['coarse']}, where the CTLE is taken", "the lane deck has no mismatch"],
-        "slicer_runs": runs,
-        "cpu_s": float(sum(spent.values())),
+        "cpu_s": float(spent["small_signal"] + spent["static_curves"]),
     }
+
+
+def slicer_part(point, folder, spent=None):
+    """The slicers' part of the characterisation at one corner, which reads nothing of the channel."""
+    spent = {} if spent is None else spent
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    began = cpu()
+    found = slicer_figures(point, folder)
+    spent["slicer"] = cpu() - began
+    return found | {"cpu_s": spent["slicer"]}
+
+
+def assemble(front, slicer):
+    """The characterisation dict of the lane's blocks from its two parts."""
+    slicer = dict(slicer)
+    runs, cpu_s = slicer.pop("runs"), slicer.pop("cpu_s")
+    return front | {"slicer": slicer, "slicer_runs": runs, "cpu_s": float(front["cpu_s"] + cpu_s)}
+
+
+def characterise(point, folder, spent=None):
+    """The characterisation dict of the lane's blocks at one corner."""
+    spent = {} if spent is None else spent
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    return assemble(front_end(point, folder, spent), slicer_part(point, folder, spent))
 
 
 def main(argv=None):

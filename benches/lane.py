@@ -30,8 +30,9 @@ PHASE_IMPEDANCE = 50
 LOWER, MIDDLE, UPPER = 0, 1, 2
 SLICERS = 12
 CAPTURE_LOAD = "1f"
-# the corner parameters that no characterisation reads
+# the corner parameters that no characterisation reads, and those that the slicers' part does not read either
 UNUSED = ("vinppd",)
+UNUSED_BY_SLICERS = ("vinppd", "lossdb")
 
 
 def controls(setting):
@@ -373,15 +374,20 @@ def main(argv=None):
     spent = {}
 
     # model parameters from short block runs, which read no launched swing, so that the benches of one corner share
-    # them
-    found, made = shared.once("characterisation", point,
-                              lambda: characterise.characterise(point, folder / "characterise", spent), unused=UNUSED)
+    # them; the slicers' part reads no channel either
+    place = folder / "characterise"
+    parts, made = shared.several(point, {
+        "front_end": (lambda: characterise.front_end(point, place, spent), UNUSED),
+        "slicer": (lambda: characterise.slicer_part(point, place, spent), UNUSED_BY_SLICERS)})
+    found = characterise.assemble(parts["front_end"], parts["slicer"])
     (folder / "characterisation.json").write_text(json.dumps(found, indent=1))
-    if made:
-        print(f"note: the model's parameters come from block runs at {point['name']} in this run")
-    else:
-        print(f"note: the model's parameters come from the block runs at {point['name']} that an earlier bench made "
-              f"with the same sources, netlists and parameters but the launched swing ({shared.FOLDER})")
+    for part, words in (("front_end", "the front end"), ("slicer", "the slicers")):
+        if made[part]:
+            print(f"note: the model's parameters for {words} come from block runs at {point['name']} in this run")
+        else:
+            print(f"note: the model's parameters for {words} come from the block runs at {point['name']} that an "
+                  f"earlier bench made with the same sources, netlists and parameters but those that the part does "
+                  f"not read ({shared.FOLDER})")
 
     if args.bench == "noise":
         return estimate(point, folder, found, spent)

@@ -196,14 +196,15 @@ def case_margin_scan(bench):
     return problems, f"run {low} to {high} about {mission_code}, end errors {errors[0]} and {errors[-1]}"
 
 
-EDGE_STEP = 8
+# the coarse step of the boost program's scans in the harness (EdgeStepLog)
+EDGE_STEP = 16
 
 
 def case_scan_edges(bench):
-    """The boost program's edges, a coarse scan refined code by code, must land where a scan of every code puts them."""
+    """The boost program's edges, a coarse scan refined by halving, must land where a scan of every code puts them."""
     # slicer 2, because on the committed tt characterisation slicer 1's upper edge lies on the coarse grid
     slicer = 2
-    result = bench.run("scan_edges", "scan", 0.24, scan_slicer=slicer, scan_span=40, scan_step_log=0,
+    result = bench.run("scan_edges", "scan", 0.24, scan_slicer=slicer, scan_span=48, scan_step_log=0,
                        scan_words_log=5, scan_edges=1)
     if result["state"] != 3:
         return [f"training ended in state {result['state']}"], ""

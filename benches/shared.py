@@ -51,11 +51,32 @@ def once(kind, point, make, unused=()):
     """(result, made here) of make(), a JSON value, made once for all runs with the same key and read back from its
     file by every run, the one that made it too. A run that finds the key being made waits for it; a result that can't
     be read fails."""
+    return _locked(kind, point, make, unused, wait=True)
+
+
+def several(point, parts):
+    """({kind: result}, {kind: made here}) for parts {kind: (make, unused)}, each as once would give it. A run first
+    takes the parts that no other run is making and only then waits for the others, so that runs that start together
+    make different parts side by side."""
+    results, made = {}, {}
+    for wait in (False, True):
+        for kind, (make, unused) in parts.items():
+            if kind not in results:
+                found = _locked(kind, point, make, unused, wait)
+                if found is not None:
+                    results[kind], made[kind] = found
+    return results, made
+
+
+def _locked(kind, point, make, unused, wait):
     FOLDER.mkdir(parents=True, exist_ok=True)
     name = f"{kind}-{key(kind, point, unused)}"
     path = FOLDER / f"{name}.json"
     with open(FOLDER / f"{name}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX if wait else fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return None
         made = not path.exists()
         if made:
             spare = path.with_name(f"{name}.{os.getpid()}.part")

@@ -78,11 +78,13 @@ the opposite phase's buffered clock, as the logic will capture it.
 The controls come from the logic. The bench first characterises the blocks at the same corner
 (benches/characterise.py), fits the real-number model, and runs rx_logic on it. Software's part, written in the
 harness as a program, trains at every boost code and margin-scans the three thresholds of phase 0 there, 32 words a
-point, in steps of 8 DAC codes, and then halves the codes between each edge of the zero-error run and the next
+point, in steps of 16 DAC codes, and then halves the codes between each edge of the zero-error run and the next
 coarse point. Each point counts every symbol of the PRBS7 period at each slicer, and a threshold between two levels
 is clean only above every sample of the lower level and below every sample of the upper, so the clean codes form one
-run and halving finds the edge that a code-by-code walk finds, in three points in place of seven (the same edges,
-margins, boost and codes at tt at 120 mVppd, in 56 simulated us in place of 71). It keeps the boost whose
+run and halving finds the edge that a code-by-code walk finds, in four points in place of fifteen. Against steps of 8
+and a code-by-code walk, the boost program at tt at 120 mVppd ends on the same edges, margins, boost and codes in 48
+simulated us in place of 71 (model on the characterisation of the noise bench at tt, outside the benches), and the
+logic bench's scan_edges case holds the halved edges to a scan of every code. It keeps the boost whose
 mission codes lie farthest from the nearer edge of their runs (the smallest over the three), takes margins within
 one code as a tie that the narrowest run's width settles, and trains again there. The margin comes first because at
 the corners where the AGC saturates the mission codes sit off the eye centres. The bench prints each code's smallest run in mV through the

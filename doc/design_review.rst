@@ -251,8 +251,8 @@ bench at two crossed corners. The reviewer found no fault in the bypass switch's
      - The noise budget takes its .noise at the VGA code, post-amplifier state and boost that training ends on,
        and the post-amplifier's feedback capacitors roll the chain off above the Nyquist frequency (Noise at the
        weak end of the input range).
-     - The model bench's ``model.noise_mv`` and ``model.ser_estimate`` at the trained setting at every corner at
-       120 and 240 mVppd, and the lane bench's estimate at its own codes.
+     - The noise bench's ``noise.noise_mv`` and ``noise.ser_estimate`` at the trained setting at every corner at
+       120 mVppd, and the lane bench's ``lane.noise_mv`` and ``lane.ser_estimate`` at its own codes at 240 mVppd.
    * - NR1
      - The noise budget was taken at VGA code 0, state 1, boost 0, the strongest input's setting. At the codes that
        120 mVppd trains to the noise at the slicer inputs is 10.2 mV rms at tt and 10.75 mV at ss_hot, against 6.7
@@ -262,8 +262,8 @@ bench at two crossed corners. The reviewer found no fault in the bypass switch's
        the slicers' own noise, and the post-amplifier's bandwidth is cut to the eye's needs (Noise at the weak end of
        the input range). The estimate still misses 1e-12 at the weak end at four corners, with three recorded
        attempts (doc/attempts/noise_margin.rst).
-     - Project rows ``ser_estimate_120`` and ``ser_estimate_240`` on the model bench at every corner
-       (signoff/pending where missed), the datasheet's noise referred to the pads and sensitivity (``make
+     - Project rows ``ser_estimate_120`` on the noise bench and ``ser_estimate_240`` on the lane bench at every
+       corner (signoff/pending where missed), the datasheet's noise referred to the pads and sensitivity (``make
        sensitivity``, doc/runs/sensitivity.txt).
 
 Linearity and AGC window
@@ -778,9 +778,9 @@ from ff_hot were not checked.
        between them has no end point: at tt at 150 mVppd the train program ends unsettled after 96 AGC steps, and the
        boost program at tt at 120 mVppd ends at (15, 1, 2) with the same flags, which the model bench did not print.
      - high
-     - The lowest code is withdrawn, so every handover again keeps five codes of overlap. The model bench prints the
-       boost program's flags and ``model.boost_clean``, and the sensitivity counts a flagged training as missing.
-     - The training row at 120 and 240 mVppd at every corner, ``model.boost_clean``, tests/test_sensitivity.py.
+     - The lowest code is withdrawn, so every handover again keeps five codes of overlap. The noise bench prints the
+       boost program's flags and ``noise.boost_clean``, and the sensitivity counts a flagged training as missing.
+     - The training row at 120 and 240 mVppd at every corner, ``noise.boost_clean``, tests/test_sensitivity.py.
    * - NR3
      - With the switch open about 0.6 pF leaves each pad, and the pads' response changes (state 2 over state 1 at
        ss_cold: +15% at 4 GHz, +55% at 8 GHz, the pulse 10 ps earlier), while the model scaled state 1's pulse by one

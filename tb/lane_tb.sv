@@ -264,6 +264,9 @@ module lane_tb;
     if (points != last - first + 1) $error("scan of codes %0d to %0d gave %0d points", first, last, points);
   endtask
 
+  // coarse step of the boost program's scans, 16 codes: the halving that follows finds each edge in four points
+  localparam int EdgeStepLog = 4;
+
   // whether a single code gives no error
   task automatic clean_at(input int slicer, input int code, input int words_log, input string tag, output bit clean);
     logic [7:0] found;
@@ -334,7 +337,7 @@ module lane_tb;
     logic [31:0] status;
     int span, step_log, words_log, phase, width, margin, narrowest, nearest, best, best_margin, best_width;
     if (!$value$plusargs("scan_span=%d", span)) span = 48;
-    if (!$value$plusargs("scan_step_log=%d", step_log)) step_log = 3;
+    if (!$value$plusargs("scan_step_log=%d", step_log)) step_log = EdgeStepLog;
     // 32 words, so that each slicer of a phase sees every symbol of the PRBS7 period
     if (!$value$plusargs("scan_words_log=%d", words_log)) words_log = 5;
     if (!$value$plusargs("scan_phase=%d", phase)) phase = 0;
@@ -467,7 +470,7 @@ module lane_tb;
     scan(slicer, span, step_log, words_log, "m", width);
     $display("scan_width = %0d", width);
     if ($value$plusargs("scan_edges=%d", edges) && edges != 0) begin
-      scan_edges(slicer, span, 3, words_log, "e", width, margin);
+      scan_edges(slicer, span, EdgeStepLog, words_log, "e", width, margin);
       $display("scan_edges_width = %0d", width);
       $display("scan_edges_margin = %0d", margin);
     end

@@ -92,3 +92,35 @@ def test_a_missing_header_fails(project, monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "gone.spice"))
     with pytest.raises(shared.SharedError, match="SIGNOFF_HEADER"):
         shared.key("characterisation", POINT)
+
+
+def test_several_makes_first_the_part_that_no_other_run_holds(project):
+    import fcntl
+
+    order = []
+    name = f"front_end-{shared.key('front_end', POINT)}"
+    (shared.FOLDER).mkdir(parents=True, exist_ok=True)
+    held = open(shared.FOLDER / f"{name}.lock", "w")
+    fcntl.flock(held, fcntl.LOCK_EX)
+
+    def slicer():
+        order.append("slicer")
+        held.close()
+        return {"zero_v": 0.001}
+
+    def front():
+        order.append("front_end")
+        return {"pulse_v": [0.1, 0.4]}
+
+    results, made = shared.several(POINT, {"front_end": (front, ()), "slicer": (slicer, ("lossdb",))})
+    assert order == ["slicer", "front_end"]
+    assert results == {"front_end": {"pulse_v": [0.1, 0.4]}, "slicer": {"zero_v": 0.001}}
+    assert made == {"front_end": True, "slicer": True}
+
+
+def test_several_reads_back_what_another_run_made(project):
+    parts = {"front_end": (lambda: {"pulse_v": [0.2]}, ("vinppd",)), "slicer": (lambda: {"zero_v": 0.0}, ("vinppd",))}
+    shared.several(POINT, parts)
+    results, made = shared.several(POINT | {"vinppd": 0.12}, {kind: (lambda: {"other": 1}, unused)
+                                                            for kind, (_, unused) in parts.items()})
+    assert made == {"front_end": False, "slicer": False} and results["front_end"] == {"pulse_v": [0.2]}

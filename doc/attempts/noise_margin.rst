@@ -1,8 +1,9 @@
 Noise margin: attempts on the changed chain
 ===========================================
 
-Two project rows of signoff/grips.toml hold the model bench's error-rate estimate at 1e-12 or less at 120 and at 240
-mVppd launched at every corner (``model.ser_estimate``). The estimate takes the model's eye at the setting that the
+Two project rows of signoff/grips.toml hold the error-rate estimate at 1e-12 or less at 120 and at 240 mVppd
+launched at every corner (``noise.ser_estimate`` at 120 mVppd and the lane bench's own ``lane.ser_estimate`` at
+240; until 774dbea both were the model bench's, by the same code). The estimate takes the model's eye at the setting that the
 boost program ends on, the front end's .noise at that setting, the slicers' own noise and 1 ps rms of assumed random
 jitter at the slicers, with thresholds at the eye centres (doc/datasheet.rst, Noise). The attempts below were
 measured on copies of the netlists with the model characterised at each corner and the real logic trained on it,
