@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import model_params  # noqa: E402
+import ngspice  # noqa: E402
 import pam4  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -122,7 +123,7 @@ def simulate(characterisation, folder, program, vinppd, seed=1, **options):
     summary = model_params.write(characterisation, folder / "lane.params", f"the {source} characterisation")
     program_file = compile_harness(folder)
     options.setdefault("max_us", DEFAULT_BOUND_US[program])
-    command = [tool("vvp"), "-n", str(program_file), f"+params={folder / 'lane.params'}", f"+program={program}",
+    command = ngspice.YIELDING + [tool("vvp"), "-n", str(program_file), f"+params={folder / 'lane.params'}", f"+program={program}",
                f"+vinppd={vinppd}", f"+seed={seed}", f"+dump={folder / 'eye.txt'}"] + plusargs(options)
     done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     log = folder / f"{program}.log"

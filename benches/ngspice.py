@@ -196,12 +196,18 @@ FATAL = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted|
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
+# simulations yield to the flow bench's router, whose eight threads would otherwise get about half the machine
+# beside seven simulations and end the sign-off run last: at niceness 5 they get about three quarters of it. no
+# figure depends on it
+YIELDING = ["nice", "-n", "5"]
+
+
 def run(deck, folder, name, tran_end=None):
     """Run a deck in folder. Raises SimulationError on any error line, a missing end time or a non-zero exit."""
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
+    done = subprocess.run(YIELDING + ["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(done.stdout)
     if done.returncode != 0:

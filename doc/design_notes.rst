@@ -399,6 +399,29 @@ Lane transient over its time budget.
    The run of fd6b4be, with the two-stage post-amplifier and one lane more (120 mVppd at ff_hot), took 43 minutes
    (2606 s), with 221 to 385 CPU seconds of transient a lane.
 
+Sign-off run over its time after the noise work.
+   The whole .ci/run of 774dbea took 4772 s against the 45 minute aim. On a free machine a lane deck with the
+   post-amplifier's feedback capacitors and one without them took the same 14,082 time points and 358 and 364 CPU
+   seconds at tt, so the capacitors were not the cause: about half the points came from breakpoints, since every
+   corner of the pwl source and every edge of the pulse phases restarts the step at a tenth of its ceiling. The
+   source and the phases are now behavioural pwl() sources, which set no breakpoints (6,913 points, 222 CPU
+   seconds). The model bench also ran the boost program (135 CPU seconds at tt at 120 mVppd) at both swings, on a
+   characterisation that the lane bench had made again at the same corner, and the lane bench ran the same boost
+   program at 240 mVppd. The model bench now trains alone, a noise bench runs the estimate at 120 mVppd, the lane
+   bench's own estimate stands at 240 mVppd, and the characterisation and the boost program are made once for all
+   the benches of a corner and swing (benches/shared.py, keyed by every source, netlist and parameter that they
+   read). The boost program's scans halve each edge from coarse steps of 16 codes where they walked it code by code
+   from steps of 8 (the same edges in 48 simulated us in place of 71). The clean run of ae611d1 took 2990 s: the flow
+   bench, which the queue reached eleven minutes in, took 1413 s beside seven simulations and ended the spec check
+   at 2095 s, and fault_slicer's ten model runs, two at a time, waited in pairs on one characterisation each, whose
+   slicer part needs twice the bisection runs under that fault, and ended the faults check at 892 s. The
+   characterisation is now shared in two parts, front end and slicers, which two runs that start together make side
+   by side; the flow runs at 30% utilisation and a density of 0.40, where detailed routing takes 35 CPU minutes in
+   place of 48 (0.051 ns of slow setup slack in place of 0.071); and the simulations run at niceness 5, so that the
+   flow's eight router threads get most of the machine beside seven simulations. A clean run of b60f115 with
+   the first two of these reached the flow's detailed routing 19 minutes in and its first pass only 27 minutes in,
+   and was stopped.
+
 VGA bench lost its operating point at a crossed corner.
    At ss_cold with every resistor and capacitor 20% low, the VGA bench's AC run failed gmin and source stepping at
    the operating point of code 11, so the crossed-corner sweep recorded the run as failed. The bench now puts the
