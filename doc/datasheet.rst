@@ -104,10 +104,10 @@ vdd over the compared window (LDO, VGA, CTLE, post-amplifier, slicers, DACs, clo
 reference) at 16 Gb/s. The baseline is the change of the differential voltage across the coupling capacitors between
 the first and the last 8 UI of the window, which with the attenuator also carries about 30% of the signal. The outer level and the spacing ratio (``lane.outer_level_mv``,
 ``lane.spacing_ratio``) take the mean of each level's samples at the logic's sampling instant over the compared
-symbols, so that they can be set beside the settled levels of the vga_ctle bench. A run costs 8 to 10 CPU minutes (316
-bits simulated) with eight lanes sharing the machine. The simulation has no noise, so a run proves no error rate.
+symbols, so that they can be set beside the settled levels of the vga_ctle bench. A run costs 7 to 11 CPU minutes (316
+bits simulated) with other benches sharing the machine. The simulation has no noise, so a run proves no error rate.
 
-.. list-table:: Lane at every corner, 240 mVppd, on the logic's codes, from the whole sign-off run of .ci/run on a clean clone of 774dbea on 2026-12-21 (schematic, model for the model's eye and the estimate)
+.. list-table:: Lane at every corner, 240 mVppd, on the logic's codes, from the whole sign-off run of .ci/run on a clean clone of 294edd9 on 2026-12-21 (schematic, model for the model's eye and the estimate)
    :header-rows: 1
 
    * - Figure
@@ -135,7 +135,7 @@ bits simulated) with eight lanes sharing the machine. The simulation has no nois
      - 1, 2
      - 7, 2
    * - boost code, its smallest run over code 0's (mV)
-     - 2, +50.4
+     - 2, +50.2
      - 2, +66.9
      - 2, +78.7
      - 3, +23.0
@@ -159,11 +159,11 @@ bits simulated) with eight lanes sharing the machine. The simulation has no nois
      - 0
      - 0
    * - eye heights, lower, middle, upper (mV)
-     - 81.0, 83.8, 79.7
-     - 72.3, 79.5, 76.8
-     - 77.9, 82.8, 81.8
-     - 83.8, 87.6, 84.0
-     - 98.6, 108.4, 98.8
+     - 80.7, 83.8, 79.4
+     - 72.3, 79.5, 76.7
+     - 77.8, 82.8, 81.8
+     - 83.3, 87.8, 83.5
+     - 98.6, 108.3, 99.0
    * - smallest eye width (UI)
      - 0.560
      - 0.464
@@ -174,14 +174,14 @@ bits simulated) with eight lanes sharing the machine. The simulation has no nois
      - 145.3, 0.953
      - 144.1, 0.944
      - 151.9, 0.961
-     - 156.8, 0.961
-     - 181.1, 0.918
+     - 156.9, 0.961
+     - 181.0, 0.918
    * - model's smallest eye at the same codes (mV), error (%)
-     - 83.0, 4.14
+     - 83.1, 4.66
      - 75.0, 3.84
-     - 82.0, 5.32
-     - 87.2, 4.16
-     - 98.3, 0.25
+     - 82.0, 5.41
+     - 87.2, 4.73
+     - 98.3, 0.22
    * - energy (pJ/bit)
      - 0.116
      - 0.109
@@ -201,11 +201,11 @@ bits simulated) with eight lanes sharing the machine. The simulation has no nois
      - 6.214
      - 7.099
    * - CPU seconds: transient, whole lane
-     - 690, 1051
-     - 498, 853
-     - 520, 926
-     - 689, 1098
-     - 680, 1002
+     - 326, 588
+     - 297, 552
+     - 322, 656
+     - 291, 600
+     - 294, 524
    * - 9 dB channel: boost, errors, smallest eye (mV)
      - in make stretch
      - 2, 0, 63.6
@@ -216,12 +216,14 @@ bits simulated) with eight lanes sharing the machine. The simulation has no nois
      - in make stretch
      - 0, 69.6
      - in make stretch
-     - 0, 83.5
+     - 0, 83.6
      - in make stretch
 
 The lane carries PRBS7 without error through the 7 dB channel at every corner on the codes that the logic found on
-the model, with the smallest eye at ss_hot (72.3 mV) and the narrowest at ss_hot and ss_cold (0.464 UI). The
-post-amplifier's feedback capacitors cost up to 6.3 mV of eye height (ss_cold) and, at the slow corners, where their
+the model, with the smallest eye at ss_hot (72.3 mV) and the narrowest at ss_hot and ss_cold (0.464 UI). Against the
+sign-off run of 774dbea, whose lane had independent pwl and pulse sources, the smallest eyes moved by at most 0.5 mV
+(ff_cold) with the same codes, widths, decisions and energy at every corner. The post-amplifier's feedback capacitors
+cost up to 6.3 mV of eye height (ss_cold) and, at the slow corners, where their
 time constants are 1.44 times tt's, 0.15 UI of width against the sign-off run of fd6b4be. The lane's own training
 ends in mission with no flag at every corner at the boost it picks. The model's smallest eye lies within 5.4% of the
 transistors' at every corner. The model delays the channel's pulse by the post-amplifier's delay beyond its one pole,
@@ -235,14 +237,15 @@ and 0.926 at 180 mV at ff_hot.
 The error-rate estimate takes the front end's .noise at the lane's own codes, the slicers' own noise and an assumed
 1 ps rms of clock jitter on the model's eye, and is an estimate, not a measurement (Noise, below). The lane's
 baseline figure (``lane.baseline_mv``) takes the change of the voltage across the coupling capacitors, which with the
-attenuator also carries about 30% of the signal, so it is left out of the table. The transient costs 426 to 690 CPU
-seconds at its 3 ps step ceiling with eight benches sharing the machine, against 322 to 345 before the feedback
-capacitors, and the whole lane 772 to 1098.
+attenuator also carries about 30% of the signal, so it is left out of the table. The transient costs 258 to 326 CPU
+seconds at its 3 ps step ceiling with other benches sharing the machine, and the whole lane 396 to 656, of which the
+characterisation, made once for every bench of the corner, and the boost program take most of the rest (the run of
+774dbea, with breakpoints at every corner of the sources: 426 to 690 and 772 to 1098).
 
 A transistor lane at 120 mVppd at ff_hot, where the AGC needs state 3 (code 13, boost 3), runs without error with a
 smallest eye of 102.8 mV (project row prbs_120). The stretch rows run in sign-off at two corners each: through the 9 dB
 channel ss_hot and ss_cold run without error (smallest eyes 63.6 and 69.1 mV, widths 0.464 and 0.408 UI), and with
-every wire load doubled ss_hot and ff_cold keep eyes of 69.6 and 83.5 mV. ``make stretch`` runs both at all five
+every wire load doubled ss_hot and ff_cold keep eyes of 69.6 and 83.6 mV. ``make stretch`` runs both at all five
 corners and writes doc/runs/stretch.csv, which it has not yet written for this chain: a run of it on 774dbea was
 stopped before its last four lanes. Its finished lanes gave no error through the 9 dB channel at every corner (smallest
 eyes 79.7, 63.6, 69.1, 76.9 and 99.1 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot) and 84.1 mV at tt with the wire
@@ -294,7 +297,7 @@ What the estimate assumes:
 * The thresholds sit at the eye centres of the model's sampling instant, and the instant is the linear eye's best
   for the boost and the post-amplifier state that training ends in.
 
-.. list-table:: Noise budget at the trained setting, model bench of the whole sign-off run of .ci/run on a clean clone of 774dbea (schematic blocks, model eye)
+.. list-table:: Noise budget at the trained setting, noise bench at 120 mVppd and lane bench at 240 mVppd of the whole sign-off run of .ci/run on a clean clone of 294edd9 (schematic blocks, model eye)
    :header-rows: 1
 
    * - Figure
@@ -328,13 +331,13 @@ What the estimate assumes:
      - 89.4 / 87.2
      - 102.5 / 98.3
    * - estimate at 120 mVppd (row ser_estimate_120)
-     - **2.0e-10**
+     - **1.9e-10**
      - **3.8e-09**
      - 5.9e-13
      - **4.9e-12**
      - **2.3e-08**
    * - estimate at 240 mVppd (row ser_estimate_240)
-     - 2.9e-17
+     - 2.7e-17
      - 4.0e-14
      - 5.5e-21
      - 7.6e-13
@@ -1439,8 +1442,9 @@ that misses at 2x also misses at 1x: the DAC span at tt and ss_hot (477 and 444 
 
 .. image:: img/eye_ss_hot_wires_doubled.png
 
-The two eyes above are the worst corner's lane at 1x (from the sign-off run above) and at 2x wire loads (from
-``make wires``), at the slicer inputs (schematic), plotted by ``python3 doc/plots.py --eye NAME=FOLDER``.
+The two eyes above are the worst corner's lane at 1x and at 2x wire loads, both from the whole sign-off run of
+294edd9 (the stretch row runs ss_hot at 2x), at the slicer inputs (schematic), plotted by ``python3 doc/plots.py --eye
+NAME=FOLDER``. The figures of the paragraph before them are from ``make wires`` on fd6b4be (doc/runs/).
 
 Logic
 -----
@@ -1722,7 +1726,7 @@ stops the bench with an error.
    * - uncertainty, derate
      - 10 on every clock, 5% early and late on every cell and net
 
-.. list-table:: Flow results, flow bench of the whole sign-off run of .ci/run on a clean clone of fd6b4be on 2026-12-21 (layout, routed and extracted)
+.. list-table:: Flow results, flow bench of the whole sign-off run of .ci/run on a clean clone of 294edd9 on 2026-12-21 (layout, routed and extracted)
    :header-rows: 1
    :widths: 50 25 25
 
@@ -1730,17 +1734,24 @@ stops the bench with an error.
      - Slow (SS)
      - Fast (FF)
    * - setup slack (ns)
-     - 0.071
-     - 0.087
+     - 0.051
+     - 0.086
    * - hold slack (ns)
-     - 0.050
+     - 0.052
      - 0.017
    * - routing violations
      - 0
      -
    * - cell area (um2), utilisation of the core
-     - 1031, 43%
+     - 1040, 33%
      -
+
+The flow places the logic at 30% utilisation with a global placement density of 0.40. At 40% and 0.50 (the
+sign-off run of 774dbea: 1031 um2, 43%, setup slack 0.071 and 0.087 ns, hold 0.050 and 0.017 ns) detailed routing
+took 48 of the flow's 66 CPU minutes and left 2499 violations after its first pass; at 30% and 0.40 it took 35 of 52
+and left 2112 (flow bench runs outside sign-off on a free machine), which shortens the sign-off run. The die is now
+60.6 um square with a core of 3172 um2 (floorplan log of the run above). The picture below is the routed block of
+the same run, drawn by flow.py's plot from its 6_final.odb.
 
 The figures of the rest of this section are from the flow of 108ec6a, before the coarse field became two bits.
 The core is 2297 um2 in a die of 2718 um2 (the core's own rows, before fill, are 43% used). Of the 8286 standard
@@ -1748,8 +1759,8 @@ cells, 799 are flip-flops and 799 are tie cells, because the kit's only flip-flo
 has a set pin that must be tied high. The flow inserts no hold buffer. The worst setup path at the slow corner runs
 from the target register through the read multiplexer to reg_rdata_o, and the worst at the fast corner from d_i
 into a phase-1 capture flip-flop. The worst hold path at both corners is a step of the ph_i[0] shift register.
-The planted slip tests/faults/fault_layout.patch stops detailed routing after its first pass, which leaves
-2004 violations that the bench counts, so the routing row fails on that copy.
+The planted slip tests/faults/fault_layout.patch stops detailed routing after its first pass, which left
+2004 violations at 108ec6a and 2112 in the faults check of 294edd9, so the routing row fails on that copy.
 
 .. image:: img/layout_rx_logic.png
    :width: 360

@@ -420,7 +420,9 @@ Sign-off run over its time after the noise work.
    place of 48 (0.051 ns of slow setup slack in place of 0.071); and the simulations run at niceness 5, so that the
    flow's eight router threads get most of the machine beside seven simulations. A clean run of b60f115 with
    the first two of these reached the flow's detailed routing 19 minutes in and its first pass only 27 minutes in,
-   and was stopped.
+   and was stopped. With all three, the clean run of 294edd9 took 2518 s: the flow started 12 minutes in and
+   reached detailed routing 5 minutes later, the spec check ended at 1776 s, and the faults check, where
+   fault_slicer's pairs now ended last, at 737 s.
 
 VGA bench lost its operating point at a crossed corner.
    At ss_cold with every resistor and capacitor 20% low, the VGA bench's AC run failed gmin and source stepping at

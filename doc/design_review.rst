@@ -826,6 +826,11 @@ estimates).
      - Withdrawn with the attenuator's switch. Training ends clean at 120 and 240 mVppd at every corner in 1.49 to
        3.22 us, and the boost program's training is clean at every corner and swing (``model.boost_clean``).
 
+The whole sign-off run of 294edd9, in which the estimate at 120 mVppd comes from a noise bench and the one at 240
+mVppd from the lane bench's own estimate at its codes (the same code on the same codes), gave the same noise at every
+corner and swing, the same settings and the same estimates but at tt (1.9e-10 and 2.7e-17, after the slicer-noise
+run was centred on the code-0 threshold); the boost program's training is clean at every corner (``noise.boost_clean``).
+
 The lane keeps every row it met before. Its eyes are 72.3 to 98.6 mV high against 76.3 to 97.9 mV before, and their
 smallest width falls from 0.616 to 0.464 UI at the slow corners, where the feedback capacitors' time constants are
 1.44 times tt's. The spacing rows, the VGA's rows, the CTLE's boost and the LDO's phase margin are as before, since

@@ -40,7 +40,7 @@ the codes that the logic found on the model.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of 774dbea on 2026-12-21, which ran
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of 294edd9 on 2026-12-21, which ran
 each bench named in the last column at every corner, unless another run is named. Lane and block figures come from the
 schematic, since no block is drawn. Training, the logic bench, the model's eye and the noise budget come from the
 real-number model, fitted to the schematic's block runs at the same corner in the same run (the logic bench reads the
@@ -51,21 +51,21 @@ post-amplifier's feedback capacitors (doc/design_review.rst, Noise at the weak e
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Run, source |
 |---|---|---|---|---|---|---|---|
 | PRBS7 symbol errors, 7 dB channel, 128 compared | 0 | 0 | 0 | 0 | 0 | 0 | lane, schematic |
-| smallest eye height at the slicer inputs (mV) | at least 40 | 79.7 | 72.3 | 77.9 | 83.8 | 98.6 | lane, schematic |
+| smallest eye height at the slicer inputs (mV) | at least 40 | 79.4 | 72.3 | 77.8 | 83.3 | 98.6 | lane, schematic |
 | the same, before (mV) | | 85.1 | 76.3 | 84.2 | 89.5 | 97.9 | lane of fd6b4be, schematic |
 | smallest eye width (UI) | at least 0.3 | 0.560 | 0.464 | 0.464 | 0.632 | 0.624 | lane, schematic |
 | the same, before (UI) | | 0.624 | 0.616 | 0.632 | 0.616 | 0.616 | lane of fd6b4be, schematic |
-| outer level (mV) and spacing ratio at the slicer inputs at the sampling instant (project figure) | | 145.3, 0.953 | 144.1, 0.944 | 151.9, 0.961 | 156.8, 0.961 | 181.1, 0.918 | lane, schematic |
+| outer level (mV) and spacing ratio at the slicer inputs at the sampling instant (project figure) | | 145.3, 0.953 | 144.1, 0.944 | 151.9, 0.961 | 156.9, 0.961 | 181.0, 0.918 | lane, schematic |
 | VGA code, coarse state and boost that the logic picks | | 4, 1, 2 | 4, 1, 2 | 2, 1, 2 | 1, 2, 3 | 7, 2, 3 | lane, model |
 | PRBS7 errors at 120 mVppd (project row) | 0 | | | | | 0 (eye 102.8 mV, code 13, state 3, boost 3) | lane, schematic |
 | energy, analog lane with clock buffers (pJ/bit) | at most 0.75 | 0.116 | | | | | lane, schematic |
-| model against transistors on eye height (%) | at most 20 | 4.14 | 3.84 | 5.32 | 4.16 | 0.25 | lane, model and schematic |
+| model against transistors on eye height (%) | at most 20 | 4.66 | 3.84 | 5.41 | 4.73 | 0.22 | lane, model and schematic |
 | training at 120 mVppd (us) | at most 50 | 2.07 | 2.21 | 1.78 | 2.36 | 3.22 | model |
 | training at 240 mVppd (us) | at most 50 | 2.07 | 1.92 | 2.21 | 1.78 | 1.49 | model |
-| noise at the slicer inputs at the trained setting, 120 and 240 mVppd (project figure, mV rms) | | 6.90, 5.08 | 6.99, 5.25 | 6.16, 4.53 | 6.70, 6.21 | 10.01, 7.10 | model, .noise of the schematic |
+| noise at the slicer inputs at the trained setting, 120 and 240 mVppd (project figure, mV rms) | | 6.90, 5.08 | 6.99, 5.25 | 6.16, 4.53 | 6.70, 6.21 | 10.01, 7.10 | noise and lane, .noise of the schematic |
 | the same, before (mV rms) | | 10.20, 7.34 | 10.75, 7.91 | 9.72, 6.96 | 9.17, 8.46 | 13.07, 9.49 | model bench of 8fbe055 |
-| error-rate estimate at 120 mVppd (project row) | at most 1e-12 | **2.0e-10** | **3.8e-9** | 5.9e-13 | **4.9e-12** | **2.3e-8** | model, .noise of the schematic |
-| error-rate estimate at 240 mVppd (project row) | at most 1e-12 | 2.9e-17 | 4.0e-14 | 5.5e-21 | 7.6e-13 | **3.0e-12** | model, .noise of the schematic |
+| error-rate estimate at 120 mVppd (project row) | at most 1e-12 | **1.9e-10** | **3.8e-9** | 5.9e-13 | **4.9e-12** | **2.3e-8** | noise, model and .noise of the schematic |
+| error-rate estimate at 240 mVppd (project row) | at most 1e-12 | 2.7e-17 | 4.0e-14 | 5.5e-21 | 7.6e-13 | **3.0e-12** | lane, model and .noise of the schematic |
 | the same at 120 and 240 mVppd, before | | 7.5e-6, 7.0e-9 | 1.9e-5, 1.2e-7 | 6.7e-7, 3.1e-10 | 2.0e-7, 1.0e-8 | 4.6e-5, 3.4e-8 | model bench of 8fbe055 |
 | sensitivity: smallest swing found at which the estimate meets 1e-12 (project figure, mVppd) | | 225 | 215 | 100 | 135 | none up to 240 | make sensitivity, model |
 | logic bench failures | 0 | 0 | | | | | logic, model |
@@ -86,7 +86,7 @@ post-amplifier's feedback capacitors (doc/design_review.rst, Noise at the weak e
 | threshold DAC LSB against 2.0 mV (project row, %) | at most 10 | 6.0 | **12.1** | 9.3 | 3.9 | 9.7 | slicer, schematic |
 | crossed corners (project rows, one corner each) | see text | | 0.961 (120 mV, R and C low) | **17.1%** LSB (R and C low) | | 0.927 (R and C high), 0.954 (120 mV, 0.665 V), **491 mV** span (0.665 V) | vga_ctle and slicer, schematic |
 | PRBS7 errors and smallest eye (mV), 9 dB channel (stretch) | 0 | | 0, 63.6 | 0, 69.1 | | | lane, schematic |
-| eye height with wire loads doubled (stretch, mV) | at least 30 | | 69.6 | | 83.5 | | lane, schematic |
+| eye height with wire loads doubled (stretch, mV) | at least 30 | | 69.6 | | 83.6 | | lane, schematic |
 
 The logic's layout comes from the flow bench of the same run (`python3 flow/flow.py`), which takes rx_logic through
 the stock OpenROAD flow and times the routed, extracted block at the kit's slow and fast Liberty corners with a 5%
@@ -95,9 +95,9 @@ derate.
 | Row | Limit | Slow (SS) | Fast (FF) | Run, source |
 |---|---|---|---|---|
 | routing violations | 0 | 0 | | flow, layout |
-| setup slack (ns) | at least 0 | 0.071 | 0.087 | flow, layout |
-| hold slack (ns) | at least 0 | 0.050 | 0.017 | flow, layout |
-| cell area (um2), utilisation | | 1031, 43% | | flow, layout |
+| setup slack (ns) | at least 0 | 0.051 | 0.086 | flow, layout |
+| hold slack (ns) | at least 0 | 0.052 | 0.017 | flow, layout |
+| cell area (um2), utilisation | | 1040, 33% | | flow, layout |
 
 The chain keeps its spacing at every corner: lvt PMOS cells give the hot corners rest margin, a constant-gm
 reference lifts vddr where it is least, a 0.7 attenuator at the VGA's input lowers its swing, and a two-stage
@@ -119,8 +119,8 @@ Four planted faults run in the same sign-off run, each a patch under tests/fault
 (the DR4 bound of rx_seq without Vo) against the logic bench, fault_vga (a thermometer cell wired to the next cell's
 enable) against the VGA bench's smallest step, fault_layout (detailed routing stopped after its first pass) against
 the flow's routing violations, and fault_slicer (the threshold DAC's sign switches at one fin) against training.
-In the whole sign-off run of 774dbea fault_logic, fault_vga and fault_layout were caught, and fault_slicer was not judged: the characterisation's slicer-noise run, then centred on 0 V, stopped the model bench under the planted fault at all ten points, so the training row went to no value rather than to fail. The run is now centred on the measured code-0 threshold and the model bench ends cleanly when the boost program does not reach mission (doc/design_notes.rst, Planted slicer fault stopped the characterisation). With the patch on a copy of the fixed tree, the model bench (`signoff sim`, not the faults check) ends training unclean at 240 mVppd at tt, ss_hot, ss_cold and ff_cold, so the training row fails there; the faults check itself was not run again. The run ended SIGNOFF FAIL on that fault alone, with every failing row on signoff/pending, and took 4772 s on 8 cores (spec 3378 s, faults 1279 s), over the 45 minute aim (signoff/pending, ci_time). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
-ss_hot and ff_cold), and `make stretch` runs both at all five corners (doc/runs/stretch.csv). The crossed corners and
+In the whole sign-off run of 294edd9 all four faults were caught, fault_slicer by the training row (under the planted fault the model bench's training ends unclean at four of its ten points, which then print no train_us) and fault_layout by 2112 routing violations. The run ended SIGNOFF OPEN, with every failing row on signoff/pending, and `.ci/run` took 2518 s on 8 cores (spec 1776 s, faults 737 s, with the tests beside them), inside the 45 minute aim; the run of 774dbea had taken 4772 s (doc/design_notes.rst, Sign-off run over its time after the noise work). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
+ss_hot and ff_cold), and `make stretch` runs both at all five corners and writes doc/runs/stretch.csv, which no run has written yet for this chain (the datasheet's Lane section has the lanes that a stopped run of it finished). The crossed corners and
 the block benches at doubled wire loads were not run again for this change (`make crossed`, `make wires`, results of
 fd6b4be in doc/runs/); the crossings that hold rows run in sign-off.
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figures. The
@@ -139,7 +139,7 @@ Both install what they need from PyPI (numpy, pytest, matplotlib). They need ngs
 (iverilog, vvp) on PATH and the ASAP7 kit under PDK_ROOT (default /opt/pdk), with its OSDI model of BSIM-CMG.
 `make flow` takes the logic through the stock OpenROAD flow (OpenROAD-flow-scripts under FLOW_HOME, default
 /opt/orfs/flow), prints its figures and draws doc/img/layout_rx_logic.png. `make model` trains on the model alone
-at CORNER, `make logic` runs the logic bench and the reset test, and `make model-random` runs 160,000 random
+at CORNER, `make noise` runs the boost program there and the noise budget at its codes, `make logic` runs the logic bench and the reset test, and `make model-random` runs 160,000 random
 symbols through the model at tt and records them in doc/runs/model_random.txt. `make area` counts the lane's fins, resistors
 and capacitors from the netlists and estimates its area from assumed densities. `make crossed` runs every block bench at
 the eight crossed corners and `make wires` every block bench and the lane at doubled wire loads, three simulations
@@ -153,4 +153,7 @@ Sign-off uses `signoff`, a tool that the project needs and does not contain: `si
 every bench at the five corners, and the flow bench once at the kit's slow and fast Liberty corners, and holds each
 figure to the limits in signoff/grips.limits.toml, a copy of the locked limits. The flow bench needs OpenROAD and
 Yosys on PATH and OpenROAD-flow-scripts under FLOW_HOME. Only a last line of SIGNOFF PASS is signed off. `.ci/run` runs the tests beside the whole
-sign-off run, then prints the tests' log, signoff/pending and its own wall time, and fails if either failed.
+sign-off run, then prints the tests' log, signoff/pending and its own wall time, and fails if either failed. The benches of one corner share
+its characterisation, and those of one corner and swing the boost program's run, through build/shared
+(benches/shared.py), under a key of every source, netlist and corner parameter that they read; the simulations run
+at niceness 5, so that the flow bench's router threads, the longest run, get most of the machine beside them.
