@@ -207,17 +207,17 @@ bits simulated) with other benches sharing the machine. The simulation has no no
      - 291, 600
      - 294, 524
    * - 9 dB channel: boost, errors, smallest eye (mV)
-     - in make stretch
+     - 3, 0, 79.5
      - 2, 0, 63.6
      - 3, 0, 69.1
-     - in make stretch
-     - in make stretch
+     - 5, 0, 77.3
+     - 4, 0, 99.2
    * - wire loads doubled: errors, smallest eye (mV)
-     - in make stretch
+     - 0, 84.1
      - 0, 69.6
-     - in make stretch
+     - 0, 75.5
      - 0, 83.6
-     - in make stretch
+     - 0, 98.7
 
 The lane carries PRBS7 without error through the 7 dB channel at every corner on the codes that the logic found on
 the model, with the smallest eye at ss_hot (72.3 mV) and the narrowest at ss_hot and ss_cold (0.464 UI). Against the
@@ -246,10 +246,10 @@ A transistor lane at 120 mVppd at ff_hot, where the AGC needs state 3 (code 13, 
 smallest eye of 102.8 mV (project row prbs_120). The stretch rows run in sign-off at two corners each: through the 9 dB
 channel ss_hot and ss_cold run without error (smallest eyes 63.6 and 69.1 mV, widths 0.464 and 0.408 UI), and with
 every wire load doubled ss_hot and ff_cold keep eyes of 69.6 and 83.6 mV. ``make stretch`` runs both at all five
-corners and writes doc/runs/stretch.csv, which it has not yet written for this chain: a run of it on 774dbea was
-stopped before its last four lanes. Its finished lanes gave no error through the 9 dB channel at every corner (smallest
-eyes 79.7, 63.6, 69.1, 76.9 and 99.1 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot) and 84.1 mV at tt with the wire
-loads doubled (lane bench, schematic); ss_cold and ff_hot with the wire loads doubled were not run.
+corners and wrote doc/runs/stretch.csv on 294edd9 (lane bench, schematic). The table's stretch cells at the corners
+that sign-off does not run come from it; at the four that sign-off runs, the two runs gave the same figures. Every one of the ten lanes runs without error. The sweep also holds each lane's estimate to the
+240 mVppd row, which sign-off applies to the 7 dB channel alone: through 9 dB it misses at ss_hot (3.5e-7) and ff_cold
+(1.3e-12), so ``make stretch`` ends with those two lines failing.
 
 .. image:: img/eye_tt.png
 

@@ -120,7 +120,7 @@ Four planted faults run in the same sign-off run, each a patch under tests/fault
 enable) against the VGA bench's smallest step, fault_layout (detailed routing stopped after its first pass) against
 the flow's routing violations, and fault_slicer (the threshold DAC's sign switches at one fin) against training.
 In the whole sign-off run of 294edd9 all four faults were caught, fault_slicer by the training row (under the planted fault the model bench's training ends unclean at four of its ten points, which then print no train_us) and fault_layout by 2112 routing violations. The run ended SIGNOFF OPEN, with every failing row on signoff/pending, and `.ci/run` took 2518 s on 8 cores (spec 1776 s, faults 737 s, with the tests beside them), inside the 45 minute aim; the run of 774dbea had taken 4772 s (doc/design_notes.rst, Sign-off run over its time after the noise work). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
-ss_hot and ff_cold), and `make stretch` runs both at all five corners and writes doc/runs/stretch.csv, which no run has written yet for this chain (the datasheet's Lane section has the lanes that a stopped run of it finished). The crossed corners and
+ss_hot and ff_cold), and `make stretch` runs both at all five corners (doc/runs/stretch.csv, on 294edd9: no error in any of the ten lanes, smallest eyes 63.6 mV through 9 dB and 69.6 mV with doubled wires, both at ss_hot). The crossed corners and
 the block benches at doubled wire loads were not run again for this change (`make crossed`, `make wires`, results of
 fd6b4be in doc/runs/); the crossings that hold rows run in sign-off.
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figures. The
