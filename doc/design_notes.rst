@@ -422,7 +422,8 @@ Sign-off run over its time after the noise work.
    the first two of these reached the flow's detailed routing 19 minutes in and its first pass only 27 minutes in,
    and was stopped. With all three, the clean run of 294edd9 took 2518 s: the flow started 12 minutes in and
    reached detailed routing 5 minutes later, the spec check ended at 1776 s, and the faults check, where
-   fault_slicer's pairs now ended last, at 737 s.
+   fault_slicer's pairs now ended last, at 737 s. The clean run of ddf3c37, which adds only docs to it, took 2666 s
+   (spec 2030 s, faults 631 s) with the same benches about 15% slower, so the margin to the aim is small.
 
 VGA bench lost its operating point at a crossed corner.
    At ss_cold with every resistor and capacitor 20% low, the VGA bench's AC run failed gmin and source stepping at

@@ -119,7 +119,7 @@ Four planted faults run in the same sign-off run, each a patch under tests/fault
 (the DR4 bound of rx_seq without Vo) against the logic bench, fault_vga (a thermometer cell wired to the next cell's
 enable) against the VGA bench's smallest step, fault_layout (detailed routing stopped after its first pass) against
 the flow's routing violations, and fault_slicer (the threshold DAC's sign switches at one fin) against training.
-In the whole sign-off run of 294edd9 all four faults were caught, fault_slicer by the training row (under the planted fault the model bench's training ends unclean at four of its ten points, which then print no train_us) and fault_layout by 2112 routing violations. The run ended SIGNOFF OPEN, with every failing row on signoff/pending, and `.ci/run` took 2518 s on 8 cores (spec 1776 s, faults 737 s, with the tests beside them), inside the 45 minute aim; the run of 774dbea had taken 4772 s (doc/design_notes.rst, Sign-off run over its time after the noise work). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
+In the whole sign-off run of 294edd9 all four faults were caught, fault_slicer by the training row (under the planted fault the model bench's training ends unclean at four of its ten points, which then print no train_us) and fault_layout by 2112 routing violations. The run ended SIGNOFF OPEN, with every failing row on signoff/pending, and `.ci/run` took 2518 s on 8 cores (spec 1776 s, faults 737 s, with the tests beside them), inside the 45 minute aim, and the clean run of ddf3c37, which adds only docs and doc/runs/stretch.csv, took 2666 s (spec 2030 s, faults 631 s, SIGNOFF OPEN, four faults caught), with the same benches about 15% slower; the run of 774dbea had taken 4772 s (doc/design_notes.rst, Sign-off run over its time after the noise work). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
 ss_hot and ff_cold), and `make stretch` runs both at all five corners (doc/runs/stretch.csv, on 294edd9: no error in any of the ten lanes, smallest eyes 63.6 mV through 9 dB and 69.6 mV with doubled wires, both at ss_hot). The crossed corners and
 the block benches at doubled wire loads were not run again for this change (`make crossed`, `make wires`, results of
 fd6b4be in doc/runs/); the crossings that hold rows run in sign-off.
