@@ -55,14 +55,14 @@ MINIMUM_SPAN = 0.1
 LAUNCHED = 0.24
 VGA_CURVE_CODES = (0, 4, 15)
 
-SLICER_CODES = (-128, -80, -50, 0, 50, 80, 127)
+SLICER_CODES = (-128, -80, -65, -50, -25, 0, 25, 50, 65, 80, 127)
 SLICER_LSB = 0.0019
 SLICER_WINDOW = 0.006
 SLICER_SPREAD = 0.25
 # the ends of the dac only bound the calibration's walk, so they get wide windows and two halvings
 SLICER_ENDS = 100
 SLICER_END_SPREAD = 0.6
-SLICER_STEPS = (2, 6, 6, 6, 6, 6, 2)
+SLICER_STEPS = (2, 6, 6, 6, 6, 6, 6, 6, 6, 6, 2)
 SLICER_WIDENINGS = 3
 REFINE_ROUNDS = 2
 REFINE_MARGIN = 0.004

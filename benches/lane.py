@@ -238,14 +238,41 @@ def eye_error_pct(model_height, transistor_height):
     return 100 * abs(model_height - transistor_height) / transistor_height
 
 
-def boost_openings_mv(result, slicer):
-    """Smallest eye opening in mV over the scanned slicers at each boost code of a margin-scan run: the span between
-    the edges of the error-free run of threshold codes, read through the DAC's measured threshold curve. A scan that
-    found no error-free code, or a boost at which training did not reach mission, counts as closed."""
+def threshold_curve(slicer):
+    """The DAC's measured threshold curve (codes, V) of a characterisation's slicer part, which must rise."""
     codes = np.asarray(slicer["codes"], float)
     volts = np.asarray(slicer["threshold_v"], float)
     if codes.size < 2 or codes.size != volts.size or np.any(np.diff(codes) <= 0) or np.any(np.diff(volts) <= 0):
         raise ValueError("the DAC's threshold curve is not rising over its codes")
+    return codes, volts
+
+
+def mission_thresholds(setting, slicer):
+    """Threshold in V of each slicer at its code, [phase][eye], read through the measured curve. Slicer 3k + j is
+    phase k's lower, middle or upper slicer."""
+    codes, volts = threshold_curve(slicer)
+    dac = np.asarray(setting["dac"], float)
+    if dac.size != SLICERS or np.any(dac < codes[0]) or np.any(dac > codes[-1]):
+        raise ValueError(f"the DAC codes {setting['dac']} are not twelve codes inside the measured curve")
+    return np.interp(dac, codes, volts).reshape(4, 3)
+
+
+def report_threshold_errors(prefix, thresholds, centres):
+    """Prints each eye's largest threshold distance from its centre over the four phases, in mV."""
+    errors = pam4.threshold_errors(thresholds, centres)
+    offsets = ", ".join(f"{name} {' '.join(f'{v * 1e3:+.1f}' for v in (thresholds - centres)[:, index])}"
+                        for index, name in enumerate(budget.NAMES))
+    print(f"note: {prefix}threshold less the eye's centre at the sampling instant in mV, phases 0 to 3: {offsets}")
+    for name, error in zip(budget.NAMES, errors):
+        print(f"{prefix}threshold_error_mv_{name} = {error * 1e3:.2f}")
+    print(f"{prefix}threshold_error_mv = {errors.max() * 1e3:.2f}")
+
+
+def boost_openings_mv(result, slicer):
+    """Smallest eye opening in mV over the scanned slicers at each boost code of a margin-scan run: the span between
+    the edges of the error-free run of threshold codes, read through the DAC's measured threshold curve. A scan that
+    found no error-free code, or a boost at which training did not reach mission, counts as closed."""
+    codes, volts = threshold_curve(slicer)
     openings = []
     for boost in range(8):
         if result.get(f"boost_trained_{boost}") == 0:
@@ -351,6 +378,7 @@ def estimate(point, folder, found, spent):
     for name, height in zip(budget.NAMES, model_heights):
         print(f"model_eye_height_{name}_mv = {height * 1e3:.2f}")
     print(f"model_eye_height_mv = {model_heights.min() * 1e3:.2f}")
+    report_threshold_errors("model_", mission_thresholds(setting, found["slicer"]), model.eye_centres(eye_run, dump))
     budget.report(eye_run, dump, noise["rms_v"], noise["source"], **slicer_terms(found))
     report_cpu(spent)
     return 0
@@ -461,6 +489,9 @@ def main(argv=None):
     print(f"eye_width_ui = {widths.min():.3f}")
     print(f"model_eye_height_mv = {model_heights.min() * 1e3:.2f}")
     print(f"model_eye_error_pct = {eye_error_pct(model_heights.min(), heights.min()):.2f}")
+    thresholds = mission_thresholds(setting, found["slicer"])
+    report_threshold_errors("", thresholds, pam4.eye_centres(time, signal, compared, centre + SETTLE * UI))
+    report_threshold_errors("model_", thresholds, model.eye_centres(eye_run, dump))
     print("note: outer_level_mv and spacing_ratio take each level's mean at the logic's sampling instant over the "
           "compared symbols, at the slicer inputs")
     print(f"outer_level_mv = {outer_level * 1e3:.1f}")

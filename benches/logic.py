@@ -224,6 +224,79 @@ def case_scan_edges(bench):
     return problems, f"edges {edge_low} to {edge_high} about {mission_code}, as code by code"
 
 
+# a threshold DAC whose step above zero is this many times the one below, and its inverse
+STEP_RATIO = 1.1
+CENTRE_CODES = 1.0
+
+
+def unequal_steps(characterisation, ratio):
+    """The characterisation with a threshold DAC of two straight steps about code 0, the one above ratio times the one
+    below, whose mean is the measured curve's mean step between codes -50 and 50, so that only the logic is tried."""
+    slicer = characterisation["slicer"]
+    codes, volts = np.asarray(slicer["codes"], float), np.asarray(slicer["threshold_v"], float)
+    zero = float(np.interp(0, codes, volts))
+    mean = (np.interp(50, codes, volts) - np.interp(-50, codes, volts)) / 100
+    if mean <= 0:
+        raise ValueError("the DAC's curve does not rise through code 0")
+    above, below = 2 * ratio / (1 + ratio) * mean, 2 / (1 + ratio) * mean
+    changed = json.loads(json.dumps(characterisation))
+    changed["slicer"]["threshold_v"] = [float(zero + (above if code > 0 else below) * code) for code in codes]
+    return changed
+
+
+def centre_misses(characterisation, offsets_mv, codes, centres):
+    """Distance in codes from each slicer's code to the code whose threshold (curve plus the slicer's offset) lies at
+    its eye's centre; slicer 3k + j sits in eye j."""
+    slicer = characterisation["slicer"]
+    curve_codes, volts = np.asarray(slicer["codes"], float), np.asarray(slicer["threshold_v"], float)
+    misses = []
+    for s, code in enumerate(codes):
+        wanted = centres[s % 3] - offsets_mv[f"slicer{s}_offset_mv"] * 1e-3
+        if not volts[0] <= wanted <= volts[-1]:
+            raise ValueError(f"slicer {s}'s eye centre lies outside the DAC's curve")
+        misses.append(code - float(np.interp(wanted, volts, curve_codes)))
+    return np.array(misses)
+
+
+def centred(bench, ratio, name):
+    """Training on a DAC with unequal steps about zero, and the model's eye over the mission words that follow it:
+    every mission threshold must end within CENTRE_CODES of its eye's centre."""
+    characterisation = unequal_steps(bench.characterisation, ratio)
+    trained = model.simulate(characterisation, bench.folder / name, "train", 0.24,
+                             **(dict(bench.offsets) | {"boost": bench.boost, "dump_mission": 1, "mission_words": 32}))
+    problems, detail = mission(trained, 0.24)
+    if problems:
+        return problems, detail
+    codes = [int(trained[f"dac{s}"]) for s in range(12)]
+    centres = model.eye_centres(trained, bench.folder / name / "eye.txt")
+    misses = centre_misses(characterisation, bench.offsets, codes, centres)
+    worst = int(np.argmax(np.abs(misses)))
+    if abs(misses[worst]) > CENTRE_CODES:
+        problems.append(f"slicer {worst} sits {misses[worst]:+.2f} codes from its eye centre")
+    return problems, f"codes {codes}, largest miss {misses[worst]:+.2f} codes (slicer {worst}), train_us {trained['train_us']}"
+
+
+def case_centre_step_above(bench):
+    return centred(bench, STEP_RATIO, "centre_step_above")
+
+
+def case_centre_step_below(bench):
+    return centred(bench, 1 / STEP_RATIO, "centre_step_below")
+
+
+def case_centre_no_pattern(bench):
+    """Random symbols in place of the PRBS7 training pattern: the reference never locks, and training ends in mission
+    at the arithmetic codes with centre_nolock set."""
+    result = bench.run("centre_no_pattern", "random", 0.24, random_symbols=16)
+    problems, detail = flagged(result, "centre_nolock", 3)
+    step = (2 * result["target"] + 1) // 3
+    arithmetic = [result[f"trim{s}"] + (-step, 0, step)[s % 3] for s in range(12)]
+    codes = [result[f"dac{s}"] for s in range(12)]
+    if codes != arithmetic:
+        problems.append(f"codes {codes} are not the arithmetic {arithmetic}")
+    return problems, f"{detail}, codes at trim and trim +-{step}"
+
+
 def case_loopback(bench):
     result = bench.run("loopback", "loopback", 0.24, injects=INJECTS)
     problems = []
@@ -235,7 +308,8 @@ def case_loopback(bench):
 
 
 CASES = [case_mission_240, case_mission_120, case_handover_down, case_handover_up, case_cal_fail, case_cal_no_room,
-         case_agc_saturated, case_cal_timeout, case_agc_timeout, case_margin_scan, case_scan_edges, case_loopback]
+         case_agc_saturated, case_cal_timeout, case_agc_timeout, case_margin_scan, case_scan_edges, case_loopback,
+         case_centre_step_above, case_centre_step_below, case_centre_no_pattern]
 
 
 def main(argv=None):

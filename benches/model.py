@@ -158,9 +158,10 @@ def read_eye(path):
     return time, signal
 
 
-def eye(result, path, fine_step=1e-12):
-    """Eye heights (V), widths (UI) and best offsets (s) of an eye run's dump, with the slicers' interpolation between
-    steps, over every whole symbol in the dump. The symbols are the harness's PRBS7 from its data start."""
+def eye_samples(result, path, fine_step=1e-12):
+    """An eye run's dump upsampled with the slicers' interpolation between steps, and the whole symbols in it:
+    (time, signal, symbols, instant of the first, index of the first from the data start). The symbols are the
+    harness's PRBS7 from its data start, and symbol n is sampled by phase n mod 4."""
     time, signal = read_eye(path)
     step = time[1] - time[0]
     factor = max(1, int(round(step / fine_step)))
@@ -173,9 +174,20 @@ def eye(result, path, fine_step=1e-12):
     if last - first < 16:
         raise ModelError("the eye dump holds fewer than 16 whole symbols")
     sent = pam4.symbols(pam4.prbs7(2 * (last + 1)))
-    heights, widths, best, _ = pam4.eyes(grid, fine, sent[first:last], start + first * pam4.UI + instant,
-                                         step=step / factor)
+    return grid, fine, sent[first:last], start + first * pam4.UI + instant, first
+
+
+def eye(result, path, fine_step=1e-12):
+    """Eye heights (V), widths (UI) and best offsets (s) of an eye run's dump, over every whole symbol in it."""
+    grid, fine, sent, first_time, _ = eye_samples(result, path, fine_step)
+    heights, widths, best, _ = pam4.eyes(grid, fine, sent, first_time, step=grid[1] - grid[0])
     return heights, widths, best
+
+
+def eye_centres(result, path, fine_step=1e-12):
+    """Each eye's vertical centre at the sampling instant, in V, of an eye run's dump."""
+    grid, fine, sent, first_time, _ = eye_samples(result, path, fine_step)
+    return pam4.eye_centres(grid, fine, sent, first_time)
 
 
 if __name__ == "__main__":

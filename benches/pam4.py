@@ -97,6 +97,25 @@ def eyes(time, signal, sent, first, step=1e-12, ui=UI):
     return heights, widths, best, openings
 
 
+def eye_centres(time, signal, sent, first, ui=UI):
+    """Vertical centre of each eye at the sampling instants first + n * ui: the midpoint of the lowest sample above the
+    eye and the highest below it. Eyes ordered low to high, in V."""
+    time, signal, sent, centres = _compared(time, signal, sent, first, ui)
+    sample = np.interp(centres, time, signal)
+    return np.array([(sample[sent >= LEVELS[eye + 1]].min() + sample[sent <= LEVELS[eye]].max()) / 2
+                     for eye in range(3)])
+
+
+def threshold_errors(thresholds, centres):
+    """Largest distance between each eye's thresholds, one a phase ([phase][eye] in V), and its centre (V)."""
+    thresholds, centres = np.asarray(thresholds, float), np.asarray(centres, float)
+    if thresholds.ndim != 2 or thresholds.shape[1] != 3 or centres.shape != (3,):
+        raise ValueError("thresholds need one value for each eye of each phase, and centres one for each eye")
+    if not np.all(np.isfinite(thresholds)) or not np.all(np.isfinite(centres)):
+        raise ValueError("a threshold or a centre is not finite")
+    return np.abs(thresholds - centres).max(axis=0)
+
+
 def _open_span(opening, centre):
     """Count of instants, around the best one, at which the eye stays open."""
     if opening[centre] <= 0:

@@ -1563,9 +1563,10 @@ dropped while training runs, because the sequencer owns them then.
      - status
      - ro
      - 0
-     - [3:0] state (0 idle, 1 calibrate, 2 AGC, 3 mission, 4 failed). [8] mission reached with no flag.
-       [9] cal_fail. [10] agc_saturated. [11] cal_timeout. [12] agc_timeout. [13] unsettled. [14] checker lock.
-       [15] scan busy. [16] scan done. [17] AGC step limit
+     - [3:0] state (0 idle, 1 calibrate, 2 AGC, 3 mission, 4 failed, 5 centring). [8] mission reached with no
+       flag. [9] cal_fail. [10] agc_saturated. [11] cal_timeout. [12] agc_timeout. [13] unsettled. [14] checker
+       lock. [15] scan busy. [16] scan done. [17] AGC step limit. [18] centre_timeout. [19] centre_nolock.
+       [20] centre_fail
    * - 0x02
      - target
      - rw
@@ -1647,9 +1648,22 @@ still above target the coarse state falls by one and the code moves to 5, and at
 by one and the code moves to 10. Code 15 below target in state 3, or code 0 above target in state 0, ends the round
 with agc_saturated. A round that takes 32 steps without ending keeps its last code and sets the step limit flag.
 
-In mission the thresholds are trim - round(2 Vo / 3), trim and trim + round(2 Vo / 3) for the lower, middle and
-upper slicers. A saturated, unsettled or step-limited run still ends in mission with its flag set and status[8]
-clear. cal_fail and both time-outs end in the failed state.
+After the AGC the thresholds are centred on their eyes. The arithmetic codes trim - round(2 Vo / 3), trim and
+trim + round(2 Vo / 3) of the lower, middle and upper slicers are the start. A PRBS7 reference is seeded from a
+received word whose bits follow the pattern's recurrence and is confirmed by 8 more words with at most 2 bits off
+it. It then runs on its own and gives each slicer the decision it must make on every symbol. All twelve slicers then
+search at once. The upper pass finds the highest code at most 63 above the start at which the slicer makes no error
+over 32 words, one bit a step from bit 5, and the lower pass finds the eye's height h below that upper edge in the
+same way. An outer slicer's code is the upper edge less floor(h / 2). A middle slicer's code is the upper edge less
+round((2 h + h_upper - h_lower) / 4), where h_upper and h_lower are the heights of its phase's outer eyes, because
+its eye spans the DAC's sign change, where the steps above and below zero can differ. A last step holds the
+centred codes for 32 words. A slicer that errs there, or whose lower edge reached code -128, keeps its arithmetic
+code and sets centre_fail.
+
+In mission each slicer takes its centred code, or its arithmetic code when centring set a flag for it or did not
+finish. A saturated, unsettled or step-limited run, and a centring that ends with centre_timeout, centre_nolock or
+centre_fail, still ends in mission with its flag set and status[8] clear. cal_fail and the calibration and AGC
+time-outs end in the failed state.
 
 .. list-table:: Training steps
    :header-rows: 1
@@ -1673,6 +1687,18 @@ clear. cal_fail and both time-outs end in the failed state.
      - 144 ns
      - at most 32 a round
      - agc_timeout
+   * - centring reference
+     - words against the recurrence and the seed
+     - 9 to 64
+     - 18 to 128 ns
+     - 1
+     - centre_timeout (centre_nolock after 64 words)
+   * - centring step
+     - 128 decisions a slicer
+     - 8 + 32
+     - 80 ns
+     - 13
+     - centre_timeout
 
 A step that does not receive its words within the timeout register's count of word clocks (2.05 us by default)
 ends training in the failed state with its flag set. Steps count only words that the demultiplexer delivered, so

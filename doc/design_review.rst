@@ -835,3 +835,205 @@ The lane keeps every row it met before. Its eyes are 72.3 to 98.6 mV high agains
 smallest width falls from 0.616 to 0.464 UI at the slow corners, where the feedback capacitors' time constants are
 1.44 times tt's. The spacing rows, the VGA's rows, the CTLE's boost and the LDO's phase margin are as before, since
 the capacitors move no DC level and sit behind the vga_ctle bench's settled levels.
+
+Thresholds at the eye centres
+-----------------------------
+
+In mission the thresholds are placed by arithmetic on DAC codes (trim - round(2 Vo / 3), trim, trim + round(2 Vo /
+3)), and the DAC's step is not even over its codes. At tt codes +50 and -50 give +86.2 and -75.9 mV about a code-0
+threshold of +0.5 mV, so the step above zero is 13% larger than below it, and the large codes expand. The lane now
+prints each eye's threshold error, the largest distance over the four phases between a slicer's threshold at its
+mission code (read through the slicer bench's measured threshold curve of the corner) and the eye's vertical centre
+at the sampling instant (the midpoint of the lowest sample above the eye and the highest below it, over the compared
+symbols). The table gives the figures before any change, from the waveforms and characterisations that the whole
+sign-off run of ddf3c37 left in its lane folders, measured again with this code (schematic).
+
+.. list-table:: Threshold error before the change, mV (lane bench, transistors; model in brackets)
+   :header-rows: 1
+
+   * - Corner
+     - lower
+     - middle
+     - upper
+   * - tt
+     - 12.2 (12.6)
+     - 3.9 (3.4)
+     - 2.5 (5.1)
+   * - ss_hot
+     - 12.6 (13.2)
+     - 0.7 (0.7)
+     - 6.9 (7.3)
+   * - ss_cold
+     - 11.9 (14.2)
+     - 1.7 (1.1)
+     - 9.2 (10.9)
+   * - ff_cold
+     - 20.8 (20.9)
+     - 2.1 (2.0)
+     - 2.7 (4.1)
+   * - ff_hot
+     - 24.0 (21.7)
+     - 2.6 (2.0)
+     - 10.7 (9.5)
+   * - ff_hot, 120 mVppd
+     - 28.7 (27.8)
+     - 2.4 (2.6)
+     - 15.5 (15.2)
+
+Every lower threshold sits above its eye centre and every upper one below it. The four phases' thresholds are equal,
+because the lane deck has no mismatch.
+
+The change
+~~~~~~~~~~
+
+Training gains a centring step between the AGC and mission, in which the logic finds both edges of every slicer's
+eye at once and places each threshold midway between them. It needs the PRBS7 training pattern that the checker
+already expects. The table and the paragraphs below are the change as built, after the review that follows them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 60 26
+
+   * - Block
+     - Change
+     - Ports
+   * - rx_seq
+     - A centre state (5) follows the AGC wherever mission followed it before, including the saturated, unsettled and
+       step-limited endings. It counts as training (training_o), so register writes to the trims and gain are dropped
+       and the margin scan can't start. It holds the arithmetic mission codes on its DAC outputs and ends in mission
+       when rx_centre is done, or with centre_timeout set when a step outlasts the timeout register. Two thirds of
+       Vo is registered, which takes the divider off the DAC and register-read paths.
+     - centre_step_i, centre_done_i, centre_timeout_o
+   * - rx_centre (new)
+     - Reference, compare, edge search and check, below. Its DAC outputs follow rx_seq's except while it searches,
+       and in mission after a search that finished, when each slicer takes its centred code.
+     - clear_i, enable_i, apply_i, valid_i, therm_i, data_i, dac_i, dac_o, step_o, done_o, nolock_o, fail_o
+   * - rx_regs
+     - status[3:0] = 5 while centring, status[18] centre_timeout, [19] centre_nolock, [20] centre_fail. status[8]
+       also needs all three clear.
+     - centre_timeout_i, centre_nolock_i, centre_fail_i
+   * - rx_logic
+     - The margin scan's mission codes are rx_centre's output. The dac register still reads the codes driven.
+     - none outside
+
+Reference. A word whose 32 bits all follow from the 7 bits before it (bit t is bit t-7 xor bit t-6), and whose last
+seven bits are not all zero, seeds a PRBS7 register. The seed holds when the next 8 words each differ from the
+register's prediction in at most 2 bits, and the register then runs on its own, 32 bits a word, so that errors made
+while a threshold is moved do not reach it. A word that differs in more bits sends the block back to seeding. If no
+seed holds within 64 words the step ends with centre_nolock set.
+
+Compare. Each expected word gives 16 expected levels (Gray-decoded as the data path decodes) and from them the bit
+that each slicer must decide: slicer 3k + j, of phase k, sees symbols 4m + k of the word and must decide 1 when the
+expected level lies above its eye (level index above j). A slicer is dirty for a step when any of its decisions in the
+counted words disagrees.
+
+Edge search. From the arithmetic code c0 of each slicer, the upper pass finds the largest offset u in 0 to 63 for
+which c0 + u is clean, one bit a step from bit 5, keeping a bit when the trial code is clean. The lower pass then
+starts from the upper edge c0 + u and finds the largest offset h with c0 + u - h clean in the same way, so h is the
+eye's height in codes. Trial codes are clamped to -128 and 127. The clean codes of one slicer form one run about
+its eye, because moving the threshold away from the eye only adds errors of one kind, so halving from a clean start
+finds the run's edges. Each step waits 8 words after its code change and then counts 32 words, in which each slicer
+sees all 127 symbols of the PRBS7 period once, so the edges are those of the whole pattern's eye for that slicer.
+
+Centre. An outer slicer's code is the upper edge less floor(h / 2). A middle slicer's eye spans the DAC's sign change,
+where the step above zero can differ from the step below it, so its code is the upper edge less round((2 h + h_upper -
+h_lower) / 4), with h_upper and h_lower the heights of the same phase's outer eyes. The outer eyes are equal in volts,
+so their heights in codes differ as the two steps do, and a quarter of the difference is the middle centre's shift
+when the sign change lies near the middle of the eye. A lower slicer whose lower edge reached -128 is marked, because
+that edge is the DAC's end and not the eye's, and the middle slicer of its phase takes no shift.
+
+Check. The centred codes are held for one more step of 8 and 32 words. A slicer that is marked, or dirty at its
+centred code, keeps its arithmetic code in mission and sets centre_fail.
+
+Time-out. The reference wait and every step restart the step clock, and a step that does not end within the timeout
+register's count of word clocks ends centring with centre_timeout set. Training then goes to mission at the arithmetic
+codes, as an unsettled AGC does. Every centring flag leaves status[8] clear.
+
+Budgets
+~~~~~~~
+
+The step takes 9 to 64 words for the reference, then 13 steps of 40 words, about 1.1 us at 2 ns a word. On the
+committed tt characterisation training takes 2.7 to 4.6 us in the logic bench's cases against 50 us. The boost program
+trains at each of the eight boosts, so its simulated time grows by about 9 us. rx_centre holds about 210 flip-flops
+(an 8-bit code, a 6-bit edge and a dirty bit a slicer, the reference and the counters).
+
+The transistor lane gives its threshold errors at the codes that the logic ends on in the model, so what the lane
+prints depends on how well the model's eye stands for the transistor eye at the sampling instant. The model's DAC
+curve is the slicer bench's measurement at a few codes, interpolated between them, so the characterisation now
+measures 11 codes (-128, -80, -65, -50, -25, 0, 25, 50, 65, 80, 127) where it measured 7. The search places each
+threshold at the middle of its eye in codes, which is the middle in volts where the DAC's step is even across the eye.
+Where the step changes across the eye, as at large codes on today's DAC, the threshold moves by about the step's
+change times the eye's height in codes over 8 (0.6 code at tt on the upper eye).
+
+The harness now moves the phases to the trained state's sampling instant when centring starts, rather than after
+training, so that the thresholds are centred at the instant at which the lane then samples.
+
+Weighed and not taken
+~~~~~~~~~~~~~~~~~~~~~
+
+A count of the lower slicers' hits toward 7/8 (the outer-level search that the AGC runs on the upper slicers), with
+each mission step taken as two thirds of its own side's code, was proposed by DR17. It centres on the levels' medians,
+which move with the ISI of the outer levels, and leaves the middle thresholds at the trims, which miss the middle eye's
+centre by up to 3.9 mV in the table above. A margin scan of each slicer in turn through the checker takes twelve scans
+of two edges, about 25 us, because the checker's mismatches cannot be told apart by slicer.
+
+Review
+~~~~~~
+
+The change, in the form first written (a reference locked on 8 words that agree in every bit, no check of the
+centred codes, a time-out as the only flag and no change to training_o), was read against the specification, the plan
+and the logic by a reviewer who had no part in it, with short checks of the PRBS7 recurrence, the phases' coverage of
+the pattern and the search's halving. The reviewer found the alignment of the expected word with the slicers, the
+coverage, the single clean run from a clean start, the upper slicers near code 127, the middle slicer, the 63-code
+range, the fall-back to arithmetic codes after a time-out, the training time and the counter widths sound. The five
+faults below were answered before the change was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TC1
+     - Nothing confirmed that the start code or the result is clean. A start that errs once a PRBS period blocks a
+       lock that needs 8 clean words, and on silicon a dirty c0 on one phase lets the reference lock and the halving
+       returns offset 0 (a clean run 9 to 14 codes below c0 is missed by trials 32, 16, 8, 4, 2 and 1), with
+       status[8] set.
+     - high
+     - The seed needs one self-consistent word and then at most 2 bits off in each of 8 words. A check step at the
+       centred codes returns every dirty slicer to its arithmetic code and sets centre_fail.
+     - Unit cases centre_clamp (a marked slicer returns to its arithmetic code), mission cases of tb/rx_logic_tb.sv;
+       the lane's threshold_error row.
+   * - TC2
+     - All-zero data (light lost after the AGC) satisfy the recurrence, so the reference locks on zeros and every
+       middle slicer ends near trim + 31.
+     - medium
+     - A seed whose last seven bits are all zero is refused, so zeros never lock and the step ends with
+       centre_nolock.
+     - Unit case centre_no_pattern and logic bench case centre_no_pattern (data that never lock).
+   * - TC3
+     - The centre state was outside training_o: a scan pulse during centring started the margin scan on slicer 1
+       at code -128, trim writes could move c0 between the passes, rx_seq's step clock stopped, and nothing cleared a
+       finished search at a new training.
+     - medium
+     - The centre state counts as training. rx_centre is cleared by a train pulse and returns to idle when its state
+       is left. The dac register stays on the codes driven.
+     - Unit cases timeout_calibrate, timeout_agc, centre_timeout, scan and manual.
+   * - TC4
+     - Data that are not PRBS7 (scrambled traffic, or swapped P and N, 125 of 256 bits off) never lock, so training
+       waited the whole timeout register (131 us at 65536 word clocks) and reported a time-out.
+     - medium
+     - The reference wait is bounded at 64 words and ends with its own flag, centre_nolock, apart from
+       centre_timeout (phases stopped). Both clear status[8].
+     - Unit cases centre_no_pattern and centre_timeout, logic bench case centre_no_pattern.
+   * - TC5
+     - A lower slicer whose trials reach the clamp at -128 reads that clean code as its lower edge (ss_hot, trim -55:
+       code -128 lies above the -3 level's top), so its centre lands a few codes high.
+     - low
+     - A lower edge at -128 marks the slicer, which keeps its arithmetic code with centre_fail set, and its phase's
+       middle slicer takes no shift.
+     - Unit case centre_clamp.
+

@@ -41,6 +41,8 @@ module rx_logic (
   logic [95:0] seq_trim, seq_dac;
   logic [3:0]  seq_code, state;
   logic        cal_fail, saturated, cal_timeout, agc_timeout, unsettled, step_limit;
+  logic        centre_step, centre_done, centre_timeout, centre_nolock, centre_fail;
+  logic [95:0] centre_dac;
   logic [10:0] hits;
   logic [7:0]  steps;
   logic [3:0]  rounds;
@@ -102,6 +104,8 @@ module rx_logic (
     .trim_i        (trim),
     .code_i        (code),
     .coarse_i      (coarse),
+    .centre_step_i (centre_step),
+    .centre_done_i (centre_done),
     .trim_we_o     (trim_we),
     .trim_o        (seq_trim),
     .gain_we_o     (gain_we),
@@ -117,9 +121,28 @@ module rx_logic (
     .agc_timeout_o (agc_timeout),
     .unsettled_o   (unsettled),
     .step_limit_o  (step_limit),
+    .centre_timeout_o (centre_timeout),
     .hits_o        (hits),
     .steps_o       (steps),
     .rounds_o      (rounds)
+  );
+
+  // thresholds at the eye centres, found after the AGC on the training pattern
+  rx_centre u_centre (
+    .clk_i,
+    .rst_ni,
+    .clear_i  (train && !manual),
+    .enable_i (state == 4'd5),
+    .apply_i  ((state == 4'd3) && !raw),
+    .valid_i  (word_valid),
+    .therm_i  (therm),
+    .data_i   (data),
+    .dac_i    (seq_dac),
+    .dac_o    (centre_dac),
+    .step_o   (centre_step),
+    .done_o   (centre_done),
+    .nolock_o (centre_nolock),
+    .fail_o   (centre_fail)
   );
 
   margin_scan u_scan (
@@ -131,7 +154,7 @@ module rx_logic (
     .read_i       (scan_read),
     .valid_i      (check_valid),
     .mismatches_i (mismatches),
-    .mission_i    (seq_dac),
+    .mission_i    (centre_dac),
     .override_o   (scan_override),
     .slicer_o     (scan_slicer),
     .code_o       (scan_code),
@@ -178,6 +201,9 @@ module rx_logic (
     .agc_timeout_i   (agc_timeout),
     .unsettled_i     (unsettled),
     .step_limit_i    (step_limit),
+    .centre_timeout_i (centre_timeout),
+    .centre_nolock_i (centre_nolock),
+    .centre_fail_i   (centre_fail),
     .hits_i          (hits),
     .steps_i         (steps),
     .rounds_i        (rounds),
@@ -203,7 +229,7 @@ module rx_logic (
 
   // the scan takes over one slicer's code
   always_comb begin
-    dac_code_o = seq_dac;
+    dac_code_o = centre_dac;
     for (int s = 0; s < 12; s++) begin
       if (scan_override && (scan_slicer == 4'(s))) dac_code_o[8*s +: 8] = scan_code;
     end

@@ -44,6 +44,9 @@ module rx_regs #(
   input  logic        agc_timeout_i,
   input  logic        unsettled_i,
   input  logic        step_limit_i,
+  input  logic        centre_timeout_i,
+  input  logic        centre_nolock_i,
+  input  logic        centre_fail_i,
   input  logic [10:0] hits_i,
   input  logic [7:0]  steps_i,
   input  logic [3:0]  rounds_i,
@@ -160,9 +163,10 @@ module rx_regs #(
   end
 
   // read mux
-  assign mission_clean = (state_i == 4'd3) && !saturated_i && !unsettled_i && !step_limit_i;
+  assign mission_clean = (state_i == 4'd3) && !saturated_i && !unsettled_i && !step_limit_i && !centre_timeout_i
+                         && !centre_nolock_i && !centre_fail_i;
 
-  assign status = {14'd0, step_limit_i, scan_done_i, scan_busy_i, lock_i, unsettled_i, agc_timeout_i,
+  assign status = {11'd0, centre_fail_i, centre_nolock_i, centre_timeout_i, step_limit_i, scan_done_i, scan_busy_i, lock_i, unsettled_i, agc_timeout_i,
                    cal_timeout_i, saturated_i, cal_fail_i, mission_clean, 4'd0, state_i};
 
   always_comb begin

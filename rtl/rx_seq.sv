@@ -21,6 +21,8 @@ module rx_seq #(
   input  logic [95:0] trim_i,
   input  logic [3:0]  code_i,
   input  logic [1:0]  coarse_i,
+  input  logic        centre_step_i,
+  input  logic        centre_done_i,
   output logic        trim_we_o,
   output logic [95:0] trim_o,
   output logic        gain_we_o,
@@ -36,6 +38,7 @@ module rx_seq #(
   output logic        agc_timeout_o,
   output logic        unsettled_o,
   output logic        step_limit_o,
+  output logic        centre_timeout_o,
   output logic [10:0] hits_o,
   output logic [7:0]  steps_o,
   output logic [3:0]  rounds_o
@@ -46,7 +49,8 @@ module rx_seq #(
     Calibrate = 3'd1,
     Agc       = 3'd2,
     Mission   = 3'd3,
-    Failed    = 3'd4
+    Failed    = 3'd4,
+    Centre    = 3'd5
   } state_e;
 
   localparam int unsigned CalLast = SettleWords + CalWords - 1;
@@ -76,6 +80,8 @@ module rx_seq #(
   logic        agc_timeout_q, agc_timeout_d;
   logic        unsettled_q, unsettled_d;
   logic        step_limit_q, step_limit_d;
+  logic        centre_timeout_q, centre_timeout_d;
+  logic [7:0]  mission_step_q;
 
   logic [11:0][2:0] word_ones;
   logic [4:0]  word_hits;
@@ -110,7 +116,7 @@ module rx_seq #(
   end
 
   assign counting     = valid_i && (words_q >= 7'(SettleWords));
-  assign mission_step = 8'(((10'(target_i) << 1) + 10'd1) / 10'd3);
+  assign mission_step = mission_step_q;
   assign timed_out    = (clocks_q >= timeout_i);
 
   // binary search in offset binary, one bit a step, all slicers at once
@@ -216,6 +222,7 @@ module rx_seq #(
     agc_timeout_d  = agc_timeout_q;
     unsettled_d    = unsettled_q;
     step_limit_d   = step_limit_q;
+    centre_timeout_d = centre_timeout_q;
     trim_we_o      = 1'b0;
     trim_o         = trim_next;
     gain_we_o      = 1'b0;
@@ -285,10 +292,10 @@ module rx_seq #(
             if (round_valid_q && (round_coarse_q == agc_coarse)
                 && ((round_code_q == agc_code) || (round_code_q == agc_code + 4'd1)
                     || (round_code_q + 4'd1 == agc_code))) begin
-              state_d = Mission;
+              state_d = Centre;
             end else if (rounds_q + 4'd1 >= 4'(MaxRounds)) begin
               unsettled_d = 1'b1;
-              state_d     = Mission;
+              state_d     = Centre;
             end else begin
               // DR12: recalibrate muted at the new gain, then run the AGC again
               state_d   = Calibrate;
@@ -300,6 +307,17 @@ module rx_seq #(
         end else if (timed_out) begin
           agc_timeout_d = 1'b1;
           state_d       = Failed;
+        end
+      end
+
+      // a centring that ends or times out leaves mission at the codes that rx_centre then drives
+      Centre: begin
+        if (centre_step_i) clocks_d = '0;
+        if (centre_done_i) begin
+          state_d = Mission;
+        end else if (timed_out) begin
+          centre_timeout_d = 1'b1;
+          state_d          = Mission;
         end
       end
 
@@ -323,6 +341,7 @@ module rx_seq #(
       agc_timeout_d  = 1'b0;
       unsettled_d    = 1'b0;
       step_limit_d   = 1'b0;
+      centre_timeout_d = 1'b0;
       trim_we_o      = 1'b1;
       trim_o         = trim_first;
       gain_we_o      = 1'b1;
@@ -360,6 +379,8 @@ module rx_seq #(
       agc_timeout_q  <= 1'b0;
       unsettled_q    <= 1'b0;
       step_limit_q   <= 1'b0;
+      centre_timeout_q <= 1'b0;
+      mission_step_q <= '0;
     end else begin
       state_q        <= state_d;
       bit_q          <= bit_d;
@@ -384,6 +405,9 @@ module rx_seq #(
       agc_timeout_q  <= agc_timeout_d;
       unsettled_q    <= unsettled_d;
       step_limit_q   <= step_limit_d;
+      centre_timeout_q <= centre_timeout_d;
+      // two thirds of Vo, rounded; registered so that the divider stays off the dac paths
+      mission_step_q <= 8'(((10'(target_i) << 1) + 10'd1) / 10'd3);
     end
   end
 
@@ -407,7 +431,7 @@ module rx_seq #(
     end
   end
 
-  assign training_o    = (state_q == Calibrate) || (state_q == Agc);
+  assign training_o    = (state_q == Calibrate) || (state_q == Agc) || (state_q == Centre);
   assign mute_o        = (state_q == Calibrate);
   assign state_o       = {1'b0, state_q};
   assign cal_fail_o    = cal_fail_q;
@@ -416,6 +440,7 @@ module rx_seq #(
   assign agc_timeout_o = agc_timeout_q;
   assign unsettled_o   = unsettled_q;
   assign step_limit_o  = step_limit_q;
+  assign centre_timeout_o = centre_timeout_q;
   assign hits_o        = hits_last_q;
   assign steps_o       = steps_q;
   assign rounds_o      = rounds_q;

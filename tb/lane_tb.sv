@@ -123,15 +123,23 @@ module lane_tb;
   task automatic train(output logic [31:0] status);
     logic [31:0] value;
     int words;
+    bit placed;
     control(CtrlTrain);
     train_start_ps = $realtime - 1000.0;
     words = 0;
+    placed = 1'b0;
     do begin
       read(AddrStatus, status);
       words++;
+      // the phases follow the state that the AGC ended in, whose pole moves the eye's centre by a few ps, before
+      // the thresholds are centred at the sampling instant
+      if (status[3:0] == 4'd5 && !placed) begin
+        read(AddrGain, value);
+        place_phases(value[18:16], value[9:8]);
+        placed = 1'b1;
+      end
     end while (!(status[3:0] == 4'd3 || status[3:0] == 4'd4) && words < train_words);
     train_end_ps = $realtime;
-    // the phases follow the state that the AGC ended in, whose pole moves the eye's centre by a few ps
     read(AddrGain, value);
     place_phases(value[18:16], value[9:8]);
   endtask
@@ -148,12 +156,18 @@ module lane_tb;
     $display("flag_agc_timeout = %0d", status[12]);
     $display("flag_unsettled = %0d", status[13]);
     $display("flag_agc_step_limit = %0d", status[17]);
+    $display("flag_centre_timeout = %0d", status[18]);
+    $display("flag_centre_nolock = %0d", status[19]);
+    $display("flag_centre_fail = %0d", status[20]);
     if (status[9]) flags = {flags, " cal_fail"};
     if (status[10]) flags = {flags, " agc_saturated"};
     if (status[11]) flags = {flags, " cal_timeout"};
     if (status[12]) flags = {flags, " agc_timeout"};
     if (status[13]) flags = {flags, " unsettled"};
     if (status[17]) flags = {flags, " agc_step_limit"};
+    if (status[18]) flags = {flags, " centre_timeout"};
+    if (status[19]) flags = {flags, " centre_nolock"};
+    if (status[20]) flags = {flags, " centre_fail"};
     if (status[3:0] != 4'd3 && status[3:0] != 4'd4) flags = {flags, " unfinished"};
     if (flags == "") flags = " none";
     $display("flags =%s", flags);
@@ -324,11 +338,23 @@ module lane_tb;
   endtask
 
   // programs
+  // with dump_mission set, the mission words are dumped as the eye program dumps its own
   task automatic program_train();
     logic [31:0] status;
+    int dumped;
     train(status);
     report_training(status);
-    if (status[3:0] == 4'd3) count_errors(mission_words);
+    if (status[3:0] != 4'd3) return;
+    if ($value$plusargs("dump_mission=%d", dumped) && dumped != 0) begin
+      u_lane.dump_file = $fopen(dump_path, "w");
+      if (u_lane.dump_file == 0) $error("cannot open the dump file %s", dump_path);
+      $display("dump_start_ps = %.3f", $realtime);
+    end
+    count_errors(mission_words);
+    if (u_lane.dump_file != 0) begin
+      $fclose(u_lane.dump_file);
+      u_lane.dump_file = 0;
+    end
   endtask
 
   // every boost is trained before its scan, because the eye's levels at the sampling instant grow with the boost

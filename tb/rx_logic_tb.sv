@@ -42,7 +42,9 @@ module rx_logic_tb;
   real    noise_mv;
   real    offset_mv [12];
   real    rescale;
+  real    lsb_above_mv, lsb_below_mv;
   bit     phases_on;
+  bit     scrambled;
   int     seed;
   int     checks, failures;
   string  name;
@@ -61,7 +63,17 @@ module rx_logic_tb;
   endfunction
 
   function automatic real threshold_mv(input int s);
-    return offset_mv[s] + LsbMv * $signed(dac_code[8*s +: 8]);
+    int code;
+    code = $signed(dac_code[8*s +: 8]);
+    return offset_mv[s] + ((code >= 0) ? lsb_above_mv : lsb_below_mv) * code;
+  endfunction
+
+  // the code whose threshold lies at the centre of slicer s's eye
+  function automatic real centre_code(input int s);
+    real centre;
+    centre = ahead_mv * gain(code_of(vga_code), coarse) + (s % 3 - 1) * 2.0 / 3.0 * outer_mv(code_of(vga_code), coarse)
+             - offset_mv[s];
+    return centre / ((centre >= 0.0) ? lsb_above_mv : lsb_below_mv);
   endfunction
 
   // symbols of the bench's PRBS7, bits in pairs, first bit MSB, gray levels 0..3 for -3..+3
@@ -112,7 +124,7 @@ module rx_logic_tb;
     always @(posedge ph[k]) begin
       real signal_mv;
       int  level;
-      level = 2 * levels[(4 * edges + k) % 127] - 3;
+      level = scrambled ? 2 * $urandom_range(3) - 3 : 2 * levels[(4 * edges + k) % 127] - 3;
       signal_mv = ahead_mv * gain(code_of(vga_code), coarse);
       if (!mute) signal_mv += level / 3.0 * outer_mv(code_of(vga_code), coarse);
       for (int j = 0; j < 3; j++) begin
@@ -201,11 +213,11 @@ module rx_logic_tb;
   task automatic check_mission(input logic [31:0] status, input real micros, input int most_rounds = 2);
     logic [95:0] trims;
     logic [31:0] value;
-    int  low, low_coarse, step;
+    int  low, low_coarse;
 
     check(status[3:0] == 4'd3, $sformatf("state %0d, not mission", status[3:0]));
     check(status[8], "mission with a flag");
-    check(status[13:9] == 5'd0 && !status[17], $sformatf("flags %b", status[17:9]));
+    check(status[13:9] == 5'd0 && status[20:17] == 4'd0, $sformatf("flags %b", status[20:9]));
     check(micros < 50.0, $sformatf("training took %0.2f us", micros));
 
     // trims cancel the offsets, to a code and a half with noise
@@ -233,13 +245,12 @@ module rx_logic_tb;
     end
     check(vga_code == 15'((1 << code_of(vga_code)) - 1), $sformatf("vga code %b not a thermometer", vga_code));
 
-    // mission thresholds trim and trim +- round(2 Vo / 3)
-    step = (2 * 75 + 1) / 3;
+    // mission thresholds within a code and a half of their eye centres with noise
     for (int s = 0; s < 12; s++) begin
-      int expected;
-      expected = trim_of(trims, s) + ((s % 3 == 0) ? -step : (s % 3 == 2) ? step : 0);
-      check($signed(dac_code[8*s +: 8]) == expected,
-            $sformatf("slicer %0d code %0d, expected %0d", s, $signed(dac_code[8*s +: 8]), expected));
+      real miss;
+      miss = $signed(dac_code[8*s +: 8]) - centre_code(s);
+      check(miss <= 1.5 && miss >= -1.5,
+            $sformatf("slicer %0d code %0d, centre at %0.2f", s, $signed(dac_code[8*s +: 8]), centre_code(s)));
     end
     read(6'h0d, value);
     check(value == dac_code[63:32], "dac register differs from the codes driven");
@@ -249,6 +260,20 @@ module rx_logic_tb;
     check(value[27:24] >= 4'd2 && value[27:24] <= 4'(most_rounds),
           $sformatf("%0d rounds, expected 2 to %0d", value[27:24], most_rounds));
     check(value[23:16] >= 8'd3 && value[23:16] <= 8'd40, $sformatf("%0d AGC steps", value[23:16]));
+  endtask
+
+  // codes left at trim and trim +- round(2 Vo / 3) when centring gives up
+  task automatic check_arithmetic();
+    logic [95:0] trims;
+    int step;
+    read_trims(trims);
+    step = (2 * 75 + 1) / 3;
+    for (int s = 0; s < 12; s++) begin
+      int expected;
+      expected = trim_of(trims, s) + ((s % 3 == 0) ? -step : (s % 3 == 2) ? step : 0);
+      check($signed(dac_code[8*s +: 8]) == expected,
+            $sformatf("slicer %0d code %0d, expected %0d", s, $signed(dac_code[8*s +: 8]), expected));
+    end
   endtask
 
   task automatic check_data();
@@ -270,6 +295,9 @@ module rx_logic_tb;
     noise_mv     = noise;
     ahead_mv     = 0.0;
     rescale      = 1.0;
+    lsb_above_mv = LsbMv;
+    lsb_below_mv = LsbMv;
+    scrambled    = 1'b0;
     phases_on    = 1'b1;
     for (int s = 0; s < 12; s++) offset_mv[s] = 4.0 * ((s * 7) % 11) - 20.0 + 0.5 * (s % 2);
   endtask
@@ -308,6 +336,55 @@ module rx_logic_tb;
       check_mission(status, micros);
       check_data();
 
+    end else if (name == "centre_asymmetric") begin
+      // a dac that steps 10% more above zero than below it, with no noise
+      setup(129.0, 0.0);
+      lsb_above_mv = 2.1;
+      lsb_below_mv = 1.9;
+      train(status, micros);
+      check(status[3:0] == 4'd3 && status[8], $sformatf("status %h", status));
+      for (int s = 0; s < 12; s++) begin
+        real miss;
+        miss = $signed(dac_code[8*s +: 8]) - centre_code(s);
+        check(miss <= 1.0 && miss >= -1.0,
+              $sformatf("slicer %0d code %0d, centre at %0.2f", s, $signed(dac_code[8*s +: 8]), centre_code(s)));
+      end
+      check_data();
+    end else if (name == "centre_no_pattern") begin
+      scrambled = 1'b1;
+      train(status, micros);
+      check(status[3:0] == 4'd3 && status[19] && !status[18] && !status[20] && !status[8], $sformatf("status %h", status));
+      check(micros < 50.0, $sformatf("training took %0.2f us", micros));
+      check_arithmetic();
+    end else if (name == "centre_timeout") begin
+      write(6'h00, 32'h1);
+      for (int poll = 0; poll < 20000; poll++) begin
+        @(posedge clk);
+        if (dut.state == 4'd5) break;
+      end
+      check(dut.state == 4'd5, "centring not reached");
+      repeat (40) @(posedge clk);
+      phases_on = 1'b0;
+      repeat (1200) @(posedge clk);
+      read(6'h01, status);
+      check(status[3:0] == 4'd3 && status[18] && !status[19] && !status[8], $sformatf("status %h", status));
+      check_arithmetic();
+    end else if (name == "centre_clamp") begin
+      // slicer 3's lower eye reaches below code -128, so its lower edge is the dac's end and not the eye's
+      setup(129.0, 0.0);
+      offset_mv[3] = 125.0;
+      train(status, micros);
+      check(status[3:0] == 4'd3 && status[20] && !status[18] && !status[19] && !status[8], $sformatf("status %h", status));
+      read_trims(trims);
+      check($signed(dac_code[31:24]) == trim_of(trims, 3) - (2 * 75 + 1) / 3,
+            $sformatf("slicer 3 code %0d, trim %0d", $signed(dac_code[31:24]), trim_of(trims, 3)));
+      for (int s = 0; s < 12; s++) begin
+        real miss;
+        if (s == 3) continue;
+        miss = $signed(dac_code[8*s +: 8]) - centre_code(s);
+        check(miss <= 1.0 && miss >= -1.0,
+              $sformatf("slicer %0d code %0d, centre at %0.2f", s, $signed(dac_code[8*s +: 8]), centre_code(s)));
+      end
     end else if (name == "dr4_pass") begin
       // Vo = 75 leaves 52 for a trim, so 52 passes, 53 fails and the rails fail
       setup(129.0, 0.0);

@@ -343,3 +343,23 @@ def test_the_boost_program_gives_a_setting_only_in_mission(monkeypatch, tmp_path
         ended["state"] = state
         with pytest.raises(lane.Untrained, match=f"state {state}"):
             lane.boosted_setting({}, tmp_path, 0.12, spent)
+
+
+def test_mission_thresholds_read_each_slicer_through_the_curve():
+    slicer = {"codes": [-128, 0, 127], "threshold_v": [-0.2, 0.01, 0.3]}
+    dac = [-64, 0, 64, -128, 0, 127, 0, 0, 0, 0, 0, 10]
+    found = lane.mission_thresholds({"dac": dac}, slicer)
+    assert found.shape == (4, 3)
+    assert found[0] == pytest.approx([-0.095, 0.01, 0.01 + 0.29 * 64 / 127])
+    assert found[1] == pytest.approx([-0.2, 0.01, 0.3])
+    assert found[3, 2] == pytest.approx(0.01 + 0.29 * 10 / 127)
+
+
+def test_mission_thresholds_need_twelve_codes_inside_a_rising_curve():
+    slicer = {"codes": [-50, 0, 50], "threshold_v": [-0.1, 0.0, 0.1]}
+    with pytest.raises(ValueError):
+        lane.mission_thresholds({"dac": [0] * 11}, slicer)
+    with pytest.raises(ValueError):
+        lane.mission_thresholds({"dac": [60] + [0] * 11}, slicer)
+    with pytest.raises(ValueError):
+        lane.mission_thresholds({"dac": [0] * 12}, {"codes": [-50, 0, 50], "threshold_v": [0.1, 0.0, -0.1]})

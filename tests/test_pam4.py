@@ -196,3 +196,46 @@ def test_pwl_holds_zero_then_steps():
 def test_pwl_rejects_an_edge_longer_than_a_ui():
     with pytest.raises(ValueError):
         pam4.pwl([3, -3, 3], edge=200e-12)
+
+
+def test_eye_centres_of_a_known_waveform():
+    sent = pam4.symbols(pam4.prbs7(254))
+    time, signal = _linear_eye(sent, {-3: -0.15, -1: -0.06, 1: 0.04, 3: 0.16})
+    found = pam4.eye_centres(time, signal, sent[2:-2], first=2 * pam4.UI)
+    assert np.allclose(found, [-0.105, -0.01, 0.10], atol=2e-4)
+
+
+def test_eye_centres_follow_the_worst_samples():
+    sent = pam4.symbols(pam4.prbs7(254))
+    values = np.array([{-3: -0.15, -1: -0.05, 1: 0.05, 3: 0.15}[s] for s in sent])
+    values[np.nonzero(sent == 3)[0][5]] = 0.11
+    values[np.nonzero(sent == -1)[0][7]] = -0.02
+    centres = np.arange(sent.size) * pam4.UI
+    time = np.arange(centres[0], centres[-1], 1e-12)
+    found = pam4.eye_centres(time, np.interp(time, centres, values), sent[2:-2], first=2 * pam4.UI)
+    assert np.allclose(found, [-0.10, 0.015, 0.08], atol=2e-4)
+
+
+def test_eye_centres_reject_garbled_input():
+    sent = pam4.symbols(pam4.prbs7(254))
+    time, signal = _linear_eye(sent, {-3: -0.15, -1: -0.05, 1: 0.05, 3: 0.15})
+    with pytest.raises(ValueError):
+        pam4.eye_centres(time[:10], signal[:10], sent[2:-2], first=2 * pam4.UI)
+    with pytest.raises(ValueError):
+        pam4.eye_centres(time, signal, np.ones(40, int), first=2 * pam4.UI)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_threshold_errors_take_the_worst_phase(order):
+    thresholds = np.array([[0.001, -0.004, 0.002], [-0.003, 0.001, 0.0], [0.0, 0.0, -0.005], [0.002, 0.002, 0.001]])
+    found = pam4.threshold_errors(thresholds[::order], np.zeros(3))
+    assert np.allclose(found, [0.003, 0.004, 0.005])
+    assert np.allclose(pam4.threshold_errors(thresholds + [0.1, 0.0, -0.1], np.array([0.1, 0.0, -0.1])),
+                       [0.003, 0.004, 0.005])
+
+
+def test_threshold_errors_reject_garbled_input():
+    with pytest.raises(ValueError):
+        pam4.threshold_errors(np.zeros((4, 3)), np.zeros(2))
+    with pytest.raises(ValueError):
+        pam4.threshold_errors(np.full((4, 3), np.nan), np.zeros(3))
