@@ -282,6 +282,28 @@ Planted DR4 slip not caught.
    the slipped bound catch. The case cal_no_room puts -120 mV on an upper slicer, so its trim lands at 64, inside the
    room that only the bound 127 - Vo catches.
 
+Thresholds centred at the wrong instant.
+   The harness moved the phases to the trained state's sampling instant only after training, so the first centring
+   ran at the instant of the starting state, and on the logic bench's model the outer thresholds ended 1.3 to 2.5
+   codes toward zero from the centres of the eye at the trained instant. The harness now moves the phases when the
+   centre state begins, and the misses fell below 1.5 codes.
+
+Middle threshold off with unequal DAC steps.
+   The midpoint in codes of a middle slicer's eye is not its midpoint in volts when the eye spans the DAC's sign
+   change and the steps on either side differ. With steps 10% apart the middle slicers ended 0.9 to 1.9 codes off
+   in the unit testbench. The middle code now moves by a quarter of the difference between its phase's outer eye
+   heights in codes, and the misses fell to 0.7 codes in the logic bench's cases.
+
+Eye centres taken from a later run.
+   The logic bench first compared the trained codes with the centres of a separate eye run, whose baseline had
+   settled from another start, and up to two slicers a case missed by 1.0 to 1.2 codes. The train program now dumps
+   the 32 mission words that follow training, and the comparison uses them.
+
+Centring logic half again as large as the rest.
+   An adder for every slicer's trial code, upper edge, centre and end check took rx_logic from 1040 to 1578 um2 in
+   the stock flow. The trial and centred codes are now registered and computed one slicer a clock through one adder,
+   which adds 12 clocks to each step.
+
 Logic layout
 ------------
 

@@ -927,20 +927,21 @@ that each slicer must decide: slicer 3k + j, of phase k, sees symbols 4m + k of 
 expected level lies above its eye (level index above j). A slicer is dirty for a step when any of its decisions in the
 counted words disagrees.
 
-Edge search. From the arithmetic code c0 of each slicer, the upper pass finds the largest offset u in 0 to 63 for
-which c0 + u is clean, one bit a step from bit 5, keeping a bit when the trial code is clean. The lower pass then
-starts from the upper edge c0 + u and finds the largest offset h with c0 + u - h clean in the same way, so h is the
-eye's height in codes. Trial codes are clamped to -128 and 127. The clean codes of one slicer form one run about
-its eye, because moving the threshold away from the eye only adds errors of one kind, so halving from a clean start
-finds the run's edges. Each step waits 8 words after its code change and then counts 32 words, in which each slicer
-sees all 127 symbols of the PRBS7 period once, so the edges are those of the whole pattern's eye for that slicer.
+Edge search. Each slicer holds an upper and a lower edge code. The upper pass starts from the arithmetic code c0 and
+tries the edge plus 32, 16, 8, 4, 2 and 1 in turn, keeping a trial that is clean, so the upper edge ends at most 63
+above c0. The lower pass starts from the upper edge and walks down in the same way. Trial codes are clamped to -128
+and 127. The clean codes of one slicer form one run about its eye, because moving the threshold away from the eye only
+adds errors of one kind, so halving from a clean start finds the run's edges. The next trial codes are loaded one
+slicer a clock through one adder, and each step then waits 8 words and counts 32 words, in which each slicer sees
+all 127 symbols of the PRBS7 period once, so the edges are those of the whole pattern's eye for that slicer.
 
-Centre. An outer slicer's code is the upper edge less floor(h / 2). A middle slicer's eye spans the DAC's sign change,
-where the step above zero can differ from the step below it, so its code is the upper edge less round((2 h + h_upper -
-h_lower) / 4), with h_upper and h_lower the heights of the same phase's outer eyes. The outer eyes are equal in volts,
-so their heights in codes differ as the two steps do, and a quarter of the difference is the middle centre's shift
-when the sign change lies near the middle of the eye. A lower slicer whose lower edge reached -128 is marked, because
-that edge is the DAC's end and not the eye's, and the middle slicer of its phase takes no shift.
+Centre. The centred codes are loaded one slicer a clock as well, each phase's lower and upper slicers ahead of its
+middle one. An outer slicer's code is floor((upper edge + lower edge) / 2). A middle slicer's eye spans the DAC's sign
+change, where the step above zero can differ from the step below it, so its code is round((2 (upper + lower) +
+h_lower - h_upper) / 4), with h_lower and h_upper the heights in codes of the same phase's outer eyes. The outer eyes
+are equal in volts, so their heights in codes differ as the two steps do, and a quarter of the difference is the
+middle centre's shift when the sign change lies near the middle of the eye. A lower slicer whose lower edge is -128
+is marked, because that edge is the DAC's end and not the eye's, and the middle slicer of its phase takes no shift.
 
 Check. The centred codes are held for one more step of 8 and 32 words. A slicer that is marked, or dirty at its
 centred code, keeps its arithmetic code in mission and sets centre_fail.
@@ -952,10 +953,12 @@ codes, as an unsettled AGC does. Every centring flag leaves status[8] clear.
 Budgets
 ~~~~~~~
 
-The step takes 9 to 64 words for the reference, then 13 steps of 40 words, about 1.1 us at 2 ns a word. On the
-committed tt characterisation training takes 2.7 to 4.6 us in the logic bench's cases against 50 us. The boost program
-trains at each of the eight boosts, so its simulated time grows by about 9 us. rx_centre holds about 210 flip-flops
-(an 8-bit code, a 6-bit edge and a dirty bit a slicer, the reference and the counters).
+The step takes 9 to 64 words for the reference, then 13 steps of 12 loading clocks and 40 words, about 1.4 us at
+2 ns a word. On the committed tt characterisation training takes 3.0 to 4.9 us in the logic bench's cases against
+50 us. The boost program trains at each of the eight boosts, so its simulated time grows by about 11 us. rx_centre
+holds about 320 flip-flops (three 8-bit codes and a dirty bit a slicer, the reference, two heights and the counters).
+A first form of the block with an adder for every slicer's trial and centre grew the logic's area from 1040 to
+1578 um2 (stock flow, 32% utilisation); loading one slicer a clock keeps one adder for all of them.
 
 The transistor lane gives its threshold errors at the codes that the logic ends on in the model, so what the lane
 prints depends on how well the model's eye stands for the transistor eye at the sampling instant. The model's DAC

@@ -33,7 +33,8 @@ the codes that the logic found on the model.
 | pam4_decode | rtl/pam4_decode.sv | thermometer to Gray, bubble count |
 | prbs7_gen, prbs7_check | rtl/prbs7_gen.sv, rtl/prbs7_check.sv | PRBS7 generator with error inject, self-synchronising checker |
 | margin_scan | rtl/margin_scan.sv | steps one threshold and counts checker errors at each code |
-| rx_seq | rtl/rx_seq.sv | muted offset calibration, AGC on the upper slicers, recalibration, mission, time-outs and flags |
+| rx_seq | rtl/rx_seq.sv | muted offset calibration, AGC on the upper slicers, recalibration, centring, mission, time-outs and flags |
+| rx_centre | rtl/rx_centre.sv | PRBS7 reference, each slicer's eye edges found at once, thresholds at the eye centres |
 | rx_regs, rx_logic | rtl/rx_regs.sv, rtl/rx_logic.sv | register block and top |
 | flow | flow/config.mk, flow/constraint.sdc, flow/flow.py | rx_logic through the stock OpenROAD flow on asap7, timed at the slow and fast Liberty corners |
 | model | model/*.sv | real-number channel, termination, VGA, CTLE, post-amplifier and slicers |
