@@ -32,8 +32,15 @@ Nip5 inverse5 code5 vdd vdd pmos_slvt l=20n nfin=1
 Nin5 inverse5 code5 vss vss nmos_slvt l=20n nfin=1
 Nip6 inverse6 code6 vdd vdd pmos_slvt l=20n nfin=1
 Nin6 inverse6 code6 vss vss nmos_slvt l=20n nfin=1
-Nip7 positive code7 vdd vdd pmos_slvt l=20n nfin=1
-Nin7 positive code7 vss vss nmos_slvt l=20n nfin=1
+
+* sign drivers
+* Both sign nets come from a local inverter of the same size, so each sign sees the same gate. With the sign bit
+* taken straight from code7 on one side and a one-fin inverter on the other, the integration nodes kicked that
+* inverter's output up by 0.12 V through the two 16-fin switches on it, and negative codes injected 12% less.
+Nip7 positive code7 vdd vdd pmos_slvt l=20n nfin=4 $ four fins hold two 16-fin switch gates
+Nin7 positive code7 vss vss nmos_slvt l=20n nfin=4 $ four fins hold two 16-fin switch gates
+Nipn negative positive vdd vdd pmos_slvt l=20n nfin=4 $ matches the positive driver
+Ninn negative positive vss vss nmos_slvt l=20n nfin=4 $ matches the positive driver
 
 * sign and magnitude steering
 * A set bit joins bus setp and a clear one bus setn. code7 opens setp onto dacp for positive codes and setn
@@ -56,14 +63,14 @@ Nd6 setn code6 src6 vdd pmos_lvt l=20n nfin=16
 * one more unit for negative codes, so that code -1 sits one step below code 0
 Nd7 setn vss src7 vdd pmos_lvt l=20n nfin=1
 * lvt rather than slvt, because the open bus floats to vdd and leakage into its node sets an offset at 105 C
-Nsp dacp code7 setp vdd pmos_lvt l=20n nfin=16
+Nsp dacp negative setp vdd pmos_lvt l=20n nfin=16
 Nsn dacn positive setn vdd pmos_lvt l=20n nfin=16
 
 * bus dummies
 * Each node also takes a copy of a bus while its own bus is open, so both nodes carry one bus at every code.
 * Without them the connected bus loads one side only, and code 0 sat near -10 mV with code -1 13 mV above it.
 Nmp dacp positive dummyp vdd pmos_lvt l=20n nfin=16
-Nmn dacn code7 dummyn vdd pmos_lvt l=20n nfin=16
+Nmn dacn negative dummyn vdd pmos_lvt l=20n nfin=16
 Nbp dummyp vdd vdd vdd pmos_lvt l=20n nfin=33
 Nbn dummyn vdd vdd vdd pmos_lvt l=20n nfin=33
 
@@ -91,6 +98,7 @@ Cinverse4 inverse4 vss {0.15f*wscale}
 Cinverse5 inverse5 vss {0.15f*wscale}
 Cinverse6 inverse6 vss {0.15f*wscale}
 Cpositive positive vss {0.15f*wscale}
+Cnegative negative vss {0.15f*wscale}
 Cdummyp dummyp vss {0.15f*wscale}
 Cdummyn dummyn vss {0.15f*wscale}
 Csetp setp vss {0.15f*wscale}
