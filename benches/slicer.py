@@ -35,6 +35,8 @@ DELAY_STEPS = 7
 SPAN_WINDOW = (0.100, 0.600)
 SPAN_STEPS = 9
 ZERO_WINDOW = 0.032
+STEP_CODE = 50
+STEP_WINDOW = (0.020, 0.180)
 OFFSET_RANGE = 0.048
 OFFSET_STEPS = 5
 RESIDUAL_RANGE = 0.020
@@ -129,6 +131,22 @@ def span_and_lsb(top_mv, bottom_mv):
     return span, span / (CODE_MAX - CODE_MIN)
 
 
+def step_asymmetry(upper_mv, zero_mv, lower_mv, code=STEP_CODE):
+    """LSB above and below code 0, from the thresholds at +code, 0 and -code, and their difference in percent of
+    their mean."""
+    try:
+        upper, zero, lower = (float(value) for value in (upper_mv, zero_mv, lower_mv))
+    except (TypeError, ValueError):
+        upper = zero = lower = np.nan
+    if not (np.isfinite(upper) and np.isfinite(zero) and np.isfinite(lower)):
+        raise MeasurementError(f"thresholds {upper_mv}, {zero_mv} and {lower_mv} mV are not all numbers")
+    if not lower < zero < upper:
+        raise MeasurementError(f"thresholds at codes -{code}, 0 and +{code} ({lower}, {zero} and {upper} mV) "
+                               "do not rise with code")
+    above, below = (upper - zero) / code, (zero - lower) / code
+    return above, below, abs(above - below) / ((above + below) / 2) * 100
+
+
 def lsb_spread_pct(lsb_mv, target_mv=LSB_TARGET_MV):
     if not np.isfinite(lsb_mv) or lsb_mv <= 0:
         raise MeasurementError(f"LSB {lsb_mv} is not positive")
@@ -186,11 +204,13 @@ def mismatch_deck(text, name, seed):
         elif re.match(r"(?i)^\.ends", line):
             line = f".ends {name}_{seed}"
         elif re.match(r"(?i)^n\w*\s", line):
-            fins = re.search(r"(?i)\bnfin\s*=\s*([0-9]+)\b", line)
+            fins = re.search(r"(?i)\bnfin\s*=\s*([0-9]+)\b", line.partition("$")[0])
             if fins is None:
                 raise MeasurementError(f"no integer nfin in '{line}'")
             shift = generator.normal(0.0, SIGMA_ONE_FIN / np.sqrt(int(fins.group(1))))
-            line = f"{line} delvtrand={shift:.6e}"
+            # the draw goes ahead of an inline comment, where ngspice would not read it
+            device, mark, comment = line.partition("$")
+            line = f"{device.rstrip()} delvtrand={shift:.6e}" + (f" {mark}{comment}" if mark else "")
         lines.append(line)
     return "\n".join(lines)
 
@@ -309,12 +329,15 @@ class Bench:
                          np.asarray(centres) - half, np.asarray(centres) + half, steps)
 
     def span(self):
-        """Thresholds at codes 127, -128 and 0, each by bisection over its own window."""
+        """Thresholds at codes 127, -128, 0, +STEP_CODE and -STEP_CODE, each by bisection over its own window, all
+        five in each run."""
         low, high = SPAN_WINDOW
-        centres = [(low + high) / 2, -(low + high) / 2, 0.0]
-        halves = [(high - low) / 2, (high - low) / 2, ZERO_WINDOW]
-        instances = [("slicer", "thdac")] * 3
-        found = bisection(lambda points: self.decide(points, [CODE_MAX, CODE_MIN, 0], instances),
+        near, far = STEP_WINDOW
+        codes = [CODE_MAX, CODE_MIN, 0, STEP_CODE, -STEP_CODE]
+        centres = [(low + high) / 2, -(low + high) / 2, 0.0, (near + far) / 2, -(near + far) / 2]
+        halves = [(high - low) / 2, (high - low) / 2, ZERO_WINDOW, (far - near) / 2, (far - near) / 2]
+        instances = [("slicer", "thdac")] * len(codes)
+        found = bisection(lambda points: self.decide(points, codes, instances),
                           np.subtract(centres, halves), np.add(centres, halves), SPAN_STEPS)
         self.zero = found[2]
         return found
@@ -402,13 +425,16 @@ def characterise(bench):
     """Operating point, DAC span, sampling delay, clock to q and power, without the mismatch runs. The lane and the
     model can call this on their own Bench."""
     found = bench.operating_point()
-    top, bottom, zero = bench.span()
+    top, bottom, zero, upper, lower = bench.span()
     span, lsb = span_and_lsb(top * 1e3, bottom * 1e3)
+    above, below, asymmetry = step_asymmetry(upper * 1e3, zero * 1e3, lower * 1e3)
     rising, falling = bench.sample_delay()
     rise, fall, power = bench.clock_and_power()
     return {"vref_v": found["vref"], "common_mode_v": found["common"], "iref_v": found["iref"],
             "threshold_top_mv": top * 1e3, "threshold_bottom_mv": bottom * 1e3, "threshold_zero_mv": zero * 1e3,
+            "threshold_upper_mv": upper * 1e3, "threshold_lower_mv": lower * 1e3,
             "dac_span_mv": span, "lsb_mv": lsb, "lsb_spread_pct": lsb_spread_pct(lsb),
+            "lsb_above_mv": above, "lsb_below_mv": below, "lsb_asymmetry_pct": asymmetry,
             "sample_delay_rising_ps": rising * 1e12, "sample_delay_falling_ps": falling * 1e12,
             "sample_delay_ps": (rising + falling) / 2 * 1e12, "clk_to_q_rise_ps": rise * 1e12,
             "clk_to_q_fall_ps": fall * 1e12, "clk_to_q_ps": worst(rise, fall) * 1e12, "power_uw": power * 1e6}

@@ -144,6 +144,33 @@ def test_span_swapped_fails():
         slicer.span_and_lsb(float("nan"), 246.0)
 
 
+def test_step_asymmetry():
+    above, below, asymmetry = slicer.step_asymmetry(86.2, 0.5, -75.9)
+    assert above == pytest.approx(1.714)
+    assert below == pytest.approx(1.528)
+    assert asymmetry == pytest.approx(100 * 0.186 / 1.621, rel=1e-3)
+
+
+def test_step_asymmetry_in_both_orders():
+    above, below, asymmetry = slicer.step_asymmetry(76.9, 0.5, -85.2)
+    assert (above, below) == pytest.approx((1.528, 1.714))
+    assert asymmetry == pytest.approx(100 * 0.186 / 1.621, rel=1e-3)
+    assert slicer.step_asymmetry(80.0, 0.0, -80.0)[2] == pytest.approx(0.0)
+
+
+def test_step_asymmetry_swapped_or_garbled_fails():
+    with pytest.raises(MeasurementError):
+        slicer.step_asymmetry(-75.9, 0.5, 86.2)
+    with pytest.raises(MeasurementError):
+        slicer.step_asymmetry(86.2, 90.0, -75.9)
+    with pytest.raises(MeasurementError):
+        slicer.step_asymmetry(86.2, float("nan"), -75.9)
+    with pytest.raises(MeasurementError):
+        slicer.step_asymmetry(86.2, None, -75.9)
+    with pytest.raises(MeasurementError):
+        slicer.step_asymmetry(86.2, "0.5 mV", -75.9)
+
+
 def test_lsb_spread():
     assert slicer.lsb_spread_pct(2.2) == pytest.approx(10.0)
     assert slicer.lsb_spread_pct(1.8) == pytest.approx(10.0)
@@ -233,6 +260,13 @@ def test_mismatch_deck_draws_per_device():
     assert "delvtrand" not in lines[3]
     assert deck == slicer.mismatch_deck(NETLIST, "slicer", 7)
     assert deck != slicer.mismatch_deck(NETLIST, "slicer", 8)
+
+
+def test_mismatch_deck_draw_ahead_of_inline_comment():
+    text = ".subckt one a b\nN1 a b a a nmos_slvt l=20n nfin=4 $ four fins for 12 mV\n.ends one\n"
+    line = slicer.mismatch_deck(text, "one", 5).splitlines()[1]
+    shift = np.random.default_rng(5).normal(0.0, 0.025 / 2)
+    assert line == f"N1 a b a a nmos_slvt l=20n nfin=4 delvtrand={shift:.6e} $ four fins for 12 mV"
 
 
 def test_mismatch_deck_sigma_falls_with_fins():
