@@ -36,11 +36,11 @@ Nin6 inverse6 code6 vss vss nmos_slvt l=20n nfin=1
 * sign drivers
 * Both sign nets come from a local inverter of the same size, so each sign sees the same gate. With the sign bit
 * taken straight from code7 on one side and a one-fin inverter on the other, the integration nodes kicked that
-* inverter's output up by 0.12 V through the two 16-fin switches on it, and negative codes injected 12% less.
-Nip7 positive code7 vdd vdd pmos_slvt l=20n nfin=4 $ four fins hold two 16-fin switch gates
-Nin7 positive code7 vss vss nmos_slvt l=20n nfin=4 $ four fins hold two 16-fin switch gates
-Nipn negative positive vdd vdd pmos_slvt l=20n nfin=4 $ matches the positive driver
-Ninn negative positive vss vss nmos_slvt l=20n nfin=4 $ matches the positive driver
+* inverter's output up by 0.13 V through the two 16-fin switches on it, and negative codes injected 11% less.
+Nip7 positive code7 vdd vdd pmos_slvt l=20n nfin=8 $ holds two 16-fin switch gates within about 20 mV
+Nin7 positive code7 vss vss nmos_slvt l=20n nfin=8 $ holds two 16-fin switch gates within about 20 mV
+Nipn negative positive vdd vdd pmos_slvt l=20n nfin=8 $ same as the positive driver
+Ninn negative positive vss vss nmos_slvt l=20n nfin=8 $ same as the positive driver
 
 * sign and magnitude steering
 * A set bit joins bus setp and a clear one bus setn. code7 opens setp onto dacp for positive codes and setn

@@ -194,7 +194,9 @@ at ff_hot, and the lane's own training at boost 1 saturates at ss_hot and ss_col
        below it driven to 1/8) and takes each side's mission step as two thirds of its own code. The cause in
        thdac or slicer should be found as well, because it also costs DAC span.
      - A logic bench case on the tt characterisation that checks both outer thresholds within 3 mV of their eye
-       centres. The lane prints each threshold's distance from its eye centre.
+       centres. The lane prints each threshold's distance from its eye centre. The cause was the drive of the
+       DAC's sign switches, now matched (doc/attempts/dac_span.rst, attempt 4), and the slicer bench prints the
+       steps above and below code 0 and their difference (``slicer.lsb_asymmetry_pct``).
    * - DR18
      - The span was judged at 50 MHz against 150 mV, and the per-corner targets from the average LSB are wrong
        as well. The LSB averaged over the whole span is not the LSB near code 75, so ss_cold's code 75 is at
