@@ -553,3 +553,10 @@ Split tail linear but not tracked.
    corner, against 1.11 to 1.43 with the shared tail. The pair's gm falls to about 58%, and the replica does not
    follow it over supply and process, so the step near zero ran from 1.57 mV at ss_cold to 2.29 mV at ff_hot. Not
    kept (attempt 7).
+
+Asymmetry figures in the span runs.
+   The span runs carry two more slicers, at codes +50 and -50, for lsb_above_mv, lsb_below_mv and
+   lsb_asymmetry_pct, so the bench makes no extra run. Each span run now holds five slicers with their DACs on two
+   clock buffers instead of three on one, and costs about twice as much. Run side by side with its parent, the bench
+   took 13 to 14 CPU seconds more a corner at tt and ss_hot (156 against 143 s, and 154 against 140 s,
+   /work/runs/dac/abfull), about 9%.
