@@ -17,8 +17,9 @@ OFFSET_SEED = 7
 SLICER_SIGMA_MV = 12.0
 STAGE_SIGMA_MV = {"vga": 4.0, "ctle": 4.0, "postamp": 5.0}
 TRAIN_LIMIT_US = 50.0
-# a trim can't reach +250 mV: the upper slicer's trim would need 125 codes plus Vo
-UNREACHABLE_MV = 250.0
+# no trim cancels 320 mV: code -128 lies near -250 mV on the slicer bench, and the characterisation's coarse end
+# of the curve near -281 mV
+UNREACHABLE_MV = 320.0
 # an upper slicer whose trim lands near +60 codes leaves no room for trim + Vo inside the dac
 NO_ROOM_MV = -120.0
 # 30 mVppd stays below the target even at code 15 in the top coarse state

@@ -107,6 +107,18 @@ def corner(name=None, **changes):
     return checked(found)
 
 
+def locked(point):
+    """True when the point is its named corner of the limits file unchanged, False at a crossing made from it."""
+    entry = corners().get(point["name"])
+    if entry is None:
+        return False
+    wanted = {"process": entry["process"], "vdd": float(entry["vdd"]), "temp": float(entry["temp"])}
+    wanted |= {key: float(value) for key, value in entry["params"].items()}
+    return all(key in point and (point[key] == value if key == "process" else math.isclose(point[key], value,
+                                                                                          rel_tol=1e-6))
+               for key, value in wanted.items())
+
+
 def header(point):
     """Models, temperature and parameters. Under signoff its own header is used, with any changes made by hand after it."""
     lines = []

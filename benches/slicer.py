@@ -457,7 +457,12 @@ def main(argv=None):
         print(f"{name} = {value:.4f}")
     spent["characterise"] = cpu() - began
 
-    if not args.skip_mismatch:
+    # the offset rows are judged at the locked corners only, so a crossing runs no mismatch seeds
+    if args.skip_mismatch or not ngspice.locked(point):
+        print("note: mismatch runs skipped at this point, which is not a locked corner, so offset_sigma_mv and "
+              "offset_trimmed_mv are not measured" if not args.skip_mismatch else
+              "note: mismatch runs skipped, so offset_sigma_mv and offset_trimmed_mv are not measured")
+    else:
         began = cpu()
         untrimmed, codes, residual = bench.mismatch()
         for seed, before, code, after in zip(SEEDS, untrimmed, codes, residual):
@@ -466,8 +471,6 @@ def main(argv=None):
         print(f"offset_sigma_mv = {sigma * 1e3:.2f}")
         print(f"offset_trimmed_mv = {trimmed * 1e3:.2f}")
         spent["mismatch"] = cpu() - began
-    else:
-        print("note: mismatch runs skipped, so offset_sigma_mv and offset_trimmed_mv are not measured")
     print(f"runs = {bench.runs}")
     print(f"runs_retried = {bench.retries}")
     for part, seconds in spent.items():

@@ -291,8 +291,10 @@ Thresholds centred at the wrong instant.
 Middle threshold off with unequal DAC steps.
    The midpoint in codes of a middle slicer's eye is not its midpoint in volts when the eye spans the DAC's sign
    change and the steps on either side differ. With steps 10% apart the middle slicers ended 0.9 to 1.9 codes off
-   in the unit testbench. The middle code now moves by a quarter of the difference between its phase's outer eye
-   heights in codes, and the misses fell to 0.7 codes in the logic bench's cases.
+   in the unit testbench. A shift of a quarter of the difference between the phase's outer eye heights fixed the
+   case where the sign change sits mid-eye, but on the regenerated tt characterisation a middle slicer with its trim
+   at -14 took 1.33 codes too much. The shift now takes the share of the eye on the sign change's shorter side, and
+   the logic bench's misses are 0.61 to 0.71 codes on both characterisations.
 
 Eye centres taken from a later run.
    The logic bench first compared the trained codes with the centres of a separate eye run, whose baseline had
@@ -302,7 +304,14 @@ Eye centres taken from a later run.
 Centring logic half again as large as the rest.
    An adder for every slicer's trial code, upper edge, centre and end check took rx_logic from 1040 to 1578 um2 in
    the stock flow. The trial and centred codes are now registered and computed one slicer a clock through one adder,
-   which adds 12 clocks to each step.
+   which adds 12 clocks to each step, and the logic is 1476 um2. Detailed routing still took 69 CPU minutes against
+   46 in the last whole sign-off run, so the flow now places at 24% utilisation and a density of 0.34 (1488 um2,
+   65 CPU minutes, slow setup slack 0.070 ns; flow runs outside CI).
+
+Unreachable offset reached.
+   The logic bench's cal_fail case put 250 mV of offset on one slicer, beyond the DAC's -205 mV at code -128. With
+   the matched sign drivers code -128 reaches about -250 mV, the trim settled inside the range and the case failed.
+   It now puts 320 mV.
 
 Logic layout
 ------------

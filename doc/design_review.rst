@@ -938,12 +938,12 @@ slicer a clock through one adder, and each step then waits 8 words and counts 32
 all 127 symbols of the PRBS7 period once, so the edges are those of the whole pattern's eye for that slicer.
 
 Centre. The centred codes are loaded one slicer a clock as well, each phase's lower and upper slicers ahead of its
-middle one. An outer slicer's code is floor((upper edge + lower edge) / 2). A middle slicer's eye spans the DAC's sign
-change, where the step above zero can differ from the step below it, so its code is round((2 (upper + lower) +
-h_lower - h_upper) / 4), with h_lower and h_upper the heights in codes of the same phase's outer eyes. The outer eyes
-are equal in volts, so their heights in codes differ as the two steps do, and a quarter of the difference is the
-middle centre's shift when the sign change lies near the middle of the eye. A lower slicer whose lower edge is -128
-is marked, because that edge is the DAC's end and not the eye's, and the middle slicer of its phase takes no shift.
+middle one. A slicer's code is floor((upper edge + lower edge) / 2). A middle slicer's eye can span the DAC's sign
+change, where the step above zero can differ from the step below it. The outer eyes are equal in volts, so their
+heights in codes (h_lower, h_upper) differ as the two steps do, and the middle code moves by (h_lower - h_upper) m /
+(2 h), rounded and at most 4 codes, where m is the part of the middle eye on the sign change's shorter side and h its
+height. A lower slicer whose lower edge is -128 is marked, because that edge is the DAC's end and not the eye's, and
+the middle slicer of its phase takes no shift.
 
 Check. The centred codes are held for one more step of 8 and 32 words. A slicer that is marked, or dirty at its
 centred code, keeps its arithmetic code in mission and sets centre_fail.
@@ -960,7 +960,8 @@ The step takes 9 to 64 words for the reference, then 13 steps of 12 loading cloc
 50 us. The boost program trains at each of the eight boosts, so its simulated time grows by about 11 us. rx_centre
 holds about 320 flip-flops (three 8-bit codes and a dirty bit a slicer, the reference, two heights and the counters).
 A first form of the block with an adder for every slicer's trial and centre grew the logic's area from 1040 to
-1578 um2 (stock flow, 32% utilisation); loading one slicer a clock keeps one adder for all of them.
+1578 um2 (stock flow, 32% utilisation). Loading one slicer a clock keeps one adder for all of them, and the logic is
+1488 um2 at the flow's new 24% utilisation (flow runs outside CI; design notes).
 
 The transistor lane gives its threshold errors at the codes that the logic ends on in the model, so what the lane
 prints depends on how well the model's eye stands for the transistor eye at the sampling instant. The model's DAC

@@ -17,11 +17,12 @@ export SLOW_LIB_FILES   = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
 
 # at 40% and a density of 0.50 detailed routing took 48 CPU minutes of the flow's 66 and left 2499 violations
-# after its first pass; at 30% and 0.40 it takes 35 of 52 and leaves 2112, for 0.02 ns of the slow setup slack
-export CORE_UTILIZATION = 30
+# after its first pass; at 30% and 0.40 it took 35 of 52. With the centring logic, 30% and 0.40 took 69 CPU minutes
+# in detailed routing and 12 in placement and global routing, and 24% and 0.34 take 65 and 8
+export CORE_UTILIZATION = 24
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
-export PLACE_DENSITY    = 0.40
+export PLACE_DENSITY    = 0.34
 
 export HOLD_SLACK_MARGIN  = 15
 export SETUP_SLACK_MARGIN = 10

@@ -129,18 +129,34 @@ module rx_centre #(
     height = 7'(widen(high) - widen(low));
   end
 
-  // halfway between the edges. A middle slicer's eye spans the dac's sign change, where the step above zero can
-  // differ from the one below, so its centre moves by a quarter of the difference between the lower and upper
-  // eyes' heights in codes, which are equal in volts, unless the lower eye reached the dac's end.
+  // halfway between the edges. A middle slicer's eye can span the dac's sign change, where the step above zero may
+  // differ from the one below. The outer eyes are equal in volts, so their heights in codes differ as the two steps
+  // do, and the middle centre moves by that difference times the share of its eye on the sign change's shorter
+  // side, over twice its height, rounded and at most 4 codes. No shift is taken when the phase's lower eye reached
+  // the dac's end.
   always_comb begin
-    logic signed [10:0] sum;
-    sum = 11'(widen(high)) + 11'(widen(low));
-    if (slicer % 4'd3 == 4'd1 && !reached_q) begin
-      sum = (sum <<< 1) + $signed(11'({4'd0, height_lower_q})) - $signed(11'({4'd0, height_upper_q})) + 11'sd2;
-      centre = clamp(10'(sum >>> 2));
-    end else begin
-      centre = clamp(10'(sum >>> 1));
+    logic signed [10:0] sum, spread, magnitude, below, above, shorter;
+    logic [4:0]         part, size;
+    logic [9:0]         product;
+    logic [2:0]         shift;
+    sum       = 11'(widen(high)) + 11'(widen(low));
+    spread    = $signed(11'({4'd0, height_lower_q})) - $signed(11'({4'd0, height_upper_q}));
+    magnitude = (spread < 0) ? 11'sd0 - spread : spread;
+    size      = (magnitude > 11'sd31) ? 5'd31 : magnitude[4:0];
+    below     = 11'sd0 - 11'(widen(low));
+    above     = 11'(widen(high));
+    shorter   = (below < above) ? below : above;
+    if (below <= 0 || above <= 0) part = '0;
+    else                          part = (shorter > 11'sd31) ? 5'd31 : shorter[4:0];
+    product = 10'(size) * 10'(part);
+    shift   = '0;
+    for (int k = 1; k <= 4; k++) begin
+      if (11'(product) << 1 >= 11'(height) * 11'(4 * k - 2)) shift = 3'(k);
     end
+    if (slicer % 4'd3 == 4'd1 && !reached_q && height != '0) begin
+      sum = sum + ((spread < 0) ? -$signed(11'({shift, 1'b0})) : $signed(11'({shift, 1'b0})));
+    end
+    centre = clamp(10'(sum >>> 1));
   end
 
   always_comb begin

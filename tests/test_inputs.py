@@ -92,6 +92,15 @@ def test_changes_of_the_corner_are_read_and_applied():
             ngspice.changes(bad)
 
 
+def test_a_crossing_is_not_a_locked_corner():
+    for name in ngspice.corners():
+        assert ngspice.locked(ngspice.corner(name))
+    assert not ngspice.locked(ngspice.corner("ff_hot", vdd=0.665))
+    assert not ngspice.locked(ngspice.corner("ss_cold", rscale=0.8, cscale=0.8))
+    assert not ngspice.locked(ngspice.corner("tt", lossdb=9.0))
+    assert not ngspice.locked(ngspice.corner("tt") | {"name": "nokit"})
+
+
 def test_the_ldo_reference_is_read_from_its_probe():
     assert ngspice.ldo_reference_ua("ldo_reference_ua = 4.25e+00\nvref = 0.48\n") == pytest.approx(4.25)
     for text in ("vref = 0.48\n", "ldo_reference_ua = \n"):
