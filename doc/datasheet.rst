@@ -107,7 +107,7 @@ the first and the last 8 UI of the window, which with the attenuator also carrie
 symbols, so that they can be set beside the settled levels of the vga_ctle bench. A run costs 7 to 11 CPU minutes (316
 bits simulated) with other benches sharing the machine. The simulation has no noise, so a run proves no error rate.
 
-.. list-table:: Lane at every corner, 240 mVppd, on the logic's codes, from the whole sign-off run of .ci/run on a clean clone of 294edd9 on 2026-12-21 (schematic, model for the model's eye and the estimate)
+.. list-table:: Lane at every corner, 240 mVppd, on the logic's codes, from the whole sign-off run of .ci/run on a clean clone of a229747 on 2026-12-22 (schematic, model for the model's eye and the estimate); the 9 dB cells at tt, ff_cold and ff_hot and the doubled-wire cells at tt, ss_cold and ff_hot are from make stretch on 294edd9, before the centring and the DAC's sign drivers
    :header-rows: 1
 
    * - Figure
@@ -117,11 +117,11 @@ bits simulated) with other benches sharing the machine. The simulation has no no
      - ff_cold
      - ff_hot
    * - training on the model (model bench, boost 0)
-     - 2.07 us
-     - 1.92 us
-     - 2.21 us
-     - 1.78 us
-     - 1.49 us
+     - 3.44 us
+     - 3.16 us
+     - 3.59 us
+     - 3.16 us
+     - 2.58 us
    * - the lane's own training at its boost
      - mission
      - mission
@@ -130,22 +130,22 @@ bits simulated) with other benches sharing the machine. The simulation has no no
      - mission
    * - VGA code, coarse state
      - 4, 1
-     - 4, 1
+     - 3, 1
      - 2, 1
      - 1, 2
-     - 7, 2
+     - 6, 2
    * - boost code, its smallest run over code 0's (mV)
-     - 2, +50.2
-     - 2, +66.9
-     - 2, +78.7
-     - 3, +23.0
-     - 3, +29.7
-   * - DAC codes, lower, middle, upper
-     - -56, -1, 54
-     - -55, 0, 55
-     - -56, -1, 54
-     - -55, 0, 55
-     - -55, 0, 55
+     - 2, +51.3
+     - 2, +61.2
+     - 2, +70.9
+     - 3, +29.6
+     - 3, +28.9
+   * - DAC codes, lower, middle, upper (phase 0)
+     - -58, 0, 56
+     - -56, 0, 55
+     - -60, -1, 58
+     - -59, 0, 57
+     - -57, 0, 56
    * - sampling delay through clkbuf (ps)
      - 47.8
      - 63.9
@@ -159,11 +159,17 @@ bits simulated) with other benches sharing the machine. The simulation has no no
      - 0
      - 0
    * - eye heights, lower, middle, upper (mV)
-     - 80.7, 83.8, 79.4
-     - 72.3, 79.5, 76.7
+     - 80.6, 83.8, 79.4
+     - 68.3, 74.9, 72.5
      - 77.8, 82.8, 81.8
-     - 83.3, 87.8, 83.5
-     - 98.6, 108.3, 99.0
+     - 83.3, 87.8, 83.4
+     - 92.8, 100.7, 92.8
+   * - threshold distance from the eye's centre, lower, middle, upper (mV)
+     - 0.00, 2.51, 0.91
+     - 0.57, 0.65, 2.62
+     - 0.95, 1.80, 2.94
+     - 0.47, 2.10, 2.46
+     - 0.33, 2.68, 3.52
    * - smallest eye width (UI)
      - 0.560
      - 0.464
@@ -172,40 +178,40 @@ bits simulated) with other benches sharing the machine. The simulation has no no
      - 0.624
    * - outer level (mV) and spacing ratio at the sampling instant
      - 145.3, 0.953
-     - 144.1, 0.944
-     - 151.9, 0.961
-     - 156.9, 0.961
-     - 181.0, 0.918
+     - 136.2, 0.947
+     - 152.0, 0.961
+     - 156.9, 0.960
+     - 169.4, 0.926
    * - model's smallest eye at the same codes (mV), error (%)
-     - 83.1, 4.66
-     - 75.0, 3.84
-     - 82.0, 5.41
-     - 87.2, 4.73
-     - 98.3, 0.22
+     - 83.1, 4.71
+     - 70.9, 3.76
+     - 82.0, 5.40
+     - 87.2, 4.77
+     - 92.9, 0.18
    * - energy (pJ/bit)
      - 0.116
      - 0.109
      - 0.075
-     - 0.129
+     - 0.131
      - 0.195
    * - symbol error rate, estimate (model's eye, noise at the lane's codes)
      - 3e-17
-     - 4e-14
+     - 7e-13
      - 5e-21
      - 8e-13
-     - 3e-12
+     - 2e-11
    * - noise at the slicer inputs at the lane's codes (mV rms)
      - 5.078
-     - 5.250
+     - 5.236
      - 4.525
      - 6.214
-     - 7.099
+     - 7.053
    * - CPU seconds: transient, whole lane
-     - 326, 588
-     - 297, 552
-     - 322, 656
-     - 291, 600
-     - 294, 524
+     - 411, 834
+     - 408, 834
+     - 410, 944
+     - 404, 925
+     - 385, 750
    * - 9 dB channel: boost, errors, smallest eye (mV)
      - 3, 0, 79.5
      - 2, 0, 63.6
@@ -214,13 +220,13 @@ bits simulated) with other benches sharing the machine. The simulation has no no
      - 4, 0, 99.2
    * - wire loads doubled: errors, smallest eye (mV)
      - 0, 84.1
-     - 0, 69.6
+     - 0, 65.8
      - 0, 75.5
-     - 0, 83.6
+     - 0, 83.5
      - 0, 98.7
 
 The lane carries PRBS7 without error through the 7 dB channel at every corner on the codes that the logic found on
-the model, with the smallest eye at ss_hot (72.3 mV) and the narrowest at ss_hot and ss_cold (0.464 UI). Against the
+the model, with the smallest eye at ss_hot (68.3 mV) and the narrowest at ss_hot and ss_cold (0.464 UI). The logic centres every threshold within 3.52 mV of its eye's centre (ff_hot, upper eye). Against the sign-off run of 294edd9 the AGC settles one VGA code lower at ss_hot and ff_hot, because the matched sign drivers moved the threshold of the Vo code, so those eyes are 4.0 and 5.8 mV smaller and the outer levels 8 and 12 mV lower. Against the
 sign-off run of 774dbea, whose lane had independent pwl and pulse sources, the smallest eyes moved by at most 0.5 mV
 (ff_cold) with the same codes, widths, decisions and energy at every corner. The post-amplifier's feedback capacitors
 cost up to 6.3 mV of eye height (ss_cold) and, at the slow corners, where their
@@ -253,18 +259,18 @@ that sign-off does not run come from it; at the four that sign-off runs, the two
 
 .. image:: img/eye_tt.png
 
-The eye above is the tt lane of that sign-off run at the slicer inputs (schematic), plotted by doc/plots.py from the
+The eye above is the tt lane of the whole sign-off run of a229747 at the slicer inputs (schematic), plotted by doc/plots.py from the
 lane.npz that the lane bench leaves in its run folder. doc/img/channel_loss.png, from the same script, is the
 package's loss at lossdb 7 and 9 from the channel's AC run.
 
 .. image:: img/bathtub_tt.png
 
 The bathtub above is the noise budget of benches/budget.py swept across the UI on an eye run of the model at tt
-at 120 mVppd (VGA code 9, coarse state 2, boost 2, DAC codes -56, -1, 54 on every phase, the codes that the lane's
-boost program finds) from the committed tt characterisation, with the front end's .noise at those codes (6.90 mV
+at 120 mVppd (VGA code 9, coarse state 2, boost 2, DAC codes -58, 1, 56 on every phase, the codes that the lane's
+boost program finds, centring included) from the committed tt characterisation, with the front end's .noise at those codes (6.90 mV
 rms) and the slicers' own noise, drawn by doc/plots.py (model). The thresholds are held at the eye centres of the
 model's sampling instant while the instant moves, as the DAC codes would hold them. The sum of the three eyes is
-2.0e-10 at the instant, which is also its least, so at the weak end of the input range it never falls to 1e-12
+1.8e-10 at the instant, which is also its least, so at the weak end of the input range it never falls to 1e-12
 (signoff/pending, ser_estimate_120).
 
 
@@ -297,7 +303,7 @@ What the estimate assumes:
 * The thresholds sit at the eye centres of the model's sampling instant, and the instant is the linear eye's best
   for the boost and the post-amplifier state that training ends in.
 
-.. list-table:: Noise budget at the trained setting, noise bench at 120 mVppd and lane bench at 240 mVppd of the whole sign-off run of .ci/run on a clean clone of 294edd9 (schematic blocks, model eye)
+.. list-table:: Noise budget at the trained setting, noise bench at 120 mVppd and lane bench at 240 mVppd of the whole sign-off run of .ci/run on a clean clone of a229747 (schematic blocks, model eye)
    :header-rows: 1
 
    * - Figure
@@ -308,55 +314,55 @@ What the estimate assumes:
      - ff_hot
    * - setting (code, state, boost) at 120 / 240 mVppd
      - (9, 2, 2) / (4, 1, 2)
-     - (9, 2, 2) / (4, 1, 2)
+     - (9, 2, 2) / (3, 1, 2)
      - (7, 2, 2) / (2, 1, 2)
      - (12, 2, 3) / (1, 2, 3)
-     - (13, 3, 3) / (7, 2, 3)
+     - (12, 3, 3) / (6, 2, 3)
    * - noise at the slicer inputs, 120 / 240 mVppd (mV rms)
      - 6.90 / 5.08
-     - 6.99 / 5.25
+     - 6.99 / 5.24
      - 6.16 / 4.53
      - 6.70 / 6.21
-     - 10.01 / 7.10
+     - 9.92 / 7.05
    * - slicers' own noise (mV rms)
-     - 0.71
-     - 0.84
-     - 0.41
-     - 0.56
-     - 1.15
+     - 0.70
+     - 0.93
+     - 0.40
+     - 0.55
+     - 1.13
    * - smallest model eye, 120 / 240 mVppd (mV)
-     - 82.1 / 83.0
-     - 75.0 / 75.0
+     - 82.2 / 83.1
+     - 75.1 / 70.9
      - 83.3 / 82.0
      - 89.4 / 87.2
-     - 102.5 / 98.3
+     - 97.6 / 92.9
    * - estimate at 120 mVppd (row ser_estimate_120)
-     - **1.9e-10**
-     - **3.8e-09**
+     - **1.8e-10**
+     - **3.9e-09**
      - 5.9e-13
      - **4.9e-12**
-     - **2.3e-08**
+     - **7.2e-08**
    * - estimate at 240 mVppd (row ser_estimate_240)
      - 2.7e-17
-     - 4.0e-14
+     - 6.5e-13
      - 5.5e-21
-     - 7.6e-13
-     - **3.0e-12**
+     - 7.5e-13
+     - **1.8e-11**
    * - noise at the pads at 1 GHz, 120 / 240 mVppd (nV/sqrt(Hz))
      - 25.8 / 38.4
-     - 30.5 / 45.2
+     - 30.5 / 47.9
      - 25.8 / 38.1
      - 17.2 / 34.4
-     - 21.9 / 31.9
+     - 23.2 / 34.2
    * - noise at the pads, 10 MHz to 5 GHz, 120 / 240 mVppd (mV rms)
      - 1.39 / 2.07
-     - 1.68 / 2.49
+     - 1.68 / 2.63
      - 1.40 / 2.07
      - 0.93 / 1.84
-     - 1.19 / 1.72
+     - 1.26 / 1.84
 
-The estimate meets 1e-12 at 240 mVppd at every corner but ff_hot (3.0e-12), and at 120 mVppd only at ss_cold
-(5.9e-13); both rows stand in signoff/pending, with the attempts in doc/attempts/noise_margin.rst. The feedback
+The estimate meets 1e-12 at 240 mVppd at every corner but ff_hot (1.8e-11, against 3.0e-12 in the run of 294edd9,
+where the AGC settled one code higher), and at 120 mVppd only at ss_cold (5.9e-13); both rows stand in signoff/pending, with the attempts in doc/attempts/noise_margin.rst. The feedback
 capacitors cut the noise by a third and the estimates by two to six decades, but at the codes that 120 mVppd trains
 to most of the chain's gain lies behind the VGA, where the CTLE's gate resistors and input divider and the
 post-amplifier's input resistors add most of the noise. ff_hot is worst: its feedback time constants are 0.64 of
@@ -1082,7 +1088,9 @@ so positive codes feed dacp and negative codes feed dacn. The DAC is sign and ma
 binary-weighted source, a two-high stack of one-fin rvt units on the line iref. A set bit joins bus setp and a clear
 one bus setn. code7 connects setp to dacp for positive codes and setn to dacn for negative ones, and the sources left
 on the open bus turn off. One more unit joins setn, so the injected current is code times one unit on either side of
-zero. Code 0 injects nothing, and the step from code 0 to code -1 is one unit rather than a major carry. Each
+zero. The two sign switches and the two bus dummies take their gates from matched eight-fin local inverters, one for
+each sign, so that the switches' gate capacitance can't lift one sign's gate more than the other's while the
+integration nodes rise. Code 0 injects nothing, and the step from code 0 to code -1 is one unit rather than a major carry. Each
 integration node also takes a dummy switch and a dummy bus while its own bus is open, so both nodes see one bus at
 every code.
 
@@ -1158,7 +1166,7 @@ decision a step in place of 64) and measures the residual at the final code (to 
 input about the code-0 threshold, sample_delay_ps a 10 mV step about it swept against the phase (mean of both step
 directions), and power_uw code -128.
 
-.. list-table:: Slicer bench at every corner, ``python3 benches/slicer.py``, eight mismatch seeds, from the whole sign-off run of fd6b4be (schematic)
+.. list-table:: Slicer bench at every corner, ``python3 benches/slicer.py``, eight mismatch seeds, from the whole sign-off run of a229747 (schematic)
    :header-rows: 1
 
    * - Corner
@@ -1167,67 +1175,77 @@ directions), and power_uw code -128.
      - dac_span_mv
      - lsb_mv
      - lsb_spread_pct
+     - lsb_asymmetry_pct
      - sample_delay_ps
      - clk_to_q_ps
      - power_uw
    * - tt
      - 1.56
-     - 16.3
-     - 479
-     - 1.880
-     - 6.0
+     - 16.2
+     - 502
+     - 1.968
+     - 1.6
+     - 0.37
      - 48.3
-     - 91.5
+     - 91.4
      - 79
    * - ss_hot
      - 1.56
-     - 17.7
-     - 448
-     - 1.757
-     - 12.1
+     - 17.8
+     - 462
+     - 1.811
+     - 9.5
+     - 0.23
      - 63.9
-     - 129.0
+     - 128.9
      - 54
    * - ss_cold
-     - 1.56
-     - 13.7
-     - 557
-     - 2.186
-     - 9.3
-     - 61.4
-     - 119.5
+     - 2.19
+     - 13.6
+     - 591
+     - 2.316
+     - 15.8
+     - 0.22
+     - 60.9
+     - 119.4
      - 63
    * - ff_cold
-     - 1.56
-     - 15.4
-     - 530
-     - 2.079
-     - 3.9
-     - 36.5
-     - 65.8
-     - 121
-   * - ff_hot
-     - 4.69
-     - 20.4
+     - 3.44
+     - 15.7
      - 559
      - 2.194
      - 9.7
-     - 40.6
-     - 74.7
+     - 1.15
+     - 36.5
+     - 65.7
+     - 121
+   * - ff_hot
+     - 2.81
+     - 20.5
+     - 581
+     - 2.278
+     - 13.9
+     - 0.06
+     - 40.1
+     - 74.6
      - 108
+
+At ff_hot at 0.665 V the span is 511.5 mV, and at ss_cold with every resistor and capacitor 20% low the step spread
+is 25.2% (same run; the crossings run no mismatch seeds, since no offset row is judged there). The steps from code 0
+to 50 and from -50 to 0 agree within 1.8% at every corner and crossing.
 
 Open items
 ^^^^^^^^^^
 
-The LSB spread over corners is above the 10% of the plan at ss_hot, and the span is below 500 mV at tt and ss_hot.
-With the post-amplifier's output level and the lvt replica cell of the linearity change, ss_cold's spread fell from
-16.6% to 9.3% and its span from 595 to 557 mV, and ff_hot's trimmed offset rose from 3.44 to 4.69 mV. A larger reference current lifts the span at ss_hot but pushes ss_cold further out, because the large codes
-compress there first. The best figures are in the table above, and the three attempts at the DAC's reference are
-recorded in doc/attempts/dac_span.rst. The threshold at code 127 lies about 15% further from zero than the one at
-code -128, and the large codes compress, because the input pair is close to fully steered at 250 mV. The untrimmed
-offset is above the 12 mV sigma of the budget at every corner, mainly from the input pair and the latch PMOS pair.
-The reference's current follows its law within -6% at ss_cold and +6.5% at ff_hot, mostly through its output's
-drain-induced shift with the supply.
+The span is below 500 mV at ss_hot, and the step spread over corners is above 10% at ss_cold and ff_hot and with fast
+passives. Both come from the expansion of large codes, where the input pair is close to fully steered near 250 mV.
+The span over 255 steps is 1.11 times the step near zero at ss_hot but 1.38 times at ss_cold. Until the sign drivers
+were matched, negative codes injected less than positive ones, which kept the span and the spread down at the cold
+corners but left the step above zero 13% larger than the one below (DR17). Seven attempts at the DAC's reference,
+tail and drivers are recorded in doc/attempts/dac_span.rst, and a split tail with a reference that follows the
+degenerated pair is the one that removed the expansion. The untrimmed offset is above the 12 mV sigma of the budget
+at every corner, mainly from the input pair and the latch PMOS pair. The reference's current follows its law within
+-6% at ss_cold and +6.5% at ff_hot, mostly through its output's drain-induced shift with the supply.
 
 Crossed corners
 ---------------
@@ -1325,7 +1343,8 @@ the LDO's phase margin at 56.8 degrees or more and the CTLE's boost at 9.12 dB o
 The ctle bench lost its operating point at ss_cold at 0.735 V in the first run of this sweep, and the bench's chain
 now carries the lane's 1 Gohm shunt on every node. The crossings kept as rows of signoff/grips.toml at their locked
 corner are spacing_ratio_slow_passives, spacing_ratio_120_fast_passives, spacing_ratio_120_low_supply (all met),
-dac_span_low_supply and dac_lsb_spread_fast_passives (both in signoff/pending).
+dac_span_low_supply (met at 511.5 mV since the sign drivers were matched) and dac_lsb_spread_fast_passives (in
+signoff/pending, 25.2%), both from the whole sign-off run of a229747; the sweep itself was not run again.
 
 Doubled wire loads
 ------------------
@@ -1443,7 +1462,7 @@ that misses at 2x also misses at 1x: the DAC span at tt and ss_hot (477 and 444 
 .. image:: img/eye_ss_hot_wires_doubled.png
 
 The two eyes above are the worst corner's lane at 1x and at 2x wire loads, both from the whole sign-off run of
-294edd9 (the stretch row runs ss_hot at 2x), at the slicer inputs (schematic), plotted by ``python3 doc/plots.py --eye
+a229747 (the stretch row runs ss_hot at 2x), at the slicer inputs (schematic), plotted by ``python3 doc/plots.py --eye
 NAME=FOLDER``. The figures of the paragraph before them are from ``make wires`` on fd6b4be (doc/runs/).
 
 Logic
@@ -1753,7 +1772,7 @@ stops the bench with an error.
    * - uncertainty, derate
      - 10 on every clock, 5% early and late on every cell and net
 
-.. list-table:: Flow results, flow bench of the whole sign-off run of .ci/run on a clean clone of 294edd9 on 2026-12-21 (layout, routed and extracted)
+.. list-table:: Flow results, flow bench of the whole sign-off run of .ci/run on a clean clone of a229747 on 2026-12-22 (layout, routed and extracted)
    :header-rows: 1
    :widths: 50 25 25
 
@@ -1761,23 +1780,24 @@ stops the bench with an error.
      - Slow (SS)
      - Fast (FF)
    * - setup slack (ns)
-     - 0.051
+     - 0.058
      - 0.086
    * - hold slack (ns)
-     - 0.052
-     - 0.017
+     - 0.049
+     - 0.016
    * - routing violations
      - 0
      -
    * - cell area (um2), utilisation of the core
-     - 1040, 33%
+     - 1535, 26%
      -
 
-The flow places the logic at 30% utilisation with a global placement density of 0.40. At 40% and 0.50 (the
-sign-off run of 774dbea: 1031 um2, 43%, setup slack 0.071 and 0.087 ns, hold 0.050 and 0.017 ns) detailed routing
-took 48 of the flow's 66 CPU minutes and left 2499 violations after its first pass; at 30% and 0.40 it took 35 of 52
-and left 2112 (flow bench runs outside sign-off on a free machine), which shortens the sign-off run. The die is now
-60.6 um square with a core of 3172 um2 (floorplan log of the run above). The picture below is the routed block of
+The flow places the logic at 24% utilisation with a global placement density of 0.34. At 40% and 0.50 (the
+sign-off run of 774dbea: 1031 um2, 43%) detailed routing took 48 of the flow's 66 CPU minutes and left 2499
+violations after its first pass, and at 30% and 0.40 it took 35 of 52. The centring logic (rx_centre) took the cell
+area from 1040 to about 1480 um2, and at 30% and 0.40 detailed routing then took 69 CPU minutes, at 24% and 0.34 65
+(flow bench runs outside sign-off with other simulations on the machine). In the run above the flow took 110 CPU
+minutes in all. The core is now 5814 um2 (floorplan log of the run above). The picture below is the routed block of
 the same run, drawn by flow.py's plot from its 6_final.odb.
 
 The figures of the rest of this section are from the flow of 108ec6a, before the coarse field became two bits.
@@ -1787,7 +1807,8 @@ has a set pin that must be tied high. The flow inserts no hold buffer. The worst
 from the target register through the read multiplexer to reg_rdata_o, and the worst at the fast corner from d_i
 into a phase-1 capture flip-flop. The worst hold path at both corners is a step of the ph_i[0] shift register.
 The planted slip tests/faults/fault_layout.patch stops detailed routing after its first pass, which left
-2004 violations at 108ec6a and 2112 in the faults check of 294edd9, so the routing row fails on that copy.
+2004 violations at 108ec6a, 2112 in the faults check of 294edd9 and 2996 in that of a229747, so the routing row
+fails on that copy.
 
 .. image:: img/layout_rx_logic.png
    :width: 360
@@ -1974,40 +1995,42 @@ Training runs rx_logic on the model of the same corner, with the offsets that th
 the systematic ones in the curves), from a write of ctrl.train to mission. Time counts from that write. A run that
 ends with a flag prints the flag and no time, and the lane still uses the codes it found.
 
-.. list-table:: Training at each corner, model bench at boost 0 in the whole sign-off run of .ci/run on a clean clone of fd6b4be on 2026-12-21 (model fitted to the schematic)
+.. list-table:: Training at each corner, model bench at boost 0 in the whole sign-off run of .ci/run on a clean clone of a229747 on 2026-12-22 (model fitted to the schematic)
    :header-rows: 1
 
    * - Corner
      - 120 mVppd: time, code, coarse state
      - 240 mVppd: time, code, coarse state
    * - tt
-     - 1.92 us, 11, 2
-     - 2.21 us, 1, 2
+     - 3.44 us, 12, 2
+     - 3.44 us, 1, 2
    * - ss_hot
-     - 1.92 us, 11, 2
-     - 2.21 us, 0, 2
+     - 3.30 us, 13, 2
+     - 3.16 us, 2, 2
    * - ss_cold
-     - 1.64 us, 9, 2
-     - 2.50 us, 4, 1
+     - 3.16 us, 11, 2
+     - 3.59 us, 0, 2
    * - ff_cold
-     - 2.21 us, 14, 2
-     - 1.78 us, 3, 2
+     - 3.59 us, 14, 2
+     - 3.16 us, 3, 2
    * - ff_hot
-     - 3.08 us, 13, 3
-     - 1.35 us, 8, 2
+     - 4.45 us, 14, 3
+     - 2.58 us, 8, 2
 
-Training ends clean at every corner at both swings, in at most 3.1 us, far inside the 50 us of the specification.
-The AGC starts at code 7 in coarse state 2, and 120 mVppd at ff_hot hands over to state 3, where it ends at code 13.
+Training ends clean at every corner at both swings, centring included, in at most 4.5 us, far inside the 50 us of
+the specification. The AGC starts at code 7 in coarse state 2, and 120 mVppd at ff_hot hands over to state 3, where
+it ends at code 14.
 The window that the four states leave, taken on settled levels in the vga_ctle bench (state 0 at code 0 with 240 mVppd
 against state 3 at code 15 with 120 mVppd), reaches from 74 to 254 mV at ff_hot and from 106 to 402 mV at ss_cold,
-around the outer levels of 139 to 182 mV that the lanes of the same run settle at. The lane's own training at the boost it picks
+around the outer levels of 139 to 182 mV that the lanes of the sign-off run of fd6b4be settled at. The lane's own training at the boost it picks
 ends with no flag at every corner (Lane).
 
 .. image:: img/training_tt.png
 
 The plot is the control trace of the harness (``+trace``) for the two swings at tt, made by doc/plots.py from
 the committed tt characterisation (model). Each training runs two rounds: a muted calibration, the AGC from code 7
-in coarse state 2, a second calibration at the final gain and a second AGC run that confirms the code.
+in coarse state 2, a second calibration at the final gain, a second AGC run that confirms the code, and the
+centring, whose trial codes show on the upper slicer's trace from about 2.1 us until its mission code settles.
 
 Area
 ----

@@ -456,6 +456,13 @@ Sign-off run over its time after the noise work.
    fault_slicer's pairs now ended last, at 737 s. The clean run of ddf3c37, which adds only docs to it, took 2666 s
    (spec 2030 s, faults 631 s) with the same benches about 15% slower, so the margin to the aim is small.
 
+Sign-off run over its time after the centring.
+   The clean run of a229747 took 4184 s (spec 2947 s, faults 1235 s) against 2666 s for ddf3c37. rx_logic grew from
+   1040 to 1535 um2 with rx_centre, and the flow bench took 110 CPU minutes against 55, starting 19 minutes into the
+   run behind the corner benches. The boost program simulates about 70 us a run against 48, because every boost's
+   training now centres its thresholds, and fault_slicer, whose ten model points each characterise the planted DAC,
+   ended the faults check at 20.6 minutes. The row stands in signoff/pending (ci_time).
+
 VGA bench lost its operating point at a crossed corner.
    At ss_cold with every resistor and capacitor 20% low, the VGA bench's AC run failed gmin and source stepping at
    the operating point of code 11, so the crossed-corner sweep recorded the run as failed. The bench now puts the

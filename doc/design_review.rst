@@ -193,10 +193,12 @@ at ff_hot, and the lane's own training at boost 1 saturates at ss_hot and ss_col
      - rx_seq places the lower slicers by their own count (four lower slicers at trim minus the Vo code, hits
        below it driven to 1/8) and takes each side's mission step as two thirds of its own code. The cause in
        thdac or slicer should be found as well, because it also costs DAC span.
-     - A logic bench case on the tt characterisation that checks both outer thresholds within 3 mV of their eye
-       centres. The lane prints each threshold's distance from its eye centre. The cause was the drive of the
-       DAC's sign switches, now matched (doc/attempts/dac_span.rst, attempt 4), and the slicer bench prints the
-       steps above and below code 0 and their difference (``slicer.lsb_asymmetry_pct``).
+     - The logic centres every threshold on its eye after the AGC (Thresholds at the eye centres, below), which
+       replaces the counts proposed here. The cause was the drive of the DAC's sign switches, now matched
+       (doc/attempts/dac_span.rst, attempt 4). Row ``threshold_error`` (lane bench, every corner, 3.52 mV at most)
+       and row ``dac_step_asymmetry`` (slicer bench, 0.37% at tt) in the whole sign-off run of a229747; logic bench
+       cases centre_step_above and centre_step_below, with DAC steps 10% apart, every threshold within one code of
+       its eye's centre; unit case centre_asymmetric.
    * - DR18
      - The span was judged at 50 MHz against 150 mV, and the per-corner targets from the average LSB are wrong
        as well. The LSB averaged over the whole span is not the LSB near code 75, so ss_cold's code 75 is at
@@ -254,7 +256,8 @@ bench at two crossed corners. The reviewer found no fault in the bypass switch's
        and the post-amplifier's feedback capacitors roll the chain off above the Nyquist frequency (Noise at the
        weak end of the input range).
      - The noise bench's ``noise.noise_mv`` and ``noise.ser_estimate`` at the trained setting at every corner at
-       120 mVppd, and the lane bench's ``lane.noise_mv`` and ``lane.ser_estimate`` at its own codes at 240 mVppd.
+       120 mVppd, and the lane bench's ``lane.noise_mv`` and ``lane.ser_estimate`` at its own codes at 240 mVppd,
+       in the whole sign-off run of a229747 (boost 2 or 3 at every corner and swing).
    * - NR1
      - The noise budget was taken at VGA code 0, state 1, boost 0, the strongest input's setting. At the codes that
        120 mVppd trains to the noise at the slicer inputs is 10.2 mV rms at tt and 10.75 mV at ss_hot, against 6.7
@@ -1043,3 +1046,52 @@ faults below were answered before the change was built.
        middle slicer takes no shift.
      - Unit case centre_clamp.
 
+
+Status after the build
+~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are from the whole sign-off run of .ci/run on a clean clone of a229747 (lane bench on the
+schematic, model in brackets), with the DAC's matched sign drivers (doc/attempts/dac_span.rst, attempt 4) and the
+centring logic.
+
+.. list-table:: Threshold error after the change, mV (lane bench, transistors; model in brackets)
+   :header-rows: 1
+
+   * - Corner
+     - lower
+     - middle
+     - upper
+   * - tt
+     - 0.00 (0.44)
+     - 2.51 (2.02)
+     - 0.91 (3.55)
+   * - ss_hot
+     - 0.57 (0.03)
+     - 0.65 (0.68)
+     - 2.62 (2.87)
+   * - ss_cold
+     - 0.95 (1.24)
+     - 1.80 (1.25)
+     - 2.94 (4.65)
+   * - ff_cold
+     - 0.47 (0.52)
+     - 2.10 (1.95)
+     - 2.46 (3.91)
+   * - ff_hot
+     - 0.33 (1.31)
+     - 2.68 (2.06)
+     - 3.52 (3.06)
+   * - ff_hot, 120 mVppd
+     - 1.72 (0.88)
+     - 2.42 (2.65)
+     - 3.07 (2.82)
+
+Every threshold now lies within 3.52 mV of its eye's centre on transistors, against 2.5 to 28.7 mV before, and the
+row ``threshold_error`` (at most 5 mV) is met at every corner. The lanes are error-free at every corner and swing.
+Training ends clean in 2.58 to 4.45 us. The noise bench's model figures at 120 mVppd are 2.49 to 5.12 mV
+(``noise.model_threshold_error_mv``, worst at ss_cold), where the transistor lane is not run. The upper thresholds
+miss most, by up to 1.3 mV more in the model than on transistors, because the DAC's step changes across the upper
+eye (Budgets, above). The slicer bench gives the step above and below code 0 within 0.37% of each other at tt
+(``dac_step_asymmetry``) and within 1.8% at every corner and crossing. Of the four DAC rows, dac_span_low_supply is
+now met (511.5 mV), and dac_span (461.7 mV at ss_hot), dac_lsb_spread (15.8% at ss_cold) and
+dac_lsb_spread_fast_passives (25.2%) stay open in signoff/pending with the attempts of doc/attempts/dac_span.rst.

@@ -41,7 +41,7 @@ the codes that the logic found on the model.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of 294edd9 on 2026-12-21, which ran
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of a229747 on 2026-12-22, which ran
 each bench named in the last column at every corner, unless another run is named. Lane and block figures come from the
 schematic, since no block is drawn. Training, the logic bench, the model's eye and the noise budget come from the
 real-number model, fitted to the schematic's block runs at the same corner in the same run (the logic bench reads the
@@ -52,21 +52,24 @@ post-amplifier's feedback capacitors (doc/design_review.rst, Noise at the weak e
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Run, source |
 |---|---|---|---|---|---|---|---|
 | PRBS7 symbol errors, 7 dB channel, 128 compared | 0 | 0 | 0 | 0 | 0 | 0 | lane, schematic |
-| smallest eye height at the slicer inputs (mV) | at least 40 | 79.4 | 72.3 | 77.8 | 83.3 | 98.6 | lane, schematic |
+| smallest eye height at the slicer inputs (mV) | at least 40 | 79.4 | 68.3 | 77.8 | 83.3 | 92.8 | lane, schematic |
 | the same, before (mV) | | 85.1 | 76.3 | 84.2 | 89.5 | 97.9 | lane of fd6b4be, schematic |
 | smallest eye width (UI) | at least 0.3 | 0.560 | 0.464 | 0.464 | 0.632 | 0.624 | lane, schematic |
 | the same, before (UI) | | 0.624 | 0.616 | 0.632 | 0.616 | 0.616 | lane of fd6b4be, schematic |
-| outer level (mV) and spacing ratio at the slicer inputs at the sampling instant (project figure) | | 145.3, 0.953 | 144.1, 0.944 | 151.9, 0.961 | 156.9, 0.961 | 181.0, 0.918 | lane, schematic |
-| VGA code, coarse state and boost that the logic picks | | 4, 1, 2 | 4, 1, 2 | 2, 1, 2 | 1, 2, 3 | 7, 2, 3 | lane, model |
-| PRBS7 errors at 120 mVppd (project row) | 0 | | | | | 0 (eye 102.8 mV, code 13, state 3, boost 3) | lane, schematic |
+| outer level (mV) and spacing ratio at the slicer inputs at the sampling instant (project figure) | | 145.3, 0.953 | 136.2, 0.947 | 152.0, 0.961 | 156.9, 0.960 | 169.4, 0.926 | lane, schematic |
+| threshold distance from the eye's centre, worst of lower, middle and upper over four phases (project row, mV) | at most 5 | 2.51 | 2.62 | 2.94 | 2.46 | 3.52 | lane, schematic |
+| the same, before the logic centred the thresholds (mV) | | 12.2 | 12.6 | 11.9 | 20.8 | 24.0 | lane folders of ddf3c37, schematic |
+| the same in the model (mV) | | 3.55 | 2.87 | 4.65 | 3.91 | 3.06 | lane, model |
+| VGA code, coarse state and boost that the logic picks | | 4, 1, 2 | 3, 1, 2 | 2, 1, 2 | 1, 2, 3 | 6, 2, 3 | lane, model |
+| PRBS7 errors at 120 mVppd (project row) | 0 | | | | | 0 (eye 97.4 mV, code 12, state 3, boost 3) | lane, schematic |
 | energy, analog lane with clock buffers (pJ/bit) | at most 0.75 | 0.116 | | | | | lane, schematic |
-| model against transistors on eye height (%) | at most 20 | 4.66 | 3.84 | 5.41 | 4.73 | 0.22 | lane, model and schematic |
-| training at 120 mVppd (us) | at most 50 | 2.07 | 2.21 | 1.78 | 2.36 | 3.22 | model |
-| training at 240 mVppd (us) | at most 50 | 2.07 | 1.92 | 2.21 | 1.78 | 1.49 | model |
-| noise at the slicer inputs at the trained setting, 120 and 240 mVppd (project figure, mV rms) | | 6.90, 5.08 | 6.99, 5.25 | 6.16, 4.53 | 6.70, 6.21 | 10.01, 7.10 | noise and lane, .noise of the schematic |
+| model against transistors on eye height (%) | at most 20 | 4.71 | 3.76 | 5.40 | 4.77 | 0.18 | lane, model and schematic |
+| training at 120 mVppd, centring included (us) | at most 50 | 3.44 | 3.30 | 3.16 | 3.59 | 4.45 | model |
+| training at 240 mVppd, centring included (us) | at most 50 | 3.44 | 3.16 | 3.59 | 3.16 | 2.58 | model |
+| noise at the slicer inputs at the trained setting, 120 and 240 mVppd (project figure, mV rms) | | 6.90, 5.08 | 6.99, 5.24 | 6.16, 4.53 | 6.70, 6.21 | 9.92, 7.05 | noise and lane, .noise of the schematic |
 | the same, before (mV rms) | | 10.20, 7.34 | 10.75, 7.91 | 9.72, 6.96 | 9.17, 8.46 | 13.07, 9.49 | model bench of 8fbe055 |
-| error-rate estimate at 120 mVppd (project row) | at most 1e-12 | **1.9e-10** | **3.8e-9** | 5.9e-13 | **4.9e-12** | **2.3e-8** | noise, model and .noise of the schematic |
-| error-rate estimate at 240 mVppd (project row) | at most 1e-12 | 2.7e-17 | 4.0e-14 | 5.5e-21 | 7.6e-13 | **3.0e-12** | lane, model and .noise of the schematic |
+| error-rate estimate at 120 mVppd (project row) | at most 1e-12 | **1.8e-10** | **3.9e-9** | 5.9e-13 | **4.9e-12** | **7.2e-8** | noise, model and .noise of the schematic |
+| error-rate estimate at 240 mVppd (project row) | at most 1e-12 | 2.7e-17 | 6.5e-13 | 5.5e-21 | 7.5e-13 | **1.8e-11** | lane, model and .noise of the schematic |
 | the same at 120 and 240 mVppd, before | | 7.5e-6, 7.0e-9 | 1.9e-5, 1.2e-7 | 6.7e-7, 3.1e-10 | 2.0e-7, 1.0e-8 | 4.6e-5, 3.4e-8 | model bench of 8fbe055 |
 | sensitivity: smallest swing found at which the estimate meets 1e-12 (project figure, mVppd) | | 225 | 215 | 100 | 135 | none up to 240 | make sensitivity, model |
 | logic bench failures | 0 | 0 | | | | | logic, model |
@@ -76,18 +79,19 @@ post-amplifier's feedback capacitors (doc/design_review.rst, Noise at the weak e
 | VGA lowest bandwidth (GHz) | at least 6 | 18.7 | 15.5 | 16.3 | 22.7 | 21.5 | vga, schematic |
 | VGA bandwidth spread (%) | at most 10 | 3.1 | 2.8 | 2.6 | 2.5 | 2.9 | vga, schematic |
 | spacing ratio at the post-amplifier output | at least 0.92 | 0.967 | 0.944 | 0.961 | 0.977 | 0.945 | vga_ctle, schematic |
-| slicer offset after trim, 8 seeds (mV) | at most 10 | 1.56 | 1.56 | 1.56 | 1.56 | 4.69 | slicer, schematic |
+| slicer offset after trim, 8 seeds (mV) | at most 10 | 1.56 | 1.56 | 2.19 | 3.44 | 2.81 | slicer, schematic |
 | LDO phase margin, 0.2 and 3 mA loads (deg) | at least 45 | 63.8 | 72.5 | 59.4 | 58.6 | 70.1 | ldo, schematic |
 | spacing ratio at 120 mVppd (project row) | at least 0.92 | 0.981 | 0.966 | 0.989 | 0.989 | 0.954 | vga_ctle, schematic |
 | spacing ratio at 140 mVppd (project row) | at least 0.92 | 0.980 | 0.962 | 0.986 | 0.987 | 0.951 | vga_ctle, schematic |
 | spacing ratio at a 180 mV outer level (project row) | at least 0.92 | 0.960 | 0.923 | 0.969 | 0.973 | 0.926 | vga_ctle, schematic |
 | CTLE boost at 4 GHz over DC from the VGA's output, best code (project row, dB) | at least 9 | 10.87 | 10.95 | 11.14 | 10.13 | 10.03 | ctle, schematic |
 | post-amplifier coarse steps (project figure, dB) | | 3.14 to 3.17 | 3.03 to 3.05 | 3.20 to 3.23 | 3.20 to 3.22 | 3.02 to 3.05 | ctle, schematic |
-| threshold DAC span (project row, mV) | at least 500 | **479** | **448** | 557 | 530 | 559 | slicer, schematic |
-| threshold DAC LSB against 2.0 mV (project row, %) | at most 10 | 6.0 | **12.1** | 9.3 | 3.9 | 9.7 | slicer, schematic |
-| crossed corners (project rows, one corner each) | see text | | 0.961 (120 mV, R and C low) | **17.1%** LSB (R and C low) | | 0.927 (R and C high), 0.954 (120 mV, 0.665 V), **491 mV** span (0.665 V) | vga_ctle and slicer, schematic |
+| threshold DAC span (project row, mV) | at least 500 | 502 | **462** | 591 | 559 | 581 | slicer, schematic |
+| threshold DAC LSB against 2.0 mV (project row, %) | at most 10 | 1.6 | 9.5 | **15.8** | 9.7 | **13.9** | slicer, schematic |
+| threshold DAC step above against below code 0 (project row at tt, %) | at most 3 | 0.37 | 0.23 | 0.22 | 1.15 | 0.06 | slicer, schematic |
+| crossed corners (project rows, one corner each) | see text | | 0.961 (120 mV, R and C low) | **25.2%** LSB (R and C low) | | 0.927 (R and C high), 0.954 (120 mV, 0.665 V), 512 mV span (0.665 V) | vga_ctle and slicer, schematic |
 | PRBS7 errors and smallest eye (mV), 9 dB channel (stretch) | 0 | | 0, 63.6 | 0, 69.1 | | | lane, schematic |
-| eye height with wire loads doubled (stretch, mV) | at least 30 | | 69.6 | | 83.6 | | lane, schematic |
+| eye height with wire loads doubled (stretch, mV) | at least 30 | | 65.8 | | 83.5 | | lane, schematic |
 
 The logic's layout comes from the flow bench of the same run (`python3 flow/flow.py`), which takes rx_logic through
 the stock OpenROAD flow and times the routed, extracted block at the kit's slow and fast Liberty corners with a 5%
@@ -96,9 +100,9 @@ derate.
 | Row | Limit | Slow (SS) | Fast (FF) | Run, source |
 |---|---|---|---|---|
 | routing violations | 0 | 0 | | flow, layout |
-| setup slack (ns) | at least 0 | 0.051 | 0.086 | flow, layout |
-| hold slack (ns) | at least 0 | 0.052 | 0.017 | flow, layout |
-| cell area (um2), utilisation | | 1040, 33% | | flow, layout |
+| setup slack (ns) | at least 0 | 0.058 | 0.086 | flow, layout |
+| hold slack (ns) | at least 0 | 0.049 | 0.016 | flow, layout |
+| cell area (um2), utilisation | | 1535, 26% | | flow, layout |
 
 The chain keeps its spacing at every corner: lvt PMOS cells give the hot corners rest margin, a constant-gm
 reference lifts vddr where it is least, a 0.7 attenuator at the VGA's input lowers its swing, and a two-stage
@@ -113,15 +117,15 @@ the chain takes most of its gain behind the VGA, where the CTLE and post-amplifi
 (signoff/pending, doc/attempts/noise_margin.rst). An input attenuator that left the path in the upper coarse states
 met the weak end at four corners on the model, and was withdrawn because it cost the VGA's linearity at the strong
 end. Training ends clean at every corner at both swings on the model, and the lane's own training at the boost it
-picks ends with no flag at every corner. The CTLE's codes step the peaking at 4 GHz, and the logic's boost program
+picks ends with no flag at every corner. After the AGC the logic finds both edges of every slicer's eye against a free-running PRBS7 reference and places each threshold midway (rx_centre), so every threshold lies within 3.52 mV of its eye's centre on transistors, against up to 24.0 mV before (doc/design_review.rst, Thresholds at the eye centres). The DAC's sign switches take matched drivers, so its steps above and below code 0 agree within 0.37% at tt. The eyes at ss_hot and ff_hot are 4.0 and 5.8 mV smaller than in the run of 294edd9, because the AGC settles one VGA code lower there on the changed threshold of the Vo code. The CTLE's codes step the peaking at 4 GHz, and the logic's boost program
 trains every code and picks the one whose mission thresholds keep the most margin in a margin scan
 (doc/attempts/ctle_codes.rst and the datasheet's CTLE and lane sections).
 Four planted faults run in the same sign-off run, each a patch under tests/faults/ applied to a copy: fault_logic
 (the DR4 bound of rx_seq without Vo) against the logic bench, fault_vga (a thermometer cell wired to the next cell's
 enable) against the VGA bench's smallest step, fault_layout (detailed routing stopped after its first pass) against
 the flow's routing violations, and fault_slicer (the threshold DAC's sign switches at one fin) against training.
-In the whole sign-off run of 294edd9 all four faults were caught, fault_slicer by the training row (under the planted fault the model bench's training ends unclean at four of its ten points, which then print no train_us) and fault_layout by 2112 routing violations. The run ended SIGNOFF OPEN, with every failing row on signoff/pending, and `.ci/run` took 2518 s on 8 cores (spec 1776 s, faults 737 s, with the tests beside them), inside the 45 minute aim, and the clean run of ddf3c37, which adds only docs and doc/runs/stretch.csv, took 2666 s (spec 2030 s, faults 631 s, SIGNOFF OPEN, four faults caught), with the same benches about 15% slower; the run of 774dbea had taken 4772 s (doc/design_notes.rst, Sign-off run over its time after the noise work). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
-ss_hot and ff_cold), and `make stretch` runs both at all five corners (doc/runs/stretch.csv, on 294edd9: no error in any of the ten lanes, smallest eyes 63.6 mV through 9 dB and 69.6 mV with doubled wires, both at ss_hot). The crossed corners and
+In the whole sign-off run of a229747 all four faults were caught: fault_slicer by the training row (under the planted fault none of the model bench's ten points prints train_us), fault_layout by 2996 routing violations, fault_logic by the logic bench and fault_vga by the VGA's smallest step. The run ended SIGNOFF OPEN, with every failing row on signoff/pending, and `.ci/run` took 4184 s on 8 cores (spec 2947 s, faults 1235 s, with the tests beside them), well over the 45 minute aim (signoff/pending, ci_time). The centring logic made rx_logic half again as large, so the flow bench took 110 CPU minutes against 55 in the clean run of ddf3c37 (2666 s), and the boost program about 70 simulated us a run against 48 (doc/design_notes.rst, Sign-off run over its time after the centring). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
+ss_hot and ff_cold), and `make stretch` runs both at all five corners (doc/runs/stretch.csv, on 294edd9, before the centring and the DAC's sign drivers, and not run again: no error in any of the ten lanes, smallest eyes 63.6 mV through 9 dB and 69.6 mV with doubled wires, both at ss_hot). The crossed corners and
 the block benches at doubled wire loads were not run again for this change (`make crossed`, `make wires`, results of
 fd6b4be in doc/runs/); the crossings that hold rows run in sign-off.
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figures. The
