@@ -59,12 +59,13 @@ class Bench:
         self.boost = best_boost(characterisation)
         self.offsets = offsets()
 
-    def run(self, name, program, vinppd=0.24, **options):
+    def run(self, name, program, vinppd=0.24, characterisation=None, **options):
         settings = dict(self.offsets)
         settings.update(options)
         if program not in ("loopback",):
             settings.setdefault("boost", self.boost)
-        return model.simulate(self.characterisation, self.folder / name, program, vinppd, **settings)
+        return model.simulate(characterisation or self.characterisation, self.folder / name, program, vinppd,
+                              **settings)
 
 
 def mission(result, vinppd):
@@ -263,8 +264,7 @@ def centred(bench, ratio, name):
     """Training on a DAC with unequal steps about zero, and the model's eye over the mission words that follow it:
     every mission threshold must end within CENTRE_CODES of its eye's centre."""
     characterisation = unequal_steps(bench.characterisation, ratio)
-    trained = model.simulate(characterisation, bench.folder / name, "train", 0.24,
-                             **(dict(bench.offsets) | {"boost": bench.boost, "dump_mission": 1, "mission_words": 32}))
+    trained = bench.run(name, "train", 0.24, characterisation, dump_mission=1, mission_words=32)
     problems, detail = mission(trained, 0.24)
     if problems:
         return problems, detail

@@ -109,14 +109,12 @@ def corner(name=None, **changes):
 
 def locked(point):
     """True when the point is its named corner of the limits file unchanged, False at a crossing made from it."""
-    entry = corners().get(point["name"])
-    if entry is None:
+    if point["name"] not in corners():
         return False
-    wanted = {"process": entry["process"], "vdd": float(entry["vdd"]), "temp": float(entry["temp"])}
-    wanted |= {key: float(value) for key, value in entry["params"].items()}
-    return all(key in point and (point[key] == value if key == "process" else math.isclose(point[key], value,
-                                                                                          rel_tol=1e-6))
-               for key, value in wanted.items())
+    wanted = corner(point["name"])
+    return all(key in point and (point[key] == wanted[key] if key == "process" else
+                                 math.isclose(point[key], wanted[key], rel_tol=1e-6))
+               for key in ("process", "vdd", "temp") + CORNER_KEYS)
 
 
 def header(point):

@@ -459,9 +459,8 @@ def main(argv=None):
 
     # the offset rows are judged at the locked corners only, so a crossing runs no mismatch seeds
     if args.skip_mismatch or not ngspice.locked(point):
-        print("note: mismatch runs skipped at this point, which is not a locked corner, so offset_sigma_mv and "
-              "offset_trimmed_mv are not measured" if not args.skip_mismatch else
-              "note: mismatch runs skipped, so offset_sigma_mv and offset_trimmed_mv are not measured")
+        where = "" if args.skip_mismatch else " at this point, which is not a locked corner"
+        print(f"note: mismatch runs skipped{where}, so offset_sigma_mv and offset_trimmed_mv are not measured")
     else:
         began = cpu()
         untrimmed, codes, residual = bench.mismatch()

@@ -9,15 +9,7 @@ module prbs7_gen (
   logic        inject_q;
   logic [31:0] word;
 
-  // the seven bits sent last sit above the word, oldest in bit 38, and the word's first bit is bit 31
-  function automatic logic [31:0] extend(input logic [6:0] state);
-    logic [38:0] stream;
-    stream = {state, 32'd0};
-    for (int t = 31; t >= 0; t--) stream[t] = stream[t+7] ^ stream[t+6];
-    return stream[31:0];
-  endfunction
-
-  assign word = extend(state_q);
+  assign word = grips_pkg::prbs7_extend(state_q);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin

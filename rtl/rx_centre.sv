@@ -58,22 +58,8 @@ module rx_centre #(
   logic [6:0]       height;
   logic [95:0]      kept;
 
-  function automatic logic [7:0] clamp(input logic signed [9:0] value);
-    if (value > 10'sd127)       return 8'h7f;
-    else if (value < -10'sd128) return 8'h80;
-    else                        return value[7:0];
-  endfunction
-
   function automatic logic signed [9:0] widen(input logic [7:0] code);
     return $signed({{2{code[7]}}, code});
-  endfunction
-
-  // the seven bits received last sit above the word, oldest in bit 38, and the word's first bit is bit 31
-  function automatic logic [31:0] extend(input logic [6:0] state);
-    logic [38:0] stream;
-    stream = {state, 32'd0};
-    for (int t = 31; t >= 0; t--) stream[t] = stream[t+7] ^ stream[t+6];
-    return stream[31:0];
   endfunction
 
   function automatic logic [5:0] ones(input logic [31:0] bits);
@@ -83,16 +69,11 @@ module rx_centre #(
     return total;
   endfunction
 
-  // reference: seeded from a word that agrees with its own history, then free-running
-  always_comb begin
-    logic [38:0] received;
-    logic [31:0] self_check;
-    received = {reference_q, data_i};
-    for (int t = 0; t < 32; t++) self_check[t] = received[t] ^ received[t+7] ^ received[t+6];
-    expected   = extend(reference_q);
-    mismatches = ones(data_i ^ expected);
-    seeded     = (self_check == '0) && (data_i[6:0] != '0);
-  end
+  // reference: while seeding it holds the last received bits, so a word equal to its prediction follows the
+  // pattern's recurrence. Once confirmed it runs on its own.
+  assign expected   = grips_pkg::prbs7_extend(reference_q);
+  assign mismatches = ones(data_i ^ expected);
+  assign seeded     = (data_i == expected) && (data_i[6:0] != '0);
 
   assign agreeing  = (mismatches <= 6'(LockErrors));
   assign confirmed = valid_i && agreeing && (agree_q + 4'd1 == 4'(LockWords));
@@ -124,7 +105,7 @@ module rx_centre #(
     best = (pass_q == Upper) ? high_q[slicer] : low_q[slicer];
     high = high_q[slicer];
     low  = low_q[slicer];
-    next_trial = clamp((pass_q == Upper) ? widen(best) + $signed(10'(8'd1 << bit_q))
+    next_trial = grips_pkg::clamp_code((pass_q == Upper) ? widen(best) + $signed(10'(8'd1 << bit_q))
                                          : widen(best) - $signed(10'(8'd1 << bit_q)));
     height = 7'(widen(high) - widen(low));
   end
@@ -156,7 +137,7 @@ module rx_centre #(
     if (slicer % 4'd3 == 4'd1 && !reached_q && height != '0) begin
       sum = sum + ((spread < 0) ? -$signed(11'({shift, 1'b0})) : $signed(11'({shift, 1'b0})));
     end
-    centre = clamp(10'(sum >>> 1));
+    centre = grips_pkg::clamp_code(10'(sum >>> 1));
   end
 
   always_comb begin
@@ -222,10 +203,6 @@ module rx_centre #(
                 state_q <= Lock;
               end
             end
-            if (lock_over) begin
-              nolock_q <= 1'b1;
-              state_q  <= Done;
-            end
           end
 
           Lock: begin
@@ -237,9 +214,6 @@ module rx_centre #(
             if (confirmed) begin
               index_q <= '0;
               state_q <= Load;
-            end else if (lock_over) begin
-              nolock_q <= 1'b1;
-              state_q  <= Done;
             end
           end
 
@@ -311,6 +285,12 @@ module rx_centre #(
 
           default: ;
         endcase
+
+        // no seed holds within LockLimit words
+        if ((state_q == Seed || (state_q == Lock && !confirmed)) && lock_over) begin
+          nolock_q <= 1'b1;
+          state_q  <= Done;
+        end
       end
     end
   end

@@ -98,12 +98,6 @@ module rx_seq #(
   logic        agc_saturated, agc_limit;
   logic        agc_prev_valid;
 
-  function automatic logic [7:0] clamp(input logic signed [9:0] value);
-    if (value > 10'sd127)       return 8'h7f;
-    else if (value < -10'sd128) return 8'h80;
-    else                        return value[7:0];
-  endfunction
-
   // ones of each slicer in this word, symbol p from phase p % 4
   always_comb begin
     for (int s = 0; s < 12; s++) begin
@@ -420,13 +414,13 @@ module rx_seq #(
       if ((state_q == Calibrate) || raw_i) begin
         dac_o[8*s +: 8] = trim_i[8*s +: 8];
       end else if (s % 3 == 0) begin
-        dac_o[8*s +: 8] = clamp(trim - $signed(10'(mission_step)));
+        dac_o[8*s +: 8] = grips_pkg::clamp_code(trim - $signed(10'(mission_step)));
       end else if (s % 3 == 1) begin
         dac_o[8*s +: 8] = trim_i[8*s +: 8];
       end else if (state_q == Agc) begin
-        dac_o[8*s +: 8] = clamp(trim + $signed(10'(target_i)));
+        dac_o[8*s +: 8] = grips_pkg::clamp_code(trim + $signed(10'(target_i)));
       end else begin
-        dac_o[8*s +: 8] = clamp(trim + $signed(10'(mission_step)));
+        dac_o[8*s +: 8] = grips_pkg::clamp_code(trim + $signed(10'(mission_step)));
       end
     end
   end

@@ -338,6 +338,18 @@ module lane_tb;
   endtask
 
   // programs
+  // the lane's slicer inputs from now on, for the eye of model.py
+  task automatic open_dump();
+    u_lane.dump_file = $fopen(dump_path, "w");
+    if (u_lane.dump_file == 0) $error("cannot open the dump file %s", dump_path);
+    $display("dump_start_ps = %.3f", $realtime);
+  endtask
+
+  task automatic close_dump();
+    $fclose(u_lane.dump_file);
+    u_lane.dump_file = 0;
+  endtask
+
   // with dump_mission set, the mission words are dumped as the eye program dumps its own
   task automatic program_train();
     logic [31:0] status;
@@ -345,16 +357,9 @@ module lane_tb;
     train(status);
     report_training(status);
     if (status[3:0] != 4'd3) return;
-    if ($value$plusargs("dump_mission=%d", dumped) && dumped != 0) begin
-      u_lane.dump_file = $fopen(dump_path, "w");
-      if (u_lane.dump_file == 0) $error("cannot open the dump file %s", dump_path);
-      $display("dump_start_ps = %.3f", $realtime);
-    end
+    if ($value$plusargs("dump_mission=%d", dumped) && dumped != 0) open_dump();
     count_errors(mission_words);
-    if (u_lane.dump_file != 0) begin
-      $fclose(u_lane.dump_file);
-      u_lane.dump_file = 0;
-    end
+    if (u_lane.dump_file != 0) close_dump();
   endtask
 
   // every boost is trained before its scan, because the eye's levels at the sampling instant grow with the boost
@@ -426,12 +431,9 @@ module lane_tb;
     end
     place_phases(boost_code, coarse_state);
     wait_words(16);
-    u_lane.dump_file = $fopen(dump_path, "w");
-    if (u_lane.dump_file == 0) $error("cannot open the dump file %s", dump_path);
-    $display("dump_start_ps = %.3f", $realtime);
+    open_dump();
     count_errors((symbols + 15) / 16);
-    $fclose(u_lane.dump_file);
-    u_lane.dump_file = 0;
+    close_dump();
     $display("vga_code = %0d", code);
     $display("coarse = %0d", coarse_state);
     $display("boost = %0d", boost_code);

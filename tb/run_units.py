@@ -72,8 +72,8 @@ def main():
     try:
         decode = compile_bench(work, "decode", [tb / "pam4_decode_tb.sv", ROOT / "rtl" / "pam4_decode.sv"])
         runs.append((decode, []))
-        prbs = compile_bench(work, "prbs7", [tb / "prbs7_tb.sv", ROOT / "rtl" / "prbs7_gen.sv",
-                                             ROOT / "rtl" / "prbs7_check.sv"])
+        prbs = compile_bench(work, "prbs7", [ROOT / "rtl" / "grips_pkg.sv", tb / "prbs7_tb.sv",
+                                             ROOT / "rtl" / "prbs7_gen.sv", ROOT / "rtl" / "prbs7_check.sv"])
         runs.append((prbs, [f"+expected={bits}"]))
         for delay in (0, 20):
             demux = compile_bench(work, f"demux{delay}", [tb / "rx_demux_tb.sv", ROOT / "rtl" / "rx_demux.sv"],

@@ -246,12 +246,7 @@ module rx_logic_tb;
     check(vga_code == 15'((1 << code_of(vga_code)) - 1), $sformatf("vga code %b not a thermometer", vga_code));
 
     // mission thresholds within a code and a half of their eye centres with noise
-    for (int s = 0; s < 12; s++) begin
-      real miss;
-      miss = $signed(dac_code[8*s +: 8]) - centre_code(s);
-      check(miss <= 1.5 && miss >= -1.5,
-            $sformatf("slicer %0d code %0d, centre at %0.2f", s, $signed(dac_code[8*s +: 8]), centre_code(s)));
-    end
+    check_centred(1.5);
     read(6'h0d, value);
     check(value == dac_code[63:32], "dac register differs from the codes driven");
     check(!mute, "muted in mission");
@@ -260,6 +255,17 @@ module rx_logic_tb;
     check(value[27:24] >= 4'd2 && value[27:24] <= 4'(most_rounds),
           $sformatf("%0d rounds, expected 2 to %0d", value[27:24], most_rounds));
     check(value[23:16] >= 8'd3 && value[23:16] <= 8'd40, $sformatf("%0d AGC steps", value[23:16]));
+  endtask
+
+  // every slicer but skip within tolerance codes of its eye centre
+  task automatic check_centred(input real tolerance, input int skip = -1);
+    for (int s = 0; s < 12; s++) begin
+      real miss;
+      if (s == skip) continue;
+      miss = $signed(dac_code[8*s +: 8]) - centre_code(s);
+      check(miss <= tolerance && miss >= -tolerance,
+            $sformatf("slicer %0d code %0d, centre at %0.2f", s, $signed(dac_code[8*s +: 8]), centre_code(s)));
+    end
   endtask
 
   // codes left at trim and trim +- round(2 Vo / 3) when centring gives up
@@ -343,12 +349,7 @@ module rx_logic_tb;
       lsb_below_mv = 1.9;
       train(status, micros);
       check(status[3:0] == 4'd3 && status[8], $sformatf("status %h", status));
-      for (int s = 0; s < 12; s++) begin
-        real miss;
-        miss = $signed(dac_code[8*s +: 8]) - centre_code(s);
-        check(miss <= 1.0 && miss >= -1.0,
-              $sformatf("slicer %0d code %0d, centre at %0.2f", s, $signed(dac_code[8*s +: 8]), centre_code(s)));
-      end
+      check_centred(1.0);
       check_data();
     end else if (name == "centre_no_pattern") begin
       scrambled = 1'b1;
@@ -378,13 +379,7 @@ module rx_logic_tb;
       read_trims(trims);
       check($signed(dac_code[31:24]) == trim_of(trims, 3) - (2 * 75 + 1) / 3,
             $sformatf("slicer 3 code %0d, trim %0d", $signed(dac_code[31:24]), trim_of(trims, 3)));
-      for (int s = 0; s < 12; s++) begin
-        real miss;
-        if (s == 3) continue;
-        miss = $signed(dac_code[8*s +: 8]) - centre_code(s);
-        check(miss <= 1.0 && miss >= -1.0,
-              $sformatf("slicer %0d code %0d, centre at %0.2f", s, $signed(dac_code[8*s +: 8]), centre_code(s)));
-      end
+      check_centred(1.0, 3);
     end else if (name == "dr4_pass") begin
       // Vo = 75 leaves 52 for a trim, so 52 passes, 53 fails and the rails fail
       setup(129.0, 0.0);

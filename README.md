@@ -36,6 +36,7 @@ the codes that the logic found on the model.
 | rx_seq | rtl/rx_seq.sv | muted offset calibration, AGC on the upper slicers, recalibration, centring, mission, time-outs and flags |
 | rx_centre | rtl/rx_centre.sv | PRBS7 reference, each slicer's eye edges found at once, thresholds at the eye centres |
 | rx_regs, rx_logic | rtl/rx_regs.sv, rtl/rx_logic.sv | register block and top |
+| grips_pkg | rtl/grips_pkg.sv | the PRBS7 word recurrence and the DAC code clamp, shared by the generator, the sequencer and the centring |
 | flow | flow/config.mk, flow/constraint.sdc, flow/flow.py | rx_logic through the stock OpenROAD flow on asap7, timed at the slow and fast Liberty corners |
 | model | model/*.sv | real-number channel, termination, VGA, CTLE, post-amplifier and slicers |
 
