@@ -461,7 +461,9 @@ Sign-off run over its time after the centring.
    1040 to 1535 um2 with rx_centre, and the flow bench took 110 CPU minutes against 55, starting 19 minutes into the
    run behind the corner benches. The boost program simulates about 70 us a run against 48, because every boost's
    training now centres its thresholds, and fault_slicer, whose ten model points each characterise the planted DAC,
-   ended the faults check at 20.6 minutes. The row stands in signoff/pending (ci_time).
+   ended the faults check at 20.6 minutes. A clean run of 09d77a7, with the same logic, gave the same figures in
+   2869 s (spec 2030 s, faults 835 s), so the machine's load moved the first run by a third. Both miss the aim, and
+   the row stands in signoff/pending (ci_time).
 
 VGA bench lost its operating point at a crossed corner.
    At ss_cold with every resistor and capacitor 20% low, the VGA bench's AC run failed gmin and source stepping at

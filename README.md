@@ -125,7 +125,7 @@ Four planted faults run in the same sign-off run, each a patch under tests/fault
 (the DR4 bound of rx_seq without Vo) against the logic bench, fault_vga (a thermometer cell wired to the next cell's
 enable) against the VGA bench's smallest step, fault_layout (detailed routing stopped after its first pass) against
 the flow's routing violations, and fault_slicer (the threshold DAC's sign switches at one fin) against training.
-In the whole sign-off run of a229747 all four faults were caught: fault_slicer by the training row (under the planted fault none of the model bench's ten points prints train_us), fault_layout by 2996 routing violations, fault_logic by the logic bench and fault_vga by the VGA's smallest step. The run ended SIGNOFF OPEN, with every failing row on signoff/pending, and `.ci/run` took 4184 s on 8 cores (spec 2947 s, faults 1235 s, with the tests beside them), well over the 45 minute aim (signoff/pending, ci_time). The centring logic made rx_logic half again as large, so the flow bench took 110 CPU minutes against 55 in the clean run of ddf3c37 (2666 s), and the boost program about 70 simulated us a run against 48 (doc/design_notes.rst, Sign-off run over its time after the centring). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
+In the whole sign-off run of a229747 all four faults were caught: fault_slicer by the training row (under the planted fault none of the model bench's ten points prints train_us), fault_layout by 2996 routing violations, fault_logic by the logic bench and fault_vga by the VGA's smallest step. The run ended SIGNOFF OPEN, with every failing row on signoff/pending, and `.ci/run` took 4184 s on 8 cores (spec 2947 s, faults 1235 s, with the tests beside them), over the 45 minute aim (signoff/pending, ci_time); a clean run of 09d77a7, which only shares the PRBS7 recurrence and the code clamp in a package and tidies the testbenches, gave the same figures in 2869 s (spec 2030 s, faults 835 s, four faults caught). The centring logic made rx_logic half again as large, so the flow bench took 110 CPU minutes against 55 in the clean run of ddf3c37 (2666 s), and the boost program about 70 simulated us a run against 48 (doc/design_notes.rst, Sign-off run over its time after the centring). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
 ss_hot and ff_cold), and `make stretch` runs both at all five corners (doc/runs/stretch.csv, on 294edd9, before the centring and the DAC's sign drivers, and not run again: no error in any of the ten lanes, smallest eyes 63.6 mV through 9 dB and 69.6 mV with doubled wires, both at ss_hot). The crossed corners and
 the block benches at doubled wire loads were not run again for this change (`make crossed`, `make wires`, results of
 fd6b4be in doc/runs/); the crossings that hold rows run in sign-off.
