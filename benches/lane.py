@@ -11,7 +11,6 @@ import characterise  # noqa: E402
 import model  # noqa: E402
 import ngspice  # noqa: E402
 import pam4  # noqa: E402
-import shared  # noqa: E402
 import vga_ctle  # noqa: E402
 from characterise import cpu  # noqa: E402
 
@@ -30,9 +29,6 @@ PHASE_IMPEDANCE = 50
 LOWER, MIDDLE, UPPER = 0, 1, 2
 SLICERS = 12
 CAPTURE_LOAD = "1f"
-# the corner parameters that no characterisation reads, and those that the slicers' part does not read either
-UNUSED = ("vinppd",)
-UNUSED_BY_SLICERS = ("vinppd", "lossdb")
 
 
 def controls(setting):
@@ -163,19 +159,6 @@ def decisions(time, wave, point, edge, count):
     return np.array(received), bubbles
 
 
-def baseline(time, wave, start, stop):
-    """Change of the differential voltage across the coupling capacitors between the window's first and last 8 UI."""
-    across = (wave["v(padp)"] - wave["v(xlane.vinp)"]) - (wave["v(padn)"] - wave["v(xlane.vinn)"])
-
-    def mean(begin):
-        inside = (time >= begin) & (time <= begin + 8 * UI)
-        if np.count_nonzero(inside) < 2:
-            raise ngspice.SimulationError("the baseline window holds no samples")
-        return np.trapezoid(across[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-
-    return abs(mean(stop - 8 * UI) - mean(start))
-
-
 def setting_from_model(result):
     """VGA code, post-amplifier state, boost and the twelve DAC codes that the logic drives at the end of a model
     run."""
@@ -195,20 +178,11 @@ class Untrained(ValueError):
     pass
 
 
-def boost_run(found, folder, point):
-    """The boost program on the model at the point, run once for the benches of one corner and swing."""
-    result, made = shared.once("boost", point, lambda: model.simulate(found, folder, "boost", point["vinppd"]))
-    if not made:
-        print(f"note: the boost program's run at {point['name']} and {point['vinppd'] * 1e3:g} mVppd is the one that an "
-              f"earlier bench made with the same sources, netlists and parameters ({shared.FOLDER})")
-    return result
-
-
-def boosted_setting(found, folder, vinppd, spent, point=None):
-    """The boost program's run on the model and the setting that it ends on, shared by the benches of the point where
-    one is given. A run that ends outside mission is Untrained."""
+def boosted_setting(found, folder, vinppd, spent):
+    """The boost program's run on the model and the setting that it ends on. A run that ends outside mission is
+    Untrained."""
     began = cpu()
-    boosted = model.simulate(found, folder, "boost", vinppd) if point is None else boost_run(found, folder, point)
+    boosted = model.simulate(found, folder, "boost", vinppd)
     spent["boost"] = cpu() - began
     if boosted.get("state") != 3:
         raise Untrained(f"the boost program on the model ended in state {boosted.get('state')} with flags "
@@ -364,7 +338,7 @@ def estimate(point, folder, found, spent):
     """The noise bench: the front end's noise, the model's eye and the error-rate estimate at the codes that the boost
     program ends on. A boost program that ends outside mission prints boost_clean = 0 and no estimate."""
     try:
-        boosted, setting = boosted_setting(found, folder / "boost", point["vinppd"], spent, point)
+        boosted, setting = boosted_setting(found, folder / "boost", point["vinppd"], spent)
     except Untrained as problem:
         print(f"note: {problem}; no noise, eye or estimate is run")
         print("boost_clean = 0")
@@ -401,31 +375,18 @@ def main(argv=None):
     folder = ngspice.work_folder(args.bench, point, args.dir)
     spent = {}
 
-    # model parameters from short block runs, which read no launched swing, so that the benches of one corner share
-    # them; the slicers' part reads no channel either
-    place = folder / "characterise"
-    parts, made = shared.several(point, {
-        "front_end": (lambda: characterise.front_end(point, place, spent), UNUSED),
-        "slicer": (lambda: characterise.slicer_part(point, place, spent), UNUSED_BY_SLICERS)})
-    found = characterise.assemble(parts["front_end"], parts["slicer"])
+    # model parameters from block runs in this bench's own folder
+    found = characterise.characterise(point, folder / "characterise", spent)
     (folder / "characterisation.json").write_text(json.dumps(found, indent=1))
-    for part, words in (("front_end", "the front end"), ("slicer", "the slicers")):
-        if made[part]:
-            print(f"note: the model's parameters for {words} come from block runs at {point['name']} in this run")
-        else:
-            print(f"note: the model's parameters for {words} come from the block runs at {point['name']} that an "
-                  f"earlier bench made with the same sources, netlists and parameters but those that the part does "
-                  f"not read ({shared.FOLDER})")
+    print(f"note: the model's parameters come from block runs at {point['name']} in this run")
 
     if args.bench == "noise":
         return estimate(point, folder, found, spent)
 
     # the real logic on the model
     began = cpu()
-    if args.bench == "model":
-        trained = model.simulate(found, folder / "model", "train", point["vinppd"])
-    else:
-        trained = boost_run(found, folder / "model", point)
+    program = "train" if args.bench == "model" else "boost"
+    trained = model.simulate(found, folder / "model", program, point["vinppd"])
     spent["model"] = cpu() - began
     report_training(trained)
     if "best_boost" in trained:
@@ -469,7 +430,7 @@ def main(argv=None):
     outer_level, spacing = level_figures(time, signal, compared, centre + SETTLE * UI)
     start, stop = centre + SETTLE * UI, centre + (SETTLE + COMPARED) * UI
     energy = pam4.energy_pj_per_bit(time, -wave["i(vdd)"], point["vdd"], start, stop)
-    drift = baseline(time, wave, start, stop)
+    wander = pam4.baseline_wander(time, signal, compared, centre + SETTLE * UI)
     spent["compare"] = cpu() - began
 
     # the model's eye at the same codes, over a whole PRBS7 period
@@ -497,7 +458,9 @@ def main(argv=None):
     print(f"outer_level_mv = {outer_level * 1e3:.1f}")
     print(f"spacing_ratio = {spacing:.4f}")
     print(f"energy_pj_bit = {energy:.4f}")
-    print(f"baseline_mv = {drift * 1e3:.3f}")
+    print("note: baseline_mv is the largest mean shift of the slicer inputs' levels over 32 compared symbols "
+          "against their means over all of them, at the sampling instant")
+    print(f"baseline_mv = {wander * 1e3:.3f}")
     noise = report_noise(point, folder / "noise", setting, spent)
     budget.report(eye_run, dump, noise["rms_v"], noise["source"], **slicer_terms(found))
     report_cpu(spent)

@@ -74,6 +74,21 @@ def levels_at(time, signal, sent, first, ui=UI):
     return np.array([sample[sent == level].mean() for level in LEVELS])
 
 
+def baseline_wander(time, signal, sent, first, window=32, ui=UI):
+    """Largest shift, in V, of the mean residual over any run of window compared symbols, each sample's residual
+    taken from its own level's mean over all of them. A shift of the baseline moves every level alike, so the residual
+    averages the levels together and leaves their intersymbol spread to the window."""
+    time, signal, sent, centres = _compared(time, signal, sent, first, ui)
+    if not 1 <= window <= sent.size:
+        raise ValueError(f"a window of {window} symbols does not fit {sent.size} compared symbols")
+    sample = np.interp(centres, time, signal)
+    residual = sample.copy()
+    for level in LEVELS:
+        residual[sent == level] -= sample[sent == level].mean()
+    running = np.convolve(residual, np.ones(window) / window, mode="valid")
+    return float(np.abs(running).max())
+
+
 def eyes(time, signal, sent, first, step=1e-12, ui=UI):
     """Eye heights and widths of a PAM4 waveform.
 

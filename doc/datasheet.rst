@@ -101,8 +101,9 @@ what it assumes.
 Eye height is the worst vertical opening of an eye at its best sampling instant over the 128 compared symbols, and
 eye width the span of instants, in 1 ps steps, over which that eye stays open. Energy is the mean supply power from
 vdd over the compared window (LDO, VGA, CTLE, post-amplifier, slicers, DACs, clock buffers and bias, with the 10 uA
-reference) at 16 Gb/s. The baseline is the change of the differential voltage across the coupling capacitors between
-the first and the last 8 UI of the window, which with the attenuator also carries about 30% of the signal. The outer level and the spacing ratio (``lane.outer_level_mv``,
+reference) at 16 Gb/s. The baseline wander (``lane.baseline_mv``) is the largest
+shift of the slicer inputs' mean residual over any 32 compared symbols, each sample's residual taken against its
+level's mean over all 128 at the sampling instant, so the levels' spacing and a fixed offset drop out. The outer level and the spacing ratio (``lane.outer_level_mv``,
 ``lane.spacing_ratio``) take the mean of each level's samples at the logic's sampling instant over the compared
 symbols, so that they can be set beside the settled levels of the vga_ctle bench. A run costs 7 to 11 CPU minutes (316
 bits simulated) with other benches sharing the machine. The simulation has no noise, so a run proves no error rate.
@@ -241,11 +242,9 @@ where the largest swing meets the least headroom. The vga_ctle rows, taken on se
 and 0.926 at 180 mV at ff_hot.
 
 The error-rate estimate takes the front end's .noise at the lane's own codes, the slicers' own noise and an assumed
-1 ps rms of clock jitter on the model's eye, and is an estimate, not a measurement (Noise, below). The lane's
-baseline figure (``lane.baseline_mv``) takes the change of the voltage across the coupling capacitors, which with the
-attenuator also carries about 30% of the signal, so it is left out of the table. The transient costs 258 to 326 CPU
+1 ps rms of clock jitter on the model's eye, and is an estimate, not a measurement (Noise, below). The transient costs 258 to 326 CPU
 seconds at its 3 ps step ceiling with other benches sharing the machine, and the whole lane 396 to 656, of which the
-characterisation, made once for every bench of the corner, and the boost program take most of the rest (the run of
+characterisation, which each bench makes in its own run folder, and the boost program take most of the rest (the run of
 774dbea, with breakpoints at every corner of the sources: 426 to 690 and 772 to 1098).
 
 A transistor lane at 120 mVppd at ff_hot, where the AGC needs state 3 (code 13, boost 3), runs without error with a

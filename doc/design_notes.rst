@@ -465,6 +465,18 @@ Sign-off run over its time after the centring.
    2869 s (spec 2030 s, faults 835 s), so the machine's load moved the first run by a third. Both miss the aim, and
    the row stands in signoff/pending (ci_time).
 
+Results handed from one bench to the next.
+   From ae611d1 the characterisation and the boost program were made once for the benches of a corner and swing and
+   kept in build/shared under a key of every source, netlist and parameter that they read, so the model bench's
+   points took 4 to 9 CPU seconds and read what the lane and noise benches had made. A figure then stood on a
+   simulation of another bench, a planted fault reached only the benches that made the shared run, and a file left
+   by an earlier run could stand in for a simulation whatever its key. The sharing is gone: every bench that needs
+   the model characterises the blocks through signoff's header and netlist in its own run folder, and the lane and
+   noise benches run the boost program themselves. The noise bench's estimate stays a bench of its own rather than
+   a part of the model bench, because the planted slicer fault reruns the training row at all ten of the model
+   bench's points on two cores, and the boost program, .noise and estimate would add about two CPU minutes to five
+   of them.
+
 VGA bench lost its operating point at a crossed corner.
    At ss_cold with every resistor and capacitor 20% low, the VGA bench's AC run failed gmin and source stepping at
    the operating point of code 11, so the crossed-corner sweep recorded the run as failed. The bench now puts the

@@ -135,16 +135,6 @@ def test_decisions_need_a_capture_edge():
         lane.decisions(time, wave, point, 300e-12, 32)
 
 
-def test_baseline_of_a_drifting_capacitor():
-    time = np.arange(0, 20e-9, 1e-12)
-    wave = {"v(padp)": np.zeros(time.size), "v(padn)": np.zeros(time.size),
-            "v(xlane.vinp)": -0.5e6 * time, "v(xlane.vinn)": np.zeros(time.size)}
-    drift = lane.baseline(time, wave, 2e-9, 18e-9)
-    assert drift == pytest.approx(0.5e6 * (16e-9 - 8 * pam4.UI), rel=0.01)
-    wave["v(xlane.vinn)"] = wave["v(xlane.vinp)"]
-    assert lane.baseline(time, wave, 2e-9, 18e-9) == pytest.approx(0, abs=1e-9)
-
-
 def test_repeated_times_keep_their_second_sample():
     time = np.array([0.0, 1.0, 1.0, 2.0])
     columns = np.array([[0.0], [5.0], [1.0], [2.0]])

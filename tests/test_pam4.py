@@ -239,3 +239,36 @@ def test_threshold_errors_reject_garbled_input():
         pam4.threshold_errors(np.zeros((4, 3)), np.zeros(2))
     with pytest.raises(ValueError):
         pam4.threshold_errors(np.full((4, 3), np.nan), np.zeros(3))
+
+
+def stepped_baseline(shift, sent, ui=pam4.UI):
+    """Ideal levels sampled at first + n ui, stepping by shift from symbol 64 on."""
+    time = np.arange(-ui, (sent.size + 1) * ui, ui / 8)
+    index = np.clip(np.round(time / ui).astype(int), 0, sent.size - 1)
+    return time, 0.05 * sent[index] + np.where(index >= 64, shift, 0.0)
+
+
+def test_baseline_wander_of_a_known_step():
+    sent = np.tile(np.array(pam4.LEVELS), 32)
+    time, signal = stepped_baseline(0.010, sent)
+    assert pam4.baseline_wander(time, signal, sent, 0.0) == pytest.approx(0.005, abs=1e-9)
+    assert pam4.baseline_wander(time, signal, sent, 0.0, window=128) == pytest.approx(0.0, abs=1e-9)
+    time, signal = stepped_baseline(-0.010, sent)
+    assert pam4.baseline_wander(time, signal, sent, 0.0) == pytest.approx(0.005, abs=1e-9)
+
+
+def test_baseline_wander_ignores_level_spacing():
+    sent = np.tile(np.array(pam4.LEVELS), 32)
+    time, signal = stepped_baseline(0.0, sent)
+    assert pam4.baseline_wander(time, 3 * signal, sent, 0.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_baseline_wander_rejects_a_long_window_or_garbled_input():
+    sent = np.tile(np.array(pam4.LEVELS), 32)
+    time, signal = stepped_baseline(0.010, sent)
+    with pytest.raises(ValueError):
+        pam4.baseline_wander(time, signal, sent, 0.0, window=129)
+    with pytest.raises(ValueError):
+        pam4.baseline_wander(time, signal[:-1], sent, 0.0)
+    with pytest.raises(ValueError):
+        pam4.baseline_wander(time, signal, np.full(sent.size, 2), 0.0)

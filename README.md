@@ -159,7 +159,7 @@ Sign-off uses `signoff`, a tool that the project needs and does not contain: `si
 every bench at the five corners, and the flow bench once at the kit's slow and fast Liberty corners, and holds each
 figure to the limits in signoff/grips.limits.toml, a copy of the locked limits. The flow bench needs OpenROAD and
 Yosys on PATH and OpenROAD-flow-scripts under FLOW_HOME. Only a last line of SIGNOFF PASS is signed off. `.ci/run` runs the tests beside the whole
-sign-off run, then prints the tests' log, signoff/pending and its own wall time, and fails if either failed. The benches of one corner share
-its characterisation, and those of one corner and swing the boost program's run, through build/shared
-(benches/shared.py), under a key of every source, netlist and corner parameter that they read; the simulations run
-at niceness 5, so that the flow bench's router threads, the longest run, get most of the machine beside them.
+sign-off run, then prints the tests' log, signoff/pending and its own wall time, and fails if either failed. Every bench that needs the model
+measures the blocks through signoff's header and netlist in its own run folder and reads nothing that another bench or
+an earlier run wrote. The simulations run at niceness 5, so that the flow bench's router threads, the longest run, get
+most of the machine beside them.
