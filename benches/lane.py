@@ -271,11 +271,22 @@ def report_threshold_errors(prefix, thresholds, centres):
 def boost_openings_mv(result, slicer):
     """Smallest eye opening in mV over the scanned slicers at each boost code of a margin-scan run: the span between
     the edges of the error-free run of threshold codes, read through the DAC's measured threshold curve. A scan that
-    found no error-free code, or a boost at which training did not reach mission, counts as closed."""
+    found no error-free code, or a boost at which training did not reach mission, counts as closed. A boost that the
+    program skipped past the margin's peak (boost_trained -1) has None, and so has none left after it."""
     codes, volts = threshold_curve(slicer)
     openings = []
     for boost in range(8):
-        if result.get(f"boost_trained_{boost}") == 0:
+        trained = result.get(f"boost_trained_{boost}")
+        if trained not in (-1, 0, 1):
+            raise ValueError(f"the model run printed boost_trained_{boost} = {trained}")
+        if trained == -1:
+            if boost < 3:
+                raise ValueError(f"the model run skipped boost {boost}, before boost 3")
+            openings.append(None)
+            continue
+        if openings and openings[-1] is None:
+            raise ValueError(f"the model run went on to boost {boost} after skipping boost {boost - 1}")
+        if trained == 0:
             openings.append(0.0)
             continue
         prefix = f"scan_b{boost}_s"
@@ -299,6 +310,19 @@ def boost_openings_mv(result, slicer):
             smallest = min(smallest, opening)
         openings.append(smallest)
     return openings
+
+
+def report_openings(result, slicer):
+    """Prints the opening at each boost that the boost program ran and the chosen boost's gain over boost 0."""
+    openings = boost_openings_mv(result, slicer)
+    for boost, opening in enumerate(openings):
+        if opening is not None:
+            print(f"boost_eye_mv_{boost} = {opening:.1f}")
+    skipped = [str(boost) for boost, opening in enumerate(openings) if opening is None]
+    if skipped:
+        print(f"note: boosts {', '.join(skipped)} were skipped, the margin having passed its peak, and have no "
+              "boost_eye_mv")
+    print(f"boost_gain_mv = {openings[int(result['best_boost'])] - openings[0]:.1f}")
 
 
 def slicer_terms(found):
@@ -356,8 +380,11 @@ def report_training(result):
             print(f"dac{s}_code = {int(result[f'dac{s}'])}")
     if "best_boost" in result:
         for boost in range(8):
-            print(f"boost_margin_{boost} = {int(result[f'boost_margin_{boost}'])}")
-            print(f"boost_width_{boost} = {int(result[f'boost_width_{boost}'])}")
+            trained = int(result[f"boost_trained_{boost}"])
+            print(f"boost_trained_{boost} = {trained}")
+            if trained != -1:
+                print(f"boost_margin_{boost} = {int(result[f'boost_margin_{boost}'])}")
+                print(f"boost_width_{boost} = {int(result[f'boost_width_{boost}'])}")
 
 
 def estimate(point, folder, found, spent):
@@ -429,10 +456,7 @@ def main(argv=None):
     spent["model"] = cpu() - began
     report_training(trained)
     if "best_boost" in trained:
-        openings = boost_openings_mv(trained, found["slicer"])
-        for boost, opening in enumerate(openings):
-            print(f"boost_eye_mv_{boost} = {opening:.1f}")
-        print(f"boost_gain_mv = {openings[int(trained['best_boost'])] - openings[0]:.1f}")
+        report_openings(trained, found["slicer"])
     if args.bench == "model":
         report_cpu(spent)
         return 0

@@ -25,7 +25,7 @@ EXPECTED = {
     "train": TRAINING,
     "stop": TRAINING,
     "scan": TRAINING,
-    "boost": TRAINING + ["best_boost"] + [f"boost_margin_{b}" for b in range(8)] + [f"boost_width_{b}" for b in range(8)],
+    "boost": TRAINING + ["best_boost"] + [f"boost_trained_{b}" for b in range(8)],
     "eye": ["vga_code", "coarse", "boost", "dump_start_ps"] + [f"dac{s}" for s in range(12)] + COUNT,
     "random": TRAINING,
     "loopback": ["checker_lock", "errors", "checked_words", "injects"],
@@ -100,6 +100,26 @@ def check(result, program, text, log):
             raise ModelError(f"training printed train_us with flags '{result['flags']}', see {log}")
         if result.get("state") == 3 and program in ("train", "random") and not all(name in result for name in COUNT):
             raise ModelError(f"the run reached mission but printed no checker counts, see {log}")
+    if program == "boost":
+        check_sweep(result, log)
+
+
+def check_sweep(result, log):
+    """The boost program's sweep: every boost trained (1), untrained (0) or skipped past the peak (-1), the skipped
+    ones a tail after boost 2 with no margin or width, the others with both, and the best a boost that trained."""
+    states = [result[f"boost_trained_{b}"] for b in range(8)]
+    if any(state not in (-1, 0, 1) for state in states):
+        raise ModelError(f"the boost program printed boost_trained {states}, see {log}")
+    run = 8 - states.count(-1)
+    if run < 3 or states[run:] != [-1] * (8 - run):
+        raise ModelError(f"the boost program skipped boosts {states} other than a tail after boost 2, see {log}")
+    for b in range(8):
+        printed = [name for name in (f"boost_margin_{b}", f"boost_width_{b}") if name in result]
+        if len(printed) != (2 if b < run else 0):
+            raise ModelError(f"boost {b} ({states[b]} trained) printed {printed or 'no margin or width'}, see {log}")
+    best = result["best_boost"]
+    if best not in range(run) or (1 in states and states[best] != 1):
+        raise ModelError(f"the boost program chose boost {best} of {states}, see {log}")
 
 
 def plusargs(options):

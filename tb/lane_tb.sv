@@ -366,22 +366,32 @@ module lane_tb;
   // and thresholds trained at another boost sit off its centres
   task automatic program_boost();
     logic [31:0] status;
-    int span, step_log, words_log, phase, width, margin, narrowest, nearest, best, best_margin, best_width;
+    int span, step_log, words_log, phase, width, margin, narrowest, nearest, best, best_margin, best_width, full, below;
     if (!$value$plusargs("scan_span=%d", span)) span = 48;
     if (!$value$plusargs("scan_step_log=%d", step_log)) step_log = EdgeStepLog;
     // 32 words, so that each slicer of a phase sees every symbol of the PRBS7 period
     if (!$value$plusargs("scan_words_log=%d", words_log)) words_log = 5;
     if (!$value$plusargs("scan_phase=%d", phase)) phase = 0;
+    // boost_full=1 trains every boost, to hold the early stop against the whole sweep
+    if (!$value$plusargs("boost_full=%d", full)) full = 0;
     best = 0;
     best_margin = -3;
     best_width = -3;
+    below = 0;
     for (int b = 0; b < 8; b++) begin
+      // past the peak, two successive boosts more than one code below an open best, or untrained, end the sweep,
+      // since neither could win the choice below. the boosts left print boost_trained -1
+      if (below == 2 && !full) begin
+        $display("boost_trained_%0d = -1", b);
+        continue;
+      end
       set_boost(b);
       train(status);
       if (status[3:0] != 4'd3) begin
         $display("boost_trained_%0d = 0", b);
         $display("boost_margin_%0d = -2", b);
         $display("boost_width_%0d = -2", b);
+        if (best_margin > 0) below++;
         continue;
       end
       $display("boost_trained_%0d = 1", b);
@@ -402,6 +412,8 @@ module lane_tb;
         best_width = narrowest;
         best = b;
       end
+      if (best_margin > 0 && nearest < best_margin - 1) below++;
+      else below = 0;
     end
     $display("best_boost = %0d", best);
     set_boost(best);

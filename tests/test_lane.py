@@ -248,7 +248,7 @@ CURVE = {"codes": [-128, 0, 127], "threshold_v": [-0.256, 0.0, 0.254]}
 
 
 def scan_result(boost_spans):
-    result = {}
+    result = {f"boost_trained_{boost}": 1 if boost < len(boost_spans) else -1 for boost in range(8)}
     for boost, spans in enumerate(boost_spans):
         for slicer, span in enumerate(spans):
             tag = f"scan_b{boost}_s{slicer}"
@@ -287,12 +287,43 @@ def test_a_boost_that_did_not_train_counts_as_closed():
     assert openings[6] == 0.0 and openings[5] == pytest.approx(32.0)
 
 
-@pytest.mark.parametrize("damage", ["missing_boost", "missing_field", "reversed", "flat_curve"])
+def test_skipped_boosts_have_no_opening():
+    spans = [[(-8, 8)] * 3, [(-16, 16)] * 3, [(-24, 24)] * 3, [(-16, 16)] * 3, [(-8, 8)] * 3]
+    openings = lane.boost_openings_mv(scan_result(spans), CURVE)
+    assert openings[:5] == pytest.approx([32.0, 64.0, 96.0, 64.0, 32.0])
+    assert openings[5:] == [None, None, None]
+
+
+def test_skipped_boosts_print_as_skipped(capsys):
+    spans = [[(-8, 8)] * 3, [(-24, 24)] * 3, [(-16, 16)] * 3, [(-8, 8)] * 3]
+    result = scan_result(spans) | {"best_boost": 1}
+    result |= {f"boost_{figure}_{boost}": 4 * boost + 1 for boost in range(4) for figure in ("margin", "width")}
+    lane.report_training(result)
+    lane.report_openings(result, CURVE)
+    lines = capsys.readouterr().out.splitlines()
+    assert "boost_eye_mv_1 = 96.0" in lines and "boost_gain_mv = 64.0" in lines
+    assert "boost_trained_3 = 1" in lines and "boost_margin_3 = 13" in lines
+    for boost in range(4, 8):
+        assert f"boost_trained_{boost} = -1" in lines
+        assert not any(line.startswith((f"boost_eye_mv_{boost} ", f"boost_margin_{boost} ")) for line in lines)
+    assert any(line.startswith("note: boosts 4, 5, 6, 7 were skipped") for line in lines)
+
+
+@pytest.mark.parametrize("damage", ["missing_boost", "missing_field", "reversed", "flat_curve", "no_state",
+                                    "garbled_state", "skipped_early", "run_after_skip"])
 def test_openings_refuse_a_broken_scan(damage):
     result = scan_result([[(-8, 8)] * 3] * 8)
     curve = CURVE
     if damage == "missing_boost":
         result = {name: value for name, value in result.items() if not name.startswith("scan_b5_")}
+    elif damage == "no_state":
+        del result["boost_trained_4"]
+    elif damage == "garbled_state":
+        result["boost_trained_4"] = 2
+    elif damage == "skipped_early":
+        result = scan_result([[(-8, 8)] * 3] * 2)
+    elif damage == "run_after_skip":
+        result["boost_trained_5"] = -1
     elif damage == "missing_field":
         del result["scan_b2_s1_edge_high"]
     elif damage == "reversed":

@@ -174,6 +174,37 @@ def test_check_rejects_garbled_or_missing_output(change):
         model.check(model.parse(text), "train", text, "log")
 
 
+def sweep(states, best=2):
+    """A boost program's run with these boost_trained states, margins 4 b + 1 at the boosts that ran."""
+    text = GOOD + f"best_boost = {best}\n"
+    for boost, state in enumerate(states):
+        text += f"boost_trained_{boost} = {state}\n"
+        if state != -1:
+            text += f"boost_margin_{boost} = {4 * boost + 1}\nboost_width_{boost} = {8 * boost}\n"
+    return text
+
+
+@pytest.mark.parametrize("states", [[1] * 8, [0, 1, 1, 1, 1, 0, -1, -1], [1, 1, 1, -1, -1, -1, -1, -1]])
+def test_check_accepts_a_boost_sweep_with_a_skipped_tail(states):
+    text = sweep(states)
+    model.check(model.parse(text), "boost", text, "log")
+
+
+@pytest.mark.parametrize("text", [
+    sweep([1, 1, -1, -1, -1, -1, -1, -1], best=1),
+    sweep([1, 1, 1, -1, 1, -1, -1, -1]),
+    sweep([1, 1, 1, 1, 2, -1, -1, -1]),
+    sweep([1, 1, 1, 1, 1, -1, -1, -1], best=5),
+    sweep([1, 0, 0, 1, -1, -1, -1, -1], best=1),
+    sweep([1] * 8).replace("boost_trained_6 = 1\n", ""),
+    sweep([1] * 8).replace("boost_width_3 = 24\n", ""),
+    sweep([1, 1, 1, 1, -1, -1, -1, -1]) + "boost_margin_6 = 0\n",
+])
+def test_check_rejects_a_garbled_boost_sweep(text):
+    with pytest.raises(model.ModelError):
+        model.check(model.parse(text), "boost", text, "log")
+
+
 def test_read_eye_rejects_garbled_dump(tmp_path):
     path = tmp_path / "eye.txt"
     path.write_text("".join(f"{31.25 * i:.3f} 0.01\n" for i in range(40)).replace("0.01\n", "x\n", 1))
