@@ -465,6 +465,45 @@ Sign-off run over its time after the centring.
    2869 s (spec 2030 s, faults 835 s), so the machine's load moved the first run by a third. Both miss the aim, and
    the row stands in signoff/pending (ci_time).
 
+Boost program trained every boost past the peak.
+   The boost program trained and scanned all eight boost codes, 65 to 99 CPU seconds a point on the model, at the
+   fifteen points of a sign-off run. Its margin rises to a peak at boost 2 or 3 and falls after it, to 7 to 16 codes
+   below the peak at boost 7, so the four or five boosts after the peak never won. The sweep now stops after two
+   successive boosts whose margin lies more than one code below the best so far, once that best is an open eye
+   (margin above 0). A boost whose training fails counts as below. Neither boost could have won the choice, which
+   takes margins within one code of the best as a tie. The earliest stop comes after boost 2. Each boost not run
+   prints boost_trained -1 and no margin or width. The model check refuses skips that are not a tail after boost 2,
+   and the lane bench prints no boost_eye_mv for a skipped boost and says which were skipped. The plusarg
+   boost_full=1 trains every boost, and at tt and 120 mVppd it printed every figure of the old program unchanged.
+
+   The table gives the model's boost program on characterisations made by benches/characterise.py at each corner,
+   outside the benches, before (a299547) and after the stop (866a4bb). Margins and widths are in DAC codes, and a
+   dash marks a boost that was skipped. CPU seconds were taken two runs at a time on a shared machine, and the
+   simulated time does not depend on the load.
+
+   ======= ====== =========================================== ==== ======== ========== =========
+   corner  mVppd  margin / width at boosts 0 to 7 (after)     best boosts   CPU s      sim. us
+                                                                   run
+   ======= ====== =========================================== ==== ======== ========== =========
+   tt      120    7/19 20/41 22/45 20/41 16/33 - - -          2    8 to 5   71 to 43   61 to 40
+   tt      240    7/18 19/38 23/46 21/42 16/32 - - -          2    8 to 5   99 to 47   71 to 45
+   ss_hot  120    1/5 17/35 21/43 19/38 13/27 - - -           2    8 to 5   69 to 40   61 to 39
+   ss_hot  240    1/5 16/33 21/42 18/37 13/27 - - -           2    8 to 5   77 to 47   73 to 46
+   ss_cold 120    1/6 17/35 21/43 18/36 13/26 - - -           2    8 to 5   68 to 40   62 to 39
+   ss_cold 240    1/6 17/34 21/43 19/39 12/25 - - -           2    8 to 5   95 to 54   75 to 47
+   ff_cold 120    15/31 20/40 21/42 23/46 21/43 18/37 - -     3    8 to 6   66 to 53   63 to 49
+   ff_cold 240    15/31 20/40 21/43 23/46 21/42 19/39 - -     3    8 to 6   73 to 62   66 to 50
+   ff_hot  120    15/30 19/39 20/41 21/43 21/42 18/36 16/32 - 3    8 to 7   77 to 74   71 to 62
+   ff_hot  240    15/31 19/39 21/42 22/44 20/41 18/37 - -     3    8 to 6   68 to 51   60 to 45
+   ======= ====== =========================================== ==== ======== ========== =========
+
+   The full program gave the same margins and widths at the boosts that both ran, the same best boost, and the same
+   VGA code, coarse state and twelve DAC codes at all ten points. The ten runs took 762 CPU seconds before and 510
+   after, and 662 simulated us before and 462 after. The final training starts earlier in the pattern, so at ff_hot
+   and 120 mVppd it took 13 AGC steps and 4.019 us in place of 14 and 4.163 us, to the same codes. Replayed on the
+   margins and widths of the ten stretch lanes in doc/runs/stretch.csv (294edd9, before the centring), the rule
+   skips 0 to 3 boosts and keeps the same best boost in all ten.
+
 VGA bench lost its operating point at a crossed corner.
    At ss_cold with every resistor and capacitor 20% low, the VGA bench's AC run failed gmin and source stepping at
    the operating point of code 11, so the crossed-corner sweep recorded the run as failed. The bench now puts the
