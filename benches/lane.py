@@ -320,8 +320,8 @@ def report_openings(result, slicer):
             print(f"boost_eye_mv_{boost} = {opening:.1f}")
     skipped = [str(boost) for boost, opening in enumerate(openings) if opening is None]
     if skipped:
-        print(f"note: boosts {', '.join(skipped)} were skipped, the margin having passed its peak, and have no "
-              "boost_eye_mv")
+        print(f"note: the boost program stopped past the margin's peak and skipped boost{'s' * (len(skipped) > 1)} "
+              f"{', '.join(skipped)}, so there is no boost_eye_mv for them")
     print(f"boost_gain_mv = {openings[int(result['best_boost'])] - openings[0]:.1f}")
 
 

@@ -306,7 +306,7 @@ def test_skipped_boosts_print_as_skipped(capsys):
     for boost in range(4, 8):
         assert f"boost_trained_{boost} = -1" in lines
         assert not any(line.startswith((f"boost_eye_mv_{boost} ", f"boost_margin_{boost} ")) for line in lines)
-    assert any(line.startswith("note: boosts 4, 5, 6, 7 were skipped") for line in lines)
+    assert any(line.startswith("note: ") and "skipped boosts 4, 5, 6, 7," in line for line in lines)
 
 
 @pytest.mark.parametrize("damage", ["missing_boost", "missing_field", "reversed", "flat_curve", "no_state",
