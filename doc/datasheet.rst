@@ -77,7 +77,7 @@ the opposite phase's buffered clock, as the logic will capture it.
 
 The controls come from the logic. The bench first characterises the blocks at the same corner
 (benches/characterise.py), fits the real-number model, and runs rx_logic on it. Software's part, written in the
-harness as a program, trains at every boost code and margin-scans the three thresholds of phase 0 there, 32 words a
+harness as a program, trains at each boost code in turn and margin-scans the three thresholds of phase 0 there, 32 words a
 point, in steps of 16 DAC codes, and then halves the codes between each edge of the zero-error run and the next
 coarse point. Each point counts every symbol of the PRBS7 period at each slicer, and a threshold between two levels
 is clean only above every sample of the lower level and below every sample of the upper, so the clean codes form one
@@ -87,8 +87,11 @@ simulated us in place of 71 (model on the characterisation of the noise bench at
 logic bench's scan_edges case holds the halved edges to a scan of every code. It keeps the boost whose
 mission codes lie farthest from the nearer edge of their runs (the smallest over the three), takes margins within
 one code as a tie that the narrowest run's width settles, and trains again there. The margin comes first because at
-the corners where the AGC saturates the mission codes sit off the eye centres. The bench prints each code's smallest run in mV through the
-DAC's measured threshold curve (``lane.boost_eye_mv_N``) and the chosen code's gain over code 0
+the corners where the AGC saturates the mission codes sit off the eye centres. The margin peaks at boost 2 or 3, so
+the program stops after two successive boosts more than one code below an open best, which can't win that choice,
+and prints ``boost_trained_N = -1`` for each boost left (ten model points, doc/design_notes.rst, Boost program
+trained every boost past the peak). The bench prints each code's smallest run in mV through the
+DAC's measured threshold curve (``lane.boost_eye_mv_N``, none for a skipped code) and the chosen code's gain over code 0
 (``lane.boost_gain_mv``). The VGA code, coarse state (coarse0 and coarse1), boost and the
 twelve DAC codes that the logic then drives go onto the transistor deck as static levels, and the phases are placed
 at the model's best sampling instant less the slicer's sampling delay through clkbuf. The lane deck has no
