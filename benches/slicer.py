@@ -16,6 +16,10 @@ EDGE = 20e-12
 LEAD = 30e-12
 # the logic captures a phase's outputs on the opposite phase, 250 ps after its edge; q is read just before
 READ = 240e-12
+# the nand latch holds q and qb apart once the strongarm has decided, so a decision settled this soon after the edge
+# is the one read at READ. q and qb both sit high while the strongarm has not decided, and a run with any pair not
+# apart here is run again to READ
+EARLY_READ = 180e-12
 STEP = 1e-12
 TMAX = 1e-12
 PHASE_IMPEDANCE = 50
@@ -32,6 +36,9 @@ CLOCK_TO_Q_CYCLES = 5
 DELAY_STEP = 0.010
 DELAY_WINDOW = (-16e-12, 112e-12)
 DELAY_STEPS = 7
+# the decision turns 25 to 55 ps into the window over the corners
+DELAY_CENTRE = 40e-12
+DELAY_HALVINGS = 6
 SPAN_WINDOW = (0.100, 0.600)
 SPAN_STEPS = 9
 ZERO_WINDOW = 0.032
@@ -41,11 +48,14 @@ OFFSET_RANGE = 0.048
 OFFSET_STEPS = 5
 RESIDUAL_RANGE = 0.020
 RESIDUAL_STEPS = 6
+RESIDUAL_HALVINGS = 3
+MIRROR_HALVINGS = 5
 
 SEEDS = (1201, 1202, 1203, 1204, 1205, 1206, 1207, 1208)
 SIGMA_ONE_FIN = 0.025
 
-QUICK_START = ".options gminsteps=0 srcsteps=1"
+# the first direct iteration from zero never converges here, so the quick start goes to source stepping at once
+QUICK_START = ".options gminsteps=0 srcsteps=1 noopiter"
 
 VREF_RANGE = (0.38, 0.60)
 IREF_RANGE = (0.15, 0.55)
@@ -72,9 +82,10 @@ def code_bits(code):
     return [(word >> bit) & 1 for bit in range(8)]
 
 
-def bisection(decide, low, high, steps):
+def bisection(decide, low, high, steps, strict=True):
     """Points where decide turns from 0 (at low) to 1 (at high), for several slicers at once, by halving each
-    window steps times. decide(points) returns one decision per slicer; a point that never left its window fails."""
+    window steps times. decide(points) returns one decision per slicer; a point that never left its window fails, or
+    is nan where strict is false."""
     low = np.array(low, dtype=float)
     high = np.array(high, dtype=float)
     if low.shape != high.shape or low.ndim != 1 or np.any(high <= low) or steps < 1:
@@ -88,23 +99,73 @@ def bisection(decide, low, high, steps):
         high = np.where(answer == 1, middle, high)
         low = np.where(answer == 1, low, middle)
     outside = (low == bottom) | (high == top)
-    if np.any(outside):
+    if strict and np.any(outside):
         raise MeasurementError(f"no change of decision inside the windows of slicers {np.nonzero(outside)[0]}")
-    return (low + high) / 2
+    return np.where(outside, np.nan, (low + high) / 2)
 
 
-def binary_search(decide, count, bits=8):
-    """Trim codes by successive approximation, each bit kept when the slicer still says 1 (threshold below the input).
+def grid_window(low, high, steps, centre, halvings, inside=True):
+    """(low, high) of the run of 2**halvings cells of bisection's grid over low ... high in steps halvings that sits
+    about centre, and inside low ... high unless inside is false. Bisection in it meets only points of that grid, so a
+    threshold inside its inner cells lands in the same cell as in the whole window."""
+    low, high, centre, steps = (np.array(value, dtype=float) for value in (low, high, centre, steps))
+    if (low.shape != high.shape or low.shape != centre.shape or np.any(high <= low) or halvings < 1
+            or np.any(steps < halvings)):
+        raise MeasurementError("a grid window needs windows with high above low and 1 to steps halvings")
+    if not np.all(np.isfinite(centre)):
+        raise MeasurementError(f"grid window centres {centre!r} are not all numbers")
+    cells, count = 2.0 ** steps, 2.0 ** halvings
+    width = (high - low) / cells
+    first = np.round((centre - low) / width - count / 2)
+    if inside:
+        first = np.clip(first, 0, cells - count)
+    return low + first * width, low + (first + count) * width
 
-    decide(codes) returns one decision for each of count slicers."""
-    codes = np.full(count, -(1 << (bits - 1)), dtype=int)
-    for bit in reversed(range(bits)):
-        trial = codes + (1 << bit)
-        answer = np.asarray(decide(trial))
-        if answer.shape != (count,) or not np.all((answer == 0) | (answer == 1)):
-            raise MeasurementError(f"decide returned {answer!r}, not {count} decisions of 0 or 1")
-        codes = np.where(answer == 1, trial, codes)
-    return codes
+
+def narrowed_bisection(decide, low, high, steps, centre, halvings):
+    """bisection over low ... high in steps halvings, started in the grid window of 2**halvings cells about centre.
+    decide(chosen, points) returns the decisions of the slicers chosen (indices) at points. Slicers whose threshold
+    was not inside their narrow window are searched again over the whole window, so every answer is that of the
+    whole search."""
+    low, high = np.array(low, dtype=float), np.array(high, dtype=float)
+    every = np.arange(low.size)
+    narrow_low, narrow_high = grid_window(low, high, steps, centre, halvings)
+    found = bisection(lambda points: decide(every, points), narrow_low, narrow_high, halvings, strict=False)
+    missed = every[np.isnan(found)]
+    if missed.size:
+        found[missed] = bisection(lambda points: decide(missed, points), low[missed], high[missed], steps)
+    return found
+
+
+def trim_search(decide, estimate, bits=8):
+    """Trim codes: the last code at which each slicer still says 1 (threshold below the input), or the bottom code
+    where none does, as the logic's successive approximation finds them. The search steps 1, 2, 4 ... codes away from
+    an estimate of each until the decision turns, then halves between the last two codes. decide(chosen, codes)
+    returns the decisions of the slicers chosen (indices) at codes, which fall as the code rises."""
+    bottom, top = -(1 << (bits - 1)), (1 << (bits - 1)) - 1
+    estimate = np.asarray(estimate, dtype=float)
+    if estimate.ndim != 1 or not np.all(np.isfinite(estimate)):
+        raise MeasurementError(f"trim estimates {estimate!r} are not a vector of numbers")
+    # last code known to decide 1 and first known to decide 0, with one beyond each end while unknown
+    ones = np.full(estimate.size, bottom - 1)
+    zeros = np.full(estimate.size, top + 1)
+    stride = np.ones(estimate.size, dtype=int)
+    start = np.clip(np.round(estimate), bottom, top).astype(int)
+    for _ in range(4 * bits + 4):
+        open_ = np.nonzero(zeros - ones > 1)[0]
+        if open_.size == 0:
+            return np.maximum(ones, bottom)
+        below, above = ones[open_] >= bottom, zeros[open_] <= top
+        trial = np.where(below & above, (ones[open_] + zeros[open_]) // 2,
+                         np.where(below, np.minimum(ones[open_] + stride[open_], top),
+                                  np.where(above, np.maximum(zeros[open_] - stride[open_], bottom), start[open_])))
+        answer = np.asarray(decide(open_, trial))
+        if answer.shape != trial.shape or not np.all((answer == 0) | (answer == 1)):
+            raise MeasurementError(f"decide returned {answer!r}, not {trial.size} decisions of 0 or 1")
+        stride[open_] = np.where(below ^ above, 2 * stride[open_], stride[open_])
+        ones[open_] = np.where(answer == 1, trial, ones[open_])
+        zeros[open_] = np.where(answer == 1, zeros[open_], trial)
+    raise MeasurementError("the trim search did not settle")
 
 
 def crossing(time, wave, level, rising, after=-np.inf):
@@ -165,19 +226,29 @@ def worst(*delays):
     return delays.max()
 
 
-def decisions_at(time, q, edges, level):
-    """q read READ after each edge, as the logic captures it; a level between 20% and 80% of the swing is a failure."""
+def decisions_at(time, q, edges, level, read=READ):
+    """q read `read` after each edge, READ being where the logic captures it; a level between 20% and 80% of the
+    swing is a failure."""
     time = _vector("time", time, 2)
     q = _vector("q", q, 2)
     if time.size != q.size:
         raise MeasurementError("time and q differ in length")
     edges = np.asarray(edges, dtype=float)
-    if np.any(edges + READ > time[-1]) or np.any(edges < time[0]):
+    if np.any(edges + read > time[-1]) or np.any(edges < time[0]):
         raise MeasurementError("a read falls outside the waveform")
-    read = np.interp(edges + READ, time, q)
-    if np.any((read > 0.2 * level) & (read < 0.8 * level)):
-        raise MeasurementError(f"q holds no logic level at some reads: {np.round(read, 3)}")
-    return (read > level / 2).astype(int)
+    found = np.interp(edges + read, time, q)
+    if np.any((found > 0.2 * level) & (found < 0.8 * level)):
+        raise MeasurementError(f"q holds no logic level at some reads: {np.round(found, 3)}")
+    return (found > level / 2).astype(int)
+
+
+def settled_decisions(time, q, qb, edges, level, read):
+    """Decisions of q read `read` after each edge where qb holds the other level, as the nand latch does once the
+    strongarm has decided; a pair that is not apart fails."""
+    decided, other = decisions_at(time, q, edges, level, read), decisions_at(time, qb, edges, level, read)
+    if np.any(decided == other):
+        raise MeasurementError(f"q and qb are not apart at some reads: q {decided}, qb {other}")
+    return decided
 
 
 def average_power(time, current, volts, start, stop):
@@ -237,8 +308,10 @@ class Bench:
         self.vdd = point["vdd"]
         self.common = None
         self.zero = None
+        self.step = None
         self.runs = 0
         self.retries = 0
+        self.late = 0
 
     def frame(self, extra="", quick=False):
         return [f"* slicer bench at {self.point['name']}", ngspice.header(self.point), ngspice.cells(), extra,
@@ -316,31 +389,52 @@ class Bench:
         time, columns = ngspice.read_table(self.folder / f"{name}.txt", len(saved))
         return edges, time, dict(zip(saved, columns.T))
 
+    def evaluate(self, rows, saved=(), extra="", tmax=TMAX, pad=True):
+        """One evaluation of each row's slicer: edges, time, waves (q of every row and saved) and decisions. The run
+        ends soon after EARLY_READ, and is made again to READ where a q has not settled by then."""
+        outputs = [f"v({name}{k})" for k in range(len(rows)) for name in ("q", "qb")]
+        saved = list(dict.fromkeys(outputs + list(saved)))
+        edges, time, wave = self.simulate(rows, 1, saved, extra, tmax, pad, end=LEAD + EARLY_READ + 10e-12)
+        try:
+            decisions = [settled_decisions(time, wave[f"v(q{k})"], wave[f"v(qb{k})"], edges, self.vdd, EARLY_READ)[0]
+                         for k in range(len(rows))]
+        except MeasurementError:
+            self.late += 1
+            edges, time, wave = self.simulate(rows, 1, saved, extra, tmax, pad)
+            decisions = [decisions_at(time, wave[f"v(q{k})"], edges, self.vdd)[0] for k in range(len(rows))]
+        return edges, time, wave, np.array(decisions)
+
     def decide(self, inputs, codes, instances, extra="", pad=True):
         """One evaluation of each slicer at a constant input. The simulation has no noise, so a single decision
         stands for the 64 that the logic takes at each trim step."""
         rows = [(float(v), int(c), *instances[k]) for k, (v, c) in enumerate(zip(inputs, codes))]
-        saved = [f"v(q{k})" for k in range(len(rows))]
-        edges, time, wave = self.simulate(rows, 1, saved, extra, pad=pad)
-        return np.array([decisions_at(time, wave[f"v(q{k})"], edges, self.vdd)[0] for k in range(len(rows))])
+        return self.evaluate(rows, extra=extra, pad=pad)[3]
 
     def thresholds(self, centres, half, steps, codes, instances, extra="", pad=True):
         return bisection(lambda points: self.decide(points, codes, instances, extra, pad),
                          np.asarray(centres) - half, np.asarray(centres) + half, steps)
 
     def span(self):
-        """Thresholds at codes 127, -128, 0, +STEP_CODE and -STEP_CODE, each by bisection over its own window, all
-        five in each run."""
+        """Thresholds at codes 127, -128, 0, +STEP_CODE and -STEP_CODE, each by bisection over its own window. Codes
+        127, 0 and +STEP_CODE come first, three slicers on one clock buffer. The DAC is close to symmetric about code
+        0, so -128 and -STEP_CODE then start in a narrow window of their grid about the mirror image of their partner,
+        and find the same cell as the whole search."""
         low, high = SPAN_WINDOW
         near, far = STEP_WINDOW
-        codes = [CODE_MAX, CODE_MIN, 0, STEP_CODE, -STEP_CODE]
-        centres = [(low + high) / 2, -(low + high) / 2, 0.0, (near + far) / 2, -(near + far) / 2]
-        halves = [(high - low) / 2, (high - low) / 2, ZERO_WINDOW, (far - near) / 2, (far - near) / 2]
-        instances = [("slicer", "thdac")] * len(codes)
-        found = bisection(lambda points: self.decide(points, codes, instances),
-                          np.subtract(centres, halves), np.add(centres, halves), SPAN_STEPS)
-        self.zero = found[2]
-        return found
+        instances = [("slicer", "thdac")] * 3
+        codes = [CODE_MAX, 0, STEP_CODE]
+        top, zero, upper = bisection(lambda points: self.decide(points, codes, instances),
+                                     [low, -ZERO_WINDOW, near], [high, ZERO_WINDOW, far], SPAN_STEPS)
+        mirrored = [CODE_MIN, -STEP_CODE]
+
+        def decide(chosen, points):
+            return self.decide(points, [mirrored[k] for k in chosen], instances[:len(chosen)])
+
+        bottom, lower = narrowed_bisection(decide, [-high, -far], [-low, -near], SPAN_STEPS,
+                                           [2 * zero - top, 2 * zero - upper], MIRROR_HALVINGS)
+        self.zero = zero
+        self.step = (upper - lower) / (2 * STEP_CODE)
+        return np.array([top, bottom, zero, upper, lower])
 
     def zero_threshold(self, steps=6):
         """Threshold at code 0 alone, on which the sampling-delay and clock-to-q inputs are centred."""
@@ -354,24 +448,25 @@ class Bench:
         return [(0.0, self.zero - sign * DELAY_STEP / 2), (at - EDGE / 2, self.zero - sign * DELAY_STEP / 2),
                 (at + EDGE / 2, self.zero + sign * DELAY_STEP / 2)]
 
-    def sample_delay(self, window=DELAY_WINDOW, steps=DELAY_STEPS):
+    def sample_delay(self, window=DELAY_WINDOW, steps=DELAY_STEPS, halvings=DELAY_HALVINGS):
         """Step time (rising and falling) at which the decision turns, from the phase's 50% edge to the step's
-        zero crossing at the slicer pins."""
+        zero crossing at the slicer pins. The search starts in the grid window of 2**halvings cells about
+        DELAY_CENTRE."""
         instances = [("slicer", "thdac")] * 2
         last = {}
 
-        def late(offsets):
+        def late(chosen, points):
+            offsets = np.full(2, np.mean(window))
+            offsets[chosen] = points
             rows = [(self.step_source(offsets[0], True), 0, *instances[0]),
                     (self.step_source(offsets[1], False), 0, *instances[1])]
-            saved = ["v(q0)", "v(q1)", "v(ph)", "v(inp0)", "v(inn0)", "v(inp1)", "v(inn1)"]
-            edges, time, wave = self.simulate(rows, 1, saved, tmax=STEP)
+            saved = ["v(ph)", "v(inp0)", "v(inn0)", "v(inp1)", "v(inn1)"]
+            _, time, wave, (rising, falling) = self.evaluate(rows, saved, tmax=STEP)
             last.update(time=time, wave=wave, offsets=offsets)
-            rising = decisions_at(time, wave["v(q0)"], edges, self.vdd)[0]
-            falling = decisions_at(time, wave["v(q1)"], edges, self.vdd)[0]
-            return np.array([1 - rising, falling])
+            return np.array([1 - rising, falling])[chosen]
 
         low, high = window
-        found = bisection(late, [low, low], [high, high], steps)
+        found = narrowed_bisection(late, [low, low], [high, high], steps, [DELAY_CENTRE] * 2, halvings)
         time, wave = last["time"], last["wave"]
         edge = crossing(time, wave["v(ph)"], self.vdd / 2, True)
         delays = []
@@ -392,32 +487,47 @@ class Bench:
             points += [(change, levels[n - 1]), (change + EDGE, levels[n])]
         rows = [(points, 0, "slicer", "thdac", "vdd"), (points, CODE_MIN, "slicer", "thdac", "vdds")]
         saved = ["v(q0)", "v(ph)", "i(vdds)", "i(vddc)"]
-        edges, time, wave = self.simulate(rows, cycles, saved, tmax=STEP)
+        start, stop = edges[1] - PERIOD / 2, edges[-1] - PERIOD / 2
+        # the run ends with the power window, before the last evaluation, whose clock to q repeats the first rise
+        edges, time, wave = self.simulate(rows, cycles, saved, tmax=STEP, end=stop + 10e-12)
         half = self.vdd / 2
         rise, fall = [], []
-        for n in range(1, cycles):
+        for n in range(1, cycles - 1):
             edge = crossing(time, wave["v(ph)"], half, True, edges[n] - PERIOD / 4)
             rising = levels[n] > self.zero
             q = crossing(time, wave["v(q0)"], half, rising, edge)
             if q > edge + PERIOD / 2:
                 raise MeasurementError(f"q did not follow evaluation {n}")
             (rise if rising else fall).append(q - edge)
-        start, stop = edges[1] - PERIOD / 2, edges[-1] - PERIOD / 2
         power = (average_power(time, wave["i(vdds)"], self.vdd, start, stop)
                  + average_power(time, wave["i(vddc)"], self.vdd, start, stop) / SLICERS_PER_BUFFER)
         return max(rise), max(fall), power
 
     def mismatch(self):
         """Untrimmed offset, trim code and residual offset for every seed, all seeds in each run. The last clock
-        buffer drives two slicers here rather than three, which saves a bare slicer in every run."""
+        buffer drives two slicers here rather than three, which saves a bare slicer in every run. The trim search
+        starts from the code that the untrimmed offset and the span's step predict, and the residual, which the trim
+        leaves within a step below zero, starts in a narrow window of its grid there; both give the answers of the
+        whole searches."""
+        if self.step is None:
+            raise MeasurementError("the mismatch runs need the DAC step of the span runs")
         text = netlist_text()
         extra = "\n".join(mismatch_deck(text, "slicer", seed) + "\n" + mismatch_deck(text, "thdac", seed)
                           for seed in SEEDS)
         instances = [(f"slicer_{seed}", f"thdac_{seed}") for seed in SEEDS]
         count = len(SEEDS)
         untrimmed = self.thresholds([0.0] * count, OFFSET_RANGE, OFFSET_STEPS, [0] * count, instances, extra, False)
-        codes = binary_search(lambda trial: self.decide([0.0] * count, trial, instances, extra, False), count)
-        residual = self.thresholds([0.0] * count, RESIDUAL_RANGE, RESIDUAL_STEPS, codes, instances, extra, False)
+
+        def at_codes(chosen, trial):
+            return self.decide([0.0] * len(chosen), trial, [instances[k] for k in chosen], extra, False)
+
+        codes = trim_search(at_codes, -untrimmed / self.step - 0.5)
+
+        def at_points(chosen, points):
+            return self.decide(points, codes[chosen], [instances[k] for k in chosen], extra, False)
+
+        residual = narrowed_bisection(at_points, [-RESIDUAL_RANGE] * count, [RESIDUAL_RANGE] * count,
+                                      RESIDUAL_STEPS, [-self.step / 2] * count, RESIDUAL_HALVINGS)
         return untrimmed, codes, residual
 
 
@@ -472,6 +582,7 @@ def main(argv=None):
         spent["mismatch"] = cpu() - began
     print(f"runs = {bench.runs}")
     print(f"runs_retried = {bench.retries}")
+    print(f"runs_read_late = {bench.late}")
     for part, seconds in spent.items():
         print(f"cpu_{part}_s = {seconds:.1f}")
     return 0

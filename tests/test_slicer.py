@@ -60,38 +60,122 @@ def test_bisection_garbled_decisions_fail():
         slicer.bisection(staircase_decide([0.0]), [1.0], [-1.0], 4)
 
 
+def test_bisection_not_strict_leaves_a_miss_as_nan():
+    found = slicer.bisection(staircase_decide([0.2, 0.01]), [-0.064, -0.064], [0.064, 0.064], 8, strict=False)
+    assert np.isnan(found[0]) and found[1] == pytest.approx(0.01, abs=0.128 / 256)
+
+
+# narrowed windows on the bisection grid
+
+def test_grid_window_sits_on_the_grid_about_its_centre():
+    low, high = slicer.grid_window([-0.02], [0.02], 6, [-0.00085], 3)
+    assert low[0] == pytest.approx(-0.003125) and high[0] == pytest.approx(0.001875)
+    low, high = slicer.grid_window([0.0, 0.0], [64.0, 64.0], [6, 6], [10.2, 55.0], 4)
+    assert list(low) == [2.0, 47.0] and list(high) == [18.0, 63.0]
+
+
+def test_grid_window_stays_inside_the_whole_window():
+    low, high = slicer.grid_window([0.0, 0.0], [64.0, 64.0], 6, [-30.0, 90.0], 3)
+    assert list(low) == [0.0, 56.0] and list(high) == [8.0, 64.0]
+
+
+def test_grid_window_refuses_garbled_input():
+    with pytest.raises(MeasurementError):
+        slicer.grid_window([0.0], [64.0], 6, [np.nan], 3)
+    with pytest.raises(MeasurementError):
+        slicer.grid_window([0.0], [64.0], 3, [10.0], 4)
+    with pytest.raises(MeasurementError):
+        slicer.grid_window([64.0], [0.0], 6, [10.0], 3)
+    with pytest.raises(MeasurementError):
+        slicer.grid_window([0.0, 0.0], [64.0], 6, [10.0], 3)
+
+
+def chosen_staircase(thresholds, calls):
+    thresholds = np.asarray(thresholds)
+
+    def decide(chosen, points):
+        calls.append(len(chosen))
+        return (np.asarray(points) > thresholds[chosen]).astype(int)
+
+    return decide
+
+
+@pytest.mark.parametrize("thresholds", [[-0.00123, -0.00071], [-0.00071, -0.00123]])
+def test_narrowed_bisection_gives_the_whole_search_answer(thresholds):
+    whole = slicer.bisection(staircase_decide(thresholds), [-0.02] * 2, [0.02] * 2, 6)
+    calls = []
+    found = slicer.narrowed_bisection(chosen_staircase(thresholds, calls), [-0.02] * 2, [0.02] * 2, 6,
+                                      [-0.0009] * 2, 3)
+    assert found == pytest.approx(whole, abs=1e-12)
+    assert found == pytest.approx(thresholds, abs=0.04 / 128)
+    assert calls == [2, 2, 2]
+
+
+def test_narrowed_bisection_searches_a_miss_again_over_the_whole_window():
+    thresholds = [-0.0006, 0.0121]
+    whole = slicer.bisection(staircase_decide(thresholds), [-0.02] * 2, [0.02] * 2, 6)
+    calls = []
+    found = slicer.narrowed_bisection(chosen_staircase(thresholds, calls), [-0.02] * 2, [0.02] * 2, 6,
+                                      [-0.0009] * 2, 3)
+    assert found == pytest.approx(whole, abs=1e-12)
+    assert calls == [2, 2, 2] + [1] * 6
+
+
+def test_narrowed_bisection_outside_the_whole_window_fails():
+    with pytest.raises(MeasurementError):
+        slicer.narrowed_bisection(chosen_staircase([0.03], []), [-0.02], [0.02], 6, [0.015], 3)
+
+
 # trim search
 
-def trim_decide(offsets_mv, lsb_mv=2.0):
+
+def chosen_trim(offsets_mv, calls, lsb_mv=2.0):
     """Slicer answers at zero input: 1 while its threshold (offset plus code times LSB) is below zero."""
     offsets_mv = np.asarray(offsets_mv, dtype=float)
-    return lambda codes: (offsets_mv + np.asarray(codes) * lsb_mv < 0).astype(int)
+
+    def decide(chosen, codes):
+        calls.append(len(chosen))
+        return (offsets_mv[chosen] + np.asarray(codes) * lsb_mv < 0).astype(int)
+
+    return decide
 
 
-def test_binary_search_lands_on_the_last_code_below_zero():
-    codes = slicer.binary_search(trim_decide([13.0, -37.5]), 2)
-    assert list(codes) == [-7, 18]
-    codes = slicer.binary_search(trim_decide([-37.5, 13.0]), 2)
-    assert list(codes) == [18, -7]
+def test_trim_search_lands_on_the_last_code_below_zero():
+    calls = []
+    assert list(slicer.trim_search(chosen_trim([13.0, -37.5], calls), [0.0, 0.0])) == [-7, 18]
+    assert list(slicer.trim_search(chosen_trim([-37.5, 13.0], calls), [0.0, 0.0])) == [18, -7]
 
 
-def test_binary_search_rails():
-    codes = slicer.binary_search(trim_decide([300.0, -300.0]), 2)
-    assert list(codes) == [-128, 127]
+def test_trim_search_from_a_close_estimate_takes_few_runs():
+    calls = []
+    found = slicer.trim_search(chosen_trim([13.0, -37.5], calls), [-6.8, 18.4])
+    assert list(found) == [-7, 18] and len(calls) <= 3
+    calls = []
+    found = slicer.trim_search(chosen_trim([-37.5, 13.0], calls), [18.4, -6.8])
+    assert list(found) == [18, -7] and len(calls) <= 3
 
 
-def test_binary_search_residual_below_one_lsb():
-    offsets = np.linspace(-200, 200, 41)
-    codes = slicer.binary_search(trim_decide(offsets), offsets.size)
-    residual = offsets + codes * 2.0
-    assert np.all(residual < 0) and np.all(residual >= -2.0)
+def test_trim_search_rails():
+    for estimate in (0.0, -128.0, 127.0):
+        found = slicer.trim_search(chosen_trim([300.0, -300.0], []), [estimate, estimate])
+        assert list(found) == [-128, 127]
 
 
-def test_binary_search_garbled_answer_fails():
+def test_trim_search_residual_below_one_lsb_from_any_estimate():
+    offsets = np.linspace(-250, 250, 201)
+    for error in (0.0, 2.6, -3.4, 40.0, -200.0):
+        codes = slicer.trim_search(chosen_trim(offsets, []), -offsets / 2.0 + error)
+        residual = offsets + codes * 2.0
+        assert np.all(residual < 0) and np.all(residual >= -2.0)
+
+
+def test_trim_search_garbled_input_fails():
     with pytest.raises(MeasurementError):
-        slicer.binary_search(lambda codes: [1, 0, 1], 2)
+        slicer.trim_search(lambda chosen, codes: [1, 0, 1], [0.0, 0.0])
     with pytest.raises(MeasurementError):
-        slicer.binary_search(lambda codes: [1, 5], 2)
+        slicer.trim_search(lambda chosen, codes: np.full(len(chosen), 3), [0.0])
+    with pytest.raises(MeasurementError):
+        slicer.trim_search(chosen_trim([1.0], []), [np.nan])
 
 
 # crossings and delay
@@ -223,6 +307,79 @@ def test_decisions_at_undecided_fails():
         slicer.decisions_at(time, np.full(time.size, 0.35), [0.3e-9], 0.7)
     with pytest.raises(MeasurementError):
         slicer.decisions_at(time, np.zeros(time.size), [0.9e-9], 0.7)
+
+
+def test_decisions_at_an_earlier_read():
+    time = np.linspace(0, 1e-9, 1001)
+    q = np.clip((time - 0.2e-9) / 20e-12, 0, 1) * 0.7
+    assert list(slicer.decisions_at(time, q, [0.03e-9], 0.7, read=150e-12)) == [0]
+    assert list(slicer.decisions_at(time, q, [0.03e-9], 0.7)) == [1]
+
+
+def latch_outputs(time, settle, decision, edge=slicer.LEAD):
+    """q and qb of the nand latch: both high from 50 ps after the edge until the strongarm decides at settle, then
+    the loser falls."""
+    both = np.clip((time - edge - 50e-12) / 20e-12 + 0.5, 0, 1)
+    loser = both * (1 - np.clip((time - edge - settle) / 10e-12 + 0.5, 0, 1))
+    high, low = 0.35 + 0.35 * both, 0.35 * (1 - both) + 0.7 * loser
+    return (high, low) if decision else (low, high)
+
+
+def test_settled_decisions_of_both_outputs():
+    time = np.arange(0, 300e-12, 1e-12)
+    for decision in (1, 0):
+        q, qb = latch_outputs(time, 100e-12, decision)
+        assert list(slicer.settled_decisions(time, q, qb, [slicer.LEAD], 0.7, slicer.EARLY_READ)) == [decision]
+
+
+def test_settled_decisions_refuse_a_latch_that_has_not_decided():
+    time = np.arange(0, 300e-12, 1e-12)
+    q, qb = latch_outputs(time, 200e-12, 0)
+    assert list(slicer.decisions_at(time, q, [slicer.LEAD], 0.7, slicer.EARLY_READ)) == [1]
+    with pytest.raises(MeasurementError):
+        slicer.settled_decisions(time, q, qb, [slicer.LEAD], 0.7, slicer.EARLY_READ)
+    with pytest.raises(MeasurementError):
+        slicer.settled_decisions(time, q, np.full(time.size, 0.35), [slicer.LEAD], 0.7, slicer.EARLY_READ)
+
+
+class ScriptedBench(slicer.Bench):
+    """A Bench whose runs return latch outputs that decide at given times after the edge."""
+
+    def __init__(self, settle, decisions):
+        super().__init__({"vdd": 0.7, "name": "tt"}, pathlib.Path("."))
+        self.settle, self.decisions, self.ends = settle, decisions, []
+
+    def simulate(self, rows, cycles, saved, extra="", tmax=slicer.TMAX, pad=True, end=None):
+        end = slicer.LEAD + slicer.READ + 10e-12 if end is None else end
+        self.runs += 1
+        self.ends.append(end)
+        time = np.arange(0, end + 0.5e-12, 1e-12)
+        edges = slicer.LEAD + slicer.PERIOD * np.arange(cycles)
+        wave = {}
+        for k, (settle, decision) in enumerate(zip(self.settle, self.decisions)):
+            wave[f"v(q{k})"], wave[f"v(qb{k})"] = latch_outputs(time, settle, decision)
+        return edges, time, wave
+
+
+def test_evaluate_reads_early_when_every_latch_has_decided():
+    rows = [(0.0, 0, "slicer", "thdac", "vdd")] * 2
+    for decisions in ([1, 0], [0, 1]):
+        bench = ScriptedBench([90e-12, 120e-12], decisions)
+        assert list(bench.evaluate(rows)[3]) == decisions
+        assert bench.ends == [slicer.LEAD + slicer.EARLY_READ + 10e-12] and bench.late == 0
+
+
+def test_evaluate_runs_again_to_the_late_read_for_a_slow_latch():
+    bench = ScriptedBench([90e-12, 200e-12], [1, 0])
+    decided = bench.evaluate([(0.0, 0, "slicer", "thdac", "vdd")] * 2)[3]
+    assert list(decided) == [1, 0] and bench.late == 1 and len(bench.ends) == 2
+    assert bench.ends[1] == pytest.approx(slicer.LEAD + slicer.READ + 10e-12)
+
+
+def test_evaluate_fails_for_a_latch_that_never_decides():
+    bench = ScriptedBench([90e-12, slicer.READ], [1, 0])
+    with pytest.raises(MeasurementError):
+        bench.evaluate([(0.0, 0, "slicer", "thdac", "vdd")] * 2)
 
 
 # power
