@@ -49,7 +49,6 @@ OFFSET_STEPS = 5
 RESIDUAL_RANGE = 0.020
 RESIDUAL_STEPS = 6
 RESIDUAL_HALVINGS = 3
-MIRROR_HALVINGS = 5
 
 SEEDS = (1201, 1202, 1203, 1204, 1205, 1206, 1207, 1208)
 SIGMA_ONE_FIN = 0.025
@@ -415,26 +414,20 @@ class Bench:
                          np.asarray(centres) - half, np.asarray(centres) + half, steps)
 
     def span(self):
-        """Thresholds at codes 127, -128, 0, +STEP_CODE and -STEP_CODE, each by bisection over its own window. Codes
-        127, 0 and +STEP_CODE come first, three slicers on one clock buffer. The DAC is close to symmetric about code
-        0, so -128 and -STEP_CODE then start in a narrow window of their grid about the mirror image of their partner,
-        and find the same cell as the whole search."""
+        """Thresholds at codes 127, -128, 0, +STEP_CODE and -STEP_CODE, each by bisection over its own window, all
+        five in each run. A slicer's threshold moves by a few tenths of a millivolt with the codes and decisions of
+        the other DACs on the shared reference, so the five always run together."""
         low, high = SPAN_WINDOW
         near, far = STEP_WINDOW
-        instances = [("slicer", "thdac")] * 3
-        codes = [CODE_MAX, 0, STEP_CODE]
-        top, zero, upper = bisection(lambda points: self.decide(points, codes, instances),
-                                     [low, -ZERO_WINDOW, near], [high, ZERO_WINDOW, far], SPAN_STEPS)
-        mirrored = [CODE_MIN, -STEP_CODE]
-
-        def decide(chosen, points):
-            return self.decide(points, [mirrored[k] for k in chosen], instances[:len(chosen)])
-
-        bottom, lower = narrowed_bisection(decide, [-high, -far], [-low, -near], SPAN_STEPS,
-                                           [2 * zero - top, 2 * zero - upper], MIRROR_HALVINGS)
-        self.zero = zero
-        self.step = (upper - lower) / (2 * STEP_CODE)
-        return np.array([top, bottom, zero, upper, lower])
+        codes = [CODE_MAX, CODE_MIN, 0, STEP_CODE, -STEP_CODE]
+        centres = [(low + high) / 2, -(low + high) / 2, 0.0, (near + far) / 2, -(near + far) / 2]
+        halves = [(high - low) / 2, (high - low) / 2, ZERO_WINDOW, (far - near) / 2, (far - near) / 2]
+        instances = [("slicer", "thdac")] * len(codes)
+        found = bisection(lambda points: self.decide(points, codes, instances),
+                          np.subtract(centres, halves), np.add(centres, halves), SPAN_STEPS)
+        self.zero = found[2]
+        self.step = (found[3] - found[4]) / (2 * STEP_CODE)
+        return found
 
     def zero_threshold(self, steps=6):
         """Threshold at code 0 alone, on which the sampling-delay and clock-to-q inputs are centred."""
