@@ -53,8 +53,7 @@ RESIDUAL_HALVINGS = 3
 SEEDS = (1201, 1202, 1203, 1204, 1205, 1206, 1207, 1208)
 SIGMA_ONE_FIN = 0.025
 
-# the first direct iteration from zero never converges here, so the quick start goes to source stepping at once
-QUICK_START = ".options gminsteps=0 srcsteps=1 noopiter"
+QUICK_START = ".options gminsteps=0 srcsteps=1"
 
 VREF_RANGE = (0.38, 0.60)
 IREF_RANGE = (0.15, 0.55)
