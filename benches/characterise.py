@@ -787,8 +787,8 @@ def predicted_thresholds(codes, thresholds, wanted):
 def slicer_thresholds(decide, codes=SLICER_CODES):
     """Thresholds at codes. Codes up to SLICER_FIRST and the ends are searched in their windows about the nominal
     step. Each larger size of code then starts in a window of PREDICTED_HALVINGS halvings of its own grid about its
-    neighbours' line, where it lands in the same cell as the whole window's search would; one that misses is widened
-    as in bisect. decide(chosen, points) returns the decisions of the codes chosen (indices)."""
+    neighbours' line, and one that misses is widened as in bisect. decide(chosen, points) returns the decisions of the
+    codes chosen (indices)."""
     codes = np.asarray(codes, dtype=int)
     centres, halves = slicer_windows(codes)
     low, high, steps = centres - halves, centres + halves, np.asarray(SLICER_STEPS, dtype=int)

@@ -16,9 +16,8 @@ EDGE = 20e-12
 LEAD = 30e-12
 # the logic captures a phase's outputs on the opposite phase, 250 ps after its edge; q is read just before
 READ = 240e-12
-# the nand latch holds q and qb apart once the strongarm has decided, so a decision settled this soon after the edge
-# is the one read at READ. q and qb both sit high while the strongarm has not decided, and a run with any pair not
-# apart here is run again to READ
+# the nand latch holds q and qb apart once the strongarm has decided, and both sit high until then, so a pair apart
+# this soon after the edge gives the decision read at READ. a run with any pair not apart is made again to READ
 EARLY_READ = 180e-12
 STEP = 1e-12
 TMAX = 1e-12
@@ -36,7 +35,7 @@ CLOCK_TO_Q_CYCLES = 5
 DELAY_STEP = 0.010
 DELAY_WINDOW = (-16e-12, 112e-12)
 DELAY_STEPS = 7
-# the decision turns 25 to 55 ps into the window over the corners
+# the decision turns 30 to 55 ps into the window over the corners
 DELAY_CENTRE = 40e-12
 DELAY_HALVINGS = 6
 SPAN_WINDOW = (0.100, 0.600)
@@ -123,8 +122,7 @@ def grid_window(low, high, steps, centre, halvings, inside=True):
 def narrowed_bisection(decide, low, high, steps, centre, halvings):
     """bisection over low ... high in steps halvings, started in the grid window of 2**halvings cells about centre.
     decide(chosen, points) returns the decisions of the slicers chosen (indices) at points. Slicers whose threshold
-    was not inside their narrow window are searched again over the whole window, so every answer is that of the
-    whole search."""
+    was not inside their narrow window are searched again over the whole window."""
     low, high = np.array(low, dtype=float), np.array(high, dtype=float)
     every = np.arange(low.size)
     narrow_low, narrow_high = grid_window(low, high, steps, centre, halvings)
@@ -496,11 +494,10 @@ class Bench:
         return max(rise), max(fall), power
 
     def mismatch(self):
-        """Untrimmed offset, trim code and residual offset for every seed, all seeds in each run. The last clock
-        buffer drives two slicers here rather than three, which saves a bare slicer in every run. The trim search
-        starts from the code that the untrimmed offset and the span's step predict, and the residual, which the trim
-        leaves within a step below zero, starts in a narrow window of its grid there; both give the answers of the
-        whole searches."""
+        """Untrimmed offset, trim code and residual offset for every seed, each run holding every seed still searching.
+        The last clock buffer drives two slicers here rather than three, which saves a bare slicer in every run. The
+        trim search starts from the code that the untrimmed offset and the span's step predict, and the residual, which
+        the trim leaves within a step below zero, starts in a narrow window of its grid there."""
         if self.step is None:
             raise MeasurementError("the mismatch runs need the DAC step of the span runs")
         text = netlist_text()
