@@ -193,10 +193,10 @@ code +50 (decks outside the benches, schematic). Bare slicers on the same clock 
 are also not monotonic within about 50 uV of a threshold, and the bias block's operating point settles up to 0.45 mV
 apart at its sense node, within the solver's tolerance, depending on how the solver is started. A threshold that sits
 that close to a point of its bisection grid lands in either neighbouring cell whenever the runs around it change. Run
-apart from -128 and -50, codes 127, 0 and +50 moved code 0 by five cells (0.63 mV) at tt with fast passives, which
-took lsb_asymmetry_pct from 0.07 to 1.40%. Starting the operating point from source stepping moved three of the five
-span thresholds at ff_cold by one or two cells. The span's five slicers therefore still share every run, and the
-operating point keeps its start.
+apart from -128 and -50, codes 127, 0 and +50 moved code 0 by five cells (0.63 mV) at tt with fast passives, which took
+lsb_asymmetry_pct from 0.07 to 1.40%. Leaving out the operating point's first direct iteration (noopiter) moved three
+of the five span thresholds at ff_cold by one or two cells. The span's five slicers therefore still share every run,
+and the operating point keeps its start.
 
 Bench run time, second pass. In the whole sign-off run of a229747 the slicer bench took 99 to 150 CPU seconds a corner
 for its characterisation and 159 to 361 s for its mismatch runs. The slicer part of the characterisation, which every
@@ -207,22 +207,23 @@ points, and each keeps the bisection grid of its figure.
 - A decision run now ends 190 ps after the edge and reads q 180 ps after it, where q and qb must be apart. Until the
   strongarm decides both nand outputs sit high, so q alone would read an undecided slicer as 1. A run with any pair
   not apart is made again to the logic's read at 240 ps. The latest pair apart came 108 ps after the edge at tt and
-  160 ps at ss_hot, no run was made again at tt, ss_hot or ff_cold, and the waves match the longer run's point for
-  point. A run has 234 time points in place of 297.
+  160 ps at ss_hot, no run was made again at any corner, and the waves match the longer run's point for point. A run
+  has 234 time points in place of 297.
 - The characterisation measures codes 0 and +-25 and the ends in their nominal windows as before. Codes +-50, +-65 and
   +-80 then start in 16 cells of their own grid about the line through the two measured codes inside them, and a
-  window that misses is widened as before. A threshold inside its window lands in the same cell as the whole search.
+  window that misses is widened as before, so a threshold keeps the cells of its grid.
 - The trim search starts from the code that the untrimmed offset and the span's step predict and steps out by 1, 2,
   4 codes before halving, which gives the codes of the logic's binary search in 4 runs in place of 8. The residual
   starts in 8 cells of its grid just below zero (3 runs in place of 6), the sampling delay in 64 cells about 40 ps
   in the bench and 16 in the characterisation (one run fewer each), and the power run ends with its power window
-  (2,287 time points in place of 2,887), whose last evaluation only repeated the first rise's clock to q.
+  (2,379 time points in place of 2,887), whose last evaluation only repeated the first rise's clock to q.
 
-The table gives the CPU seconds of pairs of runs made side by side, a229747 on core 2 and this change on core 3, on
-the schematic (build/final/r3 in the working tree, not kept). The machine was shared with other work, and the same
-run of a229747 took from 37 to 50 s in different pairs, so the work is the firmer figure: slicers and DACs simulated,
-times their time points, fell to 67% for the characterisation's slicer part at tt, to 49% under fault_slicer, and to
-78% and 46% for the bench's characterisation and mismatch runs at tt.
+The table gives the CPU seconds of pairs of runs made side by side, a229747 on core 2 and this change on core 3, on the
+schematic: python3 benches/characterise.py --corner tt, its slicer part alone with tests/faults/fault_slicer.patch
+applied, signoff sim signoff/grips.toml slicer --corner tt, and python3 benches/slicer.py at the other corners. The
+machine was shared with other work, and the same run of a229747 took from 37 to 50 s in different pairs, so the work is
+the firmer figure: slicers and DACs simulated, times their time points, fell to 67% for the characterisation's slicer
+part at tt, to 49% under fault_slicer, and to 78% and 46% for the bench's characterisation and mismatch runs at tt.
 
 .. list-table:: CPU seconds before and after (schematic, side by side on a shared machine)
    :header-rows: 1
@@ -254,15 +255,29 @@ times their time points, fell to 67% for the characterisation's slicer part at t
    * - slicer bench mismatch, ff_cold
      - 120.7
      - 66.6
-EXTRA_ROWS
-Every figure that the slicer bench prints, with its rows, came out the same at tt and its two crossings. At ss_hot
-clk_to_q_rise_ps moved by 0.0001 ps, and at ff_cold seed 1204's residual moved one cell, from -0.94 to -0.31 mV,
-while offset_trimmed_mv stayed at 3.44 mV. EXTRA_FIGS The characterisation's thresholds came out the same at every
-code at ss_hot and ff_cold in a run of the slicer part alone, and at tt at every code but -50, which moved one cell of
-its grid, from -83.38 to -84.31 mV. That code now runs beside +50 alone, and the move is the shift of the previous note
-across a cell edge. The sampling delay moved by 0.012 ps, and clock to q and the noise not at all. Under fault_slicer
-the characterisation still gives rising thresholds, within 2 mV of the previous ones. Cells of 0.19 mV at code 0 and
-0.56 to 1.4 mV at +-25 to +-80 are as fine as that shift allows, and place the model's DAC to within a code.
+   * - slicer bench characterisation, ff_hot
+     - 29.7
+     - 23.9
+   * - slicer bench mismatch, ff_hot
+     - 61.2
+     - 28.9
+   * - slicer bench characterisation, ss_cold
+     - 56.3
+     - 52.8
+   * - slicer bench mismatch, ss_cold
+     - 134.3
+     - 67.8
+
+Every figure that the slicer bench prints, with its rows, came out the same at tt and its two crossings, at ff_hot and
+at ss_cold. At ss_hot clk_to_q_rise_ps moved by 0.0001 ps, and at ff_cold seed 1204's residual moved one cell, from
+-0.94 to -0.31 mV, while offset_trimmed_mv stayed at 3.44 mV. The characterisation's thresholds moved by one cell of
+their grid at most: at tt code -50 from -83.38 to -84.31 mV, at ff_cold codes -80 and +80 by 1.375 mV, +25 by 0.56 mV
+and 0 by 0.19 mV, and at ss_hot none (the slicer part alone at ss_hot and ff_cold). The larger codes now run beside
+their mirror code alone, and the moves are the shift of the previous note across cell edges. At ff_cold one edge of the
+sampling delay moved one 3 ps cell with code 0, which moved the mean by 1.5 ps; at tt the mean moved by 0.012 ps. Clock
+to q moved by 0.02 ps at most and the noise by 0.1 uV. Under fault_slicer the characterisation still gives rising
+thresholds, within 2 mV of the previous ones, and the model bench at tt still prints no train_us at either swing. Cells
+of 0.19 mV at code 0 and 0.56 to 1.4 mV at +-25 to +-80 are as fine as that shift allows. MODEL_ROWS
 
 Lane
 ----

@@ -244,7 +244,7 @@ def test_predicted_thresholds_refuse_missing_or_garbled_neighbours():
 
 
 def dac_thresholds(step, bow=0.0, offset=0.0003):
-    """Thresholds of a DAC with a step near zero and a share bow of extra step at the ends."""
+    """Thresholds of a DAC with a given step near zero, whose step grows by the share bow toward the ends."""
     codes = np.asarray(characterise.SLICER_CODES, dtype=float)
     return offset + step * codes * (1 + bow * (codes / 128) ** 2)
 
