@@ -64,9 +64,6 @@ SLICER_ENDS = 100
 SLICER_END_SPREAD = 0.6
 SLICER_STEPS = (2, 6, 6, 6, 6, 6, 6, 6, 6, 6, 2)
 SLICER_WIDENINGS = 3
-# codes beyond SLICER_FIRST start in a window of their grid about the line through their two inner neighbours
-SLICER_FIRST = 25
-PREDICTED_HALVINGS = 4
 REFINE_ROUNDS = 2
 REFINE_MARGIN = 0.004
 REFINE_STEPS = 5
@@ -766,48 +763,6 @@ def bisect(decide, low, high, steps, widenings=SLICER_WIDENINGS):
     raise CharacterisationError(f"no change of decision inside the widened windows of slicers {unresolved}")
 
 
-def predicted_thresholds(codes, thresholds, wanted):
-    """Thresholds at the codes wanted, each extended along the line through the two measured codes of the same sign
-    (or zero) next inside it."""
-    codes = np.asarray(codes, dtype=int)
-    thresholds = np.asarray(thresholds, dtype=float)
-    if codes.shape != thresholds.shape or codes.ndim != 1 or np.unique(codes).size != codes.size:
-        raise CharacterisationError("predictions need one threshold for each of several distinct codes")
-    predicted = []
-    for code in wanted:
-        inner = codes[(np.sign(codes) != -np.sign(code)) & (np.abs(codes) < abs(code)) & np.isfinite(thresholds)]
-        if inner.size < 2:
-            raise CharacterisationError(f"code {code} has fewer than two measured codes inside it")
-        near, far = sorted(inner, key=abs)[-1], sorted(inner, key=abs)[-2]
-        slope = (thresholds[codes == near][0] - thresholds[codes == far][0]) / (near - far)
-        predicted.append(thresholds[codes == near][0] + slope * (code - near))
-    return np.array(predicted)
-
-
-def slicer_thresholds(decide, codes=SLICER_CODES):
-    """Thresholds at codes. Codes up to SLICER_FIRST and the ends are searched in their windows about the nominal
-    step. Each larger size of code then starts in a window of PREDICTED_HALVINGS halvings of its own grid about its
-    neighbours' line, and one that misses is widened as in bisect. decide(chosen, points) returns the decisions of the
-    codes chosen (indices)."""
-    codes = np.asarray(codes, dtype=int)
-    centres, halves = slicer_windows(codes)
-    low, high, steps = centres - halves, centres + halves, np.asarray(SLICER_STEPS, dtype=int)
-    if steps.shape != codes.shape:
-        raise CharacterisationError("every code needs its number of halvings")
-    found = np.full(codes.size, np.nan)
-    first = np.nonzero((np.abs(codes) <= SLICER_FIRST) | (np.abs(codes) > SLICER_ENDS))[0]
-    found[first] = bisect(lambda active, points: decide(first[active], points), low[first], high[first], steps[first])
-    for size in sorted(set(np.abs(codes[np.isnan(found)]))):
-        chosen = np.nonzero(np.isnan(found) & (np.abs(codes) == size))[0]
-        inner = np.abs(codes) < size
-        centre = predicted_thresholds(codes[inner], found[inner], codes[chosen])
-        narrow_low, narrow_high = slicer_bench.grid_window(low[chosen], high[chosen], steps[chosen], centre,
-                                                           PREDICTED_HALVINGS, inside=False)
-        found[chosen] = bisect(lambda active, points: decide(chosen[active], points), narrow_low, narrow_high,
-                               np.full(chosen.size, PREDICTED_HALVINGS))
-    return found
-
-
 def clock_to_q_times(time, phase, rising, falling, after, vdd):
     """(rise, fall): from the phase's first rising 50% point after `after` to the 50% points of a q that rises and a
     q that falls after it; each must have held the other level at the edge and moved within half a period."""
@@ -865,11 +820,14 @@ def slicer_figures(point, folder):
     place.mkdir(exist_ok=True)
     bench = slicer_bench.Bench(point, place)
     bench.operating_point()
+    centres, halves = slicer_windows(SLICER_CODES)
 
     def decide(active, points):
         return bench.decide(points, [SLICER_CODES[k] for k in active], [("slicer", "thdac")] * len(active), pad=False)
 
-    thresholds = rising_thresholds(decide, slicer_thresholds(decide))
+    # the codes share the dacs' reference, and one searched apart from the others moves by a few tenths of a
+    # millivolt, so all are searched together
+    thresholds = rising_thresholds(decide, bisect(decide, centres - halves, centres + halves, SLICER_STEPS))
     bench.zero = float(thresholds[SLICER_CODES.index(0)])
     rising, falling = bench.sample_delay(DELAY_WINDOW, DELAY_STEPS, DELAY_HALVINGS)
     rise, fall = clock_to_q(bench)

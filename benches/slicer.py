@@ -101,10 +101,9 @@ def bisection(decide, low, high, steps, strict=True):
     return np.where(outside, np.nan, (low + high) / 2)
 
 
-def grid_window(low, high, steps, centre, halvings, inside=True):
+def grid_window(low, high, steps, centre, halvings):
     """(low, high) of the run of 2**halvings cells of bisection's grid over low ... high in steps halvings that sits
-    about centre, and inside low ... high unless inside is false. Bisection in it meets only points of that grid, so a
-    threshold inside its inner cells lands in the same cell as in the whole window."""
+    about centre, inside low ... high. Bisection in it meets only points of that grid."""
     low, high, centre, steps = (np.array(value, dtype=float) for value in (low, high, centre, steps))
     if (low.shape != high.shape or low.shape != centre.shape or np.any(high <= low) or halvings < 1
             or np.any(steps < halvings)):
@@ -113,9 +112,7 @@ def grid_window(low, high, steps, centre, halvings, inside=True):
         raise MeasurementError(f"grid window centres {centre!r} are not all numbers")
     cells, count = 2.0 ** steps, 2.0 ** halvings
     width = (high - low) / cells
-    first = np.round((centre - low) / width - count / 2)
-    if inside:
-        first = np.clip(first, 0, cells - count)
+    first = np.clip(np.round((centre - low) / width - count / 2), 0, cells - count)
     return low + first * width, low + (first + count) * width
 
 

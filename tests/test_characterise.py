@@ -224,62 +224,6 @@ def test_bisection_finds_a_threshold_just_inside_an_edge():
     assert found[0] == pytest.approx(-0.127, abs=0.04)
 
 
-def test_predicted_thresholds_follow_the_inner_neighbours_on_each_side():
-    codes = [-25, 0, 25, 50]
-    found = characterise.predicted_thresholds(codes, [-0.040, 0.001, 0.043, 0.087], [-50, 65, 80])
-    assert found == pytest.approx([-0.081, 0.087 + 0.044 * 15 / 25, 0.087 + 0.044 * 30 / 25])
-    found = characterise.predicted_thresholds(codes[::-1], [0.087, 0.043, 0.001, -0.040], [80, -50])
-    assert found == pytest.approx([0.087 + 0.044 * 30 / 25, -0.081])
-
-
-def test_predicted_thresholds_refuse_missing_or_garbled_neighbours():
-    with pytest.raises(ValueError):
-        characterise.predicted_thresholds([0, 25], [0.0, 0.04], [-50])
-    with pytest.raises(ValueError):
-        characterise.predicted_thresholds([0, 25], [0.0, np.nan], [50])
-    with pytest.raises(ValueError):
-        characterise.predicted_thresholds([0, 25, 25], [0.0, 0.04, 0.04], [50])
-    with pytest.raises(ValueError):
-        characterise.predicted_thresholds([0, 25], [0.0], [50])
-
-
-def dac_thresholds(step, bow=0.0, offset=0.0003):
-    """Thresholds of a DAC with a given step near zero, whose step grows by the share bow toward the ends."""
-    codes = np.asarray(characterise.SLICER_CODES, dtype=float)
-    return offset + step * codes * (1 + bow * (codes / 128) ** 2)
-
-
-@pytest.mark.parametrize("step, bow", [(0.00168, 0.3), (0.0015, 0.6), (0.0023, 0.0), (0.0021, -0.1)])
-def test_slicer_thresholds_match_the_whole_windows(step, bow):
-    true = dac_thresholds(step, bow)
-    decide, calls = ideal_slicers(true)
-    found = characterise.slicer_thresholds(decide)
-    centres, halves = characterise.slicer_windows(characterise.SLICER_CODES)
-    whole_decide, whole_calls = ideal_slicers(true)
-    whole = characterise.bisect(whole_decide, centres - halves, centres + halves, characterise.SLICER_STEPS)
-    middle = np.abs(characterise.SLICER_CODES) <= characterise.SLICER_ENDS
-    assert found[middle] == pytest.approx(whole[middle], abs=1e-12)
-    assert found == pytest.approx(true, abs=0.08)
-    assert sum(calls) < sum(whole_calls) - 10
-
-
-def test_slicer_thresholds_follow_a_dac_out_of_headroom():
-    codes = np.asarray(characterise.SLICER_CODES, dtype=float)
-    true = 0.05 * np.tanh(codes * 0.0017 / 0.05) + 0.00003 * codes + 0.008 * (codes == 0)
-    decide, _ = ideal_slicers(true)
-    found = characterise.rising_thresholds(decide, characterise.slicer_thresholds(decide))
-    middle = np.abs(codes) <= characterise.SLICER_ENDS
-    assert found[middle] == pytest.approx(true[middle], abs=0.0015)
-    assert np.all(np.diff(found) > 0)
-
-
-def test_slicer_thresholds_fail_for_a_dac_without_a_threshold():
-    with pytest.raises(ValueError):
-        characterise.slicer_thresholds(lambda chosen, points: [1] * len(chosen))
-    with pytest.raises(ValueError):
-        characterise.slicer_thresholds(lambda chosen, points: [1, 0, 2][:len(chosen)])
-
-
 def clocked_outputs(rise, fall, edge=530e-12, vdd=0.7):
     time = np.arange(0, 1100e-12, 1e-12)
     phase = np.clip((time - edge) / 20e-12 + 0.5, 0, 1) * vdd
