@@ -192,57 +192,61 @@ beside the other eight middle codes, at -83.63 mV alone or beside eight bare sli
 code +50 (decks outside the benches, schematic). Bare slicers on the same clock buffers changed nothing. The decisions
 are also not monotonic within about 50 uV of a threshold, and the bias block's operating point settles up to 0.45 mV
 apart at its sense node, within the solver's tolerance, depending on how the solver is started. A threshold that sits
-that close to a point of its bisection grid lands in either neighbouring cell whenever the runs around it change. Run
-apart from -128 and -50, codes 127, 0 and +50 moved code 0 by five cells (0.63 mV) at tt with fast passives, which took
-lsb_asymmetry_pct from 0.07 to 1.40%. Leaving out the operating point's first direct iteration (noopiter) moved three
-of the five span thresholds at ff_cold by one or two cells. The span's five slicers therefore still share every run,
-and the operating point keeps its start.
+that close to a point of its bisection grid lands in either neighbouring cell whenever the runs around it change. Three
+ways to cut the slicer runs' CPU moved figures this way and were not kept. Running codes 127, 0 and +50 apart from -128
+and -50 in the span moved code 0 by five cells (0.63 mV) at tt with fast passives, and lsb_asymmetry_pct went from 0.07
+to 1.40%. Leaving out the operating point's first direct iteration (noopiter) moved three of the five span thresholds
+at ff_cold by one or two cells. Searching the characterisation's codes +-50, +-65 and +-80 after 0 and +-25, each pair
+alone in windows of 16 cells about the line through the two codes inside it, halved the slicer part's CPU under
+fault_slicer (63.8 against 29.9 s) and cut it to 63% at tt, but moved code -50 at tt from -83.38 to -84.31 mV and four
+codes at ff_cold by a cell each, and the model bench's training at ff_cold and 120 mVppd then took 3.443 us in place of
+3.587 us, its middle slicers trained at code +1 in place of -1. The span's five slicers and the characterisation's
+codes are therefore still searched together, and the operating point keeps its start.
 
 Bench run time, second pass. In the whole sign-off run of a229747 the slicer bench took 99 to 150 CPU seconds a corner
-for its characterisation and 159 to 361 s for its mismatch runs. The slicer part of the characterisation, which every
-model, noise and lane run makes, took 34 s at tt and about twice that under fault_slicer. A run costs about 0.25 s for
-each slicer with its DAC and 0.18 s for the rest of the deck at tt, so the changes cut slicer evaluations, runs and time
-points, and each keeps the bisection grid of its figure.
+for its characterisation and 159 to 361 s for its mismatch runs, and the slicer part of the characterisation, which
+every model, noise and lane run makes, took 34 s at tt and about twice that under fault_slicer. A run costs about 0.25
+s for each slicer with its DAC and 0.18 s for the rest of the deck at tt. These changes cut time points and runs, and
+none changes which slicers share a run.
 
 - A decision run now ends 190 ps after the edge and reads q 180 ps after it, where q and qb must be apart. Until the
-  strongarm decides both nand outputs sit high, so q alone would read an undecided slicer as 1. A run with any pair
-  not apart is made again to the logic's read at 240 ps. The latest pair apart came 108 ps after the edge at tt and
-  160 ps at ss_hot, no run was made again at any corner, and the waves match the longer run's point for point. A run
-  has 234 time points in place of 297.
-- The characterisation measures codes 0 and +-25 and the ends in their nominal windows as before. Codes +-50, +-65 and
-  +-80 then start in 16 cells of their own grid about the line through the two measured codes inside them, and a
-  window that misses is widened as before, so a threshold keeps the cells of its grid.
-- The trim search starts from the code that the untrimmed offset and the span's step predict and steps out by 1, 2,
-  4 codes before halving, which gives the codes of the logic's binary search in 4 runs in place of 8. The residual
-  starts in 8 cells of its grid just below zero (3 runs in place of 6), the sampling delay in 64 cells about 40 ps
-  in the bench and 16 in the characterisation (one run fewer each), and the power run ends with its power window
-  (2,379 time points in place of 2,887), whose last evaluation only repeated the first rise's clock to q.
+  strongarm decides both nand outputs sit high, so q alone would read an undecided slicer as 1. A run with any pair not
+  apart is made again to the logic's read at 240 ps. The latest pair apart came 108 ps after the edge at tt and 160 ps
+  at ss_hot, no run was made again at any corner, and the waves match the longer run's point for point. A run has 234
+  time points in place of 297.
+- The trim search starts from the code that the untrimmed offset and the span's step predict, and steps out by 1, 2 and
+  4 codes before it halves. It gave the codes of the logic's binary search at every corner, in 4 to 6 runs in place of
+  8, and runs only the seeds still searching.
+- The residual starts in 8 cells of its grid just below zero (3 runs in place of 6), and the sampling delay in 64 cells
+  about 40 ps in the bench and 16 in the characterisation (one run fewer each). A threshold outside its window is
+  searched again over the whole window.
+- The power run ends with its power window (2,379 time points in place of 2,887). Its last evaluation only repeated the
+  first rise's clock to q.
 
-The table gives the CPU seconds of pairs of runs made side by side, a229747 on core 2 and this change on core 3, on the
-schematic: python3 benches/characterise.py --corner tt, its slicer part alone with tests/faults/fault_slicer.patch
-applied, signoff sim signoff/grips.toml slicer --corner tt, and python3 benches/slicer.py at the other corners. The
-machine was shared with other work, and the same run of a229747 took from 37 to 50 s in different pairs, so the work is
-the firmer figure: slicers and DACs simulated, times their time points, fell to 67% for the characterisation's slicer
-part at tt, to 49% under fault_slicer, and to 78% and 46% for the bench's characterisation and mismatch runs at tt.
+Counted as slicers and DACs times their time points, the work fell to 79% for the characterisation's slicer part at tt
+and at ff_cold, to 79% under fault_slicer, and to 78% and 46% for the bench's characterisation and mismatch runs at tt.
+The table gives CPU seconds on the schematic. The rows marked one core come from runs made in turn on one core, a229747
+and this change alternately; the others from pairs of runs made side by side on two cores. The machine was shared with
+other work, and the same run of a229747 took from 30 to 50 s at different times.
 
-.. list-table:: CPU seconds before and after (schematic, side by side on a shared machine)
+.. list-table:: CPU seconds before and after (schematic, shared machine)
    :header-rows: 1
 
    * - Run
      - a229747
      - This change
-   * - characterise.py, slicer part, tt
-     - 36.8
-     - 23.2
-   * - characterise.py, slicer part under fault_slicer, tt
-     - 63.8
-     - 29.9
-   * - slicer bench characterisation, tt (signoff sim)
+   * - characterise.py, slicer part, tt, one core (mean of two)
      - 31.9
-     - 26.5
-   * - slicer bench mismatch, tt (signoff sim)
-     - 61.5
-     - 31.1
+     - 27.1
+   * - slicer part under fault_slicer, tt, one core
+     - 68.0
+     - 53.0
+   * - slicer bench characterisation, tt, one core
+     - 35.2
+     - 32.7
+   * - slicer bench mismatch, tt, one core
+     - 71.7
+     - 31.3
    * - slicer bench characterisation, ss_hot
      - 37.3
      - 30.9
@@ -270,14 +274,14 @@ part at tt, to 49% under fault_slicer, and to 78% and 46% for the bench's charac
 
 Every figure that the slicer bench prints, with its rows, came out the same at tt and its two crossings, at ff_hot and
 at ss_cold. At ss_hot clk_to_q_rise_ps moved by 0.0001 ps, and at ff_cold seed 1204's residual moved one cell, from
--0.94 to -0.31 mV, while offset_trimmed_mv stayed at 3.44 mV. The characterisation's thresholds moved by one cell of
-their grid at most: at tt code -50 from -83.38 to -84.31 mV, at ff_cold codes -80 and +80 by 1.375 mV, +25 by 0.56 mV
-and 0 by 0.19 mV, and at ss_hot none (the slicer part alone at ss_hot and ff_cold). The larger codes now run beside
-their mirror code alone, and the moves are the shift of the previous note across cell edges. At ff_cold one edge of the
-sampling delay moved one 3 ps cell with code 0, which moved the mean by 1.5 ps; at tt the mean moved by 0.012 ps. Clock
-to q moved by 0.02 ps at most and the noise by 0.1 uV. Under fault_slicer the characterisation still gives rising
-thresholds, within 2 mV of the previous ones, and the model bench at tt still prints no train_us at either swing. Cells
-of 0.19 mV at code 0 and 0.56 to 1.4 mV at +-25 to +-80 are as fine as that shift allows. MODEL_ROWS
+-0.94 to -0.31 mV, while offset_trimmed_mv stayed at 3.44 mV. The characterisation's thresholds, clock to q and noise
+came out the same at tt, at ff_cold and under fault_slicer, and the sampling delay moved by 0.008 to 0.026 ps against
+its 3 ps cells. The model bench at tt (signoff sim) printed the same figures at both swings, and under fault_slicer it
+still printed no train_us at either swing, so the training row still catches the fault. The slicer part of the
+characterisation fell to about 85% at tt and 78% under fault_slicer, short of half, and the bench's characterisation to
+83 to 94%, while its mismatch runs fell to about half. Half the slicer part needs the codes searched apart, with the
+moves above. How far the bench now sits under 2 CPU minutes a corner in a whole sign-off run, where the same runs took
+about three times as long, is not known until such a run.
 
 Lane
 ----
