@@ -69,6 +69,7 @@ REFINE_MARGIN = 0.004
 REFINE_STEPS = 5
 DELAY_WINDOW = (0.0, 96e-12)
 DELAY_STEPS = 5
+DELAY_HALVINGS = 4
 
 
 class CharacterisationError(ValueError):
@@ -824,9 +825,11 @@ def slicer_figures(point, folder):
     def decide(active, points):
         return bench.decide(points, [SLICER_CODES[k] for k in active], [("slicer", "thdac")] * len(active), pad=False)
 
+    # the codes share the dacs' reference, and one searched apart from the others moves by a few tenths of a
+    # millivolt, so all are searched together
     thresholds = rising_thresholds(decide, bisect(decide, centres - halves, centres + halves, SLICER_STEPS))
     bench.zero = float(thresholds[SLICER_CODES.index(0)])
-    rising, falling = bench.sample_delay(DELAY_WINDOW, DELAY_STEPS)
+    rising, falling = bench.sample_delay(DELAY_WINDOW, DELAY_STEPS, DELAY_HALVINGS)
     rise, fall = clock_to_q(bench)
     noise, gain, capacitance, _ = sampler.slicer_noise(bench)
     return {"codes": [int(code) for code in SLICER_CODES], "threshold_v": [float(v) for v in thresholds],
