@@ -64,21 +64,11 @@ module margin_scan #(
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q        <= Idle;
-      slicer_q       <= '0;
-      step_q         <= '0;
-      words_log_q    <= '0;
-      code_q         <= '0;
-      last_q         <= '0;
-      mission_q      <= '0;
-      words_q        <= '0;
-      errors_q       <= '0;
       done_q         <= 1'b0;
       point_valid_q  <= 1'b0;
       point_code_q   <= '0;
       point_errors_q <= '0;
       run_q          <= 1'b0;
-      run_low_q      <= '0;
-      run_high_q     <= '0;
       margin_valid_q <= 1'b0;
       margin_low_q   <= '0;
       margin_high_q  <= '0;
@@ -94,13 +84,6 @@ module margin_scan #(
             point_valid_q  <= 1'b0;
             run_q          <= 1'b0;
             margin_valid_q <= 1'b0;
-            slicer_q       <= config_i[3:0];
-            code_q         <= config_i[15:8];
-            last_q         <= config_i[23:16];
-            step_q         <= config_i[27:24];
-            words_log_q    <= config_i[31:28];
-            mission_q      <= mission_i[8*slicer_index +: 8];
-            words_q        <= '0;
             // a slicer beyond 11 ends the scan at once with no point
             if (config_i[3:0] > 4'd11) done_q <= 1'b1;
             else                       state_q <= Settle;
@@ -108,31 +91,17 @@ module margin_scan #(
         end
 
         Settle: begin
-          if (valid_i) begin
-            if (words_q + 16'd1 == 16'(SettleWords)) begin
-              words_q  <= '0;
-              errors_q <= '0;
-              state_q  <= Count;
-            end else begin
-              words_q <= words_q + 16'd1;
-            end
-          end
+          if (valid_i && (words_q + 16'd1 == 16'(SettleWords))) state_q <= Count;
         end
 
         Count: begin
-          if (valid_i) begin
-            errors_q <= errors_sum[23] ? '1 : errors_sum[22:0];
-            words_q  <= words_q + 16'd1;
-          end
           if (last_word) begin
             point_valid_q  <= 1'b1;
             point_code_q   <= code_q;
             point_errors_q <= errors_sum[23] ? '1 : errors_sum[22:0];
             state_q        <= Hold;
             if (point_clean) begin
-              if (!run_q) run_low_q <= code_q;
-              run_q      <= 1'b1;
-              run_high_q <= code_q;
+              run_q <= 1'b1;
             end else begin
               run_q <= 1'b0;
               if (run_holds_mission) begin
@@ -147,7 +116,6 @@ module margin_scan #(
         Hold: begin
           if (read_i) begin
             point_valid_q <= 1'b0;
-            words_q       <= '0;
             if (finish) begin
               state_q <= Idle;
               done_q  <= 1'b1;
@@ -158,13 +126,62 @@ module margin_scan #(
                 margin_high_q  <= run_high_q;
               end
             end else begin
-              code_q  <= code_next[7:0];
               state_q <= Settle;
             end
           end
         end
 
         default: state_q <= Idle;
+      endcase
+    end
+  end
+
+  // the point's settings, its counts and the open run take no reset: a start sets each one before it is read
+  always_ff @(posedge clk_i) begin
+    if (!abort_i) begin
+      unique case (state_q)
+        Idle: begin
+          if (start_i) begin
+            slicer_q    <= config_i[3:0];
+            code_q      <= config_i[15:8];
+            last_q      <= config_i[23:16];
+            step_q      <= config_i[27:24];
+            words_log_q <= config_i[31:28];
+            mission_q   <= mission_i[8*slicer_index +: 8];
+            words_q     <= '0;
+          end
+        end
+
+        Settle: begin
+          if (valid_i) begin
+            if (words_q + 16'd1 == 16'(SettleWords)) begin
+              words_q  <= '0;
+              errors_q <= '0;
+            end else begin
+              words_q <= words_q + 16'd1;
+            end
+          end
+        end
+
+        Count: begin
+          if (valid_i) begin
+            errors_q <= errors_sum[23] ? '1 : errors_sum[22:0];
+            words_q  <= words_q + 16'd1;
+          end
+          if (last_word && point_clean) begin
+            if (!run_q) run_low_q <= code_q;
+            run_high_q <= code_q;
+          end
+        end
+
+        Hold: begin
+          if (read_i) begin
+            words_q <= '0;
+            if (!finish) code_q <= code_next[7:0];
+          end
+        end
+
+        default: ;
       endcase
     end
   end

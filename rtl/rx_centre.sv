@@ -158,12 +158,7 @@ module rx_centre #(
       words_q        <= '0;
       waited_q       <= '0;
       reference_q    <= '0;
-      high_q         <= '0;
-      low_q          <= '0;
-      trial_q        <= '0;
       dirty_q        <= '0;
-      height_lower_q <= '0;
-      height_upper_q <= '0;
     end else if (clear_i) begin
       state_q  <= Idle;
       found_q  <= 1'b0;
@@ -184,10 +179,6 @@ module rx_centre #(
         agree_q  <= '0;
         waited_q <= '0;
         dirty_q  <= '0;
-        for (int s = 0; s < 12; s++) begin
-          high_q[s]  <= dac_i[8*s +: 8];
-          trial_q[s] <= dac_i[8*s +: 8];
-        end
       end else if (!enable_i) begin
         if (state_q != Done) state_q <= Idle;
       end else begin
@@ -218,8 +209,7 @@ module rx_centre #(
           end
 
           Load: begin
-            trial_q[slicer] <= next_trial;
-            index_q         <= index_q + 4'd1;
+            index_q <= index_q + 4'd1;
             if (index_q == 4'd11) begin
               words_q <= '0;
               state_q <= Settle;
@@ -243,12 +233,6 @@ module rx_centre #(
             if (last_word) begin
               words_q <= '0;
               index_q <= '0;
-              for (int s = 0; s < 12; s++) begin
-                if (clean[s] && pass_q == Upper) high_q[s] <= trial_q[s];
-                if (clean[s] && pass_q == Lower) low_q[s] <= trial_q[s];
-                // the upper edge is where the lower pass starts
-                if (pass_q == Upper && bit_q == 3'd0) low_q[s] <= clean[s] ? trial_q[s] : high_q[s];
-              end
               state_q <= Load;
               if (pass_q == Verify) begin
                 found_q <= 1'b1;
@@ -269,14 +253,11 @@ module rx_centre #(
           // centred codes, held for a last step; a lower slicer whose lower edge is code -128 is marked, because
           // that edge is the dac's end and not the eye's
           Finish: begin
-            trial_q[slicer] <= centre;
-            index_q         <= index_q + 4'd1;
+            index_q <= index_q + 4'd1;
             if (slicer % 4'd3 == 4'd0) begin
-              height_lower_q   <= height;
-              reached_q        <= (low == 8'h80);
-              dirty_q[slicer]  <= (low == 8'h80);
+              reached_q       <= (low == 8'h80);
+              dirty_q[slicer] <= (low == 8'h80);
             end
-            if (slicer % 4'd3 == 4'd2) height_upper_q <= height;
             if (index_q == 4'd11) begin
               words_q <= '0;
               state_q <= Settle;
@@ -291,6 +272,41 @@ module rx_centre #(
           nolock_q <= 1'b1;
           state_q  <= Done;
         end
+      end
+    end
+  end
+
+  // edges, trials and heights take no reset: a search writes each one before it reads it
+  always_ff @(posedge clk_i) begin
+    if (!clear_i && enable_i) begin
+      if (!enable_q) begin
+        for (int s = 0; s < 12; s++) begin
+          high_q[s]  <= dac_i[8*s +: 8];
+          trial_q[s] <= dac_i[8*s +: 8];
+        end
+      end else begin
+        unique case (state_q)
+          Load: trial_q[slicer] <= next_trial;
+
+          Count: begin
+            if (last_word) begin
+              for (int s = 0; s < 12; s++) begin
+                if (clean[s] && pass_q == Upper) high_q[s] <= trial_q[s];
+                if (clean[s] && pass_q == Lower) low_q[s] <= trial_q[s];
+                // the upper edge is where the lower pass starts
+                if (pass_q == Upper && bit_q == 3'd0) low_q[s] <= clean[s] ? trial_q[s] : high_q[s];
+              end
+            end
+          end
+
+          Finish: begin
+            trial_q[slicer] <= centre;
+            if (slicer % 4'd3 == 4'd0) height_lower_q <= height;
+            if (slicer % 4'd3 == 4'd2) height_upper_q <= height;
+          end
+
+          default: ;
+        endcase
       end
     end
   end

@@ -46,13 +46,16 @@ module rx_demux (
   always_ff @(posedge ph_i[0] or negedge rst_ni) begin
     if (!rst_ni) begin
       phase0_q <= '0;
-      shift_q  <= '0;
       count_q  <= '0;
     end else begin
       phase0_q <= capture0_q;
-      shift_q  <= {shift_q[35:0], phase0_q, phase1_q, capture2_q, capture3_q};
       count_q  <= count_q + 3'd1;
     end
+  end
+
+  // the shift register and its copy take no reset: four ph0 edges refill the word before count_q marks it
+  always_ff @(posedge ph_i[0]) begin
+    shift_q <= {shift_q[35:0], phase0_q, phase1_q, capture2_q, capture3_q};
   end
 
   // clk_i is ph0 divided by four, so the shift register holds a whole word at every clk_i edge. clk_i rises with
@@ -60,13 +63,12 @@ module rx_demux (
   // quarter period on either side of that edge. count_q[2] toggles once a word while the phases run, which marks a
   // delivered word.
   always_ff @(posedge ph_i[2] or negedge rst_ni) begin
-    if (!rst_ni) begin
-      handover_q <= '0;
-      toggle_q   <= 1'b0;
-    end else begin
-      handover_q <= shift_q;
-      toggle_q   <= count_q[2];
-    end
+    if (!rst_ni) toggle_q <= 1'b0;
+    else         toggle_q <= count_q[2];
+  end
+
+  always_ff @(posedge ph_i[2]) begin
+    handover_q <= shift_q;
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin

@@ -86,7 +86,7 @@ module rx_seq #(
   logic [11:0][2:0] word_ones;
   logic [4:0]  word_hits;
   logic        counting, last_word, timed_out;
-  logic [7:0]  mission_step;
+  logic [7:0]  mission_step, upper_step;
   logic [95:0] trim_first, trim_next;
   logic        trim_bad;
 
@@ -352,19 +352,9 @@ module rx_seq #(
     if (!rst_ni) begin
       state_q        <= Idle;
       bit_q          <= 3'd7;
-      words_q        <= '0;
-      clocks_q       <= '0;
-      ones_q         <= '0;
-      hits_q         <= '0;
       prev_valid_q   <= 1'b0;
-      prev_up_q      <= 1'b0;
-      prev_code_q    <= '0;
-      prev_hits_q    <= '0;
       round_valid_q  <= 1'b0;
-      round_code_q   <= '0;
-      round_coarse_q <= '0;
       rounds_q       <= '0;
-      steps_round_q  <= '0;
       steps_q        <= '0;
       hits_last_q    <= '0;
       cal_fail_q     <= 1'b0;
@@ -378,19 +368,9 @@ module rx_seq #(
     end else begin
       state_q        <= state_d;
       bit_q          <= bit_d;
-      words_q        <= words_d;
-      clocks_q       <= clocks_d;
-      ones_q         <= ones_d;
-      hits_q         <= hits_d;
       prev_valid_q   <= prev_valid_d;
-      prev_up_q      <= prev_up_d;
-      prev_code_q    <= prev_code_d;
-      prev_hits_q    <= prev_hits_d;
       round_valid_q  <= round_valid_d;
-      round_code_q   <= round_code_d;
-      round_coarse_q <= round_coarse_d;
       rounds_q       <= rounds_d;
-      steps_round_q  <= steps_round_d;
       steps_q        <= steps_d;
       hits_last_q    <= hits_last_d;
       cal_fail_q     <= cal_fail_d;
@@ -405,7 +385,23 @@ module rx_seq #(
     end
   end
 
+  // counters and the last step's figures take no reset: training sets each one before it reads it
+  always_ff @(posedge clk_i) begin
+    words_q        <= words_d;
+    clocks_q       <= clocks_d;
+    ones_q         <= ones_d;
+    hits_q         <= hits_d;
+    prev_up_q      <= prev_up_d;
+    prev_code_q    <= prev_code_d;
+    prev_hits_q    <= prev_hits_d;
+    round_code_q   <= round_code_d;
+    round_coarse_q <= round_coarse_d;
+    steps_round_q  <= steps_round_d;
+  end
+
   // threshold codes: raw trims while calibrating, +Vo on the upper slicers during AGC, else mission
+  assign upper_step = (state_q == Agc) ? target_i : mission_step;
+
   always_comb begin
     logic signed [9:0] trim;
 
@@ -417,10 +413,8 @@ module rx_seq #(
         dac_o[8*s +: 8] = grips_pkg::clamp_code(trim - $signed(10'(mission_step)));
       end else if (s % 3 == 1) begin
         dac_o[8*s +: 8] = trim_i[8*s +: 8];
-      end else if (state_q == Agc) begin
-        dac_o[8*s +: 8] = grips_pkg::clamp_code(trim + $signed(10'(target_i)));
       end else begin
-        dac_o[8*s +: 8] = grips_pkg::clamp_code(trim + $signed(10'(mission_step)));
+        dac_o[8*s +: 8] = grips_pkg::clamp_code(trim + $signed(10'(upper_step)));
       end
     end
   end
