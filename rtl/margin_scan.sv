@@ -136,7 +136,7 @@ module margin_scan #(
     end
   end
 
-  // the point's settings, its counts and the open run take no reset: a start sets each one before it is read
+  // no reset on the point's settings, its counts and the open run, which a start sets before they are read
   always_ff @(posedge clk_i) begin
     if (!abort_i) begin
       unique case (state_q)

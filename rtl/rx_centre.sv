@@ -276,7 +276,7 @@ module rx_centre #(
     end
   end
 
-  // edges, trials and heights take no reset: a search writes each one before it reads it
+  // no reset on edges, trials and heights, which a search writes before it reads them
   always_ff @(posedge clk_i) begin
     if (!clear_i && enable_i) begin
       if (!enable_q) begin

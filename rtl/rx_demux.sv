@@ -53,7 +53,7 @@ module rx_demux (
     end
   end
 
-  // the shift register and its copy take no reset: four ph0 edges refill the word before count_q marks it
+  // no reset on the shift register and its copy, since four ph0 edges refill the word before count_q marks it
   always_ff @(posedge ph_i[0]) begin
     shift_q <= {shift_q[35:0], phase0_q, phase1_q, capture2_q, capture3_q};
   end

@@ -383,7 +383,7 @@ module rx_seq #(
     end
   end
 
-  // counters and the last step's figures take no reset: training sets each one before it reads it
+  // no reset on the counters and the last step's figures, which training sets before it reads them
   always_ff @(posedge clk_i) begin
     words_q        <= words_d;
     clocks_q       <= clocks_d;
