@@ -66,6 +66,7 @@ module rx_seq #(
   logic        prev_valid_q, prev_valid_d;
   logic        prev_up_q, prev_up_d;
   logic [3:0]  prev_code_q, prev_code_d;
+  logic [10:0] prev_hits_q, prev_hits_d;
   logic        round_valid_q, round_valid_d;
   logic [3:0]  round_code_q, round_code_d;
   logic [1:0]  round_coarse_q, round_coarse_d;
@@ -139,8 +140,7 @@ module rx_seq #(
   always_comb begin
     hits_total     = hits_q + 11'(word_hits);
     miss_now       = (hits_total > 11'(AgcHits)) ? hits_total - 11'(AgcHits) : 11'(AgcHits) - hits_total;
-    // the previous step's count is the one that software reads back
-    miss_prev      = (hits_last_q > 11'(AgcHits)) ? hits_last_q - 11'(AgcHits) : 11'(AgcHits) - hits_last_q;
+    miss_prev      = (prev_hits_q > 11'(AgcHits)) ? prev_hits_q - 11'(AgcHits) : 11'(AgcHits) - prev_hits_q;
     agc_end        = 1'b0;
     agc_end_code   = code_i;
     agc_code       = code_i;
@@ -202,6 +202,7 @@ module rx_seq #(
     prev_valid_d   = prev_valid_q;
     prev_up_d      = prev_up_q;
     prev_code_d    = prev_code_q;
+    prev_hits_d    = prev_hits_q;
     round_valid_d  = round_valid_q;
     round_code_d   = round_code_q;
     round_coarse_d = round_coarse_q;
@@ -272,6 +273,7 @@ module rx_seq #(
           prev_valid_d  = agc_prev_valid;
           prev_up_d     = (hits_total < 11'(AgcHits));
           prev_code_d   = code_i;
+          prev_hits_d   = hits_total;
           // the code holds when it ends within a step of the last round's, in the same coarse state.
           // a tie between two dithering codes can flip with noise from round to round.
           if (agc_end) begin
@@ -391,6 +393,7 @@ module rx_seq #(
     hits_q         <= hits_d;
     prev_up_q      <= prev_up_d;
     prev_code_q    <= prev_code_d;
+    prev_hits_q    <= prev_hits_d;
     round_code_q   <= round_code_d;
     round_coarse_q <= round_coarse_d;
     steps_round_q  <= steps_round_d;
