@@ -353,6 +353,91 @@ Flow time.
    run of 7dc1cf5 the flow bench took 869 s among the lanes and fault_layout 492 s alone, against 1063 and 567 s
    before.
 
+A tie cell on every flop.
+   Every register took an active-low asynchronous reset, and the kit's only flop with one (DFFASRHQNx1) has both a
+   set and a reset pin, so the flow's repair_tie_fanout gave each of the 1171 flops its own TIEHI cell for the pin it
+   leaves unused. 643 of them are datapath registers that a search, a step or a scan writes before it reads them, and
+   they now take no reset: rx_centre's edges, trials and heights (302), rx_seq's counts, clocks and last-step figures
+   (154), margin_scan's point settings, counts and open run (91), and rx_demux's shift register and its ph2 copy (96).
+   Registers that software reads back, state, flags, the data word and the analog controls keep theirs. Synthesis
+   maps the others onto DFFHQx4, which needs no tie. rx_seq also drives its upper slicers through one adder in place
+   of two. The reset test still counts 0 unknown bits, the logic bench and the model bench at tt print the same lines
+   as before, and the unit testbenches pass the same 2610 checks.
+
+   .. list-table:: Flow bench on four cores (taskset 4-7), flow runs outside CI
+      :header-rows: 1
+
+      * - run
+        - CPU s
+        - wall
+        - CTS, global, detailed routing CPU s
+        - first pass violations
+        - flops with reset, ties
+        - cell area um2
+        - setup slow, fast ns
+        - hold slow, fast ns
+      * - a299547, before, beside other benches
+        - 2625
+        - 15:59
+        - 101, 361, 1925
+        - 2851
+        - 1171, 1171
+        - 1526
+        - 0.055, 0.085
+        - 0.046, 0.015
+      * - a299547, before, alone
+        - 2358
+        - 12:59
+        - 83, 300, 1772
+        - 2851
+        - 1171, 1171
+        - 1526
+        - 0.055, 0.085
+        - 0.046, 0.015
+      * - 855ac10, resets, beside short syntheses
+        - 2168
+        - 12:30
+        - 18, 222, 1709
+        - 2468
+        - 528, 528
+        - 1440
+        - 0.069, 0.087
+        - 0.053, 0.020
+      * - 2c4ee36, resets, alone
+        - 2294
+        - 12:53
+        - 25, 247, 1793
+        - 2468
+        - 528, 528
+        - 1440
+        - 0.069, 0.087
+        - 0.053, 0.020
+
+   Every run ended with 0 routing violations, and each pair gave the same netlist, violations, area and slacks, so
+   the flow is repeatable but its CPU time is not. Between the two runs with nothing else on the cores the flow
+   took 3% less CPU. Clock tree synthesis and global routing took 111 s less, but detailed routing did not move. Its second pass costs as much as its first whatever
+   count the first leaves (673 s after 2851 violations, 719 s after 2468 in the runs alone), because it reroutes
+   every net of each window as the first does. The resets removed 9% of the instances and 7% of the pins before
+   placement (11574 and 37608 left) and 9% of the routed nets (10934 left), which is within the router's spread
+   from run to run. With the planted fault_layout, which stops routing after the first pass, this logic keeps 2468
+   violations (flow run on a copy of 855ac10, 1282 CPU s). The flow stays well short of half its CPU time, and no
+   change that keeps the logic's function and the routing clean came near it.
+
+Duplicate hit count kept.
+   rx_seq holds the last AGC step's hit count twice, once for software and once for the dither check, and both are
+   written on every step. With the check reading the software copy, synthesis gave 10464 cells against 10296 (1364
+   against 1343 um2), detailed routing needed a fifth pass and the flow took 2443 CPU s and 13:57, alone on the cores (9c28020),
+   against 2294 s and 12:53 without the change. The copy is back.
+
+Flow settings that did not pay.
+   Two settings were tried on the registers without reset, both flows at once on the same four cores, so their CPU
+   times carry the contention and compare only with each other. Removing ABC's 752 buffers at floorplan
+   (REMOVE_ABC_BUFFERS) left 2581 violations after the first pass in 678 CPU s, and one tie cell for all 528 unused
+   pins (SKIP_REPAIR_TIE_FANOUT) left 2487 in 681 s, against 2468 in 615 s and 643 s for the same logic without another flow beside it. Both runs were
+   stopped there and neither setting was kept, and the single tie would drive 528 pins with no buffer. ABC's area
+   script gave 10689 cells against 10296, and the clock period as ABC's delay target (ABC_CLOCK_PERIOD_IN_PS = 2000)
+   gave the same 10296, so neither went past synthesis.
+
 Model
 -----
 

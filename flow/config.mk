@@ -19,7 +19,7 @@ export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
 # at 40% and a density of 0.50 detailed routing took 48 CPU minutes of the flow's 66 and left 2499 violations
 # after its first pass; at 30% and 0.40 it took 35 of 52. With the centring logic, 30% and 0.40 took 69 CPU minutes
 # in detailed routing and 12 in placement and global routing, and 24% and 0.34 took 65 and 8. On four cores with
-# nothing else running, 24% and 0.34 took 32 and 7, and 28 to 30 and 5 once the datapath registers lost their reset
+# nothing else running, 24% and 0.34 take 30 and 6, with or without reset on the datapath registers
 export CORE_UTILIZATION = 24
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
