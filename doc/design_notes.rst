@@ -403,7 +403,7 @@ A tie cell on every flop.
         - 1440
         - 0.069, 0.087
         - 0.053, 0.020
-      * - 2c4ee36, resets, alone
+      * - 654bd6b, resets, alone
         - 2294
         - 12:53
         - 25, 247, 1793
