@@ -245,10 +245,13 @@ where the largest swing meets the least headroom. The vga_ctle rows, taken on se
 and 0.926 at 180 mV at ff_hot.
 
 The error-rate estimate takes the front end's .noise at the lane's own codes, the slicers' own noise and an assumed
-1 ps rms of clock jitter on the model's eye, and is an estimate, not a measurement (Noise, below). The transient costs 258 to 326 CPU
-seconds at its 3 ps step ceiling with other benches sharing the machine, and the whole lane 396 to 656, of which the
-characterisation, which each bench makes in its own run folder, and the boost program take most of the rest (the run of
-774dbea, with breakpoints at every corner of the sources: 426 to 690 and 772 to 1098).
+1 ps rms of clock jitter on the model's eye, and is an estimate, not a measurement (Noise, below). In the whole sign-off run of 7fb8be0 the
+transient cost 153 to 174 CPU seconds at its 3 ps step ceiling with other benches sharing the machine, and the whole
+lane 250 to 326, of which the characterisation, which each bench makes in its own run folder (43 to 91), and the boost
+program (50 to 69) take most of the rest. That run gave the same codes, eyes, widths, errors, threshold errors, energy
+and estimates at every corner as the run of a229747 that the table above names, and a model error of 4.70% at tt and
+4.78% at ff_cold against 4.71% and 4.77%. The baseline wander (``lane.baseline_mv``) was 2.74 mV at tt, 1.86 at
+ss_hot, 2.04 at ss_cold, 3.44 at ff_cold and 3.70 at ff_hot, and 4.41 mV at ss_hot through the 9 dB channel.
 
 A transistor lane at 120 mVppd at ff_hot, where the AGC needs state 3 (code 13, boost 3), runs without error with a
 smallest eye of 102.8 mV (project row prbs_120). The stretch rows run in sign-off at two corners each: through the 9 dB
@@ -1163,10 +1166,15 @@ point sets the input common mode) and a clock buffer that drives three slicers a
 bench phase with 20 ps edges. Inputs come through 1 kohm with the 8 fF route, and q carries 1 fF. Every threshold is
 found by bisection, one evaluation a run, because the simulation has no noise. The mismatch part draws delvtrand for
 every device of the slicer and the thdac (sigma 25 mV / sqrt(nfin), numpy generator with seeds 1201 to 1208), runs all
-eight seeds in each run, finds the untrimmed offset at code 0 (to 3 mV), trims with the logic's binary search (one
-decision a step in place of 64) and measures the residual at the final code (to 0.6 mV). clk_to_q_ps uses a +-10 mV
+eight seeds in each run, finds the untrimmed offset at code 0 (to 3 mV), trims with a search that starts from the code
+that the untrimmed offset predicts and steps out by 1, 2 and 4 codes before it halves (one decision a step in place of
+64), which gives the codes of the logic's binary search, and measures the residual at the final code (to 0.6 mV). clk_to_q_ps uses a +-10 mV
 input about the code-0 threshold, sample_delay_ps a 10 mV step about it swept against the phase (mean of both step
 directions), and power_uw code -128.
+
+In the whole sign-off run of 7fb8be0 the bench took 27 to 58 CPU seconds a corner for its characterisation and 30 to
+82 for its mismatch runs, the most at the cold corners, and every slicer row had the same worst and best figures as in
+the run of a229747 that the table below names.
 
 .. list-table:: Slicer bench at every corner, ``python3 benches/slicer.py``, eight mismatch seeds, from the whole sign-off run of a229747 (schematic)
    :header-rows: 1
@@ -1774,7 +1782,7 @@ stops the bench with an error.
    * - uncertainty, derate
      - 10 on every clock, 5% early and late on every cell and net
 
-.. list-table:: Flow results, flow bench of the whole sign-off run of .ci/run on a clean clone of a229747 on 2026-12-22 (layout, routed and extracted)
+.. list-table:: Flow results, flow bench of the whole sign-off run of .ci/run on a clean clone of 7fb8be0 on 2026-12-22 (layout, routed and extracted)
    :header-rows: 1
    :widths: 50 25 25
 
@@ -1782,25 +1790,28 @@ stops the bench with an error.
      - Slow (SS)
      - Fast (FF)
    * - setup slack (ns)
-     - 0.058
-     - 0.086
+     - 0.069
+     - 0.087
    * - hold slack (ns)
-     - 0.049
-     - 0.016
+     - 0.053
+     - 0.020
    * - routing violations
      - 0
      -
    * - cell area (um2), utilisation of the core
-     - 1535, 26%
+     - 1440, 26%
      -
 
 The flow places the logic at 24% utilisation with a global placement density of 0.34. At 40% and 0.50 (the
 sign-off run of 774dbea: 1031 um2, 43%) detailed routing took 48 of the flow's 66 CPU minutes and left 2499
 violations after its first pass, and at 30% and 0.40 it took 35 of 52. The centring logic (rx_centre) took the cell
 area from 1040 to about 1480 um2, and at 30% and 0.40 detailed routing then took 69 CPU minutes, at 24% and 0.34 65
-(flow bench runs outside sign-off with other simulations on the machine). In the run above the flow took 110 CPU
-minutes in all. The core is now 5814 um2 (floorplan log of the run above). The picture below is the routed block of
-the same run, drawn by flow.py's plot from its 6_final.odb.
+(flow bench runs outside sign-off with other simulations on the machine). The datapath registers of rx_centre,
+rx_seq, margin_scan and rx_demux that are written before they are read (643 of 1171) take no reset, so they map to
+flip-flops without the set pin that needs a tie cell, and the area fell from 1526 to 1440 um2 with 528 tie cells in
+place of 1171 (doc/design_notes.rst, Logic layout). In the run above the flow took 2173 CPU seconds over 9 minutes 46
+seconds, of which detailed routing 1603. The core is 5569 um2 (floorplan log of the run above). The picture below is
+the routed block of the same run, drawn by flow.py's plot from its 6_final.odb.
 
 The figures of the rest of this section are from the flow of 108ec6a, before the coarse field became two bits.
 The core is 2297 um2 in a die of 2718 um2 (the core's own rows, before fill, are 43% used). Of the 8286 standard
@@ -1809,7 +1820,8 @@ has a set pin that must be tied high. The flow inserts no hold buffer. The worst
 from the target register through the read multiplexer to reg_rdata_o, and the worst at the fast corner from d_i
 into a phase-1 capture flip-flop. The worst hold path at both corners is a step of the ph_i[0] shift register.
 The planted slip tests/faults/fault_layout.patch stops detailed routing after its first pass, which left
-2004 violations at 108ec6a, 2112 in the faults check of 294edd9 and 2996 in that of a229747, so the routing row
+2004 violations at 108ec6a, 2112 in the faults check of 294edd9, 2996 in that of a229747 and 2468 in that of
+7fb8be0, so the routing row
 fails on that copy.
 
 .. image:: img/layout_rx_logic.png
@@ -1867,10 +1879,12 @@ The parameters come from benches/characterise.py at the same corner, in the same
 channel's pulse response by an AC run and an FFT (coupling high-pass divided out), the VGA's curves at codes 0, 4
 and 15 and its poles at codes 0 and 15 (the codes between are interpolated in the enabled input fins), the CTLE's
 response for every boost code fitted with one zero and two poles, the post-amplifier's curve, pole and delay beyond
-that pole in each of its four coarse states (the delay as the slope of the phase against frequency up to 4 GHz), and the slicer's threshold at seven DAC codes, its sampling delay through clkbuf and its
+that pole in each of its four coarse states (the delay as the slope of the phase against frequency up to 4 GHz), and the slicer's threshold at eleven DAC codes, its sampling delay through clkbuf and its
 clock-to-output time. Each stage is loaded by the next one and biased by the lane's own bias block. A .noise run
 gives the noise at the slicer inputs at VGA code 0, state 1, boost 0, and one more evaluation of the slicer gives its
-own input-referred noise. The characterisation took 35 to 48 CPU seconds a corner in the sign-off run of fd6b4be.
+own input-referred noise. Every model, noise and lane run makes its own characterisation in its own run folder, and
+in the whole sign-off run of 7fb8be0 one took 43 to 58 CPU seconds at tt and the hot corners and 73 to 96 at the cold
+corners, where the slicers' operating points take longest.
 
 The noise budget (benches/budget.py) takes the model's sampled eye, adds the front end's noise from a .noise run at
 the setting that training ends on, the slicers' own noise and an assumed 1 ps rms of random clock jitter times each

@@ -698,6 +698,18 @@ Boost program trained every boost past the peak.
    margins and widths of the ten stretch lanes in doc/runs/stretch.csv (294edd9, before the centring), the rule
    skips 0 to 3 boosts and keeps the same best boost in all ten.
 
+Sign-off run within its aim without shared results.
+   Without the shared runs every model, noise and lane run characterises the blocks itself, 25 characterisations in
+   the spec check in place of 16 parts, and fault_slicer's ten model points make ten in place of five. Against that,
+   the boost program stops past its margin's peak (50 to 71 CPU seconds a run in place of about 90), the slicers'
+   searches read their decisions at 180 ps and start nearer the answer (the bench's mismatch runs at about half their
+   CPU), and 643 datapath registers of rx_logic take no reset, which took 643 tie cells and 86 um2 out of the flow
+   bench. The clean run of 7fb8be0 took 1636 s on 8 cores (spec 1088 s, faults 546 s), with the same row figures as
+   a229747 but for the flow's slacks and area. The flow started 7 minutes in, against 19 in the run of
+   a229747, and took 2173 CPU seconds over 9 minutes 46 seconds. fault_slicer ended the faults check at 545 s, fault_layout at 370 s. A model, noise or lane run's
+   characterisation took 43 to 58 CPU seconds at tt and the hot corners and 73 to 96 at the cold corners, so at
+   ff_cold it is over the 90 CPU seconds that the architecture gives it.
+
 VGA bench lost its operating point at a crossed corner.
    At ss_cold with every resistor and capacitor 20% low, the VGA bench's AC run failed gmin and source stepping at
    the operating point of code 11, so the crossed-corner sweep recorded the run as failed. The bench now puts the

@@ -42,7 +42,7 @@ the codes that the logic found on the model.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of a229747 on 2026-12-22, which ran
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of 7fb8be0 on 2026-12-22, which ran
 each bench named in the last column at every corner, unless another run is named. Lane and block figures come from the
 schematic, since no block is drawn. Training, the logic bench, the model's eye and the noise budget come from the
 real-number model, fitted to the schematic's block runs at the same corner in the same run (the logic bench reads the
@@ -64,7 +64,8 @@ post-amplifier's feedback capacitors (doc/design_review.rst, Noise at the weak e
 | VGA code, coarse state and boost that the logic picks | | 4, 1, 2 | 3, 1, 2 | 2, 1, 2 | 1, 2, 3 | 6, 2, 3 | lane, model |
 | PRBS7 errors at 120 mVppd (project row) | 0 | | | | | 0 (eye 97.4 mV, code 12, state 3, boost 3) | lane, schematic |
 | energy, analog lane with clock buffers (pJ/bit) | at most 0.75 | 0.116 | | | | | lane, schematic |
-| model against transistors on eye height (%) | at most 20 | 4.71 | 3.76 | 5.40 | 4.77 | 0.18 | lane, model and schematic |
+| baseline wander at the slicer inputs, largest mean shift over 32 compared symbols (project figure, mV) | | 2.74 | 1.86 | 2.04 | 3.44 | 3.70 | lane, schematic |
+| model against transistors on eye height (%) | at most 20 | 4.70 | 3.76 | 5.40 | 4.78 | 0.17 | lane, model and schematic |
 | training at 120 mVppd, centring included (us) | at most 50 | 3.44 | 3.30 | 3.16 | 3.59 | 4.45 | model |
 | training at 240 mVppd, centring included (us) | at most 50 | 3.44 | 3.16 | 3.59 | 3.16 | 2.58 | model |
 | noise at the slicer inputs at the trained setting, 120 and 240 mVppd (project figure, mV rms) | | 6.90, 5.08 | 6.99, 5.24 | 6.16, 4.53 | 6.70, 6.21 | 9.92, 7.05 | noise and lane, .noise of the schematic |
@@ -101,9 +102,9 @@ derate.
 | Row | Limit | Slow (SS) | Fast (FF) | Run, source |
 |---|---|---|---|---|
 | routing violations | 0 | 0 | | flow, layout |
-| setup slack (ns) | at least 0 | 0.058 | 0.086 | flow, layout |
-| hold slack (ns) | at least 0 | 0.049 | 0.016 | flow, layout |
-| cell area (um2), utilisation | | 1535, 26% | | flow, layout |
+| setup slack (ns) | at least 0 | 0.069 | 0.087 | flow, layout |
+| hold slack (ns) | at least 0 | 0.053 | 0.020 | flow, layout |
+| cell area (um2), utilisation | | 1440, 26% | | flow, layout |
 
 The chain keeps its spacing at every corner: lvt PMOS cells give the hot corners rest margin, a constant-gm
 reference lifts vddr where it is least, a 0.7 attenuator at the VGA's input lowers its swing, and a two-stage
@@ -125,7 +126,7 @@ Four planted faults run in the same sign-off run, each a patch under tests/fault
 (the DR4 bound of rx_seq without Vo) against the logic bench, fault_vga (a thermometer cell wired to the next cell's
 enable) against the VGA bench's smallest step, fault_layout (detailed routing stopped after its first pass) against
 the flow's routing violations, and fault_slicer (the threshold DAC's sign switches at one fin) against training.
-In the whole sign-off run of a229747 all four faults were caught: fault_slicer by the training row (under the planted fault none of the model bench's ten points prints train_us), fault_layout by 2996 routing violations, fault_logic by the logic bench and fault_vga by the VGA's smallest step. The run ended SIGNOFF OPEN, with every failing row on signoff/pending, and `.ci/run` took 4184 s on 8 cores (spec 2947 s, faults 1235 s, with the tests beside them), over the 45 minute aim (signoff/pending, ci_time); a clean run of 09d77a7, which only shares the PRBS7 recurrence and the code clamp in a package and tidies the testbenches, gave the same figures in 2869 s (spec 2030 s, faults 835 s, four faults caught). The centring logic made rx_logic half again as large, so the flow bench took 110 CPU minutes against 55 in the clean run of ddf3c37 (2666 s), and the boost program about 70 simulated us a run against 48 (doc/design_notes.rst, Sign-off run over its time after the centring). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
+In the whole sign-off run of 7fb8be0 all four faults were caught: fault_slicer by the training row (under the planted fault none of the model bench's ten points prints train_us), fault_layout by 2468 routing violations, fault_logic by the logic bench and fault_vga by the VGA's smallest step. The run ended SIGNOFF OPEN, with every failing row on signoff/pending, and `.ci/run` took 1636 s on 8 cores (spec 1088 s, faults 546 s, with the tests beside them), within the 30 minute aim, against 2869 s for 09d77a7 and 4184 s for a229747 with the same figures. Every bench that needs the model now makes its own characterisation, the boost program stops past its margin's peak, the slicers' runs read their decisions sooner and start their searches nearer the answer, and 643 datapath registers of rx_logic take no reset and so no tie cell, so the flow bench took 2173 CPU seconds over 9 minutes 46 seconds and started 7 minutes into the run (doc/design_notes.rst, Sign-off run within its aim without shared results). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
 ss_hot and ff_cold), and `make stretch` runs both at all five corners (doc/runs/stretch.csv, on 294edd9, before the centring and the DAC's sign drivers, and not run again: no error in any of the ten lanes, smallest eyes 63.6 mV through 9 dB and 69.6 mV with doubled wires, both at ss_hot). The crossed corners and
 the block benches at doubled wire loads were not run again for this change (`make crossed`, `make wires`, results of
 fd6b4be in doc/runs/); the crossings that hold rows run in sign-off.
