@@ -8,11 +8,12 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import characterise  # noqa: E402
 import model  # noqa: E402
+import ngspice  # noqa: E402
 import reset  # noqa: E402
 
 ROOT = model.ROOT
-CHARACTERISATION = ROOT / "tests" / "cases" / "characterisation_tt.json"
 OFFSET_SEED = 7
 SLICER_SIGMA_MV = 12.0
 STAGE_SIGMA_MV = {"vga": 4.0, "ctle": 4.0, "postamp": 5.0}
@@ -313,16 +314,31 @@ CASES = [case_mission_240, case_mission_120, case_handover_down, case_handover_u
          case_centre_step_above, case_centre_step_below, case_centre_no_pattern]
 
 
+def blocks_at_typical(folder):
+    """The model's parameters from block runs at tt in this run's folder. The cases' stimuli are set for tt."""
+    point = ngspice.corner()
+    if point["name"] != "tt":
+        raise ValueError(f"the logic bench runs at tt, not at {point['name']}")
+    began = cpu()
+    found = characterise.characterise(point, folder)
+    print("note: model parameters from block runs at tt in this run")
+    print(f"cpu_characterise_s = {cpu() - began:.1f}")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--characterisation", default=str(CHARACTERISATION))
+    parser.add_argument("--characterisation", help="model parameters from this file, in place of block runs at tt")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "run" / "logic")))
     parser.add_argument("--case", action="append", help="run only these cases")
     args = parser.parse_args(argv)
-    path = pathlib.Path(args.characterisation)
-    characterisation = json.loads(path.read_text())
+    if args.characterisation:
+        path = pathlib.Path(args.characterisation)
+        characterisation = json.loads(path.read_text())
+        print(f"note: model parameters from {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    else:
+        characterisation = blocks_at_typical(pathlib.Path(args.dir) / "characterise")
     bench = Bench(characterisation, args.dir)
-    print(f"note: model parameters from {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     print(f"note: seeded offsets (seed {OFFSET_SEED}): slicers {SLICER_SIGMA_MV} mV sigma, stages "
           + ", ".join(f"{stage} {sigma} mV" for stage, sigma in STAGE_SIGMA_MV.items()))
     print(f"note: boost {bench.boost}, the best linear eye of the characterisation")

@@ -1998,8 +1998,9 @@ assumption, not a simulation, and the rate is an estimate.
      - 73
 
 The columns are the lane bench's characterisations at each corner in the whole sign-off run of fd6b4be. The
-committed tests/cases/characterisation_tt.json, which the logic bench reads, was made by the same code at tt outside
-that run. The CTLE is fitted to its response from the VGA's output at boost 0 in post-amplifier state 1, so that the
+logic bench characterises the blocks at tt in its own run folder, as the model, noise and lane benches do at theirs.
+The committed tests/cases/characterisation_tt.json, which the unit tests, doc/plots.py and make model-random read, was
+made by the same code at tt outside that run. The CTLE is fitted to its response from the VGA's output at boost 0 in post-amplifier state 1, so that the
 load of boost2's bypass on the VGA counts against it, and the change of the CTLE's gain under the post-amplifier's
 input in the other states counts against the post-amplifier. The channel's pulse peak is about 0.7 of what it was
 before the attenuator, and the noise at the slicer inputs about twice (signoff/pending, noise_margin).

@@ -657,7 +657,9 @@ Results handed from one bench to the next.
    noise benches run the boost program themselves. The noise bench's estimate stays a bench of its own rather than
    a part of the model bench, because the planted slicer fault reruns the training row at all ten of the model
    bench's points on two cores, and the boost program, .noise and estimate would add about two CPU minutes to five
-   of them.
+   of them. The logic bench read the committed tt characterisation, an earlier run's result, and now characterises
+   the blocks at tt in its own folder (61 CPU seconds); its fifteen cases printed the same lines as on the committed
+   file (signoff sim of the logic bench at tt).
 
 Boost program trained every boost past the peak.
    The boost program trained and scanned all eight boost codes, 65 to 99 CPU seconds a point on the model, at the

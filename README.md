@@ -45,8 +45,8 @@ the codes that the logic found on the model.
 Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of 7fb8be0 on 2026-12-22, which ran
 each bench named in the last column at every corner, unless another run is named. Lane and block figures come from the
 schematic, since no block is drawn. Training, the logic bench, the model's eye and the noise budget come from the
-real-number model, fitted to the schematic's block runs at the same corner in the same run (the logic bench reads the
-committed tt fit), and the noise from .noise runs of the schematic. The lane runs on the codes that the logic found on
+real-number model, fitted to the schematic's block runs at the same corner in the same bench's own run (the logic bench
+at tt), and the noise from .noise runs of the schematic. The lane runs on the codes that the logic found on
 the model. Figures in bold miss their limit. The rows marked "before" are from the sign-off run of fd6b4be, before the
 post-amplifier's feedback capacitors (doc/design_review.rst, Noise at the weak end of the input range).
 
@@ -146,7 +146,7 @@ Both install what they need from PyPI (numpy, pytest, matplotlib). They need ngs
 (iverilog, vvp) on PATH and the ASAP7 kit under PDK_ROOT (default /opt/pdk), with its OSDI model of BSIM-CMG.
 `make flow` takes the logic through the stock OpenROAD flow (OpenROAD-flow-scripts under FLOW_HOME, default
 /opt/orfs/flow), prints its figures and draws doc/img/layout_rx_logic.png. `make model` trains on the model alone
-at CORNER, `make noise` runs the boost program there and the noise budget at its codes, `make logic` runs the logic bench and the reset test, and `make model-random` runs 160,000 random
+at CORNER, `make noise` runs the boost program there and the noise budget at its codes, `make logic` characterises the blocks at tt and runs the logic bench on them and the reset test, and `make model-random` runs 160,000 random
 symbols through the model at tt and records them in doc/runs/model_random.txt. `make area` counts the lane's fins, resistors
 and capacitors from the netlists and estimates its area from assumed densities. `make crossed` runs every block bench at
 the eight crossed corners and `make wires` every block bench and the lane at doubled wire loads, three simulations
