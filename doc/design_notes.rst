@@ -710,7 +710,9 @@ Sign-off run within its aim without shared results.
    a229747 but for the flow's slacks and area. The flow started 7 minutes in, against 19 in the run of
    a229747, and took 2173 CPU seconds over 9 minutes 46 seconds. fault_slicer ended the faults check at 545 s, fault_layout at 370 s. A model, noise or lane run's
    characterisation took 43 to 58 CPU seconds at tt and the hot corners and 73 to 96 at the cold corners, so at
-   ff_cold it is over the 90 CPU seconds that the architecture gives it.
+   ff_cold it is over the 90 CPU seconds that the architecture gives it. The clean run of fcef48e, whose logic bench
+   characterises at tt itself, gave the same figures in 1697 s (spec 1123 s, faults 572 s, fault_logic 149 s in
+   place of 72).
 
 VGA bench lost its operating point at a crossed corner.
    At ss_cold with every resistor and capacitor 20% low, the VGA bench's AC run failed gmin and source stepping at

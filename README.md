@@ -126,7 +126,7 @@ Four planted faults run in the same sign-off run, each a patch under tests/fault
 (the DR4 bound of rx_seq without Vo) against the logic bench, fault_vga (a thermometer cell wired to the next cell's
 enable) against the VGA bench's smallest step, fault_layout (detailed routing stopped after its first pass) against
 the flow's routing violations, and fault_slicer (the threshold DAC's sign switches at one fin) against training.
-In the whole sign-off run of 7fb8be0 all four faults were caught: fault_slicer by the training row (under the planted fault none of the model bench's ten points prints train_us), fault_layout by 2468 routing violations, fault_logic by the logic bench and fault_vga by the VGA's smallest step. The run ended SIGNOFF OPEN, with every failing row on signoff/pending, and `.ci/run` took 1636 s on 8 cores (spec 1088 s, faults 546 s, with the tests beside them), within the 30 minute aim, against 2869 s for 09d77a7 and 4184 s for a229747 with the same figures. Every bench that needs the model now makes its own characterisation, the boost program stops past its margin's peak, the slicers' runs read their decisions sooner and start their searches nearer the answer, and 643 datapath registers of rx_logic take no reset and so no tie cell, so the flow bench took 2173 CPU seconds over 9 minutes 46 seconds and started 7 minutes into the run (doc/design_notes.rst, Sign-off run within its aim without shared results). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
+In the whole sign-off run of 7fb8be0 all four faults were caught: fault_slicer by the training row (under the planted fault none of the model bench's ten points prints train_us), fault_layout by 2468 routing violations, fault_logic by the logic bench and fault_vga by the VGA's smallest step. The run ended SIGNOFF OPEN, with every failing row on signoff/pending, and `.ci/run` took 1636 s on 8 cores (spec 1088 s, faults 546 s, with the tests beside them), within the 30 minute aim, against 2869 s for 09d77a7 and 4184 s for a229747 with the same figures. A clean run of fcef48e, whose logic bench makes its own characterisation at tt, gave the same figures and caught the same four faults in 1697 s (spec 1123 s, faults 572 s). Every bench that needs the model now makes its own characterisation, the boost program stops past its margin's peak, the slicers' runs read their decisions sooner and start their searches nearer the answer, and 643 datapath registers of rx_logic take no reset and so no tie cell, so the flow bench took 2173 CPU seconds over 9 minutes 46 seconds and started 7 minutes into the run (doc/design_notes.rst, Sign-off run within its aim without shared results). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
 ss_hot and ff_cold), and `make stretch` runs both at all five corners (doc/runs/stretch.csv, on 294edd9, before the centring and the DAC's sign drivers, and not run again: no error in any of the ten lanes, smallest eyes 63.6 mV through 9 dB and 69.6 mV with doubled wires, both at ss_hot). The crossed corners and
 the block benches at doubled wire loads were not run again for this change (`make crossed`, `make wires`, results of
 fd6b4be in doc/runs/); the crossings that hold rows run in sign-off.
