@@ -37,6 +37,12 @@ Ports
    * - ck0 to ck3
      - out
      - buffered phases, the logic's capture clocks
+   * - m
+     - out
+     - the monitor slicer's SR-latch output, sampled on ckm
+   * - ckm
+     - out
+     - the monitor's buffered clock, ph0 through monbuf
    * - code0 to code14
      - in
      - VGA gain, thermometer, 1 enables a cell
@@ -52,6 +58,9 @@ Ports
    * - dacS_0 to dacS_7
      - in
      - threshold code of slicer S, two's complement, about 2 mV a code
+   * - mon0 to mon7
+     - in
+     - the monitor's threshold code, as dacS
    * - ibias
      - in
      - 10 uA reference current into the pin
@@ -1587,7 +1596,8 @@ dropped while training runs, because the sequencer owns them then.
      - 0
      - [0] train, [1] scan, [3] inject, [4] clear: write 1 to start, read as 0. [2] loopback (the checker takes the
        generator). [5] manual (analog controls from the gain and trim registers, sequencer idle, train ignored).
-       [6] raw (in manual mode the trims drive the DACs directly). [7] mute (drives mute_o in manual mode)
+       [6] raw (in manual mode the trims drive the DACs directly). [7] mute (drives mute_o in manual mode).
+       [8] monitor scan: write 1 to start, read as 0
    * - 0x01
      - status
      - ro
@@ -1595,7 +1605,7 @@ dropped while training runs, because the sequencer owns them then.
      - [3:0] state (0 idle, 1 calibrate, 2 AGC, 3 mission, 4 failed, 5 centring). [8] mission reached with no
        flag. [9] cal_fail. [10] agc_saturated. [11] cal_timeout. [12] agc_timeout. [13] unsettled. [14] checker
        lock. [15] scan busy. [16] scan done. [17] AGC step limit. [18] centre_timeout. [19] centre_nolock.
-       [20] centre_fail
+       [20] centre_fail. [21] monitor busy. [22] monitor done. [23] mon_closed. [24] mon_timeout. [25] mon_limit
    * - 0x02
      - target
      - rw
@@ -1616,16 +1626,16 @@ dropped while training runs, because the sequencer owns them then.
      - ro
      - 0
      - [10:0] hits in the last AGC step, [23:16] AGC steps over all rounds, [27:24] rounds
-   * - 0x08 to 0x0a
+   * - 0x08 to 0x0b
      - trim
      - rw
      - 0
-     - four trims a word, slicer 4w+i at [8i+7:8i], two's complement
-   * - 0x0c to 0x0e
+     - four trims a word, slicer 4w+i at [8i+7:8i], two's complement; the monitor's trim is 0x0b [7:0]
+   * - 0x0c to 0x0f
      - dac
      - ro
      - 0
-     - the twelve DAC codes driven now, packed as trim
+     - the twelve DAC codes driven now, packed as trim; the monitor's code is 0x0f [7:0]
    * - 0x10
      - errors
      - ro
@@ -1657,6 +1667,23 @@ dropped while training runs, because the sequencer owns them then.
      - ro
      - 0
      - [7:0] lowest and [15:8] highest code of the zero-error run that holds the mission code, [16] valid
+   * - 0x18
+     - mon_cfg
+     - rw
+     - 0x07000145
+     - [3:0] log2 words a point, [7:4] settling words after a code step, [23:8] disagreements that end a walk,
+       [26:24] eyes to scan (bit k for eye k)
+   * - 0x19 to 0x1b
+     - mon_eye
+     - ro
+     - 0
+     - eye k at 0x19 + k: [7:0] lower and [15:8] upper edge, the last monitor codes below the target,
+       [16] valid, [17] closed, [18] an edge at the walk's limit
+   * - 0x1c
+     - mon_lag
+     - ro
+     - 0
+     - [2:0] lag of the monitor's bits in phase-0 symbols, [25:8] the disagreements at that lag, [31] valid
 
 Training
 ~~~~~~~~
@@ -1747,6 +1774,32 @@ The margin scan steps one slicer's DAC code from the first code to the last, set
 sums the checker's mismatches over 2^n words. Each point waits until scan_point is read with reg_re_i, so software
 sees every point. When the scan ends, the slicer returns to its mission code and scan_margin holds the zero-error
 run that contains that code. A train pulse aborts a scan.
+
+Monitor
+~~~~~~~
+
+The monitor is a thirteenth slicer with its own DAC on the slicer inputs, clocked by ckm, which is ph0 through
+monbuf, so it samples phase 0's symbols at phase 0's instant. Its bit m is captured on the falling edge of ckm, again
+on the rising edge, and retimed on ph0, and reaches the word clock through a ph0 shift register and a ph2 copy, four
+bits a word. Calibration trims it with the data slicers. Its trim has no room check, so a trim near the DAC's end
+shows as an edge at the walk's limit rather than as cal_fail.
+
+A write of ctrl[8] in mission starts a scan, unless the margin scan runs, and a margin scan is refused while the
+monitor scans. The scan first finds the lag between the monitor's bits and phase 0's symbols: parked at the middle
+eye's centre, it counts the middle eye's disagreements over one point at each lag of 0 to 7 phase-0 symbols and keeps
+the lag of fewest. It then runs the eyes set in mon_cfg, lower first. For eye k the monitor's code is its trim plus
+the centre offset of phase 0's slicer k (its mission code less its trim, from the codes that training left). A symbol
+disagrees when the monitor's bit differs from whether phase 0's decisions put it at level k + 1 or above. The monitor
+counts at the centre, then steps up one code at a time, settling s words (at least 4) and counting disagreements over
+2^n words at each code, until the count reaches the target. The last code below the target is the upper edge. The
+lower edge is found by the same walk down. A walk stops at half of round(2 Vo / 3) from the centre, or at the DAC's
+ends, with the limit flag. An eye that reaches the target at its centre is closed, and its edges are not valid.
+Between scans the monitor rests at the middle eye's centre, and the data path never sees it.
+
+The in-service height of eye k is the DAC's threshold half a code above the upper edge less that half a code below
+the lower edge, through the slicer bench's curve of the corner, or (upper - lower + 1) / Vo code of the outer level's
+height where the corner is not known. A point that does not end within its 2^n + s words plus the timeout register's
+count of word clocks ends the scan with mon_timeout. A train pulse aborts a scan.
 
 Layout
 ~~~~~~

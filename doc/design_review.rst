@@ -1095,3 +1095,173 @@ eye (Budgets, above). The slicer bench gives the step above and below code 0 wit
 (``dac_step_asymmetry``) and within 1.8% at every corner and crossing. Of the four DAC rows, dac_span_low_supply is
 now met (511.5 mV), and dac_span (461.7 mV at ss_hot), dac_lsb_spread (15.8% at ss_cold) and
 dac_lsb_spread_fast_passives (25.2%) stay open in signoff/pending with the attempts of doc/attempts/dac_span.rst.
+
+In-service monitor slicer
+-------------------------
+
+The only view of the eye inside the chip has been the vertical margin scan, which moves a data slicer's threshold and
+counts the checker's mismatches, so it needs the PRBS pattern and takes the lane out of service. A thirteenth slicer,
+the monitor, sits beside the data slicers on the post-amplifier's outputs with its own threshold DAC, and the logic
+compares its decisions with the data decisions of the same symbols. It maps the eye's vertical edges on live traffic
+and leaves the data untouched. The data slicers, their clocks and the logic's data path stay as they are. The
+monitor's clock ckm is taken from ph0 through a buffer of its own, the connection that the phase interpolator replaces
+later, so at home the monitor samples the symbols of phase 0 at phase 0's instant. The table and the paragraphs below
+are the change as built, after the review that follows them.
+
+The change
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 60 26
+
+   * - Block
+     - Change
+     - Ports
+   * - rx_lane
+     - The slicer and thdac cells as the thirteenth slicer (xs12, xt12) on sp, sn, clocked by ckm from a monitor
+       buffer (monbuf) on ph0. Its output m and ckm go to the logic.
+     - adds m, ckm, mon0 to mon7
+   * - monbuf (new cell)
+     - Two inverters, 1 and 2 fins a side, sized for one slicer, two capture flops and 3 fF of route at the fan-out
+       of clkbuf, which drives three slicers.
+     - ckin, ckout, vdd, vss
+   * - rx_seq
+     - Calibration trims thirteen slicers. The monitor's ones are its four bits a word, so it sees 64 decisions a
+       step like a data slicer. Its trim does not enter the cal_fail check, because the data lane must not fail on
+       the monitor.
+     - mon_i[3:0], trims 104 bits
+   * - rx_monitor (new)
+     - Captures m, aligns it with phase 0's symbols, drives the monitor's code, counts disagreements and walks each
+       eye's edges, below.
+     - see the datasheet
+   * - rx_regs
+     - ctrl[8] starts a monitor scan. Trim word 3 holds the monitor's trim, dac word 3 its code. mon_cfg, mon_lag and
+       three mon_eye registers, status[21] to status[25].
+     - monitor fields
+   * - rx_logic
+     - ckm_i and mon_i in, mon_code_o[7:0] out. The margin scan and the monitor scan exclude each other.
+     - ckm_i, mon_i, mon_code_o
+   * - flow
+     - ckm is a fifth clock at ph0's waveform, and m arrives on it as the data bits arrive on their phases.
+     - none
+
+Capture. m is captured on the falling edge of ckm (ckmb), again on its rising edge, and then retimed on ph0, the
+phase that begins the sampling edge's quadrant, two cycles after the sample. From there four monitor bits a word pass
+a ph0 shift register and a ph2 copy into the word clock's domain, as the data do in rx_demux, which is unchanged. The
+monitor's pipeline is longer than the data's, and the interpolator will change it with its quadrant, so the lag
+between the monitor's bits and the data's symbols is found by the logic, never assumed. A lag search parks the
+monitor at the middle eye's centre and counts, over one point of mon_cfg's words, the disagreements of the middle
+eye's rule at each of lags 0 to 7 phase-0 symbols at once, and keeps the lag of fewest. A scan starts with one, and
+mon_lag reports it with its count.
+
+Code. In calibration, and in manual raw mode, the monitor's code is its trim, as a data slicer's is. Otherwise it
+is its trim plus an offset. Idle, the offset parks the monitor at the middle eye's centre. For eye k (0 lower,
+1 middle, 2 upper) the centre offset is phase 0's slicer k's mission code less that slicer's trim, taken from the
+mission codes that training left, never from the codes driven, so that a margin scan cannot move it. The monitor's
+own offset drops out through its trim.
+
+Compare rule. While eye k is scanned, a phase-0 symbol counts as a disagreement when the monitor's bit differs from
+(ones >= k + 1), where ones is the number of phase 0's slicers that decided 1 on that symbol, the level that the
+decoder takes.
+
+Scan. A start in mission, with no margin scan running, finds the lag and then runs the eyes set in mon_cfg, lower
+first. For each eye the monitor first counts at the centre. From there it steps one code up at a time until the count
+over 2^n words (after s settling words, at least 4) reaches the target. The last code below the target is the upper
+edge. It then steps down from the centre in the same way for the lower edge. A step never goes beyond half of
+round(2 Vo / 3) from the centre, which is the next level's expected centre, so the data decision stays a valid
+reference. An eye whose centre already reaches the target is closed and gets no edges. An edge that reaches that
+limit, or code -128 or 127, is kept with a limit flag. The edges are reported in codes. The in-service height of eye
+k is the threshold at half a code above its upper edge less the threshold at half a code below its lower edge, which
+is midway to the first codes that reached the target, read through the slicer bench's measured DAC curve of the
+corner. On silicon the corner's curve is not known, so the height is also given against the AGC's Vo code, which
+does not depend on the corner.
+
+Time-out. Every point restarts a clock count, and a point that does not end within its own 2^n + s words plus the
+timeout register's count of word clocks ends the scan with mon_timeout set and the monitor parked. A train pulse
+aborts a scan.
+
+Budgets
+~~~~~~~
+
+Load and kickback. The monitor adds one slicer's input pair to sp, sn, a thirteenth of the slicers' gate load. The
+benches that load the post-amplifier with its next stage (ctle, vga_ctle and the characterisation's front end) now
+load it with thirteen slicers. At home the monitor evaluates with phase 0's slicers, so phase 0's instant carries four
+kickbacks instead of three, and the other phases' instants none from the monitor. Budget: at most 2 mV of data eye
+lost at any corner, taken from the lane's eye heights against the whole sign-off run before the change.
+
+Power. The slicer with its DAC takes about 0.125 mW and clkbuf about 0.375 mW at tt. monbuf drives a third of
+clkbuf's load, so the monitor's share is about 0.25 mW against its 0.3 mW line, and the lane (0.116 pJ/bit) stays
+far inside 0.75 pJ/bit. The lane bench's energy includes the monitor.
+
+Scan time. With the reset mon_cfg (32 words a point, 4 settling words, a target of 1) a point takes 36 words, 72 ns.
+At 240 mVppd the edges lie about 15 to 20 codes from each centre, so an eye takes about 40 points and three eyes about
+9 us. 32 words give each phase-0 symbol of the PRBS7 period once, because 127 is odd, so with a target of 1 the edges
+in the model are those of the whole pattern's eye at phase 0's instant.
+
+Height against the waveform. In the model, which is noiseless, the reported height differs from the waveform's
+smallest eye at phase 0's instant by the half-code rounding of each edge and the DAC curve's interpolation, a few
+millivolts. The model's monitor row holds it within 10 mV at every corner. On silicon the front end's noise (4.5 to
+7 mV rms at the slicer inputs) moves each edge inward by about the noise's quantile at the target over the symbols
+counted, so a reading depends on n and the target and is smaller than the noiseless eye.
+
+Counters. A point counts at most four disagreements a word over at most 2^15 words, 2^17, in an 18-bit counter; the
+target is 16 bits.
+
+Review
+~~~~~~
+
+The change, in the form first written (m captured on ph2 with phase 0's bits in rx_demux, a fixed alignment, no
+interlock with the margin scan, the shared time-out and a free settle field), was read against the specification and
+the plan by a reviewer who had no part in it. The reviewer found the compare rule at all three eyes with bubbles, the
+walk's limit against the edges, the counters, the words a point, the scan time, the calibration's room and the power
+sound, and ran no simulation. The five faults below were answered before the change was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - IM1
+     - The margin scan and the monitor scan could run together. The reset scan_cfg sweeps slicer 1, phase 0's middle
+       slicer, and a point held at code -128 makes it decide 1 on every symbol, so a level -3 symbol decodes as one
+       and eye 0's rule expects 1 where the monitor decides 0. A healthy lane reports two eyes closed.
+     - medium
+     - Each scan's start is refused while the other runs, and the centre offsets come from the mission codes that
+       training left, not from the codes driven.
+     - Unit case monitor_interlock.
+   * - IM2
+     - m captured on ph2 beside phase 0's bits cannot survive the interpolator. With d = 150 ps at home, m changes 200
+       to 300 ps after ph0 against a ph2 edge at 250 ps, so whether a bit makes that edge depends on corner and
+       overdrive, and a lag search cannot mend a setup violation. ckm also clocked nothing, and m had no input delay
+       in the constraints.
+     - medium
+     - The capture of the plan (ckmb, ckm, then ph0) is built now in rx_monitor, rx_demux stays as it is, and the
+       lag is found by the logic. ckm is a clock of the flow and m is constrained on it.
+     - Flow slack; logic bench monitor cases; unit case monitor_lag.
+   * - IM3
+     - The 10 mV agreement with the waveform had no support. At ss_cold a 35-code middle eye read through tt's 1.97 mV
+       a code is 13.9 mV low; the last code below the target on both sides reads up to 2 codes low; on silicon noise
+       moves each edge inward by about 1.9 sigma with 32 looks at each symbol and a target of 1.
+     - medium
+     - Edges are reported in codes and the height is taken between the half codes beyond them through the corner's
+       measured curve, and against Vo as well. The 10 mV row is held in the model at each corner's curve. Noise on
+       silicon is stated under the budgets.
+     - Model bench row monitor_height_error at every corner.
+   * - IM4
+     - The shared time-out of 1024 word clocks is shorter than a point of 2^10 + 4 words, so every first point timed
+       out, and a larger register also loosened every training step.
+     - low
+     - A point's time-out is its own word count plus the timeout register.
+     - Unit case monitor_timeout.
+   * - IM5
+     - With fewer than 3 settling words the samples taken at the previous code reach the count. From park at the
+       middle eye's centre, eye 0's first point judges about 3 stale samples at 0 mV, and any level -1 symbol among
+       them (58%) closes the eye.
+     - low
+     - At least 4 settling words, whatever mon_cfg holds.
+     - Unit case monitor_scan with a settle field of 0.
