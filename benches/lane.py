@@ -9,6 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import budget  # noqa: E402
 import characterise  # noqa: E402
 import model  # noqa: E402
+import monitor  # noqa: E402
 import ngspice  # noqa: E402
 import pam4  # noqa: E402
 import vga_ctle  # noqa: E402
@@ -29,6 +30,8 @@ PHASE_IMPEDANCE = 50
 LOWER, MIDDLE, UPPER = 0, 1, 2
 SLICERS = 12
 CAPTURE_LOAD = "1f"
+# 32 words give phase 0 every symbol of the PRBS7 period once
+MONITOR_WORDS = 32
 
 
 def controls(setting):
@@ -410,15 +413,23 @@ def main(argv=None):
     if args.bench == "noise":
         return estimate(point, folder, found, spent)
 
-    # the real logic on the model
+    # the real logic on the model; the model bench's training goes on to the monitor's scan of the mission eye
     began = cpu()
-    program = "train" if args.bench == "model" else "boost"
-    trained = model.simulate(found, folder / "model", program, point["vinppd"])
+    if args.bench == "model":
+        trained = model.simulate(found, folder / "model", "monitor", point["vinppd"], dump_mission=MONITOR_WORDS)
+    else:
+        trained = model.simulate(found, folder / "model", "boost", point["vinppd"])
     spent["model"] = cpu() - began
     report_training(trained)
     if "best_boost" in trained:
         report_openings(trained, found["slicer"])
     if args.bench == "model":
+        if trained.get("state") == 3:
+            openings = model.openings(trained, folder / "model" / "eye.txt")
+            print("note: the monitor's heights are read through the DAC's measured curve of this corner and compared "
+                  "with the openings of the model's waveform at the sampling instant, over the mission words before "
+                  "the scan")
+            monitor.report(trained, found["slicer"], openings)
         report_cpu(spent)
         return 0
     if trained.get("state") != 3:

@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import characterise  # noqa: E402
 import model  # noqa: E402
+import monitor  # noqa: E402
 import ngspice  # noqa: E402
 import reset  # noqa: E402
 
@@ -45,6 +46,7 @@ def offsets(seed=OFFSET_SEED):
     found = {f"slicer{s}_offset_mv": round(float(v), 3) for s, v in enumerate(draw.normal(0, SLICER_SIGMA_MV, 12))}
     for stage, sigma in STAGE_SIGMA_MV.items():
         found[f"{stage}_offset_mv"] = round(float(draw.normal(0, sigma)), 3)
+    found["monitor_offset_mv"] = round(float(draw.normal(0, SLICER_SIGMA_MV)), 3)
     return found
 
 
@@ -309,9 +311,79 @@ def case_loopback(bench):
     return problems, f"{result['errors']} errors in {result['checked_words']} words"
 
 
+# the model's monitor against the waveform's openings, as the model bench's row
+MONITOR_LIMIT_MV = 10.0
+# a post-cursor this large against the pulse's peak closes every eye
+ECHO = 0.9
+
+
+def monitor_scan(result):
+    """Problems with a monitor scan that must find every eye open, with the data clean while it ran."""
+    problems = []
+    if result["state"] != 3:
+        return [f"training ended in state {result['state']}"]
+    if result["monitor_done"] != 1 or result["monitor_closed"] or result["monitor_timeout"] or result["monitor_limit"]:
+        problems.append(f"scan done {result['monitor_done']}, closed {result['monitor_closed']}, time-out "
+                        f"{result['monitor_timeout']}, limit {result['monitor_limit']}")
+    if result["monitor_lag_valid"] != 1:
+        problems.append("no lag found")
+    if result["errors"] != 0 or result["decision_errors"] != 0 or result["checker_lock"] != 1:
+        problems.append(f"{result['errors']} checker errors and {result['decision_errors']} decision errors while the "
+                        "monitor scanned")
+    return problems
+
+
+def case_monitor_mission(bench):
+    """The monitor maps the three eyes in mission on the PRBS7 traffic, every eye open, the data clean, and the
+    smallest in-service height within MONITOR_LIMIT_MV of the waveform's smallest opening."""
+    result = bench.run("monitor_mission", "monitor", 0.24, dump_mission=32)
+    problems = monitor_scan(result)
+    if problems:
+        return problems, ""
+    slicer = bench.characterisation["slicer"]
+    heights = monitor.heights(result, slicer["codes"], slicer["threshold_v"])
+    openings = model.openings(result, bench.folder / "monitor_mission" / "eye.txt")
+    error = monitor.height_error(heights, openings)
+    if error * 1e3 > MONITOR_LIMIT_MV:
+        problems.append(f"height {heights.min() * 1e3:.1f} mV against an opening of {openings.min() * 1e3:.1f} mV")
+    return problems, (f"lag {result['monitor_lag']}, heights {' '.join(f'{h * 1e3:.1f}' for h in heights)} mV against "
+                      f"{' '.join(f'{o * 1e3:.1f}' for o in openings)}, {result['monitor_us']:.1f} us, "
+                      f"{result['checked_words']} words clean")
+
+
+def echoed(characterisation, echo=ECHO):
+    """The characterisation with the channel's pulse plus echo times itself one UI later."""
+    changed = json.loads(json.dumps(characterisation))
+    pulse = np.asarray(changed["channel"]["pulse_v"], float)
+    shift = int(round(changed["ui_s"] / changed["channel"]["dt_s"]))
+    if not 0 < shift < pulse.size:
+        raise ValueError("the channel's pulse is shorter than a UI")
+    later = np.zeros_like(pulse)
+    later[shift:] = pulse[:-shift]
+    changed["channel"]["pulse_v"] = [float(v) for v in pulse + echo * later]
+    return changed
+
+
+def case_monitor_closed(bench):
+    """A channel whose echo closes every eye: training ends in mission with a flag, and the monitor's scan ends with
+    every eye closed and the closed flag set."""
+    result = bench.run("monitor_closed", "monitor", 0.24, echoed(bench.characterisation))
+    if result["state"] != 3:
+        return [f"training ended in state {result['state']}, so no scan ran"], ""
+    problems = []
+    if result["monitor_done"] != 1 or result["monitor_closed"] != 1 or result["monitor_timeout"]:
+        problems.append(f"scan done {result['monitor_done']}, closed {result['monitor_closed']}, time-out "
+                        f"{result['monitor_timeout']}")
+    open_eyes = [eye for eye in range(3) if result[f"monitor_eye{eye}_valid"] or not result[f"monitor_eye{eye}_closed"]]
+    if open_eyes:
+        problems.append(f"eyes {open_eyes} not reported closed")
+    return problems, f"flags {result['flags']}, every eye closed, {result['monitor_us']:.1f} us"
+
+
 CASES = [case_mission_240, case_mission_120, case_handover_down, case_handover_up, case_cal_fail, case_cal_no_room,
          case_agc_saturated, case_cal_timeout, case_agc_timeout, case_margin_scan, case_scan_edges, case_loopback,
-         case_centre_step_above, case_centre_step_below, case_centre_no_pattern]
+         case_centre_step_above, case_centre_step_below, case_centre_no_pattern, case_monitor_mission,
+         case_monitor_closed]
 
 
 def blocks_at_typical(folder):

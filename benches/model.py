@@ -19,7 +19,7 @@ FAULT = re.compile(r"(?im)^\s*(error|fatal|vvp error)\b|\berror:|assert(ion)? fa
 # notes that Icarus prints for rtl/ while it compiles; they change nothing
 COMPILE_NOTES = re.compile(r"sorry: (constant selects in always_\* processes|case unique/unique0 qualities are ignored)", re.I)
 TRAINING = ["state", "mission_clean", "flags", "vga_code", "coarse", "boost", "agc_steps", "agc_rounds"]
-TRAINING += [f"trim{s}" for s in range(12)] + [f"dac{s}" for s in range(12)]
+TRAINING += [f"trim{s}" for s in range(12)] + [f"dac{s}" for s in range(12)] + ["mon_trim", "mon_code"]
 COUNT = ["decision_errors", "decisions", "checker_lock", "errors", "checked_words", "bubbles"]
 EXPECTED = {
     "train": TRAINING,
@@ -29,8 +29,13 @@ EXPECTED = {
     "eye": ["vga_code", "coarse", "boost", "dump_start_ps"] + [f"dac{s}" for s in range(12)] + COUNT,
     "random": TRAINING,
     "loopback": ["checker_lock", "errors", "checked_words", "injects"],
+    "monitor": TRAINING,
 }
-DEFAULT_BOUND_US = {"train": 60, "stop": 60, "scan": 80, "boost": 300, "eye": 30, "random": 200, "loopback": 10}
+MONITOR = ["monitor_done", "monitor_closed", "monitor_timeout", "monitor_limit", "monitor_us", "monitor_lag_valid",
+           "monitor_lag", "monitor_lag_misses", "monitor_trim"]
+MONITOR += [f"monitor_eye{k}_{part}" for k in range(3) for part in ("lower", "upper", "valid", "closed", "limit")]
+DEFAULT_BOUND_US = {"train": 60, "stop": 60, "scan": 80, "boost": 300, "eye": 30, "random": 200, "loopback": 10,
+                    "monitor": 120}
 
 
 class ModelError(RuntimeError):
@@ -100,6 +105,8 @@ def check(result, program, text, log):
             raise ModelError(f"training printed train_us with flags '{result['flags']}', see {log}")
         if result.get("state") == 3 and program in ("train", "random") and not all(name in result for name in COUNT):
             raise ModelError(f"the run reached mission but printed no checker counts, see {log}")
+        if result.get("state") == 3 and program == "monitor" and not all(name in result for name in MONITOR + COUNT):
+            raise ModelError(f"the run reached mission but printed no monitor scan, see {log}")
     if program == "boost":
         check_sweep(result, log)
 
@@ -202,6 +209,12 @@ def eye(result, path, fine_step=1e-12):
     grid, fine, sent, first_time, _ = eye_samples(result, path, fine_step)
     heights, widths, best, _ = pam4.eyes(grid, fine, sent, first_time, step=grid[1] - grid[0])
     return heights, widths, best
+
+
+def openings(result, path, fine_step=1e-12):
+    """Each eye's opening at the sampling instant, in V, of an eye run's dump."""
+    grid, fine, sent, first_time, _ = eye_samples(result, path, fine_step)
+    return pam4.openings_at(grid, fine, sent, first_time)
 
 
 def eye_centres(result, path, fine_step=1e-12):

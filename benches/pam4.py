@@ -121,6 +121,14 @@ def eye_centres(time, signal, sent, first, ui=UI):
                      for eye in range(3)])
 
 
+def openings_at(time, signal, sent, first, ui=UI):
+    """Opening of each eye at the sampling instants first + n * ui: the lowest sample above the eye less the highest
+    below it, eyes ordered low to high, in V. A closed eye's opening is negative."""
+    time, signal, sent, centres = _compared(time, signal, sent, first, ui)
+    sample = np.interp(centres, time, signal)
+    return np.array([sample[sent >= LEVELS[eye + 1]].min() - sample[sent <= LEVELS[eye]].max() for eye in range(3)])
+
+
 def threshold_errors(thresholds, centres):
     """Largest distance between each eye's thresholds, one a phase ([phase][eye] in V), and its centre (V)."""
     thresholds, centres = np.asarray(thresholds, float), np.asarray(centres, float)

@@ -7,7 +7,9 @@ module rx_lane_model (
   input  logic [1:0]  coarse_i,
   input  logic [2:0]  boost_i,
   input  logic [95:0] dac_code_i,
-  output logic [11:0] d_o
+  input  logic [7:0]  mon_code_i,
+  output logic [11:0] d_o,
+  output logic        mon_o
 );
   import lane_params::*;
 
@@ -15,6 +17,7 @@ module rx_lane_model (
   real data_start_ps = 1000.0;
   real vga_offset_v = 0.0, ctle_offset_v = 0.0, postamp_offset_v = 0.0;
   real slicer_offset_v [12];
+  real monitor_offset_v = 0.0;
   int dump_file = 0;
 
   real history_v [4] = '{0.0, 0.0, 0.0, 0.0};
@@ -40,6 +43,11 @@ module rx_lane_model (
     always @(configured) u_slicer.setup(slicer_offset_v[s]);
     always @(strobe[s / 3]) u_slicer.decide(sampled_v[s / 3], sample_ps[s / 3]);
   end
+
+  // the monitor's clock is ph0 through its own buffer, so it samples with phase 0
+  slicer u_monitor (.code_i(mon_code_i), .d_o(mon_o));
+  always @(configured) u_monitor.setup(monitor_offset_v);
+  always @(strobe[0]) u_monitor.decide(sampled_v[0], sample_ps[0]);
 
   for (genvar k = 0; k < 4; k++) begin : g_phase
     always @(posedge ph_i[k]) if (loaded) begin

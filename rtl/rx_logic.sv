@@ -3,6 +3,8 @@ module rx_logic (
   input  logic        rst_ni,
   input  logic [3:0]  ph_i,
   input  logic [11:0] d_i,
+  input  logic        ckm_i,
+  input  logic        mon_i,
   input  logic        reg_we_i,
   input  logic        reg_re_i,
   input  logic [5:0]  reg_addr_i,
@@ -13,6 +15,7 @@ module rx_logic (
   output logic [1:0]  coarse_o,
   output logic [2:0]  boost_o,
   output logic [95:0] dac_code_o,
+  output logic [7:0]  mon_code_o,
   output logic [31:0] data_o
 );
 
@@ -32,13 +35,14 @@ module rx_logic (
   logic [23:0] timeout;
   logic [3:0]  code;
   logic [1:0]  coarse;
-  logic [95:0] trim;
+  logic [103:0] trim;
   logic [31:0] scan_config;
   logic        scan_read;
 
   logic        training, trim_we, gain_we, seq_mute;
   logic [1:0]  seq_coarse;
-  logic [95:0] seq_trim, seq_dac;
+  logic [103:0] seq_trim;
+  logic [95:0] seq_dac;
   logic [3:0]  seq_code, state;
   logic        cal_fail, saturated, cal_timeout, agc_timeout, unsettled, step_limit;
   logic        centre_step, centre_done, centre_timeout, centre_nolock, centre_fail;
@@ -52,6 +56,12 @@ module rx_logic (
   logic [7:0]  scan_code;
   logic [31:0] scan_point;
   logic [16:0] scan_margin;
+
+  logic        monitor, monitor_busy, monitor_done, monitor_closed, monitor_timeout, monitor_limit;
+  logic [31:0] monitor_config;
+  logic [3:0]  monitor_bits;
+  logic [56:0] monitor_eyes;
+  logic [15:0] monitor_lag;
 
   rx_demux u_demux (
     .clk_i,
@@ -101,6 +111,7 @@ module rx_logic (
     .timeout_i     (timeout),
     .valid_i       (word_valid),
     .therm_i       (therm),
+    .mon_i         (monitor_bits),
     .trim_i        (trim),
     .code_i        (code),
     .coarse_i      (coarse),
@@ -148,7 +159,7 @@ module rx_logic (
   margin_scan u_scan (
     .clk_i,
     .rst_ni,
-    .start_i      (scan && !training),
+    .start_i      (scan && !training && !monitor_busy),
     .abort_i      (training),
     .config_i     (scan_config),
     .read_i       (scan_read),
@@ -162,6 +173,35 @@ module rx_logic (
     .done_o       (scan_done),
     .point_o      (scan_point),
     .margin_o     (scan_margin)
+  );
+
+  // the monitor scans only in mission and never beside the margin scan, whose codes it compares against
+  rx_monitor u_monitor (
+    .clk_i,
+    .rst_ni,
+    .ph_i,
+    .ckm_i,
+    .mon_i,
+    .start_i     (monitor && (state == 4'd3) && !training && !scan_busy),
+    .abort_i     (training),
+    .raw_i       ((state == 4'd1) || (manual && raw)),
+    .config_i    (monitor_config),
+    .timeout_i   (timeout),
+    .target_i    (target),
+    .valid_i     (word_valid),
+    .therm_i     (therm),
+    .trim_i      (trim[103:96]),
+    .mission_i   (centre_dac[23:0]),
+    .data_trim_i (trim[23:0]),
+    .bits_o      (monitor_bits),
+    .code_o      (mon_code_o),
+    .busy_o      (monitor_busy),
+    .done_o      (monitor_done),
+    .closed_o    (monitor_closed),
+    .timeout_o   (monitor_timeout),
+    .limit_o     (monitor_limit),
+    .eyes_o      (monitor_eyes),
+    .lag_o       (monitor_lag)
   );
 
   rx_regs u_regs (
@@ -188,6 +228,8 @@ module rx_logic (
     .trim_o          (trim),
     .scan_config_o   (scan_config),
     .scan_read_o     (scan_read),
+    .monitor_o       (monitor),
+    .monitor_config_o (monitor_config),
     .training_i      (training),
     .trim_we_i       (trim_we),
     .trim_i          (seq_trim),
@@ -216,7 +258,15 @@ module rx_logic (
     .scan_done_i     (scan_done),
     .point_i         (scan_point),
     .margin_i        (scan_margin),
-    .dac_i           (dac_code_o)
+    .dac_i           (dac_code_o),
+    .monitor_busy_i  (monitor_busy),
+    .monitor_done_i  (monitor_done),
+    .monitor_closed_i (monitor_closed),
+    .monitor_timeout_i (monitor_timeout),
+    .monitor_limit_i (monitor_limit),
+    .monitor_eyes_i  (monitor_eyes),
+    .monitor_lag_i   (monitor_lag),
+    .monitor_code_i  (mon_code_o)
   );
 
   // analog controls

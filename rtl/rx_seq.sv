@@ -18,13 +18,14 @@ module rx_seq #(
   input  logic [23:0] timeout_i,
   input  logic        valid_i,
   input  logic [47:0] therm_i,
-  input  logic [95:0] trim_i,
+  input  logic [3:0]  mon_i,
+  input  logic [103:0] trim_i,
   input  logic [3:0]  code_i,
   input  logic [1:0]  coarse_i,
   input  logic        centre_step_i,
   input  logic        centre_done_i,
   output logic        trim_we_o,
-  output logic [95:0] trim_o,
+  output logic [103:0] trim_o,
   output logic        gain_we_o,
   output logic [3:0]  code_o,
   output logic [1:0]  coarse_o,
@@ -61,7 +62,7 @@ module rx_seq #(
   logic [2:0]  bit_q, bit_d;
   logic [6:0]  words_q, words_d;
   logic [23:0] clocks_q, clocks_d;
-  logic [11:0][6:0] ones_q, ones_d;
+  logic [12:0][6:0] ones_q, ones_d;
   logic [10:0] hits_q, hits_d;
   logic        prev_valid_q, prev_valid_d;
   logic        prev_up_q, prev_up_d;
@@ -83,11 +84,11 @@ module rx_seq #(
   logic        centre_timeout_q, centre_timeout_d;
   logic [7:0]  mission_step_q;
 
-  logic [11:0][2:0] word_ones;
+  logic [12:0][2:0] word_ones;
   logic [4:0]  word_hits;
   logic        counting, last_word, timed_out;
   logic [7:0]  mission_step, upper_step;
-  logic [95:0] trim_first, trim_next;
+  logic [103:0] trim_first, trim_next;
   logic        trim_bad;
 
   logic [10:0] hits_total;
@@ -98,7 +99,7 @@ module rx_seq #(
   logic        agc_saturated, agc_limit;
   logic        agc_prev_valid;
 
-  // ones of each slicer in this word, symbol p from phase p % 4
+  // ones of each slicer in this word, symbol p from phase p % 4, and the monitor's four
   always_comb begin
     for (int s = 0; s < 12; s++) begin
       word_ones[s] = '0;
@@ -106,6 +107,7 @@ module rx_seq #(
         word_ones[s] = word_ones[s] + 3'(therm_i[45 - 3 * (4 * m + s / 3) + s % 3]);
       end
     end
+    word_ones[12] = 3'(mon_i[0]) + 3'(mon_i[1]) + 3'(mon_i[2]) + 3'(mon_i[3]);
     word_hits = 5'(word_ones[2]) + 5'(word_ones[5]) + 5'(word_ones[8]) + 5'(word_ones[11]);
   end
 
@@ -113,14 +115,15 @@ module rx_seq #(
   assign mission_step = mission_step_q;
   assign timed_out    = (clocks_q >= timeout_i);
 
-  // binary search in offset binary, one bit a step, all slicers at once
+  // binary search in offset binary, one bit a step, all slicers and the monitor at once. the monitor's trim takes no
+  // part in cal_fail, so that the data lane never fails on it
   always_comb begin
     logic [7:0]        biased;
     logic [6:0]        total;
     logic signed [9:0] trim;
 
     trim_bad = 1'b0;
-    for (int s = 0; s < 12; s++) begin
+    for (int s = 0; s < 13; s++) begin
       trim_first[8*s +: 8] = 8'h00;
       biased = trim_i[8*s +: 8] ^ 8'h80;
       total  = ones_q[s] + 7'(word_ones[s]);
@@ -130,9 +133,11 @@ module rx_seq #(
 
       // DR4: a trim needs room for +Vo above it, and a lower slicer room for its mission step below it
       trim = $signed({{2{trim_next[8*s+7]}}, trim_next[8*s +: 8]});
-      if (trim == -10'sd128) trim_bad = 1'b1;
-      if (trim > 10'sd127 - $signed(10'(target_i))) trim_bad = 1'b1;
-      if ((s % 3 == 0) && (trim - $signed(10'(mission_step)) < -10'sd128)) trim_bad = 1'b1;
+      if (s < 12) begin
+        if (trim == -10'sd128) trim_bad = 1'b1;
+        if (trim > 10'sd127 - $signed(10'(target_i))) trim_bad = 1'b1;
+        if ((s % 3 == 0) && (trim - $signed(10'(mission_step)) < -10'sd128)) trim_bad = 1'b1;
+      end
     end
   end
 
@@ -229,7 +234,7 @@ module rx_seq #(
       if (valid_i) words_d = words_q + 7'd1;
     end
     if (counting && (state_q == Calibrate)) begin
-      for (int s = 0; s < 12; s++) ones_d[s] = ones_q[s] + 7'(word_ones[s]);
+      for (int s = 0; s < 13; s++) ones_d[s] = ones_q[s] + 7'(word_ones[s]);
     end
     if (counting && (state_q == Agc)) hits_d = hits_q + 11'(word_hits);
 
@@ -239,7 +244,7 @@ module rx_seq #(
           trim_we_o = 1'b1;
           words_d   = '0;
           clocks_d  = '0;
-          for (int s = 0; s < 12; s++) ones_d[s] = '0;
+          for (int s = 0; s < 13; s++) ones_d[s] = '0;
           if (bit_q != 3'd0) begin
             bit_d = bit_q - 3'd1;
           end else if (trim_bad) begin
@@ -324,7 +329,7 @@ module rx_seq #(
       bit_d          = 3'd7;
       words_d        = '0;
       clocks_d       = '0;
-      for (int s = 0; s < 12; s++) ones_d[s] = '0;
+      for (int s = 0; s < 13; s++) ones_d[s] = '0;
       round_valid_d  = 1'b0;
       rounds_d       = '0;
       steps_d        = '0;

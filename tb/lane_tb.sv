@@ -7,8 +7,10 @@ module lane_tb;
   localparam logic [5:0] AddrGain = 6'h04, AddrAgc = 6'h05, AddrTrim = 6'h08, AddrDac = 6'h0c;
   localparam logic [5:0] AddrErrors = 6'h10, AddrChecked = 6'h11, AddrBubbles = 6'h12;
   localparam logic [5:0] AddrScanCfg = 6'h14, AddrPoint = 6'h15, AddrMargin = 6'h16;
+  localparam logic [5:0] AddrMonCfg = 6'h18, AddrMonEye = 6'h19, AddrMonLag = 6'h1c;
   localparam logic [31:0] CtrlTrain = 32'h01, CtrlScan = 32'h02, CtrlLoopback = 32'h04, CtrlInject = 32'h08;
   localparam logic [31:0] CtrlClear = 32'h10, CtrlManual = 32'h20, CtrlRaw = 32'h40, CtrlMute = 32'h80;
+  localparam logic [31:0] CtrlMonitor = 32'h100;
   localparam real UiPs = 125.0;
   localparam real DataStartPs = 2000.0;
   localparam real ResetPs = 5000.0;
@@ -16,6 +18,8 @@ module lane_tb;
   logic        clk = 1'b0, rst_n;
   logic [3:0]  ph = '0;
   logic [11:0] d;
+  logic        mon;
+  logic [7:0]  mon_code;
   logic        reg_we = 1'b0, reg_re = 1'b0;
   logic [5:0]  reg_addr = '0;
   logic [31:0] reg_wdata = '0, reg_rdata;
@@ -31,6 +35,8 @@ module lane_tb;
     .rst_ni      (rst_n),
     .ph_i        (ph),
     .d_i         (d),
+    .ckm_i       (ph[0]),
+    .mon_i       (mon),
     .reg_we_i    (reg_we),
     .reg_re_i    (reg_re),
     .reg_addr_i  (reg_addr),
@@ -41,6 +47,7 @@ module lane_tb;
     .coarse_o    (coarse),
     .boost_o     (boost),
     .dac_code_o  (dac_code),
+    .mon_code_o  (mon_code),
     .data_o      (data)
   );
 
@@ -51,7 +58,9 @@ module lane_tb;
     .coarse_i   (coarse),
     .boost_i    (boost),
     .dac_code_i (dac_code),
-    .d_o        (d)
+    .mon_code_i (mon_code),
+    .d_o        (d),
+    .mon_o      (mon)
   );
 
   string program_name, params_path, dump_path;
@@ -187,6 +196,8 @@ module lane_tb;
       for (int i = 0; i < 4; i++) $display("trim%0d = %0d", 4 * w + i, $signed(value[8*i +: 8]));
     end
     report_dacs();
+    read(AddrTrim + 6'd3, value);
+    $display("mon_trim = %0d", $signed(value[7:0]));
     $display("instant_ps = %.3f", instant_ps);
   endtask
 
@@ -196,6 +207,8 @@ module lane_tb;
       read(AddrDac + 6'(w), value);
       for (int i = 0; i < 4; i++) $display("dac%0d = %0d", 4 * w + i, $signed(value[8*i +: 8]));
     end
+    read(AddrDac + 6'd3, value);
+    $display("mon_code = %0d", $signed(value[7:0]));
   endtask
 
   // the harness also compares every decision with the symbol that was sent
@@ -516,6 +529,66 @@ module lane_tb;
     end
   endtask
 
+
+  // the monitor's scan in mission while the checker counts, after the eye of the mission words that it maps
+  task automatic program_monitor();
+    logic [31:0] status, value;
+    int config_word, words, polls;
+    real began_ps;
+    train(status);
+    report_training(status);
+    if (status[3:0] != 4'd3) return;
+    if ($value$plusargs("dump_mission=%d", words) && words != 0) begin
+      open_dump();
+      wait_words(words);
+      close_dump();
+    end
+    if ($value$plusargs("monitor_config=%h", config_word)) write(AddrMonCfg, config_word);
+    control(CtrlClear);
+    decision_errors = 0;
+    decisions = 0;
+    counting = 1'b1;
+    control(CtrlMonitor);
+    began_ps = $realtime;
+    polls = 0;
+    do begin
+      wait_words(8);
+      read(AddrStatus, status);
+      polls++;
+    end while (status[21] && polls < 20000);
+    counting = 1'b0;
+    $display("monitor_done = %0d", status[22]);
+    $display("monitor_closed = %0d", status[23]);
+    $display("monitor_timeout = %0d", status[24]);
+    $display("monitor_limit = %0d", status[25]);
+    $display("monitor_us = %.4f", ($realtime - began_ps) * 1e-6);
+    read(AddrMonLag, value);
+    $display("monitor_lag_valid = %0d", value[31]);
+    $display("monitor_lag = %0d", value[2:0]);
+    $display("monitor_lag_misses = %0d", value[19:8]);
+    for (int k = 0; k < 3; k++) begin
+      read(AddrMonEye + 6'(k), value);
+      $display("monitor_eye%0d_lower = %0d", k, $signed(value[7:0]));
+      $display("monitor_eye%0d_upper = %0d", k, $signed(value[15:8]));
+      $display("monitor_eye%0d_valid = %0d", k, value[16]);
+      $display("monitor_eye%0d_closed = %0d", k, value[17]);
+      $display("monitor_eye%0d_limit = %0d", k, value[18]);
+    end
+    read(AddrTrim + 6'd3, value);
+    $display("monitor_trim = %0d", $signed(value[7:0]));
+    $display("decision_errors = %0d", decision_errors);
+    $display("decisions = %0d", decisions);
+    read(AddrStatus, value);
+    $display("checker_lock = %0d", value[14]);
+    read(AddrErrors, value);
+    $display("errors = %0d", value);
+    read(AddrChecked, value);
+    $display("checked_words = %0d", value);
+    read(AddrBubbles, value);
+    $display("bubbles = %0d", value);
+    report_dacs();
+  endtask
+
   task automatic program_loopback();
     logic [31:0] value;
     int injects;
@@ -572,6 +645,7 @@ module lane_tb;
     if ($value$plusargs("vga_offset_mv=%f", value)) u_lane.vga_offset_v = value * 1e-3;
     if ($value$plusargs("ctle_offset_mv=%f", value)) u_lane.ctle_offset_v = value * 1e-3;
     if ($value$plusargs("postamp_offset_mv=%f", value)) u_lane.postamp_offset_v = value * 1e-3;
+    if ($value$plusargs("monitor_offset_mv=%f", value)) u_lane.monitor_offset_v = value * 1e-3;
     for (int s = 0; s < 12; s++)
       if ($value$plusargs($sformatf("slicer%0d_offset_mv=%%f", s), value)) u_lane.slicer_offset_v[s] = value * 1e-3;
     u_lane.vinppd = vinppd_v;
@@ -616,6 +690,7 @@ module lane_tb;
     else if (program_name == "random") program_random();
     else if (program_name == "scan") program_scan();
     else if (program_name == "loopback") program_loopback();
+    else if (program_name == "monitor") program_monitor();
     else if (program_name == "stop") program_stop();
     else $error("unknown program %s", program_name);
     $display("sim_us = %.4f", $realtime * 1e-6);

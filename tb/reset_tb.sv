@@ -5,6 +5,8 @@ module reset_tb;
   logic        clk, rst_n;
   logic [3:0]  ph;
   logic [11:0] d;
+  logic        mon;
+  logic [7:0]  mon_code;
   logic        reg_we, reg_re;
   logic [5:0]  reg_addr;
   logic [31:0] reg_wdata, reg_rdata;
@@ -19,6 +21,8 @@ module reset_tb;
     .rst_ni      (rst_n),
     .ph_i        (ph),
     .d_i         (d),
+    .ckm_i       (ph[0]),
+    .mon_i       (mon),
     .reg_we_i    (reg_we),
     .reg_re_i    (reg_re),
     .reg_addr_i  (reg_addr),
@@ -29,6 +33,7 @@ module reset_tb;
     .coarse_o    (coarse),
     .boost_o     (boost),
     .dac_code_o  (dac_code),
+    .mon_code_o  (mon_code),
     .data_o      (data)
   );
 
@@ -53,6 +58,7 @@ module reset_tb;
     total += unknown_bits({127'd0, coarse}, 1);
     total += unknown_bits({125'd0, boost}, 3);
     total += unknown_bits({32'd0, dac_code}, 96);
+    total += unknown_bits({120'd0, mon_code}, 8);
     total += unknown_bits({96'd0, data}, 32);
     $display("unknown bits %s = %0d", label, total);
   endtask
@@ -82,9 +88,11 @@ module reset_tb;
   end
 
   always @(posedge ph[0]) d <= #60 {d[10:0], ~d[11] ^ d[4]};
+  always @(posedge ph[0]) mon <= #60 d[7];
 
   initial begin
     d         = 12'h5a3;
+    mon       = 1'b0;
     reg_we    = 1'b0;
     reg_re    = 1'b0;
     reg_addr  = '0;

@@ -16,7 +16,8 @@ LOGIC_CASES = [
     "mission_240", "mission_120", "mission_coarse", "handover_down", "handover_up", "dr4_pass", "dr4_fail",
     "dr4_target", "dr4_rail", "dr4_lower", "saturate_low", "saturate_high", "timeout_calibrate", "timeout_agc",
     "no_timeout", "rounds_ahead", "rounds_unsettled", "scan", "manual", "registers", "centre_asymmetric",
-    "centre_no_pattern", "centre_timeout", "centre_clamp",
+    "centre_no_pattern", "centre_timeout", "centre_clamp", "monitor_scan", "monitor_settle", "monitor_closed",
+    "monitor_interlock", "monitor_timeout",
 ]
 SUMMARY = re.compile(r"^(?P<name>[\w ]+?)(?: clock delay \d+ ps)?: checks = (?P<checks>\d+) failures = (?P<failures>\d+)$",
                      re.M)

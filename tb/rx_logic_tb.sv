@@ -7,6 +7,8 @@ module rx_logic_tb;
   logic        clk, rst_n;
   logic [3:0]  ph;
   logic [11:0] d;
+  logic        mon;
+  logic [7:0]  mon_code;
   logic        reg_we, reg_re;
   logic [5:0]  reg_addr;
   logic [31:0] reg_wdata, reg_rdata;
@@ -22,6 +24,8 @@ module rx_logic_tb;
     .rst_ni      (rst_n),
     .ph_i        (ph),
     .d_i         (d),
+    .ckm_i       (ph[0]),
+    .mon_i       (mon),
     .reg_we_i    (reg_we),
     .reg_re_i    (reg_re),
     .reg_addr_i  (reg_addr),
@@ -32,6 +36,7 @@ module rx_logic_tb;
     .coarse_o    (coarse),
     .boost_o     (boost),
     .dac_code_o  (dac_code),
+    .mon_code_o  (mon_code),
     .data_o      (data)
   );
 
@@ -41,6 +46,7 @@ module rx_logic_tb;
   real    ahead_mv;
   real    noise_mv;
   real    offset_mv [12];
+  real    monitor_offset_mv;
   real    rescale;
   real    lsb_above_mv, lsb_below_mv;
   bit     phases_on;
@@ -66,6 +72,12 @@ module rx_logic_tb;
     int code;
     code = $signed(dac_code[8*s +: 8]);
     return offset_mv[s] + ((code >= 0) ? lsb_above_mv : lsb_below_mv) * code;
+  endfunction
+
+  function automatic real monitor_threshold_mv();
+    int code;
+    code = $signed(mon_code);
+    return monitor_offset_mv + ((code >= 0) ? lsb_above_mv : lsb_below_mv) * code;
   endfunction
 
   // the code whose threshold lies at the centre of slicer s's eye
@@ -131,6 +143,12 @@ module rx_logic_tb;
         real noise;
         noise = (noise_mv > 0.0) ? $dist_normal(seed, 0, $rtoi(noise_mv * 1000.0)) / 1000.0 : 0.0;
         d[3*k + j] <= #60 (signal_mv + noise > threshold_mv(3 * k + j));
+      end
+      // the monitor samples phase 0's symbols on ckm, which is ph0 here
+      if (k == 0) begin
+        real noise;
+        noise = (noise_mv > 0.0) ? $dist_normal(seed, 0, $rtoi(noise_mv * 1000.0)) / 1000.0 : 0.0;
+        mon <= #60 (signal_mv + noise > monitor_threshold_mv());
       end
       edges++;
     end
@@ -282,6 +300,53 @@ module rx_logic_tb;
     end
   endtask
 
+
+  // monitor scan from a ctrl write to done or a bound of polls; returns the status at the end
+  task automatic monitor_run(output logic [31:0] status, input int polls = 4000);
+    write(6'h00, 32'h100);
+    status = '0;
+    for (int poll = 0; poll < polls; poll++) begin
+      repeat (8) @(posedge clk);
+      read(6'h01, status);
+      if (!status[21]) break;
+    end
+  endtask
+
+  // trims, lag and edges after a scan of an open eye: every eye valid, its height near two thirds of the outer level
+  task automatic check_monitor_eyes(input int tolerance_mv = 14);
+    logic [31:0] value, trims;
+    real outer, expected, height;
+    int  trim, centre, lower, upper, park;
+    outer = outer_mv(code_of(vga_code), coarse);
+    read(6'h0b, trims);
+    trim = $signed(trims[7:0]);
+    expected = (ahead_mv * gain(code_of(vga_code), coarse) - monitor_offset_mv) / LsbMv;
+    check(trim - expected <= 1.5 && trim - expected >= -1.5, $sformatf("monitor trim %0d, expected %0.1f", trim, expected));
+    read(6'h1c, value);
+    check(value[31] && value[2:0] == 3'd1, $sformatf("monitor lag %0d valid %0d", value[2:0], value[31]));
+    check(value[19:8] <= 12'd4, $sformatf("%0d disagreements at the chosen lag", value[19:8]));
+    for (int k = 0; k < 3; k++) begin
+      read(6'h19 + 6'(k), value);
+      lower = $signed(value[7:0]);
+      upper = $signed(value[15:8]);
+      check(value[16] && !value[17] && !value[18], $sformatf("eye %0d flags valid %0d closed %0d limit %0d", k, value[16],
+                                                              value[17], value[18]));
+      // the eye's centre on the monitor's code scale, and its height between the half codes beyond the edges
+      centre = trim + $signed(dac_code[8*k +: 8]) - trim_of(trims_now(), k);
+      check(lower < centre && centre < upper, $sformatf("eye %0d edges %0d to %0d about %0d", k, lower, upper, centre));
+      height = (upper - lower + 1) * LsbMv;
+      $display("%s: eye %0d edges %0d to %0d about %0d, %0.1f mV", name, k, lower, upper, centre, height);
+      check(height <= 2.0 / 3.0 * outer + 2.0 && height >= 2.0 / 3.0 * outer - tolerance_mv,
+            $sformatf("eye %0d height %0.1f mV against %0.1f", k, height, 2.0 / 3.0 * outer));
+    end
+    park = trim + $signed(dac_code[15:8]) - trim_of(trims_now(), 1);
+    check($signed(mon_code) == park, $sformatf("monitor code %0d, parked at %0d", $signed(mon_code), park));
+  endtask
+
+  function automatic logic [95:0] trims_now();
+    return dut.trim[95:0];
+  endfunction
+
   task automatic check_data();
     logic [31:0] value, checked;
     write(6'h00, 32'h10);
@@ -306,6 +371,7 @@ module rx_logic_tb;
     scrambled    = 1'b0;
     phases_on    = 1'b1;
     for (int s = 0; s < 12; s++) offset_mv[s] = 4.0 * ((s * 7) % 11) - 20.0 + 0.5 * (s % 2);
+    monitor_offset_mv = 13.5;
   endtask
 
   initial begin
@@ -321,6 +387,7 @@ module rx_logic_tb;
     reg_addr = '0;
     reg_wdata = '0;
     d = '0;
+    mon = 1'b0;
     setup(129.0, 1.5);
     if (!$value$plusargs("case=%s", name)) name = "mission_240";
 
@@ -515,6 +582,67 @@ module rx_logic_tb;
             $sformatf("margin %0d..%0d", $signed(margin[7:0]), $signed(margin[15:8])));
       check($signed(dac_code[39:32]) == mission_code, "mission code not restored after the scan");
       check(status[16] && !status[15], "scan not done");
+    end else if (name == "monitor_scan" || name == "monitor_settle") begin
+      train(status, micros);
+      check(status[3:0] == 4'd3 && status[8], $sformatf("status %h", status));
+      // a settle field of 0 still waits the four words that the pipeline needs
+      if (name == "monitor_settle") write(6'h18, 32'h4700_0105);
+      write(6'h00, 32'h10);
+      monitor_run(status);
+      check(status[22] && !status[21] && !status[23] && !status[24] && !status[25], $sformatf("status %h", status));
+      check_monitor_eyes();
+      read(6'h10, value);
+      check(value == 0, $sformatf("%0d checker errors while the monitor scanned", value));
+      read(6'h11, value);
+      check(value > 1000, $sformatf("%0d words checked", value));
+    end else if (name == "monitor_closed") begin
+      train(status, micros);
+      check(status[3:0] == 4'd3, $sformatf("status %h", status));
+      // noise far beyond the eyes after training, so that every centre already disagrees
+      noise_mv = 40.0;
+      monitor_run(status);
+      check(status[22] && status[23] && !status[21] && !status[24], $sformatf("status %h", status));
+      for (int k = 0; k < 3; k++) begin
+        read(6'h19 + 6'(k), value);
+        check(!value[16] && value[17], $sformatf("eye %0d reads %h", k, value));
+      end
+    end else if (name == "monitor_interlock") begin
+      train(status, micros);
+      check(status[3:0] == 4'd3, $sformatf("status %h", status));
+      write(6'h14, {4'd4, 4'd3, 8'd64, 8'hc0, 4'd0, 4'd1});
+      write(6'h00, 32'h2);
+      write(6'h00, 32'h100);
+      repeat (4) @(posedge clk);
+      read(6'h01, status);
+      check(status[15] && !status[21] && !status[22], $sformatf("a monitor scan started beside the margin scan: %h", status));
+      // the margin scan's points wait for reads, so it is let go by reading them
+      for (int poll = 0; poll < 4000; poll++) begin
+        repeat (4) @(posedge clk);
+        read_strobe(6'h15, value);
+        read(6'h01, status);
+        if (status[16]) break;
+      end
+      check(status[16] && !status[15], "margin scan did not end");
+      write(6'h00, 32'h100);
+      repeat (4) @(posedge clk);
+      write(6'h00, 32'h2);
+      repeat (4) @(posedge clk);
+      read(6'h01, status);
+      check(status[21] && !status[15], $sformatf("a margin scan started beside the monitor: %h", status));
+      monitor_run(status);
+      check(status[22] && !status[23], $sformatf("status %h", status));
+      check_monitor_eyes();
+    end else if (name == "monitor_timeout") begin
+      train(status, micros);
+      write(6'h03, 32'd300);
+      write(6'h00, 32'h100);
+      repeat (60) @(posedge clk);
+      phases_on = 1'b0;
+      repeat (600) @(posedge clk);
+      read(6'h01, status);
+      check(status[22] && status[24] && !status[21], $sformatf("status %h", status));
+      check($signed(mon_code) == $signed(dut.trim[103:96]) + $signed(dac_code[15:8]) - trim_of(trims_now(), 1),
+            $sformatf("monitor code %0d not parked", $signed(mon_code)));
     end else if (name == "manual") begin
       write(6'h00, 32'h20);
       write(6'h04, {13'd0, 3'd5, 6'd0, 2'd1, 4'd0, 4'd9});
@@ -550,6 +678,11 @@ module rx_logic_tb;
       write(6'h02, 32'hffff_ff60);
       read(6'h02, value);
       check(value == 32'h60, $sformatf("target reads %h", value));
+      read(6'h18, value);
+      check(value == 32'h4700_0145, $sformatf("mon_cfg resets to %h", value));
+      write(6'h0b, 32'hffff_ff85);
+      read(6'h0b, value);
+      check(value == 32'h85, $sformatf("monitor trim reads %h", value));
       read(6'h3f, value);
       check(value == 32'h0, "unmapped address reads non-zero");
     end else begin

@@ -225,6 +225,39 @@ def test_eye_centres_reject_garbled_input():
         pam4.eye_centres(time, signal, np.ones(40, int), first=2 * pam4.UI)
 
 
+def test_openings_at_the_instant_of_a_known_waveform():
+    sent = pam4.symbols(pam4.prbs7(254))
+    values = np.array([{-3: -0.15, -1: -0.05, 1: 0.05, 3: 0.15}[s] for s in sent])
+    values[np.nonzero(sent == 3)[0][5]] = 0.11
+    values[np.nonzero(sent == -1)[0][7]] = -0.02
+    centres = np.arange(sent.size) * pam4.UI
+    time = np.arange(centres[0], centres[-1], 1e-12)
+    found = pam4.openings_at(time, np.interp(time, centres, values), sent[2:-2], first=2 * pam4.UI)
+    assert np.allclose(found, [0.10, 0.07, 0.06], atol=2e-4)
+
+
+def test_openings_at_go_negative_when_closed_and_follow_the_instant():
+    sent = pam4.symbols(pam4.prbs7(254))
+    values = np.array([{-3: -0.15, -1: -0.05, 1: 0.05, 3: 0.15}[s] for s in sent])
+    values[np.nonzero(sent == 1)[0][3]] = -0.06
+    centres = np.arange(sent.size) * pam4.UI
+    time = np.arange(centres[0], centres[-1], 1e-12)
+    signal = np.interp(time, centres, values)
+    assert pam4.openings_at(time, signal, sent[2:-2], first=2 * pam4.UI)[1] == pytest.approx(-0.01, abs=2e-4)
+    # half a UI late, every sample lies midway between two symbols
+    late = pam4.openings_at(time, signal, sent[2:-2], first=2.5 * pam4.UI)
+    assert np.all(late < 0.09)
+
+
+def test_openings_at_reject_garbled_input():
+    sent = pam4.symbols(pam4.prbs7(254))
+    time, signal = _linear_eye(sent, {-3: -0.15, -1: -0.05, 1: 0.05, 3: 0.15})
+    with pytest.raises(ValueError):
+        pam4.openings_at(time[:10], signal[:10], sent[2:-2], first=2 * pam4.UI)
+    with pytest.raises(ValueError):
+        pam4.openings_at(time, signal, np.full(40, 3), first=2 * pam4.UI)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_threshold_errors_take_the_worst_phase(order):
     thresholds = np.array([[0.001, -0.004, 0.002], [-0.003, 0.001, 0.0], [0.0, 0.0, -0.005], [0.002, 0.002, 0.001]])

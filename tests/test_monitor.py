@@ -1,0 +1,71 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import monitor  # noqa: E402
+
+# a DAC of 2 mV a code, and one that steps 3 mV above code 0
+LINEAR = ([-128, 127], [-0.256, 0.254])
+BENT = ([-128, 0, 127], [-0.256, 0.0, 0.381])
+
+
+def scan(eyes):
+    found = {}
+    for eye, (lower, upper, valid, closed, limit) in enumerate(eyes):
+        found |= {f"monitor_eye{eye}_lower": lower, f"monitor_eye{eye}_upper": upper, f"monitor_eye{eye}_valid": valid,
+                  f"monitor_eye{eye}_closed": closed, f"monitor_eye{eye}_limit": limit}
+    return found
+
+
+OPEN = [(-70, -44, 1, 0, 0), (-10, 9, 1, 0, 0), (44, 64, 1, 0, 0)]
+
+
+def test_heights_of_known_edges():
+    found = monitor.heights(scan(OPEN), *LINEAR)
+    assert np.allclose(found, [0.054, 0.040, 0.042], atol=1e-9)
+
+
+def test_heights_follow_the_measured_curve_across_zero():
+    found = monitor.heights(scan(OPEN), *BENT)
+    # the middle eye spans code 0: 10.5 codes of 2 mV below, 9.5 of 3 mV above
+    assert found[1] == pytest.approx(0.0495, abs=1e-9)
+    assert found[2] == pytest.approx(0.063, abs=1e-9)
+
+
+def test_a_closed_eye_has_no_height():
+    eyes = [OPEN[0], (-13, -9, 0, 1, 0), OPEN[2]]
+    assert monitor.heights(scan(eyes), *LINEAR)[1] == 0.0
+
+
+def test_edges_reject_missing_garbled_or_swapped():
+    result = scan(OPEN)
+    del result["monitor_eye2_upper"]
+    with pytest.raises(ValueError):
+        monitor.edges(result)
+    with pytest.raises(ValueError):
+        monitor.edges(scan([OPEN[0], (9, -10, 1, 0, 0), OPEN[2]]))
+    with pytest.raises(ValueError):
+        monitor.edges(scan([OPEN[0], (-10, 9, 1, 1, 0), OPEN[2]]))
+    with pytest.raises(ValueError):
+        monitor.edges(scan(OPEN) | {"monitor_eye0_lower": "x"})
+    with pytest.raises(ValueError):
+        monitor.heights(scan(OPEN), [0, 0], [0.0, 0.1])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_height_error_takes_the_smallest_of_each(order):
+    heights = np.array([0.054, 0.040, 0.042])[::order]
+    openings = np.array([0.050, 0.046, 0.030])[::order]
+    assert monitor.height_error(heights, openings) == pytest.approx(0.010)
+
+
+def test_height_error_of_a_closed_waveform_and_a_factor_of_two():
+    assert monitor.height_error([0.02, 0.04, 0.04], [-0.01, 0.04, 0.04]) == pytest.approx(0.02)
+    assert monitor.height_error([0.08, 0.08, 0.08], [0.04, 0.05, 0.05]) == pytest.approx(0.04)
+    with pytest.raises(ValueError):
+        monitor.height_error([0.02, 0.04], [0.02, 0.04, 0.04])
+    with pytest.raises(ValueError):
+        monitor.height_error([0.02, np.nan, 0.04], [0.02, 0.04, 0.04])
