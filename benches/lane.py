@@ -413,23 +413,16 @@ def main(argv=None):
     if args.bench == "noise":
         return estimate(point, folder, found, spent)
 
-    # the real logic on the model; the model bench's training goes on to the monitor's scan of the mission eye
+    # the real logic on the model
     began = cpu()
-    if args.bench == "model":
-        trained = model.simulate(found, folder / "model", "monitor", point["vinppd"], dump_mission=MONITOR_WORDS)
-    else:
-        trained = model.simulate(found, folder / "model", "boost", point["vinppd"])
+    program = "train" if args.bench == "model" else "boost"
+    trained = model.simulate(found, folder / "model", program, point["vinppd"])
     spent["model"] = cpu() - began
     report_training(trained)
     if "best_boost" in trained:
         report_openings(trained, found["slicer"])
     if args.bench == "model":
-        if trained.get("state") == 3:
-            openings = model.openings(trained, folder / "model" / "eye.txt")
-            print("note: the monitor's heights are read through the DAC's measured curve of this corner and compared "
-                  "with the openings of the model's waveform at the sampling instant, over the mission words before "
-                  "the scan")
-            monitor.report(trained, found["slicer"], openings)
+        scan_monitor(found, folder / "monitor", point, spent)
         report_cpu(spent)
         return 0
     if trained.get("state") != 3:
@@ -501,6 +494,24 @@ def main(argv=None):
     report_cpu(spent)
     np.savez(folder / "lane.npz", time=time, signal=signal, sent=sent, centre=centre, heights=heights)
     return 0
+
+
+def scan_monitor(found, folder, point, spent):
+    """Training at the boost of the characterisation's best linear eye, the eye of the mission words that follow, and
+    the monitor's scan of it, with its figures printed."""
+    began = cpu()
+    boost = int(np.argmax(model.model_params.render(found)[1]["linear_eyes"]))
+    scanned = model.simulate(found, folder, "monitor", point["vinppd"], dump_mission=MONITOR_WORDS, boost=boost)
+    spent["monitor"] = cpu() - began
+    print(f"monitor_boost = {boost}")
+    if scanned.get("state") != 3:
+        raise ValueError(f"training before the monitor's scan ended in state {scanned.get('state')} with flags "
+                         f"{scanned.get('flags')}")
+    print(f"note: the monitor scans at boost {boost}, the best linear eye of the characterisation, after training "
+          f"there ended with flags: {scanned['flags']}. Its heights are read through the DAC's measured curve of this "
+          "corner and compared with the openings of the model's waveform at the sampling instant, over the mission "
+          "words before the scan")
+    monitor.report(scanned, found["slicer"], model.openings(scanned, folder / "eye.txt"))
 
 
 def report_cpu(spent):

@@ -1670,9 +1670,10 @@ dropped while training runs, because the sequencer owns them then.
    * - 0x18
      - mon_cfg
      - rw
-     - 0x07000145
-     - [3:0] log2 words a point, [7:4] settling words after a code step, [23:8] disagreements that end a walk,
-       [26:24] eyes to scan (bit k for eye k)
+     - 0x47000145
+     - [3:0] log2 words a point, [7:4] settling words after a code step (at least 4 are waited), [23:8]
+       disagreements that end a walk, [26:24] eyes to scan (bit k for eye k), [31:27] least height in codes of an
+       open eye
    * - 0x19 to 0x1b
      - mon_eye
      - ro
@@ -1683,7 +1684,7 @@ dropped while training runs, because the sequencer owns them then.
      - mon_lag
      - ro
      - 0
-     - [2:0] lag of the monitor's bits in phase-0 symbols, [25:8] the disagreements at that lag, [31] valid
+     - [2:0] lag of the monitor's bits in phase-0 symbols, [19:8] the disagreements at that lag, [31] valid
 
 Training
 ~~~~~~~~
@@ -1793,7 +1794,10 @@ disagrees when the monitor's bit differs from whether phase 0's decisions put it
 counts at the centre, then steps up one code at a time, settling s words (at least 4) and counting disagreements over
 2^n words at each code, until the count reaches the target. The last code below the target is the upper edge. The
 lower edge is found by the same walk down. A walk stops at half of round(2 Vo / 3) from the centre, or at the DAC's
-ends, with the limit flag. An eye that reaches the target at its centre is closed, and its edges are not valid.
+ends, with the limit flag. An eye that reaches the target at its centre is closed, and so is an eye whose edges lie
+fewer than mon_cfg[31:27] codes apart (8 at reset, about 16 mV). A closed eye still shows a small opening against
+the data decisions, because the monitor at the data slicer's threshold decides as the data slicer does. The edges
+of a closed eye are not valid.
 Between scans the monitor rests at the middle eye's centre, and the data path never sees it.
 
 The in-service height of eye k is the DAC's threshold half a code above the upper edge less that half a code below

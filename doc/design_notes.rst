@@ -410,6 +410,18 @@ Unreachable offset reached.
    the matched sign drivers code -128 reaches about -250 mV, the trim settled inside the range and the case failed.
    It now puts 320 mV.
 
+Closed eye seen open by the monitor.
+   The monitor compares its decisions with the data decisions, and at an eye's centre it sits at the data slicer's
+   own threshold, so in the noiseless model it agrees there even when the eye is closed. A channel with an echo of 0.9
+   one UI after the main cursor closed every eye, and the monitor still reported openings of 1 to 5 codes, made by
+   the samples nearest the data threshold. An eye whose edges lie fewer than mon_cfg[31:27] codes apart (8 at reset,
+   about 16 mV) now counts as closed, and the logic bench's monitor_closed case runs that channel.
+
+Monitor results unknown after reset.
+   The monitor's edge and lag registers were first left without reset, as registers that a scan sets before it
+   reports them, but software can read them at any time, and the reset test counted 63 unknown bits. They now reset
+   to 0, and the test counts none.
+
 Logic layout
 ------------
 

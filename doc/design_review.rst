@@ -1170,7 +1170,10 @@ first. For each eye the monitor first counts at the centre. From there it steps 
 over 2^n words (after s settling words, at least 4) reaches the target. The last code below the target is the upper
 edge. It then steps down from the centre in the same way for the lower edge. A step never goes beyond half of
 round(2 Vo / 3) from the centre, which is the next level's expected centre, so the data decision stays a valid
-reference. An eye whose centre already reaches the target is closed and gets no edges. An edge that reaches that
+reference. An eye whose centre already reaches the target is closed and gets no edges, and so is an eye whose edges
+lie fewer than mon_cfg[31:27] codes apart (8 at reset). The second rule was added in the build: in the noiseless model
+a closed eye still showed openings of 1 to 5 codes, because the monitor at the centre sits at the data slicer's own
+threshold and decides as it does, so only the samples nearest that threshold disagree. An edge that reaches that
 limit, or code -128 or 127, is kept with a limit flag. The edges are reported in codes. The in-service height of eye
 k is the threshold at half a code above its upper edge less the threshold at half a code below its lower edge, which
 is midway to the first codes that reached the target, read through the slicer bench's measured DAC curve of the
@@ -1242,7 +1245,7 @@ sound, and ran no simulation. The five faults below were answered before the cha
      - medium
      - The capture of the plan (ckmb, ckm, then ph0) is built now in rx_monitor, rx_demux stays as it is, and the
        lag is found by the logic. ckm is a clock of the flow and m is constrained on it.
-     - Flow slack; logic bench monitor cases; unit case monitor_lag.
+     - Flow slack; logic bench case monitor_mission; unit case monitor_scan, which finds the lag of 1.
    * - IM3
      - The 10 mV agreement with the waveform had no support. At ss_cold a 35-code middle eye read through tt's 1.97 mV
        a code is 13.9 mV low; the last code below the target on both sides reads up to 2 codes low; on silicon noise
@@ -1264,4 +1267,4 @@ sound, and ran no simulation. The five faults below were answered before the cha
        them (58%) closes the eye.
      - low
      - At least 4 settling words, whatever mon_cfg holds.
-     - Unit case monitor_scan with a settle field of 0.
+     - Unit case monitor_settle, a settle field of 0.

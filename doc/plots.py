@@ -16,6 +16,7 @@ import channel  # noqa: E402
 import characterise  # noqa: E402
 import lane  # noqa: E402
 import model  # noqa: E402
+import monitor  # noqa: E402
 import ngspice  # noqa: E402
 import pam4  # noqa: E402
 
@@ -130,10 +131,43 @@ def bathtub(folder, swing=0.12, target=1e-12):
     figure.savefig(IMAGES / "bathtub_tt.png", dpi=80)
 
 
+def monitor_scan(folder):
+    """The model's eye at tt on the committed characterisation, over the mission words before the monitor's scan, with
+    the thresholds half a code beyond each edge that the scan reported, read through the DAC's curve."""
+    characterisation = json.loads((ROOT / "tests" / "cases" / "characterisation_tt.json").read_text())
+    boost = int(np.argmax(model.model_params.render(characterisation)[1]["linear_eyes"]))
+    result = model.simulate(characterisation, folder, "monitor", 0.24, dump_mission=32, boost=boost)
+    if result.get("state") != 3:
+        raise ValueError(f"training ended in state {result.get('state')}")
+    grid, fine, sent, first, _ = model.eye_samples(result, folder / "eye.txt")
+    slicer = characterisation["slicer"]
+    heights = monitor.heights(result, slicer["codes"], slicer["threshold_v"])
+    openings = model.openings(result, folder / "eye.txt")
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for n in range(1, sent.size - 1):
+        inside = (grid > first + (n - 1) * pam4.UI) & (grid < first + (n + 1) * pam4.UI)
+        axes.plot((grid[inside] - first - n * pam4.UI) * 1e12, fine[inside] * 1e3, color="tab:blue", lw=0.3)
+    for eye, (lower, upper, valid, _, _) in enumerate(monitor.edges(result)):
+        if not valid:
+            continue
+        for code, offset in ((upper, 0.5), (lower, -0.5)):
+            level = np.interp(code + offset, slicer["codes"], slicer["threshold_v"]) * 1e3
+            axes.plot([-30, 30], [level, level], color="tab:red", lw=1.6)
+        print(f"monitor_plot_{budget.NAMES[eye]} = {heights[eye] * 1e3:.1f} mV against {openings[eye] * 1e3:.1f}")
+    axes.set_xlim(-125, 125)
+    axes.set_xlabel("time from the sampling instant (ps)")
+    axes.set_ylabel("slicer input (mV)")
+    axes.set_title(f"model eye at tt, boost {boost}, and the monitor's edges (red)", fontsize=8)
+    axes.grid(lw=0.3)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "monitor_tt.png", dpi=80)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--lane", default=str(ROOT / "build" / "run" / "lane" / "tt"))
     parser.add_argument("--dir", default=str(ROOT / "build" / "run" / "plots"))
+    parser.add_argument("--monitor", action="store_true", help="only the monitor's scan, as doc/img/monitor_tt.png")
     parser.add_argument("--eye", action="append", default=[], metavar="NAME=FOLDER",
                         help="only the eye of a lane run folder, as doc/img/eye_NAME.png")
     args = parser.parse_args()
@@ -147,10 +181,14 @@ def main():
         return
     folder = pathlib.Path(args.dir)
     folder.mkdir(parents=True, exist_ok=True)
+    if args.monitor:
+        monitor_scan(folder / "monitor")
+        return
     channel_loss(folder)
     eye(pathlib.Path(args.lane))
     training(folder / "training")
     bathtub(folder / "bathtub")
+    monitor_scan(folder / "monitor")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,8 @@
 
 GRIPS is the receive slice of a 16 Gb/s PAM4 optical receiver on the ASAP7 predictive FinFET kit at 0.7 V. It takes
 8 GBd PAM4 symbols from the pads that face a separate TIA die, through a wire-bonded package, resolves them with
-twelve StrongARM slicers at quarter rate, and delivers 32 bits a word at 500 MHz. Every amplifier stage is an
+twelve StrongARM slicers at quarter rate, and delivers 32 bits a word at 500 MHz. A thirteenth slicer, the monitor,
+maps the eyes' vertical edges in mission against the data decisions while data flow. Every amplifier stage is an
 inverter-based gm/gm stage on vddr, the output of a replica-biased LDO, so current density and trip point hold over
 process, supply and temperature. The post-amplifier's gain is a resistor ratio set by shunt feedback. The analog lane is hand-written SPICE, simulated with ngspice 45. The logic is
 synthesisable SystemVerilog that deserialises, Gray-decodes, trains and self-tests the lane. A real-number model of
@@ -28,6 +29,7 @@ the codes that the logic found on the model.
 | postamp | analog/postamp.sp | two shunt-feedback inverter stages, four gain states 3 dB apart (coarse[1:0]), feedback capacitors that roll it off near 5 GHz |
 | slicer, thdac | analog/slicer.sp, analog/thdac.sp | PMOS-input StrongARM with SR latch, 8-bit threshold DAC at about 2 mV a code |
 | clkbuf, bias | analog/clkbuf.sp, analog/bias.sp | phase buffers; a constant-gm reference with a clamp for the LDO, reference current for the DACs |
+| monbuf | analog/monbuf.sp | the monitor's clock buffer on ph0, sized for one slicer |
 | rx_lane | analog/rx_lane.sp | top level, instances only |
 | rx_demux | rtl/rx_demux.sv | captures phase k on phase k+2, retimes to ph0, 1:4 into the word clock |
 | pam4_decode | rtl/pam4_decode.sv | thermometer to Gray, bubble count |
@@ -35,6 +37,7 @@ the codes that the logic found on the model.
 | margin_scan | rtl/margin_scan.sv | steps one threshold and counts checker errors at each code |
 | rx_seq | rtl/rx_seq.sv | muted offset calibration, AGC on the upper slicers, recalibration, centring, mission, time-outs and flags |
 | rx_centre | rtl/rx_centre.sv | PRBS7 reference, each slicer's eye edges found at once, thresholds at the eye centres |
+| rx_monitor | rtl/rx_monitor.sv | the monitor's capture on its own clock, lag search, code, and the walk of each eye's edges in mission |
 | rx_regs, rx_logic | rtl/rx_regs.sv, rtl/rx_logic.sv | register block and top |
 | grips_pkg | rtl/grips_pkg.sv | the PRBS7 word recurrence and the DAC code clamp, shared by the generator, the sequencer and the centring |
 | flow | flow/config.mk, flow/constraint.sdc, flow/flow.py | rx_logic through the stock OpenROAD flow on asap7, timed at the slow and fast Liberty corners |
