@@ -23,6 +23,8 @@ COARSE = 4
 # coarse is the post-amplifier's state, 2 coarse1 + coarse0. the noise and the CTLE are taken in state 1, where
 # 240 mVppd trains at tt
 SETTING = {"code": 0, "coarse": 1, "boost": 0}
+SLICERS = 13
+EVALUATING = 7
 # signoff runs benches side by side, so each characterisation runs one simulation at a time
 WORKERS = 1
 
@@ -96,9 +98,10 @@ def coarse_nodes(state):
 
 
 def front_lines(point, code, coarse, name, boost=0):
-    """Source, package, rx_term, supply, reference, VGA, CTLE, post-amplifier and twelve slicers as in the lane, with
-    boost from sources at 0 or vdd. The DAC and clock buffers are left out: they sit behind the slicers' inputs and add
-    half the devices. Six slicers are held in evaluation and six in reset, as at any instant of the running lane."""
+    """Source, package, rx_term, supply, reference, VGA, CTLE, post-amplifier and the thirteen slicers as in the lane,
+    with boost from sources at 0 or vdd. The DAC and clock buffers are left out: they sit behind the slicers' inputs
+    and add half the devices. Seven slicers are held in evaluation and six in reset: two phases' six data slicers
+    evaluate at any instant of the running lane, and the monitor evaluates with phase 0."""
     codes = " ".join("supply" if i < code else "0" for i in range(15))
     lines = [f"* grips front end for {name} at {point['name']}", ngspice.header(point),
              ngspice.cells("channel/package.sp"), ".option rshunt=1e9", "vdd supply 0 {vdd}", "iref supply ibias 10u",
@@ -109,7 +112,8 @@ def front_lines(point, code, coarse, name, boost=0):
               "xctle vgap vgan ctp ctn boost0 boost1 boost2 vddr 0 ctle",
               f"xpost ctp ctn sp sn {coarse_nodes(coarse)} vddr 0 postamp",
               *(f"vboost{bit} boost{bit} 0 {'{vdd}' if (boost >> bit) & 1 else 0}" for bit in range(3))]
-    lines += [f"xs{k} sp sn {'supply' if k < 6 else '0'} q{k} qb{k} supply 0 dp{k} dn{k} slicer" for k in range(12)]
+    lines += [f"xs{k} sp sn {'supply' if k < EVALUATING else '0'} q{k} qb{k} supply 0 dp{k} dn{k} slicer"
+              for k in range(SLICERS)]
     return lines
 
 
@@ -501,7 +505,7 @@ def block_of(device):
         top = parts[1]
     else:
         raise CharacterisationError(f"the noise summary names a device '{device}' that is not in a known form")
-    if re.fullmatch(r"xs(\d+)", top) and int(top[2:]) < 12:
+    if re.fullmatch(r"xs(\d+)", top) and int(top[2:]) < SLICERS:
         return "slicers"
     return NOISE_BLOCKS.get(top, "other")
 
@@ -622,7 +626,7 @@ def chain_lines(point, cut, code=SETTING["code"], coarse=SETTING["coarse"]):
     lines += [f"xvga {vga_in[0]} {vga_in[1]} vgap vgan {codes} 0 vbias vddr 0 vga",
               f"xctle {ctle_in[0]} {ctle_in[1]} ctp ctn 0 0 0 vddr 0 ctle",
               f"xpost {post_in[0]} {post_in[1]} sp sn {coarse_nodes(coarse)} vddr 0 postamp"]
-    # the twelve slicers are left out: at dc their inputs are gates, whose leakage is nothing against the
+    # the thirteen slicers are left out: at dc their inputs are gates, whose leakage is nothing against the
     # post-amplifier's output, and they would double the cost of each operating point
     centre = {"vga": "v(vbias)", "ctle": "(v(vgap) + v(vgan)) / 2", "postamp": "(v(ctp) + v(ctn)) / 2"}[cut]
     positive, negative = {"vga": ("vinp", "vinn"), "ctle": ("cinp", "cinn"), "postamp": ("pinp", "pinn")}[cut]
@@ -901,7 +905,7 @@ def front_end(point, folder, spent=None):
                     "offset_v": input_offset(post_in, post_out[state])},
         "noise": {"slicer_input_rms_v": noise_rms,
                   "source": ("ngspice .noise of the front end (package, rx_term, VGA, CTLE, post-amplifier and "
-                             f"twelve slicers, half in evaluation) at VGA code {SETTING['code']}, post-amplifier "
+                             f"thirteen slicers, seven in evaluation) at VGA code {SETTING['code']}, post-amplifier "
                              f"state {SETTING['coarse']}, boost {SETTING['boost']}, output density integrated from "
                              "1 MHz to 40 GHz; the slicers' own noise is not in it")},
         "swing_v": reach,

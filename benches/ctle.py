@@ -10,7 +10,7 @@ from ngspice import printed, vds_margin  # noqa: E402
 
 BOOST_CODES = 8
 VGA_CODES = 15
-SLICERS = 12
+SLICERS = 13
 VGA_CODE = 4
 CLOCK_LEVELS = (0, 1)
 REFERENCE_HZ = 1e6
@@ -88,8 +88,8 @@ def supply():
 
 
 def slicers():
-    """Twelve slicers on the postamp outputs. The deck runs its sweeps with the clocks held low (reset) and high
-    (evaluation), and the figures take the worse of the two."""
+    """The twelve data slicers and the monitor on the postamp outputs. The deck runs its sweeps with the clocks held
+    low (reset) and high (evaluation), and the figures take the worse of the two."""
     lines = ["vclock clock 0 0"]
     lines += [f"xslicer{k} postp postn clock q{k} qb{k} vdd 0 dacp{k} dacn{k} slicer" for k in range(SLICERS)]
     return lines

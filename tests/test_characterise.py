@@ -301,6 +301,15 @@ def test_every_deck_instances_the_postamp_in_its_state(state):
         assert nodes["vddr"] == "vddr" and nodes["vss"] == "0" and "vbias" not in instance, name
 
 
+def test_front_end_loads_the_postamp_with_thirteen_slicers_seven_evaluating():
+    lines = characterise.front_lines(characterise.ngspice.corner("tt"), 4, 1, "test")
+    slicers = [line.split() for line in lines if line.startswith("xs")]
+    assert [words[0] for words in slicers] == [f"xs{k}" for k in range(13)]
+    assert all(words[1:3] == ["sp", "sn"] and words[-1] == "slicer" for words in slicers)
+    clocks = [words[3] for words in slicers]
+    assert clocks.count("supply") == 7 and clocks.count("0") == 6
+
+
 def test_ac_settings_run_every_state_at_code_15():
     settings = characterise.ac_settings()
     assert sorted(state for (code, state), boosts in settings.items() if code == 15 and boosts == (0,)) == [0, 1, 2, 3]
@@ -512,7 +521,8 @@ def test_noise_shares_fail_when_the_generators_miss_the_total():
 
 def test_blocks_of_devices_by_top_instance():
     assert characterise.block_of("n.xs11.xlatch.nin") == "slicers"
-    assert characterise.block_of("n.xs12.nin") == "other"
+    assert characterise.block_of("n.xs12.nin") == "slicers"
+    assert characterise.block_of("n.xs13.nin") == "other"
     assert characterise.block_of("r.xch.rskin1") == "package"
     assert characterise.block_of("rsn") == "source"
     assert characterise.block_of("n.xbias.ncella") == "other"

@@ -147,6 +147,12 @@ def test_amplifier_devices_are_in_the_netlists():
         assert device.split(".")[-1] in names
 
 
+def test_postamp_carries_the_data_slicers_and_the_monitor_on_one_clock():
+    slicers = [line.split() for line in ctle.slicers() if line.startswith("xslicer")]
+    assert len(slicers) == 13
+    assert all(words[1:4] == ["postp", "postn", "clock"] for words in slicers)
+
+
 def test_states_set_both_coarse_bits():
     assert ctle.states(2, 0.7) == ["alter vcoarse0 dc=0", "alter vcoarse1 dc=0.7"]
     assert ctle.states(1, 0.7) == ["alter vcoarse0 dc=0.7", "alter vcoarse1 dc=0"]
