@@ -29,6 +29,15 @@ PHASE_IMPEDANCE = 50
 LOWER, MIDDLE, UPPER = 0, 1, 2
 SLICERS = 12
 CAPTURE_LOAD = "1f"
+WORD = 16
+MONITOR_BITS = 8
+# the logic's DAC output changes on the word clock with 400 ps of output delay
+MONITOR_DELAY = 400e-12
+# a DFFHQNx1 output, whose delay grows by about 4 ps a fF in the kit's TT library
+MONITOR_DRIVE = 4000
+# the staircase reaches a fifth of an eye spacing past each outer eye's centre
+MONITOR_REACH = 1.2
+MONITOR_GUARD = 3e-3
 
 
 def controls(setting):
@@ -46,14 +55,16 @@ def lane_ports():
     """The supply node is not called vdd: on an instance line this long, ngspice 45 turns a node that shares its name
     with a parameter into that parameter's expression, and the lane loses its supply."""
     return (["padp", "padn", "ph0", "ph1", "ph2", "ph3"] + [f"d{i}" for i in range(12)] + [f"ck{i}" for i in range(4)]
+            + ["m", "ckm"]
             + [f"code{i}" for i in range(15)] + ["mute", "coarse0", "coarse1", "boost0", "boost1", "boost2"]
-            + [f"dac{s}_{b}" for s in range(12) for b in range(8)] + ["ibias", "supply", "0"])
+            + [f"dac{s}_{b}" for s in range(12) for b in range(8)] + [f"mon{b}" for b in range(MONITOR_BITS)]
+            + ["ibias", "supply", "0"])
 
 
-def frame(point, setting, source, phases):
-    """The lane deck without its analysis: supply, reference, source, channel, lane, clocks and loads. Controls are
-    tied to the supply or to ground, because an ideal source that drives only gates can stall the transient with
-    'timestep too small'."""
+def frame(point, setting, source, phases, monitor):
+    """The lane deck without its analysis: supply, reference, source, channel, lane, clocks, the monitor's code and
+    loads. Static controls are tied to the supply or to ground, because an ideal source that drives only gates can
+    stall the transient with 'timestep too small'; the monitor's code comes through its drivers' resistance."""
     lines = [f"* grips lane at {point['name']}", ngspice.header(point), ngspice.cells("channel/package.sp"),
              "vdd source 0 {vdd}", "rvdd source supply 10m", "iref supply ibias 10u"]
     # the supply comes through 10 mohm of package: with an ideal source on the supply node the ff_cold transient
@@ -63,9 +74,10 @@ def frame(point, setting, source, phases):
     lines.append(".option rshunt=1e9 klu")
     lines += source
     lines += ["rsp srcpo srcp 50", "rsn srcno srcn 50", "xch srcp srcn padp padn 0 package lossdb={lossdb}"]
-    lines += phases
+    lines += phases + monitor
     nodes = {name: "supply" if level else "0" for name, level in controls(setting).items()}
     lines += [f"cd{i} d{i} 0 {CAPTURE_LOAD}" for i in range(12)] + [f"cck{i} ck{i} 0 {CAPTURE_LOAD}" for i in range(4)]
+    lines += [f"cm m 0 {CAPTURE_LOAD}", f"cckm ckm 0 {CAPTURE_LOAD}"]
     lines.append("xlane " + " ".join(nodes.get(port, port) for port in lane_ports()) + " rx_lane")
     return lines
 
@@ -105,11 +117,39 @@ def phase_lines(edge, end):
     return lines
 
 
-def transient(point, folder, setting, sent, edge, end):
-    """The lane's waveforms and the step ceiling used. A run that stops at the 3 ps ceiling is run again at 2 ps."""
-    lines = frame(point, setting, source_lines(point, sent), phase_lines(edge, end))
+def monitor_schedule(edge, codes):
+    """(times, codes) of the monitor's code: the first code from the start, then code w from MONITOR_DELAY after the
+    phase-0 edge that starts word w, the first word starting one word before the compared symbols."""
+    first = SETTLE - WORD
+    if first < 0 or first % 4:
+        raise ValueError("the monitor's first word must start on a phase-0 symbol before the compared ones")
+    times = [0.0] + [edge + (first + WORD * w) * UI + MONITOR_DELAY for w in range(1, len(codes))]
+    return np.array(times), np.array(codes, int)
+
+
+def monitor_lines(times, codes):
+    """Behavioural sources of the monitor's code bits, two's complement, with PHASE_EDGE edges centred on the
+    schedule's times, each through its driver's resistance."""
+    if len(times) != len(codes) or len(codes) == 0 or np.any(np.diff(times) <= PHASE_EDGE):
+        raise ValueError("the monitor's schedule needs a code for each of its rising times")
+    if any(not -128 <= code <= 127 for code in codes):
+        raise ValueError(f"a monitor code lies outside -128 to 127: {list(codes)}")
+    lines = []
+    for bit in range(MONITOR_BITS):
+        levels = [(int(code) & 0xFF) >> bit & 1 for code in codes]
+        points = [(0.0, levels[0])]
+        for at, before, after in zip(times[1:], levels[:-1], levels[1:]):
+            points += [(at - PHASE_EDGE / 2, before), (at + PHASE_EDGE / 2, after)]
+        lines += [f"bmon{bit} mono{bit} 0 v=vdd*{corners_of(points)}", f"rmon{bit} mono{bit} mon{bit} {MONITOR_DRIVE}"]
+    return lines
+
+
+def transient(point, folder, setting, sent, edge, end, monitor=((0.0,), (0,))):
+    """The lane's waveforms and the step ceiling used. A run that stops at the 3 ps ceiling is run again at 2 ps.
+    monitor is the monitor's (times, codes) schedule."""
+    lines = frame(point, setting, source_lines(point, sent), phase_lines(edge, end), monitor_lines(*monitor))
     saved = ["v(xlane.sp)", "v(xlane.sn)", "v(padp)", "v(padn)", "v(xlane.vinp)", "v(xlane.vinn)", "i(vdd)"]
-    saved += [f"v(d{i})" for i in range(12)] + [f"v(ck{k})" for k in range(4)]
+    saved += [f"v(d{i})" for i in range(12)] + [f"v(ck{k})" for k in range(4)] + ["v(m)", "v(ckm)", "v(ph0)"]
     lines.append(".save " + " ".join(saved))
 
     def deck(step):
@@ -157,6 +197,83 @@ def decisions(time, wave, point, edge, count):
         received.append(int(level[0]))
         bubbles += int(bubble[0])
     return np.array(received), bubbles
+
+
+def monitor_setting(result):
+    """(trim, Vo code) of the monitor from a model run: its trim from calibration and the AGC's target."""
+    try:
+        trim, target = int(result["mon_trim"]), int(result["target"])
+    except (KeyError, TypeError, ValueError) as missing:
+        raise ValueError(f"the model run did not give the monitor's trim and the Vo code: {missing}") from None
+    if not -128 <= trim <= 127 or not 0 < target <= 127:
+        raise ValueError(f"the monitor's trim {trim} or the Vo code {target} is out of range")
+    return trim, target
+
+
+def monitor_codes(trim, target, count):
+    """The monitor's staircase: count codes rising evenly through trim, MONITOR_REACH times the outer eyes' centre
+    offset round(2 Vo / 3) either side of it."""
+    if count < 3:
+        raise ValueError("the monitor's staircase needs at least three codes")
+    reach = MONITOR_REACH * round(2 * target / 3)
+    codes = trim + np.round(np.linspace(-reach, reach, count)).astype(int)
+    if codes[0] < -128 or codes[-1] > 127:
+        raise ValueError(f"the monitor's staircase {list(codes)} leaves -128 to 127")
+    return [int(code) for code in codes]
+
+
+def monitor_reads(time, clock, output, level, start, stop):
+    """(rising edges, decisions) of the monitor's evaluations whose clock rises from start to stop, each decision
+    read at the clock's next falling edge, where the logic captures it."""
+    rises = crossings(time, clock, level)
+    falls = crossings(time, clock, level, rising=False)
+    rises = rises[(rises >= start) & (rises < stop)]
+    if rises.size == 0:
+        raise ValueError("the monitor's clock does not rise in the compared window")
+    reads = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0:
+            raise ValueError(f"the monitor's clock does not fall after its edge at {rise * 1e12:.1f} ps")
+        reads.append(later[0])
+    return rises, (np.interp(reads, time, output) > level).astype(int)
+
+
+def edge_delay(edges, reference):
+    """Mean delay of each edge after the nearest reference edge, which must lie within a quarter period of it."""
+    edges, reference = np.asarray(edges, float), np.asarray(reference, float)
+    if edges.size == 0 or reference.size == 0:
+        raise ValueError("there are no edges to compare")
+    nearest = reference[np.argmin(np.abs(edges[:, None] - reference[None, :]), axis=1)]
+    if np.any(np.abs(edges - nearest) > PERIOD / 4):
+        raise ValueError("an edge has no reference edge within a quarter period")
+    return float(np.mean(edges - nearest))
+
+
+def code_at(instants, times, codes):
+    """The monitor's code in force at each instant of a (times, codes) schedule. An instant within an edge of a
+    change has no single code."""
+    instants, times = np.asarray(instants, float), np.asarray(times, float)
+    index = np.searchsorted(times, instants, side="right") - 1
+    if np.any(index < 0):
+        raise ValueError("an instant comes before the monitor's schedule")
+    if np.any(np.abs(instants[:, None] - times[None, 1:]) < PHASE_EDGE):
+        raise ValueError("an instant falls on a change of the monitor's code")
+    return np.asarray(codes)[index]
+
+
+def monitor_errors(samples, thresholds, decisions, guard):
+    """(judged, disagreements): a decision is judged where its sample lies more than guard from its threshold, and
+    disagrees where it differs from sample > threshold."""
+    samples, thresholds, decisions = (np.asarray(x, float) for x in (samples, thresholds, decisions))
+    if samples.size == 0 or not samples.shape == thresholds.shape == decisions.shape:
+        raise ValueError("the monitor's samples, thresholds and decisions do not pair up")
+    if not np.all(np.isfinite(samples)) or not np.all(np.isfinite(thresholds)):
+        raise ValueError("a monitor sample or threshold is not finite")
+    if not np.all((decisions == 0) | (decisions == 1)) or not guard >= 0:
+        raise ValueError("the monitor's decisions must be 0 or 1 and its guard band not negative")
+    judged = np.abs(samples - thresholds) > guard
+    return int(judged.sum()), int(np.count_nonzero(judged & (decisions != (samples > thresholds))))
 
 
 def setting_from_model(result):
@@ -425,6 +542,7 @@ def main(argv=None):
         raise ValueError(f"training on the model ended in state {trained.get('state')} with flags "
                          f"{trained.get('flags')}, so there are no codes for the transistor lane")
     setting = setting_from_model(trained)
+    trim, target = monitor_setting(trained)
     instant = float(trained.get("instant_ps", trained["instants_ps"][setting["boost"]])) * 1e-12
     delay = found["slicer"]["sample_delay_s"]
     print("note: the VGA code, post-amplifier state, boost, DAC codes and sampling instant are the logic's, found on "
@@ -439,7 +557,8 @@ def main(argv=None):
     centre = LEAD + instant
     edge = centre - delay
     end = centre + (SETTLE + COMPARED + 3) * UI
-    time, wave, step = transient(point, folder, setting, sent, edge, end)
+    schedule = monitor_schedule(edge, monitor_codes(trim, target, COMPARED // WORD + 1))
+    time, wave, step = transient(point, folder, setting, sent, edge, end, schedule)
     spent["lane"] = cpu() - began
     print(f"step_ceiling_ps = {step * 1e12:g}")
 
@@ -485,11 +604,44 @@ def main(argv=None):
     print("note: baseline_mv is the largest mean shift of the slicer inputs' levels over 32 compared symbols "
           "against their means over all of them, at the sampling instant")
     print(f"baseline_mv = {wander * 1e3:.3f}")
+    report_monitor(time, wave, signal, point, found["slicer"], schedule, start, stop, folder)
     noise = report_noise(point, folder / "noise", setting, spent)
     budget.report(eye_run, dump, noise["rms_v"], noise["source"], **slicer_terms(found))
     report_cpu(spent)
     np.savez(folder / "lane.npz", time=time, signal=signal, sent=sent, centre=centre, heights=heights)
     return 0
+
+
+def report_monitor(time, wave, signal, point, slicer, schedule, start, stop, folder):
+    """Compares the monitor's decisions on the symbols sampled from start to stop with its samples against its
+    threshold, and prints its figures."""
+    half = point["vdd"] / 2
+    buffer = edge_delay(crossings(time, wave["v(ck0)"], half), crossings(time, wave["v(ph0)"], half))
+    aperture = slicer["sample_delay_s"] - buffer
+    rises, decided = monitor_reads(time, wave["v(ckm)"], wave["v(m)"], half, start - UI / 2 - aperture,
+                                   stop - UI / 2 - aperture)
+    instants = rises + aperture
+    samples = np.interp(instants, time, signal)
+    codes = code_at(instants, *schedule)
+    curve = threshold_curve(slicer)
+    thresholds = np.interp(codes, *curve)
+    judged, wrong = monitor_errors(samples, thresholds, decided, MONITOR_GUARD)
+    skew = edge_delay(rises, crossings(time, wave["v(ck0)"], half))
+    np.savetxt(folder / "monitor.txt", np.column_stack([instants * 1e12, samples * 1e3, codes, thresholds * 1e3,
+                                                        decided]),
+               fmt=["%.2f", "%.3f", "%d", "%.3f", "%d"], header="instant_ps sample_mv code threshold_mv decision")
+    print(f"note: the monitor samples at ckm's rising 50% crossing plus {aperture * 1e12:.2f} ps, the "
+          f"characterisation's sample delay of {slicer['sample_delay_s'] * 1e12:.2f} ps less clkbuf's "
+          f"{buffer * 1e12:.2f} ps from ph0 to ck0 in this run")
+    print(f"note: the monitor's codes a word: {' '.join(str(code) for code in schedule[1])}, through the "
+          "characterisation's DAC curve")
+    print(f"note: {decided.size - judged} of the monitor's decisions lie within the guard band of their threshold "
+          "and are not judged")
+    print(f"monitor_decisions = {decided.size}")
+    print(f"monitor_judged = {judged}")
+    print(f"monitor_decision_errors = {wrong}")
+    print(f"monitor_guard_mv = {MONITOR_GUARD * 1e3:.2f}")
+    print(f"monitor_skew_ps = {skew * 1e12:.2f}")
 
 
 def report_cpu(spent):

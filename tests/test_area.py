@@ -85,8 +85,9 @@ def test_lane_holds_its_large_devices():
     assert rows["vga_ldo"].mos_farads == pytest.approx(2e-9, rel=1e-3)
     assert 12000 < rows["vga_ldo"].fins < 13000
     assert rows["ctle"].mom_farads == pytest.approx(3.0e-12)
-    assert rows["slicer"].fins == 12 * 132
+    assert rows["slicer"].fins == 13 * 132
     assert rows["clkbuf"].fins == 4 * 15
+    assert rows["monbuf"].fins == 6
 
 
 # kit cells

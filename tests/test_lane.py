@@ -153,7 +153,7 @@ def fake_runs(monkeypatch, failures):
         (folder / f"{name}.log").write_text("log")
         if len(decks) <= failures:
             raise lane.ngspice.SimulationError("lane: ngspice said 'timestep too small'")
-        columns = 2 * (7 + 12 + 4)
+        columns = 2 * (7 + 12 + 4 + 3)
         rows = np.column_stack([np.linspace(0, tran_end, 5)] * columns)
         np.savetxt(folder / "wave.txt", rows)
         return ""
@@ -384,3 +384,155 @@ def test_mission_thresholds_need_twelve_codes_inside_a_rising_curve():
         lane.mission_thresholds({"dac": [60] + [0] * 11}, slicer)
     with pytest.raises(ValueError):
         lane.mission_thresholds({"dac": [0] * 12}, {"codes": [-50, 0, 50], "threshold_v": [0.1, 0.0, -0.1]})
+
+
+# monitor
+
+def test_monitor_setting_reads_its_trim_and_the_vo_code():
+    assert lane.monitor_setting({"mon_trim": "-3", "target": "83"}) == (-3, 83)
+
+
+@pytest.mark.parametrize("result", [{"target": 83}, {"mon_trim": 0}, {"mon_trim": "x", "target": 83},
+                                    {"mon_trim": None, "target": 83}, {"mon_trim": 128, "target": 83},
+                                    {"mon_trim": 0, "target": 0}])
+def test_monitor_setting_refuses_a_missing_or_garbled_value(result):
+    with pytest.raises(ValueError):
+        lane.monitor_setting(result)
+
+
+def test_monitor_staircase_crosses_all_three_eyes_past_the_outer_centres():
+    codes = lane.monitor_codes(-1, 83, 9)
+    assert codes == [-67, -51, -34, -17, -1, 15, 32, 49, 65]
+    assert codes[0] < -1 - 55 and codes[-1] > -1 + 55
+    with pytest.raises(ValueError):
+        lane.monitor_codes(100, 83, 9)
+    with pytest.raises(ValueError):
+        lane.monitor_codes(0, 83, 2)
+
+
+def bits_at(lines, at):
+    """The two's complement code that the monitor's bit sources drive at one time."""
+    word = 0
+    for bit in range(lane.MONITOR_BITS):
+        source = next(line for line in lines if line.startswith(f"bmon{bit} "))
+        times, values = pwl_points(source)
+        word |= int(np.interp(at, times, values) > 0.5) << bit
+    return word - 256 * (word >> 7)
+
+
+def test_monitor_code_changes_400_ps_after_the_word_edge():
+    edge = 0.3e-9
+    codes = [-67, -51, -34, -17, -1, 15, 32, 49, 65]
+    times, driven = lane.monitor_schedule(edge, codes)
+    first = lane.SETTLE - lane.WORD
+    assert times[1] == pytest.approx(edge + (first + lane.WORD) * lane.UI + 400e-12)
+    assert np.diff(times[1:]) == pytest.approx(lane.WORD * lane.UI)
+    lines = lane.monitor_lines(times, driven)
+    assert f"rmon7 mono7 mon7 {lane.MONITOR_DRIVE}" in lines
+    assert bits_at(lines, 0.0) == codes[0]
+    for w in range(1, len(codes)):
+        assert bits_at(lines, times[w] - 11e-12) == codes[w - 1]
+        assert bits_at(lines, times[w] + 11e-12) == codes[w]
+
+
+def test_monitor_lines_refuse_a_broken_schedule():
+    with pytest.raises(ValueError):
+        lane.monitor_lines([0.0, 1e-9], [0])
+    with pytest.raises(ValueError):
+        lane.monitor_lines([0.0, 1e-9], [0, 128])
+    with pytest.raises(ValueError):
+        lane.monitor_lines([0.0, 1e-9, 1.01e-9], [0, 1, 2])
+
+
+def test_the_lane_deck_wires_and_loads_the_monitor(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, 0)
+    point, folder, setting, sent, edge, end = lane_args(tmp_path)
+    lane.transient(point, folder, setting, sent, edge, end, lane.monitor_schedule(edge, [-5, 5, 7]))
+    lines = decks[0].split("\n")
+    instance = next(line for line in lines if line.startswith("xlane "))
+    nodes = dict(zip(lane.lane_ports(), instance.split()[1:-1]))
+    assert nodes["m"] == "m" and nodes["ckm"] == "ckm" and nodes["mon7"] == "mon7"
+    assert f"cm m 0 {lane.CAPTURE_LOAD}" in lines and f"cckm ckm 0 {lane.CAPTURE_LOAD}" in lines
+    assert sum(line.startswith("bmon") for line in lines) == lane.MONITOR_BITS
+    assert "v(m)" in lines[[n for n, line in enumerate(lines) if line.startswith(".save")][0]]
+
+
+def monitor_clock(decided, late=100e-12, clear=None):
+    """A 2 GHz clock that rises at 1 ns + n period, and an output that takes decision n late after that rise and
+    holds it; with clear it falls to 0 that long after the clock's fall."""
+    time = np.arange(0, 1e-9 + (len(decided) + 1) * lane.PERIOD, 1e-12)
+    phase = (time - 1e-9) % lane.PERIOD
+    clock = np.where((time >= 1e-9) & (phase < lane.PERIOD / 2), 0.7, 0.0)
+    output = np.zeros(time.size)
+    for n, bit in enumerate(decided):
+        output[time >= 1e-9 + n * lane.PERIOD + late] = 0.7 * bit
+        if clear is not None:
+            output[time >= 1e-9 + n * lane.PERIOD + lane.PERIOD / 2 + clear] = 0.0
+    return time, clock, output
+
+
+def test_monitor_reads_each_decision_at_the_falling_edge():
+    decided = [1, 0, 0, 1, 1, 0, 1, 0]
+    stop = 1e-9 + (len(decided) - 0.5) * lane.PERIOD
+    time, clock, output = monitor_clock(decided, clear=50e-12)
+    rises, found = lane.monitor_reads(time, clock, output, 0.35, 0.9e-9, stop)
+    assert list(found) == decided
+    assert rises[0] == pytest.approx(1e-9, abs=1e-12) and np.diff(rises) == pytest.approx(lane.PERIOD, abs=1e-12)
+    early = lane.crossings(time, clock, 0.35)[:len(decided)]
+    assert list((np.interp(early, time, output) > 0.35).astype(int)) != decided
+
+
+def test_monitor_reads_need_clock_edges():
+    time, clock, output = monitor_clock([1, 0, 1])
+    with pytest.raises(ValueError):
+        lane.monitor_reads(time, clock, output, 0.35, 10e-9, 11e-9)
+    cut = time < 1e-9 + 2 * lane.PERIOD + 100e-12
+    with pytest.raises(ValueError):
+        lane.monitor_reads(time[cut], clock[cut], output[cut], 0.35, 0.9e-9, 5e-9)
+
+
+def test_edge_delay_is_signed_and_needs_a_near_edge():
+    reference = 1e-9 + lane.PERIOD * np.arange(6)
+    assert lane.edge_delay(reference + 30e-12, reference) == pytest.approx(30e-12)
+    assert lane.edge_delay(reference - 30e-12, reference) == pytest.approx(-30e-12)
+    assert lane.edge_delay(reference[:3] + [10e-12, 20e-12, 60e-12], reference) == pytest.approx(30e-12)
+    with pytest.raises(ValueError):
+        lane.edge_delay(reference + lane.PERIOD / 2, reference[::2])
+    with pytest.raises(ValueError):
+        lane.edge_delay([], reference)
+
+
+def test_code_at_follows_the_schedule():
+    times, codes = [0.0, 1e-9, 3e-9], [-20, 5, 30]
+    assert list(lane.code_at([0.5e-9, 1.5e-9, 2.9e-9, 3.2e-9], times, codes)) == [-20, 5, 5, 30]
+    with pytest.raises(ValueError):
+        lane.code_at([-1e-12], times, codes)
+    with pytest.raises(ValueError):
+        lane.code_at([1.005e-9], times, codes)
+
+
+def test_monitor_errors_judge_outside_the_guard_band():
+    samples = np.array([10, -10, 2, 20, -40]) * 1e-3
+    thresholds = np.array([0, 0, 0, 25, -30]) * 1e-3
+    assert lane.monitor_errors(samples, thresholds, [1, 0, 1, 1, 0], 3e-3) == (4, 1)
+    assert lane.monitor_errors(samples, thresholds, [1, 0, 0, 0, 0], 3e-3) == (4, 0)
+    assert lane.monitor_errors(samples, thresholds, [0, 1, 0, 1, 1], 3e-3) == (4, 4)
+    assert lane.monitor_errors(thresholds, samples, [0, 1, 0, 1, 1], 3e-3) == (4, 0)
+    assert lane.monitor_errors(samples, thresholds, [1, 0, 0, 0, 0], 1e-3) == (5, 1)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "garbled", "guard", "empty"])
+def test_monitor_errors_refuse_a_missing_or_garbled_input(damage):
+    samples, thresholds, decided, guard = [0.01, -0.01], [0.0, 0.0], [1, 0], 3e-3
+    if damage == "short":
+        decided = [1]
+    elif damage == "nan":
+        samples = [0.01, np.nan]
+    elif damage == "garbled":
+        decided = [1, 2]
+    elif damage == "guard":
+        guard = -1e-3
+    else:
+        samples, thresholds, decided = [], [], []
+    with pytest.raises(ValueError):
+        lane.monitor_errors(samples, thresholds, decided, guard)
