@@ -127,11 +127,14 @@ def monitor_schedule(edge, codes):
     return np.array(times), np.array(codes, int)
 
 
-def monitor_lines(times, codes):
+def monitor_lines(times, codes, end):
     """Behavioural sources of the monitor's code bits, two's complement, with PHASE_EDGE edges centred on the
-    schedule's times, each through its driver's resistance."""
+    schedule's times and held to end, each through its driver's resistance. pwl() carries its last slope on past its
+    last point, so every bit gets a flat point after end."""
     if len(times) != len(codes) or len(codes) == 0 or np.any(np.diff(times) <= PHASE_EDGE):
         raise ValueError("the monitor's schedule needs a code for each of its rising times")
+    if end <= times[-1] + PHASE_EDGE:
+        raise ValueError("the monitor's last change comes too late for the transient")
     if any(not -128 <= code <= 127 for code in codes):
         raise ValueError(f"a monitor code lies outside -128 to 127: {list(codes)}")
     lines = []
@@ -140,6 +143,7 @@ def monitor_lines(times, codes):
         points = [(0.0, levels[0])]
         for at, before, after in zip(times[1:], levels[:-1], levels[1:]):
             points += [(at - PHASE_EDGE / 2, before), (at + PHASE_EDGE / 2, after)]
+        points.append((end + PERIOD, levels[-1]))
         lines += [f"bmon{bit} mono{bit} 0 v=vdd*{corners_of(points)}", f"rmon{bit} mono{bit} mon{bit} {MONITOR_DRIVE}"]
     return lines
 
@@ -147,7 +151,7 @@ def monitor_lines(times, codes):
 def transient(point, folder, setting, sent, edge, end, monitor=((0.0,), (0,))):
     """The lane's waveforms and the step ceiling used. A run that stops at the 3 ps ceiling is run again at 2 ps.
     monitor is the monitor's (times, codes) schedule."""
-    lines = frame(point, setting, source_lines(point, sent), phase_lines(edge, end), monitor_lines(*monitor))
+    lines = frame(point, setting, source_lines(point, sent), phase_lines(edge, end), monitor_lines(*monitor, end))
     saved = ["v(xlane.sp)", "v(xlane.sn)", "v(padp)", "v(padn)", "v(xlane.vinp)", "v(xlane.vinn)", "i(vdd)"]
     saved += [f"v(d{i})" for i in range(12)] + [f"v(ck{k})" for k in range(4)] + ["v(m)", "v(ckm)", "v(ph0)"]
     lines.append(".save " + " ".join(saved))

@@ -427,8 +427,12 @@ def test_monitor_code_changes_400_ps_after_the_word_edge():
     first = lane.SETTLE - lane.WORD
     assert times[1] == pytest.approx(edge + (first + lane.WORD) * lane.UI + 400e-12)
     assert np.diff(times[1:]) == pytest.approx(lane.WORD * lane.UI)
-    lines = lane.monitor_lines(times, driven)
+    end = times[-1] + 1e-9
+    lines = lane.monitor_lines(times, driven, end)
     assert f"rmon7 mono7 mon7 {lane.MONITOR_DRIVE}" in lines
+    for line in lines[::2]:
+        points, values = pwl_points(line)
+        assert np.all(np.diff(points) > 0) and points[-1] > end and values[-1] == values[-2]
     assert bits_at(lines, 0.0) == codes[0]
     for w in range(1, len(codes)):
         assert bits_at(lines, times[w] - 11e-12) == codes[w - 1]
@@ -437,17 +441,19 @@ def test_monitor_code_changes_400_ps_after_the_word_edge():
 
 def test_monitor_lines_refuse_a_broken_schedule():
     with pytest.raises(ValueError):
-        lane.monitor_lines([0.0, 1e-9], [0])
+        lane.monitor_lines([0.0, 1e-9], [0], 2e-9)
     with pytest.raises(ValueError):
-        lane.monitor_lines([0.0, 1e-9], [0, 128])
+        lane.monitor_lines([0.0, 1e-9], [0, 128], 2e-9)
     with pytest.raises(ValueError):
-        lane.monitor_lines([0.0, 1e-9, 1.01e-9], [0, 1, 2])
+        lane.monitor_lines([0.0, 1e-9, 1.01e-9], [0, 1, 2], 2e-9)
+    with pytest.raises(ValueError):
+        lane.monitor_lines([0.0, 1e-9], [0, 1], 1e-9)
 
 
 def test_the_lane_deck_wires_and_loads_the_monitor(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, 0)
     point, folder, setting, sent, edge, end = lane_args(tmp_path)
-    lane.transient(point, folder, setting, sent, edge, end, lane.monitor_schedule(edge, [-5, 5, 7]))
+    lane.transient(point, folder, setting, sent, edge, end, ([0.0, 1e-9], [-5, 5]))
     lines = decks[0].split("\n")
     instance = next(line for line in lines if line.startswith("xlane "))
     nodes = dict(zip(lane.lane_ports(), instance.split()[1:-1]))
