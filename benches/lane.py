@@ -37,6 +37,8 @@ MONITOR_DELAY = 400e-12
 MONITOR_DRIVE = 4000
 # the staircase reaches a fifth of an eye spacing past each outer eye's centre
 MONITOR_REACH = 1.2
+# the 3 ps step moved the slicer inputs by up to 0.71 mV, and at tt a measured code of the DAC curve inside +-80 lies
+# up to 1.35 mV off the line through its neighbours
 MONITOR_GUARD = 3e-3
 
 

@@ -112,7 +112,7 @@ what it assumes.
 
 Eye height is the worst vertical opening of an eye at its best sampling instant over the 128 compared symbols, and
 eye width the span of instants, in 1 ps steps, over which that eye stays open. Energy is the mean supply power from
-vdd over the compared window (LDO, VGA, CTLE, post-amplifier, slicers, DACs, clock buffers and bias, with the 10 uA
+vdd over the compared window (LDO, VGA, CTLE, post-amplifier, slicers, DACs, clock buffers, the monitor and bias, with the 10 uA
 reference) at 16 Gb/s. The baseline wander (``lane.baseline_mv``) is the largest
 shift of the slicer inputs' mean residual over any 32 compared symbols, each sample's residual taken against its
 level's mean over all 128 at the sampling instant, so the levels' spacing and a fixed offset drop out. The outer level and the spacing ratio (``lane.outer_level_mv``,
@@ -271,6 +271,53 @@ that sign-off does not run come from it; at the four that sign-off runs, the two
 240 mVppd row, which sign-off applies to the 7 dB channel alone: through 9 dB it misses at ss_hot (3.5e-7) and ff_cold
 (1.3e-12), so ``make stretch`` ends with those two lines failing.
 
+The monitor scans while the data flow. The lane deck steps its code once a word, 400 ps after the ph0 edge that
+starts the word, through nine codes from its trim less 1.2 times round(2 Vo / 3) to its trim plus as much, so the
+staircase crosses all three eyes and passes the outer eyes' centres. The bits come from behavioural sources with
+20 ps edges through 4 kohm each, about a DFFHQNx1's output. The bench reads m at each falling edge of ckm, pairs it
+with the slicer inputs at the monitor's sampling instant (ckm's rising 50% crossing plus the characterisation's
+sample delay less clkbuf's delay from ph0 to ck0 in the same run) and with the threshold of its code on the
+characterisation's DAC curve, and counts the decisions that disagree while the sample lies more than 3 mV from that
+threshold (``lane.monitor_decision_errors``). ``lane.monitor_skew_ps`` is ckm's rising crossing less ck0's.
+
+.. list-table:: Lane at tt before and with the monitor, ``python3 benches/lane.py --bench lane --corner tt``, one run each on this machine (schematic); with the monitor on af3abaa, with the monitor's trim taken from trim1 (-1) until the model prints mon_trim
+   :header-rows: 1
+
+   * - Figure
+     - Before (b1690cf)
+     - With the monitor
+   * - symbol errors in 128
+     - 0
+     - 0
+   * - eye heights, lower, middle, upper (mV)
+     - 80.60, 83.81, 79.37
+     - 80.74, 84.08, 79.02
+   * - eye widths, lower, middle, upper (UI)
+     - 0.576, 0.568, 0.560
+     - 0.576, 0.568, 0.560
+   * - largest threshold distance from the eye's centre (mV)
+     - 2.51
+     - 2.17
+   * - outer level (mV) and spacing ratio
+     - 145.3, 0.9530
+     - 145.1, 0.9554
+   * - energy (pJ/bit)
+     - 0.1162
+     - 0.1188
+   * - monitor decisions, judged, disagreeing
+     - none
+     - 32, 32, 0
+   * - ckm after ck0 (ps)
+     - none
+     - 4.95
+   * - CPU seconds: transient, whole lane
+     - 259, 379
+     - 166, 291
+
+Both runs trained to the same codes (VGA code 4, state 1, boost 2, DAC codes -58, 0, 56). With the monitor the smallest
+eye is 0.35 mV lower and the lane takes 0.0026 pJ/bit more, 0.042 mW at 16 Gb/s for the monitor's slicer, DAC and
+buffer. The nearest of the monitor's samples lay 8.8 mV from its threshold, so no decision fell inside the guard band.
+
 .. image:: img/eye_tt.png
 
 The eye above is the tt lane of the whole sign-off run of a229747 at the slicer inputs (schematic), plotted by doc/plots.py from the
@@ -294,7 +341,7 @@ Noise
 ngspice's devices are silent in a transient, so the lane's noise shows only in the noise budget. The noise bench
 (``benches/lane.py --bench noise``) trains the real logic on the model with the boost program at the corner and swing,
 runs the front end's .noise at the VGA code, post-amplifier state and boost that training ends on (package,
-rx_term, VGA, CTLE, post-amplifier and the twelve slicers' inputs, from the setting's own operating point, 1 MHz to
+rx_term, VGA, CTLE, post-amplifier and the thirteen slicers' inputs, from the setting's own operating point, 1 MHz to
 40 GHz at the slicer inputs), and runs the model's eye at those codes over a PRBS7 period. The estimate sums, over
 every sample of the two levels beside each eye, the Gaussian tail of its margin to the eye's centre, with a sigma of
 the front end's noise, the slicers' own noise and 1 ps rms of jitter times the sample's slope, in quadrature. The lane
@@ -1116,11 +1163,15 @@ away from the replica once vref comes within a drop proportional to absolute tem
 corners can't lift vref out of the LDO's reach. The bias block mirrors the master 10 uA into its own copy of the
 replica cell, whose trip point is the chain's common mode. Two copies of a slicer input device with its share of the tail sit
 at that common mode and a step above it. Their current difference is the input pair's gm times the step, and it feeds
-a 19-fin copy of the DAC's unit stack, whose gate is the line iref shared by all twelve DACs. The step is a fifth of
+a 19-fin copy of the DAC's unit stack, whose gate is the line iref shared by all thirteen DACs. The step is a fifth of
 the gate-source voltage of a weakly inverted PMOS at 1 uA, which falls with temperature.
 
 The clock buffer is two inverters (2/2 and 6/5 fins, PMOS/NMOS) from the bench phase to ckout, which carries three
 slicers' ck, the capture flop's clock and 8 fF of route.
+
+The monitor's buffer, monbuf, is two inverters of 1/1 and 2/2 fins from ph0 to ckm. Its output carries one slicer's
+ck, the two flops that capture m and 3 fF of route, about a third of clkbuf's load, and its one-fin input adds little
+to ph0 beside that phase's clkbuf.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -1155,6 +1206,9 @@ slicers' ck, the capture flop's clock and 8 fF of route.
    * - clkbuf
      - ckin, ckout
      - bench phase in, buffered clock out
+   * - monbuf
+     - ckin, ckout
+     - ph0 in, the monitor's clock ckm out
 
 Sizes
 ^^^^^

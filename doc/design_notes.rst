@@ -351,6 +351,16 @@ Transient stopped at ff_cold on the logic's codes.
    resistance, which drops 30 uV at the lane's 3 mA, and the same deck runs to its end with no error (0 errors,
    smallest eye 84.8 mV).
 
+Monitor's code ran away after its last step.
+   The first lane with the monitor made 6 errors in 128 symbols at tt, all among the last nine symbols, with its
+   eyes as open as before (79.0 mV smallest). ngspice's pwl() carries its last slope on past its last point, and
+   each bit of the monitor's code ended on an edge, so from the last step on the bits ran out to several volts. In a
+   deck of the bias block and thirteen DACs at tt the bits reached -6.8 and +3.4 V within 0.9 ns, the shared iref line
+   fell from 0.32 V to 0 V, and a data DAC's current at code 56 rose by 225%. Each bit now ends on a flat point past
+   the end of the transient, and the test of the sources checks it. In the same deck with the fix, the monitor's steps
+   move iref by at most 0.8 mV and a data DAC's current by at most 1.0% for about 50 ps. The lane then runs without
+   error at tt, its smallest eye 0.35 mV below the lane's without the monitor.
+
 Logic
 -----
 
