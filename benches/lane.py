@@ -614,9 +614,15 @@ def main(argv=None):
     print("note: baseline_mv is the largest mean shift of the slicer inputs' levels over 32 compared symbols "
           "against their means over all of them, at the sampling instant")
     print(f"baseline_mv = {wander * 1e3:.3f}")
-    report_monitor(time, wave, signal, point, found["slicer"], schedule, start, stop, folder)
-    print("note: the monitor's code steps through its staircase over every compared symbol, so the lane's errors are "
-          "those made while it scans")
+    rises, instants = report_monitor(time, wave, signal, point, found["slicer"], schedule, start, stop, folder)
+    if searched(point):
+        began = cpu()
+        search_errors = monitor_height(point, folder, setting, sent, edge, end, found["slicer"], (rises, instants),
+                                       (time, signal, received, centre))
+        spent["monitor_search"] = cpu() - began
+        errors = max(errors, search_errors)
+    print("note: the monitor's code steps through its staircase over every compared symbol, and at tt through each "
+          "search run, so the lane's errors are those made while it scans")
     print(f"monitor_scan_errors = {errors}")
     noise = report_noise(point, folder / "noise", setting, spent)
     budget.report(eye_run, dump, noise["rms_v"], noise["source"], **slicer_terms(found))
@@ -673,6 +679,64 @@ def report_monitor(time, wave, signal, point, slicer, schedule, start, stop, fol
     print(f"monitor_decision_errors = {wrong}")
     print(f"monitor_guard_mv = {MONITOR_GUARD * 1e3:.2f}")
     print(f"monitor_skew_ps = {skew * 1e12:.2f}")
+    return rises, instants
+
+
+def searched(point):
+    """The monitor's height on transistors is measured at tt, 240 mVppd, the 7 dB channel and nominal wire loads."""
+    nominal = {"vinppd": 0.24, "lossdb": 7.0, "wscale": 1.0, "rscale": 1.0, "cscale": 1.0, "vdd": 0.7}
+    return point["name"] == "tt" and all(np.isclose(point[key], value) for key, value in nominal.items())
+
+
+def monitor_height(point, folder, setting, sent, edge, end, slicer, monitored, lane_run):
+    """The monitor's in-service height on the transistor lane. The stimulus is deterministic, so each run repeats the
+    same samples, and four more runs halve each phase-0 sample's flip code with the monitor at a code of its own for
+    every sample, starting from the code of its sample in the first run. The walk's edges with a target of 1 follow
+    from the flip codes and the data levels. Returns the most data errors of the search runs."""
+    rises, instants = monitored
+    time, signal, received, centre = lane_run
+    codes, volts = threshold_curve(slicer)
+    half = point["vdd"] / 2
+    symbols = np.rint((instants - centre) / UI).astype(int)
+    if np.any(symbols % 4) or np.any(np.abs(instants - centre - symbols * UI) > UI / 4):
+        raise ValueError("the monitor's instants are not phase 0's")
+    levels = received[symbols]
+    predicted = np.interp(np.interp(instants, time, signal), volts, codes)
+    worst, run = 0, 0
+
+    def decide(trial):
+        nonlocal worst, run
+        run += 1
+        times = np.concatenate([[0.0], instants - PERIOD / 2])
+        (folder / f"monitor_search{run}").mkdir(parents=True, exist_ok=True)
+        search_time, search_wave, _ = transient(point, folder / f"monitor_search{run}", setting, sent, edge, end,
+                                                (times, np.concatenate([[trial[0]], trial])))
+        found, decided = monitor_reads(search_time, search_wave["v(ckm)"], search_wave["v(m)"], half, rises[0] - UI,
+                                       rises[-1] + UI)
+        if found.size != rises.size or np.any(np.abs(found - rises) > 1e-12):
+            raise ngspice.SimulationError("the monitor's clock moved between the search runs")
+        again, _ = decisions(search_time, search_wave, point, edge, SETTLE + COMPARED)
+        errors, _ = pam4.compare(sent, again[SETTLE:], lags=[SETTLE + lag for lag in range(-2, 3)])
+        worst = max(worst, errors)
+        return decided
+
+    flips, saturated = monitor.search(predicted, decide)
+    edges = monitor.search_edges(flips, saturated, levels)
+    heights = np.array([np.interp(upper + 0.5, codes, volts) - np.interp(lower - 0.5, codes, volts)
+                        for lower, upper in edges])
+    compared = sent[SETTLE:SETTLE + COMPARED]
+    openings = pam4.openings_at(time, signal, compared, centre + SETTLE * UI)
+    print(f"note: the monitor's height on transistors comes from {len(monitor.SEARCH_STEPS)} more runs of the same "
+          f"stimulus, which halve the flip code of each of its {flips.size} phase-0 samples; {int(saturated.sum())} "
+          "samples ended at an end of their window")
+    for (lower, upper), height, opening, name in zip(edges, heights, openings, ("lower", "middle", "upper")):
+        print(f"monitor_{name}_edges = {lower} {upper}")
+        print(f"monitor_height_{name}_mv = {height * 1e3:.2f}")
+        print(f"opening_{name}_mv = {opening * 1e3:.2f}")
+    print(f"monitor_height_mv = {heights.min() * 1e3:.2f}")
+    print(f"monitor_height_error_mv = {monitor.height_error(heights, openings) * 1e3:.2f}")
+    print(f"monitor_search_errors = {worst}")
+    return worst
 
 
 def report_cpu(spent):

@@ -70,3 +70,45 @@ def report(result, slicer, openings):
     print(f"monitor_scan_errors = {int(result['errors'])}")
     print(f"monitor_scan_decision_errors = {int(result['decision_errors'])}")
     print(f"monitor_scan_words = {int(result['checked_words'])}")
+
+
+# four halvings place a sample's flip code in a window of 16 codes about its prediction
+SEARCH_STEPS = (8, 4, 2, 1)
+LEVELS = (-3, -1, 1, 3)
+
+
+def search(predicted, decide, steps=SEARCH_STEPS):
+    """Each sample's flip code, the highest code at which the monitor decides 1 on it, by halving over repeated runs
+    of the same stimulus: decide(codes) returns the monitor's decisions on every sample with each at its own code.
+    Returns (flip codes, saturated), a saturated sample's flip code lying at or beyond an end of its window."""
+    predicted = np.asarray(predicted, float)
+    if predicted.size == 0 or not np.all(np.isfinite(predicted)):
+        raise ValueError("the search needs a finite predicted code for each sample")
+    low = np.floor(predicted).astype(int) - sum(steps) // 2 - 1
+    first = low.copy()
+    for step in steps:
+        trial = np.clip(low + step, -128, 127)
+        decided = np.asarray(decide(trial))
+        if decided.shape != low.shape or not np.all((decided == 0) | (decided == 1)):
+            raise ValueError("a search run did not give one 0 or 1 decision for each sample")
+        low = np.where(decided == 1, trial, low)
+    return low, (low == first) | (low == first + sum(steps))
+
+
+def search_edges(flips, saturated, levels):
+    """Each eye's (lower, upper) edge codes from the samples' flip codes and their data levels, as the monitor's walk
+    with a target of 1 finds them: the upper edge is the least flip code above the eye, the lower edge one above the
+    greatest flip code below it. An edge set by a saturated sample is not known."""
+    flips, saturated, levels = np.asarray(flips, int), np.asarray(saturated, bool), np.asarray(levels)
+    if flips.size == 0 or not flips.shape == saturated.shape == levels.shape or not np.isin(levels, LEVELS).all():
+        raise ValueError("each sample needs a flip code, a saturation flag and a PAM4 level")
+    found = []
+    for eye in range(3):
+        above, below = np.nonzero(levels >= LEVELS[eye + 1])[0], np.nonzero(levels <= LEVELS[eye])[0]
+        if above.size == 0 or below.size == 0:
+            raise ValueError(f"no sample lies on one side of eye {eye}")
+        top, bottom = above[np.argmin(flips[above])], below[np.argmax(flips[below])]
+        if saturated[top] or saturated[bottom]:
+            raise ValueError(f"an edge of eye {eye} rests on a sample outside its search window")
+        found.append((int(flips[bottom]) + 1, int(flips[top])))
+    return found

@@ -1738,7 +1738,7 @@ dropped while training runs, because the sequencer owns them then.
      - mon_lag
      - ro
      - 0
-     - [2:0] lag of the monitor's bits in phase-0 symbols, [19:8] the disagreements at that lag, [31] valid
+     - [2:0] lag of the monitor's bits in phase-0 symbols, [19:8] the disagreements at that lag (saturating near 250), [31] valid
 
 Training
 ~~~~~~~~

@@ -1211,6 +1211,16 @@ counted, so a reading depends on n and the target and is smaller than the noisel
 Counters. A point counts at most four disagreements a word over at most 2^15 words, 2^17, in an 18-bit counter; the
 target is 16 bits.
 
+On transistors. The transistor lane carries 152 symbols, 32 of them phase 0's in the compared window, at about
+2 CPU seconds a symbol, while a scan with the reset mon_cfg takes about 4300 words. The lane therefore steps the
+monitor's code through a staircase of nine codes, one a word, across the three eyes, checks every decision against
+its threshold on the waveform, and counts the data errors made meanwhile. At tt the stimulus is deterministic, so
+four more runs of the same stimulus put the monitor at a code of its own for each phase-0 sample and halve each
+sample's flip code, the highest code at which the monitor decides 1, starting from the code of its sample in the
+first run. The walk's edges with a target of 1 follow from the flip codes and phase 0's data levels, as they would
+from a walk over those 32 symbols. The monitor's clock, its DAC and its decisions are the transistors' own; what the
+search leaves out is the walk's order of codes.
+
 Review
 ~~~~~~
 

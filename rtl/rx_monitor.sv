@@ -32,7 +32,8 @@ module rx_monitor #(
   typedef enum logic [1:0] {
     Idle,
     Settle,
-    Count
+    Count,
+    Close
   } state_e;
 
   typedef enum logic [1:0] {
@@ -53,9 +54,12 @@ module rx_monitor #(
   logic [15:0] words_q;
   logic [17:0] count_q;
   logic [25:0] clocks_q;
-  logic [Lags-1:0][11:0] lag_count_q;
+  logic [Lags-1:0][7:0] lag_count_q;
+  logic [2:0]  miss_q;
+  logic [Lags-1:0][2:0] lag_miss_q;
+  logic        lag_pending_q;
   logic [2:0]  lag_q;
-  logic [11:0] lag_best_q;
+  logic [7:0]  lag_best_q;
   logic        lag_valid_q;
   logic [7:0]  limit_q;
   logic [7:0]  code_q;
@@ -79,7 +83,7 @@ module rx_monitor #(
   logic [7:0]  code_point;
   logic        at_end_up, at_end_down;
   logic [2:0]  lag_pick;
-  logic [11:0] lag_low;
+  logic [7:0]  lag_low;
   logic [1:0]  next_eye;
   logic        next_found;
   logic [8:0]  mission_step;
@@ -164,7 +168,7 @@ module rx_monitor #(
   assign last_settle  = valid_i && (words_q + 16'd1 == settle_words);
   assign last_count   = valid_i && (words_q + 16'd1 == count_words);
   assign timed_out    = clocks_q >= 26'(settle_words) + 26'(count_words) + 26'(timeout_i);
-  assign count_sum    = count_q + 18'(word_miss);
+  assign count_sum    = count_q + 18'(miss_q);
   assign reached      = (count_sum >= 18'(target)) && (target != '0);
 
   // the centre of eye k: phase 0's slicer k's mission code less its trim, on the monitor's own trim
@@ -182,14 +186,21 @@ module rx_monitor #(
   assign span       = $signed({{2{upper_now[7]}}, upper_now}) - $signed({{2{lower_next[7]}}, lower_next}) + 10'sd1;
   assign narrow     = span < $signed({5'd0, config_i[31:27]});
 
+  // each word's disagreements are registered before they are summed, and a point closes a clock after its last
+  // word, which keeps the decoder and the adders off the walk's decisions
+  always_ff @(posedge clk_i) begin
+    miss_q <= ((state_q == Count) && valid_i) ? word_miss : '0;
+    for (int l = 0; l < Lags; l++) lag_miss_q[l] <= ((state_q == Count) && valid_i) ? lag_miss[l] : '0;
+  end
+
   // the lag of fewest disagreements, the earliest on a tie
   always_comb begin
     lag_pick = '0;
-    lag_low  = lag_count_q[0] + 12'(lag_miss[0]);
+    lag_low  = lag_count_q[0];
     for (int l = 1; l < Lags; l++) begin
-      if (lag_count_q[l] + 12'(lag_miss[l]) < lag_low) begin
+      if (lag_count_q[l] < lag_low) begin
         lag_pick = 3'(l);
-        lag_low  = lag_count_q[l] + 12'(lag_miss[l]);
+        lag_low  = lag_count_q[l];
       end
     end
   end
@@ -269,62 +280,66 @@ module rx_monitor #(
             eye_q     <= 2'd1;
             offset_q  <= '0;
           end else if (last_count) begin
-            state_q <= Settle;
-            if (lag_search_q) begin
-              lag_valid_q <= 1'b1;
-              offset_q    <= '0;
-              eye_q       <= mask[0] ? 2'd0 : mask[1] ? 2'd1 : 2'd2;
-            end else begin
-              unique case (walk_q)
-                Centre: begin
-                  if (reached) begin
+            state_q <= Close;
+          end
+        end
+
+        Close: begin
+          state_q <= Settle;
+          if (lag_search_q) begin
+            lag_valid_q <= 1'b1;
+            offset_q    <= '0;
+            eye_q       <= mask[0] ? 2'd0 : mask[1] ? 2'd1 : 2'd2;
+          end else begin
+            unique case (walk_q)
+              Centre: begin
+                if (reached) begin
+                  eye_closed_q[eye_q] <= 1'b1;
+                  closed_q            <= 1'b1;
+                end else begin
+                  offset_q <= 9'sd1;
+                end
+              end
+              Up: begin
+                if (reached || at_end_up) begin
+                  offset_q <= -9'sd1;
+                  if (!reached) begin
+                    eye_limit_q[eye_q] <= 1'b1;
+                    limit_flag_q       <= 1'b1;
+                  end
+                end else begin
+                  offset_q <= offset_q + 9'sd1;
+                end
+              end
+              Down: begin
+                if (reached || at_end_down) begin
+                  // edges closer than the minimum height are the data slicer's own threshold, not an eye
+                  if (narrow) begin
                     eye_closed_q[eye_q] <= 1'b1;
                     closed_q            <= 1'b1;
                   end else begin
-                    offset_q <= 9'sd1;
+                    eye_valid_q[eye_q] <= 1'b1;
                   end
-                end
-                Up: begin
-                  if (reached || at_end_up) begin
-                    offset_q <= -9'sd1;
-                    if (!reached) begin
-                      eye_limit_q[eye_q] <= 1'b1;
-                      limit_flag_q       <= 1'b1;
-                    end
-                  end else begin
-                    offset_q <= offset_q + 9'sd1;
+                  if (!reached) begin
+                    eye_limit_q[eye_q] <= 1'b1;
+                    limit_flag_q       <= 1'b1;
                   end
-                end
-                Down: begin
-                  if (reached || at_end_down) begin
-                    // edges closer than the minimum height are the data slicer's own threshold, not an eye
-                    if (narrow) begin
-                      eye_closed_q[eye_q] <= 1'b1;
-                      closed_q            <= 1'b1;
-                    end else begin
-                      eye_valid_q[eye_q] <= 1'b1;
-                    end
-                    if (!reached) begin
-                      eye_limit_q[eye_q] <= 1'b1;
-                      limit_flag_q       <= 1'b1;
-                    end
-                  end else begin
-                    offset_q <= offset_q - 9'sd1;
-                  end
-                end
-                default: ;
-              endcase
-
-              // an eye ends when its centre is closed or its lower walk stops
-              if (((walk_q == Centre) && reached) || ((walk_q == Down) && (reached || at_end_down))) begin
-                offset_q <= '0;
-                if (next_found) begin
-                  eye_q <= next_eye;
                 end else begin
-                  state_q <= Idle;
-                  done_q  <= 1'b1;
-                  eye_q   <= 2'd1;
+                  offset_q <= offset_q - 9'sd1;
                 end
+              end
+              default: ;
+            endcase
+
+            // an eye ends when its centre is closed or its lower walk stops
+            if (((walk_q == Centre) && reached) || ((walk_q == Down) && (reached || at_end_down))) begin
+              offset_q <= '0;
+              if (next_found) begin
+                eye_q <= next_eye;
+              end else begin
+                state_q <= Idle;
+                done_q  <= 1'b1;
+                eye_q   <= 2'd1;
               end
             end
           end
@@ -341,37 +356,39 @@ module rx_monitor #(
       unique case (state_q)
         Idle: begin
           if (start_i) begin
-            lag_search_q <= 1'b1;
-            walk_q       <= Centre;
-            words_q      <= '0;
-            count_q      <= '0;
-            clocks_q     <= '0;
+            lag_search_q  <= 1'b1;
+            lag_pending_q <= 1'b0;
+            walk_q        <= Centre;
+            words_q       <= '0;
+            count_q       <= '0;
+            clocks_q      <= '0;
             for (int l = 0; l < Lags; l++) lag_count_q[l] <= '0;
           end
         end
 
         Settle: begin
-          clocks_q <= clocks_q + 26'd1;
+          clocks_q      <= clocks_q + 26'd1;
+          lag_pending_q <= 1'b0;
           if (valid_i) words_q <= last_settle ? 16'd0 : words_q + 16'd1;
           count_q <= '0;
-          for (int l = 0; l < Lags; l++) lag_count_q[l] <= '0;
         end
 
-        Count: begin
+        Count, Close: begin
           clocks_q <= clocks_q + 26'd1;
-          if (valid_i) begin
-            words_q <= words_q + 16'd1;
-            count_q <= count_sum;
+          count_q  <= count_sum;
+          if (lag_search_q) begin
             for (int l = 0; l < Lags; l++) begin
-              lag_count_q[l] <= (lag_count_q[l] == '1) ? lag_count_q[l] : lag_count_q[l] + 12'(lag_miss[l]);
+              lag_count_q[l] <= (lag_count_q[l] > 8'hf8) ? lag_count_q[l] : lag_count_q[l] + 8'(lag_miss_q[l]);
             end
           end
-          if (last_count) begin
+          if (valid_i && (state_q == Count)) words_q <= words_q + 16'd1;
+          if (state_q == Close) begin
             words_q  <= '0;
             clocks_q <= '0;
             if (lag_search_q) begin
-              lag_search_q <= 1'b0;
-              walk_q       <= Centre;
+              lag_search_q  <= 1'b0;
+              lag_pending_q <= 1'b1;
+              walk_q        <= Centre;
             end else begin
               unique case (walk_q)
                 Centre: walk_q <= Up;
@@ -404,14 +421,17 @@ module rx_monitor #(
       lag_best_q <= '0;
       upper_q    <= '0;
       lower_q    <= '0;
-    end else if ((state_q == Count) && last_count && !abort_i && !timed_out) begin
-      if (lag_search_q) begin
+    end else if (!abort_i) begin
+      if ((state_q == Settle) && lag_pending_q) begin
         lag_q      <= lag_pick;
         lag_best_q <= lag_low;
-      end else if ((walk_q == Up) && (reached || at_end_up)) begin
-        upper_q[eye_q] <= reached ? grips_pkg::clamp_code(code_raw - 10'sd1) : code_point;
-      end else if ((walk_q == Down) && (reached || at_end_down)) begin
-        lower_q[eye_q] <= lower_next;
+      end
+      if ((state_q == Close) && !lag_search_q) begin
+        if ((walk_q == Up) && (reached || at_end_up)) begin
+          upper_q[eye_q] <= reached ? grips_pkg::clamp_code(code_raw - 10'sd1) : code_point;
+        end else if ((walk_q == Down) && (reached || at_end_down)) begin
+          lower_q[eye_q] <= lower_next;
+        end
       end
     end
   end
@@ -434,6 +454,6 @@ module rx_monitor #(
     assign eyes_o[19*k +: 19] = {eye_limit_q[k], eye_closed_q[k], eye_valid_q[k], upper_q[k], lower_q[k]};
   end
 
-  assign lag_o = {lag_valid_q, lag_best_q, lag_q};
+  assign lag_o = {lag_valid_q, 4'd0, lag_best_q, lag_q};
 
 endmodule

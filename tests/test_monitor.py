@@ -69,3 +69,47 @@ def test_height_error_of_a_closed_waveform_and_a_factor_of_two():
         monitor.height_error([0.02, 0.04], [0.02, 0.04, 0.04])
     with pytest.raises(ValueError):
         monitor.height_error([0.02, np.nan, 0.04], [0.02, 0.04, 0.04])
+
+
+def comparator(values, codes, volts):
+    """The monitor as an ideal comparator on known sample values, through the curve."""
+    def decide(trial):
+        return (np.asarray(values) > np.interp(trial, codes, volts)).astype(int)
+    return decide
+
+
+def test_search_finds_each_flip_code():
+    values = np.array([0.0101, -0.0203, 0.0849, 0.0002])
+    # 2 mV a code about 0: code 5 lies at 0.010, so 0.0101 flips at 5
+    flips, saturated = monitor.search(values / 0.002 + 3.2, comparator(values, *LINEAR))
+    assert list(flips) == [5, -11, 42, 0]
+    assert not saturated.any()
+
+
+def test_search_marks_a_sample_beyond_its_window():
+    values = np.array([0.010, 0.050])
+    flips, saturated = monitor.search([5.0, 0.0], comparator(values, *LINEAR))
+    assert list(saturated) == [False, True]
+    with pytest.raises(ValueError):
+        monitor.search([np.nan], comparator(values, *LINEAR))
+    with pytest.raises(ValueError):
+        monitor.search([1.0, 2.0], lambda trial: np.array([1, 2]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_edges_take_the_nearest_samples(order):
+    levels = np.array([-3, -1, -1, 1, 1, 3, 3, -3])[::order]
+    flips = np.array([-80, -30, -33, 25, 20, 70, 75, -72])[::order]
+    found = monitor.search_edges(flips, np.zeros(8, bool), levels)
+    assert found == [(-71, -33), (-29, 20), (26, 70)]
+
+
+def test_search_edges_refuse_a_saturated_edge_or_garbled_input():
+    levels = np.array([-3, -1, 1, 3])
+    flips = np.array([-80, -30, 25, 70])
+    with pytest.raises(ValueError):
+        monitor.search_edges(flips, np.array([False, True, False, False]), levels)
+    with pytest.raises(ValueError):
+        monitor.search_edges(flips, np.zeros(4, bool), np.array([-3, -1, 1, 2]))
+    with pytest.raises(ValueError):
+        monitor.search_edges(flips[:3], np.zeros(4, bool), levels)
