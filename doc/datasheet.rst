@@ -280,7 +280,19 @@ sample delay less clkbuf's delay from ph0 to ck0 in the same run) and with the t
 characterisation's DAC curve, and counts the decisions that disagree while the sample lies more than 3 mV from that
 threshold (``lane.monitor_decision_errors``). ``lane.monitor_skew_ps`` is ckm's rising crossing less ck0's.
 
-.. list-table:: Lane at tt before and with the monitor, ``python3 benches/lane.py --bench lane --corner tt``, one run each on this machine (schematic); with the monitor on af3abaa, with the monitor's trim taken from trim1 (-1) until the model prints mon_trim
+At tt the lane also measures the monitor's in-service height on transistors. The stimulus is deterministic, so four
+more runs of the same deck repeat the same samples with the monitor at a code of its own for each phase-0 sample,
+and halve each sample's flip code (the highest code at which the monitor decides 1) in a window of 16 codes about the
+code of its sample in the first run. The walk's edges with a target of 1 follow from the flip codes and phase 0's
+data levels: the upper edge of eye k is the least flip code above it, the lower edge one above the greatest flip code
+below it, and the height is read through the DAC curve half a code beyond each. ``lane.monitor_height_error_mv``
+compares the smallest of the three heights with the smallest opening of the waveform at the sampling instant over
+all 128 compared symbols, while the monitor sees phase 0's 32 of them. In a run at tt with the lane bench of a27909c and the rx_monitor of a1abade
+(``python3 benches/lane.py --bench lane --corner tt``, schematic) the monitor's heights were 85.4, 83.3 and 81.1 mV
+against openings of 76.9, 83.1 and 78.3 mV, an error of 4.23 mV against the row's 10 mV, with no data error in any of
+the five runs, and the search cost 736 CPU seconds.
+
+.. list-table:: Lane at tt before and with the monitor, ``python3 benches/lane.py --bench lane --corner tt``, one run each on this machine (schematic); with the monitor on af3abaa, with the monitor's trim at trim1 (-1), where the model's calibration also puts it
    :header-rows: 1
 
    * - Figure
