@@ -32,6 +32,7 @@ SLICERS = 12
 CAPTURE_LOAD = "1f"
 # 32 words give phase 0 every symbol of the PRBS7 period once
 MONITOR_WORDS = 32
+MONITOR_VINPPD = 0.24
 WORD = 16
 MONITOR_BITS = 8
 # the logic's DAC output changes on the word clock with 400 ps of output delay
@@ -545,7 +546,11 @@ def main(argv=None):
     if "best_boost" in trained:
         report_openings(trained, found["slicer"])
     if args.bench == "model":
-        scan_monitor(found, folder / "monitor", point, spent)
+        if np.isclose(point["vinppd"], MONITOR_VINPPD):
+            scan_monitor(found, folder / "monitor", point, spent)
+        else:
+            print(f"note: the monitor's scan runs at {MONITOR_VINPPD * 1e3:.0f} mVppd, where its row is judged, and not "
+                  f"at {point['vinppd'] * 1e3:.0f}")
         report_cpu(spent)
         return 0
     if trained.get("state") != 3:

@@ -557,6 +557,14 @@ Flow settings that did not pay.
    script gave 10689 cells against 10296, and the clock period as ABC's delay target (ABC_CLOCK_PERIOD_IN_PS = 2000)
    gave the same 10296, so neither went past synthesis.
 
+Monitor's lag and walk missed the word clock.
+   The first flow run with rx_monitor missed setup at the slow corner by 0.494 ns (stock flow on 02a7d17, 2027 um2),
+   on the path from the demultiplexer's word through the decoder of phase 0's levels, the eight lags' disagreement
+   sums, their counters and the choice of the fewest into the lag register. Each word's disagreements are now
+   registered before they are summed, a point closes one clock after its last word, the lag is chosen from the
+   registered counts at the next clock, and its counters are 8 bits. The flow then met setup with 0.052 ns at the
+   slow corner and hold with 0.020 ns at the fast one, at 1943 um2 (signoff sim of the flow bench on a27909c).
+
 Model
 -----
 

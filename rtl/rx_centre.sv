@@ -137,7 +137,8 @@ module rx_centre #(
     if (slicer % 4'd3 == 4'd1 && !reached_q && height != '0) begin
       sum = sum + ((spread < 0) ? -$signed(11'({shift, 1'b0})) : $signed(11'({shift, 1'b0})));
     end
-    centre = grips_pkg::clamp_code(10'(sum >>> 1));
+    // a half code rounds away from zero, to the side where the dac's step is the larger
+    centre = grips_pkg::clamp_code(10'(sum >>> 1) + ((sum > 0) ? 10'(sum[0]) : 10'd0));
   end
 
   always_comb begin
