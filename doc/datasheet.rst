@@ -1777,7 +1777,7 @@ received word whose bits follow the pattern's recurrence and is confirmed by 8 m
 it. It then runs on its own and gives each slicer the decision it must make on every symbol. All twelve slicers then
 search at once. The upper pass finds the highest code at most 63 above the start at which the slicer makes no error
 over 32 words, one bit a step from bit 5, and the lower pass finds the eye's height h below that upper edge in the
-same way. A slicer's code is floor((upper edge + lower edge) / 2). A middle slicer's eye can span the DAC's sign
+same way. A slicer's code is (upper edge + lower edge) / 2, a half code rounded away from zero, where the DAC's step is the larger. A middle slicer's eye can span the DAC's sign
 change, where the steps above and below zero can differ, so its code moves by (h_lower - h_upper) m / (2 h), rounded
 and at most 4 codes, where h_lower and h_upper are the heights of its phase's outer eyes, h its own and m the part of
 its eye on the sign change's shorter side. A last step holds the

@@ -420,6 +420,15 @@ Unreachable offset reached.
    the matched sign drivers code -128 reaches about -250 mV, the trim settled inside the range and the case failed.
    It now puts 320 mV.
 
+Upper threshold off its centre after the monitor was added.
+   In the whole sign-off run of b744fc9 the lane's upper thresholds at ff_hot sat 5.82 mV below their eye's centre
+   on transistors (4.90 mV in the model), against the threshold_error row's 5 mV and 3.52 mV in the run of 7fb8be0.
+   The thirteenth slicer's load moved the operating point there to VGA code 6, state 2, boost 3, where the upper
+   eye's clean codes were 34 to 77 during training. Their midpoint, 55.5, was taken down to 55 by the floor of the
+   halving, while the DAC's step grows with the code's size, so the eye's centre in volts lies above the midpoint in
+   codes. A half code now rounds away from zero. On that run's characterisations and transistor waveforms the boost
+   program's codes then leave every threshold within 3.72 mV of its centre at the five corners (ff_hot upper eye).
+
 Closed eye seen open by the monitor.
    The monitor compares its decisions with the data decisions, and at an eye's centre it sits at the data slicer's
    own threshold, so in the noiseless model it agrees there even when the eye is closed. A channel with an echo of 0.9

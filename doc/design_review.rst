@@ -941,7 +941,7 @@ slicer a clock through one adder, and each step then waits 8 words and counts 32
 all 127 symbols of the PRBS7 period once, so the edges are those of the whole pattern's eye for that slicer.
 
 Centre. The centred codes are loaded one slicer a clock as well, each phase's lower and upper slicers ahead of its
-middle one. A slicer's code is floor((upper edge + lower edge) / 2). A middle slicer's eye can span the DAC's sign
+middle one. A slicer's code is (upper edge + lower edge) / 2, a half code rounded away from zero, where the DAC's step is the larger (it was rounded down until the monitor's load moved ff_hot's upper eye, doc/design_notes.rst). A middle slicer's eye can span the DAC's sign
 change, where the step above zero can differ from the step below it. The outer eyes are equal in volts, so their
 heights in codes (h_lower, h_upper) differ as the two steps do, and the middle code moves by (h_lower - h_upper) m /
 (2 h), rounded and at most 4 codes, where m is the part of the middle eye on the sign change's shorter side and h its

@@ -120,7 +120,8 @@ module rx_centre #(
     logic [4:0]         part, size;
     logic [9:0]         product;
     logic [2:0]         shift;
-    sum       = 11'(widen(high)) + 11'(widen(low));
+    // an upper slicer's half code rounds up, and a lower one's down, to the side where the dac's step is the larger
+    sum       = 11'(widen(high)) + 11'(widen(low)) + ((slicer % 4'd3 == 4'd2) ? 11'sd1 : 11'sd0);
     spread    = $signed(11'({4'd0, height_lower_q})) - $signed(11'({4'd0, height_upper_q}));
     magnitude = (spread < 0) ? 11'sd0 - spread : spread;
     size      = (magnitude > 11'sd31) ? 5'd31 : magnitude[4:0];
@@ -137,8 +138,7 @@ module rx_centre #(
     if (slicer % 4'd3 == 4'd1 && !reached_q && height != '0) begin
       sum = sum + ((spread < 0) ? -$signed(11'({shift, 1'b0})) : $signed(11'({shift, 1'b0})));
     end
-    // a half code rounds away from zero, to the side where the dac's step is the larger
-    centre = grips_pkg::clamp_code(10'(sum >>> 1) + ((sum > 0) ? 10'(sum[0]) : 10'd0));
+    centre = grips_pkg::clamp_code(10'(sum >>> 1));
   end
 
   always_comb begin
