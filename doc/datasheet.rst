@@ -287,10 +287,51 @@ code of its sample in the first run. The walk's edges with a target of 1 follow 
 data levels: the upper edge of eye k is the least flip code above it, the lower edge one above the greatest flip code
 below it, and the height is read through the DAC curve half a code beyond each. ``lane.monitor_height_error_mv``
 compares the smallest of the three heights with the smallest opening of the waveform at the sampling instant over
-all 128 compared symbols, while the monitor sees phase 0's 32 of them. In a run at tt with the lane bench of a27909c and the rx_monitor of a1abade
-(``python3 benches/lane.py --bench lane --corner tt``, schematic) the monitor's heights were 85.4, 83.3 and 81.1 mV
-against openings of 76.9, 83.1 and 78.3 mV, an error of 4.23 mV against the row's 10 mV, with no data error in any of
-the five runs, and the search cost 736 CPU seconds.
+all 128 compared symbols, while the monitor sees phase 0's 32 of them. In the whole sign-off run of 9c103d2 (lane bench at tt, schematic) the
+monitor's heights were 85.4, 83.3 and 81.1 mV against openings of 76.9, 83.1 and 78.3 mV, an error of 4.23 mV
+against the row's 10 mV, with no data error in any of the five runs, and the search cost 856 CPU seconds. At every
+corner of that run the monitor's 32 decisions agreed with their thresholds and the lane made no error while the
+monitor stepped.
+
+.. list-table:: Monitor in the model, model bench at 240 mVppd, whole sign-off run of 9c103d2 (model on that run's block runs)
+   :header-rows: 1
+
+   * - Corner
+     - boost
+     - smallest in-service height (mV)
+     - its distance from the smallest opening (mV)
+     - lag
+     - scan (us)
+   * - tt
+     - 2
+     - 82.8
+     - 0.00
+     - 1
+     - 11.3
+   * - ss_hot
+     - 2
+     - 71.1
+     - 0.31
+     - 1
+     - 10.1
+   * - ss_cold
+     - 2
+     - 82.9
+     - 1.03
+     - 1
+     - 10.7
+   * - ff_cold
+     - 3
+     - 87.6
+     - 0.64
+     - 1
+     - 11.2
+   * - ff_hot
+     - 3
+     - 90.9
+     - 0.16
+     - 1
+     - 10.8
 
 .. list-table:: Lane at tt before and with the monitor, ``python3 benches/lane.py --bench lane --corner tt``, one run each on this machine (schematic); with the monitor on af3abaa, with the monitor's trim at trim1 (-1), where the model's calibration also puts it
    :header-rows: 1
@@ -1777,7 +1818,7 @@ received word whose bits follow the pattern's recurrence and is confirmed by 8 m
 it. It then runs on its own and gives each slicer the decision it must make on every symbol. All twelve slicers then
 search at once. The upper pass finds the highest code at most 63 above the start at which the slicer makes no error
 over 32 words, one bit a step from bit 5, and the lower pass finds the eye's height h below that upper edge in the
-same way. A slicer's code is (upper edge + lower edge) / 2, a half code rounded away from zero, where the DAC's step is the larger. A middle slicer's eye can span the DAC's sign
+same way. A slicer's code is (upper edge + lower edge) / 2, a half code rounded up for an upper slicer and down for the others, toward the side where the DAC's step is the larger. A middle slicer's eye can span the DAC's sign
 change, where the steps above and below zero can differ, so its code moves by (h_lower - h_upper) m / (2 h), rounded
 and at most 4 codes, where h_lower and h_upper are the heights of its phase's outer eyes, h its own and m the part of
 its eye on the sign change's shorter side. A last step holds the

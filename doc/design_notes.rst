@@ -426,8 +426,13 @@ Upper threshold off its centre after the monitor was added.
    The thirteenth slicer's load moved the operating point there to VGA code 6, state 2, boost 3, where the upper
    eye's clean codes were 34 to 77 during training. Their midpoint, 55.5, was taken down to 55 by the floor of the
    halving, while the DAC's step grows with the code's size, so the eye's centre in volts lies above the midpoint in
-   codes. A half code now rounds away from zero. On that run's characterisations and transistor waveforms the boost
+   codes. An upper slicer's half code now rounds up, through the carry into the adder of the two edges, and a lower
+   or middle slicer's rounds down as before. On that run's characterisations and transistor waveforms the boost
    program's codes then leave every threshold within 3.72 mV of its centre at the five corners (ff_hot upper eye).
+   A first form rounded every positive half code up after the adder. It moved a middle slicer 1.02 codes off its
+   centre in the logic bench's centre_step_below case, where the DAC steps less above zero, and its second adder
+   left the centring's trial codes 52 ps short of the flow's setup margin after the clock tree, so repair took
+   967 seconds of global routing and the flow 1644 s (whole sign-off run of c422d77, stopped after its spec part).
 
 Closed eye seen open by the monitor.
    The monitor compares its decisions with the data decisions, and at an eye's centre it sits at the data slicer's
@@ -565,6 +570,15 @@ Flow settings that did not pay.
    stopped there and neither setting was kept, and the single tie would drive 528 pins with no buffer. ABC's area
    script gave 10689 cells against 10296, and the clock period as ABC's delay target (ABC_CLOCK_PERIOD_IN_PS = 2000)
    gave the same 10296, so neither went past synthesis.
+
+Sign-off time with the monitor.
+   The whole sign-off run of 9c103d2 took 3154 s (spec 1857 s, faults 1294 s) against 1636 s for 7fb8be0. Three parts
+   grew. The flow's timing repair after global routing took 534 s on rx_centre's trial codes, which the rounding's
+   carry lengthened (65 s before it, 967 s with a second adder). The tt lane's search for the monitor's height takes
+   four sequential transistor runs, 856 CPU seconds of its 1173. Under fault_slicer training never reaches mission,
+   and the model bench's monitor program then runs to its 120 us bound at each 240 mVppd point, so the fault's ten
+   points took 1294 s. Running the monitor's scan only after a clean training, registering the centring's sum ahead
+   of its halving, and three halvings in place of four are the next steps; none was tried in a sign-off run.
 
 Monitor's lag and walk missed the word clock.
    The first flow run with rx_monitor missed setup at the slow corner by 0.494 ns (stock flow on 02a7d17, 2027 um2),

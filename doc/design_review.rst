@@ -941,7 +941,7 @@ slicer a clock through one adder, and each step then waits 8 words and counts 32
 all 127 symbols of the PRBS7 period once, so the edges are those of the whole pattern's eye for that slicer.
 
 Centre. The centred codes are loaded one slicer a clock as well, each phase's lower and upper slicers ahead of its
-middle one. A slicer's code is (upper edge + lower edge) / 2, a half code rounded away from zero, where the DAC's step is the larger (it was rounded down until the monitor's load moved ff_hot's upper eye, doc/design_notes.rst). A middle slicer's eye can span the DAC's sign
+middle one. A slicer's code is (upper edge + lower edge) / 2, a half code rounded up for an upper slicer and down for the others, toward the side where the DAC's step is the larger (every half code was rounded down until the monitor's load moved ff_hot's upper eye, doc/design_notes.rst). A middle slicer's eye can span the DAC's sign
 change, where the step above zero can differ from the step below it. The outer eyes are equal in volts, so their
 heights in codes (h_lower, h_upper) differ as the two steps do, and the middle code moves by (h_lower - h_upper) m /
 (2 h), rounded and at most 4 codes, where m is the part of the middle eye on the sign change's shorter side and h its
@@ -1278,3 +1278,74 @@ sound, and ran no simulation. The five faults below were answered before the cha
      - low
      - At least 4 settling words, whatever mon_cfg holds.
      - Unit case monitor_settle, a settle field of 0.
+
+Status after the build
+~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are from the whole sign-off run of .ci/run on a clean clone of 9c103d2 (model bench on the model,
+lane bench on the schematic), with the monitor in the lane deck, its load on every bench that loads the
+post-amplifier, and its scan in the model bench at 240 mVppd.
+
+.. list-table:: Monitor
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - in-service height less the waveform's opening, model (mV, row at most 10)
+     - 0.00
+     - 0.31
+     - 1.03
+     - 0.64
+     - 0.16
+   * - smallest in-service height, model (mV)
+     - 82.8
+     - 71.1
+     - 82.9
+     - 87.6
+     - 90.9
+   * - scan time with the reset mon_cfg, model (us)
+     - 11.3
+     - 10.1
+     - 10.7
+     - 11.2
+     - 10.8
+   * - lag found (phase-0 symbols)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - data errors while the monitor steps, transistors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - monitor decisions against their thresholds, transistors (errors of 32)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ckm after ck0, transistors (ps)
+     - 4.95
+     - 7.33
+     - 6.05
+     - 3.27
+     - 3.86
+
+On transistors at tt the search runs gave in-service heights of 85.4, 83.3 and 81.1 mV against openings of 76.9,
+83.1 and 78.3 mV at the sampling instant, so the row ``monitor_height_transistor`` is met with 4.23 mV. The monitor
+sees phase 0's 32 symbols against the waveform's 128, which is most of the difference on the lower eye. The search
+cost 856 CPU seconds of the tt lane's 1173. The smallest data eye moved by -0.4 mV at tt, +4.4 at ss_hot (where the AGC now ends one code higher), +0.7 at
+ss_cold, -0.3 at ff_cold and -1.0 at ff_hot against the run of 7fb8be0, inside the 2 mV budget wherever it fell. The
+energy at tt rose from 0.1162 to 0.1188 pJ/bit, 0.042 mW for the monitor against its 0.3 mW line. The threshold
+error rose to 5.82 mV at ff_hot in the run of b744fc9, where the new load moved that corner's upper eye, and the
+centring's rounding now takes an upper slicer's half code up (doc/design_notes.rst), which gives 3.72 mV. The
+error-rate estimate at 240 mVppd moved from 7.5e-13 to 1.006e-12 at ff_cold, past 1e-12 (signoff/pending), and the
+cause was not isolated. The logic's area grew from 1440 to 1952 um2 in the stock flow, with setup slack of 0.058 ns
+at the slow corner and hold slack of 0.019 ns at the fast one.

@@ -45,7 +45,7 @@ the codes that the logic found on the model.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of 7fb8be0 on 2026-12-22, which ran
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of 9c103d2 on 2026-12-23, which ran
 each bench named in the last column at every corner, unless another run is named. Lane and block figures come from the
 schematic, since no block is drawn. Training, the logic bench, the model's eye and the noise budget come from the
 real-number model, fitted to the schematic's block runs at the same corner in the same bench's own run (the logic bench
@@ -56,25 +56,25 @@ post-amplifier's feedback capacitors (doc/design_review.rst, Noise at the weak e
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Run, source |
 |---|---|---|---|---|---|---|---|
 | PRBS7 symbol errors, 7 dB channel, 128 compared | 0 | 0 | 0 | 0 | 0 | 0 | lane, schematic |
-| smallest eye height at the slicer inputs (mV) | at least 40 | 79.4 | 68.3 | 77.8 | 83.3 | 92.8 | lane, schematic |
+| smallest eye height at the slicer inputs (mV) | at least 40 | 79.0 | 72.7 | 78.5 | 83.0 | 91.8 | lane, schematic |
 | the same, before (mV) | | 85.1 | 76.3 | 84.2 | 89.5 | 97.9 | lane of fd6b4be, schematic |
 | smallest eye width (UI) | at least 0.3 | 0.560 | 0.464 | 0.464 | 0.632 | 0.624 | lane, schematic |
 | the same, before (UI) | | 0.624 | 0.616 | 0.632 | 0.616 | 0.616 | lane of fd6b4be, schematic |
-| outer level (mV) and spacing ratio at the slicer inputs at the sampling instant (project figure) | | 145.3, 0.953 | 136.2, 0.947 | 152.0, 0.961 | 156.9, 0.960 | 169.4, 0.926 | lane, schematic |
-| threshold distance from the eye's centre, worst of lower, middle and upper over four phases (project row, mV) | at most 5 | 2.51 | 2.62 | 2.94 | 2.46 | 3.52 | lane, schematic |
+| outer level (mV) and spacing ratio at the slicer inputs at the sampling instant (project figure) | | 145.1, 0.955 | 144.3, 0.944 | 152.2, 0.962 | 156.7, 0.964 | 169.2, 0.927 | lane, schematic |
+| threshold distance from the eye's centre, worst of lower, middle and upper over four phases (project row, mV) | at most 5 | 2.17 | 2.33 | 1.61 | 2.28 | 3.72 | lane, schematic |
 | the same, before the logic centred the thresholds (mV) | | 12.2 | 12.6 | 11.9 | 20.8 | 24.0 | lane folders of ddf3c37, schematic |
-| the same in the model (mV) | | 3.55 | 2.87 | 4.65 | 3.91 | 3.06 | lane, model |
-| VGA code, coarse state and boost that the logic picks | | 4, 1, 2 | 3, 1, 2 | 2, 1, 2 | 1, 2, 3 | 6, 2, 3 | lane, model |
-| PRBS7 errors at 120 mVppd (project row) | 0 | | | | | 0 (eye 97.4 mV, code 12, state 3, boost 3) | lane, schematic |
-| energy, analog lane with clock buffers (pJ/bit) | at most 0.75 | 0.116 | | | | | lane, schematic |
-| baseline wander at the slicer inputs, largest mean shift over 32 compared symbols (project figure, mV) | | 2.74 | 1.86 | 2.04 | 3.44 | 3.70 | lane, schematic |
-| model against transistors on eye height (%) | at most 20 | 4.70 | 3.76 | 5.40 | 4.78 | 0.17 | lane, model and schematic |
+| the same in the model (mV) | | 3.33 | 2.41 | 3.26 | 3.82 | 2.79 | lane, model |
+| VGA code, coarse state and boost that the logic picks | | 4, 1, 2 | 4, 1, 2 | 2, 1, 2 | 1, 2, 3 | 6, 2, 3 | lane, model |
+| PRBS7 errors at 120 mVppd (project row) | 0 | | | | | 0 (eye 97.3 mV, code 12, state 3, boost 3) | lane, schematic |
+| energy, analog lane with clock buffers and the monitor (pJ/bit) | at most 0.75 | 0.119 | | | | | lane, schematic |
+| baseline wander at the slicer inputs, largest mean shift over 32 compared symbols (project figure, mV) | | 2.73 | 1.95 | 2.01 | 3.37 | 3.68 | lane, schematic |
+| model against transistors on eye height (%) | at most 20 | 4.76 | 3.17 | 4.40 | 5.17 | 1.16 | lane, model and schematic |
 | training at 120 mVppd, centring included (us) | at most 50 | 3.44 | 3.30 | 3.16 | 3.59 | 4.45 | model |
-| training at 240 mVppd, centring included (us) | at most 50 | 3.44 | 3.16 | 3.59 | 3.16 | 2.58 | model |
-| noise at the slicer inputs at the trained setting, 120 and 240 mVppd (project figure, mV rms) | | 6.90, 5.08 | 6.99, 5.24 | 6.16, 4.53 | 6.70, 6.21 | 9.92, 7.05 | noise and lane, .noise of the schematic |
+| training at 240 mVppd, centring included (us) | at most 50 | 3.44 | 3.16 | 3.59 | 3.30 | 2.58 | model |
+| noise at the slicer inputs at the trained setting, 120 and 240 mVppd (project figure, mV rms) | | 6.89, 5.07 | 6.98, 5.24 | 6.15, 4.51 | 6.69, 6.20 | 9.89, 7.04 | noise and lane, .noise of the schematic |
 | the same, before (mV rms) | | 10.20, 7.34 | 10.75, 7.91 | 9.72, 6.96 | 9.17, 8.46 | 13.07, 9.49 | model bench of 8fbe055 |
-| error-rate estimate at 120 mVppd (project row) | at most 1e-12 | **1.8e-10** | **3.9e-9** | 5.9e-13 | **4.9e-12** | **7.2e-8** | noise, model and .noise of the schematic |
-| error-rate estimate at 240 mVppd (project row) | at most 1e-12 | 2.7e-17 | 6.5e-13 | 5.5e-21 | 7.5e-13 | **1.8e-11** | lane, model and .noise of the schematic |
+| error-rate estimate at 120 mVppd (project row) | at most 1e-12 | **1.8e-10** | **3.9e-9** | 5.3e-13 | **5.9e-12** | **7.3e-8** | noise, model and .noise of the schematic |
+| error-rate estimate at 240 mVppd (project row) | at most 1e-12 | 2.8e-17 | 4.7e-14 | 5.8e-21 | **1.006e-12** | **2.0e-11** | lane, model and .noise of the schematic |
 | the same at 120 and 240 mVppd, before | | 7.5e-6, 7.0e-9 | 1.9e-5, 1.2e-7 | 6.7e-7, 3.1e-10 | 2.0e-7, 1.0e-8 | 4.6e-5, 3.4e-8 | model bench of 8fbe055 |
 | sensitivity: smallest swing found at which the estimate meets 1e-12 (project figure, mVppd) | | 225 | 215 | 100 | 135 | none up to 240 | make sensitivity, model |
 | logic bench failures | 0 | 0 | | | | | logic, model |
@@ -89,14 +89,17 @@ post-amplifier's feedback capacitors (doc/design_review.rst, Noise at the weak e
 | spacing ratio at 120 mVppd (project row) | at least 0.92 | 0.981 | 0.966 | 0.989 | 0.989 | 0.954 | vga_ctle, schematic |
 | spacing ratio at 140 mVppd (project row) | at least 0.92 | 0.980 | 0.962 | 0.986 | 0.987 | 0.951 | vga_ctle, schematic |
 | spacing ratio at a 180 mV outer level (project row) | at least 0.92 | 0.960 | 0.923 | 0.969 | 0.973 | 0.926 | vga_ctle, schematic |
-| CTLE boost at 4 GHz over DC from the VGA's output, best code (project row, dB) | at least 9 | 10.87 | 10.95 | 11.14 | 10.13 | 10.03 | ctle, schematic |
+| CTLE boost at 4 GHz over DC from the VGA's output, best code (project row, dB) | at least 9 | 10.87 | 10.94 | 11.14 | 10.13 | 10.03 | ctle, schematic |
 | post-amplifier coarse steps (project figure, dB) | | 3.14 to 3.17 | 3.03 to 3.05 | 3.20 to 3.23 | 3.20 to 3.22 | 3.02 to 3.05 | ctle, schematic |
 | threshold DAC span (project row, mV) | at least 500 | 502 | **462** | 591 | 559 | 581 | slicer, schematic |
 | threshold DAC LSB against 2.0 mV (project row, %) | at most 10 | 1.6 | 9.5 | **15.8** | 9.7 | **13.9** | slicer, schematic |
 | threshold DAC step above against below code 0 (project row at tt, %) | at most 3 | 0.37 | 0.23 | 0.22 | 1.15 | 0.06 | slicer, schematic |
 | crossed corners (project rows, one corner each) | see text | | 0.961 (120 mV, R and C low) | **25.2%** LSB (R and C low) | | 0.927 (R and C high), 0.954 (120 mV, 0.665 V), 512 mV span (0.665 V) | vga_ctle and slicer, schematic |
-| PRBS7 errors and smallest eye (mV), 9 dB channel (stretch) | 0 | | 0, 63.6 | 0, 69.1 | | | lane, schematic |
-| eye height with wire loads doubled (stretch, mV) | at least 30 | | 65.8 | | 83.5 | | lane, schematic |
+| PRBS7 errors and smallest eye (mV), 9 dB channel (stretch) | 0 | | 0, 64.0 | 0, 68.8 | | | lane, schematic |
+| eye height with wire loads doubled (stretch, mV) | at least 30 | | 66.1 | | 83.0 | | lane, schematic |
+| monitor's smallest in-service height against the waveform's smallest opening at the sampling instant (project row, mV) | at most 10 | 0.00 | 0.31 | 1.03 | 0.64 | 0.16 | model |
+| the same on transistors (project row, mV) | at most 10 | 4.23 (81.1 against 76.9) | | | | | lane, schematic |
+| PRBS7 errors while the monitor's code steps across the eyes (project row) | 0 | 0 | 0 | 0 | 0 | 0 | lane, schematic |
 
 The logic's layout comes from the flow bench of the same run (`python3 flow/flow.py`), which takes rx_logic through
 the stock OpenROAD flow and times the routed, extracted block at the kit's slow and fast Liberty corners with a 5%
@@ -105,9 +108,9 @@ derate.
 | Row | Limit | Slow (SS) | Fast (FF) | Run, source |
 |---|---|---|---|---|
 | routing violations | 0 | 0 | | flow, layout |
-| setup slack (ns) | at least 0 | 0.069 | 0.087 | flow, layout |
-| hold slack (ns) | at least 0 | 0.053 | 0.020 | flow, layout |
-| cell area (um2), utilisation | | 1440, 26% | | flow, layout |
+| setup slack (ns) | at least 0 | 0.058 | 0.094 | flow, layout |
+| hold slack (ns) | at least 0 | 0.052 | 0.019 | flow, layout |
+| cell area (um2), utilisation | | 1952, 26% | | flow, layout |
 
 The chain keeps its spacing at every corner: lvt PMOS cells give the hot corners rest margin, a constant-gm
 reference lifts vddr where it is least, a 0.7 attenuator at the VGA's input lowers its swing, and a two-stage
@@ -125,11 +128,27 @@ end. Training ends clean at every corner at both swings on the model, and the la
 picks ends with no flag at every corner. After the AGC the logic finds both edges of every slicer's eye against a free-running PRBS7 reference and places each threshold midway (rx_centre), so every threshold lies within 3.52 mV of its eye's centre on transistors, against up to 24.0 mV before (doc/design_review.rst, Thresholds at the eye centres). The DAC's sign switches take matched drivers, so its steps above and below code 0 agree within 0.37% at tt. The eyes at ss_hot and ff_hot are 4.0 and 5.8 mV smaller than in the run of 294edd9, because the AGC settles one VGA code lower there on the changed threshold of the Vo code. The CTLE's codes step the peaking at 4 GHz, and the logic's boost program
 trains every code and picks the one whose mission thresholds keep the most margin in a margin scan
 (doc/attempts/ctle_codes.rst and the datasheet's CTLE and lane sections).
-Four planted faults run in the same sign-off run, each a patch under tests/faults/ applied to a copy: fault_logic
-(the DR4 bound of rx_seq without Vo) against the logic bench, fault_vga (a thermometer cell wired to the next cell's
-enable) against the VGA bench's smallest step, fault_layout (detailed routing stopped after its first pass) against
-the flow's routing violations, and fault_slicer (the threshold DAC's sign switches at one fin) against training.
-In the whole sign-off run of 7fb8be0 all four faults were caught: fault_slicer by the training row (under the planted fault none of the model bench's ten points prints train_us), fault_layout by 2468 routing violations, fault_logic by the logic bench and fault_vga by the VGA's smallest step. The run ended SIGNOFF OPEN, with every failing row on signoff/pending, and `.ci/run` took 1636 s on 8 cores (spec 1088 s, faults 546 s, with the tests beside them), within the 30 minute aim, against 2869 s for 09d77a7 and 4184 s for a229747 with the same figures. A clean run of fcef48e, whose logic bench makes its own characterisation at tt, gave the same figures and caught the same four faults in 1697 s (spec 1123 s, faults 572 s). Every bench that needs the model now makes its own characterisation, the boost program stops past its margin's peak, the slicers' runs read their decisions sooner and start their searches nearer the answer, and 643 datapath registers of rx_logic take no reset and so no tie cell, so the flow bench took 2173 CPU seconds over 9 minutes 46 seconds and started 7 minutes into the run (doc/design_notes.rst, Sign-off run within its aim without shared results). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
+A thirteenth slicer, the monitor, sits beside the data slicers with its own DAC, clocked from ph0 through its own
+buffer, and rx_monitor walks each eye's upper and lower edges in mission by counting where the monitor disagrees with
+the data decisions of the same symbols, so the eye is mapped on live traffic with the checker clean (doc/design_review.rst,
+In-service monitor slicer). In the model its smallest in-service height lies within 1.03 mV of the waveform's smallest
+opening at every corner, and on transistors at tt, where four more runs of the same stimulus halve the monitor's flip
+code on each of its 32 samples, within 4.23 mV. The lane makes no error at any corner while the monitor's code steps
+across the eyes, and the monitor costs 0.003 pJ/bit at tt. The monitor's load moved ff_hot's upper eye, where the
+centring then left a threshold 5.82 mV off, and an upper slicer's half code now rounds up (3.72 mV).
+Five planted faults run in the same sign-off run, each a patch under tests/faults/ applied to a copy: fault_logic
+(the DR4 bound of rx_seq without Vo) and fault_monitor (the monitor's compare rule one level low) against the logic
+bench, fault_vga (a thermometer cell wired to the next cell's enable) against the VGA bench's smallest step,
+fault_layout (detailed routing stopped after its first pass) against the flow's routing violations, and fault_slicer
+(the threshold DAC's sign switches at one fin) against training. In the whole sign-off run of 9c103d2 all five were
+caught: fault_slicer by the training row (none of the model bench's ten points prints train_us), fault_layout by 3390
+routing violations, fault_logic and fault_monitor by the logic bench and fault_vga by the VGA's smallest step. The run
+ended SIGNOFF OPEN, with every failing row on signoff/pending, and the 734 tests passed, but `.ci/run` took 3154 s on
+8 cores (spec 1857 s, faults 1294 s), over the 45 minutes that the project allows and against 1636 s for 7fb8be0
+(signoff/pending, ci_time). The flow bench's timing repair after global routing took 534 s on the centring's trial
+codes, the tt lane's monitor search 856 CPU seconds, and under fault_slicer the model bench's monitor program ran to
+its bound of simulated time at each 240 mVppd point, because its training never reaches mission (doc/design_notes.rst,
+Sign-off time with the monitor). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
 ss_hot and ff_cold), and `make stretch` runs both at all five corners (doc/runs/stretch.csv, on 294edd9, before the centring and the DAC's sign drivers, and not run again: no error in any of the ten lanes, smallest eyes 63.6 mV through 9 dB and 69.6 mV with doubled wires, both at ss_hot). The crossed corners and
 the block benches at doubled wire loads were not run again for this change (`make crossed`, `make wires`, results of
 fd6b4be in doc/runs/); the crossings that hold rows run in sign-off.
