@@ -215,15 +215,9 @@ module lane_tb;
   int decision_errors = 0, decisions = 0;
   bit counting = 1'b0;
 
-  // checker count over a window of words, from a clear
-  task automatic count_errors(input int words);
+  // the harness's decision count and the checker's registers since the last clear
+  task automatic report_counts();
     logic [31:0] value;
-    control(CtrlClear);
-    decision_errors = 0;
-    decisions = 0;
-    counting = 1'b1;
-    wait_words(words);
-    counting = 1'b0;
     $display("decision_errors = %0d", decision_errors);
     $display("decisions = %0d", decisions);
     read(AddrStatus, value);
@@ -234,6 +228,17 @@ module lane_tb;
     $display("checked_words = %0d", value);
     read(AddrBubbles, value);
     $display("bubbles = %0d", value);
+  endtask
+
+  // checker count over a window of words, from a clear
+  task automatic count_errors(input int words);
+    control(CtrlClear);
+    decision_errors = 0;
+    decisions = 0;
+    counting = 1'b1;
+    wait_words(words);
+    counting = 1'b0;
+    report_counts();
   endtask
 
   // margin scan of one slicer about its mission code; returns the width of the zero-error run in codes
@@ -576,16 +581,7 @@ module lane_tb;
     end
     read(AddrTrim + 6'd3, value);
     $display("monitor_trim = %0d", $signed(value[7:0]));
-    $display("decision_errors = %0d", decision_errors);
-    $display("decisions = %0d", decisions);
-    read(AddrStatus, value);
-    $display("checker_lock = %0d", value[14]);
-    read(AddrErrors, value);
-    $display("errors = %0d", value);
-    read(AddrChecked, value);
-    $display("checked_words = %0d", value);
-    read(AddrBubbles, value);
-    $display("bubbles = %0d", value);
+    report_counts();
     report_dacs();
   endtask
 
