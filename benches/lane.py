@@ -464,7 +464,7 @@ def model_eye(found, folder, point, setting, spent):
 
 
 def report_training(result):
-    """The model's training figures. train_us is printed only when mission was reached with no flag."""
+    """The model's training figures, and whether mission was reached with no flag; train_us is printed only then."""
     clean = result.get("flags") == "none" and result.get("mission_clean") == 1
     print(f"note: training on the model, state {result.get('state')}, flags: {result.get('flags')}")
     flags = {name[5:]: value for name, value in result.items() if name.startswith("flag_")}
@@ -486,6 +486,7 @@ def report_training(result):
             if trained != -1:
                 print(f"boost_margin_{boost} = {int(result[f'boost_margin_{boost}'])}")
                 print(f"boost_width_{boost} = {int(result[f'boost_width_{boost}'])}")
+    return clean
 
 
 def estimate(point, folder, found, spent):
@@ -542,12 +543,15 @@ def main(argv=None):
     program = "train" if args.bench == "model" else "boost"
     trained = model.simulate(found, folder / "model", program, point["vinppd"])
     spent["model"] = cpu() - began
-    report_training(trained)
+    clean = report_training(trained)
     if "best_boost" in trained:
         report_openings(trained, found["slicer"])
     if args.bench == "model":
-        if np.isclose(point["vinppd"], MONITOR_VINPPD):
+        if np.isclose(point["vinppd"], MONITOR_VINPPD) and clean:
             scan_monitor(found, folder / "monitor", point, spent)
+        elif not clean:
+            print("note: the monitor's scan needs a lane that trains into a clean mission, and training did not, so "
+                  "the monitor prints no figures here")
         else:
             print(f"note: the monitor's scan runs at {MONITOR_VINPPD * 1e3:.0f} mVppd, where its row is judged, and not "
                   f"at {point['vinppd'] * 1e3:.0f}")
@@ -695,7 +699,7 @@ def searched(point):
 
 def monitor_height(point, folder, setting, sent, edge, end, slicer, monitored, lane_run):
     """The monitor's in-service height on the transistor lane. The stimulus is deterministic, so each run repeats the
-    same samples, and four more runs halve each phase-0 sample's flip code with the monitor at a code of its own for
+    same samples, and three more runs halve each phase-0 sample's flip code with the monitor at a code of its own for
     every sample, starting from the code of its sample in the first run. The walk's edges with a target of 1 follow
     from the flip codes and the data levels. Returns the most data errors of the search runs."""
     rises, instants = monitored

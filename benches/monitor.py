@@ -72,8 +72,9 @@ def report(result, slicer, openings):
     print(f"monitor_scan_words = {int(result['checked_words'])}")
 
 
-# four halvings place a sample's flip code in a window of 16 codes about its prediction
-SEARCH_STEPS = (8, 4, 2, 1)
+# three halvings place a sample's flip code in a window of 8 codes about its prediction, which the monitor's trimmed
+# offset and its kickback on the transistor lane leave within a code or two
+SEARCH_STEPS = (4, 2, 1)
 LEVELS = (-3, -1, 1, 3)
 
 

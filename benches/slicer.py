@@ -38,8 +38,10 @@ DELAY_STEPS = 7
 # the decision turns 30 to 55 ps into the window over the corners
 DELAY_CENTRE = 40e-12
 DELAY_HALVINGS = 6
-SPAN_WINDOW = (0.100, 0.600)
-SPAN_STEPS = 9
+# the end codes are searched from zero outward, so that a DAC that runs out of headroom short of its span is
+# still measured
+SPAN_WINDOW = (0.0, 0.640)
+SPAN_STEPS = 10
 ZERO_WINDOW = 0.032
 STEP_CODE = 50
 STEP_WINDOW = (0.020, 0.180)

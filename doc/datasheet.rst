@@ -1821,7 +1821,8 @@ over 32 words, one bit a step from bit 5, and the lower pass finds the eye's hei
 same way. A slicer's code is (upper edge + lower edge) / 2, a half code rounded up for an upper slicer and down for the others, toward the side where the DAC's step is the larger. A middle slicer's eye can span the DAC's sign
 change, where the steps above and below zero can differ, so its code moves by (h_lower - h_upper) m / (2 h), rounded
 and at most 4 codes, where h_lower and h_upper are the heights of its phase's outer eyes, h its own and m the part of
-its eye on the sign change's shorter side. A last step holds the
+its eye on the sign change's shorter side. The codes are written in two word clocks a slicer, one that picks its
+edges into registers and one that works out its code from them. A last step holds the
 centred codes for 32 words. A slicer that errs there, or whose lower edge reached code -128, keeps its arithmetic
 code and sets centre_fail.
 

@@ -40,7 +40,7 @@ module rx_centre #(
 
   state_e           state_q;
   pass_e            pass_q;
-  logic             enable_q, found_q, nolock_q, reached_q;
+  logic             enable_q, found_q, nolock_q, reached_q, picked_q;
   logic [2:0]       bit_q;
   logic [3:0]       agree_q, index_q;
   logic [6:0]       words_q, waited_q;
@@ -48,13 +48,15 @@ module rx_centre #(
   logic [11:0][7:0] high_q, low_q, trial_q;
   logic [11:0]      dirty_q;
   logic [6:0]       height_lower_q, height_upper_q;
+  logic [3:0]       pick_q;
+  logic [7:0]       pick_high_q, pick_low_q;
 
   logic [31:0]      expected;
   logic [5:0]       mismatches;
   logic [11:0]      dirty_now, clean;
   logic             seeded, agreeing, confirmed, settled, last_word, lock_over;
   logic [3:0]       slicer;
-  logic [7:0]       best, high, low, next_trial, centre;
+  logic [7:0]       best, next_trial, centre;
   logic [6:0]       height;
   logic [95:0]      kept;
 
@@ -103,12 +105,12 @@ module rx_centre #(
       default: slicer = index_q - 4'd1;
     endcase
     best = (pass_q == Upper) ? high_q[slicer] : low_q[slicer];
-    high = high_q[slicer];
-    low  = low_q[slicer];
     next_trial = grips_pkg::clamp_code((pass_q == Upper) ? widen(best) + $signed(10'(8'd1 << bit_q))
                                          : widen(best) - $signed(10'(8'd1 << bit_q)));
-    height = 7'(widen(high) - widen(low));
   end
+
+  // finishing takes two clocks a slicer: the first picks its edges, the second writes its centre from them
+  assign height = 7'(widen(pick_high_q) - widen(pick_low_q));
 
   // halfway between the edges. A middle slicer's eye can span the dac's sign change, where the step above zero may
   // differ from the one below. The outer eyes are equal in volts, so their heights in codes differ as the two steps
@@ -121,12 +123,12 @@ module rx_centre #(
     logic [9:0]         product;
     logic [2:0]         shift;
     // an upper slicer's half code rounds up, and a lower one's down, to the side where the dac's step is the larger
-    sum       = 11'(widen(high)) + 11'(widen(low)) + ((slicer % 4'd3 == 4'd2) ? 11'sd1 : 11'sd0);
+    sum       = 11'(widen(pick_high_q)) + 11'(widen(pick_low_q)) + ((pick_q % 4'd3 == 4'd2) ? 11'sd1 : 11'sd0);
     spread    = $signed(11'({4'd0, height_lower_q})) - $signed(11'({4'd0, height_upper_q}));
     magnitude = (spread < 0) ? 11'sd0 - spread : spread;
     size      = (magnitude > 11'sd31) ? 5'd31 : magnitude[4:0];
-    below     = 11'sd0 - 11'(widen(low));
-    above     = 11'(widen(high));
+    below     = 11'sd0 - 11'(widen(pick_low_q));
+    above     = 11'(widen(pick_high_q));
     shorter   = (below < above) ? below : above;
     if (below <= 0 || above <= 0) part = '0;
     else                          part = (shorter > 11'sd31) ? 5'd31 : shorter[4:0];
@@ -135,7 +137,7 @@ module rx_centre #(
     for (int k = 1; k <= 4; k++) begin
       if (11'(product) << 1 >= 11'(height) * 11'(4 * k - 2)) shift = 3'(k);
     end
-    if (slicer % 4'd3 == 4'd1 && !reached_q && height != '0) begin
+    if (pick_q % 4'd3 == 4'd1 && !reached_q && height != '0) begin
       sum = sum + ((spread < 0) ? -$signed(11'({shift, 1'b0})) : $signed(11'({shift, 1'b0})));
     end
     centre = grips_pkg::clamp_code(10'(sum >>> 1));
@@ -153,6 +155,7 @@ module rx_centre #(
       found_q        <= 1'b0;
       nolock_q       <= 1'b0;
       reached_q      <= 1'b0;
+      picked_q       <= 1'b0;
       bit_q          <= '0;
       agree_q        <= '0;
       index_q        <= '0;
@@ -244,9 +247,10 @@ module rx_centre #(
                 bit_q  <= 3'd5;
                 pass_q <= Lower;
               end else begin
-                pass_q  <= Verify;
-                dirty_q <= '0;
-                state_q <= Finish;
+                pass_q   <= Verify;
+                dirty_q  <= '0;
+                picked_q <= 1'b0;
+                state_q  <= Finish;
               end
             end
           end
@@ -254,14 +258,17 @@ module rx_centre #(
           // centred codes, held for a last step; a lower slicer whose lower edge is code -128 is marked, because
           // that edge is the dac's end and not the eye's
           Finish: begin
-            index_q <= index_q + 4'd1;
-            if (slicer % 4'd3 == 4'd0) begin
-              reached_q       <= (low == 8'h80);
-              dirty_q[slicer] <= (low == 8'h80);
-            end
-            if (index_q == 4'd11) begin
-              words_q <= '0;
-              state_q <= Settle;
+            picked_q <= !picked_q;
+            if (picked_q) begin
+              index_q <= index_q + 4'd1;
+              if (pick_q % 4'd3 == 4'd0) begin
+                reached_q       <= (pick_low_q == 8'h80);
+                dirty_q[pick_q] <= (pick_low_q == 8'h80);
+              end
+              if (index_q == 4'd11) begin
+                words_q <= '0;
+                state_q <= Settle;
+              end
             end
           end
 
@@ -277,7 +284,7 @@ module rx_centre #(
     end
   end
 
-  // no reset on edges, trials and heights, which a search writes before it reads them
+  // no reset on edges, trials, heights and picks, which a search writes before it reads them
   always_ff @(posedge clk_i) begin
     if (!clear_i && enable_i) begin
       if (!enable_q) begin
@@ -301,9 +308,15 @@ module rx_centre #(
           end
 
           Finish: begin
-            trial_q[slicer] <= centre;
-            if (slicer % 4'd3 == 4'd0) height_lower_q <= height;
-            if (slicer % 4'd3 == 4'd2) height_upper_q <= height;
+            if (!picked_q) begin
+              pick_q      <= slicer;
+              pick_high_q <= high_q[slicer];
+              pick_low_q  <= low_q[slicer];
+            end else begin
+              trial_q[pick_q] <= centre;
+              if (pick_q % 4'd3 == 4'd0) height_lower_q <= height;
+              if (pick_q % 4'd3 == 4'd2) height_upper_q <= height;
+            end
           end
 
           default: ;

@@ -542,3 +542,13 @@ def test_monitor_errors_refuse_a_missing_or_garbled_input(damage):
         samples, thresholds, decided = [], [], []
     with pytest.raises(ValueError):
         lane.monitor_errors(samples, thresholds, decided, guard)
+
+
+def test_training_is_clean_only_in_mission_with_no_flag(capsys):
+    reached = {"state": 3, "flags": "none", "mission_clean": 1, "train_us": 4.25}
+    assert lane.report_training(reached) is True
+    assert "train_us = 4.250" in capsys.readouterr().out.splitlines()
+    for spoiled in ({"flags": "cal_fail"}, {"mission_clean": 0}, {"flags": None}):
+        assert lane.report_training(reached | spoiled) is False
+        lines = capsys.readouterr().out.splitlines()
+        assert "mission_clean = 0" in lines and not any(line.startswith("train_us") for line in lines)

@@ -81,9 +81,19 @@ def comparator(values, codes, volts):
 def test_search_finds_each_flip_code():
     values = np.array([0.0101, -0.0203, 0.0849, 0.0002])
     # 2 mV a code about 0: code 5 lies at 0.010, so 0.0101 flips at 5
-    flips, saturated = monitor.search(values / 0.002 + 3.2, comparator(values, *LINEAR))
+    flips, saturated = monitor.search(values / 0.002 + 3.2, comparator(values, *LINEAR), steps=(8, 4, 2, 1))
     assert list(flips) == [5, -11, 42, 0]
     assert not saturated.any()
+
+
+def test_three_halvings_search_eight_codes():
+    values = np.array([0.0101, -0.0203, 0.0849, 0.0002])
+    flips, saturated = monitor.search(values / 0.002 + 2.2, comparator(values, *LINEAR))
+    assert list(flips) == [5, -11, 42, 0]
+    assert not saturated.any()
+    # predicted 3.2 codes above its flip code, the second sample rests on its window's lower end
+    flips, saturated = monitor.search(values / 0.002 + 3.2, comparator(values, *LINEAR))
+    assert list(saturated) == [False, True, False, False]
 
 
 def test_search_marks_a_sample_beyond_its_window():
