@@ -280,16 +280,18 @@ sample delay less clkbuf's delay from ph0 to ck0 in the same run) and with the t
 characterisation's DAC curve, and counts the decisions that disagree while the sample lies more than 3 mV from that
 threshold (``lane.monitor_decision_errors``). ``lane.monitor_skew_ps`` is ckm's rising crossing less ck0's.
 
-At tt the lane also measures the monitor's in-service height on transistors. The stimulus is deterministic, so four
+At tt the lane also measures the monitor's in-service height on transistors. The stimulus is deterministic, so three
 more runs of the same deck repeat the same samples with the monitor at a code of its own for each phase-0 sample,
-and halve each sample's flip code (the highest code at which the monitor decides 1) in a window of 16 codes about the
+and halve each sample's flip code (the highest code at which the monitor decides 1) in a window of 8 codes about the
 code of its sample in the first run. The walk's edges with a target of 1 follow from the flip codes and phase 0's
 data levels: the upper edge of eye k is the least flip code above it, the lower edge one above the greatest flip code
 below it, and the height is read through the DAC curve half a code beyond each. ``lane.monitor_height_error_mv``
 compares the smallest of the three heights with the smallest opening of the waveform at the sampling instant over
-all 128 compared symbols, while the monitor sees phase 0's 32 of them. In the whole sign-off run of 9c103d2 (lane bench at tt, schematic) the
+all 128 compared symbols, while the monitor sees phase 0's 32 of them. In the whole sign-off run of f00f16d (lane bench at tt, schematic) the
 monitor's heights were 85.4, 83.3 and 81.1 mV against openings of 76.9, 83.1 and 78.3 mV, an error of 4.23 mV
-against the row's 10 mV, with no data error in any of the five runs, and the search cost 856 CPU seconds. At every
+against the row's 10 mV, with no data error in any of the four runs, and the search cost 550 CPU seconds. Four
+halvings in a window of 16 codes gave the same edges in the run of 9c103d2 (856 CPU seconds), and no sample ended
+at an end of its window in either. At every
 corner of that run the monitor's 32 decisions agreed with their thresholds and the lane made no error while the
 monitor stepped.
 
@@ -1290,7 +1292,10 @@ directions), and power_uw code -128.
 
 In the whole sign-off run of 7fb8be0 the bench took 27 to 58 CPU seconds a corner for its characterisation and 30 to
 82 for its mismatch runs, the most at the cold corners, and every slicer row had the same worst and best figures as in
-the run of a229747 that the table below names.
+the run of a229747 that the table below names. In that of f00f16d, where the span's end codes are searched from 0 V
+outward in 10 halvings (0.625 mV) in place of 100 to 600 mV in 9 (0.98 mV), it took 26 to 50 and 27 to 67, at most
+115 s a corner together (ss_cold), within the 2 CPU minutes of a block bench, and the span moved by at most 1.2 mV
+(461.3 mV at ss_hot, 500.6 at tt, 510.6 at ff_hot and 0.665 V).
 
 .. list-table:: Slicer bench at every corner, ``python3 benches/slicer.py``, eight mismatch seeds, from the whole sign-off run of a229747 (schematic)
    :header-rows: 1

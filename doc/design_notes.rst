@@ -572,13 +572,25 @@ Flow settings that did not pay.
    gave the same 10296, so neither went past synthesis.
 
 Sign-off time with the monitor.
-   The whole sign-off run of 9c103d2 took 3154 s (spec 1857 s, faults 1294 s) against 1636 s for 7fb8be0. Three parts
-   grew. The flow's timing repair after global routing took 534 s on rx_centre's trial codes, which the rounding's
-   carry lengthened (65 s before it, 967 s with a second adder). The tt lane's search for the monitor's height takes
-   four sequential transistor runs, 856 CPU seconds of its 1173. Under fault_slicer training never reaches mission,
-   and the model bench's monitor program then runs to its 120 us bound at each 240 mVppd point, so the fault's ten
-   points took 1294 s. Running the monitor's scan only after a clean training, registering the centring's sum ahead
-   of its halving, and three halvings in place of four are the next steps; none was tried in a sign-off run.
+   The whole sign-off run of 9c103d2 took 3154 s (spec 1857 s, faults 1294 s) against 1636 s for 7fb8be0. The flow's
+   timing repair after global routing took 534 s on rx_centre's trial codes, on a path from the finishing slicer's
+   index through the twelve-way choice of its edges into the centring arithmetic, which the rounding's carry
+   lengthened (65 s before it, 967 s with a second adder). The tt lane's search for the monitor's height took four
+   sequential transistor runs, 856 CPU seconds of its 1173. fault_slicer reran the training row at the model bench's
+   ten points one after another, 74 to 171 CPU seconds each, most of it the characterisation of the planted DAC's
+   slicers (51 to 126 s), and the monitor's scan 10 to 27 s at the five 240 mVppd points. The monitor's row also ran
+   the model bench at the five base corners, the same runs as the training row's 240 mVppd points under other names.
+   The centring now picks a slicer's edges into registers at one clock and works out its code from them at the next,
+   and the repair after global routing took 8 s in the whole sign-off run of f00f16d (slow setup slack 0.072 ns,
+   the flow bench 12.3 minutes against 22). The search halves three times in a window of 8 codes and found the same edges. The monitor's row
+   names 240 mVppd and shares the training row's runs, and the model bench scans only after a clean training.
+   fault_slicer was first aimed at the DAC's span at 0.665 V on the slicer bench, one run, where the planted DAC
+   measured 121.9 mV against 500 once the span's end codes were searched from 0 V outward (before that the bench
+   stopped with no threshold inside its windows). The whole sign-off run of f00f16d took 1900 s (spec 1362 s, faults
+   535 s), inside the 45 minutes and 100 s over the 30 minute aim. A span row is a block row, though, and one circuit
+   fault must move a row of the model, so fault_slicer now reruns the project row training_typical, the training
+   row's point at tt and 240 mVppd, which shares its run. There the model trains to agc_saturated with no clean
+   mission and prints no train_us (77 CPU seconds, signoff sim of the model bench on a patched copy of f00f16d).
 
 Monitor's lag and walk missed the word clock.
    The first flow run with rx_monitor missed setup at the slow corner by 0.494 ns (stock flow on 02a7d17, 2027 um2),

@@ -1215,7 +1215,7 @@ On transistors. The transistor lane carries 152 symbols, 32 of them phase 0's in
 2 CPU seconds a symbol, while a scan with the reset mon_cfg takes about 4300 words. The lane therefore steps the
 monitor's code through a staircase of nine codes, one a word, across the three eyes, checks every decision against
 its threshold on the waveform, and counts the data errors made meanwhile. At tt the stimulus is deterministic, so
-four more runs of the same stimulus put the monitor at a code of its own for each phase-0 sample and halve each
+three more runs of the same stimulus put the monitor at a code of its own for each phase-0 sample and halve each
 sample's flip code, the highest code at which the monitor decides 1, starting from the code of its sample in the
 first run. The walk's edges with a target of 1 follow from the flip codes and phase 0's data levels, as they would
 from a walk over those 32 symbols. The monitor's clock, its DAC and its decisions are the transistors' own; what the
@@ -1341,7 +1341,8 @@ post-amplifier, and its scan in the model bench at 240 mVppd.
 On transistors at tt the search runs gave in-service heights of 85.4, 83.3 and 81.1 mV against openings of 76.9,
 83.1 and 78.3 mV at the sampling instant, so the row ``monitor_height_transistor`` is met with 4.23 mV. The monitor
 sees phase 0's 32 symbols against the waveform's 128, which is most of the difference on the lower eye. The search
-cost 856 CPU seconds of the tt lane's 1173. The smallest data eye moved by -0.4 mV at tt, +4.4 at ss_hot (where the AGC now ends one code higher), +0.7 at
+cost 856 CPU seconds of the tt lane's 1173 with four halvings, and 550 of 824 with three in the run of f00f16d,
+which gave the same edges. The smallest data eye moved by -0.4 mV at tt, +4.4 at ss_hot (where the AGC now ends one code higher), +0.7 at
 ss_cold, -0.3 at ff_cold and -1.0 at ff_hot against the run of 7fb8be0, inside the 2 mV budget wherever it fell. The
 energy at tt rose from 0.1162 to 0.1188 pJ/bit, 0.042 mW for the monitor against its 0.3 mW line. The threshold
 error rose to 5.82 mV at ff_hot in the run of b744fc9, where the new load moved that corner's upper eye, and the

@@ -132,7 +132,7 @@ A thirteenth slicer, the monitor, sits beside the data slicers with its own DAC,
 buffer, and rx_monitor walks each eye's upper and lower edges in mission by counting where the monitor disagrees with
 the data decisions of the same symbols, so the eye is mapped on live traffic with the checker clean (doc/design_review.rst,
 In-service monitor slicer). In the model its smallest in-service height lies within 1.03 mV of the waveform's smallest
-opening at every corner, and on transistors at tt, where four more runs of the same stimulus halve the monitor's flip
+opening at every corner, and on transistors at tt, where three more runs of the same stimulus halve the monitor's flip
 code on each of its 32 samples, within 4.23 mV. The lane makes no error at any corner while the monitor's code steps
 across the eyes, and the monitor costs 0.003 pJ/bit at tt. The monitor's load moved ff_hot's upper eye, where the
 centring then left a threshold 5.82 mV off, and an upper slicer's half code now rounds up (3.72 mV).
@@ -140,15 +140,14 @@ Five planted faults run in the same sign-off run, each a patch under tests/fault
 (the DR4 bound of rx_seq without Vo) and fault_monitor (the monitor's compare rule one level low) against the logic
 bench, fault_vga (a thermometer cell wired to the next cell's enable) against the VGA bench's smallest step,
 fault_layout (detailed routing stopped after its first pass) against the flow's routing violations, and fault_slicer
-(the threshold DAC's sign switches at one fin) against training. In the whole sign-off run of 9c103d2 all five were
-caught: fault_slicer by the training row (none of the model bench's ten points prints train_us), fault_layout by 3390
+(the threshold DAC's sign switches at one fin) against training on the model at tt and 240 mVppd, where the AGC
+saturates and no clean mission is reached. In the whole sign-off run of f00f16d, where fault_slicer was aimed at
+the DAC's span at 0.665 V, all five were caught: fault_slicer by a span of 121.9 mV against 500, fault_layout by 3404
 routing violations, fault_logic and fault_monitor by the logic bench and fault_vga by the VGA's smallest step. The run
-ended SIGNOFF OPEN, with every failing row on signoff/pending, and the 734 tests passed, but `.ci/run` took 3154 s on
-8 cores (spec 1857 s, faults 1294 s), over the 45 minutes that the project allows and against 1636 s for 7fb8be0
-(signoff/pending, ci_time). The flow bench's timing repair after global routing took 534 s on the centring's trial
-codes, the tt lane's monitor search 856 CPU seconds, and under fault_slicer the model bench's monitor program ran to
-its bound of simulated time at each 240 mVppd point, because its training never reaches mission (doc/design_notes.rst,
-Sign-off time with the monitor). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
+ended SIGNOFF OPEN, with every failing row on signoff/pending, the 736 tests passed, and `.ci/run` took 1900 s on
+8 cores (spec 1362 s, faults 535 s), inside the 45 minutes that the project allows and 100 s over the specification's
+30 minute aim (signoff/pending, ci_time), against 3154 s for 9c103d2 (doc/design_notes.rst, Sign-off time with the
+monitor). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
 ss_hot and ff_cold), and `make stretch` runs both at all five corners (doc/runs/stretch.csv, on 294edd9, before the centring and the DAC's sign drivers, and not run again: no error in any of the ten lanes, smallest eyes 63.6 mV through 9 dB and 69.6 mV with doubled wires, both at ss_hot). The crossed corners and
 the block benches at doubled wire loads were not run again for this change (`make crossed`, `make wires`, results of
 fd6b4be in doc/runs/); the crossings that hold rows run in sign-off.
