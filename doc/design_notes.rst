@@ -590,7 +590,9 @@ Sign-off time with the monitor.
    535 s), inside the 45 minutes and 100 s over the 30 minute aim. A span row is a block row, though, and one circuit
    fault must move a row of the model, so fault_slicer now reruns the project row training_typical, the training
    row's point at tt and 240 mVppd, which shares its run. There the model trains to agc_saturated with no clean
-   mission and prints no train_us (77 CPU seconds, signoff sim of the model bench on a patched copy of f00f16d).
+   mission and prints no train_us (77 CPU seconds, signoff sim of the model bench on a patched copy of f00f16d). The
+   whole sign-off run of 3de4b5e caught it so and took 2161 s (spec 1646 s, faults 513 s), with other simulations
+   sharing the machine.
 
 Monitor's lag and walk missed the word clock.
    The first flow run with rx_monitor missed setup at the slow corner by 0.494 ns (stock flow on 02a7d17, 2027 um2),
