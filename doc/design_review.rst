@@ -1350,3 +1350,144 @@ centring's rounding now takes an upper slicer's half code up (doc/design_notes.r
 error-rate estimate at 240 mVppd moved from 7.5e-13 to 1.006e-12 at ff_cold, past 1e-12 (signoff/pending), and the
 cause was not isolated. The logic's area grew from 1440 to 1952 um2 in the stock flow, with setup slack of 0.058 ns
 at the slow corner and hold slack of 0.019 ns at the fast one.
+
+Phase interpolator and horizontal scan
+--------------------------------------
+
+The monitor sees the eye only at phase 0's instant, so it measures heights but no widths. A phase interpolator (pi)
+in place of monbuf's input moves the monitor's clock across the whole 500 ps period in 128 steps while the data
+slicers stay on their phases, and rx_monitor then walks each eye's left and right edges in pi codes with the monitor's
+threshold at the eye's centre, as it walks the upper and lower edges in DAC codes today. Stepping both gives the
+two-dimensional eye from the chip's own counters. The table and the paragraphs below are the change as planned, before
+its review.
+
+The change
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 60 26
+
+   * - Block
+     - Change
+     - Ports
+   * - pi (new cell)
+     - A quadrant selector passes ph q as the early phase and ph q+1 as the late one. Each feeds a bank of tri-state
+       inverters that are current-starved from a bias line of their own, 32 units in the early bank and 31 in the late,
+       all onto one mixing node. Code 32 q + f turns on 32 - f early units and f late units, so exactly 32 units drive
+       the node at every code and its edge keeps one slope. A restoring inverter pair squares the edge for monbuf.
+     - ph0 to ph3, quad0, quad1, fine0 to fine30, ipi, ckout, vdd, vss
+   * - bias
+     - A fifth copy of the master mirror sinks ipi, which the pi mirrors into its p and n bias lines. The slicer DACs'
+       iref line is not shared, because the pi's switching would kick their reference.
+     - adds ipi
+   * - rx_lane
+     - xckm takes ckout of the pi in place of ph0, and the pi's code lines come from the logic.
+     - adds quad0, quad1, fine0 to fine30
+   * - rx_monitor
+     - Retime on the quadrant's phase, the home search, the horizontal scan and the map mode, below.
+     - adds quad_o, fine_o
+   * - rx_regs
+     - pi_cfg, mon_home, three mon_width registers, mon_map, status bits for the new steps.
+     - new fields
+   * - rx_logic
+     - pi_quad_o[1:0] and pi_fine_o[30:0], registered on the word clock.
+     - adds pi_quad_o, pi_fine_o
+   * - flow
+     - ckm is timed as four clocks, one a quadrant, each with its own waveform and the pi's delay as latency.
+     - none
+   * - pi bench (new)
+     - The pi at all 128 codes at every corner, from the lane's phase sources, into monbuf and its load.
+     - none
+
+Codes and linearity. Code c = 32 q + f puts the monitor f/32 of the way from ph q to ph q+1, 3.906 ps a step, so the
+128 codes cover 500 ps. At f = 0 the late bank is off, so changing q there moves nothing and the circle has no seam.
+The units are current sources into a common node, so the node's edge is the sum of two ramps 125 ps apart in their
+starts, weighted (32 - f) / 32 and f / 32. The mix is close to linear while each ramp lasts longer than the
+separation, and its error grows as the ramp approaches it, so the node's 20 to 80% edge is held between 125 and 250 ps
+at every corner. An inverter into a capacitor spreads about 2.3 times over the corners, more than that window. The
+units' current comes from ipi, a copy of the external 10 uA, so the edge spreads only with the node's capacitance and
+the units' saturation, and it is centred near 175 ps at tt.
+
+Unit. A unit is a p bias device, a p input device, the output, an n input device and an n bias device, two devices a
+side, because a four-high stack with enable switches leaves too little headroom at 0.665 V. A unit is enabled by
+switching its bias gates: its p bias gate is taken to the p bias line or to vdd, its n bias gate to the n bias line
+or to vss, by a pair of small switches that the fine line drives. An off unit leaves both input devices connected and
+only adds their drain capacitance, the same at every code.
+
+Selector. quad is decoded in the cell, and a NAND-NAND selector of equal depth makes the early and late phases, so
+both banks see the same gate delay and edges at every quadrant. The unselected phases see one gate each, the same load
+at every code.
+
+Delay. The pi's output lags the phase it mixes by its selector, half the mixing edge and the restoring pair. With d
+the pi's delay beyond a clkbuf, code c samples at ph0 + 3.906 c + d + clkbuf's delay. d is expected between 80 and
+200 ps over the corners. The pi bench prints it, the flow's latency range for ckm takes it, and the logic never assumes
+it: home, the code whose instant is phase 0's, is found.
+
+Capture. m is captured on ckm's falling edge and again on its rising edge as now, and then retimed on ph q of the
+next cycle in place of ph0, where q is the quadrant of the code in use. rx_monitor keeps one retime flop on each phase
+and reads the one of the current quadrant, and each is timed only against its own quadrant's clock. The hop from
+ckm's rising edge to that ph q edge is 500 - 3.906 f - d ps, 180 to 420 ps for d from 80 to 200 ps at every f. From
+ph q the bit joins the ph0 shift register at the next ph0 edge. The number of phase-0 symbols between the monitor's bit
+and the data's then changes with the quadrant, so a scan finds the lag again whenever it enters a quadrant.
+
+Home. With the monitor at the middle eye's centre, the home search steps the code from pi_cfg's start code (reset: the
+code the pi bench puts at phase 0's instant at tt) by 4 codes at a time, finding the lag at each, until a code with a
+count below the target is found. From there it steps one code at a time to the right and to the left until the count
+reaches the target, and home is the midpoint of the last codes below it. A wide eye agrees over a plateau of about 16
+codes, so the code of most agreement is no home. mon_home reports it with a valid bit, and a search that goes once
+round the circle with no open code ends with mon_closed.
+
+Horizontal scan. For eye k the monitor's threshold is held at the eye's centre and the code steps from home, one at a
+time, to the right until the count over 2^n words after s settling words reaches the target, then to the left. Each
+edge is the last code below the target, at most 16 codes (half a UI) from home, so the monitor still samples the
+symbols of phase 0's slot and the data decision stays its reference. An edge that reaches that bound is kept with the
+limit flag. The eye's width is the span between its edges, through the step that the pi bench measures, and the three
+mon_width registers hold each eye's edges in codes.
+
+Map. A register-started mode steps the code from home - 16 to home + 16 in a stride that pi_cfg sets and at each
+code walks the vertical edges of the eyes that mon_cfg selects, as the vertical scan does. Each code's result waits in
+mon_map (code, eye, upper and lower edge, flags, valid) until it is read, which starts the next code, so no result
+memory is needed. The logic bench reads the map of the model's eye at tt.
+
+Code moves. A code moves only on a word clock. Moving the fine lines turns one unit off and its neighbour on, and
+moving q switches the selector, so ckm can carry one short or long cycle. The capture flops and the slicer then
+resolve a runt, the words of the settle count discard it, and the data path never sees ckm. A quadrant move always
+happens at f = 0, where the late bank is off, so only the early phase changes.
+
+Budgets
+~~~~~~~
+
+Linearity. At every corner: 32 steps per 125 ps, DNL at most 0.5 step, INL at most 2 steps against the line through
+the first and last codes of the circle, monotonic, and the whole circle within 500 ps plus or minus one step. The pi
+bench drives the four phases through the lane's phase sources and clkbuf input stage, steps the code every two periods
+in one transient, and measures ckout's rising 50% crossing after each ph0 edge. It prints step, DNL, INL, the circle,
+the mixing node's 20 to 80% edge at codes 0 and 16, d and the pi's supply current. Project rows hold each at every
+corner.
+
+Power. Against 0.4 mW at tt for the pi. The units' current flows only during the mixing edge. A 175 ps edge into about
+15 fF needs about 1 uA a unit, and the node's charge at 2 GHz is about 20 uA, so the units and the restoring pair take
+about 0.05 mW and the selector a little more for the four phases' gates. The lane's energy row includes it.
+
+Jitter. The pi runs on vdd. Its delay moves with vdd through the units' current and the restoring pair, about 0.3
+ps/mV, so 1 mV rms of supply noise at the monitor's instants gives about 0.3 ps rms, inside the 1 ps rms that the
+estimate assumes for the data clocks. The monitor's jitter does not enter the data path.
+
+CPU time. The pi bench is a transient of 256 periods, about 130 ns, of a few hundred devices, about a CPU minute a
+corner. The model's characterisation takes the pi's law at eight codes, one every 16, in one short transient of its
+own and interpolates between them, so each bench that characterises the model pays a few CPU seconds.
+
+Scan time. With the reset mon_cfg a point takes 36 words, 72 ns. The home search takes about 40 points and a
+horizontal scan of three eyes about 60, so both finish within 8 us in mission.
+
+Model. The characterisation's eight-code law gives the monitor's instant at every code, and the lane model's monitor
+samples the slicer input there in place of phase 0's instant, with its own offset and DAC curve as now. The model
+bench runs the home search and the horizontal scan at 240 mVppd at every corner, and the row holds the width that the
+scan reports, through the characterisation's step, within 0.05 UI of the width of the model's waveform eye at the
+middle eye's centre threshold.
+
+On transistors. At tt the lane deck runs the pi at a staircase of codes across the middle eye at its centre
+threshold, two words a code, and checks each monitor decision against the waveform at ckm's measured crossing plus
+the slicer's sample delay. The codes' instants give the waveform's crossing times at that threshold, so the width
+that the scan would report follows from the decisions, and the row holds it within 0.05 UI of the waveform's width.
+The lane counts the data errors made meanwhile.
