@@ -1358,8 +1358,8 @@ The monitor sees the eye only at phase 0's instant, so it measures heights but n
 in place of monbuf's input moves the monitor's clock across the whole 500 ps period in 128 steps while the data
 slicers stay on their phases, and rx_monitor then walks each eye's left and right edges in pi codes with the monitor's
 threshold at the eye's centre, as it walks the upper and lower edges in DAC codes today. Stepping both gives the
-two-dimensional eye from the chip's own counters. The table and the paragraphs below are the change as planned, before
-its review.
+two-dimensional eye from the chip's own counters. The table and the paragraphs below are the change as planned after
+the review that follows them.
 
 The change
 ~~~~~~~~~~
@@ -1372,10 +1372,9 @@ The change
      - Change
      - Ports
    * - pi (new cell)
-     - A quadrant selector passes ph q as the early phase and ph q+1 as the late one. Each feeds a bank of tri-state
-       inverters that are current-starved from a bias line of their own, 32 units in the early bank and 31 in the late,
-       all onto one mixing node. Code 32 q + f turns on 32 - f early units and f late units, so exactly 32 units drive
-       the node at every code and its edge keeps one slope. A restoring inverter pair squares the edge for monbuf.
+     - A quadrant selector passes ph q as the early phase and ph q+1 as the late one. A current-starved inverter,
+       biased from ipi, slows each to an edge of about 175 ps. Two banks of full-drive tri-state inverters, 32 on
+       the early edge and 31 on the late one, drive one mixing node, and a restoring pair squares its edge for monbuf.
      - ph0 to ph3, quad0, quad1, fine0 to fine30, ipi, ckout, vdd, vss
    * - bias
      - A fifth copy of the master mirror sinks ipi, which the pi mirrors into its p and n bias lines. The slicer DACs'
@@ -1386,99 +1385,118 @@ The change
      - adds quad0, quad1, fine0 to fine30
    * - rx_monitor
      - Retime on the quadrant's phase, the home search, the horizontal scan and the map mode, below.
-     - adds quad_o, fine_o
+     - adds the pi code
    * - rx_regs
      - pi_cfg, mon_home, three mon_width registers, mon_map, status bits for the new steps.
      - new fields
    * - rx_logic
-     - pi_quad_o[1:0] and pi_fine_o[30:0], registered on the word clock.
+     - pi_quad_o[1:0] and pi_fine_o[30:0], registered together on the word clock.
      - adds pi_quad_o, pi_fine_o
    * - flow
-     - ckm is timed as four clocks, one a quadrant, each with its own waveform and the pi's delay as latency.
+     - ckm is timed as four clocks, one a quadrant, each with its own waveform and the pi's delay range as latency.
      - none
    * - pi bench (new)
-     - The pi at all 128 codes at every corner, from the lane's phase sources, into monbuf and its load.
+     - The pi at all 128 codes at every corner, from phase sources with the lane's edges, into monbuf and its load,
+       and a mismatch run of fixed seeds at tt.
      - none
 
-Codes and linearity. Code c = 32 q + f puts the monitor f/32 of the way from ph q to ph q+1, 3.906 ps a step, so the
-128 codes cover 500 ps. At f = 0 the late bank is off, so changing q there moves nothing and the circle has no seam.
-The units are current sources into a common node, so the node's edge is the sum of two ramps 125 ps apart in their
-starts, weighted (32 - f) / 32 and f / 32. The mix is close to linear while each ramp lasts longer than the
-separation, and its error grows as the ramp approaches it, so the node's 20 to 80% edge is held between 125 and 250 ps
-at every corner. An inverter into a capacitor spreads about 2.3 times over the corners, more than that window. The
-units' current comes from ipi, a copy of the external 10 uA, so the edge spreads only with the node's capacitance and
-the units' saturation, and it is centred near 175 ps at tt.
+Codes. Code c = 32 q + f puts the monitor f/32 of the way from ph q to ph q+1, 3.906 ps a step, so the 128 codes
+cover 500 ps. Early unit i is on while fine i is low and late unit i while it is high, and early unit 31 is always
+on, so 32 - f early units and f late units drive the node at every code. At f = 0 the late bank is off, so the code
+after 32 q + 31 is 32 (q + 1) with the whole early bank on the phase that the late bank held, and the circle has no
+seam.
 
-Unit. A unit is a p bias device, a p input device, the output, an n input device and an n bias device, two devices a
-side, because a four-high stack with enable switches leaves too little headroom at 0.665 V. A unit is enabled by
-switching its bias gates: its p bias gate is taken to the p bias line or to vdd, its n bias gate to the n bias line
-or to vss, by a pair of small switches that the fine line drives. An off unit leaves both input devices connected and
-only adds their drain capacitance, the same at every code.
+Mixing. The selected phases reach the banks as slow ramps from the two current-starved inverters, so both ramps are
+in flight at once, and the tri-state units, at full drive, average them as conductances. The mix is close to linear
+while each ramp lasts longer than the 125 ps between them, so the ramps' 20 to 80% edge is held between 125 and 250
+ps at every corner, centred near 175 ps at tt. An inverter into a gate load spreads about 2.3 times over the corners,
+more than that window. The slowing inverters take their current from ipi, a copy of the external 10 uA, through bias
+devices two high with their input devices, so the edge spreads only with the banks' gate capacitance and the mirror's
+accuracy. Their bias lines are decoupled to their own rails, so that supply noise moves the gate and source of each
+bias device together.
 
-Selector. quad is decoded in the cell, and a NAND-NAND selector of equal depth makes the early and late phases, so
-both banks see the same gate delay and edges at every quadrant. The unselected phases see one gate each, the same load
-at every code.
+Units. A unit is a p enable device, a p input device, an n input device and an n enable device. The fine lines and
+their complements, made in the cell, drive the enables. An off unit leaves its input devices on the ramp and its
+output off the node, the same load at every code. Full-drive units keep the node's current from depending on a few
+weak devices, so their mismatch moves a step by a few percent of a unit's conductance.
 
-Delay. The pi's output lags the phase it mixes by its selector, half the mixing edge and the restoring pair. With d
-the pi's delay beyond a clkbuf, code c samples at ph0 + 3.906 c + d + clkbuf's delay. d is expected between 80 and
-200 ps over the corners. The pi bench prints it, the flow's latency range for ckm takes it, and the logic never assumes
-it: home, the code whose instant is phase 0's, is found.
+Selector and polarity. quad is decoded in the cell, and a NAND-NAND selector of equal depth makes the early and late
+phases, so both banks see the same gate delay at every quadrant and the unselected phases see one gate each at every
+code. The slowing inverter and the units each invert once, and the restoring pair and monbuf do not, so ckm rises
+with the rising edge of ph q.
+
+Delay. With d the pi's delay beyond a clkbuf, from the rising edge of the early phase to ckout's at f = 0, code c
+samples at ph0 + 3.906 c + d + clkbuf's delay. The 50% point of a ramp comes 0.83 of its 20 to 80% edge after its
+start, so d is expected between 120 and 260 ps over the corners. The pi bench prints d and fails a pi that inverts or
+whose d reaches 250 ps plus a step, and the flow's latency range for ckm takes it. The logic never assumes d: home,
+the code whose instant is phase 0's, is found.
 
 Capture. m is captured on ckm's falling edge and again on its rising edge as now, and then retimed on ph q of the
 next cycle in place of ph0, where q is the quadrant of the code in use. rx_monitor keeps one retime flop on each phase
 and reads the one of the current quadrant, and each is timed only against its own quadrant's clock. The hop from
-ckm's rising edge to that ph q edge is 500 - 3.906 f - d ps, 180 to 420 ps for d from 80 to 200 ps at every f. From
-ph q the bit joins the ph0 shift register at the next ph0 edge. The number of phase-0 symbols between the monitor's bit
-and the data's then changes with the quadrant, so a scan finds the lag again whenever it enters a quadrant.
+ckm's rising edge to that ph q edge is 500 - 3.906 f - d ps, at least 119 ps for d up to 260 ps. From ph q the bit
+joins the ph0 shift register at the next ph0 edge. Within home +-16 every code reaches that register at the same edge,
+but a scan still finds the lag again whenever it enters a quadrant, at the cost of one point.
 
-Home. With the monitor at the middle eye's centre, the home search steps the code from pi_cfg's start code (reset: the
-code the pi bench puts at phase 0's instant at tt) by 4 codes at a time, finding the lag at each, until a code with a
-count below the target is found. From there it steps one code at a time to the right and to the left until the count
-reaches the target, and home is the midpoint of the last codes below it. A wide eye agrees over a plateau of about 16
-codes, so the code of most agreement is no home. mon_home reports it with a valid bit, and a search that goes once
-round the circle with no open code ends with mon_closed.
+Home. With the monitor at the middle eye's centre, the home search steps the code from pi_cfg's start code (reset:
+the code that the pi bench puts at phase 0's instant at tt) by half of pi_cfg's minimum width, finding the lag at
+each, until a code with a count below the target is found. From there it steps one code at a time to the right and to
+the left until the count reaches the target, and home is the midpoint of the last codes below it. A wide eye agrees
+over a plateau of about 16 codes, so the code of most agreement is no home. At phase 0's own instant the monitor at
+the middle eye's centre decides as phase 0's middle slicer does, so even a closed eye agrees over one to three codes
+there. A plateau narrower than the minimum width (8 codes at reset) is therefore taken as closed, and the search goes
+on. mon_home reports home with a valid bit, and only a whole round of the circle with no open plateau ends with
+mon_closed.
 
 Horizontal scan. For eye k the monitor's threshold is held at the eye's centre and the code steps from home, one at a
 time, to the right until the count over 2^n words after s settling words reaches the target, then to the left. Each
 edge is the last code below the target, at most 16 codes (half a UI) from home, so the monitor still samples the
 symbols of phase 0's slot and the data decision stays its reference. An edge that reaches that bound is kept with the
-limit flag. The eye's width is the span between its edges, through the step that the pi bench measures, and the three
-mon_width registers hold each eye's edges in codes.
+limit flag, and an eye whose edges lie fewer than the minimum width apart is closed. The eye's width is the span
+between its edges, through the step that the pi bench measures, and the three mon_width registers hold each eye's
+edges in codes.
 
 Map. A register-started mode steps the code from home - 16 to home + 16 in a stride that pi_cfg sets and at each
 code walks the vertical edges of the eyes that mon_cfg selects, as the vertical scan does. Each code's result waits in
 mon_map (code, eye, upper and lower edge, flags, valid) until it is read, which starts the next code, so no result
 memory is needed. The logic bench reads the map of the model's eye at tt.
 
-Code moves. A code moves only on a word clock. Moving the fine lines turns one unit off and its neighbour on, and
-moving q switches the selector, so ckm can carry one short or long cycle. The capture flops and the slicer then
-resolve a runt, the words of the settle count discard it, and the data path never sees ckm. A quadrant move always
-happens at f = 0, where the late bank is off, so only the early phase changes.
+Code moves. quad and the fine lines come from one register bank on the word clock. A step of f turns one unit of
+each bank over. The step from 32 q + 31 to 32 (q + 1) turns 31 late units off and the whole early bank onto the
+next phase at once, and skew between the lines can pass through states up to 125 ps away for a moment. Either way ckm
+can carry one short, long or runt cycle, which the capture flops and the slicer resolve within a cycle. The words of
+the settle count (at least 4) discard it, and the data path never sees ckm.
 
 Budgets
 ~~~~~~~
 
 Linearity. At every corner: 32 steps per 125 ps, DNL at most 0.5 step, INL at most 2 steps against the line through
-the first and last codes of the circle, monotonic, and the whole circle within 500 ps plus or minus one step. The pi
-bench drives the four phases through the lane's phase sources and clkbuf input stage, steps the code every two periods
-in one transient, and measures ckout's rising 50% crossing after each ph0 edge. It prints step, DNL, INL, the circle,
-the mixing node's 20 to 80% edge at codes 0 and 16, d and the pi's supply current. Project rows hold each at every
-corner.
+the circle's first code and its end one step beyond the last, monotonic, and the whole circle within 500 ps plus or
+minus one step. The pi bench drives the four phases with the lane's edges, holds each code for one period in one
+transient, and measures ckout's rising 50% crossing after each rising edge of the early phase. It prints the step,
+DNL, INL, the circle, the ramps' 20 to 80% edge at codes 0 and 16, d and the pi's supply current, and project rows
+hold them at every corner. A run of eight fixed seeds at tt, with threshold shifts drawn per device as the slicer
+bench draws them, prints the worst DNL and INL, and a project row holds those at tt.
 
-Power. Against 0.4 mW at tt for the pi. The units' current flows only during the mixing edge. A 175 ps edge into about
-15 fF needs about 1 uA a unit, and the node's charge at 2 GHz is about 20 uA, so the units and the restoring pair take
-about 0.05 mW and the selector a little more for the four phases' gates. The lane's energy row includes it.
+Power. Against 0.4 mW at tt for the pi. The slowing inverters' current flows only during their edges, the units
+switch about 32 fF of gate and 15 fF of node at 2 GHz, about 0.05 mW, and the restoring pair and selector add about
+as much again. The lane's energy row includes it.
 
-Jitter. The pi runs on vdd. Its delay moves with vdd through the units' current and the restoring pair, about 0.3
-ps/mV, so 1 mV rms of supply noise at the monitor's instants gives about 0.3 ps rms, inside the 1 ps rms that the
-estimate assumes for the data clocks. The monitor's jitter does not enter the data path.
+Jitter. The pi runs on vdd. Its delay moves with vdd through the slowing inverters' swing and the restoring pair's
+trip point, about 0.3 ps/mV with the bias lines decoupled to their rails, so 1 mV rms of supply noise at the
+monitor's instants gives about 0.3 ps rms, inside the 1 ps rms that the estimate assumes for the data clocks. The
+monitor's jitter does not enter the data path. The project has no figure for the supply's noise, so this stays an
+estimate.
 
-CPU time. The pi bench is a transient of 256 periods, about 130 ns, of a few hundred devices, about a CPU minute a
-corner. The model's characterisation takes the pi's law at eight codes, one every 16, in one short transient of its
-own and interpolates between them, so each bench that characterises the model pays a few CPU seconds.
+CPU time. The pi and its load are about 300 devices. The bench's transient holds each code for one period, 64 ns
+with its settling, about 25,000 time points, so a corner costs about two to three CPU minutes and the mismatch run
+at tt about eight more. The model's characterisation takes the pi's law at eight codes, one every 16, in a transient
+of about 6 ns of its own and interpolates between them, about 20 CPU seconds in each bench that characterises the
+model. Each run prints its CPU seconds, and the whole sign-off run's time is judged against the 45 minutes of CI.
 
-Scan time. With the reset mon_cfg a point takes 36 words, 72 ns. The home search takes about 40 points and a
-horizontal scan of three eyes about 60, so both finish within 8 us in mission.
+Scan time. With the reset mon_cfg a point takes 36 words, 72 ns. The home search from a start near home takes about
+20 points and a horizontal scan of three eyes about 60, so both take about 6 us in mission. A home search that must
+go round the circle takes up to 32 more points.
 
 Model. The characterisation's eight-code law gives the monitor's instant at every code, and the lane model's monitor
 samples the slicer input there in place of phase 0's instant, with its own offset and DAC curve as now. The model
@@ -1491,3 +1509,68 @@ threshold, two words a code, and checks each monitor decision against the wavefo
 the slicer's sample delay. The codes' instants give the waveform's crossing times at that threshold, so the width
 that the scan would report follows from the decisions, and the row holds it within 0.05 UI of the waveform's width.
 The lane counts the data errors made meanwhile.
+
+Review
+~~~~~~
+
+The change, in the form first written (current-starved tri-state units on the mixing node, an inverting chain, a
+fixed coarse step and no minimum width in the home search, and CPU times of about a minute a corner), was read against
+the specification and the plan by a reviewer who had no part in it, with hand calculations and small numerical
+models and no simulation. The reviewer found the quadrant boundary's step, the slew window with a mirrored current,
+the retime hop once the polarity is right, the lag across quadrants, the glitches' reach into the settle words, the
+power and the supply sensitivity sound, and did not check STA's treatment of four ckm clocks, the supply's noise,
+the monitor's kickback at its moving instant, or the model and transistor width rows. The five faults below were
+answered in the plan above before the build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PI1
+     - Current-starved tri-state units fight. Between the early and late edges the f late units push the node back
+       with their full current, so the net current is (32 - 2 f) units and from f = 16 the node waits for the late
+       edge. A ramp model at tt gives steps from 7.3 ps at f = 0 to 1.1 ps at f = 31, DNL +0.87 / -0.73 and INL 9.1
+       steps (10.6 at ff_hot), against 0.5 and 2.
+     - high
+     - The two selected phases are slowed by current-starved inverters, and full-drive tri-state units mix the ramps
+       as conductances.
+     - pi bench rows for DNL and INL at every corner.
+   * - PI2
+     - At about 1 uA a unit the bias devices sit near threshold, so a unit's current spreads 35% at 4 fins and 19% at
+       16. Each step swaps one unit for another, and 2000 seeds gave a median worst DNL of 2.3 steps at 4 fins and
+       1.2 at 16. The bench had no mismatch run.
+     - high
+     - The fix of PI1 takes the units out of the current's path, and a run of eight fixed seeds at tt holds the worst
+       DNL and INL.
+     - pi bench mismatch rows at tt.
+   * - PI3
+     - The chain inverted (non-inverting selector, inverting units, non-inverting restoring pair and monbuf), so ckm
+       rose with ph q's falling edge and the retime hop was 250 - 3.906 f - d. At d = 150 ps the hold flop clocked
+       1.6 ps after the ph0 retime edge at home itself.
+     - medium
+     - A slowing inverter ahead of the units makes the chain non-inverting, d is measured from the early phase's
+       rising edge, and the bench fails a pi that inverts or whose d reaches 250 ps plus a step.
+     - pi bench; the flow's slack in each quadrant's case.
+   * - PI4
+     - At phase 0's instant a closed middle eye still agrees over a plateau of one to three codes, because the
+       monitor decides there as phase 0's middle slicer does. With a plateau of 2 codes, a search stepping 4 codes
+       lands on it in two of four grid offsets and reports a 2-code eye as open, and sets mon_closed in the other two,
+       and the offset moves with d from corner to corner.
+     - medium
+     - A plateau narrower than pi_cfg's minimum width (8 codes at reset) is closed, the coarse step is half of that
+       width, and mon_closed is set only after a whole round.
+     - Logic bench case with a closed eye at four grid offsets.
+   * - PI5
+     - The CPU times were about ten times low. Against the lane's 32 ms a time point for about 1,400 devices, a pi of
+       600 to 750 devices over 128 ns at a 3 ps ceiling costs 10 to 12 CPU minutes a corner, and an eight-code
+       transient of 8 ns plus settling about a minute in every characterisation, with sign-off's time already over
+       its limit.
+     - medium
+     - One period a code, a pi of about 300 devices with full-drive units, and a 6 ns law in the characterisation.
+       Every run prints its CPU seconds.
+     - The CPU seconds that the pi bench and the characterisation print, and CI's time.
