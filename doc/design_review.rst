@@ -1372,14 +1372,12 @@ The change
      - Change
      - Ports
    * - pi (new cell)
-     - A quadrant selector passes ph q as the early phase and ph q+1 as the late one. A current-starved inverter,
-       biased from ipi, slows each to an edge of about 175 ps. Two banks of full-drive tri-state inverters, 32 on
-       the early edge and 31 on the late one, drive one mixing node, and a restoring pair squares its edge for monbuf.
-     - ph0 to ph3, quad0, quad1, fine0 to fine30, ipi, ckout, vdd, vss
-   * - bias
-     - A fifth copy of the master mirror sinks ipi, which the pi mirrors into its p and n bias lines. The slicer DACs'
-       iref line is not shared, because the pi's switching would kick their reference.
-     - adds ipi
+     - A quadrant selector passes ph q as the early phase and ph q+1 as the late one. A current-starved inverter
+       slows each to an edge of about 175 ps. Two banks of full-drive tri-state inverters, 32 on the early edge and
+       31 on the late one, drive one mixing node, and a restoring pair squares its edge for monbuf.
+       A copy of bias's master mirror inside the cell makes its p and n bias lines. The slicer DACs' iref line is not
+       shared, because the pi's switching would kick their reference.
+     - ph0 to ph3, quad0, quad1, fine0 to fine30, ibias, ckout, vdd, vss
    * - rx_lane
      - xckm takes ckout of the pi in place of ph0, and the pi's code lines come from the logic.
      - adds quad0, quad1, fine0 to fine30
@@ -1410,8 +1408,8 @@ Mixing. The selected phases reach the banks as slow ramps from the two current-s
 in flight at once, and the tri-state units, at full drive, average them as conductances. The mix is close to linear
 while each ramp lasts longer than the 125 ps between them, so the ramps' 20 to 80% edge is held between 125 and 250
 ps at every corner, centred near 175 ps at tt. An inverter into a gate load spreads about 2.3 times over the corners,
-more than that window. The slowing inverters take their current from ipi, a copy of the external 10 uA, through bias
-devices two high with their input devices, so the edge spreads only with the banks' gate capacitance and the mirror's
+more than that window. The slowing inverters take their current from a copy of the external 10 uA on the master
+mirror's line ibias, through bias devices two high with their input devices, so the edge spreads only with the banks' gate capacitance and the mirror's
 accuracy. Their bias lines are decoupled to their own rails, so that supply noise moves the gate and source of each
 bias device together.
 
