@@ -1572,3 +1572,5 @@ answered in the plan above before the build.
      - One period a code, a pi of about 300 devices with full-drive units, and a 6 ns law in the characterisation.
        Every run prints its CPU seconds.
      - The CPU seconds that the pi bench and the characterisation print, and CI's time.
+
+The change is not built yet (signoff/pending, phase_interpolator).
