@@ -145,8 +145,9 @@ saturates and no clean mission is reached. In the whole sign-off run of 3de4b5e 
 by the training row at tt (the model bench printed no train_us), fault_layout by 3404 routing violations, fault_logic
 and fault_monitor by the logic bench and fault_vga by the VGA's smallest step. The run ended SIGNOFF OPEN, with every
 failing row on signoff/pending, the 736 tests passed, and `.ci/run` took 2161 s on 8 cores (spec 1646 s, faults
-513 s) with other simulations sharing the machine, and 1900 s for f00f16d on a quieter one (spec 1362 s, faults
-535 s), where fault_slicer was aimed at the DAC's span at 0.665 V. Both lie inside the 45 minutes that the project
+513 s) with other simulations sharing the machine. The run of f820007, which adds only docs to it, gave the same
+figures in 1956 s (spec 1461 s, faults 492 s), and that of f00f16d took 1900 s, where fault_slicer was aimed at the
+DAC's span at 0.665 V. Both lie inside the 45 minutes that the project
 allows and over the specification's 30 minute aim (signoff/pending, ci_time), against 3154 s for 9c103d2
 (doc/design_notes.rst, Sign-off time with the monitor). The two stretch rows run in sign-off at two corners each (9 dB at ss_hot and ss_cold, doubled wire loads at
 ss_hot and ff_cold), and `make stretch` runs both at all five corners (doc/runs/stretch.csv, on 294edd9, before the centring and the DAC's sign drivers, and not run again: no error in any of the ten lanes, smallest eyes 63.6 mV through 9 dB and 69.6 mV with doubled wires, both at ss_hot). The crossed corners and
