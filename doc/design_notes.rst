@@ -585,7 +585,7 @@ Sign-off time with the monitor.
    the flow bench 12.3 minutes against 22). The search halves three times in a window of 8 codes and found the same edges. The monitor's row
    names 240 mVppd and shares the training row's runs, and the model bench scans only after a clean training.
    fault_slicer was first aimed at the DAC's span at 0.665 V on the slicer bench, one run, where the planted DAC
-   measured 121.9 mV against 500 once the span's end codes were searched from 0 V outward (before that the bench
+   measured 121.9 mV against 500 once the span's end codes were searched in a window from 0 V (before that the bench
    stopped with no threshold inside its windows). The whole sign-off run of f00f16d took 1900 s (spec 1362 s, faults
    535 s), inside the 45 minutes and 100 s over the 30 minute aim. A span row is a block row, though, and one circuit
    fault must move a row of the model, so fault_slicer now reruns the project row training_typical, the training
