@@ -38,8 +38,8 @@ DELAY_STEPS = 7
 # the decision turns 30 to 55 ps into the window over the corners
 DELAY_CENTRE = 40e-12
 DELAY_HALVINGS = 6
-# the end codes are searched in a window that starts at 0 V, so that a DAC that runs out of headroom short of its span is
-# still measured
+# the end codes are searched in a window that starts at 0 V, so that a DAC that runs out of headroom short of
+# its span is still measured
 SPAN_WINDOW = (0.0, 0.640)
 SPAN_STEPS = 10
 ZERO_WINDOW = 0.032
