@@ -951,7 +951,7 @@ second stage 112 and 64 fins, 2 kohm in and 4.1 plus 2.5 kohm back, the second r
 transmission gate. The cross-coupled pair is 6 PMOS and 4 NMOS fins. The post-amplifier takes about 0.5 mW at tt
 and 0.9 mW at ff_hot from vddr, against its budget of 2.5 mW.
 
-.. list-table:: CTLE and vga_ctle benches at each corner, from the whole sign-off run of .ci/run on a clean clone of fd6b4be on 2026-12-21, before the post-amplifier's feedback capacitors, 240 mV launched unless marked, vddr from vga_ldo on the bias block (schematic). The capacitors carry no current, and their time constants of 6 and 20 ps end long before the vga_ctle bench reads a level, over the last 0.3 ns of each 1.5 ns symbol, so the DC rows and the settled levels do not move with them, and the whole sign-off run of 774dbea gave the boost and spacing rows as before (doc/design_review.rst, Noise at the weak end of the input range). The post-amplifier's bandwidth moved with them and is given below the table. No figure after them is recorded here for the CTLE's own boost or the frequency of its peak, which see the post-amplifier's input as load
+.. list-table:: CTLE and vga_ctle benches at each corner, from the whole sign-off run of .ci/run on a clean clone of fd6b4be on 2026-12-21, before the post-amplifier's feedback capacitors, 240 mV launched unless marked, vddr from vga_ldo on the bias block (schematic). The capacitors move no DC or settled level, and the whole sign-off run of 774dbea gave the boost and spacing rows as before (doc/design_review.rst, Noise at the weak end of the input range, Status after the build). The post-amplifier's bandwidth moved with them and is given below the table; no later figure is recorded here for the CTLE's own boost or the frequency of its peak
    :header-rows: 1
 
    * - Figure
@@ -1174,15 +1174,14 @@ and every zero sits 1.44 times lower.
      - 2.89
      - 3.28
 
-The post-amplifier steps 3.0 to 3.2 dB a state at every corner. With its feedback capacitors its bandwidth is 5.1 to 5.7
-GHz at tt, the design review's figure for the change as built, written at a3d9c79 (doc/design_review.rst, Noise at the
-weak end of the input range, schematic); analog/postamp.sp has not changed since. The review names no bench run and
-gives no other corner. The ctle bench prints each state's bandwidth at every corner (``postamp_bw_ghz_0`` to
-``postamp_bw_ghz_3``), but no sign-off run's figures of it are recorded here. Its output level moves by 20 mV over the
-states and sits within 30 mV of the old post-amplifier's level, for which the slicers are biased. The spacing at a 180
-mV outer level, above the lanes' levels at the sampling instant, is lowest at ss_hot (0.923) and ff_hot (0.926). The
-earlier chain, whose three attempts at the spacing are in doc/attempts/spacing_ratio.rst, gave 0.858 at ss_hot and 0.856
-at ff_hot.
+The post-amplifier steps 3.0 to 3.2 dB a state at every corner. With its feedback capacitors its bandwidth is 5.1 to
+5.7 GHz at tt, the design review's figure for the change as built, written at a3d9c79 (doc/design_review.rst, Noise at
+the weak end of the input range, schematic), which names no bench run and no other corner; analog/postamp.sp has not
+changed since. The ctle bench prints each state's figure as ``postamp_bw_ghz_0`` to ``postamp_bw_ghz_3``.
+Its output level moves by 20 mV over the states and sits within 30 mV of the old post-amplifier's level, for
+which the slicers are biased. The spacing at a 180 mV outer level, above the lanes' levels at the sampling instant,
+is lowest at ss_hot (0.923) and ff_hot (0.926). The earlier chain, whose three attempts at the spacing are in
+doc/attempts/spacing_ratio.rst, gave 0.858 at ss_hot and 0.856 at ff_hot.
 
 Slicer, threshold DAC, clock buffer and bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
