@@ -951,7 +951,7 @@ second stage 112 and 64 fins, 2 kohm in and 4.1 plus 2.5 kohm back, the second r
 transmission gate. The cross-coupled pair is 6 PMOS and 4 NMOS fins. The post-amplifier takes about 0.5 mW at tt
 and 0.9 mW at ff_hot from vddr, against its budget of 2.5 mW.
 
-.. list-table:: CTLE and vga_ctle benches at each corner, from the whole sign-off run of .ci/run on a clean clone of fd6b4be on 2026-12-21, before the post-amplifier's feedback capacitors, 240 mV launched unless marked, vddr from vga_ldo on the bias block (schematic). The capacitors move no DC or settled level, and the whole sign-off run of 774dbea gave the boost and spacing rows as before (doc/design_review.rst, Noise at the weak end of the input range, Status after the build). The post-amplifier's bandwidth moved with them and is given below the table; no later figure is recorded here for the CTLE's own boost or the frequency of its peak
+.. list-table:: CTLE and vga_ctle benches at each corner, from the whole sign-off run of .ci/run on a clean clone of fd6b4be on 2026-12-21, before the post-amplifier's feedback capacitors, but for the post-amplifier's bandwidth, which is from the whole sign-off run of .ci/run on a clean clone of 33bd904 on 2026-12-23, after them; 240 mV launched unless marked, vddr from vga_ldo on the bias block (schematic). In the run of 33bd904 the frequency of the peak is 0.01 to 0.03 GHz higher and the CTLE's own boost at ff_cold 10.35 dB, and every other row gives the figures below
    :header-rows: 1
 
    * - Figure
@@ -1002,6 +1002,12 @@ and 0.9 mW at ff_hot from vddr, against its budget of 2.5 mW.
      - 3.20, 3.23
      - 3.20, 3.22
      - 3.02, 3.05
+   * - post-amplifier bandwidth, states 0 / 1 / 2 / 3, GHz (run of 33bd904)
+     - 5.64 / 5.03 / 5.48 / 4.94
+     - 4.28 / 3.93 / 4.19 / 3.87
+     - 4.24 / 3.87 / 4.18 / 3.84
+     - 7.81 / 6.74 / 7.52 / 6.58
+     - 7.80 / 6.81 / 7.46 / 6.58
    * - post-amplifier output level, states 0 / 3, mV
      - 248.6 / 228.7
      - 259.5 / 241.3
@@ -1174,13 +1180,10 @@ and every zero sits 1.44 times lower.
      - 2.89
      - 3.28
 
-The post-amplifier steps 3.0 to 3.2 dB a state at every corner. With its feedback capacitors its bandwidth is 5.1 to
-5.7 GHz at tt, the design review's figure for the change as built, written at a3d9c79 (doc/design_review.rst, Noise at
-the weak end of the input range, schematic), which names no bench run and no other corner; analog/postamp.sp has not
-changed since. The ctle bench prints each state's figure as ``postamp_bw_ghz_0`` to ``postamp_bw_ghz_3``.
-Its output level moves by 20 mV over the states and sits within 30 mV of the old post-amplifier's level, for
-which the slicers are biased. The spacing at a 180 mV outer level, above the lanes' levels at the sampling instant,
-is lowest at ss_hot (0.923) and ff_hot (0.926). The earlier chain, whose three attempts at the spacing are in
+The post-amplifier steps 3.0 to 3.2 dB a state at every corner, and its lowest bandwidth is 3.84 GHz (ss_cold, state 3,
+run of 33bd904). Its output level moves by 20 mV over the states and sits within 30 mV of the old post-amplifier's
+level, for which the slicers are biased. The spacing at a 180 mV outer level, above the lanes' levels at the sampling
+instant, is lowest at ss_hot (0.923) and ff_hot (0.926). The earlier chain, whose three attempts at the spacing are in
 doc/attempts/spacing_ratio.rst, gave 0.858 at ss_hot and 0.856 at ff_hot.
 
 Slicer, threshold DAC, clock buffer and bias
