@@ -2061,7 +2061,7 @@ the setting that training ends on, the slicers' own noise and an assumed 1 ps rm
 sample's slope, and estimates each eye's symbol error rate as a sum of Gaussian tails (Noise, above). The jitter is an
 assumption, not a simulation, and the rate is an estimate.
 
-.. list-table:: Model parameters at each corner, from benches/characterise.py in the lane bench of the whole sign-off run of fd6b4be (schematic)
+.. list-table:: Model parameters at each corner, from benches/characterise.py in the lane bench of the whole sign-off run of fd6b4be, before the post-amplifier's feedback capacitors, but for the post-amplifier's pole, its delay beyond that pole and the noise at the slicer inputs, which are from the lane bench of the whole sign-off run of .ci/run on a clean clone of b25a9a5 on 2026-12-23, after them (schematic). In the run of b25a9a5 the slicer's threshold at code -55 is 5 to 13 mV further out and at codes 55 and 83 1 to 5 mV further in, the CTLE's second pole 0.1 to 0.4 GHz lower but at ff_cold, where it is the same, the CTLE's worst fit error 0.20 to 0.27 dB and the characterisation's CPU 59 to 126 s, and every other row is within 0.05 GHz (0.1 GHz on the VGA's pole), 0.01 dB and 0.2 ps of the figures below
    :header-rows: 1
 
    * - Parameter
@@ -2113,17 +2113,17 @@ assumption, not a simulation, and the rate is an estimate.
      - 6.82 / 10.01 / 13.29 / 16.49
      - 6.16 / 9.17 / 12.29 / 15.30
    * - post-amplifier pole, states 0 / 1 / 2 / 3 (GHz)
-     - 19.2 / 15.1 / 18.1 / 14.7
-     - 17.2 / 14.0 / 16.5 / 13.7
-     - 17.9 / 14.4 / 17.5 / 14.5
-     - 21.4 / 16.5 / 20.0 / 15.9
-     - 20.5 / 16.0 / 18.7 / 15.0
+     - 5.72 / 5.13 / 5.56 / 5.04
+     - 4.32 / 3.99 / 4.25 / 3.94
+     - 4.29 / 3.93 / 4.23 / 3.90
+     - 7.98 / 6.92 / 7.65 / 6.73
+     - 7.94 / 6.98 / 7.58 / 6.74
    * - post-amplifier delay beyond its pole, states 0 / 1 / 2 / 3 (ps)
-     - 8.0 / 9.0 / 9.7 / 10.8
-     - 9.0 / 10.3 / 10.8 / 12.2
-     - 8.6 / 9.9 / 10.3 / 11.9
-     - 7.0 / 7.8 / 8.5 / 9.4
-     - 7.3 / 8.0 / 8.6 / 9.4
+     - 12.2 / 13.3 / 14.2 / 15.5
+     - 15.0 / 16.7 / 17.4 / 19.2
+     - 15.1 / 16.8 / 17.5 / 19.3
+     - 9.8 / 10.5 / 11.4 / 12.2
+     - 9.8 / 10.5 / 11.3 / 12.1
    * - slicer threshold at codes -55, 55, 83 (mV)
      - -83.9, 95.4, 150.5
      - -83.9, 90.4, 139.2
@@ -2143,11 +2143,11 @@ assumption, not a simulation, and the rate is an estimate.
      - 65.8
      - 74.8
    * - noise at the slicer inputs (mV rms)
-     - 6.69
-     - 7.44
-     - 6.49
-     - 5.67
-     - 6.50
+     - 4.71
+     - 4.90
+     - 4.22
+     - 4.31
+     - 4.98
    * - coupling time constant (us)
      - 2.79
      - 4.00
@@ -2167,13 +2167,13 @@ assumption, not a simulation, and the rate is an estimate.
      - 115
      - 73
 
-The columns are the lane bench's characterisations at each corner in the whole sign-off run of fd6b4be. The
+The columns are the lane bench's characterisations at each corner in the sign-off runs that the caption names. The
 logic bench characterises the blocks at tt in its own run folder, as the model, noise and lane benches do at theirs.
 The committed tests/cases/characterisation_tt.json, which the unit tests, doc/plots.py and make model-random read, was
-made by the same code at tt outside that run. The CTLE is fitted to its response from the VGA's output at boost 0 in post-amplifier state 1, so that the
+made by the same code at tt outside those runs. The CTLE is fitted to its response from the VGA's output at boost 0 in post-amplifier state 1, so that the
 load of boost2's bypass on the VGA counts against it, and the change of the CTLE's gain under the post-amplifier's
 input in the other states counts against the post-amplifier. The channel's pulse peak is about 0.7 of what it was
-before the attenuator, and the noise at the slicer inputs about twice (signoff/pending, noise_margin).
+before the attenuator.
 
 Training on the model
 ---------------------
