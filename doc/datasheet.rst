@@ -2061,7 +2061,7 @@ the setting that training ends on, the slicers' own noise and an assumed 1 ps rm
 sample's slope, and estimates each eye's symbol error rate as a sum of Gaussian tails (Noise, above). The jitter is an
 assumption, not a simulation, and the rate is an estimate.
 
-.. list-table:: Model parameters at each corner, from benches/characterise.py in the lane bench of the whole sign-off run of fd6b4be, before the post-amplifier's feedback capacitors, but for the post-amplifier's pole, its delay beyond that pole and the noise at the slicer inputs, which are from the lane bench of the whole sign-off run of .ci/run on a clean clone of b25a9a5 on 2026-12-23, after them (schematic). In the run of b25a9a5 the slicer's threshold at code -55 is 5 to 13 mV further out and at codes 55 and 83 1 to 5 mV further in, the CTLE's second pole 0.1 to 0.4 GHz lower but at ff_cold, where it is the same, the CTLE's worst fit error 0.20 to 0.27 dB and the characterisation's CPU 59 to 126 s, and every other row is within 0.05 GHz (0.1 GHz on the VGA's pole), 0.01 dB and 0.2 ps of the figures below
+.. list-table:: Model parameters at each corner, from benches/characterise.py in the lane bench of the whole sign-off run of fd6b4be, before the post-amplifier's feedback capacitors, but for the post-amplifier's pole, its delay beyond that pole and the noise at the slicer inputs, which are from the lane bench of the whole sign-off run of .ci/run on a clean clone of b25a9a5 on 2026-12-23, after them (schematic). In the run of b25a9a5 the slicer's threshold at code -55 is 5 to 13 mV further out and at codes 55 and 83 1 to 5 mV further in, the CTLE's second pole up to 0.4 GHz lower, its worst fit error 0.20 to 0.27 dB and the characterisation's CPU 59 to 126 s, and every other row is within 0.05 GHz (0.1 GHz on the VGA's pole), 0.01 dB and 0.2 ps of the figures below
    :header-rows: 1
 
    * - Parameter
